@@ -1,0 +1,357 @@
+"""Whole-loop transistor runs: code search on the oscillator, deck writing and ngspice control."""
+
+import os
+import re
+import resource
+import subprocess
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from guelo import measure
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+COSIM = ROOT / "build/cosim/guelo_ctrl_cosim.so"
+ANALOG_TOP = ROOT / "netlist/guelo_analog.spice"
+
+F_REF = 50e6
+T_REF = 1 / F_REF
+MAX_STEP = 20e-12
+
+
+class BenchError(RuntimeError):
+    """A simulation or measurement that could not give a figure."""
+
+
+@dataclass
+class Corner:
+    name: str
+    vdd: float
+    temp: float
+    header: Path
+    netlist: Path
+    workdir: Path
+
+    @classmethod
+    def from_env(cls):
+        try:
+            return cls(
+                name=os.environ["SIGNOFF_CORNER"],
+                vdd=float(os.environ["SIGNOFF_VDD"]),
+                temp=float(os.environ["SIGNOFF_TEMP"]),
+                header=Path(os.environ["SIGNOFF_HEADER"]),
+                netlist=Path(os.environ["SIGNOFF_NETLIST"]),
+                workdir=Path(os.environ["SIGNOFF_DIR"]),
+            )
+        except KeyError as missing:
+            raise BenchError(f"signoff variable {missing} is not set") from None
+
+
+@dataclass
+class Codes:
+    band: int
+    fine: int
+    gain: int = 0
+    n: int = 20
+    measured_hz: float = 0.0
+    history: list = field(default_factory=list)
+
+
+def bits(name, value, width):
+    return [(f"{name}{index}", (value >> index) & 1) for index in range(width)]
+
+
+# NGSPICE
+
+def run_ngspice(deck, workdir, timeout_s=3600):
+    """Run one deck in batch mode; return the child's CPU seconds."""
+    log = Path(workdir) / (Path(deck).stem + ".log")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    try:
+        result = subprocess.run(
+            ["ngspice", "-b", str(deck)], cwd=workdir, stdout=log.open("w"),
+            stderr=subprocess.STDOUT, timeout=timeout_s)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"ngspice timed out on {deck}") from None
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    text = log.read_text(errors="replace")
+    fatal = [line for line in text.splitlines()
+             if re.match(r"\s*(Error|ERROR)\b", line) or "simulation(s) aborted" in line
+             or "Timestep too small" in line]
+    if result.returncode != 0 or fatal:
+        raise BenchError(f"ngspice failed on {deck} (exit {result.returncode}): "
+                         f"{fatal[:3] if fatal else text[-400:]}")
+    return (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+
+
+def deck_head(corner, title):
+    return [
+        title,
+        f".include {corner.header}",
+        f".include {corner.netlist}",
+        f".include {ANALOG_TOP}",
+        f".include {KIT_CELLS}",
+        ".option method=trap",
+    ]
+
+
+# OSCILLATOR CODE SEARCH
+
+def frequency_deck(corner, band, fine, gain, path, wave):
+    """Analog top with the PFD held in reset, so the ring runs open loop at vprop near vcm."""
+    vdd = corner.vdd
+    lines = deck_head(corner, "* Guelo open-loop frequency at fixed codes")
+    lines += [
+        f"vdda vdda 0 {vdd}",
+        f"vref ref 0 0",
+        f"ven osc_en 0 pwl(0 0 1n 0 1.05n {vdd})",
+        f"vdiven div_en 0 {vdd}",
+        f"vpen pump_en 0 {vdd}",
+        "vrestart div_restart 0 0",
+        f"vpfdrst pfd_rst 0 {vdd}",
+        f"vpre lsi_preset_acq 0 {vdd}",
+        "vfu force_up 0 0",
+        "vfd force_dn 0 0",
+    ]
+    values = bits("band", band, 6) + bits("fine", fine, 10) + bits("gain", gain, 3) + bits("n", 20, 5)
+    lines += [f"v{name} {name} 0 {vdd if bit else 0}" for name, bit in values]
+    lines += [
+        "xtop vdda 0 ref osc_en div_en pump_en div_restart pfd_rst lsi_preset_acq force_up force_dn",
+        "+ band0 band1 band2 band3 band4 band5",
+        "+ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9",
+        "+ gain0 gain1 gain2 n0 n1 n2 n3 n4",
+        "+ clk_out fdiv late gear up dn guelo_analog",
+        "cclk clk_out 0 50f",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "set numdgt=15",
+        f"tran 10p 90n 0 {MAX_STEP}",
+        f"wrdata {wave} v(clk_out)",
+        ".endc",
+        ".end",
+    ]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def open_loop_frequency(corner, band, fine, gain=0, tag="f"):
+    workdir = corner.workdir
+    deck = workdir / f"{tag}_b{band}_f{fine}.sp"
+    wave = workdir / f"{tag}_b{band}_f{fine}.dat"
+    frequency_deck(corner, band, fine, gain, deck, wave)
+    cpu = run_ngspice(deck, workdir)
+    data = measure.read_wrdata(wave)
+    edges = measure.crossings(data["time"], data["v(clk_out)"], corner.vdd / 2, "rise")
+    edges = edges[edges > 30e-9]
+    if len(edges) < 20:
+        raise BenchError(f"clk_out gave {len(edges)} rising edges at band {band} fine {fine}")
+    period = np.polyfit(np.arange(len(edges)), edges, 1)[0]
+    return 1 / period, cpu
+
+
+def find_codes(corner, target_hz, gain=0):
+    """Band by bisection at fine 512, then fine by secant steps; returns codes and CPU seconds."""
+    cpu_total = 0.0
+    cache = {}
+
+    def freq(band, fine):
+        nonlocal cpu_total
+        if (band, fine) not in cache:
+            value, cpu = open_loop_frequency(corner, band, fine, gain, "search")
+            cpu_total += cpu
+            cache[(band, fine)] = value
+        return cache[(band, fine)]
+
+    low, high = 0, 63
+    if freq(high, 512) < target_hz:
+        low = high
+    elif freq(low, 512) > target_hz:
+        high = low
+    while high - low > 1:
+        middle = (low + high) // 2
+        if freq(middle, 512) < target_hz:
+            low = middle
+        else:
+            high = middle
+    band = min((low, high), key=lambda b: abs(freq(b, 512) - target_hz))
+
+    points = [(512, freq(band, 512))]
+    other = 0 if points[0][1] > target_hz else 1023
+    points.append((other, freq(band, other)))
+    fine = 512
+    for _ in range(4):
+        (x0, f0), (x1, f1) = sorted(points, key=lambda p: abs(p[1] - target_hz))[:2]
+        if f1 == f0:
+            break
+        fine = int(round(x0 + (target_hz - f0) * (x1 - x0) / (f1 - f0)))
+        fine = max(0, min(1023, fine))
+        if any(fine == x for x, _ in points):
+            break
+        points.append((fine, freq(band, fine)))
+        lsb = abs(f1 - f0) / max(1, abs(x1 - x0))
+        if abs(points[-1][1] - target_hz) < 2 * lsb:
+            break
+    fine, measured = min(points, key=lambda p: abs(p[1] - target_hz))
+    return Codes(band=band, fine=fine, gain=gain, measured_hz=measured,
+                 history=sorted(cache.items())), cpu_total
+
+
+# CLOSED LOOP
+
+# Co-simulation vectors in deck order: d_cosim maps the first node to the top bit (tb/guelo_ctrl_cosim.sv)
+COSIM_INPUTS = (["ref_d", "late_d", "gear_d", "fdiv_d", "rst_n", "enable", "standby", "load"]
+                + [f"band_in{i}" for i in reversed(range(6))] + [f"fine_in{i}" for i in reversed(range(10))]
+                + [f"gain_in{i}" for i in reversed(range(3))] + [f"n_in{i}" for i in reversed(range(5))])
+COSIM_OUTPUTS = (["osc_en_d", "div_en_d", "pump_en_d", "div_restart_d", "pfd_rst_d", "lsi_preset_acq_d",
+                  "force_up_d", "force_dn_d", "locked_d", "gear_sync_d", "fine_limit_d"]
+                 + [f"band{i}_d" for i in reversed(range(6))] + [f"fine{i}_d" for i in reversed(range(10))]
+                 + [f"gain{i}_d" for i in reversed(range(3))] + [f"n{i}_d" for i in reversed(range(5))])
+ANALOG_CONTROLS = (["osc_en", "div_en", "pump_en", "div_restart", "pfd_rst", "lsi_preset_acq",
+                    "force_up", "force_dn"]
+                   + [f"band{i}" for i in range(6)] + [f"fine{i}" for i in range(10)]
+                   + [f"gain{i}" for i in range(3)] + [f"n{i}" for i in range(5)])
+STATUS = ["locked", "gear_sync", "fine_limit"]
+
+
+def reference_pwl(vdd, t_stop, t_step=None, step=0.0, edge=100e-12, first=10e-9):
+    """Ideal 50 MHz square wave, later edges delayed by `step` from t_step on."""
+    points = [(0.0, 0.0)]
+    t = first
+    while t < t_stop:
+        shift = step if (t_step is not None and t >= t_step) else 0.0
+        rise = t + shift
+        fall = rise + T_REF / 2
+        points += [(rise, 0.0), (rise + edge, vdd), (fall, vdd), (fall + edge, 0.0)]
+        t += T_REF
+    points = [p for p in points if p[0] <= t_stop]
+    body = " ".join(f"{time:.6e} {value:.4g}" for time, value in points)
+    return f"vrefsrc refsrc 0 pwl({body})"
+
+
+def closed_loop_deck(corner, codes, path, wave, t_stop, t_wake, t_step=None, step=0.0):
+    """Whole loop: analog top on transistors, guelo_ctrl co-simulated behind kit buffers."""
+    vdd = corner.vdd
+    kit = "vssd vssd vddd vddd"
+    lines = deck_head(corner, "* Guelo closed loop on transistors with co-simulated logic")
+    lines += [
+        "* SUPPLIES: analog blocks and divider on vdda, logic-side kit cells on vddd",
+        f"vdda vdda 0 {vdd}",
+        f"vddd vddd 0 {vdd}",
+        "vssd vssd 0 0",
+        "",
+        "* REFERENCE through a real source impedance and kit inverters",
+        reference_pwl(vdd, t_stop, t_step, step),
+        "rrefsrc refsrc refr 200",
+        f"xrefinv1 refr {kit} refb sky130_fd_sc_hd__inv_2",
+        f"xrefinv2 refb {kit} ref sky130_fd_sc_hd__inv_4",
+        "",
+        "* ANALOG TOP",
+        "xtop vdda 0 ref osc_en div_en pump_en div_restart pfd_rst lsi_preset_acq force_up force_dn",
+        "+ band0 band1 band2 band3 band4 band5",
+        "+ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9",
+        "+ gain0 gain1 gain2 n0 n1 n2 n3 n4",
+        "+ clk_out fdiv late gear up dn guelo_analog",
+        "cclk clk_out 0 50f",
+        "",
+        "* ANALOG TO DIGITAL: each line ends on a kit buffer input",
+    ]
+    for signal in ["ref", "late", "gear", "fdiv"]:
+        lines.append(f"xin_{signal} {signal} {kit} {signal}_k sky130_fd_sc_hd__buf_2")
+    lines += [
+        "ain [ref_k late_k gear_k fdiv_k] [ref_d late_d gear_d fdiv_d] to_digital",
+        f".model to_digital adc_bridge (in_low = {0.35 * vdd:.3f} in_high = {0.65 * vdd:.3f}"
+        " rise_delay = 1p fall_delay = 1p)",
+        "",
+        "* BENCH CONTROLS: reset, standby and held codes",
+        f"vrstn rstn_a 0 pwl(0 0 5n 0 5.05n {vdd})",
+        f"vstandby standby_a 0 pwl(0 {vdd} {t_wake:.6e} {vdd} {t_wake + 50e-12:.6e} 0)",
+        "actl [rstn_a standby_a] [rst_n standby] to_digital",
+        "aone one logic_one",
+        "azero zero logic_zero",
+        ".model logic_one d_pullup",
+        ".model logic_zero d_pulldown",
+    ]
+    fixed = {"enable": 1, "load": 1}
+    fixed.update(dict(bits("band_in", codes.band, 6)))
+    fixed.update(dict(bits("fine_in", codes.fine, 10)))
+    fixed.update(dict(bits("gain_in", codes.gain, 3)))
+    fixed.update(dict(bits("n_in", codes.n, 5)))
+    inputs = [("one" if fixed[name] else "zero") if name in fixed else name for name in COSIM_INPUTS]
+    lines += [
+        "",
+        "* LOGIC",
+        f"acore [{' '.join(inputs)}]",
+        f"+ [{' '.join(COSIM_OUTPUTS)}] guelo_ctrl",
+        f'.model guelo_ctrl d_cosim simulation="{COSIM}"',
+        "",
+        "* DIGITAL TO ANALOG: each line leaves through a kit buffer",
+        f"aout [{' '.join(name + '_d' for name in ANALOG_CONTROLS)}]",
+        f"+ [{' '.join(name + '_b' for name in ANALOG_CONTROLS)}] to_analog",
+        f"astatus [{' '.join(name + '_d' for name in STATUS)}] [{' '.join(STATUS)}] to_analog",
+        f".model to_analog dac_bridge (out_low = 0 out_high = {vdd} out_undef = {vdd / 2}"
+        " input_load = 1f t_rise = 50p t_fall = 50p)",
+    ]
+    for name in ANALOG_CONTROLS:
+        lines.append(f"xbuf_{name} {name}_b {kit} {name} sky130_fd_sc_hd__buf_2")
+    lines += [
+        "",
+        "* PROBES (bench only)",
+        "bfinecode finecode 0 v = " + " + ".join(
+            f"{2 ** i} * (v(fine{i}) > {vdd / 2:.3f})" for i in range(10)),
+        "",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "set numdgt=15",
+        f"tran 10p {t_stop:.6e} 0 {MAX_STEP}",
+        f"wrdata {wave} v(ref) v(fdiv) v(clk_out) v(gear) v(locked) v(gear_sync) v(fine_limit)"
+        " v(finecode) v(xtop.vprop) v(up) v(dn) i(vdda)",
+        ".endc",
+        ".end",
+    ]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+# FIGURES
+
+def read_loop(wave, vdd):
+    data = measure.read_wrdata(wave)
+    t = data["time"]
+    level = vdd / 2
+    return {
+        "t": t,
+        "data": data,
+        "ref": measure.crossings(t, data["v(ref)"], level, "rise"),
+        "fdiv": measure.crossings(t, data["v(fdiv)"], level, "rise"),
+    }
+
+
+def high_at(data, name, time, vdd):
+    return bool(np.interp(time, data["time"], data[name]) > vdd / 2)
+
+
+def loop_errors(run, t_from):
+    """Phase errors from the first divider edge after t_from, with their reference edge times."""
+    fdiv = run["fdiv"][run["fdiv"] > t_from]
+    if fdiv.size < 2:
+        raise BenchError(f"the divider gave {fdiv.size} edges after {t_from * 1e6:.3f} us")
+    ref = run["ref"][run["ref"] > fdiv[0] - T_REF / 2]
+    if ref.size < 2:
+        raise BenchError("no reference edges after the first divider edge")
+    errors, slips = measure.phase_errors(ref, fdiv, t_end=run["t"][-1])
+    return ref, errors, slips
+
+
+def first_high(data, name, t_from, vdd):
+    t = data["time"]
+    above = np.flatnonzero((t > t_from) & (data[name] > vdd / 2))
+    return float(t[above[0]]) if above.size else None
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
