@@ -8,9 +8,9 @@ from guelo import loopbench as lb
 from guelo import measure
 
 TARGET_HZ = 1.0e9
-T_WAKE = 103e-9
-T_STEP = 1.6e-6
-T_STOP = 5.0e-6
+T_WAKE = 63e-9
+T_STEP = 1.0e-6
+T_STOP = 3.8e-6
 STEP = 1e-9
 SPUR_WINDOW = 40 * lb.T_REF
 
@@ -18,8 +18,12 @@ SPUR_WINDOW = 40 * lb.T_REF
 def main():
     corner = lb.Corner.from_env()
     codes, cpu = lb.find_codes(corner, TARGET_HZ)
+    codes.gain, raw_gain, trim_cpu = lb.trim_gain(corner, codes)
+    cpu += trim_cpu
+    print(f"trim_raw_gain = {raw_gain:.4f}")
     print(f"preset_band = {codes.band}")
     print(f"preset_fine = {codes.fine}")
+    print(f"preset_gain = {codes.gain}")
 
     deck = corner.workdir / "loop.sp"
     wave = corner.workdir / "loop.dat"

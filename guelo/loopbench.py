@@ -19,6 +19,7 @@ ANALOG_TOP = ROOT / "netlist/guelo_analog.spice"
 F_REF = 50e6
 T_REF = 1 / F_REF
 MAX_STEP = 20e-12
+SEARCH_TOLERANCE = 2e-3
 
 
 class BenchError(RuntimeError):
@@ -79,13 +80,16 @@ def run_ngspice(deck, workdir, timeout_s=3600):
     text = log.read_text(errors="replace")
     fatal = [line for line in text.splitlines()
              if re.match(r"\s*(Error|ERROR)\b", line) or "simulation(s) aborted" in line
-             or "Timestep too small" in line]
+             or "Timestep too small" in line or "Cannot open shared library" in line
+             or "failed to load" in line]
     if result.returncode != 0 or fatal:
         raise BenchError(f"ngspice failed on {deck} (exit {result.returncode}): "
                          f"{fatal[:3] if fatal else text[-400:]}")
     return (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
 
 
+# XSPICE bridges force trtol to 1, which roughly triples the time points of a run. Each deck
+# restores the analog default of 7 with xtrtol, because the 20 ps step limit bounds the error.
 def deck_head(corner, title):
     return [
         title,
@@ -99,37 +103,58 @@ def deck_head(corner, title):
 
 # OSCILLATOR CODE SEARCH
 
-def frequency_deck(corner, band, fine, gain, path, wave):
-    """Analog top with the PFD held in reset, so the ring runs open loop at vprop near vcm."""
+RING_LOAD = 3e-15          # divider clock input of the top, on clk_out beside the 50 fF
+RUN = {"ring": (40e-9, 15e-9), "top": (60e-9, 25e-9)}   # stop time, start of the measured edges
+
+
+def frequency_deck(corner, band, fine, gain, path, wave, force=0, scope="top"):
+    """Open-loop frequency at fixed codes. Scope "ring" holds bias, osc and outbuf alone, which is
+    cheap enough for the band search; scope "top" is the whole analog top with the PFD held in
+    reset, and force = +1 or -1 holds the base pump up or down as the gain trim does."""
     vdd = corner.vdd
-    lines = deck_head(corner, "* Guelo open-loop frequency at fixed codes")
+    lines = deck_head(corner, f"* Guelo open-loop frequency at fixed codes ({scope})")
+    values = bits("band", band, 6) + bits("fine", fine, 10)
     lines += [
         f"vdda vdda 0 {vdd}",
-        f"vref ref 0 0",
         f"ven osc_en 0 pwl(0 0 1n 0 1.05n {vdd})",
-        f"vdiven div_en 0 {vdd}",
-        f"vpen pump_en 0 {vdd}",
-        "vrestart div_restart 0 0",
-        f"vpfdrst pfd_rst 0 {vdd}",
-        f"vpre lsi_preset_acq 0 {vdd}",
-        "vfu force_up 0 0",
-        "vfd force_dn 0 0",
     ]
-    values = bits("band", band, 6) + bits("fine", fine, 10) + bits("gain", gain, 3) + bits("n", 20, 5)
+    if scope == "ring":
+        lines += [
+            "xbias vdda 0 ibias_osc ibias_pump ibias_lsi vcm bias",
+            "rpump vdda ibias_pump 100k",
+            "rlsi vdda ibias_lsi 100k",
+            "xosc vprop vcm ibias_osc band0 band1 band2 band3 band4 band5",
+            "+ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 osc_en outp outn vdda 0 osc",
+            "xoutbuf outp outn osc_en clk_out vdda 0 outbuf",
+            f"cdiv clk_out 0 {RING_LOAD}",
+        ]
+    else:
+        values += bits("gain", gain, 3) + bits("n", 20, 5)
+        lines += [
+            "vref ref 0 0",
+            f"vdiven div_en 0 {vdd}",
+            f"vpen pump_en 0 {vdd}",
+            "vrestart div_restart 0 0",
+            f"vpfdrst pfd_rst 0 {vdd}",
+            f"vpre lsi_preset_acq 0 {vdd}",
+            f"vfu force_up 0 {vdd if force > 0 else 0}",
+            f"vfd force_dn 0 {vdd if force < 0 else 0}",
+            "xtop vdda 0 ref osc_en div_en pump_en div_restart pfd_rst lsi_preset_acq force_up force_dn",
+            "+ band0 band1 band2 band3 band4 band5",
+            "+ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9",
+            "+ gain0 gain1 gain2 n0 n1 n2 n3 n4",
+            "+ clk_out fdiv late gear up dn guelo_analog",
+        ]
     lines += [f"v{name} {name} 0 {vdd if bit else 0}" for name, bit in values]
+    t_stop, _ = RUN[scope]
     lines += [
-        "xtop vdda 0 ref osc_en div_en pump_en div_restart pfd_rst lsi_preset_acq force_up force_dn",
-        "+ band0 band1 band2 band3 band4 band5",
-        "+ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9",
-        "+ gain0 gain1 gain2 n0 n1 n2 n3 n4",
-        "+ clk_out fdiv late gear up dn guelo_analog",
         "cclk clk_out 0 50f",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
         "set numdgt=15",
-        f"tran 10p 90n 0 {MAX_STEP}",
+        f"tran 10p {t_stop:.3e} 0 {MAX_STEP}",
         f"wrdata {wave} v(clk_out)",
         ".endc",
         ".end",
@@ -137,64 +162,81 @@ def frequency_deck(corner, band, fine, gain, path, wave):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def open_loop_frequency(corner, band, fine, gain=0, tag="f"):
+def open_loop_frequency(corner, band, fine, gain=0, tag="f", force=0, scope="top"):
     workdir = corner.workdir
-    deck = workdir / f"{tag}_b{band}_f{fine}.sp"
-    wave = workdir / f"{tag}_b{band}_f{fine}.dat"
-    frequency_deck(corner, band, fine, gain, deck, wave)
+    name = f"{tag}_{scope}_b{band}_f{fine}_g{gain}" + {0: "", 1: "_up", -1: "_dn"}[force]
+    deck = workdir / f"{name}.sp"
+    wave = workdir / f"{name}.dat"
+    frequency_deck(corner, band, fine, gain, deck, wave, force, scope)
     cpu = run_ngspice(deck, workdir)
     data = measure.read_wrdata(wave)
     edges = measure.crossings(data["time"], data["v(clk_out)"], corner.vdd / 2, "rise")
-    edges = edges[edges > 30e-9]
-    if len(edges) < 20:
+    edges = edges[edges > RUN[scope][1]]
+    if len(edges) < 8:
         raise BenchError(f"clk_out gave {len(edges)} rising edges at band {band} fine {fine}")
     period = np.polyfit(np.arange(len(edges)), edges, 1)[0]
     return 1 / period, cpu
 
 
+def secant(points, target_hz):
+    """Next fine code from the two measured points nearest the target."""
+    (x0, f0), (x1, f1) = sorted(points, key=lambda p: abs(p[1] - target_hz))[:2]
+    if f1 == f0:
+        return None
+    return int(max(0, min(1023, round(x0 + (target_hz - f0) * (x1 - x0) / (f1 - f0)))))
+
+
 def find_codes(corner, target_hz, gain=0):
-    """Band by bisection at fine 512, then fine by secant steps; returns codes and CPU seconds."""
+    """Band by bisection at fine 512 and fine by secant steps on the ring alone, then one or two
+    secant steps on the whole top; returns the codes and the CPU seconds."""
     cpu_total = 0.0
     cache = {}
 
-    def freq(band, fine):
+    def freq(band, fine, scope):
         nonlocal cpu_total
-        if (band, fine) not in cache:
-            value, cpu = open_loop_frequency(corner, band, fine, gain, "search")
+        if (band, fine, scope) not in cache:
+            value, cpu = open_loop_frequency(corner, band, fine, gain, "search", scope=scope)
             cpu_total += cpu
-            cache[(band, fine)] = value
-        return cache[(band, fine)]
+            cache[(band, fine, scope)] = value
+        return cache[(band, fine, scope)]
 
     low, high = 0, 63
-    if freq(high, 512) < target_hz:
+    if freq(high, 512, "ring") < target_hz:
         low = high
-    elif freq(low, 512) > target_hz:
+    elif freq(low, 512, "ring") > target_hz:
         high = low
     while high - low > 1:
         middle = (low + high) // 2
-        if freq(middle, 512) < target_hz:
+        if freq(middle, 512, "ring") < target_hz:
             low = middle
         else:
             high = middle
-    band = min((low, high), key=lambda b: abs(freq(b, 512) - target_hz))
+    band = min((low, high), key=lambda b: abs(freq(b, 512, "ring") - target_hz))
 
-    points = [(512, freq(band, 512))]
-    other = 0 if points[0][1] > target_hz else 1023
-    points.append((other, freq(band, other)))
-    fine = 512
-    for _ in range(4):
-        (x0, f0), (x1, f1) = sorted(points, key=lambda p: abs(p[1] - target_hz))[:2]
-        if f1 == f0:
+    ring = [(512, freq(band, 512, "ring"))]
+    other = 0 if ring[0][1] > target_hz else 1023
+    ring.append((other, freq(band, other, "ring")))
+    for _ in range(2):
+        fine = secant(ring, target_hz)
+        if fine is None or any(fine == x for x, _ in ring):
             break
-        fine = int(round(x0 + (target_hz - f0) * (x1 - x0) / (f1 - f0)))
-        fine = max(0, min(1023, fine))
-        if any(fine == x for x, _ in points):
+        ring.append((fine, freq(band, fine, "ring")))
+    fine = min(ring, key=lambda p: abs(p[1] - target_hz))[0]
+    slope = (ring[1][1] - ring[0][1]) / (ring[1][0] - ring[0][0])
+
+    top = [(fine, freq(band, fine, "top"))]
+    for _ in range(2):
+        step = int(round((target_hz - top[-1][1]) / slope))
+        if step == 0:
             break
-        points.append((fine, freq(band, fine)))
-        lsb = abs(f1 - f0) / max(1, abs(x1 - x0))
-        if abs(points[-1][1] - target_hz) < 2 * lsb:
+        fine = max(0, min(1023, top[-1][0] + step))
+        if any(fine == x for x, _ in top):
             break
-    fine, measured = min(points, key=lambda p: abs(p[1] - target_hz))
+        top.append((fine, freq(band, fine, "top")))
+    fine, measured = min(top, key=lambda p: abs(p[1] - target_hz))
+    if abs(measured / target_hz - 1) > SEARCH_TOLERANCE:
+        raise BenchError(f"no code reaches {target_hz / 1e6:.1f} MHz: best {measured / 1e6:.2f} MHz "
+                         f"at band {band} fine {fine}")
     return Codes(band=band, fine=fine, gain=gain, measured_hz=measured,
                  history=sorted(cache.items())), cpu_total
 
@@ -285,7 +327,7 @@ def closed_loop_deck(corner, codes, path, wave, t_stop, t_wake, t_step=None, ste
         "* LOGIC",
         f"acore [{' '.join(inputs)}]",
         f"+ [{' '.join(COSIM_OUTPUTS)}] guelo_ctrl",
-        f'.model guelo_ctrl d_cosim simulation="{COSIM}"',
+        f'.model guelo_ctrl d_cosim simulation="{COSIM}" delay=100p',
         "",
         "* DIGITAL TO ANALOG: each line leaves through a kit buffer",
         f"aout [{' '.join(name + '_d' for name in ANALOG_CONTROLS)}]",
@@ -304,6 +346,7 @@ def closed_loop_deck(corner, codes, path, wave, t_stop, t_wake, t_step=None, ste
         "",
         ".control",
         "set num_threads=1",
+        "set xtrtol=7",
         "set wr_singlescale",
         "set wr_vecnames",
         "set numdgt=15",
@@ -355,3 +398,23 @@ def first_high(data, name, t_from, vdd):
 def print_figures(figures):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+
+
+# GAIN TRIM
+
+TRIM_TARGET = 0.25
+
+
+def trim_gain(corner, codes):
+    """Gain code from the held-pump frequencies at code 0, as the logic's trim will choose it.
+
+    With the base pump held up and then down, (f_up - f_down) / (2 f) = G Ip R, which is
+    proportional to code + 4; the code nearest to G Ip R = 0.25 is returned with the CPU seconds.
+    """
+    f_up, cpu_up = open_loop_frequency(corner, codes.band, codes.fine, 0, "trim", force=1)
+    f_down, cpu_down = open_loop_frequency(corner, codes.band, codes.fine, 0, "trim", force=-1)
+    raw = (f_up - f_down) / (2 * codes.measured_hz)
+    if not raw > 0:
+        raise BenchError(f"held pump gave f_up {f_up / 1e6:.1f} MHz below f_down {f_down / 1e6:.1f} MHz")
+    code = int(np.clip(round(4 * TRIM_TARGET / raw - 4), 0, 7))
+    return code, raw, cpu_up + cpu_down

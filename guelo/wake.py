@@ -8,17 +8,21 @@ from guelo import loopbench as lb
 from guelo import measure
 
 TARGET_HZ = 1.0e9
-T_WAKE = 303e-9
-T_RUN = 4.8e-6
+T_WAKE = 63e-9
+T_RUN = 3.5e-6
 POWER_WINDOW = 1.0e-6
 
 
 def main():
     corner = lb.Corner.from_env()
     codes, cpu = lb.find_codes(corner, TARGET_HZ)
+    codes.gain, raw_gain, trim_cpu = lb.trim_gain(corner, codes)
+    cpu += trim_cpu
+    print(f"trim_raw_gain = {raw_gain:.4f}")
     print(f"held_band = {codes.band}")
     print(f"held_fine = {codes.fine}")
     print(f"held_f_mhz = {codes.measured_hz / 1e6:.4f}")
+    print(f"held_gain = {codes.gain}")
 
     deck = corner.workdir / "wake.sp"
     wave = corner.workdir / "wake.dat"

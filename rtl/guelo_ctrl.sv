@@ -1,4 +1,4 @@
-// Digital core of the Guelo PLL: wake sequencer, integral accumulator and lock detect.
+// Wake sequencer, integral accumulator and lock detect of the Guelo PLL.
 
 module guelo_ctrl #(
     parameter int KI_TRACK_SHIFT = 0,   // tracking Ki is 2**shift sixteenths of a fine LSB
@@ -73,41 +73,45 @@ module guelo_ctrl #(
 
   // WAKE SEQUENCE
   logic active;
-  logic sleep;
+  logic awake;
   logic div_run;
-  logic pfd_hold;
+  logic pfd_free;
   logic closed;
+  /* verilator lint_off UNUSEDSIGNAL */
   logic fdiv_seen;
+  /* verilator lint_on UNUSEDSIGNAL */
 
   assign active = enable & ~standby;
 
+  // Every sequencer flop resets to 0 and 0 is the safe state, so a simulator
+  // that starts from zeros without a reset edge still holds the analog blocks off.
   always_ff @(posedge ref_clk or negedge reset_n)
     if (!reset_n) begin
-      sleep   <= 1'b1;
+      awake   <= 1'b0;
       div_run <= 1'b0;
       closed  <= 1'b0;
     end else begin
-      sleep   <= ~active;
-      div_run <= active & ~sleep;
+      awake   <= active;
+      div_run <= active & awake;  // ring runs a cycle before the restart
       closed  <= active & ~pfd_rst;
     end
 
   // Released on the falling edge after the divider restart, so the PFD never
   // pairs the first divider edge with a reference edge from before the wake.
   always_ff @(negedge ref_clk or negedge reset_n)
-    if (!reset_n) pfd_hold <= 1'b1;
-    else pfd_hold <= ~div_run;
+    if (!reset_n) pfd_free <= 1'b0;
+    else pfd_free <= div_run;
 
   // fdiv is sampled only, for the frequency counter to come
   always_ff @(posedge ref_clk or negedge reset_n)
     if (!reset_n) fdiv_seen <= 1'b0;
     else fdiv_seen <= fdiv;
 
-  assign osc_en = ~sleep;
-  assign div_en = ~sleep;
-  assign pump_en = ~sleep;
+  assign osc_en = awake;
+  assign div_en = awake;
+  assign pump_en = awake;
   assign div_restart = ~div_run;
-  assign pfd_rst = pfd_hold | sleep;
+  assign pfd_rst = ~(pfd_free & awake);
   assign lsi_preset_acq = pfd_rst;
   assign force_up = 1'b0;
   assign force_dn = 1'b0;
@@ -139,7 +143,7 @@ module guelo_ctrl #(
       gain       <= 3'd4;
       n          <= 5'd20;
       fine_limit <= 1'b0;
-    end else if (sleep) begin
+    end else if (!awake) begin
       n <= n_in;
       if (load) begin
         acc  <= {fine_in, 4'b1000};

@@ -17,8 +17,8 @@ rlsi vdd ibias_lsi 500k
 
 .subckt pfd ref fdiv rst up upb dn dnb vdd vss
 aref [ref fdiv rst] [dref dfdiv drst] bhv_adc
-aup one dref null dclr null dup dupb bhv_dff
-adn one dfdiv null dclr null ddn ddnb bhv_dff
+aup one dref null dclr dup dupb bhv_dff
+adn one dfdiv null dclr ddn ddnb bhv_dff
 aand [dup ddn] dboth bhv_and
 aor [dboth drst] dclr bhv_or
 aone one pullone
@@ -28,14 +28,14 @@ aout [dup dupb ddn ddnb] [up upb dn dnb] bhv_dac
 
 .subckt bbpd ref fdiv late vdd vss
 ain [ref fdiv] [dref dfdiv] bhv_adc
-aff dfdiv dref null null null dq dlate bhv_dff
+aff dfdiv dref null null dq dlate bhv_dff
 aout [dlate] [late] bhv_dac
 .ends bbpd
 
 * duty above about 2.5% discharges the capacitor, below it charges
 .subckt lsi up dn ref preset_acq ibias gear vdd vss
 bact act vss v = (v(up) > 0.9 || v(dn) > 0.9) ? 1 : 0
-bcap vss cap i = v(act) > 0.5 ? 40e-6 : -1e-6
+bcap vss cap i = v(act) > 0.5 ? -40e-6 : 1e-6
 ccap cap vss 1p
 dhi cap vdd dclamp
 dlo vss cap dclamp
@@ -44,7 +44,7 @@ bpre cap vss i = v(preset_acq) > 0.9 ? 1e-3 * v(cap) : 0
 ain [cap ref preset_acq] [dcap dref dpre] lsi_adc
 .model lsi_adc adc_bridge (in_low = 0.9 in_high = 0.9 rise_delay = 1p fall_delay = 1p)
 arefb dref drefb bhv_inv
-aff dcap drefb null dpre null dgear null bhv_dff
+aff dcap drefb null dpre dgear null bhv_dff
 aout [dgear] [gear] bhv_dac
 .ends lsi
 

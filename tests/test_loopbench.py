@@ -1,0 +1,119 @@
+import re
+
+import numpy as np
+import pytest
+
+from guelo import loopbench as lb
+
+
+def pwl_rising_edges(text):
+    values = [float(x) for x in re.search(r"pwl\((.*)\)", text).group(1).split()]
+    times, volts = values[0::2], values[1::2]
+    return np.array([times[i - 1] for i in range(1, len(times)) if volts[i - 1] == 0 and volts[i] > 0])
+
+
+def test_reference_period_and_first_edge():
+    edges = pwl_rising_edges(lb.reference_pwl(1.8, 200e-9))
+    assert edges[0] == pytest.approx(10e-9)
+    assert np.allclose(np.diff(edges), 20e-9)
+
+
+def test_reference_step_delays_later_edges():
+    plain = pwl_rising_edges(lb.reference_pwl(1.8, 300e-9))
+    stepped = pwl_rising_edges(lb.reference_pwl(1.8, 300e-9, t_step=100e-9, step=1e-9))
+    shift = stepped[: plain.size] - plain[: stepped.size]
+    assert np.allclose(shift[plain[: shift.size] < 100e-9], 0)
+    assert np.allclose(shift[plain[: shift.size] >= 100e-9], 1e-9)
+
+
+def fake_run(lag, t_from=0.0):
+    ref = 10e-9 + 20e-9 * np.arange(50)
+    return {"ref": ref, "fdiv": ref[ref > t_from] + lag, "t": np.array([0.0, 1.1e-6])}
+
+
+@pytest.mark.parametrize("lag", [100e-12, -100e-12])
+def test_loop_errors_sign(lag):
+    ref, errors, slips = lb.loop_errors(fake_run(lag), 0.0)
+    assert np.allclose(errors[np.isfinite(errors)], lag)
+    assert slips == 0
+
+
+def test_loop_errors_start_at_first_divider_edge_after_wake():
+    ref, errors, _ = lb.loop_errors(fake_run(0.0, t_from=300e-9), 300e-9)
+    assert ref[0] > 300e-9 - 10e-9
+
+
+def test_loop_errors_no_divider_fails():
+    run = fake_run(0.0)
+    run["fdiv"] = run["fdiv"][:1]
+    with pytest.raises(lb.BenchError):
+        lb.loop_errors(run, 0.0)
+
+
+def test_levels_and_first_high():
+    data = {"time": np.array([0.0, 1e-6, 2e-6, 3e-6]), "v(gear)": np.array([0.0, 0.0, 1.8, 1.8])}
+    assert not lb.high_at(data, "v(gear)", 0.5e-6, 1.8)
+    assert lb.high_at(data, "v(gear)", 2.5e-6, 1.8)
+    assert lb.first_high(data, "v(gear)", 0.0, 1.8) == pytest.approx(2e-6)
+    assert lb.first_high(data, "v(gear)", 3.5e-6, 1.8) is None
+
+
+def linear_ring(band, fine):
+    return 415e6 + 18e6 * band + 36e3 * fine
+
+
+def ring_and_top(top_offset):
+    def frequency(corner, band, fine, gain=0, tag="f", force=0, scope="top"):
+        return linear_ring(band, fine) * (1 + (top_offset if scope == "top" else 0)), 1.0
+    return frequency
+
+
+@pytest.mark.parametrize("target", [1.0e9, 600e6, 803.3e6])
+@pytest.mark.parametrize("offset", [0.0, 0.004, -0.004])
+def test_code_search_lands_on_target(monkeypatch, target, offset):
+    monkeypatch.setattr(lb, "open_loop_frequency", ring_and_top(offset))
+    codes, cpu = lb.find_codes(None, target)
+    found = linear_ring(codes.band, codes.fine) * (1 + offset)
+    assert abs(found - target) <= 36e3
+    assert codes.measured_hz == pytest.approx(found)
+    assert 128 <= codes.fine <= 895
+    assert cpu > 0
+
+
+def test_code_search_out_of_range_fails(monkeypatch):
+    monkeypatch.setattr(lb, "open_loop_frequency", ring_and_top(0.0))
+    with pytest.raises(lb.BenchError):
+        lb.find_codes(None, 3e9)
+
+
+def test_ngspice_error_fails(tmp_path):
+    deck = tmp_path / "broken.sp"
+    deck.write_text("broken\nr1 a\n.tran 1n 10n\n.end\n")
+    with pytest.raises(lb.BenchError):
+        lb.run_ngspice(deck, tmp_path)
+
+
+def test_missing_signoff_variables_fail(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    with pytest.raises(lb.BenchError):
+        lb.Corner.from_env()
+
+
+def held_pump(raw):
+    def frequency(corner, band, fine, gain=0, tag="f", force=0, scope="top"):
+        return 1e9 * (1 + force * raw), 1.0
+    return frequency
+
+
+@pytest.mark.parametrize("raw, code", [(0.125, 4), (0.25, 0), (0.1, 6), (0.05, 7), (0.5, 0)])
+def test_trim_picks_code_for_quarter_gain(monkeypatch, raw, code):
+    monkeypatch.setattr(lb, "open_loop_frequency", held_pump(raw))
+    found, measured, cpu = lb.trim_gain(None, lb.Codes(band=20, fine=500, measured_hz=1e9))
+    assert found == code
+    assert measured == pytest.approx(raw)
+
+
+def test_trim_with_swapped_pump_fails(monkeypatch):
+    monkeypatch.setattr(lb, "open_loop_frequency", held_pump(-0.125))
+    with pytest.raises(lb.BenchError):
+        lb.trim_gain(None, lb.Codes(band=20, fine=500, measured_hz=1e9))
