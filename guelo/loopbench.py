@@ -66,9 +66,14 @@ def bits(name, value, width):
 
 # NGSPICE
 
+SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set ngbehavior=hsa"]
+
+
 def run_ngspice(deck, workdir, timeout_s=3600):
     """Run one deck in batch mode; return the child's CPU seconds."""
     log = Path(workdir) / (Path(deck).stem + ".log")
+    # the kit's models need HSPICE compatibility, as in signoff's own deck runs
+    (Path(workdir) / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
         result = subprocess.run(
@@ -108,15 +113,18 @@ RUN = {"ring": (40e-9, 15e-9), "top": (60e-9, 25e-9)}   # stop time, start of th
 
 
 def frequency_deck(corner, band, fine, gain, path, wave, force=0, scope="top"):
-    """Open-loop frequency at fixed codes. Scope "ring" holds bias, osc and outbuf alone, which is
-    cheap enough for the band search; scope "top" is the whole analog top with the PFD held in
-    reset, and force = +1 or -1 holds the base pump up or down as the gain trim does."""
+    """Steady open-loop frequency at fixed codes, as a calibrated loop holds it. Scope "ring" holds
+    bias, osc and outbuf alone, which is cheap enough for the band search; scope "top" is the whole
+    analog top with the PFD held in reset, and force = +1 or -1 holds the base pump up or down as
+    the gain trim does."""
     vdd = corner.vdd
     lines = deck_head(corner, f"* Guelo open-loop frequency at fixed codes ({scope})")
     values = bits("band", band, 6) + bits("fine", fine, 10)
     lines += [
         f"vdda vdda 0 {vdd}",
-        f"ven osc_en 0 pwl(0 0 1n 0 1.05n {vdd})",
+        # enabled in the operating point, so every bias starts settled; a 200 ps low pulse on
+        # en then starts the ring, which would otherwise rest at its balanced DC point
+        f"ven osc_en 0 pwl(0 {vdd} 1n {vdd} 1.02n 0 1.2n 0 1.22n {vdd})",
     ]
     if scope == "ring":
         lines += [

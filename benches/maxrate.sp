@@ -1,0 +1,163 @@
+Guelo maxrate bench, ring, outbuf and divider at the highest vprop the pump can drive
+.csparam vddc = {vdd}
+
+* a long up pulse in the acquisition gear saturates the pump sources near vdd - 0.25 V
+.param headroom = 0.25
+
+* SUPPLY AND BIAS
+vsup vdd 0 {vdd}
+xbias vdd 0 bosc bpump blsi vcm bias
+xlpump bpump bpump vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+xllsi blsi blsi vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=2 m=2
+
+* PUMPED VPROP
+vpump vpsrc 0 {vdd - headroom}
+rpump vpsrc vprop 1k
+
+* BAND 63, FINE 1023
+vhigh high 0 {vdd}
+rband0 high band0 1k
+rband1 high band1 1k
+rband2 high band2 1k
+rband3 high band3 1k
+rband4 high band4 1k
+rband5 high band5 1k
+rfine0 high fine0 1k
+rfine1 high fine1 1k
+rfine2 high fine2 1k
+rfine3 high fine3 1k
+rfine4 high fine4 1k
+rfine5 high fine5 1k
+rfine6 high fine6 1k
+rfine7 high fine7 1k
+rfine8 high fine8 1k
+rfine9 high fine9 1k
+
+* ENABLE AND RESTART, 100 ps edges through 1 kohm
+* restart is held for 20 ns because at ss the outbuf coupling needs about 13 ns
+* after en before the divider sees a full-swing clock
+ven ensrc 0 pwl(0 0 0.2n 0 0.3n {vdd})
+ren ensrc en 1k
+vrestart restartsrc 0 pwl(0 {vdd} 20n {vdd} 20.1n 0)
+rrestart restartsrc restart 1k
+
+* DIVIDE RATIO, set in the control block
+vn0 n0src 0 0
+vn1 n1src 0 0
+vn2 n2src 0 0
+vn3 n3src 0 0
+vn4 n4src 0 0
+rn0 n0src n0 1k
+rn1 n1src n1 1k
+rn2 n2src n2 1k
+rn3 n3src n3 1k
+rn4 n4src n4 1k
+
+* RING, BUFFER AND DIVIDER
+xosc vprop vcm bosc band0 band1 band2 band3 band4 band5
++ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9
++ en outp outn vdd 0 osc
+xbuf outp outn en clk vdd 0 outbuf
+xdiv clk n0 n1 n2 n3 n4 en restart fdiv vdd 0 div
+cclk clk 0 50f
+
+.option method=trap
+.control
+set num_threads=1
+
+let ratios = vector(2)
+let ratios[0] = 12
+let ratios[1] = 20
+let fring = vector(2)
+let vpropavg = vector(2)
+let bad = vector(2)
+let periods = vector(2)
+let vhalf = vddc / 2
+let trelease = 20.1e-9
+
+* at least 6 whole fdiv periods, that is 7 edges, even for a ring at 1.6 GHz
+let needed = 7
+let maxedges = 12
+
+let j = 0
+while j < 2
+  let n = ratios[j]
+  let k = 0
+  while k < 5
+    let bit = (floor(n / 2^k) - 2 * floor(n / 2^(k + 1))) * vddc
+    alter vn{$&k} dc = $&bit
+    let k = k + 1
+  end
+  let tstop = trelease + (needed * n + 1) / 1.6e9 + 2e-9
+  tran 20p $&tstop 0 20p
+
+* RING PERIOD
+  let d = v(outp) - v(outn)
+  meas tran tr1 when d=0 rise=1 from=$&trelease
+  meas tran tr2 when d=0 rise=2 from=$&trelease
+  meas tran trl when d=0 rise=LAST
+  let nring = floor((trl - tr1) / (tr2 - tr1) + 0.5)
+  let tring = (trl - tr1) / nring
+  let fring[j] = 1e-6 / tring
+  meas tran vpm avg v(vprop) from=$&trelease to=$&tstop
+  let vpropavg[j] = vpm
+
+* FDIV EDGES, counted on the samples so that no edge measure can fail
+  let high = v(fdiv) gt vhalf
+  let last = length(high) - 1
+  let after = time ge trelease
+  let rising = (high[1,$&last] gt high[0,$&last - 1]) * after[1,$&last]
+  let nedge = floor(mean(rising) * length(rising) + 0.5)
+
+* a missing edge counts as a miscounted period
+  let miss = 0
+  if nedge < needed
+    let miss = needed - nedge
+  end
+  let nuse = nedge
+  if nuse > maxedges
+    let nuse = maxedges
+  end
+
+* FDIV PERIODS AGAINST N RING PERIODS
+  let e = 1
+  while e <= nuse
+    meas tran te{$&e} when v(fdiv)=$&vhalf rise=$&e from=$&trelease
+    let e = e + 1
+  end
+  let e = 2
+  while e <= nuse
+    let p = e - 1
+    let span = te{$&e} - te{$&p}
+    if abs(span - n * tring) > tring / 2
+      let miss = miss + 1
+    end
+    let e = e + 1
+  end
+  let bad[j] = miss
+  let periods[j] = nuse - 1
+  if nuse < 1
+    let periods[j] = 0
+  end
+  let fj = fring[j]
+  echo "ratio $&n: ring $&fj MHz, $&nedge fdiv edges, $&miss miscounted"
+
+  destroy all
+  let j = j + 1
+end
+
+* FIGURES
+let f_max_mhz = fring[0]
+if fring[1] < f_max_mhz
+  let f_max_mhz = fring[1]
+end
+let div_miscount = bad[0] + bad[1]
+let div_periods = periods[0] + periods[1]
+let vprop_v = vpropavg[0]
+echo "f_max_mhz = $&f_max_mhz"
+echo "div_miscount = $&div_miscount"
+echo "div_periods = $&div_periods"
+echo "vprop_v = $&vprop_v"
+rusage time
+.endc
+.end

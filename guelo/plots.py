@@ -1,0 +1,86 @@
+"""Plots of the main job: oscillator tuning curves and the lock transient of the typical wake run."""
+
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+from guelo import loopbench as lb  # noqa: E402
+from guelo import measure  # noqa: E402
+
+DOC = Path(__file__).resolve().parent.parent / "doc"
+
+
+def read_print_table(path, columns):
+    """Rows 'index value value ...' of an ngspice print to a file; raises on a short or garbled table."""
+    rows = []
+    for line in Path(path).read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0].isdigit():
+            if len(fields) != columns + 1:
+                raise ValueError(f"{path}: row '{line.strip()}' does not have {columns} values")
+            rows.append([float(value) for value in fields[1:]])
+    if not rows:
+        raise ValueError(f"{path}: no table rows")
+    table = np.array(rows)
+    if np.any(np.diff(np.array([int(line.split()[0]) for line in Path(path).read_text().splitlines()
+                                if line.split() and line.split()[0].isdigit()])) != 1):
+        raise ValueError(f"{path}: table indices are not consecutive")
+    return table
+
+
+def tuning_curves(sweep, out):
+    table = read_print_table(sweep, 2)
+    bands = np.arange(len(table))
+    figure, axis = plt.subplots(figsize=(6, 4), dpi=100)
+    axis.plot(bands, table[:, 0], ".-", label="fine 0")
+    axis.plot(bands, table[:, 1], ".-", label="fine 1023")
+    axis.axhspan(600, 1000, color="0.9", label="output range")
+    axis.set_xlabel("band code")
+    axis.set_ylabel("frequency (MHz)")
+    axis.set_title("Oscillator bands, schematic, tt (bench osc)")
+    axis.legend()
+    axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(out)
+    plt.close(figure)
+
+
+def lock_transient(wave, out, vdd=1.8, t_wake=0.0):
+    run = lb.read_loop(wave, vdd)
+    data = run["data"]
+    ref, errors, _ = lb.loop_errors(run, t_wake)
+    t = data["time"] * 1e6
+    figure, axes = plt.subplots(3, 1, figsize=(6, 6), dpi=100, sharex=True)
+    axes[0].plot(ref * 1e6, errors * 1e12, ".", markersize=3)
+    axes[0].axhline(200, color="0.6", linestyle="--")
+    axes[0].axhline(-200, color="0.6", linestyle="--")
+    axes[0].set_ylabel("phase error (ps)")
+    axes[1].plot(t, data["v(finecode)"])
+    axes[1].set_ylabel("fine code")
+    axes[2].plot(t, data["v(xtop.vprop)"], label="vprop (V)")
+    axes[2].plot(t, data["v(gear)"] / vdd, label="gear (1 = tracking)")
+    axes[2].plot(t, data["v(locked)"] / vdd, label="locked")
+    axes[2].set_xlabel("time (us)")
+    axes[2].legend(fontsize=7, loc="lower right")
+    axes[0].set_title("Wake from standby, transistors (schematic), tt (bench wake)")
+    for axis in axes:
+        axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(out)
+    plt.close(figure)
+
+
+def main(build):
+    build = Path(build)
+    tuning_curves(build / "guelo.sim.osc/spec/osc/tt/osc_sweep.txt", DOC / "tuning_curves.png")
+    from guelo.wake import T_WAKE
+    lock_transient(build / "guelo.sim.wake/spec/wake/tt/wake.dat", DOC / "lock_transient.png", t_wake=T_WAKE)
+
+
+if __name__ == "__main__":
+    main(sys.argv[1] if len(sys.argv) > 1 else "build/signoff")
