@@ -79,3 +79,59 @@ First review
        core); every transistor bench prints its CPU seconds.
      - ``cpu_s`` of benches ``osc``, ``pump``, ``wake`` and ``loop`` in every
        CI run.
+
+Second review
+-------------
+
+A second reading of the plan worked four more cases. Each one held for the
+plan as written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 26 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - S1
+     - high
+     - A cold start at 125 C leaves the fine code near an end. As the die
+       cools, the ring drifts past the fine range, fine_limit clears lock and
+       no step moves the band, although every row passes at its fixed
+       temperature.
+     - In tracking, a fine code near an end steps the band that way and moves
+       the fine code back by one band step in the same cycle.
+     - Temperature and supply ramps in the model bench, with the band
+       handover in the logic; both come with the logic and the model
+       (pending, ``fine_band_handover``).
+   * - S2
+     - high
+     - At ss a long first up pulse with both pumps on drives the ring past
+       the divider's limit, the divider misses edges, up stays high and the
+       loop latches up.
+     - Ring, outbuf and divider must work together at the highest frequency
+       the pump can drive, at least 1.6 GHz. The fine preset restarts the
+       divider when it closes the loop.
+     - Bench ``maxrate`` (band 63, fine 1023, vprop at the pump's limit,
+       N = 12 and 20) and the project's rows ``ring_divider_max_rate`` and
+       ``ring_max_rate`` at every corner. The restart at the fine preset comes
+       with the sequencer (pending, ``preset_divider_restart``).
+   * - S3
+     - high
+     - The die cools 1% of ring frequency during standby. On wake the
+       integral needs about 22 us to recover the codes, against a relock
+       limit of 2 us.
+     - On wake, a short BBPD-driven search around the held band and fine
+       codes runs before the loop is closed.
+     - A relock case with drifted codes in the model and logic benches
+       (pending, ``wake_drift_search``).
+   * - S4
+     - medium
+     - Entering or leaving standby is a CTRL write, which also writes n, so a
+       wake restarts the band search and takes about 34 us.
+     - Only a write that changes the value of n restarts the search or
+       clears the calibrated flag.
+     - Standby entry and wake through CTRL writes with n unchanged in the
+       logic bench, with the register block (pending, ``ctrl_same_n``).

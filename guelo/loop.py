@@ -7,7 +7,6 @@ import numpy as np
 from guelo import loopbench as lb
 from guelo import measure
 
-TARGET_HZ = 1.0e9
 T_WAKE = 63e-9
 T_STEP = 1.0e-6
 T_STOP = 3.8e-6
@@ -17,33 +16,26 @@ SPUR_WINDOW = 40 * lb.T_REF
 
 def main():
     corner = lb.Corner.from_env()
-    codes, cpu = lb.find_codes(corner, TARGET_HZ)
-    codes.gain, raw_gain, trim_cpu = lb.trim_gain(corner, codes)
-    cpu += trim_cpu
-    print(f"trim_raw_gain = {raw_gain:.4f}")
-    print(f"preset_band = {codes.band}")
-    print(f"preset_fine = {codes.fine}")
-    print(f"preset_gain = {codes.gain}")
+    _, cpu, run = lb.calibrated_run(corner, "loop", T_STOP, T_WAKE, T_STEP, STEP)
+    figures = analyse(run, corner.vdd)
+    figures["cpu_s"] = cpu
+    lb.print_figures(figures)
 
-    deck = corner.workdir / "loop.sp"
-    wave = corner.workdir / "loop.dat"
-    lb.closed_loop_deck(corner, codes, deck, wave, T_STOP, T_WAKE, T_STEP, STEP)
-    cpu += lb.run_ngspice(deck, corner.workdir)
 
-    run = lb.read_loop(wave, corner.vdd)
+def analyse(run, vdd):
     data = run["data"]
     t_end = run["t"][-1]
     ref, errors, slips = lb.loop_errors(run, T_WAKE)
     after = ref >= T_STEP
     valid = errors[after & np.isfinite(errors)]
 
-    locked_flag = lb.high_at(data, "v(locked)", t_end - 1e-9, corner.vdd)
-    tracking_end = lb.high_at(data, "v(gear)", t_end - 1e-9, corner.vdd)
-    tracking_window = lb.high_at(data, "v(gear)", t_end - SPUR_WINDOW, corner.vdd)
+    locked_flag = lb.high_at(data, "v(locked)", t_end - 1e-9, vdd)
+    tracking_end = lb.high_at(data, "v(gear)", t_end - 1e-9, vdd)
+    tracking_window = lb.high_at(data, "v(gear)", t_end - SPUR_WINDOW, vdd)
     steady = measure.settled(valid, 100e-12, count=20, bound=200e-12)
     settle = measure.relock_time(ref[after], errors[after], 200e-12, t0=T_STEP)
 
-    out = measure.crossings(run["t"], data["v(clk_out)"], corner.vdd / 2, "rise")
+    out = measure.crossings(run["t"], data["v(clk_out)"], vdd / 2, "rise")
     out = out[out > t_end - SPUR_WINDOW]
 
     figures = {
@@ -58,8 +50,7 @@ def main():
         figures["spur_dbc"] = measure.spur_dbc(out, lb.F_REF)
     else:
         print("note: the loop was not in the tracking gear over the spur window, so spur_dbc is not printed")
-    figures["cpu_s"] = cpu
-    lb.print_figures(figures)
+    return figures
 
 
 if __name__ == "__main__":

@@ -20,6 +20,7 @@ F_REF = 50e6
 T_REF = 1 / F_REF
 MAX_STEP = 20e-12
 SEARCH_TOLERANCE = 2e-3
+TOP_STEPS = 3
 
 
 class BenchError(RuntimeError):
@@ -66,30 +67,38 @@ def bits(name, value, width):
 
 # NGSPICE
 
+# The kit's poly resistor model overflows a power while gmin stepping searches the operating
+# point; ngspice prints it as an error and goes on to converge, so it fails a run only when no
+# analysis finished.
+BENIGN = re.compile(r"Error: \S+, \S+ out of range for \^")
+
 SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set ngbehavior=hsa"]
 
 
-def run_ngspice(deck, workdir, timeout_s=3600):
+def log_failures(text):
+    """Lines of an ngspice log that void its run."""
+    fatal = [line for line in text.splitlines()
+             if (re.match(r"\s*(Error|ERROR)\b", line) and not BENIGN.search(line))
+             or "simulation(s) aborted" in line or "Timestep too small" in line
+             or "Cannot open shared library" in line or "failed to load" in line]
+    if "No. of Data Rows" not in text:
+        fatal.append("no analysis finished")
+    return fatal
+
+
+def run_ngspice(deck, workdir):
     """Run one deck in batch mode; return the child's CPU seconds."""
     log = Path(workdir) / (Path(deck).stem + ".log")
     # the kit's models need HSPICE compatibility, as in signoff's own deck runs
     (Path(workdir) / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    try:
-        result = subprocess.run(
-            ["ngspice", "-b", str(deck)], cwd=workdir, stdout=log.open("w"),
-            stderr=subprocess.STDOUT, timeout=timeout_s)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"ngspice timed out on {deck}") from None
+    with log.open("w") as output:
+        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=workdir, stdout=output,
+                                stderr=subprocess.STDOUT)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    text = log.read_text(errors="replace")
-    fatal = [line for line in text.splitlines()
-             if re.match(r"\s*(Error|ERROR)\b", line) or "simulation(s) aborted" in line
-             or "Timestep too small" in line or "Cannot open shared library" in line
-             or "failed to load" in line]
+    fatal = log_failures(log.read_text(errors="replace"))
     if result.returncode != 0 or fatal:
-        raise BenchError(f"ngspice failed on {deck} (exit {result.returncode}): "
-                         f"{fatal[:3] if fatal else text[-400:]}")
+        raise BenchError(f"ngspice failed on {deck} (exit {result.returncode}): {fatal[:3]}")
     return (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
 
 
@@ -113,7 +122,7 @@ RUN = {"ring": (40e-9, 15e-9), "top": (60e-9, 25e-9)}   # stop time, start of th
 
 
 def frequency_deck(corner, band, fine, gain, path, wave, force=0, scope="top"):
-    """Steady open-loop frequency at fixed codes, as a calibrated loop holds it. Scope "ring" holds
+    """Open-loop frequency at fixed codes, measured after the ring has settled from en. Scope "ring" holds
     bias, osc and outbuf alone, which is cheap enough for the band search; scope "top" is the whole
     analog top with the PFD held in reset, and force = +1 or -1 holds the base pump up or down as
     the gain trim does."""
@@ -122,9 +131,7 @@ def frequency_deck(corner, band, fine, gain, path, wave, force=0, scope="top"):
     values = bits("band", band, 6) + bits("fine", fine, 10)
     lines += [
         f"vdda vdda 0 {vdd}",
-        # enabled in the operating point, so every bias starts settled; a 200 ps low pulse on
-        # en then starts the ring, which would otherwise rest at its balanced DC point
-        f"ven osc_en 0 pwl(0 {vdd} 1n {vdd} 1.02n 0 1.2n 0 1.22n {vdd})",
+        f"ven osc_en 0 pwl(0 0 1n 0 1.05n {vdd})",
     ]
     if scope == "ring":
         lines += [
@@ -233,12 +240,14 @@ def find_codes(corner, target_hz, gain=0):
     slope = (ring[1][1] - ring[0][1]) / (ring[1][0] - ring[0][0])
 
     top = [(fine, freq(band, fine, "top"))]
-    for _ in range(2):
-        step = int(round((target_hz - top[-1][1]) / slope))
-        if step == 0:
+    for _ in range(TOP_STEPS):
+        if abs(top[-1][1] - target_hz) < 1.5 * abs(slope):
             break
-        fine = max(0, min(1023, top[-1][0] + step))
-        if any(fine == x for x, _ in top):
+        if len(top) == 1:
+            fine = max(0, min(1023, top[0][0] + int(round((target_hz - top[0][1]) / slope))))
+        else:
+            fine = secant(top, target_hz)
+        if fine is None or any(fine == x for x, _ in top):
             break
         top.append((fine, freq(band, fine, "top")))
     fine, measured = min(top, key=lambda p: abs(p[1] - target_hz))
@@ -426,3 +435,16 @@ def trim_gain(corner, codes):
         raise BenchError(f"held pump gave f_up {f_up / 1e6:.1f} MHz below f_down {f_down / 1e6:.1f} MHz")
     code = int(np.clip(round(4 * TRIM_TARGET / raw - 4), 0, 7))
     return code, raw, cpu_up + cpu_down
+
+
+def calibrated_run(corner, name, t_stop, t_wake, t_step=None, step=0.0, target_hz=1.0e9):
+    """Codes and gain trim for the corner, then the closed loop; returns codes, CPU seconds and waveforms."""
+    codes, cpu = find_codes(corner, target_hz)
+    codes.gain, raw_gain, trim_cpu = trim_gain(corner, codes)
+    print_figures({"band": codes.band, "fine": codes.fine, "gain": codes.gain,
+                   "open_loop_mhz": codes.measured_hz / 1e6, "trim_raw_gain": raw_gain})
+    deck = corner.workdir / f"{name}.sp"
+    wave = corner.workdir / f"{name}.dat"
+    closed_loop_deck(corner, codes, deck, wave, t_stop, t_wake, t_step, step)
+    cpu += trim_cpu + run_ngspice(deck, corner.workdir)
+    return codes, cpu, read_loop(wave, corner.vdd)

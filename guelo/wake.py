@@ -7,7 +7,6 @@ import numpy as np
 from guelo import loopbench as lb
 from guelo import measure
 
-TARGET_HZ = 1.0e9
 T_WAKE = 63e-9
 T_RUN = 3.5e-6
 POWER_WINDOW = 1.0e-6
@@ -15,35 +14,26 @@ POWER_WINDOW = 1.0e-6
 
 def main():
     corner = lb.Corner.from_env()
-    codes, cpu = lb.find_codes(corner, TARGET_HZ)
-    codes.gain, raw_gain, trim_cpu = lb.trim_gain(corner, codes)
-    cpu += trim_cpu
-    print(f"trim_raw_gain = {raw_gain:.4f}")
-    print(f"held_band = {codes.band}")
-    print(f"held_fine = {codes.fine}")
-    print(f"held_f_mhz = {codes.measured_hz / 1e6:.4f}")
-    print(f"held_gain = {codes.gain}")
+    _, cpu, run = lb.calibrated_run(corner, "wake", T_WAKE + T_RUN, T_WAKE)
+    figures = analyse(run, corner.vdd)
+    figures["cpu_s"] = cpu
+    lb.print_figures(figures)
 
-    deck = corner.workdir / "wake.sp"
-    wave = corner.workdir / "wake.dat"
-    t_stop = T_WAKE + T_RUN
-    lb.closed_loop_deck(corner, codes, deck, wave, t_stop, T_WAKE)
-    cpu += lb.run_ngspice(deck, corner.workdir)
 
-    run = lb.read_loop(wave, corner.vdd)
+def analyse(run, vdd):
     data = run["data"]
     ref, errors, slips = lb.loop_errors(run, T_WAKE)
     t_end = run["t"][-1]
 
-    gear_at_wake = lb.high_at(data, "v(gear)", T_WAKE + 10e-9, corner.vdd)
-    gear_at_end = lb.high_at(data, "v(gear)", t_end - 1e-9, corner.vdd)
-    t_tracking = lb.first_high(data, "v(gear)", T_WAKE + 10e-9, corner.vdd)
-    t_locked = lb.first_high(data, "v(locked)", T_WAKE, corner.vdd)
-    locked_flag = lb.high_at(data, "v(locked)", t_end - 1e-9, corner.vdd)
+    gear_at_wake = lb.high_at(data, "v(gear)", T_WAKE + 10e-9, vdd)
+    gear_at_end = lb.high_at(data, "v(gear)", t_end - 1e-9, vdd)
+    t_tracking = lb.first_high(data, "v(gear)", T_WAKE + 10e-9, vdd)
+    t_locked = lb.first_high(data, "v(locked)", T_WAKE, vdd)
+    locked_flag = lb.high_at(data, "v(locked)", t_end - 1e-9, vdd)
     valid = errors[np.isfinite(errors)]
     steady = measure.settled(valid, 100e-12, count=20, bound=200e-12)
     relock = measure.relock_time(ref, errors, 200e-12, t0=ref[0])
-    power = measure.mean_power(run["t"], -data["i(vdda)"], corner.vdd, t_end - POWER_WINDOW, t_end)
+    power = measure.mean_power(run["t"], -data["i(vdda)"], vdd, t_end - POWER_WINDOW, t_end)
 
     figures = {
         "first_error_ps": errors[0] * 1e12,
@@ -61,8 +51,7 @@ def main():
     else:
         print("note: the phase error never stayed under 200 ps, so relock_us is not printed")
     figures["power_mw"] = power * 1e3
-    figures["cpu_s"] = cpu
-    lb.print_figures(figures)
+    return figures
 
 
 if __name__ == "__main__":

@@ -117,3 +117,41 @@ def test_trim_with_swapped_pump_fails(monkeypatch):
     monkeypatch.setattr(lb, "open_loop_frequency", held_pump(-0.125))
     with pytest.raises(lb.BenchError):
         lb.trim_gain(None, lb.Codes(band=20, fine=500, measured_hz=1e9))
+
+
+FINISHED = "Initial Transient Solution\nNo. of Data Rows : 2025\n"
+
+
+def test_clean_log_passes():
+    assert lb.log_failures(FINISHED) == []
+
+
+def test_resistor_overflow_while_finding_the_operating_point_passes():
+    log = "Error: 3.32972e+162, 2 out of range for ^\n    in line b.xtop.xosc.xr3.brbody\n" + FINISHED
+    assert lb.log_failures(log) == []
+
+
+@pytest.mark.parametrize("log", [
+    "Error: 3.32972e+162, 2 out of range for ^\n",
+    "Error on line 28\n" + FINISHED,
+    "Instance: acore   Message: d_cosim failed to load simulation binary x.so.\n" + FINISHED,
+    "doAnalyses: TRAN:  Timestep too small\n" + FINISHED,
+    "",
+])
+def test_failed_run_logs_fail(log):
+    assert lb.log_failures(log)
+
+
+def steeper_top(offset, factor):
+    def frequency(corner, band, fine, gain=0, tag="f", force=0, scope="top"):
+        if scope == "ring":
+            return linear_ring(band, fine), 1.0
+        return (linear_ring(band, 512) + factor * 36e3 * (fine - 512)) * (1 + offset), 1.0
+    return frequency
+
+
+@pytest.mark.parametrize("factor", [0.8, 1.25])
+def test_code_search_follows_a_top_slope_unlike_the_ring(monkeypatch, factor):
+    monkeypatch.setattr(lb, "open_loop_frequency", steeper_top(0.0015, factor))
+    codes, _ = lb.find_codes(None, 1.0e9)
+    assert abs(codes.measured_hz - 1.0e9) <= 1.5 * factor * 36e3 * 1.0015

@@ -78,12 +78,14 @@ for bit in range(5):
 
 schematic.section("LOAD BIAS AND ENABLE")
 fet("p", "vb", "vb", "vdd", "vdd", LOAD_WIDTH, LOAD_LENGTH, 1, "load diode, same size as ring loads")
-fet("p", "vb", "en", "vdd", "vdd", 1, 0.15, 1, "standby: loads off")
+fet("n", "vload", "en", "vb", "vss", 4, 0.15, 1, "load gate switch, low R against ring kickback")
+fet("p", "vload", "en", "vdd", "vdd", 1, 0.15, 1, "standby: loads off, vb keeps its bias")
 fet("p", "enb", "en", "vdd", "vdd", 0.84, 0.15, 1, "enable inverter")
 fet("n", "enb", "en", "vss", "vss", 0.42, 0.15, 1, "enable inverter")
 fet("n", "a1", "enb", "vss", "vss", 0.42, 0.15, 1, "standby: park a1 low")
 fet("n", "b1", "vss", "vss", "vss", 0.42, 0.15, 1, "dummy, balances a1")
 schematic.wire_cap("vb", "10f", "wire estimate")
+schematic.wire_cap("vload", "10f", "wire estimate")
 
 # RING
 stages = [("outp", "outn", "a1", "b1"), ("a1", "b1", "a2", "b2"), ("a2", "b2", "outp", "outn")]
@@ -97,8 +99,8 @@ for stage, (in_p, in_n, out_p, out_n) in enumerate(stages):
         fet("n", "esn", "en", "vss", "vss", ENABLE_WIDTH, 0.15, 1, "enable switch, 1.5x input W")
     fet("n", out_p, out_n, "vss", "vss", LATCH_N_WIDTH, INPUT_LENGTH, 1, "NMOS latch, 0.4 of input W")
     fet("n", out_n, out_p, "vss", "vss", LATCH_N_WIDTH, INPUT_LENGTH, 1, "NMOS latch")
-    fet("p", out_p, "vb", "vdd", "vdd", LOAD_WIDTH, LOAD_LENGTH, 1, "load current source sets f, 2x min L")
-    fet("p", out_n, "vb", "vdd", "vdd", LOAD_WIDTH, LOAD_LENGTH, 1, "load current source sets f, 2x min L")
+    fet("p", out_p, "vload", "vdd", "vdd", LOAD_WIDTH, LOAD_LENGTH, 1, "load current source sets f, 2x min L")
+    fet("p", out_n, "vload", "vdd", "vdd", LOAD_WIDTH, LOAD_LENGTH, 1, "load current source sets f, 2x min L")
     fet("p", out_p, out_n, "vdd", "vdd", LATCH_P_WIDTH, LOAD_LENGTH, 1, "weak PMOS latch, small f offset")
     fet("p", out_n, out_p, "vdd", "vdd", LATCH_P_WIDTH, LOAD_LENGTH, 1, "weak PMOS latch")
     schematic.wire_cap(out_p, "3f", "wire estimate")

@@ -1,0 +1,26 @@
+# Whole-loop notes
+
+The wake and loop benches (guelo/wake.py, guelo/loop.py) run the analog top (netlist/guelo_analog.spice) on transistors with guelo_ctrl co-simulated through d_cosim. Every digital-to-analog line leaves the logic through a kit `sky130_fd_sc_hd__buf_2`, and every analog-to-digital line ends on one. The reference comes from a PWL source through 200 ohm and two kit inverters.
+
+Before the closed loop, each bench finds the codes that a calibrated loop would hold at its corner. A band bisection and two secant steps on the fine code run on bias, osc and outbuf alone, then one or two secant steps run on the whole top with the PFD held in reset. The gain code comes from the held-pump frequencies at code 0, as the trim will choose it (G Ip R closest to 0.25). The logic loads these codes in standby through its preset inputs.
+
+## Failures met
+
+### XSPICE bridges slowed every run by about 2.5 times
+- What failed: the first closed-loop deck with behavioural cells took 16 minutes for 4.8 us.
+- Cause: ngspice drops trtol to 1 whenever a deck holds XSPICE devices, so the truncation error test takes far more points than an analog deck.
+- Fix: each deck sets `xtrtol=7`, the analog default. The 20 ps step limit still bounds every step.
+
+### Code search on the whole top was too slow
+- What failed: each frequency point on the whole analog top took about 40 s, so a search of 12 points took 8 minutes.
+- Cause: the pump (113 devices) and the divider (155 devices) cost three times the ring and buffer, although neither changes the open-loop frequency much.
+- Fix: the band bisection runs on bias, osc and outbuf alone, and only the last fine steps and the gain trim run on the whole top.
+
+### Held codes were 1% off in the closed loop
+- What failed: with transistor bias, pump, osc, outbuf and divider (detectors still behavioural), the loop held a static phase error of -690 ps and the integral walked the fine code down at 1/8 code a cycle, so the LSI never left acquisition.
+- Cause: the search measured the ring 30 to 60 ns after en rose, while a bias node inside the oscillator settles for about 500 ns after en. The settled ring ran 1% faster than the searched codes said.
+- Fix: the oscillator now keeps its DAC bias through standby (see the oscillator notes), so the ring reaches its settled frequency within 20 ns of en and the search window, which starts 25 ns after en, reads it. A first fix enabled the oscillator in the operating point instead, but that operating point failed to converge at ff.
+
+### The kit models need HSPICE compatibility
+- What failed: decks run outside signoff printed no compatibility mode, while signoff's own deck runs use `ngbehavior=hsa`.
+- Fix: the benches write the same `.spiceinit` lines into their run folder before every ngspice run.
