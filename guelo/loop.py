@@ -9,7 +9,7 @@ from guelo import measure
 
 T_WAKE = 63e-9
 T_STEP = 1.0e-6
-T_STOP = 3.8e-6
+T_STOP = 4.4e-6
 STEP = 1e-9
 SPUR_WINDOW = 40 * lb.T_REF
 

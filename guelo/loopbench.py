@@ -102,8 +102,17 @@ def run_ngspice(deck, workdir):
     return (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
 
 
+# The whole top's operating point can converge to a state with vcm above the supply, through the
+# pump's dump buffer; these nodes start the Newton search where the circuit sits in operation.
+NODESETS = ["xtop.vcm", "xtop.vprop", "xtop.xpump.dump"]
+
+
 # XSPICE bridges force trtol to 1, which roughly triples the time points of a run. Each deck
 # restores the analog default of 7 with xtrtol, because the 20 ps step limit bounds the error.
+def nodeset_line(vdd):
+    return ".nodeset " + " ".join(f"v({node})={vdd / 2:.4g}" for node in NODESETS)
+
+
 def deck_head(corner, title):
     return [
         title,
@@ -147,7 +156,8 @@ def frequency_deck(corner, band, fine, gain, path, wave, force=0, scope="top"):
         values += bits("gain", gain, 3) + bits("n", 20, 5)
         lines += [
             "vref ref 0 0",
-            f"vdiven div_en 0 {vdd}",
+            nodeset_line(vdd),
+        f"vdiven div_en 0 {vdd}",
             f"vpen pump_en 0 {vdd}",
             "vrestart div_restart 0 0",
             f"vpfdrst pfd_rst 0 {vdd}",
@@ -314,6 +324,7 @@ def closed_loop_deck(corner, codes, path, wave, t_stop, t_wake, t_step=None, ste
         "+ gain0 gain1 gain2 n0 n1 n2 n3 n4",
         "+ clk_out fdiv late gear up dn guelo_analog",
         "cclk clk_out 0 50f",
+        nodeset_line(vdd),
         "",
         "* ANALOG TO DIGITAL: each line ends on a kit buffer input",
     ]

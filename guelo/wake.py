@@ -8,7 +8,7 @@ from guelo import loopbench as lb
 from guelo import measure
 
 T_WAKE = 63e-9
-T_RUN = 3.5e-6
+T_RUN = 4.2e-6
 POWER_WINDOW = 1.0e-6
 
 

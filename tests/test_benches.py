@@ -9,7 +9,7 @@ VDD = 1.8
 def synthetic_run(t_wake, t_stop, error_of, t_gear=1.0e-6, t_locked=3.0e-6, gear_at_start=0.0,
                   supply_ma=2.0):
     """Reference edges every 20 ns and divider edges offset by error_of(t)."""
-    t = np.linspace(0, t_stop, 20001)
+    t = np.arange(0, t_stop + 1e-12, 50e-12)  # commensurate with the 1 ns clock below
     ref = np.arange(10e-9, t_stop - 10e-9, 20e-9)
     fdiv = np.array([edge + error_of(edge) for edge in ref if edge > t_wake + 5e-9])
     gear = np.where(t >= t_gear, VDD, gear_at_start)
