@@ -68,7 +68,7 @@ def test_wake_missing_divider_edges_fail():
 
 def with_clock(run, vdd=VDD):
     t = run["t"]
-    run["data"]["v(clk_out)"] = np.where((t % 1e-9) < 0.5e-9, vdd, 0.0)
+    run["data"]["v(clk_out)"] = vdd / 2 * (1 + np.sin(2 * np.pi * t / 1e-9))
     return run
 
 
