@@ -102,8 +102,9 @@ def run_ngspice(deck, workdir):
     return (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
 
 
-# The whole top's operating point can converge to a state with vcm above the supply, through the
-# pump's dump buffer; these nodes start the Newton search where the circuit sits in operation.
+# With the oscillator off, the whole top's operating point can converge to a state with vcm above
+# the supply, through the pump's dump buffer; these nodes start the Newton search where the
+# circuit sits in operation. The closed-loop decks start in standby and need none.
 NODESETS = ["xtop.vcm", "xtop.vprop", "xtop.xpump.dump"]
 
 
@@ -127,14 +128,19 @@ def deck_head(corner, title):
 # OSCILLATOR CODE SEARCH
 
 RING_LOAD = 3e-15          # divider clock input of the top, on clk_out beside the 50 fF
-RUN = {"ring": (40e-9, 15e-9), "top": (60e-9, 25e-9)}   # stop time, start of the measured edges
+RUN = {"ring": (40e-9, 15e-9), "top": (60e-9, 25e-9), "pump": (600e-9, 450e-9)}   # stop, start of edges
+
+
+def held(on, vdd):
+    """A forced pump line, switched on 1 ns into the run so that the operating point is the idle one."""
+    return f"pwl(0 0 1n 0 1.05n {vdd})" if on else "0"
 
 
 def frequency_deck(corner, band, fine, gain, path, wave, force=0, scope="top"):
     """Open-loop frequency at fixed codes, measured after the ring has settled from en. Scope "ring" holds
-    bias, osc and outbuf alone, which is cheap enough for the band search; scope "top" is the whole
-    analog top with the PFD held in reset, and force = +1 or -1 holds the base pump up or down as
-    the gain trim does."""
+    bias, osc and outbuf alone, which is cheap enough for the band search; scope "pump" adds the
+    pump in the acquisition gear, where force = +1 or -1 holds the base pump up or down as the gain
+    trim does; scope "top" is the whole analog top with the PFD held in reset."""
     vdd = corner.vdd
     lines = deck_head(corner, f"* Guelo open-loop frequency at fixed codes ({scope})")
     values = bits("band", band, 6) + bits("fine", fine, 10)
@@ -152,6 +158,25 @@ def frequency_deck(corner, band, fine, gain, path, wave, force=0, scope="top"):
             "xoutbuf outp outn osc_en clk_out vdda 0 outbuf",
             f"cdiv clk_out 0 {RING_LOAD}",
         ]
+    elif scope == "pump":
+        values += bits("gain", gain, 3)
+        lines += [
+            "xbias vdda 0 ibias_osc ibias_pump ibias_lsi vcm bias",
+            "rlsi vdda ibias_lsi 100k",
+            "* PFD idle, acquisition gear as the trim runs it",
+            f"vup up 0 0",
+            f"vupb upb 0 {vdd}",
+            f"vdn dn 0 0",
+            f"vdnb dnb 0 {vdd}",
+            "vgear gear 0 0",
+            f"vfu force_up 0 {held(force > 0, vdd)}",
+            f"vfd force_dn 0 {held(force < 0, vdd)}",
+            "xpump up upb dn dnb gear gain0 gain1 gain2 force_up force_dn osc_en ibias_pump vprop vdda 0 pump",
+            "xosc vprop vcm ibias_osc band0 band1 band2 band3 band4 band5",
+            "+ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 osc_en outp outn vdda 0 osc",
+            "xoutbuf outp outn osc_en clk_out vdda 0 outbuf",
+            f"cdiv clk_out 0 {RING_LOAD}",
+        ]
     else:
         values += bits("gain", gain, 3) + bits("n", 20, 5)
         lines += [
@@ -162,8 +187,8 @@ def frequency_deck(corner, band, fine, gain, path, wave, force=0, scope="top"):
             "vrestart div_restart 0 0",
             f"vpfdrst pfd_rst 0 {vdd}",
             f"vpre lsi_preset_acq 0 {vdd}",
-            f"vfu force_up 0 {vdd if force > 0 else 0}",
-            f"vfd force_dn 0 {vdd if force < 0 else 0}",
+            f"vfu force_up 0 {held(force > 0, vdd)}",
+            f"vfd force_dn 0 {held(force < 0, vdd)}",
             "xtop vdda 0 ref osc_en div_en pump_en div_restart pfd_rst lsi_preset_acq force_up force_dn",
             "+ band0 band1 band2 band3 band4 band5",
             "+ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9",
@@ -324,7 +349,6 @@ def closed_loop_deck(corner, codes, path, wave, t_stop, t_wake, t_step=None, ste
         "+ gain0 gain1 gain2 n0 n1 n2 n3 n4",
         "+ clk_out fdiv late gear up dn guelo_analog",
         "cclk clk_out 0 50f",
-        nodeset_line(vdd),
         "",
         "* ANALOG TO DIGITAL: each line ends on a kit buffer input",
     ]
@@ -436,11 +460,14 @@ TRIM_TARGET = 0.25
 def trim_gain(corner, codes):
     """Gain code from the held-pump frequencies at code 0, as the logic's trim will choose it.
 
+    The ring answers a step of vprop with a slow tail (the DAC mirror gate settles in about
+    150 ns), so the pump is forced 1 ns into a 600 ns run and the frequency is read from 450 ns on.
+
     With the base pump held up and then down, (f_up - f_down) / (2 f) = G Ip R, which is
     proportional to code + 4; the code nearest to G Ip R = 0.25 is returned with the CPU seconds.
     """
-    f_up, cpu_up = open_loop_frequency(corner, codes.band, codes.fine, 0, "trim", force=1)
-    f_down, cpu_down = open_loop_frequency(corner, codes.band, codes.fine, 0, "trim", force=-1)
+    f_up, cpu_up = open_loop_frequency(corner, codes.band, codes.fine, 0, "trim", 1, "pump")
+    f_down, cpu_down = open_loop_frequency(corner, codes.band, codes.fine, 0, "trim", -1, "pump")
     raw = (f_up - f_down) / (2 * codes.measured_hz)
     if not raw > 0:
         raise BenchError(f"held pump gave f_up {f_up / 1e6:.1f} MHz below f_down {f_down / 1e6:.1f} MHz")

@@ -24,3 +24,9 @@ Before the closed loop, each bench finds the codes that a calibrated loop would 
 ### The kit models need HSPICE compatibility
 - What failed: decks run outside signoff printed no compatibility mode, while signoff's own deck runs use `ngbehavior=hsa`.
 - Fix: the benches write the same `.spiceinit` lines into their run folder before every ngspice run.
+
+### The proportional path has a slow pole in the oscillator
+- What failed: with the pump forced up at ss, vprop settled within 40 ns but the ring frequency went on rising for several hundred nanoseconds (1014 MHz at 20 ns, 1045 at 60 ns, 1064 at 90 ns). The gain trim read a third of the true gain and picked code 7. In the closed loop at ff the phase error rang for about 1.5 us after the wake.
+- Cause: the VCR modulates the reference current of the DAC mirror, whose gate carries about 27 pF of unit gates on a 13 uA diode. A step of vprop therefore reaches the ring current with a time constant near 150 ns, a pole near 1 MHz inside a proportional path that should be flat well past the 2 MHz loop bandwidth.
+- Fix in the benches: the trim forces the pump 1 ns into a 600 ns run on bias, pump, osc and outbuf and reads the frequency from 450 ns on, so it reads the settled gain.
+- Fix still open in the oscillator: the proportional current must reach the ring through a node that is fast against the RC pole of 40 MHz, for example by driving the DAC mirror gate from a buffer or by steering a share of the DAC output current at the ring's own bias node. Until then the loop's phase margin is below the plan's.
