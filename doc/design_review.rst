@@ -45,8 +45,9 @@ First review
      - Lock needs 128 cycles in tracking with the fine code inside a span of
        3 codes, away from both ends.
      - The wake run reads ``locked`` from the logic's lock detector
-       (``wake.locked``). The logic bench cases with the noiseless model come
-       with the model (pending).
+       (``wake.locked``). At tt it did not assert, because the fine code
+       was still walking when the run ended (see the loop notes). The logic
+       bench cases with the noiseless model come with the model (pending).
    * - R4
      - high
      - At ss a compressed held-up count makes the trim pick a code that puts
@@ -71,14 +72,17 @@ First review
        edge of ref after the synchronous divider restart.
      - The wake run counts slips from the first divider edge
        (``wake.slips``, row ``gear_slips_transistor``) and prints the first
-       phase error (``wake.first_error_ps``).
+       phase error (``wake.first_error_ps``). At tt it gave 0 slips and a
+       first error of -912 ps.
    * - R7
      - medium
      - The transistor runs could overrun the 30-minute CI aim.
      - CPU budgets per run (loop and wake 15 minutes, osc 3 minutes on one
        core); every transistor bench prints its CPU seconds.
-     - ``cpu_s`` of benches ``osc``, ``pump``, ``wake`` and ``loop`` in every
-       CI run.
+     - ``cpu_s`` of benches ``osc``, ``pump``, ``maxrate``, ``wake`` and
+       ``loop`` in every CI run. The budgets of the deck benches hold (osc
+       128 to 162 s), but each whole-loop run takes 3070 to 4123 s, over its
+       15 minutes. This is not met yet.
 
 Second review
 -------------

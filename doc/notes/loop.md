@@ -30,3 +30,16 @@ Before the closed loop, each bench finds the codes that a calibrated loop would 
 - Cause: the VCR modulates the reference current of the DAC mirror, whose gate carries about 27 pF of unit gates on a 13 uA diode. A step of vprop therefore reaches the ring current with a time constant near 150 ns, a pole near 1 MHz inside a proportional path that should be flat well past the 2 MHz loop bandwidth.
 - Fix in the benches: the trim forces the pump 1 ns into a 600 ns run on bias, pump, osc and outbuf and reads the frequency from 450 ns on, so it reads the settled gain.
 - Fix still open in the oscillator: the proportional current must reach the ring through a node that is fast against the RC pole of 40 MHz, for example by driving the DAC mirror gate from a buffer or by steering a share of the DAC output current at the ring's own bias node. Until then the loop's phase margin is below the plan's.
+
+### Lock detect did not assert in the wake run (open)
+- What failed: in the CI wake run at tt the phase error settled to -56 ps and the LSI moved to tracking at 1.8 us after the wake, but `locked` never rose, so `wake.locked` and `loop.locked` at tt read 0.
+- Cause: the fine code was still walking down by one code every 16 cycles (733 to 724 over 2.4 us), so it never stayed inside a span of 3 codes for 128 cycles. The held codes came from the open-loop search at 1000.03 MHz, and the same codes run about 0.07% fast in the closed loop. We measured the ring 0.07% faster with a 5 ps time step than with 20 ps in the open-loop deck, and the closed loop's digital events cut its steps in the same way. The integral at 1/16 code a cycle needs about 18 codes, or 6 us, to take that up.
+- Fix still open: the search must see the closed loop's own conditions, for example a short closed-loop fine preset from the BBPD sign as the sequencer will run it, before the wake run proper.
+
+### Gear glitch at the preset release
+- What was seen: the LSI's gear output went high for a few nanoseconds about 40 ns after the wake, then back to acquisition until 1.8 us. The wake bench's `tracking_at_us` takes the first high sample and so reports 0.04 us, where the lasting change came at 1.8 us. Both the glitch and the figure's rule need a look.
+
+### Whole-loop runs overrun their CPU budget
+- What failed: the wake and loop runs take 3070 to 4123 s of CPU each, against 15 minutes in the plan. A whole CI run took 73 minutes on 8 cores.
+- Cause: about 700 BSIM4 devices (the analog top and 36 kit buffers) at four Newton iterations for each 20 ps step, over 4.3 to 4.5 us of simulated time (the lock detector alone needs 2.56 us of tracking).
+- Status: not met. The run time limit of both benches is 90 minutes. We tried reltol of 2e-3 and 3e-3, bypass, KLU (the operating point failed) and gear integration on a 30 ns deck, and none gained more than a few percent.
