@@ -17,20 +17,19 @@ DOC = Path(__file__).resolve().parent.parent / "doc"
 
 def read_print_table(path, columns):
     """Rows 'index value value ...' of an ngspice print to a file; raises on a short or garbled table."""
-    rows = []
+    indices, rows = [], []
     for line in Path(path).read_text().splitlines():
         fields = line.split()
         if fields and fields[0].isdigit():
             if len(fields) != columns + 1:
                 raise ValueError(f"{path}: row '{line.strip()}' does not have {columns} values")
+            indices.append(int(fields[0]))
             rows.append([float(value) for value in fields[1:]])
     if not rows:
         raise ValueError(f"{path}: no table rows")
-    table = np.array(rows)
-    if np.any(np.diff(np.array([int(line.split()[0]) for line in Path(path).read_text().splitlines()
-                                if line.split() and line.split()[0].isdigit()])) != 1):
+    if indices != list(range(indices[0], indices[0] + len(indices))):
         raise ValueError(f"{path}: table indices are not consecutive")
-    return table
+    return np.array(rows)
 
 
 def tuning_curves(sweep, out):
