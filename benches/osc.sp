@@ -1,10 +1,10 @@
-* osc bench: band sweep, held-pump points, gain and power
+* osc bench: band sweep, held-pump points, gain, step of vprop and power
 .csparam vddc = {vdd}
 
 * SUPPLIES AND BIAS
 vsup vdd 0 {vdd}
 vcm vcm 0 {vdd/2}
-vdv vprop vcm 0
+vdv vprop vcm dc 0 ac 1
 iib ibias 0 20u
 
 * ENABLE, 100 ps edge through 1 kohm
@@ -59,6 +59,9 @@ end
 let b1g = 0
 let b600 = 0
 let tstart = 0
+let vprop_cap_ff = 0
+let prop_tau_ns = 0
+let g_step_per_volt = 0
 
 let j = 0
 while j < njob
@@ -137,6 +140,91 @@ while j < njob
   let j = j + 1
 end
 
+* VPROP CAPACITANCE
+ac lin 1 1meg 1meg
+let vprop_cap_ff = -imag(i(vdv)) / (2 * pi * 1e6) * 1e15
+destroy all
+
+* STEP OF VPROP
+* The step job runs last because a PWL on vdv overrides every later dc alter.
+let k = 0
+while k < 6
+  let bit = (floor(b1g / 2^k) - 2 * floor(b1g / 2^(k + 1))) * vddc
+  alter vband{$&k} dc = $&bit
+  let k = k + 1
+end
+let k = 0
+while k < 10
+  let bit = (floor(512 / 2^k) - 2 * floor(512 / 2^(k + 1))) * vddc
+  alter vfine{$&k} dc = $&bit
+  let k = k + 1
+end
+let step_time = 10e-9
+let step_end = 40e-9
+alter @vdv[pwl] = [ 0 0 10n 0 10.02n 0.05 ]
+tran 20p 40n 0 20p
+
+* RISING CROSSINGS
+let d = v(outp) - v(outn)
+let t = time
+let npoint = length(d)
+let crossing = vector(100) * 0
+let ncross = 0
+let i = 1
+while i < npoint
+  if (d[i - 1] < 0) & (d[i] >= 0) & (ncross < 100)
+    let crossing[ncross] = t[i - 1] - d[i - 1] * (t[i] - t[i - 1]) / (d[i] - d[i - 1])
+    let ncross = ncross + 1
+  end
+  let i = i + 1
+end
+
+* SETTLED FREQUENCY BEFORE AND AFTER
+let before_sum = 0
+let before_count = 0
+let after_sum = 0
+let after_count = 0
+let i = 0
+while i < ncross - 1
+  let period_frequency = 1 / (crossing[i + 1] - crossing[i])
+  if (crossing[i] >= 6e-9) & (crossing[i + 1] < step_time)
+    let before_sum = before_sum + period_frequency
+    let before_count = before_count + 1
+  end
+  if crossing[i] >= step_end - 5e-9
+    let after_sum = after_sum + period_frequency
+    let after_count = after_count + 1
+  end
+  let i = i + 1
+end
+let f_before = before_sum / before_count
+let f_after = after_sum / after_count
+
+* TIME TO 63% OF THE CHANGE
+* The period that straddles the step is left out, and the step itself is the first point.
+let previous_time = step_time
+let previous_share = 0
+let t63 = step_end
+let found = 0
+let i = 0
+while i < ncross - 1
+  if (crossing[i] >= step_time) & (found = 0)
+    let share = (1 / (crossing[i + 1] - crossing[i]) - f_before) / (f_after - f_before)
+    let middle = (crossing[i] + crossing[i + 1]) / 2
+    if share >= 0.632
+      let t63 = previous_time + (0.632 - previous_share) * (middle - previous_time) / (share - previous_share)
+      let found = 1
+    else
+      let previous_time = middle
+      let previous_share = share
+    end
+  end
+  let i = i + 1
+end
+let prop_tau_ns = (t63 - step_time) * 1e9
+let g_step_per_volt = ln(f_after / f_before) / 0.05
+destroy all
+
 * FIGURES
 let f0 = vector(64) * 0
 let f1 = vector(64) * 0
@@ -196,6 +284,9 @@ echo "g_per_volt_600 = $&g_per_volt_600"
 echo "power_mw = $&power_mw"
 echo "power_600_mw = $&power_600_mw"
 echo "startup_ns = $&tstart"
+echo "prop_tau_ns = $&prop_tau_ns"
+echo "g_step_per_volt = $&g_step_per_volt"
+echo "vprop_cap_ff = $&vprop_cap_ff"
 print f0 f1 > osc_sweep.txt
 rusage time
 .endc

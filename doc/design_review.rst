@@ -139,3 +139,123 @@ plan as written.
        clears the calibrated flag.
      - Standby entry and wake through CTRL writes with n unchanged in the
        logic bench, with the register block (pending, ``ctrl_same_n``).
+
+Review of the first transistor loop
+-----------------------------------
+
+The first loop landed with every block on transistors and its typical wake
+run never asserted lock. Its netlists, notes and waveforms were read again,
+and the plan was revised where a finding held. Findings of the revised plan
+(P1 to P4) follow in the same table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 26 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - T1
+     - high
+     - The VCR reached the ring current through the band DAC mirror gate
+       (about 27 pF on a 13 uA diode), a pole near 1 MHz inside the
+       proportional path, so the loop kept about 20 degrees of margin and
+       rang for 2 us after the wake.
+     - The VCR reaches the ring current through a fast node, with a time
+       constant of at most 8 ns, and vprop carries at most 160 fF.
+     - Bench ``osc`` prints ``prop_tau_ns`` at every corner (row
+       ``osc_prop_tau``). The settling run's oscillator takes its time
+       constant from the same kind of step on the transistor cell.
+   * - T2
+     - high
+     - With the bias cell in place at ff, 1.71 V, 125 C, band 0 runs at
+       607 MHz against at most 600.
+     - The osc bench runs from the bias cell, and band 0 and band 63 reach
+       570 MHz and 1.1 GHz at the corners and the two crossings.
+     - Not built yet (pending, ``osc_real_bias_range``).
+   * - T3
+     - medium
+     - The trim target set the open-loop crossover at 2 MHz, a closed-loop
+       bandwidth of 2.7 MHz in tracking and 6 MHz in acquisition.
+     - The trim target is G Ip R = 0.175 (dcount = 0.35 M).
+     - The loop benches trim to 0.175 (``trim_raw_gain`` and ``gain``).
+       The model's bandwidth figures come with the model (pending).
+   * - T4
+     - medium
+     - The LSI preset cleared only the latch outputs, so a release while the
+       slave was transparent could show tracking for up to a cycle.
+     - Every latch stage presets to acquisition.
+     - Not built yet (pending, ``lsi_preset_every_stage``). The wake bench
+       prints ``gear_changes``.
+   * - T5
+     - medium
+     - The ring ran for a cycle before the divider release, so the first phase
+       error after wake could reach 2.1 ns at N = 12.
+     - The ring starts from a known state on a known ref edge and the first
+       count absorbs its start-up delay.
+     - The wake bench prints ``first_error_ps`` at N = 20. The runs at N = 12
+       and 16 and the fix are not built yet (pending, ``wake_first_error``).
+   * - T6
+     - high
+     - Each whole-loop run took 51 to 69 CPU minutes, so CI could not finish
+       on a 2-core machine.
+     - The two-run split: a settling run with the oscillator, outbuf and
+       divider behavioural (fitted at the corner by the same script, 100 ps
+       largest step), and an all-transistor run of about 1.1 us started from
+       its codes.
+     - ``cpu_s``, ``cpu_settling_s`` and ``cpu_transistor_s`` of benches
+       ``wake`` and ``loop`` in every CI run.
+   * - T7
+     - high
+     - Held codes from an open-loop search read the ring 0.07% slow against
+       the closed loop, so the fine code still walked when the run ended.
+     - The transistor runs start from the fine code that the settling run's
+       closed loop held, corrected by one open-loop step on the whole top.
+     - ``wake.locked`` and ``loop.locked`` (settling runs), and
+       ``loop.window_error_ps`` (all-transistor run).
+   * - T8
+     - medium
+     - In the first wake run the phase error grew from -0.9 ns to about
+       -6.4 ns before it rang down.
+     - Cause to be found with T1 and T4 in place.
+     - The wake and loop benches print ``peak_error_ps``. The cause is not
+       found yet (pending, ``wake_error_growth``).
+   * - T9
+     - medium
+     - The leaf schematics are grids of devices joined by labels, written by a
+       generator.
+     - Each leaf is drawn with wires and no program writes a schematic.
+     - The oscillator is drawn by hand. The other cells are not redrawn yet
+       (pending, ``schematics_drawn``).
+   * - P1
+     - high
+     - With g at 0.175 and Ki left at 1/16, the margin falls to 43 degrees at
+       N = 12 and 3 ps of phase error.
+     - Ki is 1/32 LSB in tracking and 1/16 in acquisition, with five
+       fractional bits.
+     - rtl/guelo_ctrl.sv. The model's margin rows come with the model
+       (pending).
+   * - P2
+     - medium
+     - A 64-cycle trim count lands up to 17% off at low codes.
+     - The correcting pair counts over 256 cycles from a divider edge.
+     - Comes with the gain trim in the logic (pending, ``logic``).
+   * - P3
+     - high
+     - With only the oscillator and divider behavioural, outbuf still switches
+       at 1 GHz and the settling run costs 24 to 48 minutes.
+     - The settling run models the oscillator, outbuf and divider together
+       (benches/settling_top.spice), and lines into that model leave the
+       logic without a kit buffer.
+     - ``cpu_settling_s`` of the wake and loop benches.
+   * - P4
+     - high
+     - A spur read from a behavioural ring is a model figure, and a ten-cycle
+       transistor run started near lock reads its start-up as spur.
+     - The all-transistor run starts from the settling run's codes with the
+       LSI in tracking, settles for 20 cycles, records the spur window and
+       then the 1 ns step.
+     - ``loop.window_error_ps`` and ``loop.spur_dbc`` from the all-transistor
+       run. The model fault comes with the model (pending).

@@ -15,12 +15,13 @@ ROOT = Path(__file__).resolve().parent.parent
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 COSIM = ROOT / "build/cosim/guelo_ctrl_cosim.so"
 ANALOG_TOP = ROOT / "netlist/guelo_analog.spice"
+SETTLING_TOP = ROOT / "benches/settling_top.spice"
 
 F_REF = 50e6
 T_REF = 1 / F_REF
 MAX_STEP = 20e-12
+SETTLING_STEP = 100e-12
 SEARCH_TOLERANCE = 2e-3
-TOP_STEPS = 3
 
 
 class BenchError(RuntimeError):
@@ -237,60 +238,55 @@ def secant(points, target_hz):
 
 
 def find_codes(corner, target_hz, gain=0):
-    """Band by bisection at fine 512 and fine by secant steps on the ring alone, then one or two
-    secant steps on the whole top; returns the codes and the CPU seconds."""
+    """Band by bisection at fine 512 and fine by secant steps, on bias, osc and outbuf; returns the codes
+    and the CPU seconds."""
     cpu_total = 0.0
     cache = {}
 
-    def freq(band, fine, scope):
+    def freq(band, fine):
         nonlocal cpu_total
-        if (band, fine, scope) not in cache:
-            value, cpu = open_loop_frequency(corner, band, fine, gain, "search", scope=scope)
+        if (band, fine) not in cache:
+            value, cpu = open_loop_frequency(corner, band, fine, gain, "search", scope="ring")
             cpu_total += cpu
-            cache[(band, fine, scope)] = value
-        return cache[(band, fine, scope)]
+            cache[(band, fine)] = value
+        return cache[(band, fine)]
 
     low, high = 0, 63
-    if freq(high, 512, "ring") < target_hz:
+    if freq(high, 512) < target_hz:
         low = high
-    elif freq(low, 512, "ring") > target_hz:
+    elif freq(low, 512) > target_hz:
         high = low
     while high - low > 1:
         middle = (low + high) // 2
-        if freq(middle, 512, "ring") < target_hz:
+        if freq(middle, 512) < target_hz:
             low = middle
         else:
             high = middle
-    band = min((low, high), key=lambda b: abs(freq(b, 512, "ring") - target_hz))
+    band = min((low, high), key=lambda b: abs(freq(b, 512) - target_hz))
 
-    ring = [(512, freq(band, 512, "ring"))]
+    ring = [(512, freq(band, 512))]
     other = 0 if ring[0][1] > target_hz else 1023
-    ring.append((other, freq(band, other, "ring")))
+    ring.append((other, freq(band, other)))
     for _ in range(2):
         fine = secant(ring, target_hz)
         if fine is None or any(fine == x for x, _ in ring):
             break
-        ring.append((fine, freq(band, fine, "ring")))
-    fine = min(ring, key=lambda p: abs(p[1] - target_hz))[0]
-    slope = (ring[1][1] - ring[0][1]) / (ring[1][0] - ring[0][0])
-
-    top = [(fine, freq(band, fine, "top"))]
-    for _ in range(TOP_STEPS):
-        if abs(top[-1][1] - target_hz) < 1.5 * abs(slope):
-            break
-        if len(top) == 1:
-            fine = max(0, min(1023, top[0][0] + int(round((target_hz - top[0][1]) / slope))))
-        else:
-            fine = secant(top, target_hz)
-        if fine is None or any(fine == x for x, _ in top):
-            break
-        top.append((fine, freq(band, fine, "top")))
-    fine, measured = min(top, key=lambda p: abs(p[1] - target_hz))
+        ring.append((fine, freq(band, fine)))
+    fine, measured = min(ring, key=lambda p: abs(p[1] - target_hz))
     if abs(measured / target_hz - 1) > SEARCH_TOLERANCE:
         raise BenchError(f"no code reaches {target_hz / 1e6:.1f} MHz: best {measured / 1e6:.2f} MHz "
                          f"at band {band} fine {fine}")
     return Codes(band=band, fine=fine, gain=gain, measured_hz=measured,
                  history=sorted(cache.items())), cpu_total
+
+
+def correct_fine(corner, codes, fine_step, target_hz):
+    """One open-loop step of the fine code on the whole top, from the fine code's frequency step."""
+    measured, cpu = open_loop_frequency(corner, codes.band, codes.fine, codes.gain, "correct", scope="top")
+    if not fine_step > 0:
+        raise BenchError(f"fine step {fine_step} Hz is not positive")
+    fine = int(np.clip(codes.fine + round((target_hz - measured) / fine_step), 0, 1023))
+    return fine, measured, cpu
 
 
 # CLOSED LOOP
@@ -325,11 +321,32 @@ def reference_pwl(vdd, t_stop, t_step=None, step=0.0, edge=100e-12, first=10e-9)
     return f"vrefsrc refsrc 0 pwl({body})"
 
 
-def closed_loop_deck(corner, codes, path, wave, t_stop, t_wake, t_step=None, step=0.0):
-    """Whole loop: analog top on transistors, guelo_ctrl co-simulated behind kit buffers."""
+# Lines that reach the behavioural oscillator and divider of the settling run, which the bridges may
+# drive directly because no transistor block sits on them.
+MODEL_CONTROLS = {"osc_en", "div_en", "div_restart"} | {f"band{i}" for i in range(6)} \
+    | {f"fine{i}" for i in range(10)} | {f"n{i}" for i in range(5)}
+
+# LSI state at 1% pulse duty, the tracking end, for runs that start in lock
+LSI_TRACKING = {"va": 0.2, "m": 1.0, "s": 0.0}
+
+
+def closed_loop_deck(corner, codes, path, wave, t_stop, t_wake, t_step=None, step=0.0, model=None,
+                     lsi_tracking=False):
+    """Whole loop with guelo_ctrl co-simulated: the analog top on transistors, or with a fitted model
+    (settling.Model) the settling top, whose oscillator, outbuf and divider are behavioural.
+
+    With lsi_tracking the bench holds the LSI preset low and starts its filter and latches in the
+    tracking state, as a loop that has been in lock, in place of the logic's preset at wake."""
     vdd = corner.vdd
     kit = "vssd vssd vddd vddd"
-    lines = deck_head(corner, "* Guelo closed loop on transistors with co-simulated logic")
+    if model is None:
+        lines = deck_head(corner, "* Guelo closed loop on transistors with co-simulated logic")
+        top, max_step, direct = "guelo_analog", MAX_STEP, set()
+    else:
+        lines = deck_head(corner, "* Guelo settling run: behavioural oscillator and divider, co-simulated logic")
+        lines += model.param_lines(vdd) + [f".include {SETTLING_TOP}"]
+        top, max_step, direct = "guelo_settling", SETTLING_STEP, MODEL_CONTROLS
+    preset = "lsi_preset_bench" if lsi_tracking else "lsi_preset_acq"
     lines += [
         "* SUPPLIES: analog blocks and divider on vdda, logic-side kit cells on vddd",
         f"vdda vdda 0 {vdd}",
@@ -343,19 +360,29 @@ def closed_loop_deck(corner, codes, path, wave, t_stop, t_wake, t_step=None, ste
         f"xrefinv2 refb {kit} ref sky130_fd_sc_hd__inv_4",
         "",
         "* ANALOG TOP",
-        "xtop vdda 0 ref osc_en div_en pump_en div_restart pfd_rst lsi_preset_acq force_up force_dn",
+        f"xtop vdda 0 ref osc_en div_en pump_en div_restart pfd_rst {preset} force_up force_dn",
         "+ band0 band1 band2 band3 band4 band5",
         "+ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9",
         "+ gain0 gain1 gain2 n0 n1 n2 n3 n4",
-        "+ clk_out fdiv late gear up dn guelo_analog",
+        f"+ clk_out fdiv late gear up dn {top}",
         "cclk clk_out 0 50f",
-        "",
-        "* ANALOG TO DIGITAL: each line ends on a kit buffer input",
     ]
-    for signal in ["ref", "late", "gear", "fdiv"]:
+    if lsi_tracking:
+        lines += [
+            "",
+            "* LSI STARTED IN TRACKING: preset held low by the bench",
+            f"xbuf_preset zero_a {kit} lsi_preset_bench sky130_fd_sc_hd__buf_2",
+            "vzero zero_a 0 0",
+            ".ic " + " ".join(f"v(xtop.xlsi.{node})={level * vdd if node != 'va' else level:.4g}"
+                              for node, level in LSI_TRACKING.items()),
+        ]
+    sampled = ["ref", "late", "gear"] + ([] if model is not None else ["fdiv"])
+    lines += ["", "* ANALOG TO DIGITAL: each line from a transistor block ends on a kit buffer input"]
+    for signal in sampled:
         lines.append(f"xin_{signal} {signal} {kit} {signal}_k sky130_fd_sc_hd__buf_2")
+    fdiv_in = "fdiv_k" if "fdiv" in sampled else "fdiv"
     lines += [
-        "ain [ref_k late_k gear_k fdiv_k] [ref_d late_d gear_d fdiv_d] to_digital",
+        f"ain [ref_k late_k gear_k {fdiv_in}] [ref_d late_d gear_d fdiv_d] to_digital",
         f".model to_digital adc_bridge (in_low = {0.35 * vdd:.3f} in_high = {0.65 * vdd:.3f}"
         " rise_delay = 1p fall_delay = 1p)",
         "",
@@ -374,21 +401,30 @@ def closed_loop_deck(corner, codes, path, wave, t_stop, t_wake, t_step=None, ste
     fixed.update(dict(bits("gain_in", codes.gain, 3)))
     fixed.update(dict(bits("n_in", codes.n, 5)))
     inputs = [("one" if fixed[name] else "zero") if name in fixed else name for name in COSIM_INPUTS]
+    outputs = [name if not lsi_tracking or name != "lsi_preset_acq_d" else "lsi_preset_unused_d"
+               for name in COSIM_OUTPUTS]
+    buffered = [name for name in ANALOG_CONTROLS if name not in direct
+                and not (lsi_tracking and name == "lsi_preset_acq")]
     lines += [
         "",
         "* LOGIC",
         f"acore [{' '.join(inputs)}]",
-        f"+ [{' '.join(COSIM_OUTPUTS)}] guelo_ctrl",
+        f"+ [{' '.join(outputs)}] guelo_ctrl",
         f'.model guelo_ctrl d_cosim simulation="{COSIM}" delay=100p',
         "",
-        "* DIGITAL TO ANALOG: each line leaves through a kit buffer",
-        f"aout [{' '.join(name + '_d' for name in ANALOG_CONTROLS)}]",
-        f"+ [{' '.join(name + '_b' for name in ANALOG_CONTROLS)}] to_analog",
+        "* DIGITAL TO ANALOG: each line into a transistor block leaves through a kit buffer",
+        f"aout [{' '.join(name + '_d' for name in buffered)}]",
+        f"+ [{' '.join(name + '_b' for name in buffered)}] to_analog",
+    ]
+    if direct:
+        controls = [name for name in ANALOG_CONTROLS if name in direct]
+        lines += [f"amodel [{' '.join(name + '_d' for name in controls)}] [{' '.join(controls)}] to_analog"]
+    lines += [
         f"astatus [{' '.join(name + '_d' for name in STATUS)}] [{' '.join(STATUS)}] to_analog",
         f".model to_analog dac_bridge (out_low = 0 out_high = {vdd} out_undef = {vdd / 2}"
         " input_load = 1f t_rise = 50p t_fall = 50p)",
     ]
-    for name in ANALOG_CONTROLS:
+    for name in buffered:
         lines.append(f"xbuf_{name} {name}_b {kit} {name} sky130_fd_sc_hd__buf_2")
     lines += [
         "",
@@ -402,7 +438,7 @@ def closed_loop_deck(corner, codes, path, wave, t_stop, t_wake, t_step=None, ste
         "set wr_singlescale",
         "set wr_vecnames",
         "set numdgt=15",
-        f"tran 10p {t_stop:.6e} 0 {MAX_STEP}",
+        f"tran 10p {t_stop:.6e} 0 {max_step}",
         f"wrdata {wave} v(ref) v(fdiv) v(clk_out) v(gear) v(locked) v(gear_sync) v(fine_limit)"
         " v(finecode) v(xtop.vprop) v(up) v(dn) i(vdda)",
         ".endc",
@@ -454,35 +490,84 @@ def print_figures(figures):
 
 # GAIN TRIM
 
-TRIM_TARGET = 0.25
+TRIM_TARGET = 0.175
 
 
-def trim_gain(corner, codes):
+def held_pump_deck(corner, codes, path, table):
+    """Operating points of vprop with the base pump held up and then down at gain code 0, in the
+    acquisition gear, into the oscillator's loop resistor."""
+    vdd = corner.vdd
+    lines = deck_head(corner, "* Guelo held-pump vprop at gain code 0")
+    lines += [
+        f"vdda vdda 0 {vdd}",
+        "xbias vdda 0 ibias_osc ibias_pump ibias_lsi vcm bias",
+        "rlsi vdda ibias_lsi 100k",
+        "vup up 0 0",
+        f"vupb upb 0 {vdd}",
+        "vdn dn 0 0",
+        f"vdnb dnb 0 {vdd}",
+        "vgear gear 0 0",
+        "vfu force_up 0 0",
+        "vfd force_dn 0 0",
+        f"ven osc_en 0 {vdd}",
+        "xpump up upb dn dnb gear 0 0 0 force_up force_dn osc_en ibias_pump vprop vdda 0 pump",
+        "xosc vprop vcm ibias_osc band0 band1 band2 band3 band4 band5",
+        "+ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 osc_en outp outn vdda 0 osc",
+        "xoutbuf outp outn osc_en clk_out vdda 0 outbuf",
+    ]
+    values = bits("band", codes.band, 6) + bits("fine", codes.fine, 10)
+    lines += [f"v{name} {name} 0 {vdd if bit else 0}" for name, bit in values]
+    lines += [
+        ".control",
+        "set num_threads=1",
+        f"alter vfu dc = {vdd}",
+        "op",
+        "let held_up = v(vprop) - v(vcm)",
+        f"print held_up > {table}",
+        "alter vfu dc = 0",
+        f"alter vfd dc = {vdd}",
+        "op",
+        "let held_down = v(vprop) - v(vcm)",
+        f"print held_down >> {table}",
+        ".endc",
+        ".end",
+    ]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def held_pump_offsets(corner, codes):
+    """vprop - vcm with the pump held up and down at code 0, and the CPU seconds."""
+    deck = corner.workdir / "trim.sp"
+    table = corner.workdir / "trim.txt"
+    held_pump_deck(corner, codes, deck, table)
+    cpu = run_ngspice(deck, corner.workdir)
+    found = dict(re.findall(r"^(held_up|held_down) = (\S+)\s*$", table.read_text(), re.M))
+    if set(found) != {"held_up", "held_down"}:
+        raise BenchError(f"no held-pump offsets in {table}")
+    return float(found["held_up"]), float(found["held_down"]), cpu
+
+
+def trim_gain(corner, codes, model):
     """Gain code from the held-pump frequencies at code 0, as the logic's trim will choose it.
 
-    The ring answers a step of vprop with a slow tail (the DAC mirror gate settles in about
-    150 ns), so the pump is forced 1 ns into a 600 ns run and the frequency is read from 450 ns on.
-
-    With the base pump held up and then down, (f_up - f_down) / (2 f) = G Ip R, which is
-    proportional to code + 4; the code nearest to G Ip R = 0.25 is returned with the CPU seconds.
-    """
-    f_up, cpu_up = open_loop_frequency(corner, codes.band, codes.fine, 0, "trim", 1, "pump")
-    f_down, cpu_down = open_loop_frequency(corner, codes.band, codes.fine, 0, "trim", -1, "pump")
-    raw = (f_up - f_down) / (2 * codes.measured_hz)
+    The held vprop offsets come from the operating point of bias, pump and osc, and the frequencies
+    from the oscillator curve fitted at the corner. With the base pump held up and then down,
+    (f_up - f_down) / (2 f) = G Ip R, which is proportional to code + 4; the code nearest to
+    G Ip R = TRIM_TARGET is returned with the raw gain and the CPU seconds."""
+    up, down, cpu = held_pump_offsets(corner, codes)
+    f_up = model.frequency(codes.band, codes.fine, up)
+    f_down = model.frequency(codes.band, codes.fine, down)
+    raw = (f_up - f_down) / (2 * model.frequency(codes.band, codes.fine))
     if not raw > 0:
         raise BenchError(f"held pump gave f_up {f_up / 1e6:.1f} MHz below f_down {f_down / 1e6:.1f} MHz")
     code = int(np.clip(round(4 * TRIM_TARGET / raw - 4), 0, 7))
-    return code, raw, cpu_up + cpu_down
+    return code, raw, cpu
 
 
-def calibrated_run(corner, name, t_stop, t_wake, t_step=None, step=0.0, target_hz=1.0e9):
-    """Codes and gain trim for the corner, then the closed loop; returns codes, CPU seconds and waveforms."""
-    codes, cpu = find_codes(corner, target_hz)
-    codes.gain, raw_gain, trim_cpu = trim_gain(corner, codes)
-    print_figures({"band": codes.band, "fine": codes.fine, "gain": codes.gain,
-                   "open_loop_mhz": codes.measured_hz / 1e6, "trim_raw_gain": raw_gain})
+def loop_run(corner, codes, name, t_stop, t_wake, t_step=None, step=0.0, model=None, lsi_tracking=False):
+    """One closed-loop run; returns its CPU seconds and waveforms."""
     deck = corner.workdir / f"{name}.sp"
     wave = corner.workdir / f"{name}.dat"
-    closed_loop_deck(corner, codes, deck, wave, t_stop, t_wake, t_step, step)
-    cpu += trim_cpu + run_ngspice(deck, corner.workdir)
-    return codes, cpu, read_loop(wave, corner.vdd)
+    closed_loop_deck(corner, codes, deck, wave, t_stop, t_wake, t_step, step, model, lsi_tracking)
+    cpu = run_ngspice(deck, corner.workdir)
+    return cpu, read_loop(wave, corner.vdd)

@@ -295,3 +295,37 @@ def mean_power(t, i_supply, vdd, t_from, t_to):
     if power < 0:
         raise ValueError("negative mean power (i_supply must be the current drawn from the supply)")
     return float(power)
+
+
+# COUNTS
+
+def edges_per_period(out_edges, div_edges):
+    """Output edges inside each divider period, between consecutive divider edges.
+
+    An output edge at the same time as a divider edge counts in the period that it opens. Raises
+    ValueError on fewer than two divider edges or on edge lists that do not increase."""
+    out = _increasing("out_edges", out_edges, 1)
+    div = _increasing("div_edges", div_edges, 2)
+    positions = np.searchsorted(out, div, side="left")
+    return np.diff(positions)
+
+
+def level_changes(t, v, level, t_from=None):
+    """Number of crossings of level, both ways, after t_from."""
+    t, v = _waveform(t, v)
+    times = np.concatenate((crossings(t, v, level, "rise"), crossings(t, v, level, "fall")))
+    if t_from is not None:
+        times = times[times > t_from]
+    return int(times.size)
+
+
+def corrects(errors):
+    """1 when a phase error sequence moves toward zero: the last error is smaller in magnitude than
+    half the first and has not crossed to the other side by more than a tenth of it, else 0."""
+    errors = _series("errors", errors, 2)
+    first, last = errors[0], errors[-1]
+    if first == 0:
+        raise ValueError("the first error is zero, so no correction can be read")
+    toward = abs(last) < 0.5 * abs(first)
+    overshoot = np.sign(last) != np.sign(first) and abs(last) > 0.1 * abs(first)
+    return int(toward and not overshoot)

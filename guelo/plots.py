@@ -49,24 +49,29 @@ def tuning_curves(sweep, out):
     plt.close(figure)
 
 
-def lock_transient(wave, out, vdd=1.8, t_wake=0.0):
-    run = lb.read_loop(wave, vdd)
-    data = run["data"]
-    ref, errors, _ = lb.loop_errors(run, t_wake)
-    t = data["time"] * 1e6
+def lock_transient(transistor, settling, out, vdd=1.8, t_wake=0.0):
+    """Phase error, fine code and gear of the wake: the all-transistor run and the settling run."""
     figure, axes = plt.subplots(3, 1, figsize=(6, 6), dpi=100, sharex=True)
-    axes[0].plot(ref * 1e6, errors * 1e12, ".", markersize=3)
+    for wave, label, style in ((settling, "settling run (behavioural osc, outbuf, div)", "-"),
+                               (transistor, "all-transistor run", "-")):
+        run = lb.read_loop(wave, vdd)
+        data = run["data"]
+        ref, errors, _ = lb.loop_errors(run, t_wake)
+        t = (data["time"] - t_wake) * 1e6
+        axes[0].plot((ref - t_wake) * 1e6, errors * 1e12, ".", markersize=3, label=label)
+        axes[1].plot(t, data["v(finecode)"], style, label=label)
+        axes[2].plot(t, data["v(gear)"] / vdd, style, label=f"gear, {label}")
+        if wave == settling:
+            axes[2].plot(t, data["v(locked)"] / vdd, "--", label="locked, settling run")
     axes[0].axhline(200, color="0.6", linestyle="--")
     axes[0].axhline(-200, color="0.6", linestyle="--")
     axes[0].set_ylabel("phase error (ps)")
-    axes[1].plot(t, data["v(finecode)"])
+    axes[0].legend(fontsize=7)
     axes[1].set_ylabel("fine code")
-    axes[2].plot(t, data["v(xtop.vprop)"], label="vprop (V)")
-    axes[2].plot(t, data["v(gear)"] / vdd, label="gear (1 = tracking)")
-    axes[2].plot(t, data["v(locked)"] / vdd, label="locked")
-    axes[2].set_xlabel("time (us)")
+    axes[2].set_ylabel("1 = tracking, locked")
+    axes[2].set_xlabel("time after wake (us)")
     axes[2].legend(fontsize=7, loc="lower right")
-    axes[0].set_title("Wake from standby, transistors (schematic), tt (bench wake)")
+    axes[0].set_title("Wake from standby, schematic, tt (bench wake)")
     for axis in axes:
         axis.grid(alpha=0.3)
     figure.tight_layout()
@@ -78,7 +83,8 @@ def main(build):
     build = Path(build)
     tuning_curves(build / "guelo.sim.osc/spec/osc/tt/osc_sweep.txt", DOC / "tuning_curves.png")
     from guelo.wake import T_WAKE
-    lock_transient(build / "guelo.sim.wake/spec/wake/tt/wake.dat", DOC / "lock_transient.png", t_wake=T_WAKE)
+    folder = build / "guelo.sim.wake/spec/wake/tt"
+    lock_transient(folder / "transistor.dat", folder / "settling.dat", DOC / "lock_transient.png", t_wake=T_WAKE)
 
 
 if __name__ == "__main__":

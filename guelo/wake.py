@@ -1,4 +1,9 @@
-"""Bench wake: the whole transistor loop wakes from held standby codes in acquisition and locks."""
+"""Bench wake: the loop wakes from held standby codes in the acquisition gear and moves to tracking.
+
+The all-transistor run lasts until the gear has moved to tracking and the power window has passed. The
+settling run (oscillator, outbuf and divider behavioural, fitted at the corner) repeats the wake for the
+lock detector.
+"""
 
 import sys
 
@@ -6,51 +11,85 @@ import numpy as np
 
 from guelo import loopbench as lb
 from guelo import measure
+from guelo import settling
 
+TARGET = 1.0e9
 T_WAKE = 63e-9
-T_RUN = 4.2e-6
-POWER_WINDOW = 1.0e-6
+SETTLE_STOP = 3.9e-6
+RUN_STOP = 1.2e-6
+POWER_WINDOW = 100e-9
 
 
 def main():
     corner = lb.Corner.from_env()
-    _, cpu, run = lb.calibrated_run(corner, "wake", T_WAKE + T_RUN, T_WAKE)
-    figures = analyse(run, corner.vdd)
-    figures["cpu_s"] = cpu
+    codes, model, figures, cpu = settling.calibrate(corner, TARGET)
+
+    settle_cpu, settle = lb.loop_run(corner, codes, "settling", SETTLE_STOP, T_WAKE, model=model)
+    figures.update(settling_figures(settle, corner.vdd))
+
+    codes.fine = settling.final_fine(settle)
+    codes.fine, top_hz, correct_cpu = lb.correct_fine(corner, codes, model.fine_step, TARGET)
+    figures.update({"fine_settled": settling.final_fine(settle), "fine": codes.fine,
+                    "top_open_loop_mhz": top_hz / 1e6})
+
+    run_cpu, run = lb.loop_run(corner, codes, "transistor", RUN_STOP, T_WAKE)
+    figures.update(transistor_figures(run, corner.vdd))
+    figures["cpu_settling_s"] = settle_cpu
+    figures["cpu_transistor_s"] = run_cpu
+    figures["cpu_s"] = cpu + settle_cpu + correct_cpu + run_cpu
+    print("note: locked and settling_* come from the settling run (behavioural oscillator, outbuf and divider);"
+          " every other wake figure comes from the all-transistor run")
     lb.print_figures(figures)
 
 
-def analyse(run, vdd):
+def settling_figures(run, vdd):
     data = run["data"]
-    ref, errors, slips = lb.loop_errors(run, T_WAKE)
     t_end = run["t"][-1]
+    _, errors, slips = lb.loop_errors(run, T_WAKE)
+    valid = errors[np.isfinite(errors)]
+    locked_flag = lb.high_at(data, "v(locked)", t_end - 1e-9, vdd)
+    steady = measure.settled(valid, 100e-12, count=20, bound=200e-12)
+    figures = {
+        "locked": int(locked_flag and steady),
+        "settling_slips": slips,
+        "settling_gear_changes": measure.level_changes(data["time"], data["v(gear)"], vdd / 2, T_WAKE + 10e-9),
+    }
+    t_locked = lb.first_high(data, "v(locked)", T_WAKE, vdd)
+    if t_locked is not None:
+        figures["settling_locked_at_us"] = (t_locked - T_WAKE) * 1e6
+    return figures
+
+
+def transistor_figures(run, vdd):
+    data = run["data"]
+    t_end = run["t"][-1]
+    ref, errors, slips = lb.loop_errors(run, T_WAKE)
 
     gear_at_wake = lb.high_at(data, "v(gear)", T_WAKE + 10e-9, vdd)
-    gear_at_end = lb.high_at(data, "v(gear)", t_end - 1e-9, vdd)
-    t_tracking = lb.first_high(data, "v(gear)", T_WAKE + 10e-9, vdd)
-    t_locked = lb.first_high(data, "v(locked)", T_WAKE, vdd)
-    locked_flag = lb.high_at(data, "v(locked)", t_end - 1e-9, vdd)
-    valid = errors[np.isfinite(errors)]
-    steady = measure.settled(valid, 100e-12, count=20, bound=200e-12)
+    gear_at_end = lb.high_at(data, "v(gear)", t_end - POWER_WINDOW, vdd) and \
+        lb.high_at(data, "v(gear)", t_end - 1e-9, vdd)
+    changes = measure.level_changes(data["time"], data["v(gear)"], vdd / 2, T_WAKE + 10e-9)
     relock = measure.relock_time(ref, errors, 200e-12, t0=ref[0])
-    power = measure.mean_power(run["t"], -data["i(vdda)"], vdd, t_end - POWER_WINDOW, t_end)
 
     figures = {
         "first_error_ps": errors[0] * 1e12,
-        "final_error_ps": float(np.mean(valid[-20:])) * 1e12,
+        "peak_error_ps": float(np.nanmax(np.abs(errors[1:]))) * 1e12,
         "slips": slips,
         "gear_tracking": int((not gear_at_wake) and gear_at_end),
-        "locked": int(locked_flag and steady),
+        "gear_changes": changes,
     }
+    t_tracking = lb.first_high(data, "v(gear)", T_WAKE + 10e-9, vdd)
     if t_tracking is not None:
         figures["tracking_at_us"] = (t_tracking - T_WAKE) * 1e6
-    if t_locked is not None:
-        figures["locked_at_us"] = (t_locked - T_WAKE) * 1e6
     if relock is not None:
         figures["relock_us"] = (relock - T_WAKE) * 1e6
     else:
         print("note: the phase error never stayed under 200 ps, so relock_us is not printed")
-    figures["power_mw"] = power * 1e3
+    if gear_at_end:
+        figures["power_mw"] = measure.mean_power(run["t"], -data["i(vdda)"], vdd, t_end - POWER_WINDOW,
+                                                 t_end) * 1e3
+    else:
+        print("note: the loop was not in the tracking gear over the power window, so power_mw is not printed")
     return figures
 
 

@@ -1,7 +1,7 @@
 // Wake sequencer, integral accumulator and lock detect of the Guelo PLL.
 
 module guelo_ctrl #(
-    parameter int KI_TRACK_SHIFT = 0,   // tracking Ki is 2**shift sixteenths of a fine LSB
+    parameter int KI_TRACK_SHIFT = 0,   // tracking Ki is 2**shift 32nds of a fine LSB
     parameter int LOCK_CYCLES    = 128,
     parameter int LOCK_SPAN      = 2,   // largest max - min of fine inside the lock window
     parameter int UNLOCK_CYCLES  = 64,
@@ -46,7 +46,7 @@ module guelo_ctrl #(
     output logic       fine_limit
 );
 
-  localparam int FRAC = 4;
+  localparam int FRAC = 5;
   localparam int ACC_BITS = 10 + FRAC;
   localparam logic [ACC_BITS-1:0] ACC_MAX = '1;
   localparam logic [ACC_BITS:0] KI_TRACK = (ACC_BITS + 1)'(1) << KI_TRACK_SHIFT;
@@ -138,7 +138,7 @@ module guelo_ctrl #(
   // PFD release. The BBPD decision of the edge before it is stale.
   always_ff @(posedge ref_clk or negedge reset_n)
     if (!reset_n) begin
-      acc        <= {10'd512, 4'b1000};
+      acc        <= {10'd512, 5'b10000};
       band       <= 6'd32;
       gain       <= 3'd4;
       n          <= 5'd20;
@@ -146,7 +146,7 @@ module guelo_ctrl #(
     end else if (!awake) begin
       n <= n_in;
       if (load) begin
-        acc  <= {fine_in, 4'b1000};
+        acc  <= {fine_in, 5'b10000};
         band <= band_in;
         gain <= gain_in;
       end

@@ -23,71 +23,114 @@ def decaying(start, tau=0.3e-6, t0=0.0):
 
 
 def test_wake_figures_known_answer():
-    run = synthetic_run(wake.T_WAKE, wake.T_WAKE + wake.T_RUN, decaying(1e-9, t0=wake.T_WAKE))
-    figures = wake.analyse(run, VDD)
-    # 1 ns decaying with 0.3 us reaches 200 ps after 0.3 us x ln 5 = 0.483 us
-    assert figures["relock_us"] == pytest.approx(0.483, abs=0.025)
-    assert figures["first_error_ps"] == pytest.approx(1000 * np.exp(-(run["ref"][run["ref"] > wake.T_WAKE][0]
-                                                                      - wake.T_WAKE) / 0.3e-6), rel=0.02)
+    run = synthetic_run(wake.T_WAKE, wake.RUN_STOP, decaying(1e-9, tau=0.15e-6, t0=wake.T_WAKE), t_gear=0.8e-6)
+    figures = wake.transistor_figures(run, VDD)
+    # 1 ns decaying with 0.15 us reaches 200 ps after 0.15 us x ln 5 = 0.241 us
+    assert figures["relock_us"] == pytest.approx(0.241, abs=0.025)
+    first_edge = run["ref"][run["ref"] > wake.T_WAKE][0]
+    assert figures["first_error_ps"] == pytest.approx(1000 * np.exp(-(first_edge - wake.T_WAKE) / 0.15e-6), rel=0.02)
+    assert figures["peak_error_ps"] == pytest.approx(1000 * np.exp(-(first_edge + 20e-9 - wake.T_WAKE) / 0.15e-6),
+                                                     rel=0.02)
     assert figures["slips"] == 0
     assert figures["gear_tracking"] == 1
-    assert figures["locked"] == 1
+    assert figures["gear_changes"] == 1
     assert figures["power_mw"] == pytest.approx(3.6, rel=1e-3)
-    assert figures["tracking_at_us"] == pytest.approx(1.0e-6 / 1e-6 - wake.T_WAKE * 1e6, abs=0.01)
+    assert figures["tracking_at_us"] == pytest.approx(0.8 - wake.T_WAKE * 1e6, abs=0.01)
 
 
 def test_wake_lag_and_lead_give_opposite_first_errors():
-    lag = wake.analyse(synthetic_run(wake.T_WAKE, 3.6e-6, decaying(1e-9, t0=wake.T_WAKE)), VDD)
-    lead = wake.analyse(synthetic_run(wake.T_WAKE, 3.6e-6, decaying(-1e-9, t0=wake.T_WAKE)), VDD)
+    lag = wake.transistor_figures(synthetic_run(wake.T_WAKE, 1.2e-6, decaying(1e-9, t0=wake.T_WAKE)), VDD)
+    lead = wake.transistor_figures(synthetic_run(wake.T_WAKE, 1.2e-6, decaying(-1e-9, t0=wake.T_WAKE)), VDD)
     assert lag["first_error_ps"] > 0 > lead["first_error_ps"]
 
 
 def test_wake_gear_already_tracking_is_no_gear_change():
-    run = synthetic_run(wake.T_WAKE, 3.6e-6, decaying(1e-9, t0=wake.T_WAKE), gear_at_start=VDD)
-    assert wake.analyse(run, VDD)["gear_tracking"] == 0
+    run = synthetic_run(wake.T_WAKE, 1.2e-6, decaying(1e-9, t0=wake.T_WAKE), gear_at_start=VDD)
+    figures = wake.transistor_figures(run, VDD)
+    assert figures["gear_tracking"] == 0
+
+
+def test_wake_gear_late_has_no_power():
+    run = synthetic_run(wake.T_WAKE, 1.2e-6, decaying(1e-9, t0=wake.T_WAKE), t_gear=1.15e-6)
+    figures = wake.transistor_figures(run, VDD)
+    assert figures["gear_tracking"] == 0
+    assert "power_mw" not in figures
+
+
+def test_wake_settling_lock_known_answer():
+    run = synthetic_run(wake.T_WAKE, wake.SETTLE_STOP, decaying(1e-9, tau=0.15e-6, t0=wake.T_WAKE))
+    figures = wake.settling_figures(run, VDD)
+    assert figures["locked"] == 1
+    assert figures["settling_locked_at_us"] == pytest.approx(3.0 - wake.T_WAKE * 1e6, abs=0.01)
+    assert figures["settling_gear_changes"] == 1
 
 
 def test_wake_without_lock_flag_is_not_locked():
     run = synthetic_run(wake.T_WAKE, 3.6e-6, decaying(1e-9, t0=wake.T_WAKE), t_locked=9e-6)
-    assert wake.analyse(run, VDD)["locked"] == 0
+    assert wake.settling_figures(run, VDD)["locked"] == 0
 
 
 def test_wake_standing_error_is_not_locked_and_has_no_relock():
     run = synthetic_run(wake.T_WAKE, 3.6e-6, lambda time: 600e-12)
-    figures = wake.analyse(run, VDD)
-    assert figures["locked"] == 0
-    assert "relock_us" not in figures
+    assert wake.settling_figures(run, VDD)["locked"] == 0
+    assert "relock_us" not in wake.transistor_figures(run, VDD)
 
 
 def test_wake_missing_divider_edges_fail():
     run = synthetic_run(wake.T_WAKE, 3.6e-6, decaying(1e-9, t0=wake.T_WAKE))
     run["fdiv"] = run["fdiv"][:1]
     with pytest.raises(Exception):
-        wake.analyse(run, VDD)
+        wake.transistor_figures(run, VDD)
 
 
-def with_clock(run, vdd=VDD):
+def with_clock(run, vdd=VDD, ratio=20):
+    """A 1 GHz clock whose every ratio-th rising edge lies on a divider edge."""
     t = run["t"]
-    run["data"]["v(clk_out)"] = vdd / 2 * (1 + np.sin(2 * np.pi * t / 1e-9))
+    run["data"]["v(clk_out)"] = vdd / 2 * (1 + np.sin(2 * np.pi * (t - run["fdiv"][0]) / (20e-9 / ratio)))
     return run
 
 
 def step_error(time):
-    return 1e-9 * np.exp(-(time - loop.T_STEP) / 0.1e-6) if time >= loop.T_STEP else 0.0
+    return -1e-9 * np.exp(-(time - loop.STEP_AT) / 0.1e-6) if time >= loop.STEP_AT else 0.0
 
 
-def test_loop_figures_known_answer():
-    run = with_clock(synthetic_run(loop.T_WAKE, loop.T_STOP, step_error))
-    figures = loop.analyse(run, VDD)
-    assert figures["locked"] == 1
+def transistor_run(error_of=step_error, t_gear=0.0, ratio=20):
+    run = synthetic_run(loop.T_WAKE, loop.STOP, error_of, t_gear=t_gear)
+    return with_clock(run, ratio=ratio)
+
+
+def test_loop_transistor_figures_known_answer():
+    figures = loop.transistor_figures(transistor_run(), VDD)
     assert figures["slips"] == 0
-    assert figures["step_error_ps"] == pytest.approx(1000 * np.exp(-0.1), rel=0.01)  # first edge 10 ns after the step
-    assert figures["settle_us"] == pytest.approx(0.1 * np.log(5), abs=0.025)
+    first_after = 10e-9 + 20e-9 * np.ceil((loop.STEP_AT - 10e-9) / 20e-9)
+    assert figures["step_error_ps"] == pytest.approx(-1000 * np.exp(-(first_after - loop.STEP_AT) / 0.1e-6),
+                                                     rel=0.01)
+    assert figures["step_correction"] == 1
+    assert figures["window_error_ps"] == pytest.approx(0, abs=1e-6)
+    assert figures["div_count_min"] == figures["div_count_max"] == 20
     assert figures["spur_dbc"] < -100
 
 
+def test_loop_growing_step_error_is_no_correction():
+    grows = lambda time: -1e-9 * (1 + (time - loop.STEP_AT) / 0.1e-6) if time >= loop.STEP_AT else 0.0
+    assert loop.transistor_figures(transistor_run(grows), VDD)["step_correction"] == 0
+
+
+def test_loop_window_error_is_read_at_the_window_start():
+    standing = lambda time: 15e-12 if time < loop.STEP_AT else step_error(time)
+    assert loop.transistor_figures(transistor_run(standing), VDD)["window_error_ps"] == pytest.approx(15, rel=1e-6)
+
+
 def test_loop_not_tracking_has_no_spur():
-    run = with_clock(synthetic_run(loop.T_WAKE, loop.T_STOP, step_error, t_gear=9e-6))
-    figures = loop.analyse(run, VDD)
+    figures = loop.transistor_figures(transistor_run(t_gear=9e-6), VDD)
     assert "spur_dbc" not in figures
-    assert figures["locked"] == 0
+
+
+def test_loop_settling_lock_after_step():
+    settle = lambda time: 1e-9 * np.exp(-(time - loop.SETTLE_STEP) / 0.1e-6) if time >= loop.SETTLE_STEP else 0.0
+    run = synthetic_run(loop.T_WAKE, loop.SETTLE_STOP, settle)
+    figures = loop.settling_figures(run, VDD)
+    assert figures["locked"] == 1
+    assert figures["settling_slips"] == 0
+    unlocked = synthetic_run(loop.T_WAKE, loop.SETTLE_STOP, settle, t_locked=9e-6)
+    assert loop.settling_figures(unlocked, VDD)["locked"] == 0

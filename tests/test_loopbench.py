@@ -62,18 +62,19 @@ def linear_ring(band, fine):
     return 415e6 + 18e6 * band + 36e3 * fine
 
 
-def ring_and_top(top_offset):
+def ring(scale=1.0):
     def frequency(corner, band, fine, gain=0, tag="f", force=0, scope="top"):
-        return linear_ring(band, fine) * (1 + (top_offset if scope == "top" else 0)), 1.0
+        assert scope == "ring"
+        return linear_ring(band, fine) * scale, 1.0
     return frequency
 
 
 @pytest.mark.parametrize("target", [1.0e9, 600e6, 803.3e6])
-@pytest.mark.parametrize("offset", [0.0, 0.004, -0.004])
-def test_code_search_lands_on_target(monkeypatch, target, offset):
-    monkeypatch.setattr(lb, "open_loop_frequency", ring_and_top(offset))
+@pytest.mark.parametrize("scale", [1.0, 1.004, 0.996])
+def test_code_search_lands_on_target(monkeypatch, target, scale):
+    monkeypatch.setattr(lb, "open_loop_frequency", ring(scale))
     codes, cpu = lb.find_codes(None, target)
-    found = linear_ring(codes.band, codes.fine) * (1 + offset)
+    found = linear_ring(codes.band, codes.fine) * scale
     assert abs(found - target) <= 36e3
     assert codes.measured_hz == pytest.approx(found)
     assert 128 <= codes.fine <= 895
@@ -81,9 +82,30 @@ def test_code_search_lands_on_target(monkeypatch, target, offset):
 
 
 def test_code_search_out_of_range_fails(monkeypatch):
-    monkeypatch.setattr(lb, "open_loop_frequency", ring_and_top(0.0))
+    monkeypatch.setattr(lb, "open_loop_frequency", ring())
     with pytest.raises(lb.BenchError):
         lb.find_codes(None, 3e9)
+
+
+def top_at(offset_hz):
+    def frequency(corner, band, fine, gain=0, tag="f", force=0, scope="top"):
+        assert scope == "top"
+        return 1.0e9 + offset_hz + 40e3 * (fine - 500), 1.0
+    return frequency
+
+
+@pytest.mark.parametrize("offset, fine", [(0.0, 500), (400e3, 490), (-400e3, 510), (-1.2e6, 530)])
+def test_fine_correction_steps_against_the_offset(monkeypatch, offset, fine):
+    monkeypatch.setattr(lb, "open_loop_frequency", top_at(offset))
+    found, measured, cpu = lb.correct_fine(None, lb.Codes(band=20, fine=500), 40e3, 1.0e9)
+    assert found == fine
+    assert measured == pytest.approx(1.0e9 + offset)
+
+
+def test_fine_correction_with_a_negative_step_fails(monkeypatch):
+    monkeypatch.setattr(lb, "open_loop_frequency", top_at(0.0))
+    with pytest.raises(lb.BenchError):
+        lb.correct_fine(None, lb.Codes(band=20, fine=500), -40e3, 1.0e9)
 
 
 def test_ngspice_error_fails(tmp_path):
@@ -99,24 +121,34 @@ def test_missing_signoff_variables_fail(monkeypatch):
         lb.Corner.from_env()
 
 
-def held_pump(raw):
-    def frequency(corner, band, fine, gain=0, tag="f", force=0, scope="top"):
-        return 1e9 * (1 + force * raw), 1.0
-    return frequency
+class LinearModel:
+    """A ring with ln f = gain x (vprop - vcm), 1 GHz at the centre."""
+
+    def __init__(self, gain):
+        self.gain = gain
+
+    def frequency(self, band, fine, dv=0.0):
+        return 1e9 * np.exp(self.gain * dv)
 
 
-@pytest.mark.parametrize("raw, code", [(0.125, 4), (0.25, 0), (0.1, 6), (0.05, 7), (0.5, 0)])
-def test_trim_picks_code_for_quarter_gain(monkeypatch, raw, code):
-    monkeypatch.setattr(lb, "open_loop_frequency", held_pump(raw))
-    found, measured, cpu = lb.trim_gain(None, lb.Codes(band=20, fine=500, measured_hz=1e9))
+def held_pump(up, down):
+    def offsets(corner, codes):
+        return up, down, 1.0
+    return offsets
+
+
+@pytest.mark.parametrize("gain, code", [(0.7, 4), (1.4, 0), (0.56, 6), (0.5, 7), (2.8, 0), (1.0, 2)])
+def test_trim_picks_code_for_target_gain(monkeypatch, gain, code):
+    monkeypatch.setattr(lb, "held_pump_offsets", held_pump(0.125, -0.125))
+    found, raw, cpu = lb.trim_gain(None, lb.Codes(band=20, fine=500), LinearModel(gain))
     assert found == code
-    assert measured == pytest.approx(raw)
+    assert raw == pytest.approx(np.sinh(gain * 0.125))
 
 
 def test_trim_with_swapped_pump_fails(monkeypatch):
-    monkeypatch.setattr(lb, "open_loop_frequency", held_pump(-0.125))
+    monkeypatch.setattr(lb, "held_pump_offsets", held_pump(-0.125, 0.125))
     with pytest.raises(lb.BenchError):
-        lb.trim_gain(None, lb.Codes(band=20, fine=500, measured_hz=1e9))
+        lb.trim_gain(None, lb.Codes(band=20, fine=500), LinearModel(0.7))
 
 
 FINISHED = "Initial Transient Solution\nNo. of Data Rows : 2025\n"
@@ -140,18 +172,3 @@ def test_resistor_overflow_while_finding_the_operating_point_passes():
 ])
 def test_failed_run_logs_fail(log):
     assert lb.log_failures(log)
-
-
-def steeper_top(offset, factor):
-    def frequency(corner, band, fine, gain=0, tag="f", force=0, scope="top"):
-        if scope == "ring":
-            return linear_ring(band, fine), 1.0
-        return (linear_ring(band, 512) + factor * 36e3 * (fine - 512)) * (1 + offset), 1.0
-    return frequency
-
-
-@pytest.mark.parametrize("factor", [0.8, 1.25])
-def test_code_search_follows_a_top_slope_unlike_the_ring(monkeypatch, factor):
-    monkeypatch.setattr(lb, "open_loop_frequency", steeper_top(0.0015, factor))
-    codes, _ = lb.find_codes(None, 1.0e9)
-    assert abs(codes.measured_hz - 1.0e9) <= 1.5 * factor * 36e3 * 1.0015

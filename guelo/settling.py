@@ -1,0 +1,241 @@
+"""Behavioural oscillator, outbuf and divider for the settling run, fitted to the transistor cells at the corner."""
+
+import re
+from dataclasses import dataclass
+
+import numpy as np
+
+from guelo import loopbench as lb
+from guelo import measure
+
+# held vprop offsets for the curve of ln f against vprop, inside the range the loop drives
+CURVE_OFFSETS = (-0.3, -0.1, 0.1, 0.3)
+FINE_POINTS = (256, 768)
+STEP_OFFSET = 0.05
+STEP_AT = 25e-9
+STEP_RUN = 100e-9
+AC_FREQUENCY = 10e6
+LATENCY = 0.01            # divider cycles from restart to the first edge
+
+
+@dataclass
+class Model:
+    f0: float             # Hz at band0, fine0, vprop = vcm
+    band0: int
+    fine0: int
+    band_step: float      # Hz per band code
+    fine_step: float      # Hz per fine code
+    g1: float             # ln f = g1 dv + g2 dv^2 + g3 dv^3
+    g2: float
+    g3: float
+    tau: float            # s, vprop to ring frequency
+    r: float              # ohm, vprop to vcm
+    c: float              # F, on vprop
+
+    def frequency(self, band, fine, dv=0.0):
+        base = self.f0 + self.band_step * (band - self.band0) + self.fine_step * (fine - self.fine0)
+        return base * np.exp(self.g1 * dv + self.g2 * dv ** 2 + self.g3 * dv ** 3)
+
+    def fine_for(self, band, target_hz):
+        """Fine code that puts the model on target at vprop = vcm."""
+        base = self.f0 + self.band_step * (band - self.band0)
+        return int(np.clip(round(self.fine0 + (target_hz - base) / self.fine_step), 0, 1023))
+
+    def param_lines(self, vdd):
+        values = {
+            "model_vdd": vdd, "model_f0": self.f0, "model_band0": self.band0, "model_fine0": self.fine0,
+            "model_band_step": self.band_step, "model_fine_step": self.fine_step,
+            "model_g1": self.g1, "model_g2": self.g2, "model_g3": self.g3,
+            "model_tau": self.tau, "model_r": self.r, "model_c": self.c,
+            "model_latency_cycles": LATENCY,
+        }
+        return [f".param {name} = {value:.9g}" for name, value in values.items()]
+
+
+# FIT
+
+def curve_coefficients(offsets, frequencies, f_centre):
+    """g1, g2, g3 of ln(f / f_centre) = g1 dv + g2 dv^2 + g3 dv^3, a least-squares fit through the origin."""
+    offsets = np.asarray(offsets, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if offsets.size != frequencies.size or offsets.size < 3:
+        raise ValueError(f"need at least three vprop points, got {offsets.size} and {frequencies.size}")
+    if not (np.all(frequencies > 0) and f_centre > 0):
+        raise ValueError("frequencies must be positive")
+    design = np.column_stack([offsets, offsets ** 2, offsets ** 3])
+    coefficients, *_ = np.linalg.lstsq(design, np.log(frequencies / f_centre), rcond=None)
+    return tuple(float(value) for value in coefficients)
+
+
+def step_time_constant(edges, t_step):
+    """Time constant of the frequency after a step at t_step, from rising-edge times.
+
+    Periods that straddle the step are dropped. The settled frequency is the mean of the last quarter
+    of the periods, and the time constant is read where the change reaches 1 - 1/e of its final value."""
+    edges = measure._increasing("edges", edges, 12)
+    middles = (edges[1:] + edges[:-1]) / 2
+    frequencies = 1 / np.diff(edges)
+    before = frequencies[edges[1:] < t_step]
+    after = edges[:-1] > t_step
+    if before.size < 3 or after.sum() < 8:
+        raise ValueError("too few periods on either side of the step")
+    start = float(np.mean(before[-3:]))
+    times, values = middles[after], frequencies[after]
+    final = float(np.mean(values[-max(2, values.size // 4):]))
+    change = final - start
+    if abs(change) < 1e-4 * start:
+        raise ValueError("the step did not move the frequency")
+    share = (values - start) / change
+    reached = np.flatnonzero(share >= 1 - np.exp(-1))
+    if reached.size == 0:
+        raise ValueError("the frequency never reached 63% of its change")
+    k = reached[0]
+    if k == 0:
+        return max(0.0, float(times[0] - t_step) / 2)
+    t63 = np.interp(1 - np.exp(-1), [share[k - 1], share[k]], [times[k - 1], times[k]])
+    return float(t63 - t_step)
+
+
+def admittance_rc(admittance, frequency):
+    """R and C of a node from its small-signal admittance at one frequency."""
+    admittance = complex(admittance)
+    if not admittance.real > 0 or not admittance.imag > 0:
+        raise ValueError(f"admittance {admittance} is not a resistor in parallel with a capacitor")
+    return 1 / admittance.real, admittance.imag / (2 * np.pi * frequency)
+
+
+# TRANSISTOR BENCHES
+
+def ring_deck(corner, band, fine, path, wave, vprop):
+    """Bias, osc and outbuf with vprop held by a source; vprop is an offset from vcm or a PWL of offsets."""
+    vdd = corner.vdd
+    lines = lb.deck_head(corner, "* Guelo oscillator fit point")
+    lines += [
+        f"vdda vdda 0 {vdd}",
+        f"ven osc_en 0 pwl(0 0 1n 0 1.05n {vdd})",
+        "xbias vdda 0 ibias_osc ibias_pump ibias_lsi vcm bias",
+        "rpump vdda ibias_pump 100k",
+        "rlsi vdda ibias_lsi 100k",
+        f"evprop vprop vcm vset 0 1",
+        f"vset vset 0 {vprop}",
+        "xosc vprop vcm ibias_osc band0 band1 band2 band3 band4 band5",
+        "+ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 osc_en outp outn vdda 0 osc",
+        "xoutbuf outp outn osc_en clk_out vdda 0 outbuf",
+        f"cdiv clk_out 0 {lb.RING_LOAD}",
+        "cclk clk_out 0 50f",
+    ]
+    values = lb.bits("band", band, 6) + lb.bits("fine", fine, 10)
+    lines += [f"v{name} {name} 0 {vdd if bit else 0}" for name, bit in values]
+    return lines
+
+
+def ring_edges(corner, band, fine, name, vprop="0", t_stop=lb.RUN["ring"][0]):
+    workdir = corner.workdir
+    deck, wave = workdir / f"{name}.sp", workdir / f"{name}.dat"
+    lines = ring_deck(corner, band, fine, deck, wave, vprop)
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=15",
+              f"tran 10p {t_stop:.3e} 0 {lb.MAX_STEP}", f"wrdata {wave} v(clk_out)", ".endc", ".end"]
+    deck.write_text("\n".join(lines) + "\n")
+    cpu = lb.run_ngspice(deck, workdir)
+    data = measure.read_wrdata(wave)
+    return measure.crossings(data["time"], data["v(clk_out)"], corner.vdd / 2, "rise"), cpu
+
+
+def edge_frequency(edges, t_from):
+    edges = edges[edges > t_from]
+    if len(edges) < 8:
+        raise lb.BenchError(f"clk_out gave {len(edges)} rising edges after {t_from * 1e9:.0f} ns")
+    return 1 / np.polyfit(np.arange(len(edges)), edges, 1)[0]
+
+
+def vprop_admittance(corner, band, fine):
+    """Small-signal admittance into vprop with the oscillator biased and running codes set."""
+    workdir = corner.workdir
+    deck = workdir / "fit_vprop_ac.sp"
+    table = workdir / "fit_vprop_ac.txt"
+    lines = lb.deck_head(corner, "* Guelo oscillator vprop admittance")
+    lines += [
+        f"vdda vdda 0 {corner.vdd}",
+        f"ven osc_en 0 {corner.vdd}",
+        "xbias vdda 0 ibias_osc ibias_pump ibias_lsi vcm bias",
+        "rpump vdda ibias_pump 100k",
+        "rlsi vdda ibias_lsi 100k",
+        "evprop vprop_s vcm vset 0 1",
+        "vset vset 0 dc 0 ac 1",
+        "vsense vprop_s vprop 0",
+        "xosc vprop vcm ibias_osc band0 band1 band2 band3 band4 band5",
+        "+ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 osc_en outp outn vdda 0 osc",
+    ]
+    values = lb.bits("band", band, 6) + lb.bits("fine", fine, 10)
+    lines += [f"v{name} {name} 0 {corner.vdd if bit else 0}" for name, bit in values]
+    lines += [".control", "set num_threads=1", f"ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}",
+              "let yr = real(i(vsense))", "let yi = imag(i(vsense))",
+              f"print yr yi > {table}", ".endc", ".end"]
+    deck.write_text("\n".join(lines) + "\n")
+    cpu = lb.run_ngspice(deck, workdir)
+    values = dict(re.findall(r"^(yr|yi) = (\S+)\s*$", table.read_text(), re.M))
+    if set(values) != {"yr", "yi"}:
+        raise lb.BenchError(f"no admittance in {table}")
+    return complex(float(values["yr"]), float(values["yi"])), cpu
+
+
+def fit(corner, codes, target_hz):
+    """Fit the behavioural model at the corner around the codes found for the target; returns it and CPU s."""
+    cpu = 0.0
+    band = codes.band
+
+    def frequency(band_code, fine_code, offset, name):
+        nonlocal cpu
+        edges, seconds = ring_edges(corner, band_code, fine_code, name, f"{offset:.4g}")
+        cpu += seconds
+        return edge_frequency(edges, lb.RUN["ring"][1])
+
+    fine_low, fine_high = FINE_POINTS
+    f_low = frequency(band, fine_low, 0.0, "fit_fine_low")
+    f_high = frequency(band, fine_high, 0.0, "fit_fine_high")
+    fine_step = (f_high - f_low) / (fine_high - fine_low)
+    neighbour = band + 1 if band < 63 else band - 1
+    f_neighbour = frequency(neighbour, fine_low, 0.0, "fit_band_next")
+    band_step = (f_neighbour - f_low) / (neighbour - band)
+
+    fine = int(np.clip(round(fine_low + (target_hz - f_low) / fine_step), 0, 1023))
+    f_centre = frequency(band, fine, 0.0, "fit_centre")
+    curve = [frequency(band, fine, offset, f"fit_curve_{index}") for index, offset in enumerate(CURVE_OFFSETS)]
+    g1, g2, g3 = curve_coefficients(CURVE_OFFSETS, curve, f_centre)
+
+    step = f"pwl(0 0 {STEP_AT:.4g} 0 {STEP_AT + 20e-12:.4g} {STEP_OFFSET})"
+    edges, seconds = ring_edges(corner, band, fine, "fit_step", step, STEP_AT + STEP_RUN)
+    cpu += seconds
+    tau = step_time_constant(edges[edges > lb.RUN["ring"][1] - 10e-9], STEP_AT)
+
+    admittance, seconds = vprop_admittance(corner, band, fine)
+    cpu += seconds
+    r, c = admittance_rc(admittance, AC_FREQUENCY)
+    model = Model(f0=f_centre, band0=band, fine0=fine, band_step=band_step, fine_step=fine_step,
+                  g1=g1, g2=g2, g3=g3, tau=tau, r=r, c=c)
+    return model, cpu
+
+
+# CALIBRATION OF A LOOP RUN
+
+def calibrate(corner, target_hz=1.0e9):
+    """Codes, fitted model and gain code for the corner, as a calibrated loop would hold them.
+
+    Returns the codes (fine from the fitted curve at vprop = vcm), the model, the figures to print and
+    the CPU seconds."""
+    codes, cpu = lb.find_codes(corner, target_hz)
+    model, fit_cpu = fit(corner, codes, target_hz)
+    codes.fine = model.fine_for(codes.band, target_hz)
+    codes.gain, raw_gain, trim_cpu = lb.trim_gain(corner, codes, model)
+    figures = {
+        "band": codes.band, "fine_model": codes.fine, "gain": codes.gain, "trim_raw_gain": raw_gain,
+        "model_g_per_volt": model.g1, "model_tau_ns": model.tau * 1e9,
+        "model_fine_khz": model.fine_step / 1e3, "model_band_mhz": model.band_step / 1e6,
+        "model_r_kohm": model.r / 1e3, "model_c_ff": model.c * 1e15,
+    }
+    return codes, model, figures, cpu + fit_cpu + trim_cpu
+
+
+def final_fine(run):
+    """The fine code the logic held at the end of a run."""
+    return int(round(float(run["data"]["v(finecode)"][-1])))
