@@ -43,19 +43,25 @@ cclk clk 0 50f
 .control
 set num_threads=1
 
-* jobs 0-127 sweep the bands at fine 0 and 1023, jobs 128-137 are filled in later
-let njob = 138
-let jband = vector(njob)
-let jfine = vector(njob)
-let jdv = vector(njob) * 0
-let jf = vector(njob) * 0
-let jp = vector(njob) * 0
-let k = 0
-while k < 128
-  let jband[k] = floor(k / 2)
-  let jfine[k] = 1023 * (k - 2 * floor(k / 2))
-  let k = k + 1
-end
+* JOB LIST
+* The sweep runs up from band 0 at fine 0 and 1023 and stops two bands above the last band that starts
+* at or below 1.0 GHz, so the bands above are not judged. The band-step, band-63 and held-pump jobs are
+* added when it stops.
+let job_slots = 136
+let jband = vector(job_slots) * 0
+let jfine = vector(job_slots) * 0
+let jdv = vector(job_slots) * 0
+let jf = vector(job_slots) * 0
+let jp = vector(job_slots) * 0
+let jfine[1] = 1023
+let njob = 2
+let f0 = vector(64) * 0
+let f1 = vector(64) * 0
+let sweep_end = -1
+let first_held = -1
+let step_low = 0
+let step_high = 0
+let last_fine0_band = 0
 let b1g = 0
 let b600 = 0
 let tstart = 0
@@ -65,43 +71,6 @@ let g_step_per_volt = 0
 
 let j = 0
 while j < njob
-
-* SELECT THE HELD-PUMP BANDS
-  if j = 128
-    let fmid = vector(64) * 0
-    let k = 0
-    while k < 64
-      let fmid[k] = (jf[2 * k] + jf[2 * k + 1]) / 2
-      let k = k + 1
-    end
-    let e1 = abs(fmid - 1000)
-    let e6 = abs(fmid - 600)
-    let k = 0
-    while k < 64
-      if e1[k] < e1[b1g]
-        let b1g = k
-      end
-      if e6[k] < e6[b600]
-        let b600 = k
-      end
-      let k = k + 1
-    end
-    let k = 128
-    while k < 138
-      let jband[k] = b1g
-      if k > 132
-        let jband[k] = b600
-      end
-      let jfine[k] = 512
-      let k = k + 1
-    end
-    let jdv[129] = 0.34
-    let jdv[130] = 0.05
-    let jdv[131] = -0.05
-    let jdv[134] = -0.34
-    let jdv[135] = 0.05
-    let jdv[136] = -0.05
-  end
 
 * SET CODES
   let b = jband[j]
@@ -133,14 +102,111 @@ while j < njob
   meas tran pavg avg pv from=$&t1 to=$&tl
   let jf[j] = nper / (tl - t1) / 1e6
   let jp[j] = pavg * 1000
-  if j = 128
+  if j = first_held
     let tstart = (tfirst - 0.3e-9) * 1e9
   end
   destroy all
+
+* BAND RESULT
+  if fc = 0
+    let f0[b] = jf[j]
+  end
+  if fc = 1023
+    let f1[b] = jf[j]
+  end
+
+* NEXT BAND OF THE SWEEP
+  if (sweep_end < 0) & (j = njob - 1)
+    let sweep_done = 0
+    if b = 63
+      let sweep_done = 1
+    else
+      if b > 0
+        if (f0[b] > 1000) & (f0[b - 1] > 1000)
+          let sweep_done = 1
+        end
+      end
+    end
+    if sweep_done = 0
+      let jband[njob] = b + 1
+      let jband[njob + 1] = b + 1
+      let jfine[njob + 1] = 1023
+      let njob = njob + 2
+    else
+      let sweep_end = b
+    end
+
+* SELECT THE HELD-PUMP BANDS
+    if sweep_end >= 0
+      let fmid = (f0 + f1) / 2
+      let e1 = abs(fmid - 1000)
+      let e6 = abs(fmid - 600)
+      let k = 0
+      while k <= sweep_end
+        if e1[k] < e1[b1g]
+          let b1g = k
+        end
+        if e6[k] < e6[b600]
+          let b600 = k
+        end
+        let k = k + 1
+      end
+
+* BAND-STEP AND BAND-63 JOBS
+      let step_low = b1g - 4
+      let step_high = b1g + 4
+      if step_low < 0
+        let step_low = 0
+      end
+      if step_high > 63
+        let step_high = 63
+      end
+      let last_fine0_band = sweep_end
+      if step_high > sweep_end
+        let last_fine0_band = step_high
+      end
+      let k = sweep_end + 1
+      while k <= last_fine0_band
+        let jband[njob] = k
+        let njob = njob + 1
+        let k = k + 1
+      end
+      if last_fine0_band < 63
+        let jband[njob] = 63
+        let njob = njob + 1
+      end
+      if sweep_end < 63
+        let jband[njob] = 63
+        let jfine[njob] = 1023
+        let njob = njob + 1
+      end
+
+* HELD-PUMP JOBS
+      let first_held = njob
+      let k = njob
+      while k < njob + 8
+        let jband[k] = b1g
+        if k >= njob + 4
+          let jband[k] = b600
+        end
+        let jfine[k] = 512
+        let k = k + 1
+      end
+      let jdv[njob + 1] = 0.34
+      let jdv[njob + 2] = 0.05
+      let jdv[njob + 3] = -0.05
+      let jdv[njob + 5] = -0.34
+      let jdv[njob + 6] = 0.05
+      let jdv[njob + 7] = -0.05
+      let njob = njob + 8
+    end
+  end
   let j = j + 1
 end
 
 * VPROP CAPACITANCE
+* The last held job leaves the 600 MHz band at fine 512, so only vprop goes back to vcm.
+alter vdv dc = 0
 ac lin 1 1meg 1meg
 let vprop_cap_ff = -imag(i(vdv)) / (2 * pi * 1e6) * 1e15
 destroy all
@@ -226,20 +292,12 @@ let g_step_per_volt = ln(f_after / f_before) / 0.05
 destroy all
 
 * FIGURES
-let f0 = vector(64) * 0
-let f1 = vector(64) * 0
-let k = 0
-while k < 64
-  let f0[k] = jf[2 * k]
-  let f1[k] = jf[2 * k + 1]
-  let k = k + 1
-end
 let f_low_mhz = f0[0]
 let f_high_mhz = f1[63]
 
 let overlap_min = 1e3
 let k = 0
-while k < 63
+while k < sweep_end
   if (f1[k] >= 600) & (f0[k + 1] <= 1000)
     let ov = (f1[k] - f0[k + 1]) / (f1[k + 1] - f0[k + 1])
     if ov < overlap_min
@@ -249,24 +307,16 @@ while k < 63
   let k = k + 1
 end
 
-let lo = b1g - 4
-let hi = b1g + 4
-if lo < 0
-  let lo = 0
-end
-if hi > 63
-  let hi = 63
-end
-let band_step_mhz = (f0[hi] - f0[lo]) / (hi - lo)
+let band_step_mhz = (f0[step_high] - f0[step_low]) / (step_high - step_low)
 let fine_lsb_khz = (f1[b1g] - f0[b1g]) / 1023 * 1000
-let f_1ghz_mhz = jf[128]
-let f_hold_high_mhz = jf[129]
-let g_per_volt = ln(jf[130] / jf[131]) / 0.1
-let power_mw = jp[128]
-let f_600_mhz = jf[133]
-let f_hold_low_mhz = jf[134]
-let g_per_volt_600 = ln(jf[135] / jf[136]) / 0.1
-let power_600_mw = jp[133]
+let f_1ghz_mhz = jf[first_held]
+let f_hold_high_mhz = jf[first_held + 1]
+let g_per_volt = ln(jf[first_held + 2] / jf[first_held + 3]) / 0.1
+let power_mw = jp[first_held]
+let f_600_mhz = jf[first_held + 4]
+let f_hold_low_mhz = jf[first_held + 5]
+let g_per_volt_600 = ln(jf[first_held + 6] / jf[first_held + 7]) / 0.1
+let power_600_mw = jp[first_held + 4]
 
 echo "f_low_mhz = $&f_low_mhz"
 echo "f_high_mhz = $&f_high_mhz"
@@ -287,6 +337,19 @@ echo "startup_ns = $&tstart"
 echo "prop_tau_ns = $&prop_tau_ns"
 echo "g_step_per_volt = $&g_step_per_volt"
 echo "vprop_cap_ff = $&vprop_cap_ff"
+
+* PLOT TABLE
+* Bands between the last simulated band and band 63 are linear interpolations, for the plot only.
+let k = last_fine0_band + 1
+while k < 63
+  let f0[k] = f0[last_fine0_band] + (f0[63] - f0[last_fine0_band]) * (k - last_fine0_band) / (63 - last_fine0_band)
+  let k = k + 1
+end
+let k = sweep_end + 1
+while k < 63
+  let f1[k] = f1[sweep_end] + (f1[63] - f1[sweep_end]) * (k - sweep_end) / (63 - sweep_end)
+  let k = k + 1
+end
 print f0 f1 > osc_sweep.txt
 rusage time
 .endc

@@ -1,7 +1,8 @@
 """Bench loop: the loop at N = 20 from codes preset for the corner, with a 1 ns reference phase step, in two runs.
 
 The settling run (oscillator, outbuf and divider behavioural, fitted at the corner) shows the lock. The
-all-transistor run starts from its codes with the LSI in tracking and gives the spur window and the step.
+all-transistor run starts from its fine code, corrected by an open-loop run of the same deck, with the LSI in
+tracking, and gives the spur window and the step.
 """
 
 import sys
@@ -20,10 +21,11 @@ T_WAKE = 63e-9
 SETTLE_STEP = 1.0e-6
 SETTLE_STOP = 4.0e-6
 
-# ALL-TRANSISTOR RUN: wake, 20 cycles to settle, a 20-cycle spur window, then the step and ten cycles
+# ALL-TRANSISTOR RUN: wake with the reference aligned to the first divider edge, 10 cycles to settle,
+# a 10-cycle spur window, then the step and ten cycles
 FIRST_EDGE = 110e-9
-WINDOW_START = FIRST_EDGE + 20 * lb.T_REF
-WINDOW_END = WINDOW_START + 20 * lb.T_REF
+WINDOW_START = FIRST_EDGE + 10 * lb.T_REF
+WINDOW_END = WINDOW_START + 10 * lb.T_REF
 STEP_AT = WINDOW_END + 10e-9
 STOP = STEP_AT + 10 * lb.T_REF + 15e-9
 
@@ -32,22 +34,24 @@ def main():
     corner = lb.Corner.from_env()
     codes, model, figures, cpu = settling.calibrate(corner, TARGET)
 
-    settle_cpu, settle = lb.loop_run(corner, codes, "settling", SETTLE_STOP, T_WAKE, SETTLE_STEP, STEP,
+    settle_cpu, settle = lb.loop_run(corner, codes, "settling", SETTLE_STOP, T_WAKE, [(SETTLE_STEP, STEP)],
                                      model=model)
     figures.update(settling_figures(settle, corner.vdd))
 
     codes.fine = settling.final_fine(settle)
-    codes.fine, top_hz, correct_cpu = lb.correct_fine(corner, codes, model.fine_step, TARGET)
-    figures.update({"fine_settled": settling.final_fine(settle), "fine": codes.fine,
-                    "top_open_loop_mhz": top_hz / 1e6})
+    figures["fine_settled"] = codes.fine
+    codes.fine, open_hz, first_error, open_cpu = lb.open_loop_run(corner, codes, model.fine_step, TARGET, T_WAKE)
+    figures.update({"fine": codes.fine, "open_loop_mhz": open_hz / 1e6, "open_first_error_ps": first_error * 1e12})
 
-    run_cpu, run = lb.loop_run(corner, codes, "transistor", STOP, T_WAKE, STEP_AT, STEP, lsi_tracking=True)
+    shifts = [(FIRST_EDGE - 5e-9, first_error), (STEP_AT, STEP)]
+    run_cpu, run = lb.loop_run(corner, codes, "transistor", STOP, T_WAKE, shifts, lsi_tracking=True)
     figures.update(transistor_figures(run, corner.vdd))
     figures["cpu_settling_s"] = settle_cpu
     figures["cpu_transistor_s"] = run_cpu
-    figures["cpu_s"] = cpu + settle_cpu + correct_cpu + run_cpu
+    figures["cpu_s"] = cpu + settle_cpu + open_cpu + run_cpu
     print("note: locked and settling_* come from the settling run (behavioural oscillator, outbuf and divider);"
-          " every other loop figure comes from the all-transistor run")
+          " every other loop figure comes from the all-transistor run, whose reference is aligned to the"
+          " first divider edge that the open-loop run gave")
     lb.print_figures(figures)
 
 
@@ -82,7 +86,7 @@ def transistor_figures(run, vdd):
     tracking = lb.high_at(run["data"], "v(gear)", WINDOW_START, vdd) and \
         lb.high_at(run["data"], "v(gear)", WINDOW_END, vdd)
 
-    counts = measure.edges_per_period(out, run["fdiv"][run["fdiv"] > STEP_AT][:11])
+    counts = measure.edges_per_period(out, run["fdiv"][run["fdiv"] > STEP_AT - 5e-9][:11])
     figures = {
         "slips": slips,
         "first_error_ps": errors[0] * 1e12,

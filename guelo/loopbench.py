@@ -122,7 +122,7 @@ def deck_head(corner, title):
         f".include {corner.netlist}",
         f".include {ANALOG_TOP}",
         f".include {KIT_CELLS}",
-        ".option method=trap",
+        ".option method=trap klu",
     ]
 
 
@@ -283,10 +283,13 @@ def find_codes(corner, target_hz, gain=0):
 def correct_fine(corner, codes, fine_step, target_hz):
     """One open-loop step of the fine code on the whole top, from the fine code's frequency step."""
     measured, cpu = open_loop_frequency(corner, codes.band, codes.fine, codes.gain, "correct", scope="top")
+    return corrected_fine(codes.fine, measured, fine_step, target_hz), measured, cpu
+
+
+def corrected_fine(fine, measured_hz, fine_step, target_hz):
     if not fine_step > 0:
         raise BenchError(f"fine step {fine_step} Hz is not positive")
-    fine = int(np.clip(codes.fine + round((target_hz - measured) / fine_step), 0, 1023))
-    return fine, measured, cpu
+    return int(np.clip(fine + round((target_hz - measured_hz) / fine_step), 0, 1023))
 
 
 # CLOSED LOOP
@@ -306,17 +309,18 @@ ANALOG_CONTROLS = (["osc_en", "div_en", "pump_en", "div_restart", "pfd_rst", "ls
 STATUS = ["locked", "gear_sync", "fine_limit"]
 
 
-def reference_pwl(vdd, t_stop, t_step=None, step=0.0, edge=100e-12, first=10e-9):
-    """Ideal 50 MHz square wave, later edges delayed by `step` from t_step on."""
+def reference_pwl(vdd, t_stop, shifts=(), edge=100e-12, first=10e-9):
+    """Ideal 50 MHz square wave; each (t_from, delay) of shifts delays every edge due at or after t_from."""
     points = [(0.0, 0.0)]
     t = first
     while t < t_stop:
-        shift = step if (t_step is not None and t >= t_step) else 0.0
-        rise = t + shift
+        rise = t + sum(delay for t_from, delay in shifts if t >= t_from)
         fall = rise + T_REF / 2
         points += [(rise, 0.0), (rise + edge, vdd), (fall, vdd), (fall + edge, 0.0)]
         t += T_REF
     points = [p for p in points if p[0] <= t_stop]
+    if any(later[0] <= earlier[0] for earlier, later in zip(points, points[1:])):
+        raise BenchError("reference shifts overlap its edges")
     body = " ".join(f"{time:.6e} {value:.4g}" for time, value in points)
     return f"vrefsrc refsrc 0 pwl({body})"
 
@@ -329,14 +333,22 @@ MODEL_CONTROLS = {"osc_en", "div_en", "div_restart"} | {f"band{i}" for i in rang
 # LSI state at 1% pulse duty, the tracking end, for runs that start in lock
 LSI_TRACKING = {"va": 0.2, "m": 1.0, "s": 0.0}
 
+LOOP_VECTORS = ["v(ref)", "v(fdiv)", "v(clk_out)", "v(gear)", "v(locked)", "v(gear_sync)", "v(fine_limit)",
+                "v(finecode)", "v(xtop.vprop)", "v(up)", "v(dn)", "i(vdda)"]
 
-def closed_loop_deck(corner, codes, path, wave, t_stop, t_wake, t_step=None, step=0.0, model=None,
-                     lsi_tracking=False):
+CODE_LINES = {f"band{i}" for i in range(6)} | {f"fine{i}" for i in range(10)} | {f"gain{i}" for i in range(3)} \
+    | {f"n{i}" for i in range(5)}
+
+
+def closed_loop_deck(corner, codes, path, wave, t_stop, t_wake, shifts=(), model=None, lsi_tracking=False,
+                     open_loop=False):
     """Whole loop with guelo_ctrl co-simulated: the analog top on transistors, or with a fitted model
     (settling.Model) the settling top, whose oscillator, outbuf and divider are behavioural.
 
     With lsi_tracking the bench holds the LSI preset low and starts its filter and latches in the
-    tracking state, as a loop that has been in lock, in place of the logic's preset at wake."""
+    tracking state, as a loop that has been in lock, in place of the logic's preset at wake. With open_loop
+    the bench holds the PFD in reset, so the ring runs at its codes with the logic and the divider
+    working as in the closed loop."""
     vdd = corner.vdd
     kit = "vssd vssd vddd vddd"
     if model is None:
@@ -347,6 +359,7 @@ def closed_loop_deck(corner, codes, path, wave, t_stop, t_wake, t_step=None, ste
         lines += model.param_lines(vdd) + [f".include {SETTLING_TOP}"]
         top, max_step, direct = "guelo_settling", SETTLING_STEP, MODEL_CONTROLS
     preset = "lsi_preset_bench" if lsi_tracking else "lsi_preset_acq"
+    reset = "pfd_rst_bench" if open_loop else "pfd_rst"
     lines += [
         "* SUPPLIES: analog blocks and divider on vdda, logic-side kit cells on vddd",
         f"vdda vdda 0 {vdd}",
@@ -354,13 +367,13 @@ def closed_loop_deck(corner, codes, path, wave, t_stop, t_wake, t_step=None, ste
         "vssd vssd 0 0",
         "",
         "* REFERENCE through a real source impedance and kit inverters",
-        reference_pwl(vdd, t_stop, t_step, step),
+        reference_pwl(vdd, t_stop, shifts),
         "rrefsrc refsrc refr 200",
         f"xrefinv1 refr {kit} refb sky130_fd_sc_hd__inv_2",
         f"xrefinv2 refb {kit} ref sky130_fd_sc_hd__inv_4",
         "",
         "* ANALOG TOP",
-        f"xtop vdda 0 ref osc_en div_en pump_en div_restart pfd_rst {preset} force_up force_dn",
+        f"xtop vdda 0 ref osc_en div_en pump_en div_restart {reset} {preset} force_up force_dn",
         "+ band0 band1 band2 band3 band4 band5",
         "+ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9",
         "+ gain0 gain1 gain2 n0 n1 n2 n3 n4",
@@ -375,6 +388,13 @@ def closed_loop_deck(corner, codes, path, wave, t_stop, t_wake, t_step=None, ste
             "vzero zero_a 0 0",
             ".ic " + " ".join(f"v(xtop.xlsi.{node})={level * vdd if node != 'va' else level:.4g}"
                               for node, level in LSI_TRACKING.items()),
+        ]
+    if open_loop:
+        lines += [
+            "",
+            "* PFD HELD IN RESET by the bench",
+            f"xbuf_pfd_hold one_a {kit} pfd_rst_bench sky130_fd_sc_hd__buf_2",
+            f"vone one_a 0 {vdd}",
         ]
     sampled = ["ref", "late", "gear"] + ([] if model is not None else ["fdiv"])
     lines += ["", "* ANALOG TO DIGITAL: each line from a transistor block ends on a kit buffer input"]
@@ -401,16 +421,40 @@ def closed_loop_deck(corner, codes, path, wave, t_stop, t_wake, t_step=None, ste
     fixed.update(dict(bits("gain_in", codes.gain, 3)))
     fixed.update(dict(bits("n_in", codes.n, 5)))
     inputs = [("one" if fixed[name] else "zero") if name in fixed else name for name in COSIM_INPUTS]
-    outputs = [name if not lsi_tracking or name != "lsi_preset_acq_d" else "lsi_preset_unused_d"
-               for name in COSIM_OUTPUTS]
-    buffered = [name for name in ANALOG_CONTROLS if name not in direct
-                and not (lsi_tracking and name == "lsi_preset_acq")]
+    unused = ({"lsi_preset_acq"} if lsi_tracking else set()) | ({"pfd_rst"} if open_loop else set())
+    outputs = [name.replace("_d", "_unused") if name[:-2] in unused else name for name in COSIM_OUTPUTS]
+    buffered = [name for name in ANALOG_CONTROLS if name not in direct and name not in unused]
+    held = [name for name in buffered if name in CODE_LINES] if model is None else []
+    if held:
+        outputs = [name.replace("_d", "_l") if name[:-2] in held else name for name in outputs]
     lines += [
         "",
         "* LOGIC",
         f"acore [{' '.join(inputs)}]",
         f"+ [{' '.join(outputs)}] guelo_ctrl",
         f'.model guelo_ctrl d_cosim simulation="{COSIM}" delay=100p',
+        "",
+    ]
+    if held:
+        values = dict(bits("band", codes.band, 6) + bits("fine", codes.fine, 10) + bits("gain", codes.gain, 3)
+                      + bits("n", codes.n, 5))
+        lines += [
+            "",
+            "* HELD CODES: the code lines carry the held codes from the operating point on, as after a long",
+            "* standby, and pass to the logic's outputs once it has loaded the same codes",
+            f"vheld held_a 0 pwl(0 {vdd} {t_wake - 8e-9:.6e} {vdd} {t_wake - 8e-9 + 50e-12:.6e} 0)",
+            "aheld [held_a] [held] to_digital",
+            "aheldn held heldn digital_not",
+            f".model digital_not d_inverter (rise_delay = 1p fall_delay = 1p)",
+            f".model digital_and d_and (rise_delay = 1p fall_delay = 1p)",
+            f".model digital_or d_or (rise_delay = 1p fall_delay = 1p)",
+        ]
+        for name in held:
+            if values[name]:
+                lines.append(f"ahold_{name} [{name}_l held] {name}_d digital_or")
+            else:
+                lines.append(f"ahold_{name} [{name}_l heldn] {name}_d digital_and")
+    lines += [
         "",
         "* DIGITAL TO ANALOG: each line into a transistor block leaves through a kit buffer",
         f"aout [{' '.join(name + '_d' for name in buffered)}]",
@@ -438,9 +482,9 @@ def closed_loop_deck(corner, codes, path, wave, t_stop, t_wake, t_step=None, ste
         "set wr_singlescale",
         "set wr_vecnames",
         "set numdgt=15",
+        f"save {' '.join(LOOP_VECTORS)}",
         f"tran 10p {t_stop:.6e} 0 {max_step}",
-        f"wrdata {wave} v(ref) v(fdiv) v(clk_out) v(gear) v(locked) v(gear_sync) v(fine_limit)"
-        " v(finecode) v(xtop.vprop) v(up) v(dn) i(vdda)",
+        f"wrdata {wave} {' '.join(LOOP_VECTORS)}",
         ".endc",
         ".end",
     ]
@@ -564,10 +608,32 @@ def trim_gain(corner, codes, model):
     return code, raw, cpu
 
 
-def loop_run(corner, codes, name, t_stop, t_wake, t_step=None, step=0.0, model=None, lsi_tracking=False):
+def loop_run(corner, codes, name, t_stop, t_wake, shifts=(), model=None, lsi_tracking=False, open_loop=False):
     """One closed-loop run; returns its CPU seconds and waveforms."""
     deck = corner.workdir / f"{name}.sp"
     wave = corner.workdir / f"{name}.dat"
-    closed_loop_deck(corner, codes, deck, wave, t_stop, t_wake, t_step, step, model, lsi_tracking)
+    closed_loop_deck(corner, codes, deck, wave, t_stop, t_wake, shifts, model, lsi_tracking, open_loop)
     cpu = run_ngspice(deck, corner.workdir)
     return cpu, read_loop(wave, corner.vdd)
+
+
+# OPEN-LOOP RUN OF THE LOOP DECK
+
+OPEN_MEASURE = (100e-9, 150e-9)
+
+
+def open_loop_run(corner, codes, fine_step, target_hz, t_wake):
+    """The transistor loop deck with the PFD held in reset, so the logic wakes the ring and restarts the
+    divider exactly as in the closed loop. Returns the corrected fine code, the ring frequency, the first
+    divider edge minus its reference edge, and the CPU seconds."""
+    start, stop = OPEN_MEASURE
+    cpu, run = loop_run(corner, codes, "open_loop", stop + 1e-9, t_wake, open_loop=True)
+    out = measure.crossings(run["t"], run["data"]["v(clk_out)"], corner.vdd / 2, "rise")
+    out = out[(out >= start) & (out <= stop)]
+    if out.size < 20:
+        raise BenchError(f"clk_out gave {out.size} rising edges in the open-loop window")
+    measured = 1 / np.polyfit(np.arange(out.size), out, 1)[0]
+    _, errors, _ = loop_errors(run, t_wake)
+    if not np.isfinite(errors[0]):
+        raise BenchError("no first divider edge in the open-loop run")
+    return corrected_fine(codes.fine, measured, fine_step, target_hz), measured, float(errors[0]), cpu

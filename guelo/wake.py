@@ -16,8 +16,10 @@ from guelo import settling
 TARGET = 1.0e9
 T_WAKE = 63e-9
 SETTLE_STOP = 3.9e-6
-RUN_STOP = 1.2e-6
 POWER_WINDOW = 100e-9
+# the transistor run ends this long after the settling run's gear change, within the longest run
+GEAR_MARGIN = 150e-9
+LONGEST_RUN = 1.3e-6
 
 
 def main():
@@ -32,7 +34,7 @@ def main():
     figures.update({"fine_settled": settling.final_fine(settle), "fine": codes.fine,
                     "top_open_loop_mhz": top_hz / 1e6})
 
-    run_cpu, run = lb.loop_run(corner, codes, "transistor", RUN_STOP, T_WAKE)
+    run_cpu, run = lb.loop_run(corner, codes, "transistor", run_stop(settle, corner.vdd), T_WAKE)
     figures.update(transistor_figures(run, corner.vdd))
     figures["cpu_settling_s"] = settle_cpu
     figures["cpu_transistor_s"] = run_cpu
@@ -40,6 +42,14 @@ def main():
     print("note: locked and settling_* come from the settling run (behavioural oscillator, outbuf and divider);"
           " every other wake figure comes from the all-transistor run")
     lb.print_figures(figures)
+
+
+def run_stop(settle, vdd):
+    """End of the transistor run: the power window after the settling run's gear change and a margin."""
+    t_tracking = lb.first_high(settle["data"], "v(gear)", T_WAKE + 10e-9, vdd)
+    if t_tracking is None:
+        return LONGEST_RUN
+    return min(LONGEST_RUN, t_tracking + GEAR_MARGIN + POWER_WINDOW)
 
 
 def settling_figures(run, vdd):

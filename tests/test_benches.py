@@ -23,7 +23,7 @@ def decaying(start, tau=0.3e-6, t0=0.0):
 
 
 def test_wake_figures_known_answer():
-    run = synthetic_run(wake.T_WAKE, wake.RUN_STOP, decaying(1e-9, tau=0.15e-6, t0=wake.T_WAKE), t_gear=0.8e-6)
+    run = synthetic_run(wake.T_WAKE, 1.2e-6, decaying(1e-9, tau=0.15e-6, t0=wake.T_WAKE), t_gear=0.8e-6)
     figures = wake.transistor_figures(run, VDD)
     # 1 ns decaying with 0.15 us reaches 200 ps after 0.15 us x ln 5 = 0.241 us
     assert figures["relock_us"] == pytest.approx(0.241, abs=0.025)
@@ -55,6 +55,13 @@ def test_wake_gear_late_has_no_power():
     figures = wake.transistor_figures(run, VDD)
     assert figures["gear_tracking"] == 0
     assert "power_mw" not in figures
+
+
+def test_wake_run_stops_after_the_settling_gear_change():
+    settle = synthetic_run(wake.T_WAKE, wake.SETTLE_STOP, lambda time: 0.0, t_gear=0.7e-6)
+    assert wake.run_stop(settle, VDD) == pytest.approx(0.7e-6 + wake.GEAR_MARGIN + wake.POWER_WINDOW, abs=1e-9)
+    never = synthetic_run(wake.T_WAKE, wake.SETTLE_STOP, lambda time: 0.0, t_gear=9e-6)
+    assert wake.run_stop(never, VDD) == wake.LONGEST_RUN
 
 
 def test_wake_settling_lock_known_answer():

@@ -20,10 +20,25 @@ def test_reference_period_and_first_edge():
 
 def test_reference_step_delays_later_edges():
     plain = pwl_rising_edges(lb.reference_pwl(1.8, 300e-9))
-    stepped = pwl_rising_edges(lb.reference_pwl(1.8, 300e-9, t_step=100e-9, step=1e-9))
+    stepped = pwl_rising_edges(lb.reference_pwl(1.8, 300e-9, [(100e-9, 1e-9)]))
     shift = stepped[: plain.size] - plain[: stepped.size]
     assert np.allclose(shift[plain[: shift.size] < 100e-9], 0)
     assert np.allclose(shift[plain[: shift.size] >= 100e-9], 1e-9)
+
+
+def test_reference_shifts_add_up():
+    plain = pwl_rising_edges(lb.reference_pwl(1.8, 300e-9))
+    shifted = pwl_rising_edges(lb.reference_pwl(1.8, 300e-9, [(50e-9, -0.4e-9), (150e-9, 1e-9)]))
+    shift = shifted[: plain.size] - plain[: shifted.size]
+    nominal = plain[: shift.size]
+    assert np.allclose(shift[nominal < 50e-9], 0)
+    assert np.allclose(shift[(nominal >= 50e-9) & (nominal < 150e-9)], -0.4e-9)
+    assert np.allclose(shift[nominal >= 150e-9], 0.6e-9)
+
+
+def test_reference_shift_past_an_edge_fails():
+    with pytest.raises(lb.BenchError):
+        lb.reference_pwl(1.8, 300e-9, [(50e-9, -15e-9)])
 
 
 def fake_run(lag, t_from=0.0):
@@ -172,3 +187,32 @@ def test_resistor_overflow_while_finding_the_operating_point_passes():
 ])
 def test_failed_run_logs_fail(log):
     assert lb.log_failures(log)
+
+
+def open_run(f_ring, lag, t_wake=63e-9, stop=151e-9):
+    """Reference edges every 20 ns, a ring at f_ring from 70 ns, divider edges from 110 ns with a lag."""
+    t = np.arange(0, stop, 10e-12)
+    clock = np.where(t > 70e-9, 0.9 * (1 + np.sin(2 * np.pi * f_ring * (t - 70e-9))), 0.0)
+    ref = np.arange(10e-9, stop - 10e-9, 20e-9)
+    return 1.0, {"t": t, "data": {"time": t, "v(clk_out)": clock}, "ref": ref, "fdiv": ref[ref > 100e-9] + lag}
+
+
+@pytest.mark.parametrize("f_ring, lag, fine", [(1.0e9, 300e-12, 500), (1.0004e9, -700e-12, 490),
+                                               (0.9992e9, 1.2e-9, 520)])
+def test_open_loop_run_corrects_fine_and_reads_first_error(monkeypatch, f_ring, lag, fine):
+    monkeypatch.setattr(lb, "loop_run", lambda *args, **kwargs: open_run(f_ring, lag))
+    found, measured, first, cpu = lb.open_loop_run(Corner18(), lb.Codes(band=20, fine=500),
+                                                   40e3, 1.0e9, 63e-9)
+    assert measured == pytest.approx(f_ring, rel=1e-6)
+    assert found == fine
+    assert first == pytest.approx(lag)
+
+
+def test_open_loop_run_without_clock_fails(monkeypatch):
+    monkeypatch.setattr(lb, "loop_run", lambda *args, **kwargs: open_run(1e9, 0.0, stop=95e-9))
+    with pytest.raises(lb.BenchError):
+        lb.open_loop_run(Corner18(), lb.Codes(band=20, fine=500), 40e3, 1.0e9, 63e-9)
+
+
+class Corner18:
+    vdd = 1.8

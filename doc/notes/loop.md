@@ -1,8 +1,19 @@
 # Whole-loop notes
 
-The wake and loop benches (guelo/wake.py, guelo/loop.py) run the analog top (netlist/guelo_analog.spice) on transistors with guelo_ctrl co-simulated through d_cosim. Every digital-to-analog line leaves the logic through a kit `sky130_fd_sc_hd__buf_2`, and every analog-to-digital line ends on one. The reference comes from a PWL source through 200 ohm and two kit inverters.
+The wake and loop benches (guelo/wake.py, guelo/loop.py) each run the loop twice, because a whole-top transistor run costs about 17 CPU minutes per simulated microsecond with KLU and the lock detector alone needs 2.56 us of tracking.
 
-Before the closed loop, each bench finds the codes that a calibrated loop would hold at its corner. A band bisection and two secant steps on the fine code run on bias, osc and outbuf alone, then one or two secant steps run on the whole top with the PFD held in reset. The gain code comes from the held-pump frequencies at code 0, as the trim will choose it (G Ip R closest to 0.25). The logic loads these codes in standby through its preset inputs.
+- The settling run (benches/settling_top.spice) has bias, PFD, BBPD, LSI and pump on transistors and the oscillator, outbuf and divider behavioural, with the largest step at 100 ps. The behavioural block is a phase integrator at f / N driven by a frequency curve that guelo/settling.py fits at the corner of the run: the band and fine steps, ln f against vprop as a cubic, the time constant of a 50 mV vprop step, and R and C on vprop from an AC point. The lock, the lock detector and the gear change on the transistor detectors and pumps come from this run.
+- The all-transistor run has the analog top (netlist/guelo_analog.spice) on transistors and guelo_ctrl co-simulated through d_cosim. Every digital-to-analog line leaves the logic through a kit `sky130_fd_sc_hd__buf_2`, and every analog-to-digital line ends on one. The reference comes from a PWL source through 200 ohm and two kit inverters.
+
+Each bench first finds the codes that a calibrated loop would hold. A band bisection and secant steps on the fine code run on bias, osc and outbuf alone. The gain code comes from the held-pump vprop offsets (an operating point of bias, pump and osc at code 0) on the fitted curve, as the trim will choose it (G Ip R closest to 0.175). The settling run starts from these codes, and its final fine code, corrected once on the whole top, is the fine code of the all-transistor run.
+
+| Run | Bench wake | Bench loop |
+|---|---|---|
+| settling | wake from standby in acquisition, 3.9 us | wake in acquisition, 1 ns step at 1.0 us, 4.0 us |
+| fine correction | open-loop whole top, 60 ns | the loop deck with the PFD held in reset, 150 ns, which also gives the first divider edge |
+| all-transistor | wake from standby in acquisition until 250 ns after the settling run's gear change | LSI started in tracking, reference aligned to the first divider edge, 10 cycles to settle, 10-cycle spur window, 1 ns step and 10 cycles |
+
+The lines that reach the behavioural block leave the logic without a kit buffer, because no transistor block sits on them. In the transistor decks the code lines carry the held codes from the operating point on, as after a long standby, and pass to the logic's outputs once the logic has loaded the same codes (see the failure below). The plan asks for 20 cycles to settle and a 20-cycle spur window. We use 10 of each, because with the reference aligned to the first divider edge the error has settled within a few cycles and the spur is periodic in the reference, and because 20 of each would take the loop bench over its 25 CPU minutes.
 
 ## Failures met
 
@@ -28,18 +39,32 @@ Before the closed loop, each bench finds the codes that a calibrated loop would 
 ### The proportional path has a slow pole in the oscillator
 - What failed: with the pump forced up at ss, vprop settled within 40 ns but the ring frequency went on rising for several hundred nanoseconds (1014 MHz at 20 ns, 1045 at 60 ns, 1064 at 90 ns). The gain trim read a third of the true gain and picked code 7. In the closed loop at ff the phase error rang for about 1.5 us after the wake.
 - Cause: the VCR modulates the reference current of the DAC mirror, whose gate carries about 27 pF of unit gates on a 13 uA diode. A step of vprop therefore reaches the ring current with a time constant near 150 ns, a pole near 1 MHz inside a proportional path that should be flat well past the 2 MHz loop bandwidth.
-- Fix in the benches: the trim forces the pump 1 ns into a 600 ns run on bias, pump, osc and outbuf and reads the frequency from 450 ns on, so it reads the settled gain.
-- Fix still open in the oscillator: the proportional current must reach the ring through a node that is fast against the RC pole of 40 MHz, for example by driving the DAC mirror gate from a buffer or by steering a share of the DAC output current at the ring's own bias node. Until then the loop's phase margin is below the plan's.
+- Fix: the oscillator now sums a proportional DAC current straight into the ring's load-bias node (see the oscillator notes), and a 50 mV step of vprop reaches the ring frequency in 2.5 to 3.2 ns. The trim no longer needs a long run and reads the held-pump offsets from an operating point.
 
-### Lock detect did not assert in the wake run (open)
+### Lock detect did not assert in the wake run
 - What failed: in the CI wake run at tt the phase error settled to -56 ps and the LSI moved to tracking at 1.8 us after the wake, but `locked` never rose, so `wake.locked` and `loop.locked` at tt read 0.
 - Cause: the fine code was still walking down by one code every 16 cycles (733 to 724 over 2.4 us), so it never stayed inside a span of 3 codes for 128 cycles. The held codes came from the open-loop search at 1000.03 MHz, and the same codes run about 0.07% fast in the closed loop. We measured the ring 0.07% faster with a 5 ps time step than with 20 ps in the open-loop deck, and the closed loop's digital events cut its steps in the same way. The integral at 1/16 code a cycle needs about 18 codes, or 6 us, to take that up.
-- Fix still open: the search must see the closed loop's own conditions, for example a short closed-loop fine preset from the BBPD sign as the sequencer will run it, before the wake run proper.
+- Fix: the lock detector now runs in the settling run, whose fine code settles in the closed loop's own conditions. The all-transistor run starts from the settling run's fine code, corrected by one open-loop step on the whole top.
 
 ### Gear glitch at the preset release
 - What was seen: the LSI's gear output went high for a few nanoseconds about 40 ns after the wake, then back to acquisition until 1.8 us. The wake bench's `tracking_at_us` takes the first high sample and so reports 0.04 us, where the lasting change came at 1.8 us. Both the glitch and the figure's rule need a look.
 
 ### Whole-loop runs overrun their CPU budget
-- What failed: the wake and loop runs take 3070 to 4123 s of CPU each, against 15 minutes in the plan. A whole CI run took 73 minutes on 8 cores.
-- Cause: about 700 BSIM4 devices (the analog top and 36 kit buffers) at four Newton iterations for each 20 ps step, over 4.3 to 4.5 us of simulated time (the lock detector alone needs 2.56 us of tracking).
-- Status: not met. The run time limit of both benches is 90 minutes. We tried reltol of 2e-3 and 3e-3, bypass, KLU (the operating point failed) and gear integration on a 30 ns deck, and none gained more than a few percent.
+- What failed: the wake and loop runs took 3070 to 4123 s of CPU each, and a whole CI run took 73 minutes on 8 cores, so CI could not finish on a 2-core machine.
+- Cause: about 740 BSIM4 devices (the analog top and 36 kit buffers) at four Newton iterations for each 20 ps step, over 4.3 to 4.5 us of simulated time (the lock detector alone needs 2.56 us of tracking). A study on a 200 ns closed-loop window put 54% of the time in the ring, outbuf and divider and 37% in the kit buffers.
+- Fix: the two runs described above. KLU (`.option klu`) cut the closed-loop time by 1.4 to 1.6 times with the same time points and the same divider edges to 0.001 ps, and saving only the written vectors helps a little more. Bypass changed the answers (vprop at 1.35 V in standby, the open-loop ring 0.5% fast), and looser reltol, abstol or vntol saved under 2% of the iterations.
+
+### Settling run slowed by the kit buffers
+- What failed: the first settling deck took 189 s of CPU per simulated microsecond, with every logic line on a kit buffer.
+- Cause: 28 of the 40 buffers drove only the behavioural block (codes, enables, restart), and each kit buffer costs about as much as a small analog cell at every step.
+- Fix: lines into the behavioural block leave the bridge directly, and 91 s per microsecond remained.
+
+### Ring 5% fast after the wake
+- What failed: in the first all-transistor loop run at tt the ring ran at 1043 to 1051 MHz in the 40 ns after the wake, against 999.8 MHz in the open-loop run at the same codes, and drifted back with a time constant of about 300 ns. The phase error grew from +31 ps to -2.9 ns over seven cycles, the LSI went back to acquisition, and the window error was 605 ps. This is the growth of the first error after the wake that the first transistor loop showed.
+- Cause: the logic loads the held codes at the third reference edge after reset, 20 ns before the wake, while the deck's operating point was found with every code line low. The code change in standby steps every unit drain of the band and fine DACs, whose overlap capacitance kicks the DAC mirror gates (nd moved by 9 mV). Those gates carry tens of pF on diodes of about 10 uA and recover in about 300 ns. A run of bias, osc and outbuf alone with the codes switched in standby 20 ns before en gave 1085 MHz just after en, against 999.2 MHz with the codes held from the operating point.
+- Fix in the benches: the transistor decks hold the code lines at the held codes from the operating point on, as after a long standby, and hand them to the logic's outputs once it has loaded the same codes. The ring then runs at 999.9 MHz from 20 ns after en.
+- Still open in the oscillator: a code change while the ring runs (a band step of the search, or a large fine step) has the same slow tail. The band search waits only 8 cycles before it counts, so the DAC mirror gates must settle faster, or the search must wait longer (pending, `osc_code_settling`).
+
+### Open-loop whole-top deck found a false operating point
+- What was seen: with the default solver the open-loop whole-top deck ran out of its 100 direct Newton iterations, and gmin stepping landed on vcm = 3.0 V and vprop = -2.3 V despite the nodesets, so the ring ran at 216 MHz for the first 100 ns.
+- Fix: with KLU the direct Newton reaches the real point (vcm = vprop = 0.90 V) in 52 iterations. Every bench deck of the loop now sets KLU.
