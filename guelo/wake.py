@@ -79,7 +79,8 @@ def transistor_figures(run, vdd):
     gear_at_end = lb.high_at(data, "v(gear)", t_end - POWER_WINDOW, vdd) and \
         lb.high_at(data, "v(gear)", t_end - 1e-9, vdd)
     changes = measure.level_changes(data["time"], data["v(gear)"], vdd / 2, T_WAKE + 10e-9)
-    relock = measure.relock_time(ref, errors, 200e-12, t0=ref[0])
+    complete = np.flatnonzero(np.isfinite(errors))[-1] + 1
+    relock = measure.relock_time(ref[:complete], errors[:complete], 200e-12, t0=ref[0])
 
     figures = {
         "first_error_ps": errors[0] * 1e12,

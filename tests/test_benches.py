@@ -44,6 +44,15 @@ def test_wake_lag_and_lead_give_opposite_first_errors():
     assert lag["first_error_ps"] > 0 > lead["first_error_ps"]
 
 
+def test_wake_relock_ignores_the_unfinished_last_cycle():
+    run = synthetic_run(wake.T_WAKE, 0.52e-6, decaying(1e-9, tau=0.05e-6, t0=wake.T_WAKE), t_gear=0.3e-6)
+    keep = run["t"] <= run["ref"][-1] + 5e-9
+    run["t"] = run["t"][keep]
+    run["data"] = {name: values[keep] for name, values in run["data"].items()}
+    figures = wake.transistor_figures(run, VDD)
+    assert figures["relock_us"] == pytest.approx(0.05 * np.log(5), abs=0.025)
+
+
 def test_wake_gear_already_tracking_is_no_gear_change():
     run = synthetic_run(wake.T_WAKE, 1.2e-6, decaying(1e-9, t0=wake.T_WAKE), gear_at_start=VDD)
     figures = wake.transistor_figures(run, VDD)

@@ -16,10 +16,10 @@ vrefsrc refsrc 0 pulse({vdd} 0 10n 50p 50p 9.95n 20n)
 xrefinv refsrc vssd vssd vddd vddd ref sky130_fd_sc_hd__inv_2
 
 * BBPD STAND-IN: a kit mux picks a level or a toggle, 0.5 ns after the ref edges
-* late 1 to 0.67 us, 0 to 1.33 us, 1 to 2.31 us, then toggling each cycle
+* late 1 to 0.67 us, 0 to 1.33 us, 1 to 3.31 us, then toggling each cycle
 vlatelevel latelevel 0 pwl(0 {vdd} 0.6705u {vdd} 0.6706u 0 1.3305u 0 1.3306u {vdd})
-vlatetoggle latetoggle 0 pulse(0 {vdd} 2.3105u 50p 50p 19.95n 40n)
-vlatesel latesel 0 pwl(0 0 2.3105u 0 2.3106u {vdd})
+vlatetoggle latetoggle 0 pulse(0 {vdd} 3.3105u 50p 50p 19.95n 40n)
+vlatesel latesel 0 pwl(0 0 3.3105u 0 3.3106u {vdd})
 xlatemux latelevel latetoggle latesel vssd vssd vddd vddd late sky130_fd_sc_hd__mux2_1
 
 * LSI STAND-IN: tracking from 1.205 us
@@ -32,7 +32,7 @@ rfdiv fdivsrc fdiv 1k
 
 * BENCH CONTROLS: reset release, first wake with preset load, standby and second wake
 vrstsrc rstsrc 0 pwl(0 0 45n 0 45.1n {vdd})
-vstbsrc stbsrc 0 pwl(0 {vdd} 105n {vdd} 105.1n 0 2.645u 0 2.6451u {vdd} 2.845u {vdd} 2.8451u 0)
+vstbsrc stbsrc 0 pwl(0 {vdd} 105n {vdd} 105.1n 0 3.645u 0 3.6451u {vdd} 3.845u {vdd} 3.8451u 0)
 vloadsrc loadsrc 0 pwl(0 {vdd} 0.3u {vdd} 0.3001u 0)
 rrst rstsrc rst_n 1k
 rstb stbsrc standby 1k
@@ -124,7 +124,7 @@ xn0 n0_b n0 vssd vddd outbuf
 
 .control
 set num_threads=1
-tran 20p 3u 0 20p
+tran 20p 4u 0 20p
 
 * codes read on the buffered nets, 5 ns after a ref rising edge
 let half = 0.9
@@ -146,24 +146,24 @@ meas tran fine_b1 find finecode at=1.175u
 meas tran t_acq1 when v(fine0)=0.9 cross=1 td=0.2u
 meas tran t_acq2 when v(fine0)=0.9 cross=2 td=0.2u
 
-* tracking, late = 1, 48 cycles
+* tracking, late = 1, 98 cycles
 meas tran t_gear when v(gear)=0.9 rise=1
 meas tran t_gear_sync when v(gear_sync)=0.9 rise=1
 meas tran fine_c0 find finecode at=1.335u
-meas tran fine_c1 find finecode at=2.295u
+meas tran fine_c1 find finecode at=3.295u
 meas tran t_trk1 when v(fine0)=0.9 cross=1 td=1.4u
 meas tran t_trk2 when v(fine0)=0.9 cross=2 td=1.4u
 
 * late toggling, then standby
-meas tran fine_d0 find finecode at=2.315u
-meas tran fine_d1 find finecode at=2.635u
-meas tran fine_s0 find finecode at=2.655u
-meas tran fine_s1 find finecode at=2.835u
-meas tran osc_standby find v(osc_en) at=2.75u
-meas tran pfd_rst_standby find v(pfd_rst) at=2.75u
-meas tran restart_standby find v(div_restart) at=2.75u
-meas tran lsi_standby find v(lsi_preset_acq) at=2.75u
-meas tran locked_end find v(locked) at=2.99u
+meas tran fine_d0 find finecode at=3.315u
+meas tran fine_d1 find finecode at=3.635u
+meas tran fine_s0 find finecode at=3.655u
+meas tran fine_s1 find finecode at=3.835u
+meas tran osc_standby find v(osc_en) at=3.75u
+meas tran pfd_rst_standby find v(pfd_rst) at=3.75u
+meas tran restart_standby find v(div_restart) at=3.75u
+meas tran lsi_standby find v(lsi_preset_acq) at=3.75u
+meas tran locked_end find v(locked) at=3.99u
 
 * second wake: release times against the ref edge just before
 meas tran t_stb_fall when v(standby)=0.9 fall=2
@@ -177,15 +177,15 @@ let t_look = t_restart_off - 5n
 meas tran t_ref_restart when v(ref)=0.9 rise=1 td=$&t_look
 let t_look = t_pfd_off - 5n
 meas tran t_reffall_pfd when v(ref)=0.9 fall=1 td=$&t_look
-meas tran fine_w0 find finecode at=2.855u
-meas tran fine_w1 find finecode at=2.995u
+meas tran fine_w0 find finecode at=3.855u
+meas tran fine_w1 find finecode at=3.995u
 
 * FIGURES
 let acq_up_step = (fine_a1 - fine_a0)/24
 let acq_down_step = (fine_b1 - fine_b0)/24
 let acq_cycles_per_code = (t_acq2 - t_acq1)/20n
 let gear_sync_delay_cycles = (t_gear_sync - t_gear)/20n
-let track_up_step = (fine_c1 - fine_c0)/48
+let track_up_step = (fine_c1 - fine_c0)/98
 let track_cycles_per_code = (t_trk2 - t_trk1)/20n
 let toggle_drift = fine_d1 - fine_d0
 let standby_drift = fine_s1 - fine_s0

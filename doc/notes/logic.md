@@ -4,7 +4,7 @@
 
 `guelo_ctrl` runs on the rising edge of ref, except for one flop on the falling edge that releases the PFD. The band search, gain trim, fine preset and register block are not in yet. Until the register block exists, the bench sets the codes through `band_in`, `fine_in`, `gain_in` and `load`, which stand in for CODES and FINE with override.
 
-The integral accumulator holds the fine code with four fractional bits. On every rising edge of ref with the loop closed it adds Ki when late = 1 and subtracts Ki when late = 0. Ki is one sixteenth of a fine LSB in tracking and one eighth in acquisition, set by the parameter `KI_TRACK_SHIFT` until the LOOP register holds it. The gear enters through a two-flop synchroniser. The accumulator saturates at 0 and 1023 + 15/16, and a fine code of 0 or 1023 sets `fine_limit` (held until reset) and clears lock.
+The integral accumulator holds the fine code with five fractional bits. On every rising edge of ref with the loop closed it adds Ki when late = 1 and subtracts Ki when late = 0. Ki is 1/32 of a fine LSB in tracking and 1/16 in acquisition, set by the parameter `KI_TRACK_SHIFT` until the LOOP register holds it. With the proportional gain trimmed to G Ip R = 0.175, a Ki of 1/16 in tracking left about 43 degrees of margin at N = 12 and 3 ps of phase error, so it was halved. The gear enters through a two-flop synchroniser. The accumulator saturates at 0 and 1023 + 31/32, and a fine code of 0 or 1023 sets `fine_limit` (held until reset) and clears lock.
 
 Preset codes are loaded with the fraction at one half, so the first few steps of either sign leave the fine code where it was loaded.
 
@@ -15,7 +15,7 @@ Preset codes are loaded with the fraction at one half, so the first few steps of
 | Code | Reset value |
 |---|---|
 | band | 32 |
-| fine | 512 (fraction 8/16) |
+| fine | 512 (fraction 16/32) |
 | gain | 4 |
 | n | 20 |
 
@@ -47,17 +47,17 @@ The d_cosim `delay` parameter defaults to 1 ns, which would shift every output b
 
 ## Development check
 
-`benches/dev/cosim_check.sp` drives the logic from kit cells (ref from a pulse source through `sky130_fd_sc_hd__inv_2`, late from a `sky130_fd_sc_hd__mux2_1`, every bench line into a `sky130_fd_sc_hd__buf_2`) and reads all 35 outputs through dac_bridge into `sky130_fd_sc_hd__buf_2` with 5 fF loads. We ran it at tt with the fast model header, 3 us at a 20 ps maximum step, and it took about 300 s of CPU on one thread (293 s and 314 s in two runs).
+`benches/dev/cosim_check.sp` drives the logic from kit cells (ref from a pulse source through `sky130_fd_sc_hd__inv_2`, late from a `sky130_fd_sc_hd__mux2_1`, every bench line into a `sky130_fd_sc_hd__buf_2`) and reads all 35 outputs through dac_bridge into `sky130_fd_sc_hd__buf_2` with 5 fF loads. We ran it at tt with the fast model header. The integral rows below come from the run with Ki at 1/32 and 1/16 (4 us, 809 s of CPU on a loaded machine), whose second-wake measures failed because the run ended before them. The wake rows come from the earlier run with Ki at 1/16 and 1/8 (3 us, 293 s and 314 s in two runs), and the wake sequence has not changed since.
 
 | Figure | Measured | Expected |
 |---|---|---|
 | preset band, gain, n after the first wake | 40, 5, 20 | 40, 5, 20 |
-| acquisition, late = 1, 24 cycles | +3 codes (+0.125 per cycle) | +1/8 |
-| acquisition, late = 0, 24 cycles | -3 codes (-0.125 per cycle) | -1/8 |
-| acquisition, cycles between fine code steps | 8.00 | 8 |
+| acquisition, late = 1, 24 cycles | +2 codes from a fraction of one half | +1/16 |
+| acquisition, late = 0, 24 cycles | -2 codes | -1/16 |
+| acquisition, cycles between fine code steps | 16.00 | 16 |
 | gear_sync after gear | second ref edge (1.26 cycles after gear) | two flops |
-| tracking, late = 1, 48 cycles | +3 codes (+0.0625 per cycle) | +1/16 |
-| tracking, cycles between fine code steps | 16.00 | 16 |
+| tracking, late = 1, 98 cycles | +3 codes | +1/32 |
+| tracking, cycles between fine code steps | 32.00 | 32 |
 | late toggling, 16 cycles | 0 codes | 0 |
 | fine code across standby and wake | 503 held | held |
 | osc_en after ref rising edge | 280 ps | same edge |

@@ -70,9 +70,13 @@ The proportional reference and the larger tails stay on in standby, so the osc n
 ### Held-pump points against the gain target
 - What failed: vprop = vcm + 0.34 V on the 1.0 GHz band gives 1.204, 1.193 and 1.216 times the band centre, and vcm - 0.34 V on the 600 MHz band gives 0.757, 0.751 and 0.760 times (bench osc at tt, ss and ff). The plan asks for 1.35 and 0.65.
 - Cause: with G held between 0.51 and 0.80 per volt for the trim's code range, 0.34 V can move the frequency by at most a factor near exp(0.8 x 0.34) = 1.31, and reaching 1.35 and 0.65 needs about 0.88 and 1.27 per volt. The old cell met both points only because its G was near 1.2 per volt. The new curve is close to linear, and 1 + 0.65 x 0.34 = 1.22 is about what we measure.
-- Open: the range of the held points and the gain target cannot both hold, so the held-pump figures have to be restated against G. We left the cell at G near 0.65 per volt as the loop asks.
+- Open: the held points and the gain target cannot both hold, so we left the cell at G near 0.65 per volt as the loop asks. The trim itself moves vprop by only about 0.125 V either way at code 0. The held-point figures stay printed as measured.
 
 ### Bench: figures lost after an analysis
 - What failed: prop_tau_ns, g_step_per_volt and vprop_cap_ff printed as unknown variables in the first runs.
 - Cause: a vector made with `let` after an analysis belongs to that analysis's plot, and `destroy all` removes it.
 - Fix: the three figures are created before the first analysis, as the other figures of the deck are.
+
+### Bench: cost of the band sweep
+- What failed: the bench took 234 to 301 CPU seconds a corner with all 64 bands swept at fine 0 and 1023, and CI runs it 11 times.
+- Fix: the sweep runs up from band 0 and stops once two bands in a row start above 1.0 GHz, so every adjacent pair that reaches 600 MHz to 1.0 GHz is simulated with two bands of margin. Band 63 is simulated at both ends, and the plot table fills the bands between by linear interpolation, which reads up to 2.3% low there because the curve is concave. The bench now runs 53 to 61 jobs and takes 86 to 110 s at tt, ss and ff, with every printed figure equal to the full sweep's (bench osc at each corner and 8 mismatch samples at tt, both decks). A band more than two bands above the stop that fell back below 1.0 GHz would no longer be judged, which only a broken band DAC could do.
