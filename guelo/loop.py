@@ -1,8 +1,8 @@
 """Bench loop: the loop at N = 20 from codes preset for the corner, with a 1 ns reference phase step, in two runs.
 
 The settling run (oscillator, outbuf and divider behavioural, fitted at the corner) shows the lock. The
-all-transistor run starts from its fine code, corrected by an open-loop run of the same deck, with the LSI in
-tracking, and gives the spur window and the step.
+all-transistor run starts from its fine code with the LSI in tracking and the reference aligned to the first
+divider edge of an open-loop run of the same deck, and gives the spur window and the step.
 """
 
 import sys
@@ -19,12 +19,12 @@ T_WAKE = 63e-9
 
 # SETTLING RUN
 SETTLE_STEP = 1.0e-6
-SETTLE_STOP = 4.0e-6
+SETTLE_STOP = 3.9e-6
 
-# ALL-TRANSISTOR RUN: wake with the reference aligned to the first divider edge, 10 cycles to settle,
-# a 10-cycle spur window, then the step and ten cycles
-FIRST_EDGE = 110e-9
-WINDOW_START = FIRST_EDGE + 10 * lb.T_REF
+# ALL-TRANSISTOR RUN: the logic starts awake with the reference aligned to the first divider edge (near
+# 82 ns), 3 cycles to settle, a 10-cycle spur window, then the step and ten cycles
+FIRST_EDGE = 82e-9
+WINDOW_START = FIRST_EDGE + 3 * lb.T_REF
 WINDOW_END = WINDOW_START + 10 * lb.T_REF
 STEP_AT = WINDOW_END + 10e-9
 STOP = STEP_AT + 10 * lb.T_REF + 15e-9
@@ -39,12 +39,12 @@ def main():
     figures.update(settling_figures(settle, corner.vdd))
 
     codes.fine = settling.final_fine(settle)
-    figures["fine_settled"] = codes.fine
-    codes.fine, open_hz, first_error, open_cpu = lb.open_loop_run(corner, codes, model.fine_step, TARGET, T_WAKE)
-    figures.update({"fine": codes.fine, "open_loop_mhz": open_hz / 1e6, "open_first_error_ps": first_error * 1e12})
+    first_error, open_cpu = lb.first_divider_error(corner, codes)
+    figures.update({"fine": codes.fine, "open_first_error_ps": first_error * 1e12})
 
     shifts = [(FIRST_EDGE - 5e-9, first_error), (STEP_AT, STEP)]
-    run_cpu, run = lb.loop_run(corner, codes, "transistor", STOP, T_WAKE, shifts, lsi_tracking=True)
+    run_cpu, run = lb.loop_run(corner, codes, "transistor", STOP, 0.0, shifts, lsi_tracking=True,
+                               first_edge=lb.EARLY_EDGE)
     figures.update(transistor_figures(run, corner.vdd))
     figures["cpu_settling_s"] = settle_cpu
     figures["cpu_transistor_s"] = run_cpu
@@ -76,7 +76,7 @@ def settling_figures(run, vdd):
 
 
 def transistor_figures(run, vdd):
-    ref, errors, slips = lb.loop_errors(run, T_WAKE)
+    ref, errors, slips = lb.loop_errors(run, FIRST_EDGE - lb.T_REF / 2)
     out = measure.crossings(run["t"], run["data"]["v(clk_out)"], vdd / 2, "rise")
 
     start = int(np.argmin(np.abs(ref - WINDOW_START)))

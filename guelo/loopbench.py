@@ -280,18 +280,6 @@ def find_codes(corner, target_hz, gain=0):
                  history=sorted(cache.items())), cpu_total
 
 
-def correct_fine(corner, codes, fine_step, target_hz):
-    """One open-loop step of the fine code on the whole top, from the fine code's frequency step."""
-    measured, cpu = open_loop_frequency(corner, codes.band, codes.fine, codes.gain, "correct", scope="top")
-    return corrected_fine(codes.fine, measured, fine_step, target_hz), measured, cpu
-
-
-def corrected_fine(fine, measured_hz, fine_step, target_hz):
-    if not fine_step > 0:
-        raise BenchError(f"fine step {fine_step} Hz is not positive")
-    return int(np.clip(fine + round((target_hz - measured_hz) / fine_step), 0, 1023))
-
-
 # CLOSED LOOP
 
 # Co-simulation vectors in deck order: d_cosim maps the first node to the top bit (tb/guelo_ctrl_cosim.sv)
@@ -341,14 +329,15 @@ CODE_LINES = {f"band{i}" for i in range(6)} | {f"fine{i}" for i in range(10)} | 
 
 
 def closed_loop_deck(corner, codes, path, wave, t_stop, t_wake, shifts=(), model=None, lsi_tracking=False,
-                     open_loop=False):
+                     open_loop=False, first_edge=10e-9):
     """Whole loop with guelo_ctrl co-simulated: the analog top on transistors, or with a fitted model
     (settling.Model) the settling top, whose oscillator, outbuf and divider are behavioural.
 
     With lsi_tracking the bench holds the LSI preset low and starts its filter and latches in the
     tracking state, as a loop that has been in lock, in place of the logic's preset at wake. With open_loop
     the bench holds the PFD in reset, so the ring runs at its codes with the logic and the divider
-    working as in the closed loop."""
+    working as in the closed loop. A t_wake of 0 starts the logic awake, so it loads the codes and wakes
+    the analog blocks on the same reference edge."""
     vdd = corner.vdd
     kit = "vssd vssd vddd vddd"
     if model is None:
@@ -367,7 +356,7 @@ def closed_loop_deck(corner, codes, path, wave, t_stop, t_wake, shifts=(), model
         "vssd vssd 0 0",
         "",
         "* REFERENCE through a real source impedance and kit inverters",
-        reference_pwl(vdd, t_stop, shifts),
+        reference_pwl(vdd, t_stop, shifts, first=first_edge),
         "rrefsrc refsrc refr 200",
         f"xrefinv1 refr {kit} refb sky130_fd_sc_hd__inv_2",
         f"xrefinv2 refb {kit} ref sky130_fd_sc_hd__inv_4",
@@ -407,8 +396,9 @@ def closed_loop_deck(corner, codes, path, wave, t_stop, t_wake, shifts=(), model
         " rise_delay = 1p fall_delay = 1p)",
         "",
         "* BENCH CONTROLS: reset, standby and held codes",
-        f"vrstn rstn_a 0 pwl(0 0 5n 0 5.05n {vdd})",
-        f"vstandby standby_a 0 pwl(0 {vdd} {t_wake:.6e} {vdd} {t_wake + 50e-12:.6e} 0)",
+        f"vrstn rstn_a 0 pwl(0 0 {first_edge / 2:.6e} 0 {first_edge / 2 + 50e-12:.6e} {vdd})",
+        f"vstandby standby_a 0 pwl(0 {vdd} {t_wake:.6e} {vdd} {t_wake + 50e-12:.6e} 0)" if t_wake > 0
+        else "vstandby standby_a 0 0",
         "actl [rstn_a standby_a] [rst_n standby] to_digital",
         "aone one logic_one",
         "azero zero logic_zero",
@@ -436,13 +426,15 @@ def closed_loop_deck(corner, codes, path, wave, t_stop, t_wake, shifts=(), model
         "",
     ]
     if held:
+        # the logic loads the codes on the third reference edge, after the two-flop reset release
+        held_end = first_edge + 2 * T_REF + 3e-9
         values = dict(bits("band", codes.band, 6) + bits("fine", codes.fine, 10) + bits("gain", codes.gain, 3)
                       + bits("n", codes.n, 5))
         lines += [
             "",
             "* HELD CODES: the code lines carry the held codes from the operating point on, as after a long",
             "* standby, and pass to the logic's outputs once it has loaded the same codes",
-            f"vheld held_a 0 pwl(0 {vdd} {t_wake - 8e-9:.6e} {vdd} {t_wake - 8e-9 + 50e-12:.6e} 0)",
+            f"vheld held_a 0 pwl(0 {vdd} {held_end:.6e} {vdd} {held_end + 50e-12:.6e} 0)",
             "aheld [held_a] [held] to_digital",
             "aheldn held heldn digital_not",
             f".model digital_not d_inverter (rise_delay = 1p fall_delay = 1p)",
@@ -608,32 +600,35 @@ def trim_gain(corner, codes, model):
     return code, raw, cpu
 
 
-def loop_run(corner, codes, name, t_stop, t_wake, shifts=(), model=None, lsi_tracking=False, open_loop=False):
+def loop_run(corner, codes, name, t_stop, t_wake, shifts=(), model=None, lsi_tracking=False, open_loop=False,
+             first_edge=10e-9):
     """One closed-loop run; returns its CPU seconds and waveforms."""
     deck = corner.workdir / f"{name}.sp"
     wave = corner.workdir / f"{name}.dat"
-    closed_loop_deck(corner, codes, deck, wave, t_stop, t_wake, shifts, model, lsi_tracking, open_loop)
+    closed_loop_deck(corner, codes, deck, wave, t_stop, t_wake, shifts, model, lsi_tracking, open_loop, first_edge)
     cpu = run_ngspice(deck, corner.workdir)
     return cpu, read_loop(wave, corner.vdd)
 
 
 # OPEN-LOOP RUN OF THE LOOP DECK
 
-OPEN_MEASURE = (100e-9, 150e-9)
+# the logic starts awake: codes and wake on the edge at 42 ns, divider restart at 62 ns, first divider
+# edge near 82 ns
+EARLY_EDGE = 2e-9
+RESTART_EDGE = EARLY_EDGE + 3 * T_REF
+OPEN_STOP = RESTART_EDGE + T_REF + 8e-9
 
 
-def open_loop_run(corner, codes, fine_step, target_hz, t_wake):
-    """The transistor loop deck with the PFD held in reset, so the logic wakes the ring and restarts the
-    divider exactly as in the closed loop. Returns the corrected fine code, the ring frequency, the first
-    divider edge minus its reference edge, and the CPU seconds."""
-    start, stop = OPEN_MEASURE
-    cpu, run = loop_run(corner, codes, "open_loop", stop + 1e-9, t_wake, open_loop=True)
-    out = measure.crossings(run["t"], run["data"]["v(clk_out)"], corner.vdd / 2, "rise")
-    out = out[(out >= start) & (out <= stop)]
-    if out.size < 20:
-        raise BenchError(f"clk_out gave {out.size} rising edges in the open-loop window")
-    measured = 1 / np.polyfit(np.arange(out.size), out, 1)[0]
-    _, errors, _ = loop_errors(run, t_wake)
-    if not np.isfinite(errors[0]):
-        raise BenchError("no first divider edge in the open-loop run")
-    return corrected_fine(codes.fine, measured, fine_step, target_hz), measured, float(errors[0]), cpu
+def first_divider_error(corner, codes):
+    """First divider edge minus its reference edge, from the transistor loop deck with the PFD held in reset,
+    so that the logic wakes the ring and restarts the divider exactly as in the closed loop. Returns the error
+    and the CPU seconds."""
+    cpu, run = loop_run(corner, codes, "open_loop", OPEN_STOP, 0.0, open_loop=True, first_edge=EARLY_EDGE)
+    return divider_lag(run, RESTART_EDGE), cpu
+
+
+def divider_lag(run, t_from):
+    fdiv = run["fdiv"][run["fdiv"] > t_from]
+    if fdiv.size == 0 or run["ref"].size == 0:
+        raise BenchError(f"no divider edge after {t_from * 1e9:.0f} ns")
+    return float(fdiv[0] - run["ref"][np.argmin(np.abs(run["ref"] - fdiv[0]))])

@@ -30,15 +30,13 @@ def main():
     figures.update(settling_figures(settle, corner.vdd))
 
     codes.fine = settling.final_fine(settle)
-    codes.fine, top_hz, correct_cpu = lb.correct_fine(corner, codes, model.fine_step, TARGET)
-    figures.update({"fine_settled": settling.final_fine(settle), "fine": codes.fine,
-                    "top_open_loop_mhz": top_hz / 1e6})
+    figures["fine"] = codes.fine
 
     run_cpu, run = lb.loop_run(corner, codes, "transistor", run_stop(settle, corner.vdd), T_WAKE)
     figures.update(transistor_figures(run, corner.vdd))
     figures["cpu_settling_s"] = settle_cpu
     figures["cpu_transistor_s"] = run_cpu
-    figures["cpu_s"] = cpu + settle_cpu + correct_cpu + run_cpu
+    figures["cpu_s"] = cpu + settle_cpu + run_cpu
     print("note: locked and settling_* come from the settling run (behavioural oscillator, outbuf and divider);"
           " every other wake figure comes from the all-transistor run")
     lb.print_figures(figures)

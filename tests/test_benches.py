@@ -100,9 +100,10 @@ def test_wake_missing_divider_edges_fail():
 
 
 def with_clock(run, vdd=VDD, ratio=20):
-    """A 1 GHz clock whose every ratio-th rising edge lies on a divider edge."""
+    """A clock with ratio rising edges evenly spaced in each divider period, a quarter period off its edges."""
     t = run["t"]
-    run["data"]["v(clk_out)"] = vdd / 2 * (1 + np.sin(2 * np.pi * (t - run["fdiv"][0]) / (20e-9 / ratio)))
+    phase = np.interp(t, run["fdiv"], np.arange(run["fdiv"].size))
+    run["data"]["v(clk_out)"] = vdd / 2 * (1 + np.sin(2 * np.pi * (ratio * phase - 0.25)))
     return run
 
 
@@ -150,3 +151,8 @@ def test_loop_settling_lock_after_step():
     assert figures["settling_slips"] == 0
     unlocked = synthetic_run(loop.T_WAKE, loop.SETTLE_STOP, settle, t_locked=9e-6)
     assert loop.settling_figures(unlocked, VDD)["locked"] == 0
+
+
+def test_loop_divider_count_is_read_from_the_clock():
+    figures = loop.transistor_figures(transistor_run(ratio=21), VDD)
+    assert figures["div_count_min"] == figures["div_count_max"] == 21

@@ -102,27 +102,6 @@ def test_code_search_out_of_range_fails(monkeypatch):
         lb.find_codes(None, 3e9)
 
 
-def top_at(offset_hz):
-    def frequency(corner, band, fine, gain=0, tag="f", force=0, scope="top"):
-        assert scope == "top"
-        return 1.0e9 + offset_hz + 40e3 * (fine - 500), 1.0
-    return frequency
-
-
-@pytest.mark.parametrize("offset, fine", [(0.0, 500), (400e3, 490), (-400e3, 510), (-1.2e6, 530)])
-def test_fine_correction_steps_against_the_offset(monkeypatch, offset, fine):
-    monkeypatch.setattr(lb, "open_loop_frequency", top_at(offset))
-    found, measured, cpu = lb.correct_fine(None, lb.Codes(band=20, fine=500), 40e3, 1.0e9)
-    assert found == fine
-    assert measured == pytest.approx(1.0e9 + offset)
-
-
-def test_fine_correction_with_a_negative_step_fails(monkeypatch):
-    monkeypatch.setattr(lb, "open_loop_frequency", top_at(0.0))
-    with pytest.raises(lb.BenchError):
-        lb.correct_fine(None, lb.Codes(band=20, fine=500), -40e3, 1.0e9)
-
-
 def test_ngspice_error_fails(tmp_path):
     deck = tmp_path / "broken.sp"
     deck.write_text("broken\nr1 a\n.tran 1n 10n\n.end\n")
@@ -189,30 +168,30 @@ def test_failed_run_logs_fail(log):
     assert lb.log_failures(log)
 
 
-def open_run(f_ring, lag, t_wake=63e-9, stop=151e-9):
-    """Reference edges every 20 ns, a ring at f_ring from 70 ns, divider edges from 110 ns with a lag."""
+def open_run(lag, stop=91e-9):
+    """Reference edges at 2 ns + k 20 ns and divider edges from 82 ns with a lag."""
     t = np.arange(0, stop, 10e-12)
-    clock = np.where(t > 70e-9, 0.9 * (1 + np.sin(2 * np.pi * f_ring * (t - 70e-9))), 0.0)
-    ref = np.arange(10e-9, stop - 10e-9, 20e-9)
-    return 1.0, {"t": t, "data": {"time": t, "v(clk_out)": clock}, "ref": ref, "fdiv": ref[ref > 100e-9] + lag}
+    ref = np.arange(2e-9, stop, 20e-9)
+    return 1.0, {"t": t, "data": {"time": t}, "ref": ref, "fdiv": ref[ref > 70e-9] + lag}
 
 
-@pytest.mark.parametrize("f_ring, lag, fine", [(1.0e9, 300e-12, 500), (1.0004e9, -700e-12, 490),
-                                               (0.9992e9, 1.2e-9, 520)])
-def test_open_loop_run_corrects_fine_and_reads_first_error(monkeypatch, f_ring, lag, fine):
-    monkeypatch.setattr(lb, "loop_run", lambda *args, **kwargs: open_run(f_ring, lag))
-    found, measured, first, cpu = lb.open_loop_run(Corner18(), lb.Codes(band=20, fine=500),
-                                                   40e3, 1.0e9, 63e-9)
-    assert measured == pytest.approx(f_ring, rel=1e-6)
-    assert found == fine
+@pytest.mark.parametrize("lag", [300e-12, -700e-12, 1.6e-9])
+def test_first_divider_error_reads_the_first_edge_after_the_restart(monkeypatch, lag):
+    monkeypatch.setattr(lb, "loop_run", lambda *args, **kwargs: open_run(lag))
+    first, cpu = lb.first_divider_error(None, lb.Codes(band=20, fine=500))
     assert first == pytest.approx(lag)
 
 
-def test_open_loop_run_without_clock_fails(monkeypatch):
-    monkeypatch.setattr(lb, "loop_run", lambda *args, **kwargs: open_run(1e9, 0.0, stop=95e-9))
+def test_first_divider_error_ignores_edges_before_the_restart(monkeypatch):
+    def run(*args, **kwargs):
+        cpu, data = open_run(250e-12)
+        data["fdiv"] = np.concatenate(([41e-9], data["fdiv"]))
+        return cpu, data
+    monkeypatch.setattr(lb, "loop_run", run)
+    assert lb.first_divider_error(None, lb.Codes(band=20, fine=500))[0] == pytest.approx(250e-12)
+
+
+def test_first_divider_error_without_an_edge_fails(monkeypatch):
+    monkeypatch.setattr(lb, "loop_run", lambda *args, **kwargs: open_run(0.0, stop=75e-9))
     with pytest.raises(lb.BenchError):
-        lb.open_loop_run(Corner18(), lb.Codes(band=20, fine=500), 40e3, 1.0e9, 63e-9)
-
-
-class Corner18:
-    vdd = 1.8
+        lb.first_divider_error(None, lb.Codes(band=20, fine=500))

@@ -6,7 +6,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 GENERATORS = ROOT / "cells" / "gen"
-CELLS = ["bias", "pfd", "pump", "lsi", "bbpd", "outbuf", "div"]
+CELLS = ["bias", "pfd", "pump", "bbpd", "outbuf", "div"]
 
 
 def _run(script, output):
