@@ -203,8 +203,9 @@ and the plan was revised where a finding held. Findings of the revised plan
        on a 2-core machine.
      - The two-run split: a settling run with the oscillator, outbuf and
        divider behavioural (fitted at the corner by the same script, 100 ps
-       largest step), and an all-transistor run of about 1.1 us started from
-       its codes.
+       largest step), and an all-transistor run started from its codes (about
+       0.6 us in bench loop, and until the gear change and the power window
+       in bench wake). KLU in every loop deck.
      - ``cpu_s``, ``cpu_settling_s`` and ``cpu_transistor_s`` of benches
        ``wake`` and ``loop`` in every CI run.
    * - T7
@@ -212,7 +213,8 @@ and the plan was revised where a finding held. Findings of the revised plan
      - Held codes from an open-loop search read the ring 0.07% slow against
        the closed loop, so the fine code still walked when the run ended.
      - The transistor runs start from the fine code that the settling run's
-       closed loop held, corrected by one open-loop step on the whole top.
+       closed loop held. The open-loop correction on the whole top was tried
+       and moved the code the wrong way (loop notes), so it is not made.
      - ``wake.locked`` and ``loop.locked`` (settling runs), and
        ``loop.window_error_ps`` (all-transistor run).
    * - T8
@@ -220,8 +222,12 @@ and the plan was revised where a finding held. Findings of the revised plan
      - In the first wake run the phase error grew from -0.9 ns to about
        -6.4 ns before it rang down.
      - Cause to be found with T1 and T4 in place.
-     - The wake and loop benches print ``peak_error_ps``. The cause is not
-       found yet (pending, ``wake_error_growth``).
+     - The wake and loop benches print ``peak_error_ps``. Cause found: the
+       bench loaded the held codes 20 ns before the wake, and the DAC mirror
+       gates recovered from that code change over about 300 ns (loop notes).
+       The transistor decks now hold the code lines from the operating point
+       on. A code change while running has the same slow tail (pending,
+       ``osc_code_settling``).
    * - T9
      - medium
      - The leaf schematics are grids of devices joined by labels, written by a
@@ -255,7 +261,8 @@ and the plan was revised where a finding held. Findings of the revised plan
      - A spur read from a behavioural ring is a model figure, and a ten-cycle
        transistor run started near lock reads its start-up as spur.
      - The all-transistor run starts from the settling run's codes with the
-       LSI in tracking, settles for 20 cycles, records the spur window and
-       then the 1 ns step.
+       LSI in tracking and the reference aligned to the first divider edge,
+       settles for 3 cycles, records a 10-cycle spur window and then the 1 ns
+       step with ten cycles (shorter than the plan's 20 and 20, for CPU).
      - ``loop.window_error_ps`` and ``loop.spur_dbc`` from the all-transistor
        run. The model fault comes with the model (pending).
