@@ -15,10 +15,10 @@ from guelo import settling
 
 TARGET = 1.0e9
 T_WAKE = 63e-9
-SETTLE_STOP = 3.9e-6
-POWER_WINDOW = 100e-9
+SETTLE_STOP = 3.6e-6
+POWER_WINDOW = 60e-9
 # the transistor run ends this long after the settling run's gear change, within the longest run
-GEAR_MARGIN = 150e-9
+GEAR_MARGIN = 80e-9
 LONGEST_RUN = 1.3e-6
 
 

@@ -9,9 +9,9 @@ Each bench first finds the codes that a calibrated loop would hold. A band bisec
 
 | Run | Bench wake | Bench loop |
 |---|---|---|
-| settling | wake from standby in acquisition, 3.9 us | wake in acquisition, 1 ns step at 1.0 us, 3.9 us |
+| settling | wake from standby in acquisition, 3.6 us | wake in acquisition, 1 ns step at 1.0 us, 3.9 us |
 | open loop | none | the loop deck with the PFD held in reset, to the first divider edge, which gives the reference alignment |
-| all-transistor | wake from standby in acquisition until 250 ns after the settling run's gear change | logic awake from the start, LSI started in tracking, reference aligned to the first divider edge, 3 cycles to settle, 10-cycle spur window, 1 ns step and 10 cycles |
+| all-transistor | wake from standby in acquisition until 140 ns after the settling run's gear change (a 60 ns power window) | logic awake from the start, LSI started in tracking, reference aligned to the first divider edge, 3 cycles to settle, 10-cycle spur window, 1 ns step and 10 cycles |
 
 The lines that reach the behavioural block leave the logic without a kit buffer, because no transistor block sits on them. In the transistor decks the code lines carry the held codes from the operating point on, as after a long standby, and pass to the logic's outputs once the logic has loaded the same codes (see the failure below). The plan asks for 20 cycles to settle and a 20-cycle spur window. We use 3 and 10, because 20 of each would take the loop bench over its 25 CPU minutes at ff (the whole-top run costs about 25 CPU minutes per simulated microsecond there), because with the reference aligned to the first divider edge there is no start-up error to settle, and because the spur is periodic in the reference. The plan also asks for the fine code to be corrected by one open-loop step on the whole top; that correction is not made (see the failure below).
 
