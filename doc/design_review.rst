@@ -186,9 +186,12 @@ and the plan was revised where a finding held. Findings of the revised plan
      - medium
      - The LSI preset cleared only the latch outputs, so a release while the
        slave was transparent could show tracking for up to a cycle.
-     - Every latch stage presets to acquisition.
-     - Not built yet (pending, ``lsi_preset_every_stage``). The wake bench
-       prints ``gear_changes``.
+     - Every latch stage presets to acquisition, the Schmitt trigger
+       included, and va is held at 0.55 vdd in preset.
+     - Bench ``lsi`` releases the preset 300 ps after a falling and after a
+       rising edge of ref at 1% duty (rows ``lsi_preset_glitches``,
+       ``lsi_step_trips`` and ``lsi_wake_tracking``); the old cell gave 2
+       glitches there at tt. The wake bench prints ``gear_changes``.
    * - T5
      - medium
      - The ring ran for a cycle before the divider release, so the first phase
