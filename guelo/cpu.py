@@ -9,7 +9,8 @@ PATTERN = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)\s*$", re
 
 
 def analysis_seconds(text):
-    """Sum of every 'Total analysis time' line of one ngspice log; raises when there is none."""
+    """The last 'Total analysis time' line of one ngspice log, which rusage prints as the total over every
+    analysis of the run so far; raises when there is none."""
     values = [float(match) for match in PATTERN.findall(text)]
     if not values:
         raise ValueError("the log has no 'Total analysis time' line")
