@@ -236,8 +236,8 @@ and the plan was revised where a finding held. Findings of the revised plan
      - The leaf schematics are grids of devices joined by labels, written by a
        generator.
      - Each leaf is drawn with wires and no program writes a schematic.
-     - The oscillator is drawn by hand. The other cells are not redrawn yet
-       (pending, ``schematics_drawn``).
+     - The oscillator and LSI schematics are now edited by hand, but no leaf
+       is drawn with wires yet (pending, ``schematics_drawn``).
    * - P1
      - high
      - With g at 0.175 and Ki left at 1/16, the margin falls to 43 degrees at
