@@ -19,13 +19,13 @@ T_WAKE = 63e-9
 
 # SETTLING RUN
 SETTLE_STEP = 1.0e-6
-SETTLE_STOP = 3.9e-6
+SETTLE_STOP = 3.7e-6
 
 # ALL-TRANSISTOR RUN: the logic starts awake with the reference aligned to the first divider edge (near
-# 82 ns), 3 cycles to settle, a 10-cycle spur window, then the step and ten cycles
+# 82 ns), 3 cycles to settle, an 8-cycle spur window, then the step and ten cycles
 FIRST_EDGE = 82e-9
 WINDOW_START = FIRST_EDGE + 3 * lb.T_REF
-WINDOW_END = WINDOW_START + 10 * lb.T_REF
+WINDOW_END = WINDOW_START + 8 * lb.T_REF
 STEP_AT = WINDOW_END + 10e-9
 STOP = STEP_AT + 10 * lb.T_REF + 15e-9
 

@@ -238,8 +238,9 @@ def secant(points, target_hz):
 
 
 def find_codes(corner, target_hz, gain=0):
-    """Band by bisection at fine 512 and fine by secant steps, on bias, osc and outbuf; returns the codes
-    and the CPU seconds."""
+    """Band by bisection at fine 512 and fine by one secant step, on bias, osc and outbuf; returns the codes
+    (measured_hz interpolated at the fine code) and the CPU seconds. The fit around these codes refines the
+    fine code."""
     cpu_total = 0.0
     cache = {}
 
@@ -267,12 +268,8 @@ def find_codes(corner, target_hz, gain=0):
     ring = [(512, freq(band, 512))]
     other = 0 if ring[0][1] > target_hz else 1023
     ring.append((other, freq(band, other)))
-    for _ in range(2):
-        fine = secant(ring, target_hz)
-        if fine is None or any(fine == x for x, _ in ring):
-            break
-        ring.append((fine, freq(band, fine)))
-    fine, measured = min(ring, key=lambda p: abs(p[1] - target_hz))
+    fine = secant(ring, target_hz)
+    measured = np.interp(fine, *zip(*sorted(ring)))
     if abs(measured / target_hz - 1) > SEARCH_TOLERANCE:
         raise BenchError(f"no code reaches {target_hz / 1e6:.1f} MHz: best {measured / 1e6:.2f} MHz "
                          f"at band {band} fine {fine}")

@@ -13,12 +13,9 @@ CURVE_OFFSETS = (-0.3, -0.1, 0.1, 0.3)
 FINE_POINTS = (256, 768)
 STEP_OFFSET = 0.05
 STEP_AT = 25e-9
-STEP_RUN = 100e-9
+STEP_RUN = 40e-9
 AC_FREQUENCY = 10e6
 LATENCY = 0.01            # divider cycles from restart to the first edge
-# The ring creeps up by a few hundredths of a percent for about 60 ns after en, so the centre frequency
-# of the model is read from a longer run; the other points are ratios or steps read in the short window.
-SETTLED_RUN = (60e-9, 100e-9)
 
 
 @dataclass
@@ -202,10 +199,7 @@ def fit(corner, codes, target_hz):
     band_step = (f_neighbour - f_low) / (neighbour - band)
 
     fine = int(np.clip(round(fine_low + (target_hz - f_low) / fine_step), 0, 1023))
-    edges, seconds = ring_edges(corner, band, fine, "fit_centre", "0", SETTLED_RUN[1])
-    cpu += seconds
-    f_centre = edge_frequency(edges[edges <= lb.RUN["ring"][0]], lb.RUN["ring"][1])
-    f_settled = edge_frequency(edges, SETTLED_RUN[0])
+    f_centre = frequency(band, fine, 0.0, "fit_centre")
     curve = [frequency(band, fine, offset, f"fit_curve_{index}") for index, offset in enumerate(CURVE_OFFSETS)]
     g1, g2, g3 = curve_coefficients(CURVE_OFFSETS, curve, f_centre)
 
@@ -217,7 +211,7 @@ def fit(corner, codes, target_hz):
     admittance, seconds = vprop_admittance(corner, band, fine)
     cpu += seconds
     r, c = admittance_rc(admittance, AC_FREQUENCY)
-    model = Model(f0=f_settled, band0=band, fine0=fine, band_step=band_step, fine_step=fine_step,
+    model = Model(f0=f_centre, band0=band, fine0=fine, band_step=band_step, fine_step=fine_step,
                   g1=g1, g2=g2, g3=g3, tau=tau, r=r, c=c)
     return model, cpu
 
