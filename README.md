@@ -31,12 +31,12 @@ Its bandwidth adapts to the loop's state. A lock status indicator (LSI) passes t
 | bias | Beta multiplier with start-up, current outputs for osc, pump and lsi, buffered vcm |
 | pfd | Dynamic-logic phase-frequency detector with a reset delay, held in reset through standby |
 | pump | Current-steered base pump and switched pump, 3-bit gain code, forced up and down from the base pump alone |
-| lsi | NOR of up and dn into a current-steered capacitor, Schmitt trigger and latch |
+| lsi | NOR of up and dn into a current-steered capacitor, Schmitt trigger and latch, every stage preset to acquisition |
 | bbpd | Sense-amplifier flip-flop sampling fdiv on the ref edge |
-| osc | Loop resistor and shunt capacitor, VCR, current DAC and 3-stage differential latch ring |
+| osc | Loop resistor and shunt capacitor, VCR driving a proportional DAC into the ring's load bias, band and fine DACs, and 3-stage differential latch ring |
 | outbuf | Differential to CMOS buffer, drives the divider and clk_out |
 | div | TSPC 4/5 prescaler with program and swallow counters, N = 12 to 20, synchronous restart |
-| guelo_ctrl | SystemVerilog core: wake sequence, integral accumulator, gear synchroniser, lock detect |
+| guelo_ctrl | SystemVerilog core: wake sequence, integral accumulator (Ki 1/32 and 1/16 of a fine code), gear synchroniser, lock detect |
 
 ## Results
 
@@ -103,12 +103,12 @@ CI runs `bash .ci/run`, which checks the tools, calls `make test` and prints sig
 
 | Folder | Contents |
 |---|---|
-| cells/ | xschem leaf cells, and their generators in cells/gen/ |
+| cells/ | xschem leaf cells; osc and lsi are edited by hand, the others still by their generators in cells/gen/ |
 | netlist/ | guelo_analog, the SPICE level that wires the eight cells |
 | rtl/, tb/ | guelo_ctrl in SystemVerilog and its d_cosim wrapper |
 | mk/ | the Verilator build for d_cosim |
-| benches/ | ngspice decks of the osc and pump benches, development decks in benches/dev/ |
-| guelo/ | wake and loop benches, measurement code, plots |
+| benches/ | ngspice decks of the osc, pump, maxrate and lsi benches, the settling-run top with the behavioural oscillator and divider, development decks in benches/dev/ |
+| guelo/ | wake and loop benches, the fit of the settling run's oscillator, measurement code, plots |
 | signoff/ | locked limits, configuration, pending list |
 | doc/ | design review, design notes, plots |
 | tests/ | tests of the measurement code, the bench harness and the schematic generators |
