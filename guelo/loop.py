@@ -19,13 +19,14 @@ T_WAKE = 63e-9
 
 # SETTLING RUN
 SETTLE_STEP = 1.0e-6
-SETTLE_STOP = 3.7e-6
+SETTLE_STOP = 4.4e-6
+LOCK_HOLD = 200e-9        # the settling run ends once lock has held this long
 
-# ALL-TRANSISTOR RUN: the logic starts awake with the reference aligned to the first divider edge (near
-# 82 ns), 3 cycles to settle, an 8-cycle spur window, then the step and ten cycles
+# ALL-TRANSISTOR RUN: the ring runs from 1 ns, the logic starts awake with the reference aligned to the
+# first divider edge (near 82 ns), 3 cycles to settle, a 6-cycle spur window, then the step and ten cycles
 FIRST_EDGE = 82e-9
 WINDOW_START = FIRST_EDGE + 3 * lb.T_REF
-WINDOW_END = WINDOW_START + 8 * lb.T_REF
+WINDOW_END = WINDOW_START + 6 * lb.T_REF
 STEP_AT = WINDOW_END + 10e-9
 STOP = STEP_AT + 10 * lb.T_REF + 15e-9
 
@@ -35,7 +36,7 @@ def main():
     codes, model, figures, cpu = settling.calibrate(corner, TARGET)
 
     settle_cpu, settle = lb.loop_run(corner, codes, "settling", SETTLE_STOP, T_WAKE, [(SETTLE_STEP, STEP)],
-                                     model=model)
+                                     model=model, lock_hold=LOCK_HOLD)
     figures.update(settling_figures(settle, corner.vdd))
 
     codes.fine = settling.final_fine(settle)
@@ -44,7 +45,7 @@ def main():
 
     shifts = [(FIRST_EDGE - 5e-9, first_error), (STEP_AT, STEP)]
     run_cpu, run = lb.loop_run(corner, codes, "transistor", STOP, 0.0, shifts, lsi_tracking=True,
-                               first_edge=lb.EARLY_EDGE)
+                               first_edge=lb.EARLY_EDGE, running=True)
     figures.update(transistor_figures(run, corner.vdd))
     figures["cpu_settling_s"] = settle_cpu
     figures["cpu_transistor_s"] = run_cpu

@@ -77,12 +77,14 @@ SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set ng
 
 
 def log_failures(text):
-    """Lines of an ngspice log that void its run."""
+    """Lines of an ngspice log that void its run. A transient halted by the deck's own stop condition
+    counts as finished."""
     fatal = [line for line in text.splitlines()
              if (re.match(r"\s*(Error|ERROR)\b", line) and not BENIGN.search(line))
              or "simulation(s) aborted" in line or "Timestep too small" in line
              or "Cannot open shared library" in line or "failed to load" in line]
-    if "No. of Data Rows" not in text:
+    planned_stop = "condition met: stop" in text and "tran simulation interrupted" in text
+    if "No. of Data Rows" not in text and not planned_stop:
         fatal.append("no analysis finished")
     return fatal
 
@@ -238,7 +240,8 @@ def secant(points, target_hz):
 
 
 def find_codes(corner, target_hz, gain=0):
-    """Band by bisection at fine 512 and fine by one secant step, on bias, osc and outbuf; returns the codes
+    """Band at fine 512 from the two ends and a walk, and fine by one secant step, on bias, osc and outbuf;
+    returns the codes
     (measured_hz interpolated at the fine code) and the CPU seconds. The fit around these codes refines the
     fine code."""
     cpu_total = 0.0
@@ -252,18 +255,16 @@ def find_codes(corner, target_hz, gain=0):
             cache[(band, fine)] = value
         return cache[(band, fine)]
 
-    low, high = 0, 63
-    if freq(high, 512) < target_hz:
-        low = high
-    elif freq(low, 512) > target_hz:
-        high = low
-    while high - low > 1:
-        middle = (low + high) // 2
-        if freq(middle, 512) < target_hz:
-            low = middle
-        else:
-            high = middle
-    band = min((low, high), key=lambda b: abs(freq(b, 512) - target_hz))
+    # the band DAC is close to linear, so the ends give a first guess and a walk brackets the target
+    bottom, top = freq(0, 512), freq(63, 512)
+    if top <= bottom:
+        raise BenchError(f"band 63 ({top / 1e6:.1f} MHz) does not run above band 0 ({bottom / 1e6:.1f} MHz)")
+    band = int(np.clip(round(63 * (target_hz - bottom) / (top - bottom)), 0, 63))
+    step = 1 if freq(band, 512) < target_hz else -1
+    while 0 <= band + step <= 63 and (freq(band + step, 512) < target_hz) == (step > 0):
+        band += step
+    if 0 <= band + step <= 63:
+        band = min((band, band + step), key=lambda b: abs(freq(b, 512) - target_hz))
 
     ring = [(512, freq(band, 512))]
     other = 0 if ring[0][1] > target_hz else 1023
@@ -326,7 +327,7 @@ CODE_LINES = {f"band{i}" for i in range(6)} | {f"fine{i}" for i in range(10)} | 
 
 
 def closed_loop_deck(corner, codes, path, wave, t_stop, t_wake, shifts=(), model=None, lsi_tracking=False,
-                     open_loop=False, first_edge=10e-9):
+                     open_loop=False, first_edge=10e-9, running=False, lock_hold=None):
     """Whole loop with guelo_ctrl co-simulated: the analog top on transistors, or with a fitted model
     (settling.Model) the settling top, whose oscillator, outbuf and divider are behavioural.
 
@@ -334,7 +335,9 @@ def closed_loop_deck(corner, codes, path, wave, t_stop, t_wake, shifts=(), model
     tracking state, as a loop that has been in lock, in place of the logic's preset at wake. With open_loop
     the bench holds the PFD in reset, so the ring runs at its codes with the logic and the divider
     working as in the closed loop. A t_wake of 0 starts the logic awake, so it loads the codes and wakes
-    the analog blocks on the same reference edge."""
+    the analog blocks on the same reference edge. With running the bench enables the ring, divider and pump
+    1 ns into the run, as in a loop that has been running, and the logic restarts the divider and releases
+    the PFD as usual. With lock_hold the run stops once locked has stayed high for that long."""
     vdd = corner.vdd
     kit = "vssd vssd vddd vddd"
     if model is None:
@@ -346,6 +349,7 @@ def closed_loop_deck(corner, codes, path, wave, t_stop, t_wake, shifts=(), model
         top, max_step, direct = "guelo_settling", SETTLING_STEP, MODEL_CONTROLS
     preset = "lsi_preset_bench" if lsi_tracking else "lsi_preset_acq"
     reset = "pfd_rst_bench" if open_loop else "pfd_rst"
+    enables = "osc_en_bench div_en_bench pump_en_bench" if running else "osc_en div_en pump_en"
     lines += [
         "* SUPPLIES: analog blocks and divider on vdda, logic-side kit cells on vddd",
         f"vdda vdda 0 {vdd}",
@@ -359,7 +363,7 @@ def closed_loop_deck(corner, codes, path, wave, t_stop, t_wake, shifts=(), model
         f"xrefinv2 refb {kit} ref sky130_fd_sc_hd__inv_4",
         "",
         "* ANALOG TOP",
-        f"xtop vdda 0 ref osc_en div_en pump_en div_restart {reset} {preset} force_up force_dn",
+        f"xtop vdda 0 ref {enables} div_restart {reset} {preset} force_up force_dn",
         "+ band0 band1 band2 band3 band4 band5",
         "+ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9",
         "+ gain0 gain1 gain2 n0 n1 n2 n3 n4",
@@ -375,6 +379,13 @@ def closed_loop_deck(corner, codes, path, wave, t_stop, t_wake, shifts=(), model
             ".ic " + " ".join(f"v(xtop.xlsi.{node})={level * vdd if node != 'va' else level:.4g}"
                               for node, level in LSI_TRACKING.items()),
         ]
+    if running:
+        lines += [
+            "",
+            "* RING, DIVIDER AND PUMP ENABLED by the bench 1 ns into the run",
+            f"venable enable_a 0 pwl(0 0 1n 0 1.05n {vdd})",
+        ] + [f"xbuf_{name}_bench enable_a {kit} {name}_bench sky130_fd_sc_hd__buf_2"
+             for name in ("osc_en", "div_en", "pump_en")]
     if open_loop:
         lines += [
             "",
@@ -408,7 +419,8 @@ def closed_loop_deck(corner, codes, path, wave, t_stop, t_wake, shifts=(), model
     fixed.update(dict(bits("gain_in", codes.gain, 3)))
     fixed.update(dict(bits("n_in", codes.n, 5)))
     inputs = [("one" if fixed[name] else "zero") if name in fixed else name for name in COSIM_INPUTS]
-    unused = ({"lsi_preset_acq"} if lsi_tracking else set()) | ({"pfd_rst"} if open_loop else set())
+    unused = ({"lsi_preset_acq"} if lsi_tracking else set()) | ({"pfd_rst"} if open_loop else set()) \
+        | ({"osc_en", "div_en", "pump_en"} if running else set())
     outputs = [name.replace("_d", "_unused") if name[:-2] in unused else name for name in COSIM_OUTPUTS]
     buffered = [name for name in ANALOG_CONTROLS if name not in direct and name not in unused]
     held = [name for name in buffered if name in CODE_LINES] if model is None else []
@@ -459,6 +471,14 @@ def closed_loop_deck(corner, codes, path, wave, t_stop, t_wake, shifts=(), model
     ]
     for name in buffered:
         lines.append(f"xbuf_{name} {name}_b {kit} {name} sky130_fd_sc_hd__buf_2")
+    if lock_hold:
+        # RC delay on the lock flag: it reaches 90% only after locked has been high for lock_hold
+        lines += [
+            "",
+            "* STOP ONCE LOCK HAS HELD (bench only)",
+            "rlockhold locked lockhold 1k",
+            f"clockhold lockhold 0 {lock_hold / (1e3 * np.log(10)):.4g}",
+        ]
     lines += [
         "",
         "* PROBES (bench only)",
@@ -471,7 +491,8 @@ def closed_loop_deck(corner, codes, path, wave, t_stop, t_wake, shifts=(), model
         "set wr_singlescale",
         "set wr_vecnames",
         "set numdgt=15",
-        f"save {' '.join(LOOP_VECTORS)}",
+        f"save {' '.join(LOOP_VECTORS + (['v(lockhold)'] if lock_hold else []))}",
+    ] + ([f"stop when v(lockhold) > {0.9 * vdd:.4g}"] if lock_hold else []) + [
         f"tran 10p {t_stop:.6e} 0 {max_step}",
         f"wrdata {wave} {' '.join(LOOP_VECTORS)}",
         ".endc",
@@ -598,11 +619,12 @@ def trim_gain(corner, codes, model):
 
 
 def loop_run(corner, codes, name, t_stop, t_wake, shifts=(), model=None, lsi_tracking=False, open_loop=False,
-             first_edge=10e-9):
+             first_edge=10e-9, running=False, lock_hold=None):
     """One closed-loop run; returns its CPU seconds and waveforms."""
     deck = corner.workdir / f"{name}.sp"
     wave = corner.workdir / f"{name}.dat"
-    closed_loop_deck(corner, codes, deck, wave, t_stop, t_wake, shifts, model, lsi_tracking, open_loop, first_edge)
+    closed_loop_deck(corner, codes, deck, wave, t_stop, t_wake, shifts, model, lsi_tracking, open_loop, first_edge,
+                     running, lock_hold)
     cpu = run_ngspice(deck, corner.workdir)
     return cpu, read_loop(wave, corner.vdd)
 
@@ -610,7 +632,7 @@ def loop_run(corner, codes, name, t_stop, t_wake, shifts=(), model=None, lsi_tra
 # OPEN-LOOP RUN OF THE LOOP DECK
 
 # the logic starts awake: codes and wake on the edge at 42 ns, divider restart at 62 ns, first divider
-# edge near 82 ns
+# edge near 82 ns; the bench has the ring running from 1 ns
 EARLY_EDGE = 2e-9
 RESTART_EDGE = EARLY_EDGE + 3 * T_REF
 OPEN_STOP = RESTART_EDGE + T_REF + 8e-9
@@ -620,7 +642,8 @@ def first_divider_error(corner, codes):
     """First divider edge minus its reference edge, from the transistor loop deck with the PFD held in reset,
     so that the logic wakes the ring and restarts the divider exactly as in the closed loop. Returns the error
     and the CPU seconds."""
-    cpu, run = loop_run(corner, codes, "open_loop", OPEN_STOP, 0.0, open_loop=True, first_edge=EARLY_EDGE)
+    cpu, run = loop_run(corner, codes, "open_loop", OPEN_STOP, 0.0, open_loop=True, first_edge=EARLY_EDGE,
+                        running=True)
     return divider_lag(run, RESTART_EDGE), cpu
 
 

@@ -15,7 +15,8 @@ from guelo import settling
 
 TARGET = 1.0e9
 T_WAKE = 63e-9
-SETTLE_STOP = 3.6e-6
+SETTLE_STOP = 4.0e-6
+LOCK_HOLD = 200e-9        # the settling run ends once lock has held this long
 POWER_WINDOW = 60e-9
 # the transistor run ends this long after the settling run's gear change, within the longest run
 GEAR_MARGIN = 80e-9
@@ -26,7 +27,7 @@ def main():
     corner = lb.Corner.from_env()
     codes, model, figures, cpu = settling.calibrate(corner, TARGET)
 
-    settle_cpu, settle = lb.loop_run(corner, codes, "settling", SETTLE_STOP, T_WAKE, model=model)
+    settle_cpu, settle = lb.loop_run(corner, codes, "settling", SETTLE_STOP, T_WAKE, model=model, lock_hold=LOCK_HOLD)
     figures.update(settling_figures(settle, corner.vdd))
 
     codes.fine = settling.final_fine(settle)

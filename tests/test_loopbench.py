@@ -152,6 +152,12 @@ def test_clean_log_passes():
     assert lb.log_failures(FINISHED) == []
 
 
+def test_run_halted_by_its_own_stop_condition_passes():
+    log = "1 : condition met: stop  when v(lockhold) > 1.62\ndoAnalyses: pause requested\n\ntran simulation interrupted\n"
+    assert lb.log_failures(log) == []
+    assert lb.log_failures("tran simulation interrupted\n")
+
+
 def test_resistor_overflow_while_finding_the_operating_point_passes():
     log = "Error: 3.32972e+162, 2 out of range for ^\n    in line b.xtop.xosc.xr3.brbody\n" + FINISHED
     assert lb.log_failures(log) == []
@@ -195,3 +201,20 @@ def test_first_divider_error_without_an_edge_fails(monkeypatch):
     monkeypatch.setattr(lb, "loop_run", lambda *args, **kwargs: open_run(0.0, stop=75e-9))
     with pytest.raises(lb.BenchError):
         lb.first_divider_error(None, lb.Codes(band=20, fine=500))
+
+
+@pytest.mark.parametrize("target", [600e6, 1.0e9])
+def test_code_search_walks_a_bent_band_curve(monkeypatch, target):
+    def bent(corner, band, fine, gain=0, tag="f", force=0, scope="top"):
+        return 415e6 + 36e6 * band - 0.3e6 * band ** 2 + 36e3 * fine, 1.0
+    monkeypatch.setattr(lb, "open_loop_frequency", bent)
+    codes, _ = lb.find_codes(None, target)
+    at_512 = [bent(None, band, 512)[0] for band in range(64)]
+    assert codes.band == min(range(64), key=lambda band: abs(at_512[band] - target))
+    assert abs(bent(None, codes.band, codes.fine)[0] - target) <= 36e3
+
+
+def test_code_search_with_bands_in_reverse_fails(monkeypatch):
+    monkeypatch.setattr(lb, "open_loop_frequency", lambda corner, band, fine, *args, **kwargs: (2e9 - 18e6 * band, 1.0))
+    with pytest.raises(lb.BenchError):
+        lb.find_codes(None, 1.0e9)

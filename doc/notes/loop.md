@@ -5,15 +5,15 @@ The wake and loop benches (guelo/wake.py, guelo/loop.py) each run the loop twice
 - The settling run (benches/settling_top.spice) has bias, PFD, BBPD, LSI and pump on transistors and the oscillator, outbuf and divider behavioural, with the largest step at 100 ps. The behavioural block is a phase integrator at f / N driven by a frequency curve that guelo/settling.py fits at the corner of the run: the band and fine steps, ln f against vprop as a cubic, the time constant of a 50 mV vprop step, and R and C on vprop from an AC point. The lock, the lock detector and the gear change on the transistor detectors and pumps come from this run.
 - The all-transistor run has the analog top (netlist/guelo_analog.spice) on transistors and guelo_ctrl co-simulated through d_cosim. Every digital-to-analog line leaves the logic through a kit `sky130_fd_sc_hd__buf_2`, and every analog-to-digital line ends on one. The reference comes from a PWL source through 200 ohm and two kit inverters.
 
-Each bench first finds the codes that a calibrated loop would hold. A band bisection and secant steps on the fine code run on bias, osc and outbuf alone. The gain code comes from the held-pump vprop offsets (an operating point of bias, pump and osc at code 0) on the fitted curve, as the trim will choose it (G Ip R closest to 0.175). The settling run starts from these codes, and its final fine code is the fine code of the all-transistor run.
+Each bench first finds the codes that a calibrated loop would hold. A band guess from bands 0 and 63, a walk to the band nearest the target at fine 512, and a secant step on the fine code run on bias, osc and outbuf alone. The gain code comes from the held-pump vprop offsets (an operating point of bias, pump and osc at code 0) on the fitted curve, as the trim will choose it (G Ip R closest to 0.175). The settling run starts from these codes, and its final fine code is the fine code of the all-transistor run.
 
 | Run | Bench wake | Bench loop |
 |---|---|---|
-| settling | wake from standby in acquisition, 3.6 us | wake in acquisition, 1 ns step at 1.0 us, 3.7 us |
-| open loop | none | the loop deck with the PFD held in reset, to the first divider edge, which gives the reference alignment |
-| all-transistor | wake from standby in acquisition until 140 ns after the settling run's gear change (a 60 ns power window) | logic awake from the start, LSI started in tracking, reference aligned to the first divider edge, 3 cycles to settle, 8-cycle spur window, 1 ns step and 10 cycles |
+| settling | wake from standby in acquisition, until lock has held for 200 ns (at most 4.0 us) | wake in acquisition, 1 ns step at 1.0 us, until lock has held for 200 ns (at most 4.4 us) |
+| open loop | none | the loop deck with the ring running from 1 ns and the PFD held in reset, to the first divider edge, which gives the reference alignment |
+| all-transistor | wake from standby in acquisition until 140 ns after the settling run's gear change (a 60 ns power window) | ring running from 1 ns, logic awake from the start, LSI started in tracking, reference aligned to the first divider edge, 3 cycles to settle, 6-cycle spur window, 1 ns step and 10 cycles |
 
-The lines that reach the behavioural block leave the logic without a kit buffer, because no transistor block sits on them. In the transistor decks the code lines carry the held codes from the operating point on, as after a long standby, and pass to the logic's outputs once the logic has loaded the same codes (see the failure below). The plan asks for 20 cycles to settle and a 20-cycle spur window. We use 3 and 8, because 20 of each would take the loop bench over its 25 CPU minutes at ff (the whole-top run costs about 25 CPU minutes per simulated microsecond there), because with the reference aligned to the first divider edge there is no start-up error to settle, and because the spur is periodic in the reference. The plan also asks for the fine code to be corrected by one open-loop step on the whole top; that correction is not made (see the failure below).
+The lines that reach the behavioural block leave the logic without a kit buffer, because no transistor block sits on them. In the transistor decks the code lines carry the held codes from the operating point on, as after a long standby, and pass to the logic's outputs once the logic has loaded the same codes (see the failure below). The plan asks for 20 cycles to settle and a 20-cycle spur window. We use 3 and 6, because 20 of each would take the loop bench over its 25 CPU minutes at ff (the whole-top run costs about 25 CPU minutes per simulated microsecond there), because with the reference aligned to the first divider edge there is no start-up error to settle, and because the spur is periodic in the reference. The plan also asks for the fine code to be corrected by one open-loop step on the whole top; that correction is not made (see the failure below).
 
 ## Failures met
 
@@ -69,6 +69,11 @@ The lines that reach the behavioural block leave the logic without a kit buffer,
 - What failed: the fine code was corrected by one open-loop step on the whole top, from the ring frequency 25 to 80 ns after en. At tt the open-loop loop deck read 998.73 MHz at the settling run's fine code 752 and moved it to 782, and the all-transistor run then held -177 ps of static error (window error 195 ps, spur -36.1 dBc). At ff the open-loop whole-top deck read 1000.8 MHz at 295 and moved it to 275, and the run held +226 ps with the integral walking back up (spur -36.8 dBc).
 - Cause: on the whole top the ring frequency still creeps by about 0.1% for more than 100 ns after en, more than on osc, bias and outbuf alone. A short open-loop run right after en therefore misreads the settled ring by 20 to 30 fine codes, while the closed loop runs long enough to see the settled ring. A correction read late enough would need about 300 ns more of whole-top transistor time, which the CPU budget cannot take.
 - Fix: the all-transistor run takes the settling run's fine code as it is. We also tried reading the model's centre frequency from 60 to 100 ns after en on osc, bias and outbuf. That moved the settled fine code from 752 to 761 at tt and from 295 to 271 at ff, and the all-transistor runs then held -40 to -56 ps (tt, bench wake) and +79 ps with a spur of -32.1 dBc (ff, bench loop), so the model keeps the 15 to 40 ns window, which agreed better with the closed loop. A whole-top open-loop run at ff read 1000.00 MHz at fine 271 from 60 ns on, where the closed loop at the same code ran about 0.1% slow, so no open-loop reading we tried predicts the closed loop to a few codes. The residual offset shows as the phase error at the start of the spur window (`window_error_ps`), which the plan wants under 20 ps (pending, `loop_window_error`).
+
+### Start-up transient inside the spur window
+- What failed: with the logic waking the ring 20 ns before the divider restart, the aligned all-transistor loop run started at +2 ps, jumped to -285 ps on the second cycle and was still at -240 ps at the start of the spur window at tt (-280 ps at ss), and the spur read -39.2 dBc at tt and -41.0 dBc at ss (first CI run of the split benches).
+- Cause: the ring's frequency has not settled 20 to 60 ns after en on the whole top, and the tracking loop needs many cycles to take out the phase that this builds up.
+- Fix: in the loop bench the bench enables ring, divider and pump 1 ns into the run, as in a loop that has been running, and the logic restarts the divider and releases the PFD as before. A 250 ns check at tt then gave -3.6 ps on the first cycle and 19.3 to 24.4 ps after it.
 
 ### Open-loop whole-top deck found a false operating point
 - What was seen: with the default solver the open-loop whole-top deck ran out of its 100 direct Newton iterations, and gmin stepping landed on vcm = 3.0 V and vprop = -2.3 V despite the nodesets, so the ring ran at 216 MHz for the first 100 ns.
