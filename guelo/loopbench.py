@@ -105,18 +105,6 @@ def run_ngspice(deck, workdir):
     return (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
 
 
-# With the oscillator off, the whole top's operating point can converge to a state with vcm above
-# the supply, through the pump's dump buffer; these nodes start the Newton search where the
-# circuit sits in operation. The closed-loop decks start in standby and need none.
-NODESETS = ["xtop.vcm", "xtop.vprop", "xtop.xpump.dump"]
-
-
-# XSPICE bridges force trtol to 1, which roughly triples the time points of a run. Each deck
-# restores the analog default of 7 with xtrtol, because the 20 ps step limit bounds the error.
-def nodeset_line(vdd):
-    return ".nodeset " + " ".join(f"v({node})={vdd / 2:.4g}" for node in NODESETS)
-
-
 def deck_head(corner, title):
     return [
         title,
@@ -131,104 +119,56 @@ def deck_head(corner, title):
 # OSCILLATOR CODE SEARCH
 
 RING_LOAD = 3e-15          # divider clock input of the top, on clk_out beside the 50 fF
-RUN = {"ring": (40e-9, 15e-9), "top": (60e-9, 25e-9), "pump": (600e-9, 450e-9)}   # stop, start of edges
+RUN = (40e-9, 15e-9)       # stop, start of the edges read
 
 
-def held(on, vdd):
-    """A forced pump line, switched on 1 ns into the run so that the operating point is the idle one."""
-    return f"pwl(0 0 1n 0 1.05n {vdd})" if on else "0"
-
-
-def frequency_deck(corner, band, fine, gain, path, wave, force=0, scope="top"):
-    """Open-loop frequency at fixed codes, measured after the ring has settled from en. Scope "ring" holds
-    bias, osc and outbuf alone, which is cheap enough for the band search; scope "pump" adds the
-    pump in the acquisition gear, where force = +1 or -1 holds the base pump up or down as the gain
-    trim does; scope "top" is the whole analog top with the PFD held in reset."""
+def ring_deck(corner, band, fine, vprop="0"):
+    """Bias, osc and outbuf with vprop held by a source; vprop is an offset from vcm or a PWL of offsets."""
     vdd = corner.vdd
-    lines = deck_head(corner, f"* Guelo open-loop frequency at fixed codes ({scope})")
-    values = bits("band", band, 6) + bits("fine", fine, 10)
+    lines = deck_head(corner, "* Guelo oscillator at fixed codes")
     lines += [
         f"vdda vdda 0 {vdd}",
         f"ven osc_en 0 pwl(0 0 1n 0 1.05n {vdd})",
-    ]
-    if scope == "ring":
-        lines += [
-            "xbias vdda 0 ibias_osc ibias_pump ibias_lsi vcm bias",
-            "rpump vdda ibias_pump 100k",
-            "rlsi vdda ibias_lsi 100k",
-            "xosc vprop vcm ibias_osc band0 band1 band2 band3 band4 band5",
-            "+ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 osc_en outp outn vdda 0 osc",
-            "xoutbuf outp outn osc_en clk_out vdda 0 outbuf",
-            f"cdiv clk_out 0 {RING_LOAD}",
-        ]
-    elif scope == "pump":
-        values += bits("gain", gain, 3)
-        lines += [
-            "xbias vdda 0 ibias_osc ibias_pump ibias_lsi vcm bias",
-            "rlsi vdda ibias_lsi 100k",
-            "* PFD idle, acquisition gear as the trim runs it",
-            f"vup up 0 0",
-            f"vupb upb 0 {vdd}",
-            f"vdn dn 0 0",
-            f"vdnb dnb 0 {vdd}",
-            "vgear gear 0 0",
-            f"vfu force_up 0 {held(force > 0, vdd)}",
-            f"vfd force_dn 0 {held(force < 0, vdd)}",
-            "xpump up upb dn dnb gear gain0 gain1 gain2 force_up force_dn osc_en ibias_pump vprop vdda 0 pump",
-            "xosc vprop vcm ibias_osc band0 band1 band2 band3 band4 band5",
-            "+ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 osc_en outp outn vdda 0 osc",
-            "xoutbuf outp outn osc_en clk_out vdda 0 outbuf",
-            f"cdiv clk_out 0 {RING_LOAD}",
-        ]
-    else:
-        values += bits("gain", gain, 3) + bits("n", 20, 5)
-        lines += [
-            "vref ref 0 0",
-            nodeset_line(vdd),
-        f"vdiven div_en 0 {vdd}",
-            f"vpen pump_en 0 {vdd}",
-            "vrestart div_restart 0 0",
-            f"vpfdrst pfd_rst 0 {vdd}",
-            f"vpre lsi_preset_acq 0 {vdd}",
-            f"vfu force_up 0 {held(force > 0, vdd)}",
-            f"vfd force_dn 0 {held(force < 0, vdd)}",
-            "xtop vdda 0 ref osc_en div_en pump_en div_restart pfd_rst lsi_preset_acq force_up force_dn",
-            "+ band0 band1 band2 band3 band4 band5",
-            "+ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9",
-            "+ gain0 gain1 gain2 n0 n1 n2 n3 n4",
-            "+ clk_out fdiv late gear up dn guelo_analog",
-        ]
-    lines += [f"v{name} {name} 0 {vdd if bit else 0}" for name, bit in values]
-    t_stop, _ = RUN[scope]
-    lines += [
+        "xbias vdda 0 ibias_osc ibias_pump ibias_lsi vcm bias",
+        "rpump vdda ibias_pump 100k",
+        "rlsi vdda ibias_lsi 100k",
+        "evprop vprop vcm vset 0 1",
+        f"vset vset 0 {vprop}",
+        "xosc vprop vcm ibias_osc band0 band1 band2 band3 band4 band5",
+        "+ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 osc_en outp outn vdda 0 osc",
+        "xoutbuf outp outn osc_en clk_out vdda 0 outbuf",
+        f"cdiv clk_out 0 {RING_LOAD}",
         "cclk clk_out 0 50f",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "set numdgt=15",
-        f"tran 10p {t_stop:.3e} 0 {MAX_STEP}",
-        f"wrdata {wave} v(clk_out)",
-        ".endc",
-        ".end",
     ]
-    Path(path).write_text("\n".join(lines) + "\n")
+    values = bits("band", band, 6) + bits("fine", fine, 10)
+    lines += [f"v{name} {name} 0 {vdd if bit else 0}" for name, bit in values]
+    return lines
 
 
-def open_loop_frequency(corner, band, fine, gain=0, tag="f", force=0, scope="top"):
+def ring_edges(corner, band, fine, name, vprop="0", t_stop=RUN[0]):
+    """Rising edges of clk_out from a run of ring_deck, and the CPU seconds."""
     workdir = corner.workdir
-    name = f"{tag}_{scope}_b{band}_f{fine}_g{gain}" + {0: "", 1: "_up", -1: "_dn"}[force]
-    deck = workdir / f"{name}.sp"
-    wave = workdir / f"{name}.dat"
-    frequency_deck(corner, band, fine, gain, deck, wave, force, scope)
+    deck, wave = workdir / f"{name}.sp", workdir / f"{name}.dat"
+    lines = ring_deck(corner, band, fine, vprop)
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=15",
+              f"tran 10p {t_stop:.3e} 0 {MAX_STEP}", f"wrdata {wave} v(clk_out)", ".endc", ".end"]
+    deck.write_text("\n".join(lines) + "\n")
     cpu = run_ngspice(deck, workdir)
     data = measure.read_wrdata(wave)
-    edges = measure.crossings(data["time"], data["v(clk_out)"], corner.vdd / 2, "rise")
-    edges = edges[edges > RUN[scope][1]]
+    return measure.crossings(data["time"], data["v(clk_out)"], corner.vdd / 2, "rise"), cpu
+
+
+def edge_frequency(edges, t_from):
+    edges = edges[edges > t_from]
     if len(edges) < 8:
-        raise BenchError(f"clk_out gave {len(edges)} rising edges at band {band} fine {fine}")
-    period = np.polyfit(np.arange(len(edges)), edges, 1)[0]
-    return 1 / period, cpu
+        raise BenchError(f"clk_out gave {len(edges)} rising edges after {t_from * 1e9:.0f} ns")
+    return 1 / np.polyfit(np.arange(len(edges)), edges, 1)[0]
+
+
+def open_loop_frequency(corner, band, fine, tag="f"):
+    """Ring frequency at fixed codes with vprop at vcm, read from 15 ns after en, and the CPU seconds."""
+    edges, cpu = ring_edges(corner, band, fine, f"{tag}_ring_b{band}_f{fine}")
+    return edge_frequency(edges, RUN[1]), cpu
 
 
 def secant(points, target_hz):
@@ -250,7 +190,7 @@ def find_codes(corner, target_hz, gain=0):
     def freq(band, fine):
         nonlocal cpu_total
         if (band, fine) not in cache:
-            value, cpu = open_loop_frequency(corner, band, fine, gain, "search", scope="ring")
+            value, cpu = open_loop_frequency(corner, band, fine, "search")
             cpu_total += cpu
             cache[(band, fine)] = value
         return cache[(band, fine)]

@@ -106,48 +106,6 @@ def admittance_rc(admittance, frequency):
 
 # TRANSISTOR BENCHES
 
-def ring_deck(corner, band, fine, path, wave, vprop):
-    """Bias, osc and outbuf with vprop held by a source; vprop is an offset from vcm or a PWL of offsets."""
-    vdd = corner.vdd
-    lines = lb.deck_head(corner, "* Guelo oscillator fit point")
-    lines += [
-        f"vdda vdda 0 {vdd}",
-        f"ven osc_en 0 pwl(0 0 1n 0 1.05n {vdd})",
-        "xbias vdda 0 ibias_osc ibias_pump ibias_lsi vcm bias",
-        "rpump vdda ibias_pump 100k",
-        "rlsi vdda ibias_lsi 100k",
-        f"evprop vprop vcm vset 0 1",
-        f"vset vset 0 {vprop}",
-        "xosc vprop vcm ibias_osc band0 band1 band2 band3 band4 band5",
-        "+ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 osc_en outp outn vdda 0 osc",
-        "xoutbuf outp outn osc_en clk_out vdda 0 outbuf",
-        f"cdiv clk_out 0 {lb.RING_LOAD}",
-        "cclk clk_out 0 50f",
-    ]
-    values = lb.bits("band", band, 6) + lb.bits("fine", fine, 10)
-    lines += [f"v{name} {name} 0 {vdd if bit else 0}" for name, bit in values]
-    return lines
-
-
-def ring_edges(corner, band, fine, name, vprop="0", t_stop=lb.RUN["ring"][0]):
-    workdir = corner.workdir
-    deck, wave = workdir / f"{name}.sp", workdir / f"{name}.dat"
-    lines = ring_deck(corner, band, fine, deck, wave, vprop)
-    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=15",
-              f"tran 10p {t_stop:.3e} 0 {lb.MAX_STEP}", f"wrdata {wave} v(clk_out)", ".endc", ".end"]
-    deck.write_text("\n".join(lines) + "\n")
-    cpu = lb.run_ngspice(deck, workdir)
-    data = measure.read_wrdata(wave)
-    return measure.crossings(data["time"], data["v(clk_out)"], corner.vdd / 2, "rise"), cpu
-
-
-def edge_frequency(edges, t_from):
-    edges = edges[edges > t_from]
-    if len(edges) < 8:
-        raise lb.BenchError(f"clk_out gave {len(edges)} rising edges after {t_from * 1e9:.0f} ns")
-    return 1 / np.polyfit(np.arange(len(edges)), edges, 1)[0]
-
-
 def vprop_admittance(corner, band, fine):
     """Small-signal admittance into vprop with the oscillator biased and running codes set."""
     workdir = corner.workdir
@@ -186,9 +144,9 @@ def fit(corner, codes, target_hz):
 
     def frequency(band_code, fine_code, offset, name):
         nonlocal cpu
-        edges, seconds = ring_edges(corner, band_code, fine_code, name, f"{offset:.4g}")
+        edges, seconds = lb.ring_edges(corner, band_code, fine_code, name, f"{offset:.4g}")
         cpu += seconds
-        return edge_frequency(edges, lb.RUN["ring"][1])
+        return lb.edge_frequency(edges, lb.RUN[1])
 
     fine_low, fine_high = FINE_POINTS
     f_low = frequency(band, fine_low, 0.0, "fit_fine_low")
@@ -204,9 +162,9 @@ def fit(corner, codes, target_hz):
     g1, g2, g3 = curve_coefficients(CURVE_OFFSETS, curve, f_centre)
 
     step = f"pwl(0 0 {STEP_AT:.4g} 0 {STEP_AT + 20e-12:.4g} {STEP_OFFSET})"
-    edges, seconds = ring_edges(corner, band, fine, "fit_step", step, STEP_AT + STEP_RUN)
+    edges, seconds = lb.ring_edges(corner, band, fine, "fit_step", step, STEP_AT + STEP_RUN)
     cpu += seconds
-    tau = step_time_constant(edges[edges > lb.RUN["ring"][1] - 10e-9], STEP_AT)
+    tau = step_time_constant(edges[edges > lb.RUN[1] - 10e-9], STEP_AT)
 
     admittance, seconds = vprop_admittance(corner, band, fine)
     cpu += seconds

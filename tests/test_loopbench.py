@@ -78,8 +78,7 @@ def linear_ring(band, fine):
 
 
 def ring(scale=1.0):
-    def frequency(corner, band, fine, gain=0, tag="f", force=0, scope="top"):
-        assert scope == "ring"
+    def frequency(corner, band, fine, tag="f"):
         return linear_ring(band, fine) * scale, 1.0
     return frequency
 
@@ -205,7 +204,7 @@ def test_first_divider_error_without_an_edge_fails(monkeypatch):
 
 @pytest.mark.parametrize("target", [600e6, 1.0e9])
 def test_code_search_walks_a_bent_band_curve(monkeypatch, target):
-    def bent(corner, band, fine, gain=0, tag="f", force=0, scope="top"):
+    def bent(corner, band, fine, tag="f"):
         return 415e6 + 36e6 * band - 0.3e6 * band ** 2 + 36e3 * fine, 1.0
     monkeypatch.setattr(lb, "open_loop_frequency", bent)
     codes, _ = lb.find_codes(None, target)
