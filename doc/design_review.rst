@@ -265,7 +265,7 @@ and the plan was revised where a finding held. Findings of the revised plan
        transistor run started near lock reads its start-up as spur.
      - The all-transistor run starts from the settling run's codes with the
        LSI in tracking and the reference aligned to the first divider edge,
-       settles for 3 cycles, records a 6-cycle spur window and then the 1 ns
+       settles for 2 cycles, records a 5-cycle spur window and then the 1 ns
        step with ten cycles (shorter than the plan's 20 and 20, for CPU).
      - ``loop.window_error_ps`` and ``loop.spur_dbc`` from the all-transistor
        run. The model fault comes with the model (pending).

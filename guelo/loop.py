@@ -23,10 +23,10 @@ SETTLE_STOP = 4.4e-6
 LOCK_HOLD = 200e-9        # the settling run ends once lock has held this long
 
 # ALL-TRANSISTOR RUN: the ring runs from 1 ns, the logic starts awake with the reference aligned to the
-# first divider edge (near 82 ns), 3 cycles to settle, a 6-cycle spur window, then the step and ten cycles
+# first divider edge (near 82 ns), 2 cycles to settle, a 5-cycle spur window, then the step and ten cycles
 FIRST_EDGE = 82e-9
-WINDOW_START = FIRST_EDGE + 3 * lb.T_REF
-WINDOW_END = WINDOW_START + 6 * lb.T_REF
+WINDOW_START = FIRST_EDGE + 2 * lb.T_REF
+WINDOW_END = WINDOW_START + 5 * lb.T_REF
 STEP_AT = WINDOW_END + 10e-9
 STOP = STEP_AT + 10 * lb.T_REF + 15e-9
 

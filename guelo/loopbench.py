@@ -195,11 +195,15 @@ def find_codes(corner, target_hz, gain=0):
             cache[(band, fine)] = value
         return cache[(band, fine)]
 
-    # the band DAC is close to linear, so the ends give a first guess and a walk brackets the target
+    # the band DAC is close to linear, so the ends and one secant step give a guess and a walk brackets it
     bottom, top = freq(0, 512), freq(63, 512)
     if top <= bottom:
         raise BenchError(f"band 63 ({top / 1e6:.1f} MHz) does not run above band 0 ({bottom / 1e6:.1f} MHz)")
     band = int(np.clip(round(63 * (target_hz - bottom) / (top - bottom)), 0, 63))
+    end, f_end = (0, bottom) if freq(band, 512) > target_hz else (63, top)
+    if freq(band, 512) != f_end:
+        band = int(np.clip(round(band + (end - band) * (target_hz - freq(band, 512)) / (f_end - freq(band, 512))),
+                           0, 63))
     step = 1 if freq(band, 512) < target_hz else -1
     while 0 <= band + step <= 63 and (freq(band + step, 512) < target_hz) == (step > 0):
         band += step

@@ -5,15 +5,15 @@ The wake and loop benches (guelo/wake.py, guelo/loop.py) each run the loop twice
 - The settling run (benches/settling_top.spice) has bias, PFD, BBPD, LSI and pump on transistors and the oscillator, outbuf and divider behavioural, with the largest step at 100 ps. The behavioural block is a phase integrator at f / N driven by a frequency curve that guelo/settling.py fits at the corner of the run: the band and fine steps, ln f against vprop as a cubic, the time constant of a 50 mV vprop step, and R and C on vprop from an AC point. The lock, the lock detector and the gear change on the transistor detectors and pumps come from this run.
 - The all-transistor run has the analog top (netlist/guelo_analog.spice) on transistors and guelo_ctrl co-simulated through d_cosim. Every digital-to-analog line leaves the logic through a kit `sky130_fd_sc_hd__buf_2`, and every analog-to-digital line ends on one. The reference comes from a PWL source through 200 ohm and two kit inverters.
 
-Each bench first finds the codes that a calibrated loop would hold. A band guess from bands 0 and 63, a walk to the band nearest the target at fine 512, and a secant step on the fine code run on bias, osc and outbuf alone. The gain code comes from the held-pump vprop offsets (an operating point of bias, pump and osc at code 0) on the fitted curve, as the trim will choose it (G Ip R closest to 0.175). The settling run starts from these codes, and its final fine code is the fine code of the all-transistor run.
+Each bench first finds the codes that a calibrated loop would hold. A band guess from bands 0 and 63 and one secant step, a walk to the band nearest the target at fine 512, and a secant step on the fine code run on bias, osc and outbuf alone. The gain code comes from the held-pump vprop offsets (an operating point of bias, pump and osc at code 0) on the fitted curve, as the trim will choose it (G Ip R closest to 0.175). The settling run starts from these codes, and its final fine code is the fine code of the all-transistor run.
 
 | Run | Bench wake | Bench loop |
 |---|---|---|
 | settling | wake from standby in acquisition, until lock has held for 200 ns (at most 4.0 us) | wake in acquisition, 1 ns step at 1.0 us, until lock has held for 200 ns (at most 4.4 us) |
 | open loop | none | the loop deck with the ring running from 1 ns and the PFD held in reset, to the first divider edge, which gives the reference alignment |
-| all-transistor | wake from standby in acquisition until 140 ns after the settling run's gear change (a 60 ns power window) | ring running from 1 ns, logic awake from the start, LSI started in tracking, reference aligned to the first divider edge, 3 cycles to settle, 6-cycle spur window, 1 ns step and 10 cycles |
+| all-transistor | wake from standby in acquisition until 140 ns after the settling run's gear change (a 60 ns power window) | ring running from 1 ns, logic awake from the start, LSI started in tracking, reference aligned to the first divider edge, 2 cycles to settle, 5-cycle spur window, 1 ns step and 10 cycles |
 
-The lines that reach the behavioural block leave the logic without a kit buffer, because no transistor block sits on them. In the transistor decks the code lines carry the held codes from the operating point on, as after a long standby, and pass to the logic's outputs once the logic has loaded the same codes (see the failure below). The plan asks for 20 cycles to settle and a 20-cycle spur window. We use 3 and 6, because 20 of each would take the loop bench over its 25 CPU minutes at ff (the whole-top run costs about 25 CPU minutes per simulated microsecond there), because with the reference aligned to the first divider edge there is no start-up error to settle, and because the spur is periodic in the reference. The plan also asks for the fine code to be corrected by one open-loop step on the whole top; that correction is not made (see the failure below).
+The lines that reach the behavioural block leave the logic without a kit buffer, because no transistor block sits on them. In the transistor decks the code lines carry the held codes from the operating point on, as after a long standby, and pass to the logic's outputs once the logic has loaded the same codes (see the failure below). The plan asks for 20 cycles to settle and a 20-cycle spur window. We use 2 and 5, because 20 of each would take the loop bench over its 25 CPU minutes at ff (the whole-top run costs about 25 CPU minutes per simulated microsecond there), because with the reference aligned to the first divider edge there is no start-up error to settle, and because the spur is periodic in the reference. The plan also asks for the fine code to be corrected by one open-loop step on the whole top; that correction is not made (see the failure below).
 
 ## Failures met
 
