@@ -40,14 +40,16 @@ Its bandwidth adapts to the loop's state. A lock status indicator (LSI) passes t
 
 ## Results
 
-Every figure below comes from one clean-clone CI run of this repository on 2026-12-20 (`signoff run signoff/guelo.toml`, called by `make test`). Transistor figures are from the schematics with junction areas and estimated wire loads; no block is drawn yet, so no figure comes from an extracted layout. The loop model, the logic bench and the flow are not built yet, so their rows have no figure. Unmet and unbuilt rows stand in signoff/pending with their reasons. That run ended in SIGNOFF FAIL only because five rows of the pending list had been met (the wake rows other than lock_typical, and ref_spur); they are removed from the list, so every failing item now stands in it and the verdict of the same figures is SIGNOFF OPEN.
+Every figure below comes from one clean-clone CI run of this repository on 2026-12-20 at commit d996c3e (`signoff run signoff/guelo.toml`, called by `make test`). Later commits shortened the loop bench's band search and its all-transistor run by two settling cycles and one window cycle, and changed no circuit. Transistor figures are from the schematics with junction areas and estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout. The loop model, the logic bench and the flow are not built yet, so their rows have no figure. Unmet and unbuilt rows stand in signoff/pending with their reasons.
+
+The wake and loop benches run the loop twice (design notes in doc/notes/loop.md). The settling run has bias, PFD, BBPD, LSI and pump on transistors, with the oscillator, output buffer and divider behavioural and fitted to the transistor cells at the corner of the run. The all-transistor run has every analog block on transistors and the logic co-simulated. Each figure names its run.
 
 | Row | Limit | Figure | Source | Run |
 |---|---|---|---|---|
-| range_low | at most 600 MHz | 577.0 MHz (ff), 520.3 (tt), 476.5 (ss) | schematic | bench osc, each corner |
-| range_high | at least 1000 MHz | 1686.6 MHz (ss), 1829.3 (tt), 1903.7 (ff) | schematic | bench osc, each corner |
-| band_overlap | at least 0.25 of the fine range | 0.440 (ff), 0.475 (tt), 0.484 (ss) | schematic | bench osc, each corner |
-| band_overlap_mismatch | at least 0.25, 8 seeds at tt | 0.447 worst of 8 | schematic | bench osc, tt mismatch |
+| range_low | at most 600 MHz | 580.1 MHz (ff), 523.8 (tt), 486.6 (ss) | schematic | bench osc, each corner |
+| range_high | at least 1000 MHz | 1720.7 MHz (ss), 1846.1 (tt), 1925.3 (ff) | schematic | bench osc, each corner |
+| band_overlap | at least 0.25 of the fine range | 0.483 (ff), 0.510 (tt), 0.509 (ss) | schematic | bench osc, each corner |
+| band_overlap_mismatch | at least 0.25, 8 seeds at tt | 0.433 worst of 8 | schematic | bench osc, tt mismatch |
 | bw_track | 1.5 to 2.5 MHz | not built | model | |
 | bw_track_15pct (stretch) | 1.7 to 2.3 MHz | not built | model | |
 | pm_track | at least 50 deg | not built | model | |
@@ -58,33 +60,46 @@ Every figure below comes from one clean-clone CI run of this repository on 2026-
 | relock_model | at most 2 us | not built | model | |
 | jitter | at most 12 ps at ss | not built | model estimate | |
 | jitter_10ps (stretch) | at most 10 ps at ss | not built | model estimate | |
-| lock_corners | locked at every corner | 0 at tt, 0 at ss (2 slips), 1 at ff; not met | schematic | bench loop, each corner |
-| ref_spur | at most -35 dBc | -46.7 dBc (ss), -54.2 (ff), -72.4 (tt), met | schematic | bench loop, each corner |
+| lock_corners | locked at every corner | 1 at tt and ff, 0 at ss (not met) | schematic, settling run | bench loop, each corner |
+| ref_spur | at most -35 dBc | -43.8 dBc (ff), -46.7 (tt), -66.3 (ss) | schematic | bench loop, all-transistor run, each corner |
 | model_agreement | at most 20% | not built | model and schematic | |
-| lock_typical | locked at tt | 0, not met | schematic | bench wake, tt |
-| gear_change_transistor | LSI moves to tracking at tt | 1, met | schematic | bench wake, tt |
-| gear_slips_transistor | 0 slips at tt | 0, met | schematic | bench wake, tt |
-| relock_transistor | at most 2 us at tt | 1.77 us, met | schematic | bench wake, tt |
-| power | at most 12 mW at tt | 3.06 mW, met | schematic | bench wake, tt |
+| lock_typical | locked at tt | 1 | schematic, settling run | bench wake, tt |
+| gear_change_transistor | LSI moves to tracking at tt | 1, at 0.50 us after the wake | schematic | bench wake, all-transistor run, tt |
+| gear_slips_transistor | 0 slips at tt | 0 | schematic | bench wake, all-transistor run, tt |
+| relock_transistor | at most 2 us at tt | 0.067 us | schematic | bench wake, all-transistor run, tt |
+| power | at most 12 mW at tt | 3.34 mW | schematic | bench wake, all-transistor run, tt |
 | logic_bench | 0 failures | not built | RTL | |
 | logic_reset | 0 unknown outputs | not built | RTL | |
 | logic_setup_slack | at least 0 ns | not built | routed logic | |
 | logic_hold_slack | at least 0 ns | not built | routed logic | |
 | logic_route_violations | 0 | not built | routed logic | |
-| pump_gain_code (project) | within 10% of 1.25 uA x (code + 4) | 3.25% worst (ff) | schematic | bench pump, each corner |
+| pump_gain_code (project) | within 10% of 1.25 uA x (code + 4) | 3.16% worst (ff) | schematic | bench pump, each corner |
 | ring_divider_max_rate (project) | 0 miscounted periods | 0 | schematic | bench maxrate, each corner |
-| ring_max_rate (project) | at least 1600 MHz | 1876 MHz (ss), 2137 (tt), 2542 (ff) | schematic | bench maxrate, each corner |
+| ring_max_rate (project) | at least 1600 MHz | 1822 MHz (ss), 2058 (tt), 2406 (ff) | schematic | bench maxrate, each corner |
+| osc_prop_tau (project) | at most 8 ns | 3.23 ns (ss), 2.61 (tt), 2.45 (ff) | schematic | bench osc, each corner |
+| lsi_preset_glitches (project) | 0 | 0 at every corner | schematic | bench lsi, each corner |
+| lsi_step_trips (project) | 0 | 0 at every corner | schematic | bench lsi, each corner |
+| lsi_wake_tracking (project) | at most 500 ns | 460 ns (ss), 420 (tt), 320 (ff) | schematic | bench lsi, each corner |
 
-The transistor loop settles after the wake, relocks in 1.77 us and moves to tracking, but the logic's lock detector does not assert within the run. The held codes come from an open-loop search of the oscillator, and in the closed loop the ring runs about 0.07% faster, so the integral path is still walking the fine code (one code every 16 cycles) when the run ends. The proportional path also has a slow pole in the oscillator, which makes the loop ring for about 2 us after the wake. Both are written up in doc/notes/loop.md.
+Other figures of the same run, which no row judges yet:
+
+| Figure | tt | ss | ff | Run |
+|---|---|---|---|---|
+| G of the ring on the 1.0 GHz band (per volt) | 0.642 | 0.649 | 0.651 | bench osc |
+| gain code from the trim (raw G Ip R at code 0) | 5 (0.081) | 3 (0.095) | 5 (0.076) | bench loop, fit and operating points |
+| first phase error after the wake (plan: under 1 ns) | +1161 ps | not run | not run | bench wake, all-transistor run |
+| gear changes after the wake (plan: exactly 1) | 1 | not run | not run | bench wake, all-transistor run |
+| phase error at the start of the spur window (plan: under 20 ps) | 19.3 ps | 13.1 ps | 5.3 ps | bench loop, all-transistor run |
+| error of the first cycle after the 1 ns step, and ten cycles later | -979 and -195 ps | -1046 and -250 ps | -999 and -154 ps | bench loop, all-transistor run |
+| divider count after the step, correction toward zero | 20, yes | 20, yes | 20, yes | bench loop, all-transistor run |
 
 ![Lock transient of the wake run](doc/lock_transient.png)
 
 ![Oscillator bands](doc/tuning_curves.png)
 
-The two plots are drawn by guelo/plots.py from the waveforms of the same CI run (wake at tt and osc at tt).
+The two plots are drawn by guelo/plots.py from the waveforms of the same CI run (wake and osc at tt); the main job (`make`) draws them again. Bands above the osc bench's sweep (two bands past 1.0 GHz) are interpolated between the last swept band and band 63.
 
-Each whole-loop run takes 51 to 69 minutes of CPU (cpu_s 3070 to 4123 s), against the plan's budget of 15 minutes. The deck benches stay inside theirs (osc 128 to 162 s, maxrate 38 to 64 s).
-
+The benches printed these CPU seconds (cpu_s) in that run, on a machine running 8 benches at once: wake 1406 s at tt, loop 1358 s (tt), 1364 s (ss) and 1564 s (ff), osc 117 to 164 s a run (11 runs), maxrate 86 to 173 s, lsi 81 to 93 s and pump under 1 s a corner. The sum is about 132 core-minutes, and the run took 31 minutes on 8 cores. The loop bench at ff was over its 25-minute budget in that run (26.1 minutes). The later commits take two ring runs and 40 ns of the all-transistor run off it, which we estimate at 1.5 minutes under the same load; that was not measured under the same load.
 
 ## Set-up and use
 

@@ -75,6 +75,11 @@ The lines that reach the behavioural block leave the logic without a kit buffer,
 - Cause: the ring's frequency has not settled 20 to 60 ns after en on the whole top, and the tracking loop needs many cycles to take out the phase that this builds up.
 - Fix: in the loop bench the bench enables ring, divider and pump 1 ns into the run, as in a loop that has been running, and the logic restarts the divider and releases the PFD as before. A 250 ns check at tt then gave -3.6 ps on the first cycle and 19.3 to 24.4 ps after it.
 
+### No lock at ss in the settling run (open)
+- What failed: in both CI runs of the split benches the loop settling run at ss ended unlocked (3.7 us and then 4.4 us), while tt and ff locked at 3.11 and 3.01 us.
+- Cause: after the wake the integral walks the fine code from the fitted 622 down to 616, one code every 25 cycles or so, so the span of the last 128 cycles keeps passing 3 codes and the lock window restarts. The proportional path holds the phase where the PFD and pump balance, and the BBPD decides at a slightly different phase at ss, so the integral keeps stepping one way until the frequency offset it builds moves the phase onto the BBPD's threshold. At this rate lock would come near 5.8 us.
+- Fix still open: the sequencer's fine preset from the BBPD sign would start the loop at its own fine code, and the settling run could then stay short. A settling run long enough for ss alone would take the loop bench past its CPU budget.
+
 ### Open-loop whole-top deck found a false operating point
 - What was seen: with the default solver the open-loop whole-top deck ran out of its 100 direct Newton iterations, and gmin stepping landed on vcm = 3.0 V and vprop = -2.3 V despite the nodesets, so the ring ran at 216 MHz for the first 100 ns.
 - Fix: with KLU the direct Newton reaches the real point (vcm = vprop = 0.90 V) in 52 iterations. Every bench deck of the loop now sets KLU.
