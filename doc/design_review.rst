@@ -210,10 +210,10 @@ and the plan was revised where a finding held. Findings of the revised plan
        0.6 us in bench loop, and until the gear change and the power window
        in bench wake). KLU in every loop deck.
      - ``cpu_s``, ``cpu_settling_s`` and ``cpu_transistor_s`` of benches
-       ``wake`` and ``loop`` in every CI run. In the CI run at commit
-       d996c3e they took 1358 to 1564 s a corner (about 132 core-minutes in
-       all, 31 minutes on 8 cores); the loop at ff was 1.1 minutes over its
-       25 (pending, ``cpu_budget``).
+       ``wake`` and ``loop`` in every CI run. In the last CI run they took
+       1406 to 1606 s a corner (about 142 core-minutes in all, 33 minutes
+       on 8 cores); the wake and the loop at ff were over their 25 minutes
+       (pending, ``cpu_budget``).
    * - T7
      - high
      - Held codes from an open-loop search read the ring 0.07% slow against

@@ -40,7 +40,7 @@ Its bandwidth adapts to the loop's state. A lock status indicator (LSI) passes t
 
 ## Results
 
-Every figure below comes from one clean-clone CI run of this repository on 2026-12-20 at commit d996c3e (`signoff run signoff/guelo.toml`, called by `make test`). Later commits shortened the loop bench's band search and its all-transistor run by two settling cycles and one window cycle, and changed no circuit. Transistor figures are from the schematics with junction areas and estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout. The loop model, the logic bench and the flow are not built yet, so their rows have no figure. Unmet and unbuilt rows stand in signoff/pending with their reasons.
+Every figure below comes from one clean-clone CI run of this repository on 2026-12-20 at commit 56f6c39 (`signoff run signoff/guelo.toml`, called by `make test`), which ended in SIGNOFF OPEN. Later commits changed only this README and the reasons in signoff/pending. Transistor figures are from the schematics with junction areas and estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout. The loop model, the logic bench and the flow are not built yet, so their rows have no figure. Unmet and unbuilt rows stand in signoff/pending with their reasons.
 
 The wake and loop benches run the loop twice (design notes in doc/notes/loop.md). The settling run has bias, PFD, BBPD, LSI and pump on transistors, with the oscillator, output buffer and divider behavioural and fitted to the transistor cells at the corner of the run. The all-transistor run has every analog block on transistors and the logic co-simulated. Each figure names its run.
 
@@ -61,7 +61,7 @@ The wake and loop benches run the loop twice (design notes in doc/notes/loop.md)
 | jitter | at most 12 ps at ss | not built | model estimate | |
 | jitter_10ps (stretch) | at most 10 ps at ss | not built | model estimate | |
 | lock_corners | locked at every corner | 1 at tt and ff, 0 at ss (not met) | schematic, settling run | bench loop, each corner |
-| ref_spur | at most -35 dBc | -43.8 dBc (ff), -46.7 (tt), -66.3 (ss) | schematic | bench loop, all-transistor run, each corner |
+| ref_spur | at most -35 dBc | -46.7 dBc (tt), -57.0 (ff), -63.7 (ss) | schematic | bench loop, all-transistor run, each corner |
 | model_agreement | at most 20% | not built | model and schematic | |
 | lock_typical | locked at tt | 1 | schematic, settling run | bench wake, tt |
 | gear_change_transistor | LSI moves to tracking at tt | 1, at 0.50 us after the wake | schematic | bench wake, all-transistor run, tt |
@@ -89,8 +89,8 @@ Other figures of the same run, which no row judges yet:
 | gain code from the trim (raw G Ip R at code 0) | 5 (0.081) | 3 (0.095) | 5 (0.076) | bench loop, fit and operating points |
 | first phase error after the wake (plan: under 1 ns) | +1161 ps | not run | not run | bench wake, all-transistor run |
 | gear changes after the wake (plan: exactly 1) | 1 | not run | not run | bench wake, all-transistor run |
-| phase error at the start of the spur window (plan: under 20 ps) | 19.3 ps | 13.1 ps | 5.3 ps | bench loop, all-transistor run |
-| error of the first cycle after the 1 ns step, and ten cycles later | -979 and -195 ps | -1046 and -250 ps | -999 and -154 ps | bench loop, all-transistor run |
+| phase error at the start of the spur window (plan: under 20 ps) | 19.9 ps | 1.7 ps | 0.7 ps | bench loop, all-transistor run |
+| error of the first cycle after the 1 ns step, and ten cycles later | -979 and -195 ps | -1045 and -250 ps | -998 and -155 ps | bench loop, all-transistor run |
 | divider count after the step, correction toward zero | 20, yes | 20, yes | 20, yes | bench loop, all-transistor run |
 
 ![Lock transient of the wake run](doc/lock_transient.png)
@@ -99,7 +99,7 @@ Other figures of the same run, which no row judges yet:
 
 The two plots are drawn by guelo/plots.py from the waveforms of the same CI run (wake and osc at tt); the main job (`make`) draws them again. Bands above the osc bench's sweep (two bands past 1.0 GHz) are interpolated between the last swept band and band 63.
 
-The benches printed these CPU seconds (cpu_s) in that run, on a machine running 8 benches at once: wake 1406 s at tt, loop 1358 s (tt), 1364 s (ss) and 1564 s (ff), osc 117 to 164 s a run (11 runs), maxrate 86 to 173 s, lsi 81 to 93 s and pump under 1 s a corner. The sum is about 132 core-minutes, and the run took 31 minutes on 8 cores. The loop bench at ff was over its 25-minute budget in that run (26.1 minutes). The later commits take two ring runs and 40 ns of the all-transistor run off it, which we estimate at 1.5 minutes under the same load; that was not measured under the same load.
+The benches printed these CPU seconds (cpu_s) in that run, on a machine running 8 benches at once: wake 1517 s at tt, loop 1406 s (tt), 1461 s (ss) and 1606 s (ff), osc 124 to 157 s a run (11 runs), maxrate 128 to 301 s, lsi 116 to 138 s and pump under 1 s a corner. The sum is about 142 core-minutes, and the run took 33 minutes on 8 cores. The wake bench (25.3 minutes) and the loop bench at ff (26.8 minutes) are over their budget of 25 minutes a corner (pending, cpu_budget). An earlier CI run of nearly the same benches, under a lighter load, gave 1406 s for the wake and 1564 s for the loop at ff.
 
 ## Set-up and use
 
