@@ -50,11 +50,18 @@ xbuf_preset preset_a vssd vssd vddd vddd preset_acq sky130_fd_sc_hd__buf_2
 set num_threads=1
 tran 20p 2.87u 0 50p
 
+* MEASURE GEAR AND VA
 let vhalf = vddc / 2
 let release_rising = 110.3025e-9
 let release_falling = 640.3025e-9
 let step_start = 2170e-9
 let step_end = 2570e-9
+
+* A run that stops early shows no transitions in the windows it never reached, and a max
+* over a window past its end reads 0 V without an error. A count or peak is therefore
+* printed only when the run has passed the end of its window. The last time point can
+* fall short of the stop time by rounding, hence the 1 ps.
+let reached = time[length(time) - 1] + 1e-12
 
 * GEAR TRANSITIONS, counted on the samples so that no measure can fail
 let high = v(gear) gt vhalf
@@ -77,18 +84,30 @@ let wake_tracking_ns = (trise - release_falling) * 1e9
 * LEVELS
 meas tran va_preset_v find v(xdut.va) at=640e-9
 meas tran va_tracking_v find v(xdut.va) at=2170e-9
-meas tran va_step_peak_v max v(xdut.va) from=2170e-9 to=2870e-9
+if reached ge 2870e-9
+  meas tran va_step_peak_v max v(xdut.va) from=2170e-9 to=2870e-9
+end
 meas tran gear_step_start_v find v(gear) at=2165e-9
 
-echo "glitches_rising = $&glitches_rising"
-echo "glitches_falling = $&glitches_falling"
-echo "preset_glitches = $&preset_glitches"
+* FIGURES
+if reached ge release_rising + 300e-9
+  echo "glitches_rising = $&glitches_rising"
+end
+if reached ge release_falling + 300e-9
+  echo "glitches_falling = $&glitches_falling"
+  echo "preset_glitches = $&preset_glitches"
+end
 echo "wake_tracking_ns = $&wake_tracking_ns"
-echo "step_trips = $&step_trips"
+if reached ge step_end + 300e-9
+  echo "step_trips = $&step_trips"
+end
 echo "va_preset_v = $&va_preset_v"
 echo "va_tracking_v = $&va_tracking_v"
-echo "va_step_peak_v = $&va_step_peak_v"
+if reached ge 2870e-9
+  echo "va_step_peak_v = $&va_step_peak_v"
+end
 echo "gear_step_start_v = $&gear_step_start_v"
+* END MEASURE
 rusage time
 .endc
 .end

@@ -65,10 +65,11 @@ cclk clk 0 50f
 .control
 set num_threads=1
 
+* MEASURE RING AND DIVIDER
 let ratios = vector(2)
 let ratios[0] = 12
 let ratios[1] = 20
-let fring = vector(2)
+let fring = 0 * vector(2)
 let vpropavg = vector(2)
 let bad = vector(2)
 let periods = vector(2)
@@ -92,17 +93,24 @@ while j < 2
   tran 20p $&tstop 0 20p
 
 * RING PERIOD
+* A ring that does not run keeps tring at zero, so it reads 0 MHz and every divider
+* period counts as miscounted.
+  let tring = 0
   let d = v(outp) - v(outn)
   meas tran tr1 when d=0 rise=1 from=$&trelease
   meas tran tr2 when d=0 rise=2 from=$&trelease
   meas tran trl when d=0 rise=LAST
   let nring = floor((trl - tr1) / (tr2 - tr1) + 0.5)
   let tring = (trl - tr1) / nring
-  let fring[j] = 1e-6 / tring
+  if tring > 0
+    let fring[j] = 1e-6 / tring
+  end
   meas tran vpm avg v(vprop) from=$&trelease to=$&tstop
   let vpropavg[j] = vpm
 
 * FDIV EDGES, counted on the samples so that no edge measure can fail
+* A missing fdiv or an empty run leaves nedge at zero.
+  let nedge = 0
   let high = v(fdiv) gt vhalf
   let last = length(high) - 1
   let after = time ge trelease
@@ -158,6 +166,7 @@ echo "f_max_mhz = $&f_max_mhz"
 echo "div_miscount = $&div_miscount"
 echo "div_periods = $&div_periods"
 echo "vprop_v = $&vprop_v"
+* END MEASURE
 rusage time
 .endc
 .end

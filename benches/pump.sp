@@ -42,11 +42,15 @@ ren en_s en 1k
 .control
 set num_threads=1
 
+* MEASURE GAIN CODES
 * forced up, each gain code
 foreach k 0 1 2 3 4 5 6 7
   alterparam code = $k
   reset
   op
+
+* a failed op leaves an empty plot, and the code then reads as no current
+  let ip_code{$k}_ua = 0
   let ip_code{$k}_ua = i(vhold)*1e6
   let ip_error_pct = abs(ip_code{$k}_ua/(1.25*($k + 4)) - 1)*100
   print ip_code{$k}_ua
@@ -61,6 +65,7 @@ reset
 op
 let ip_down_ua = -i(vhold)*1e6
 print ip_down_ua
+* END MEASURE
 
 rusage time
 .endc

@@ -20,6 +20,8 @@ R and C come from the kit devices at each corner. RC misses 0.3 us at ff, becaus
 
 Bench lsi (benches/lsi.sp), schematic, one run per corner with `signoff sim`. `up`, `dn`, `ref` and `preset_acq` come from kit `buf_2` drivers on their own supply, `ibias` is an ideal 2 uA sink and `gear` carries 10 fF. The 1% train (`up` and `dn` 200 ps at each rising `ref` edge) runs throughout. The preset is released 300 ps after a rising `ref` edge at 110 ns, set again at 430 ns and released 300 ps after a falling edge at 640 ns. The 1 ns step (pulses of 0.2 + 1.0 x 0.78^k ns for 20 cycles) starts at 2170 ns from settled 1% in tracking. `preset_glitches` counts `gear` transitions in the 300 ns after each release, and `step_trips` those from the step's start to 300 ns after its end.
 
+The counts are read on the samples of `gear`, so no measure can fail. A run that stops early would show no transitions in the windows it never reached, and a max over a window past its end reads 0 V without an error. Each count, and the peak of `va` in the step, is therefore printed only when the run has passed the end of its window. With the earlier deck text, a synthetic run stopped at 2.5 us printed `step_trips` = 0 and one stopped at 0.9 us printed `preset_glitches` = 0.
+
 | Corner | Run folder | va in preset (V) | wake_tracking_ns | preset_glitches | step_trips | va settled at 1% (V) | Peak va in the step (V) | cpu_s |
 |---|---|---|---|---|---|---|---|---|
 | tt | build/h_lsi_tt | 0.992 | 420 | 0 | 0 | 0.259 | 0.434 | 67.3 |

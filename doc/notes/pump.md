@@ -24,6 +24,10 @@ With 200 ps pulses (40 ps edges) into 25 kohm and 160 fF, the net charge of simu
 | ss | 15.6 ps | 6.9 ps | 7.8 ps | -3.8 ps |
 | ff | 4.8 ps | 0.7 ps | -1.7 ps | -6.1 ps |
 
+## Gain code bench
+
+The pump bench prints `ip_error_pct` once for each gain code with force_up in the acquisition gear, and the row judges every value. A code whose operating point fails leaves an empty plot and would print no value, so the other seven codes could meet the row alone (a synthetic run with the operating point failing at code 5 printed seven values). Such a code now reads as no current, which prints 100%.
+
 ## Failures and fixes
 
 - **Unequal series paths.** The force inputs first put two series switches in the base dump path and one in the iprop path. The source node therefore moved by 107 mV between the two states, and its capacitance dumped charge into iprop on every pulse. Simultaneous up and dn pulses left 0.5 fC, which is 25 ps at 20 uA. Each iprop path now has a static series device of the same size as the force device in the dump path, so both states see the same drop.
