@@ -1,8 +1,10 @@
 """Bench loop: the loop at N = 20 from codes preset for the corner, with a 1 ns reference phase step, in two runs.
 
-The settling run (oscillator, outbuf and divider behavioural, fitted at the corner) shows the lock. The
-all-transistor run starts from its fine code with the LSI in tracking and the reference aligned to the first
-divider edge of an open-loop run of the same deck, and gives the spur window and the step.
+The block benches and the fit are the model bench's. The settling run (oscillator, outbuf and divider
+behavioural, fitted at the corner) starts in tracking from the fine code at which the fitted model settles,
+and shows the lock. The all-transistor run starts from the settling run's fine code with the LSI in
+tracking and the reference aligned to the first divider edge of an open-loop run of the same deck, and
+gives the spur window, the step and the model's agreement.
 """
 
 import sys
@@ -12,31 +14,39 @@ import numpy as np
 from guelo import loopbench as lb
 from guelo import measure
 from guelo import settling
+from model import blocks, response, runs
 
 TARGET = 1.0e9
+N = 20
 STEP = 1e-9
-T_WAKE = 63e-9
+T_WAKE = 83e-9           # standby falls 7 ns before the wake edge at 90 ns, once the logic holds its codes
 
-# SETTLING RUN
-SETTLE_STEP = 1.0e-6
-SETTLE_STOP = 4.4e-6
+# SETTLING RUN: in tracking from the wake, the step 10 cycles later
+SETTLE_STEP = T_WAKE + 0.2e-6
+SETTLE_STOP = 4.0e-6
 LOCK_HOLD = 200e-9        # the settling run ends once lock has held this long
 
 # ALL-TRANSISTOR RUN: the ring runs from 1 ns, the logic starts awake with the reference aligned to the
-# first divider edge (near 82 ns), 2 cycles to settle, a 5-cycle spur window, then the step and ten cycles
-FIRST_EDGE = 82e-9
+# first divider edge (near 58 ns), 2 cycles to settle, a 5-cycle spur window, then the step and ten cycles
+FIRST_EDGE = lb.FIRST_COMPARE
 WINDOW_START = FIRST_EDGE + 2 * lb.T_REF
 WINDOW_END = WINDOW_START + 5 * lb.T_REF
 STEP_AT = WINDOW_END + 10e-9
 STOP = STEP_AT + 10 * lb.T_REF + 15e-9
+STEP_CYCLES = 10
 
 
 def main():
     corner = lb.Corner.from_env()
-    codes, model, figures, cpu = settling.calibrate(corner, TARGET)
+    calibration = blocks.calibrate(corner, TARGET, with_lsi=False)
+    params, codes, model = calibration.params, calibration.codes, calibration.oscillator
+    codes.n = N
+    figures = dict(calibration.figures)
+    codes.fine = runs.settled_fine(params, N, codes.band, codes.fine, codes.gain)
+    figures["fine_settled_model"] = codes.fine
 
     settle_cpu, settle = lb.loop_run(corner, codes, "settling", SETTLE_STOP, T_WAKE, [(SETTLE_STEP, STEP)],
-                                     model=model, lock_hold=LOCK_HOLD)
+                                     model=model, lsi_tracking=True, lock_hold=LOCK_HOLD)
     figures.update(settling_figures(settle, corner.vdd))
 
     codes.fine = settling.final_fine(settle)
@@ -45,15 +55,48 @@ def main():
 
     shifts = [(FIRST_EDGE - 5e-9, first_error), (STEP_AT, STEP)]
     run_cpu, run = lb.loop_run(corner, codes, "transistor", STOP, 0.0, shifts, lsi_tracking=True,
-                               first_edge=lb.EARLY_EDGE, running=True)
+                               first_edge=lb.EARLY_EDGE, running=True, burst=lb.START_BURST)
     figures.update(transistor_figures(run, corner.vdd))
+    expected = response.phase_step(params, N, STEP, STEP_CYCLES, "tracking", gain=codes.gain)
+    figures.update(agreement(step_errors(run), expected))
+    figures["cpu_fit_s"] = calibration.cpu
     figures["cpu_settling_s"] = settle_cpu
+    figures["cpu_open_loop_s"] = open_cpu
     figures["cpu_transistor_s"] = run_cpu
-    figures["cpu_s"] = cpu + settle_cpu + open_cpu + run_cpu
-    print("note: locked and settling_* come from the settling run (behavioural oscillator, outbuf and divider);"
+    figures["cpu_s"] = calibration.cpu + settle_cpu + open_cpu + run_cpu
+    print("note: the block figures and the fit are the model bench's, from the schematic cells at this corner;"
+          " locked and settling_* come from the settling run (behavioural oscillator, outbuf and divider);"
           " every other loop figure comes from the all-transistor run, whose reference is aligned to the"
-          " first divider edge that the open-loop run gave")
+          " first divider edge that the open-loop run gave; agreement_pct compares its ten cycles after the"
+          " step with the loop model fed with the block figures")
     lb.print_figures(figures)
+
+
+def step_errors(run):
+    """Phase errors of the all-transistor run at the ten reference edges after the step."""
+    ref, errors, _ = lb.loop_errors(run, FIRST_EDGE - lb.T_REF / 2)
+    after = np.flatnonzero(ref >= STEP_AT)[:STEP_CYCLES]
+    if after.size < STEP_CYCLES:
+        raise lb.BenchError(f"only {after.size} reference edges after the step")
+    return errors[after]
+
+
+def agreement(measured, expected):
+    """Largest difference of two phase-error sequences after the step, in percent of the step."""
+    measured = np.asarray(measured, dtype=float)
+    expected = np.asarray(expected, dtype=float)
+    if measured.shape != expected.shape or measured.size == 0:
+        raise ValueError(f"{measured.size} measured against {expected.size} expected cycles")
+    if not (np.all(np.isfinite(measured)) and np.all(np.isfinite(expected))):
+        raise ValueError("a phase error after the step is missing")
+    difference = np.abs(measured - expected)
+    worst = int(np.argmax(difference))
+    return {
+        "agreement_pct": float(difference[worst] / STEP * 100),
+        "agreement_cycle": worst + 1,
+        "model_step_error_ps": float(expected[0] * 1e12),
+        "model_step_end_error_ps": float(expected[-1] * 1e12),
+    }
 
 
 def settling_figures(run, vdd):
@@ -82,7 +125,7 @@ def transistor_figures(run, vdd):
 
     start = int(np.argmin(np.abs(ref - WINDOW_START)))
     before_step = (ref > ref[0]) & (ref < STEP_AT)
-    after = np.flatnonzero(ref >= STEP_AT)[:10]
+    after = np.flatnonzero(ref >= STEP_AT)[:STEP_CYCLES]
     window = out[(out >= WINDOW_START) & (out <= WINDOW_END)]
     tracking = lb.high_at(run["data"], "v(gear)", WINDOW_START, vdd) and \
         lb.high_at(run["data"], "v(gear)", WINDOW_END, vdd)

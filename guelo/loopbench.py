@@ -239,15 +239,35 @@ ANALOG_CONTROLS = (["osc_en", "div_en", "pump_en", "div_restart", "pfd_rst", "ls
 STATUS = ["locked", "gear_sync", "fine_limit"]
 
 
-def reference_pwl(vdd, t_stop, shifts=(), edge=100e-12, first=10e-9):
-    """Ideal 50 MHz square wave; each (t_from, delay) of shifts delays every edge due at or after t_from."""
-    points = [(0.0, 0.0)]
-    t = first
+# The wrapper of the logic writes CODES on the third reference edge after the reset release, FINE on the
+# fourth and CTRL on the fifth, which is also the wake edge when standby is already low.
+CODES_EDGE = 4
+WAKE_EDGE = 5
+BURST_PERIOD = 4e-9
+
+
+def reference_edges(t_stop, first=10e-9, burst=0):
+    """Rising edges of the reference: burst edges BURST_PERIOD apart from first, then one every T_REF.
+
+    A burst carries the logic through its reset release and register writes in a few ns while the loop is
+    still open, so the transistor runs spend no reference cycles on them."""
+    edges = [first + BURST_PERIOD * index for index in range(burst)]
+    t = edges[-1] + T_REF if edges else first
     while t < t_stop:
-        rise = t + sum(delay for t_from, delay in shifts if t >= t_from)
-        fall = rise + T_REF / 2
-        points += [(rise, 0.0), (rise + edge, vdd), (fall, vdd), (fall + edge, 0.0)]
+        edges.append(t)
         t += T_REF
+    return np.array(edges)
+
+
+def reference_pwl(vdd, t_stop, shifts=(), edge=100e-12, first=10e-9, burst=0):
+    """Reference square wave on reference_edges; each (t_from, delay) of shifts delays every edge due at or
+    after t_from."""
+    points = [(0.0, 0.0)]
+    edges = reference_edges(t_stop, first, burst)
+    for index, t in enumerate(edges):
+        rise = t + sum(delay for t_from, delay in shifts if t >= t_from)
+        high = (BURST_PERIOD if index < burst else T_REF) / 2
+        points += [(rise, 0.0), (rise + edge, vdd), (rise + high, vdd), (rise + high + edge, 0.0)]
     points = [p for p in points if p[0] <= t_stop]
     if any(later[0] <= earlier[0] for earlier, later in zip(points, points[1:])):
         raise BenchError("reference shifts overlap its edges")
@@ -271,7 +291,7 @@ CODE_LINES = {f"band{i}" for i in range(6)} | {f"fine{i}" for i in range(10)} | 
 
 
 def closed_loop_deck(corner, codes, path, wave, t_stop, t_wake, shifts=(), model=None, lsi_tracking=False,
-                     open_loop=False, first_edge=10e-9, running=False, lock_hold=None):
+                     open_loop=False, first_edge=10e-9, running=False, lock_hold=None, burst=0):
     """Whole loop with guelo_ctrl co-simulated: the analog top on transistors, or with a fitted model
     (settling.Model) the settling top, whose oscillator, outbuf and divider are behavioural.
 
@@ -301,7 +321,7 @@ def closed_loop_deck(corner, codes, path, wave, t_stop, t_wake, shifts=(), model
         "vssd vssd 0 0",
         "",
         "* REFERENCE through a real source impedance and kit inverters",
-        reference_pwl(vdd, t_stop, shifts, first=first_edge),
+        reference_pwl(vdd, t_stop, shifts, first=first_edge, burst=burst),
         "rrefsrc refsrc refr 200",
         f"xrefinv1 refr {kit} refb sky130_fd_sc_hd__inv_2",
         f"xrefinv2 refb {kit} ref sky130_fd_sc_hd__inv_4",
@@ -379,8 +399,7 @@ def closed_loop_deck(corner, codes, path, wave, t_stop, t_wake, shifts=(), model
         "",
     ]
     if held:
-        # the logic loads the codes on the third reference edge, after the two-flop reset release
-        held_end = first_edge + 2 * T_REF + 3e-9
+        held_end = reference_edges(t_stop, first_edge, burst)[CODES_EDGE - 1] + 3e-9
         values = dict(bits("band", codes.band, 6) + bits("fine", codes.fine, 10) + bits("gain", codes.gain, 3)
                       + bits("n", codes.n, 5))
         lines += [
@@ -563,23 +582,26 @@ def trim_gain(corner, codes, model):
 
 
 def loop_run(corner, codes, name, t_stop, t_wake, shifts=(), model=None, lsi_tracking=False, open_loop=False,
-             first_edge=10e-9, running=False, lock_hold=None):
+             first_edge=10e-9, running=False, lock_hold=None, burst=0):
     """One closed-loop run; returns its CPU seconds and waveforms."""
     deck = corner.workdir / f"{name}.sp"
     wave = corner.workdir / f"{name}.dat"
     closed_loop_deck(corner, codes, deck, wave, t_stop, t_wake, shifts, model, lsi_tracking, open_loop, first_edge,
-                     running, lock_hold)
+                     running, lock_hold, burst)
     cpu = run_ngspice(deck, corner.workdir)
     return cpu, read_loop(wave, corner.vdd)
 
 
 # OPEN-LOOP RUN OF THE LOOP DECK
 
-# the logic starts awake: codes and wake on the edge at 42 ns, divider restart at 62 ns, first divider
-# edge near 82 ns; the bench has the ring running from 1 ns
+# the logic starts awake: a burst of reference edges carries it to the wake edge at 18 ns, the divider
+# restart falls on the edge at 38 ns and the first divider edge comes near 58 ns; the bench has the ring
+# running from 1 ns
 EARLY_EDGE = 2e-9
-RESTART_EDGE = EARLY_EDGE + 3 * T_REF
-OPEN_STOP = RESTART_EDGE + T_REF + 8e-9
+START_BURST = WAKE_EDGE
+RESTART_EDGE = reference_edges(1e-6, EARLY_EDGE, START_BURST)[WAKE_EDGE]
+FIRST_COMPARE = RESTART_EDGE + T_REF
+OPEN_STOP = FIRST_COMPARE + 8e-9
 
 
 def first_divider_error(corner, codes):
@@ -587,7 +609,7 @@ def first_divider_error(corner, codes):
     so that the logic wakes the ring and restarts the divider exactly as in the closed loop. Returns the error
     and the CPU seconds."""
     cpu, run = loop_run(corner, codes, "open_loop", OPEN_STOP, 0.0, open_loop=True, first_edge=EARLY_EDGE,
-                        running=True)
+                        running=True, burst=START_BURST)
     return divider_lag(run, RESTART_EDGE), cpu
 
 

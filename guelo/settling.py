@@ -10,7 +10,6 @@ from guelo import measure
 
 # held vprop offsets for the curve of ln f against vprop, inside the range the loop drives
 CURVE_OFFSETS = (-0.3, -0.1, 0.1, 0.3)
-FINE_POINTS = (256, 768)
 STEP_OFFSET = 0.05
 STEP_AT = 25e-9
 STEP_RUN = 40e-9
@@ -135,63 +134,6 @@ def vprop_admittance(corner, band, fine):
     if set(values) != {"yr", "yi"}:
         raise lb.BenchError(f"no admittance in {table}")
     return complex(float(values["yr"]), float(values["yi"])), cpu
-
-
-def fit(corner, codes, target_hz):
-    """Fit the behavioural model at the corner around the codes found for the target; returns it and CPU s."""
-    cpu = 0.0
-    band = codes.band
-
-    def frequency(band_code, fine_code, offset, name):
-        nonlocal cpu
-        edges, seconds = lb.ring_edges(corner, band_code, fine_code, name, f"{offset:.4g}")
-        cpu += seconds
-        return lb.edge_frequency(edges, lb.RUN[1])
-
-    fine_low, fine_high = FINE_POINTS
-    f_low = frequency(band, fine_low, 0.0, "fit_fine_low")
-    f_high = frequency(band, fine_high, 0.0, "fit_fine_high")
-    fine_step = (f_high - f_low) / (fine_high - fine_low)
-    neighbour = band + 1 if band < 63 else band - 1
-    f_neighbour = frequency(neighbour, fine_low, 0.0, "fit_band_next")
-    band_step = (f_neighbour - f_low) / (neighbour - band)
-
-    fine = int(np.clip(round(fine_low + (target_hz - f_low) / fine_step), 0, 1023))
-    f_centre = frequency(band, fine, 0.0, "fit_centre")
-    curve = [frequency(band, fine, offset, f"fit_curve_{index}") for index, offset in enumerate(CURVE_OFFSETS)]
-    g1, g2, g3 = curve_coefficients(CURVE_OFFSETS, curve, f_centre)
-
-    step = f"pwl(0 0 {STEP_AT:.4g} 0 {STEP_AT + 20e-12:.4g} {STEP_OFFSET})"
-    edges, seconds = lb.ring_edges(corner, band, fine, "fit_step", step, STEP_AT + STEP_RUN)
-    cpu += seconds
-    tau = step_time_constant(edges[edges > lb.RUN[1] - 10e-9], STEP_AT)
-
-    admittance, seconds = vprop_admittance(corner, band, fine)
-    cpu += seconds
-    r, c = admittance_rc(admittance, AC_FREQUENCY)
-    model = Model(f0=f_centre, band0=band, fine0=fine, band_step=band_step, fine_step=fine_step,
-                  g1=g1, g2=g2, g3=g3, tau=tau, r=r, c=c)
-    return model, cpu
-
-
-# CALIBRATION OF A LOOP RUN
-
-def calibrate(corner, target_hz=1.0e9):
-    """Codes, fitted model and gain code for the corner, as a calibrated loop would hold them.
-
-    Returns the codes (fine from the fitted curve at vprop = vcm), the model, the figures to print and
-    the CPU seconds."""
-    codes, cpu = lb.find_codes(corner, target_hz)
-    model, fit_cpu = fit(corner, codes, target_hz)
-    codes.fine = model.fine_for(codes.band, target_hz)
-    codes.gain, raw_gain, trim_cpu = lb.trim_gain(corner, codes, model)
-    figures = {
-        "band": codes.band, "fine_model": codes.fine, "gain": codes.gain, "trim_raw_gain": raw_gain,
-        "model_g_per_volt": model.g1, "model_tau_ns": model.tau * 1e9,
-        "model_fine_khz": model.fine_step / 1e3, "model_band_mhz": model.band_step / 1e6,
-        "model_r_kohm": model.r / 1e3, "model_c_ff": model.c * 1e15,
-    }
-    return codes, model, figures, cpu + fit_cpu + trim_cpu
 
 
 def final_fine(run):

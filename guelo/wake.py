@@ -12,9 +12,10 @@ import numpy as np
 from guelo import loopbench as lb
 from guelo import measure
 from guelo import settling
+from model import blocks, runs
 
 TARGET = 1.0e9
-T_WAKE = 63e-9
+T_WAKE = 83e-9           # standby falls 7 ns before the wake edge at 90 ns, once the logic holds its codes
 SETTLE_STOP = 4.0e-6
 LOCK_HOLD = 200e-9        # the settling run ends once lock has held this long
 POWER_WINDOW = 60e-9
@@ -25,7 +26,12 @@ LONGEST_RUN = 1.3e-6
 
 def main():
     corner = lb.Corner.from_env()
-    codes, model, figures, cpu = settling.calibrate(corner, TARGET)
+    calibration = blocks.calibrate(corner, TARGET, with_lsi=False)
+    codes, model, cpu = calibration.codes, calibration.oscillator, calibration.cpu
+    figures = dict(calibration.figures)
+    # held standby codes are those of a loop that was in lock before the standby
+    codes.fine = runs.settled_fine(calibration.params, codes.n, codes.band, codes.fine, codes.gain)
+    figures["fine_settled_model"] = codes.fine
 
     settle_cpu, settle = lb.loop_run(corner, codes, "settling", SETTLE_STOP, T_WAKE, model=model, lock_hold=LOCK_HOLD)
     figures.update(settling_figures(settle, corner.vdd))
@@ -35,6 +41,7 @@ def main():
 
     run_cpu, run = lb.loop_run(corner, codes, "transistor", run_stop(settle, corner.vdd), T_WAKE)
     figures.update(transistor_figures(run, corner.vdd))
+    figures["cpu_fit_s"] = cpu
     figures["cpu_settling_s"] = settle_cpu
     figures["cpu_transistor_s"] = run_cpu
     figures["cpu_s"] = cpu + settle_cpu + run_cpu

@@ -7,10 +7,10 @@ VDD = 1.8
 
 
 def synthetic_run(t_wake, t_stop, error_of, t_gear=1.0e-6, t_locked=3.0e-6, gear_at_start=0.0,
-                  supply_ma=2.0):
-    """Reference edges every 20 ns and divider edges offset by error_of(t)."""
+                  supply_ma=2.0, first=10e-9):
+    """Reference edges every 20 ns from first and divider edges offset by error_of(t)."""
     t = np.arange(0, t_stop + 1e-12, 50e-12)  # commensurate with the 1 ns clock below
-    ref = np.arange(10e-9, t_stop - 10e-9, 20e-9)
+    ref = np.arange(first, t_stop - 10e-9, 20e-9)
     fdiv = np.array([edge + error_of(edge) for edge in ref if edge > t_wake + 5e-9])
     gear = np.where(t >= t_gear, VDD, gear_at_start)
     locked = np.where(t >= t_locked, VDD, 0.0)
@@ -111,15 +111,18 @@ def step_error(time):
     return -1e-9 * np.exp(-(time - loop.STEP_AT) / 0.1e-6) if time >= loop.STEP_AT else 0.0
 
 
+REF_PHASE = loop.FIRST_EDGE % 20e-9     # the bench's reference grid after its start burst
+
+
 def transistor_run(error_of=step_error, t_gear=0.0, ratio=20):
-    run = synthetic_run(loop.T_WAKE, loop.STOP, error_of, t_gear=t_gear)
+    run = synthetic_run(loop.FIRST_EDGE - 20e-9, loop.STOP, error_of, t_gear=t_gear, first=REF_PHASE)
     return with_clock(run, ratio=ratio)
 
 
 def test_loop_transistor_figures_known_answer():
     figures = loop.transistor_figures(transistor_run(), VDD)
     assert figures["slips"] == 0
-    first_after = 10e-9 + 20e-9 * np.ceil((loop.STEP_AT - 10e-9) / 20e-9)
+    first_after = REF_PHASE + 20e-9 * np.ceil((loop.STEP_AT - REF_PHASE) / 20e-9)
     assert figures["step_error_ps"] == pytest.approx(-1000 * np.exp(-(first_after - loop.STEP_AT) / 0.1e-6),
                                                      rel=0.01)
     assert figures["step_correction"] == 1

@@ -173,11 +173,12 @@ def test_failed_run_logs_fail(log):
     assert lb.log_failures(log)
 
 
-def open_run(lag, stop=91e-9):
-    """Reference edges at 2 ns + k 20 ns and divider edges from 82 ns with a lag."""
+def open_run(lag, stop=67e-9):
+    """The bench's reference edges (burst, then every 20 ns) and divider edges from the first compare edge
+    at 58 ns with a lag."""
     t = np.arange(0, stop, 10e-12)
-    ref = np.arange(2e-9, stop, 20e-9)
-    return 1.0, {"t": t, "data": {"time": t}, "ref": ref, "fdiv": ref[ref > 70e-9] + lag}
+    ref = lb.reference_edges(stop, lb.EARLY_EDGE, lb.START_BURST)
+    return 1.0, {"t": t, "data": {"time": t}, "ref": ref, "fdiv": ref[ref > lb.RESTART_EDGE + 1e-9] + lag}
 
 
 @pytest.mark.parametrize("lag", [300e-12, -700e-12, 1.6e-9])
@@ -190,14 +191,14 @@ def test_first_divider_error_reads_the_first_edge_after_the_restart(monkeypatch,
 def test_first_divider_error_ignores_edges_before_the_restart(monkeypatch):
     def run(*args, **kwargs):
         cpu, data = open_run(250e-12)
-        data["fdiv"] = np.concatenate(([41e-9], data["fdiv"]))
+        data["fdiv"] = np.concatenate(([lb.RESTART_EDGE - 3e-9], data["fdiv"]))
         return cpu, data
     monkeypatch.setattr(lb, "loop_run", run)
     assert lb.first_divider_error(None, lb.Codes(band=20, fine=500))[0] == pytest.approx(250e-12)
 
 
 def test_first_divider_error_without_an_edge_fails(monkeypatch):
-    monkeypatch.setattr(lb, "loop_run", lambda *args, **kwargs: open_run(0.0, stop=75e-9))
+    monkeypatch.setattr(lb, "loop_run", lambda *args, **kwargs: open_run(0.0, stop=lb.FIRST_COMPARE - 5e-9))
     with pytest.raises(lb.BenchError):
         lb.first_divider_error(None, lb.Codes(band=20, fine=500))
 

@@ -1,0 +1,109 @@
+import numpy as np
+
+from guelo import measure
+from model.integral import Accumulator
+from model.plant import Plant
+
+TRACK_SETTLE = 500        # cycles
+TRACK_RECORD = 1000
+STEP_TO_ACQUISITION = 8e-9
+RELOCK_LIMIT = 200e-12
+RELOCK_CYCLES = 5000
+WAKE_EDGES = 2            # ref edges from the wake to the first PFD pair
+SETTLED_CYCLES = 1000
+
+
+def on_target(params, n, seed=1):
+    """Plant at the codes nearest n x f_ref, with every enable on and the divider held."""
+    target = n * params.f_ref
+    plant = Plant(params, n=n, seed=seed)
+    plant.band = params.band_for(target)
+    plant.fine = int(np.clip(params.fine_for(plant.band, target), 0, 1023))
+    plant.gain = params.trim_gain
+    return plant
+
+
+class Recorder:
+    """Closed loop on the plant with absolute ref and fdiv edge times."""
+
+    def __init__(self, plant, accumulator):
+        self.plant, self.accumulator = plant, accumulator
+        self.ref, self.fdiv, self.gears, self.errors = [0.0], [], [], []
+        self.time = 0.0
+
+    def run(self, cycles, stretch=0.0):
+        for k in range(cycles):
+            extra = stretch if k == 0 else 0.0
+            period = self.plant.cycle(stretch=extra)
+            self.fdiv += [self.time + t for t in period.fdiv_edges]
+            self.time += 1 / self.plant.params.f_ref + extra
+            self.ref.append(self.time)
+            self.gears.append(period.gear)
+            self.errors.append(period.phase_error)
+            self.plant.fine = self.accumulator.step(period)
+        return self
+
+    def phase_errors(self):
+        """Error at each ref edge and the slip count, by the same pairing as the transistor benches."""
+        return measure.phase_errors(np.array(self.ref), np.array(self.fdiv), t_end=self.time)
+
+
+def settled_fine(params, n, band, fine, gain, cycles=SETTLED_CYCLES):
+    """Fine code at which the closed loop settles in tracking from the given codes, the BBPD offset and
+    the pump's charge curve included: the mean over the second half of the run, rounded."""
+    plant = Plant(params, n=n)
+    plant.band, plant.fine, plant.gain = band, fine, gain
+    plant.lock(gear=1)
+    accumulator = Accumulator(fine)
+    accumulator.gear_sync = [1, 1]
+    fines = []
+    for _ in range(cycles):
+        plant.fine = accumulator.step(plant.cycle())
+        fines.append(plant.fine)
+    return int(round(float(np.mean(fines[cycles // 2:]))))
+
+
+def tracking_sigma(params, n):
+    """Phase-error rms of the noiseless loop in tracking at its own codes, after it has settled."""
+    plant = on_target(params, n)
+    plant.lock(gear=1)
+    recorder = Recorder(plant, Accumulator(plant.fine))
+    recorder.accumulator.gear_sync = [1, 1]
+    recorder.run(TRACK_SETTLE + TRACK_RECORD)
+    errors = np.array([e for e in recorder.errors[TRACK_SETTLE:] if e is not None])
+    if errors.size < TRACK_RECORD // 2 or min(recorder.gears[TRACK_SETTLE:]) != 1:
+        raise ValueError(f"the loop at N = {n} did not stay in tracking")
+    return float(np.std(errors))
+
+
+def gear_slips(params, n, first_error=1e-9):
+    """Slips through a wake in acquisition that moves to tracking, then a reference step that sends the
+    LSI back to acquisition and on to tracking again; returns the slips and the gear changes."""
+    plant = on_target(params, n)
+    plant.lock(error=first_error, gear=0)
+    recorder = Recorder(plant, Accumulator(plant.fine))
+    recorder.run(60)
+    recorder.run(500)
+    recorder.run(100, stretch=STEP_TO_ACQUISITION)
+    recorder.run(600)
+    gears = np.array(recorder.gears)
+    changes = int(np.count_nonzero(np.diff(gears)))
+    _, slips = recorder.phase_errors()
+    return slips, changes
+
+
+def relock(params, n, first_error=1e-9, drift=0.01, cycles=RELOCK_CYCLES):
+    """Time (s) from the wake until the phase error stays under 200 ps, for a ring drifted by `drift`
+    against the held codes, with the LSI preset to acquisition; None if it never does within the run.
+
+    The run starts at the first PFD pair, two ref edges after the edge that wakes the ring, as the
+    logic's wake sequence places it, with that pair `first_error` apart."""
+    plant = on_target(params, n)
+    plant.drift = drift
+    plant.lock(error=first_error, gear=0)
+    recorder = Recorder(plant, Accumulator(plant.fine)).run(cycles)
+    errors, _ = recorder.phase_errors()
+    ref = np.array(recorder.ref)
+    complete = np.isfinite(errors)
+    settled = measure.relock_time(ref[complete], errors[complete], RELOCK_LIMIT, t0=ref[0])
+    return None if settled is None else settled + WAKE_EDGES / params.f_ref

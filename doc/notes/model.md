@@ -1,0 +1,110 @@
+# Loop model notes
+
+The loop model has two parts, both fitted to block benches that the model bench (`python3 -m guelo.model`) runs at its own corner. The plant (model/plant.py) steps the analog loop one reference period at a time in the time domain. It drives the logic's cocotb bench and the cold start, and gives the gear, slip and relock figures. The linearised sampled loop (model/zdomain.py) gives the bandwidth and phase margin rows.
+
+## Plant
+
+Each period runs from one ref rising edge to the next as a chain of events: the ref edge, fdiv edges, the end of each PFD reset and the falling ref edge. Between events the pump current is constant, so every state is integrated exactly.
+
+- The PFD sets up on the ref edge and dn on the fdiv edge. Once both are high they clear after the reset delay, so the lagging pulse lasts the reset delay and the leading one the offset plus the reset delay.
+- The pump puts Ip = unit x (gain + 4) into vprop for up and takes it out for dn. The switched pump multiplies it by the measured acquisition ratio when the gear is 0. force_up and force_dn hold the base pump on whatever the PFD or the gear does.
+- At the end of each PFD pair the charge that the detector sweep found beyond Ip x offset is added to vprop as a step of charge over C. It is interpolated in the measured table and held at its ends.
+- vprop against vcm follows C dv/dt = i - v/R, and the VCR output x follows tau dx/dt = v - x. For a constant current both are sums of exp(-t/RC) and exp(-t/tau), so v and x are exact at any time.
+- The ring runs at f = (B(band) + fine_step (fine - 512)) (1 + drift) exp(g1 x + g2 x^2 + g3 x^3). B is piecewise linear through the bands that the search measured at fine 512. Its phase is the integral of f, taken by 10-point Gauss-Legendre quadrature in pieces of at most four time constants, and fdiv edges are found by Newton steps on that integral.
+- The divider gives an fdiv edge every N ring edges. After a release of restart or en, the first edge follows ring edge N + 1, as in the divider's own notes. At the BBPD fdiv is high for 4 ring periods, and late is fdiv low at the ref edge plus the measured BBPD offset.
+- The LSI filter d(duty)/dt = (pulse - duty)/tau runs on NOR(up, dn). The trigger leaves acquisition below the tracking trip and returns above the acquisition trip, and the latch passes its state to the gear only at the falling ref edge. The preset holds the filter at the preset level and the gear at 0.
+
+A period costs about 0.4 ms of Python. model/integral.py models the logic's accumulator (Ki of 1/32 and 1/16 of a fine code, five fractional bits, the decision of the previous edge, the gear through two flops) for the plant runs that need no RTL.
+
+## Linearised loop
+
+A PFD pair of offset e puts a charge Ip_ss e on vprop, where Ip_ss is the small-signal pump charge per unit offset near balance. The output timing then moves by -g e s(t), with g = G Ip_ss R and s the step response of 1/((1 + s RC)(1 + s tau)). Sampled at the ref edges this is
+
+    P(z) = g [1/(z - 1) - b/(b - a) pa/(z - pa) + a/(b - a) pb/(z - pb)],  a = 1/RC, b = 1/tau, pa = e^-aT, pb = e^-bT
+
+The BBPD is its describing-function gain sqrt(2/pi)/sigma. Its decision reaches the accumulator at the next ref edge, and the fine code acts from that edge, which gives
+
+    I(z) = Ki sqrt(2/pi)/sigma (fine_step / f_out) T / (z - 1)^2
+
+The rows read L = P + I. The bandwidth is the first -3 dB point of L/(1 + L) and the margin is 180 deg plus the phase of L at |L| = 1, with the phase unwrapped from low frequency. A pure proportional loop (RC and tau near zero) gives the closed forms cos wT = (1 + (1 - g)^2 - 2 g^2) / (2 (1 - g)) for the bandwidth and 2 sin(wT/2) = g for the crossover, and the tests hold the model to them.
+
+## Measured parameters
+
+| Parameter | Deck | Reading |
+|---|---|---|
+| band table, fine step, band step | bias, osc, outbuf at fixed codes (the loop bench's code search) | frequency from 15 to 40 ns after en |
+| g1, g2, g3 | same, vprop held at vcm -0.3, -0.1, +0.1, +0.3 V | cubic fit of ln f |
+| prop_tau | same, 50 mV step of vprop | 63% point, run again for 600 ns when the time constant exceeds a quarter of the 40 ns run |
+| R, C on vprop | AC admittance into vprop at 10 MHz | real and imaginary parts |
+| gain code | operating points of bias, pump and osc with the pump held up and down at code 0 | G Ip R nearest 0.175 |
+| Ip in both gears | operating points of bias and pump at the gain code, up and dn held, vprop held at vcm | mean of up and dn |
+| BBPD offset, Ip_ss, reset delay, excess charge | bias, PFD, BBPD, LSI and pump, ref and fdiv through kit buffers, vprop loaded by the fitted R and C, fdiv at -25 to +35 ps in 5 ps steps and at +-60 and +-150 ps | charge per cycle into vprop, late 8 ns after each ref edge, pulse widths |
+| LSI tau, trips, preset level | bias and LSI, preset released, 1% duty for 700 ns, then 12% | exponential fits of va sampled before each ref edge, va at the trigger's crossings |
+
+The trip levels and the preset level are given as duties through va = v0 + K duty, with v0 and K from the two fitted final values.
+
+## Results
+
+Bench model with `signoff sim signoff/guelo.toml model --corner C --out build/h_model_C`, model fed with the schematic cells. Each range covers N = 12, 16 and 20, the trim at 0.9 and 1.1 times the target and at the code picked, and sigma from the plant's own noiseless tracking run and 3 ps.
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| band, fine, gain code | 20, 754, 5 | 22, 624, 3 | 17, 331, 5 | |
+| G (per volt), prop_tau (ns) | 0.645, 3.13 | 0.649, 3.86 | 0.684, 2.51 | |
+| R (kohm), C (fF) | 25.11, 139.1 | 28.71, 157.6 | 21.39, 121.8 | |
+| Ip tracking, acquisition (uA) | 11.26, 22.53 | 8.94, 17.89 | 11.69, 23.40 | |
+| Ip_ss near balance (uA), ratio to Ip | 14.53, 1.29 | 13.06, 1.46 | 14.38, 1.23 | |
+| PFD reset (ps), BBPD offset (ps) | 195.7, +2.4 | 231.4, +30.8 | 162.8, -3.4 | |
+| LSI tau (us), trips (%), preset (%) | 0.351, 2.35 and 6.44, 5.0 | 0.402, 2.28 and 5.84, 4.4 | 0.280, 2.72 and 7.64, 5.9 | |
+| G Ip R at the code picked, G Ip_ss R | 0.182, 0.235 | 0.167, 0.243 | 0.171, 0.210 | |
+| bw_track_mhz | 2.10 to 3.45 | 2.37 to 3.63 | 2.01 to 2.59 | 1.5 to 2.5 |
+| pm_track_deg | 44.1 to 76.0 | 41.9 to 75.9 | 63.1 to 75.7 | 50 or more |
+| bw_acq_mhz | 4.54 to 6.69 | 5.41 to 7.74 | 4.25 to 5.65 | 5 or less |
+| pm_acq_deg | 52.9 to 73.0 | 49.8 to 71.7 | 67.7 to 73.3 | 45 or more |
+| gear_slips | 0 | 0 | 0 | 0 |
+| cold_lock_us (RTL on the plant, worst N) | 37.4 | 43.1 | 40.0 | 50 or less |
+| relock_us (1% drift, worst case) | 86.6 | 78.6 | 98.9 | 2 or less |
+| cpu_s | 317.6 | 316.6 | 372.4 | |
+
+The rows missed are bw_track, bw_acq, pm_track (tt and ss, own sigma only) and relock. At sigma = 3 ps every margin is above 68 deg. For a 1 ns reference step at N = 20 the plant gives -1000 ps on the first cycle and -160 ps (tt) and -180 ps (ss) on the tenth; the last CI run of the loop bench read -979 and -195 ps (tt) and -1045 and -250 ps (ss) on transistors, which is not a run of the comparison itself.
+
+The noiseless tracking runs give sigma of 0.6 to 1.5 ps. The lowest margins come from these runs, where the BBPD gain puts the integral zero near the crossover.
+
+## Failures met
+
+### The small-signal pump charge is larger than the held pump
+- What failed: bw_track reads up to 3.5 MHz and bw_acq up to 7.7 MHz against 2.5 and 5 MHz.
+- Cause: near balance the net charge of a PFD pair grows 1.29 (tt), 1.46 (ss) and 1.23 (ff) times as fast with the offset as Ip does, because the pulse-width difference of the PFD grows faster than the offset there (its own notes give +8.7 ps for +5 ps at tt). The trim measures G Ip R with the pump held, so it cannot see this, and the loop runs at 1.29 to 1.46 times the gain the trim aims for.
+- Fix: not made. The PFD's width gain near balance must come to 1, or the trim target must take the ratio into account.
+
+### Relock with drifted codes
+- What failed: with the ring 1% off the held codes, the phase error stays above 200 ps for 46 to 99 us.
+- Cause: the proportional path alone holds a static error of d T / g_acq (about 0.55 ns for 1%), and the integral at 1/16 of a code per cycle needs about 2400 cycles to take out the 0.64% that keeps it above 200 ps. Without drift the same runs relock in 0.12 to 0.14 us.
+- Fix: not made in the model. The logic's drift search after the wake is not in the plant runs, which use the accumulator alone.
+
+### BBPD offset at ss
+- What was seen: the BBPD decides 30.8 ps after the pump balances at ss, against 2.4 ps at tt. The pump alone balances 15.4 ps early there.
+- Effect: the noiseless loop sits 30 ps off the pump balance at ss, which is the spur budget.
+
+### Detector sweep too narrow at ss
+- What failed: with fdiv swept over +-20 ps the BBPD said early at every point at ss.
+- Cause: the decision lies at +15.5 ps of measured offset at ss, and the kit buffers shift the measured offsets by up to 9 ps from the source offsets.
+- Fix: the inner sweep runs from -25 to +35 ps.
+
+### Steps too small with 50 ps source edges
+- What failed: the LSI deck stopped with "Timestep too small" at 130 ns and the detector deck at 70 ns, each at a PWL breakpoint shared by two sources.
+- Fix: 5 ps source edges ahead of the kit buffers, which shape the edges as the logic's drivers do.
+
+### Decks too slow for the budget
+- The detector deck with the oscillator itself loading vprop took over 5 CPU minutes for 370 ns and was stopped. The fitted R and C in its place took 70 s.
+- The LSI deck took 109 s with a 20 ps largest step and 41 s with 50 ps, with tau 0.347 and 0.351 us.
+- The bench now takes 318 CPU s at tt, 317 at ss and 372 at ff, of which 265 to 323 s is ngspice.
+
+### Gear change back to acquisition
+- What failed: a 5 ns reference step left the LSI in tracking, so gear_slips saw only one change.
+- Cause: the pulses sum to about 5 ns / g over some 25 cycles, which is under the trip once the filter's decay over those cycles is counted.
+- Fix: the slip run uses an 8 ns step, which goes back to acquisition and then to tracking at every N.
+
+## Circuit fault
+
+tests/faults/osc_vcr_mirror.patch moves the VCR drain onto the DAC reference diode and the fixed 10 uA onto the VCR load diode, so vprop reaches the ring through the band DAC mirror gate as in the first cut. On a copy of the tree with the patch applied and `make cells`, the bench at tt (build/h_model_fault_tt in that copy) read prop_tau_ns = 126.9, G = 0.820 per volt and gain code 3. pm_track_deg fell to 13.3 to 23.0 deg and pm_acq_deg to 5.9 to 14.1 deg, so pm_track catches it at every case. The slow step is measured by the 600 ns rerun of the vprop step, and the bench took 472 CPU s there.
