@@ -13,7 +13,8 @@ TRIM_TARGET = lb.TRIM_TARGET
 TRIM_EDGES = (0.9, 1.1)
 SIGMA_FIXED = 3e-12
 RELOCK_ERRORS = (1e-9, -1e-9)
-RELOCK_DRIFTS = (0.01, -0.01)
+RELOCK_DRIFTS = (0.01, -0.01, 0.0)
+RELOCK_OFFSETS = (3, -3)    # fine codes off in the held code, without drift
 
 
 def cpu_seconds():
@@ -66,22 +67,40 @@ def slip_rows(params):
             f"gear_slips = {worst}"]
 
 
-def relock_rows(params):
-    times, cases = [], []
-    for n in RATIOS:
-        for error in RELOCK_ERRORS:
-            for drift in RELOCK_DRIFTS:
-                settled = runs.relock(params, n, error, drift)
-                times.append(settled)
-                cases.append(f"N = {n}, {error * 1e9:+.0f} ns, {drift * 100:+.0f}%: "
-                             + ("none" if settled is None else f"{settled * 1e6:.2f} us"))
-    lines = ["note: relock from the wake to under 200 ps with held codes and the ring drifted, integral as the "
-             "logic's accumulator without a wake search (plant): " + "; ".join(cases)]
-    if any(settled is None for settled in times):
-        lines.append(f"note: the phase error did not stay under 200 ps within {runs.RELOCK_CYCLES} cycles in every "
-                     "case, so relock_us is not printed")
+def relock_cases():
+    """The specification's wakes (first error, drift) at every N, and wakes on a held fine code a few codes off."""
+    drifted = [{"n": n, "first_error": error, "drift": drift}
+               for n in RATIOS for error in RELOCK_ERRORS for drift in RELOCK_DRIFTS]
+    offset = [{"n": n, "first_error": error, "drift": 0.0, "fine_offset": codes}
+              for n in RATIOS for error in RELOCK_ERRORS for codes in RELOCK_OFFSETS]
+    return drifted, offset
+
+
+def relock_label(case, result):
+    label = f"N = {case['n']}, {case['first_error'] * 1e9:+.0f} ns, {case['drift'] * 100:+.0f}%"
+    if case.get("fine_offset"):
+        label += f", fine {case['fine_offset']:+d}"
+    settled = "not under 200 ps" if result["relock_us"] is None else f"{result['relock_us']:.2f} us"
+    return f"{label}: {settled}" + (" with the drift search" if result["searched"] else "")
+
+
+def relock_rows(params, workdir):
+    from guelo import logicbench
+    drifted, offset = relock_cases()
+    results = logicbench.run_relocks(params, drifted + offset, workdir / "relock")
+    figures, checks = results[:len(drifted)], results[len(drifted):]
+    lines = ["note: relock of the RTL against the fitted plant, from standby on the codes held after its own cold "
+             "start to a phase error under 200 ps for good: "
+             + "; ".join(relock_label(case, result) for case, result in zip(drifted, figures))]
+    searched = [relock_label(case, result) for case, result in zip(offset, checks) if result["searched"]]
+    lines.append(f"note: the drift search started on {len(searched)} of {len(offset)} wakes without drift and the "
+                 f"held fine code {max(RELOCK_OFFSETS)} codes off" + (": " + "; ".join(searched) if searched else ""))
+    if any(result["relock_us"] is None for result in figures):
+        lines.append("note: the phase error did not stay under 200 ps in every case, so relock_us is not printed")
     else:
-        lines.append(f"relock_us = {max(times) * 1e6:.4f}")
+        worst = max(range(len(figures)), key=lambda index: figures[index]["relock_us"])
+        lines.append(f"note: relock_us is the worst of these, {relock_label(drifted[worst], figures[worst])}")
+        lines.append(f"relock_us = {figures[worst]['relock_us']:.4f}")
     return lines
 
 
@@ -115,7 +134,7 @@ def main():
     lines += [f"{name} = {value:.6g}" for name, value in calibration.figures.items()]
     lines += loop_rows(params)
     lines += slip_rows(params)
-    lines += relock_rows(params)
+    lines += relock_rows(params, corner.workdir)
     lines += cold_rows(params, corner.workdir)
     lines.append(f"cpu_ngspice_s = {calibration.cpu:.1f}")
     lines.append(f"cpu_s = {cpu_seconds():.1f}")

@@ -1,58 +1,93 @@
-// Wake sequencer, integral accumulator and lock detect of the Guelo PLL.
+// Sequencer, calibration, integral path, lock detect and registers of the Guelo PLL.
 
-module guelo_ctrl #(
-    parameter int KI_TRACK_SHIFT = 0,   // tracking Ki is 2**shift 32nds of a fine LSB
-    parameter int LOCK_CYCLES    = 128,
-    parameter int LOCK_SPAN      = 2,   // largest max - min of fine inside the lock window
-    parameter int UNLOCK_CYCLES  = 64,
-    parameter int LOCK_MARGIN    = 1    // fine codes kept clear of either end for lock
-) (
-    input  logic       ref_clk,
-    input  logic       rst_n,
+module guelo_ctrl (
+    input  logic        ref_clk,
+    input  logic        rst_n,
 
-    // CONTROL AND PRESETS
-    input  logic       enable,
-    input  logic       standby,
-    input  logic       load,
-    input  logic [5:0] band_in,
-    input  logic [9:0] fine_in,
-    input  logic [2:0] gain_in,
-    input  logic [4:0] n_in,
+    // REGISTER PORT
+    input  logic        reg_write,
+    input  logic [2:0]  reg_addr,
+    /* verilator lint_off UNUSEDSIGNAL */
+    input  logic [15:0] reg_wdata,
+    /* verilator lint_on UNUSEDSIGNAL */
+    output logic [15:0] reg_rdata,
 
     // FROM ANALOG
-    input  logic       late,
-    input  logic       gear,
-    input  logic       fdiv,
+    input  logic        late,
+    input  logic        gear,
+    input  logic        fdiv,
 
     // CODES
-    output logic [5:0] band,
-    output logic [9:0] fine,
-    output logic [2:0] gain,
-    output logic       force_up,
-    output logic       force_dn,
-    output logic [4:0] n,
+    output logic [5:0]  band,
+    output logic [9:0]  fine,
+    output logic [2:0]  gain,
+    output logic        force_up,
+    output logic        force_dn,
+    output logic [4:0]  n,
 
     // ANALOG CONTROLS
-    output logic       osc_en,
-    output logic       div_en,
-    output logic       pump_en,
-    output logic       div_restart,
-    output logic       pfd_rst,
-    output logic       lsi_preset_acq,
+    output logic        osc_en,
+    output logic        div_en,
+    output logic        pump_en,
+    output logic        div_restart,
+    output logic        pfd_rst,
+    output logic        lsi_preset_acq,
 
     // STATUS
-    output logic       locked,
-    output logic       gear_sync,
-    output logic       fine_limit
+    output logic        locked,
+    output logic        gear_sync,
+    output logic        fine_limit
 );
+
+  // REGISTER MAP
+  localparam logic [2:0] ADDR_CTRL   = 3'd0;
+  localparam logic [2:0] ADDR_STATUS = 3'd1;
+  localparam logic [2:0] ADDR_CODES  = 3'd2;
+  localparam logic [2:0] ADDR_FINE   = 3'd3;
+  localparam logic [2:0] ADDR_LOOP   = 3'd4;
+
+  // SEQUENCE CONSTANTS
+  localparam logic [9:0] SEARCH_COUNT   = 10'd128;  // M, reference cycles of a band count
+  localparam logic [9:0] SEARCH_FINE    = 10'd256;
+  localparam logic [9:0] SETTLE_CYCLES  = 10'd8;
+  localparam logic [9:0] COUNT_TIMEOUT  = 10'd512;
+  localparam logic [9:0] TRIM_SHORT     = 10'd64;
+  localparam logic [9:0] TRIM_LONG      = 10'd256;
+  localparam logic [4:0] SAR_CYCLES     = 5'd16;
+  localparam logic [9:0] EDGE_MARGIN    = 10'd128;  // a search result this close to an end moves the band
+  localparam logic [9:0] HANDOVER_LOW   = 10'd64;
+  localparam logic [9:0] HANDOVER_HIGH  = 10'd959;
+  localparam logic [9:0] BAND_STEP_FINE = 10'd512;  // fine codes in one nominal band step
+  localparam logic [9:0] LOCK_TIMEOUT   = 10'd512;
+  localparam logic [9:0] FAST_WINDOW    = 10'd48;   // cycles of fast integral after a wake or a drift search
+  localparam logic [7:0] RUN_DRIFT      = 8'd32;    // decisions of one sign that start the drift search
+  localparam logic [7:0] RUN_LOST       = 8'd255;   // decisions of one sign that end lock
+  localparam logic [6:0] UNLOCK_CYCLES  = 7'd64;
+  localparam logic [9:0] LOCK_SPAN      = 10'd2;    // largest max - min of fine inside the lock window
+  localparam logic [9:0] LOCK_LOW       = 10'd1;
+  localparam logic [9:0] LOCK_HIGH      = 10'd1022;
 
   localparam int FRAC = 5;
   localparam int ACC_BITS = 10 + FRAC;
+  localparam logic [FRAC-1:0] HALF = 5'b10000;
   localparam logic [ACC_BITS-1:0] ACC_MAX = '1;
-  localparam logic [ACC_BITS:0] KI_TRACK = (ACC_BITS + 1)'(1) << KI_TRACK_SHIFT;
-  localparam logic [ACC_BITS:0] KI_ACQ = KI_TRACK << 1;
-  localparam logic [9:0] FINE_LOW = 10'(LOCK_MARGIN);
-  localparam logic [9:0] FINE_HIGH = 10'(1023 - LOCK_MARGIN);
+
+  typedef enum logic [2:0] {
+    SLEEP  = 3'd0,
+    SEARCH = 3'd1,
+    TRIM   = 3'd2,
+    PRESET = 3'd3,
+    RELOCK = 3'd4,
+    LOOP   = 3'd5,
+    FAIL   = 3'd6
+  } state_t;
+
+  typedef enum logic [1:0] {
+    COUNT_IDLE,
+    COUNT_SETTLE,
+    COUNT_WINDOW,
+    COUNT_WAIT
+  } count_phase_t;
 
   // RESET SYNCHRONISER
   logic [1:0] reset_pipe;
@@ -71,106 +106,659 @@ module guelo_ctrl #(
     if (!reset_n) {gear_sync, gear_meta} <= '0;
     else {gear_sync, gear_meta} <= {gear_meta, gear};
 
-  // WAKE SEQUENCE
-  logic active;
-  logic awake;
-  logic div_run;
-  logic pfd_free;
-  logic closed;
-  /* verilator lint_off UNUSEDSIGNAL */
-  logic fdiv_seen;
-  /* verilator lint_on UNUSEDSIGNAL */
+  // REGISTERS
+  logic       ctrl_enable;
+  logic       ctrl_standby;
+  logic [4:0] ctrl_n;
+  logic       codes_override;
+  logic       fine_override;
+  logic [2:0] ki_track_shift;
+  logic [3:0] lock_window;
+  logic       calibrated;
+  logic       search_fail;
+  logic       bad_write;
+  state_t     state;
 
-  assign active = enable & ~standby;
+  logic       calibrating;
+  logic [4:0] write_n;
+  logic       write_ctrl, write_codes, write_fine, write_loop;
+  logic       next_enable, next_standby, active;
+  logic [4:0] next_n;
+  logic       n_change;
 
-  // Every sequencer flop resets to 0 and 0 is the safe state, so a simulator
-  // that starts from zeros without a reset edge still holds the analog blocks off.
+  assign calibrating = (state == SEARCH) || (state == TRIM) || (state == PRESET) || (state == RELOCK);
+  assign write_n = reg_wdata[6:2];
+  assign write_ctrl = reg_write && reg_addr == ADDR_CTRL && write_n >= 5'd12 && write_n <= 5'd20;
+  assign write_codes = reg_write && reg_addr == ADDR_CODES && !calibrating;
+  assign write_fine = reg_write && reg_addr == ADDR_FINE && !calibrating;
+  assign write_loop = reg_write && reg_addr == ADDR_LOOP && !calibrating;
+
+  // The sequencer acts on the CTRL value being written, so a wake starts on the
+  // edge that writes it.
+  assign next_enable = write_ctrl ? reg_wdata[0] : ctrl_enable;
+  assign next_standby = write_ctrl ? reg_wdata[1] : ctrl_standby;
+  assign next_n = write_ctrl ? write_n : ctrl_n;
+  assign active = next_enable && !next_standby;
+  assign n_change = write_ctrl && write_n != ctrl_n;
+
   always_ff @(posedge ref_clk or negedge reset_n)
     if (!reset_n) begin
-      awake   <= 1'b0;
-      div_run <= 1'b0;
-      closed  <= 1'b0;
-    end else begin
-      awake   <= active;
-      div_run <= active & awake;  // ring runs a cycle before the restart
-      closed  <= active & ~pfd_rst;
+      ctrl_enable    <= 1'b0;
+      ctrl_standby   <= 1'b0;
+      ctrl_n         <= 5'd20;
+      codes_override <= 1'b0;
+      fine_override  <= 1'b0;
+      ki_track_shift <= 3'd0;
+      lock_window    <= 4'd7;
+      bad_write      <= 1'b0;
+    end else if (reg_write) begin
+      bad_write <= !(write_ctrl || write_codes || write_fine || write_loop);
+      if (write_ctrl) {ctrl_n, ctrl_standby, ctrl_enable} <= reg_wdata[6:0];
+      if (write_codes) codes_override <= reg_wdata[15];
+      if (write_fine) fine_override <= reg_wdata[15];
+      if (write_loop) {lock_window, ki_track_shift} <= {reg_wdata[7:4], reg_wdata[2:0]};
     end
 
+  always_comb
+    case (reg_addr)
+      ADDR_CTRL:   reg_rdata = {9'd0, ctrl_n, ctrl_standby, ctrl_enable};
+      ADDR_STATUS: reg_rdata = {7'd0, bad_write, calibrated, state, gear_sync, fine_limit, search_fail, locked};
+      ADDR_CODES:  reg_rdata = {codes_override, 6'd0, gain, band};
+      ADDR_FINE:   reg_rdata = {fine_override, 5'd0, fine};
+      ADDR_LOOP:   reg_rdata = {8'd0, lock_window, 1'b0, ki_track_shift};
+      default:     reg_rdata = 16'd0;
+    endcase
+
+  // FREQUENCY COUNTER (fdiv domain)
+  logic       div_hold;
+  logic       fdiv_clear;
+  logic       count_request;
+  logic       request_meta, request_sync;
+  logic       count_ack;
+  logic [9:0] fdiv_count;
+
+  // The counter is cleared while the divider is held in restart, when fdiv does
+  // not toggle. Its release follows a reference edge and comes at least N ring
+  // periods before the first divider edge, so the clear needs no synchroniser.
+  assign fdiv_clear = div_hold | ~reset_n;
+
+  always_ff @(posedge fdiv or posedge fdiv_clear)
+    if (fdiv_clear) begin
+      request_meta <= 1'b0;
+      request_sync <= 1'b0;
+      count_ack    <= 1'b0;
+      fdiv_count   <= '0;
+    end else begin
+      request_meta <= count_request;
+      request_sync <= request_meta;
+      count_ack    <= request_sync;
+      if (!request_sync && fdiv_count != '1) fdiv_count <= fdiv_count + 1'b1;
+    end
+
+  // FREQUENCY COUNTER (reference side)
+  count_phase_t count_phase;
+  logic [9:0]   count_timer;
+  logic [9:0]   count_length;
+  logic         ack_meta, ack_sync;
+  logic         count_ready;
+  logic [9:0]   count_value;
+
+  always_ff @(posedge ref_clk or negedge reset_n)
+    if (!reset_n) {ack_sync, ack_meta} <= '0;
+    else {ack_sync, ack_meta} <= {ack_meta, count_ack};
+
+  // The two edges that carry the request into the fdiv domain are counted after the window closes.
+  assign count_ready = count_phase == COUNT_WAIT && ack_sync == count_request;
+  assign count_value = fdiv_count < 10'd2 ? 10'd0 : fdiv_count - 10'd2;
+
+  // INTEGRAL PATH
+  logic [ACC_BITS-1:0] acc;
+  logic [9:0]          ki_track;                // tracking Ki in 32nds of a fine LSB
+  logic [ACC_BITS:0]   ki_step;
+  logic [ACC_BITS:0]   acc_up, acc_down;
+  logic [ACC_BITS-1:0] acc_next;
+  logic [9:0]          fine_next;
+  logic                hand_down, hand_up;
+  logic [ACC_BITS-1:0] acc_loop;
+  logic                at_end;
+  logic                fast_step;
+
+  assign fine = acc[ACC_BITS-1:FRAC];
+
+  assign ki_track = 10'd1 << ki_track_shift;
+  assign ki_step = fast_step ? {3'd0, ki_track, 3'd0} : {6'd0, gear_sync ? ki_track : ki_track << 1};
+  assign acc_up = {1'b0, acc} + ki_step;
+  assign acc_down = {1'b0, acc} - ki_step;
+  assign acc_next = late ? (acc_up[ACC_BITS] ? ACC_MAX : acc_up[ACC_BITS-1:0])
+                         : (acc_down[ACC_BITS] ? '0 : acc_down[ACC_BITS-1:0]);
+  assign fine_next = acc_next[ACC_BITS-1:FRAC];
+
+  // fine band handover, unless CODES holds the band
+  assign hand_down = !codes_override && fine_next < HANDOVER_LOW && band != 6'd0;
+  assign hand_up = !codes_override && fine_next > HANDOVER_HIGH && band != 6'd63;
+  assign acc_loop = hand_down ? acc_next + {BAND_STEP_FINE, 5'd0}
+                  : hand_up ? acc_next - {BAND_STEP_FINE, 5'd0} : acc_next;
+  assign at_end = acc_loop[ACC_BITS-1:FRAC] == 10'd0 || acc_loop[ACC_BITS-1:FRAC] == 10'd1023;
+
+  // FINE SEARCH FROM THE BBPD SIGN
+  logic signed [11:0] sar_base;
+  logic [9:0]         sar_result;
+  logic [9:0]         sar_mask;
+  logic [4:0]         sar_timer;
+  logic               sar_repeat;
+  logic [5:0]         sar_band;                 // band of the held codes in the drift search
+  logic [9:0]         sar_kept;
+  logic [9:0]         sar_next_trial;
+  logic [9:0]         sar_final;
+  logic               sar_low, sar_high;
+  logic [15:0]        drift_next, drift_final, drift_first;
+
+  function automatic logic [9:0] fine_clip(input logic signed [11:0] code);
+    if (code < 0) return 10'd0;
+    if (code > 12'sd1023) return 10'd1023;
+    return code[9:0];
+  endfunction
+
+  // A drift search trial beyond 128 codes of either end is taken on the next band with the
+  // fine code moved by the nominal band step, so one pass covers the held code -256 to +255.
+  function automatic logic [15:0] drift_codes(input logic signed [11:0] code, input logic [5:0] held_band,
+                                              input logic hold_band);
+    if (!hold_band && code < signed'({2'b00, EDGE_MARGIN}) && held_band != 6'd0)
+      return {held_band - 6'd1, fine_clip(code + signed'({2'b00, BAND_STEP_FINE}))};
+    if (!hold_band && code > signed'({2'b00, 10'd1023 - EDGE_MARGIN}) && held_band != 6'd63)
+      return {held_band + 6'd1, fine_clip(code - signed'({2'b00, BAND_STEP_FINE}))};
+    return {held_band, fine_clip(code)};
+  endfunction
+
+  // Cycles a drift search trial is held before its BBPD decision, by the size of the step that
+  // led to it. The error left from a step decays by about 0.7 a cycle in acquisition, so a big
+  // step waits longer, and no decision is in doubt beyond about 6 codes of the answer.
+  function automatic logic [4:0] drift_wait(input logic [9:0] step);
+    case (step)
+      10'h100: return 5'd11;
+      10'h080: return 5'd9;
+      10'h040: return 5'd7;
+      10'h020: return 5'd5;
+      10'h010: return 5'd3;
+      default: return 5'd1;
+    endcase
+  endfunction
+
+  // late: the divider edge came after the reference edge, so the ring is slow and the bit is kept
+  assign sar_kept = late ? (sar_result | sar_mask) : sar_result;
+  assign sar_next_trial = fine_clip(sar_base + signed'({2'b00, sar_kept | (sar_mask >> 1)}));
+  assign sar_final = fine_clip(sar_base + signed'({2'b00, sar_kept}));
+  assign sar_low = sar_final < EDGE_MARGIN && band != 6'd0;
+  assign sar_high = sar_final > 10'd1023 - EDGE_MARGIN && band != 6'd63;
+  assign drift_next = drift_codes(sar_base + signed'({2'b00, sar_kept | (sar_mask >> 1)}), sar_band, codes_override);
+  assign drift_final = drift_codes(sar_base + signed'({2'b00, sar_kept}), sar_band, codes_override);
+
+  // first trial when a run of one BBPD sign starts the search: that sign decides the top bit
+  assign drift_first = drift_codes(signed'({2'b00, fine}) - 12'sd256 + (late ? 12'sd384 : 12'sd128), band,
+                                   codes_override);
+
+  // GAIN TRIM ARITHMETIC
+  // The code is picked to bring (up - down) / (up + down) nearest to g = 7/40, that is
+  // 40 (up - down) (code + 4) against 7 (up + down) (code_used + 4). Taking the sum of
+  // the counts for 2 M keeps the target right when the search band sits below the target.
+  logic [2:0]         trim_step;
+  logic [9:0]         trim_up;
+  logic [9:0]         trim_dn;
+  logic [3:0]         trim_index;
+  logic signed [21:0] trim_value;
+  logic signed [21:0] trim_target;
+  logic signed [21:0] trim_slope;
+  logic [21:0]        trim_best_error;
+  logic [2:0]         trim_best;
+  logic signed [21:0] trim_error_signed;
+  logic [21:0]        trim_error;
+  logic signed [11:0] trim_difference;
+  logic [10:0]        trim_sum;
+  logic signed [17:0] trim_forty;
+  logic [13:0]        trim_seven_sum;
+  logic [3:0]         trim_weight;              // code + 4 of the pair just counted
+  logic               trim_better;
+  logic [2:0]         trim_choice;
+
+  assign trim_difference = signed'({2'b00, trim_up}) - signed'({2'b00, trim_dn});
+  assign trim_sum = {1'b0, trim_up} + {1'b0, trim_dn};
+  assign trim_forty = (18'(trim_difference) <<< 5) + (18'(trim_difference) <<< 3);
+  assign trim_seven_sum = {trim_sum, 3'd0} - {3'd0, trim_sum};
+  assign trim_weight = {1'b0, gain} + 4'd4;
+  assign trim_error_signed = trim_value - trim_target;
+  assign trim_error = trim_error_signed < 0 ? 22'(-trim_error_signed) : 22'(trim_error_signed);
+  assign trim_better = trim_error < trim_best_error;
+  assign trim_choice = trim_better ? trim_index[2:0] : trim_best;
+
+  // SEARCH
+  logic [5:0] search_mask;
+  logic [5:0] search_result;
+  logic       search_last;
+  logic       search_slow;
+  logic [5:0] search_kept;
+
+  assign search_slow = count_value < SEARCH_COUNT;
+  assign search_kept = search_slow ? (search_result | search_mask) : search_result;
+
+  // LOCK DETECT SIGNALS
+  logic       closed;
+  logic       in_loop;
+  logic       acq_timeout;
+  logic       limit_hit;
+  logic [9:0] unlocked_cycles;
+  logic       relock_allowed;
+  logic       lost;
+  logic       drift_watch;                      // loop closed on held codes, no drift search yet
+  logic       fast_armed;
+  logic       late_last;
+  logic [7:0] run_cycles;                       // BBPD decisions in a row with one sign
+  logic       drift_seen;
+  logic       run_lost;
+  logic       handover_walk;                    // band handed over, BBPD sign not yet changed
+
+  assign in_loop = state == LOOP && closed;
+  assign limit_hit = in_loop && at_end;
+  assign relock_allowed = calibrated && !fine_override && !search_fail;
+  assign lost = acq_timeout || limit_hit || (!locked && unlocked_cycles == LOCK_TIMEOUT);
+
+  // For FAST_WINDOW cycles after a wake on held codes the integral steps eight times the
+  // tracking Ki (a quarter code at reset), so a held code 3 codes off is taken out in about 16
+  // cycles. A run of RUN_DRIFT decisions of one sign in that window then means a drifted ring,
+  // and the drift search starts at once. The same window follows a drift search, whose result
+  // can lie a few codes from where the loop settles in tracking.
+  assign fast_step = fast_armed && unlocked_cycles < FAST_WINDOW;
+  assign drift_seen = drift_watch && fast_step && in_loop && run_cycles >= RUN_DRIFT;
+
+  // One sign for RUN_LOST cycles moves the integral 8 codes in tracking, twice what the lock rule
+  // allows in its window. It catches a ring step too small to send the LSI back to acquisition,
+  // while a ring that drifts at 1/40 code a cycle still gives runs of about 130. A band handover
+  // is exempt until the sign first changes, because the nominal band step leaves 10 to 20 codes
+  // for the integral to walk.
+  assign run_lost = locked && !handover_walk && run_cycles >= RUN_LOST;
+
+  // SEQUENCER
+  logic awake;
+  logic loop_request;
+  logic lsi_hold;
+
+  always_ff @(posedge ref_clk or negedge reset_n)
+    if (!reset_n) begin
+      state           <= SLEEP;
+      awake           <= 1'b0;
+      div_hold        <= 1'b1;
+      loop_request    <= 1'b0;
+      lsi_hold        <= 1'b0;
+      force_up        <= 1'b0;
+      force_dn        <= 1'b0;
+      band            <= 6'd32;
+      gain            <= 3'd4;
+      acc             <= {10'd512, HALF};
+      n               <= 5'd20;
+      calibrated      <= 1'b0;
+      search_fail     <= 1'b0;
+      fine_limit      <= 1'b0;
+      count_phase     <= COUNT_IDLE;
+      count_timer     <= '0;
+      count_length    <= SEARCH_COUNT;
+      count_request   <= 1'b0;
+      search_mask     <= '0;
+      search_result   <= '0;
+      search_last     <= 1'b0;
+      trim_step       <= '0;
+      trim_up         <= '0;
+      trim_dn         <= '0;
+      trim_index      <= '0;
+      trim_value      <= '0;
+      trim_target     <= '0;
+      trim_slope      <= '0;
+      trim_best_error <= '0;
+      trim_best       <= '0;
+      sar_base        <= '0;
+      sar_result      <= '0;
+      sar_mask        <= '0;
+      sar_timer       <= '0;
+      sar_repeat      <= 1'b0;
+      sar_band        <= '0;
+      unlocked_cycles <= '0;
+      drift_watch     <= 1'b0;
+      fast_armed      <= 1'b0;
+    end else begin
+
+      // COUNT WINDOW: divider held to settle, window from its release, then the handshake
+      case (count_phase)
+        COUNT_SETTLE:
+          if (count_timer == 10'd0) begin
+            div_hold    <= 1'b0;
+            count_phase <= COUNT_WINDOW;
+            count_timer <= count_length - 1'b1;
+          end else count_timer <= count_timer - 1'b1;
+        COUNT_WINDOW:
+          if (count_timer == 10'd0) begin
+            count_request <= 1'b1;
+            count_phase   <= COUNT_WAIT;
+            count_timer   <= COUNT_TIMEOUT - 1'b1;
+          end else count_timer <= count_timer - 1'b1;
+        COUNT_WAIT:
+          if (count_ready || count_timer == 10'd0) count_phase <= COUNT_IDLE;
+          else count_timer <= count_timer - 1'b1;
+        default: ;
+      endcase
+
+      if (!active) begin
+        // STANDBY OR DISABLED: codes held, analog blocks off
+        state         <= SLEEP;
+        awake         <= 1'b0;
+        div_hold      <= 1'b1;
+        loop_request  <= 1'b0;
+        lsi_hold      <= 1'b0;
+        force_up      <= 1'b0;
+        force_dn      <= 1'b0;
+        count_phase   <= COUNT_IDLE;
+        count_request <= 1'b0;
+        drift_watch   <= 1'b0;
+        fast_armed    <= 1'b0;
+        if (n_change) calibrated <= 1'b0;
+      end else if (state == SLEEP || n_change) begin
+        // WAKE OR NEW RATIO
+        awake           <= 1'b1;
+        n               <= next_n;
+        fine_limit      <= 1'b0;
+        search_fail     <= 1'b0;
+        force_up        <= 1'b0;
+        force_dn        <= 1'b0;
+        unlocked_cycles <= '0;
+        drift_watch     <= 1'b0;
+        fast_armed      <= 1'b0;
+        if (n_change) calibrated <= 1'b0;
+        if ((calibrated && !n_change) || (codes_override && fine_override)) begin
+          state        <= LOOP;
+          div_hold     <= 1'b1;
+          loop_request <= 1'b1;
+          lsi_hold     <= 1'b0;
+          count_phase  <= COUNT_IDLE;
+          drift_watch  <= calibrated && !n_change && !fine_override;
+          fast_armed   <= calibrated && !n_change && !fine_override;
+        end else if (codes_override) begin
+          state        <= PRESET;
+          div_hold     <= 1'b1;
+          loop_request <= 1'b1;
+          lsi_hold     <= 1'b1;
+          count_phase  <= COUNT_IDLE;
+          sar_base     <= '0;
+          sar_result   <= '0;
+          sar_mask     <= 10'h200;
+          sar_timer    <= SAR_CYCLES + 5'd1;
+          sar_repeat   <= 1'b0;
+          acc          <= {10'd512, HALF};
+        end else begin
+          state         <= SEARCH;
+          loop_request  <= 1'b0;
+          lsi_hold      <= 1'b0;
+          search_mask   <= 6'b100000;
+          search_result <= '0;
+          search_last   <= 1'b0;
+          band          <= 6'd32;
+          acc           <= {SEARCH_FINE, HALF};
+          div_hold      <= 1'b1;
+          count_phase   <= COUNT_SETTLE;
+          count_timer   <= SETTLE_CYCLES - 1'b1;
+          count_length  <= SEARCH_COUNT;
+          count_request <= 1'b0;
+        end
+      end else begin
+        case (state)
+
+          // BAND SEARCH: loop open, largest band whose count stays under M
+          SEARCH:
+            if (count_phase == COUNT_WAIT && !count_ready && count_timer == 10'd0) begin
+              state       <= FAIL;
+              search_fail <= 1'b1;
+              band        <= search_result;
+            end else if (count_ready) begin
+              if (search_last || search_mask == 6'd1) begin
+                band <= search_kept;
+                if (search_last ? !search_slow : search_kept == 6'd63) begin
+                  state       <= FAIL;
+                  search_fail <= 1'b1;
+                end else if (!search_last && search_kept == 6'd0) begin
+                  // no trial band was slow: band 0 itself is counted before it is taken
+                  search_last   <= 1'b1;
+                  search_result <= '0;
+                  search_mask   <= '0;
+                  div_hold      <= 1'b1;
+                  count_phase   <= COUNT_SETTLE;
+                  count_timer   <= SETTLE_CYCLES - 1'b1;
+                  count_request <= 1'b0;
+                end else begin
+                  state         <= TRIM;
+                  trim_step     <= 3'd0;
+                  gain          <= 3'd0;
+                  force_up      <= 1'b1;
+                  div_hold      <= 1'b1;
+                  count_phase   <= COUNT_SETTLE;
+                  count_timer   <= SETTLE_CYCLES - 1'b1;
+                  count_length  <= TRIM_SHORT;
+                  count_request <= 1'b0;
+                end
+              end else begin
+                search_result <= search_kept;
+                search_mask   <= search_mask >> 1;
+                band          <= search_kept | (search_mask >> 1);
+                div_hold      <= 1'b1;
+                count_phase   <= COUNT_SETTLE;
+                count_timer   <= SETTLE_CYCLES - 1'b1;
+                count_request <= 1'b0;
+              end
+            end
+
+          // GAIN TRIM: base pump forced up then down, at code 0 over 64 cycles, then at the
+          // chosen code over 256 cycles
+          TRIM:
+            if (count_phase == COUNT_WAIT && !count_ready && count_timer == 10'd0) begin
+              state       <= FAIL;
+              search_fail <= 1'b1;
+              force_up    <= 1'b0;
+              force_dn    <= 1'b0;
+            end else if ((trim_step == 3'd0 || trim_step == 3'd3) && count_ready) begin
+              trim_up       <= count_value;
+              trim_step     <= trim_step + 1'b1;
+              force_up      <= 1'b0;
+              force_dn      <= 1'b1;
+              div_hold      <= 1'b1;
+              count_phase   <= COUNT_SETTLE;
+              count_timer   <= SETTLE_CYCLES - 1'b1;
+              count_request <= 1'b0;
+            end else if ((trim_step == 3'd1 || trim_step == 3'd4) && count_ready) begin
+              trim_dn    <= count_value;
+              trim_step  <= trim_step + 1'b1;
+              force_dn   <= 1'b0;
+              trim_index <= 4'd8;
+            end else if (trim_step == 3'd2 || trim_step == 3'd5) begin
+              if (trim_index == 4'd8) begin
+                // code 7 when the forced counts give no gain at all
+                trim_slope      <= 22'(trim_forty);
+                trim_value      <= 22'(trim_forty) <<< 2;
+                trim_target     <= signed'({4'd0, 18'(trim_seven_sum) * 18'(trim_weight)});
+                trim_best_error <= '1;
+                trim_best       <= 3'd7;
+                trim_index      <= trim_difference > 0 ? 4'd0 : 4'd9;
+              end else if (trim_index == 4'd9 || trim_index == 4'd7) begin
+                gain <= trim_index == 4'd9 ? 3'd7 : trim_choice;
+                if (trim_step == 3'd2) begin
+                  trim_step     <= 3'd3;
+                  force_up      <= 1'b1;
+                  div_hold      <= 1'b1;
+                  count_phase   <= COUNT_SETTLE;
+                  count_timer   <= SETTLE_CYCLES - 1'b1;
+                  count_length  <= TRIM_LONG;
+                  count_request <= 1'b0;
+                end else begin
+                  // close the loop through a divider restart into the fine preset
+                  state        <= PRESET;
+                  div_hold     <= 1'b1;
+                  loop_request <= 1'b1;
+                  lsi_hold     <= 1'b1;
+                  sar_base     <= '0;
+                  sar_result   <= '0;
+                  sar_mask     <= 10'h200;
+                  sar_timer    <= SAR_CYCLES + 5'd1;
+                  sar_repeat   <= 1'b0;
+                  acc          <= {10'd512, HALF};
+                end
+              end else begin
+                trim_best_error <= trim_better ? trim_error : trim_best_error;
+                trim_best       <= trim_choice;
+                trim_value      <= trim_value + trim_slope;
+                trim_index      <= trim_index + 1'b1;
+              end
+            end
+
+          // FINE PRESET: loop closed in acquisition, fine code from the BBPD sign
+          PRESET: begin
+            div_hold <= 1'b0;
+            if (sar_timer != 5'd0) sar_timer <= sar_timer - 1'b1;
+            else if (sar_mask != 10'd1) begin
+              sar_result <= sar_kept;
+              sar_mask   <= sar_mask >> 1;
+              acc        <= {sar_next_trial, HALF};
+              sar_timer  <= SAR_CYCLES - 5'd1;
+            end else if ((sar_low || sar_high) && !sar_repeat && !codes_override) begin
+              // near an end: one band step that way and one more search
+              band       <= sar_low ? band - 1'b1 : band + 1'b1;
+              sar_repeat <= 1'b1;
+              sar_result <= '0;
+              sar_timer  <= SAR_CYCLES - 5'd1;
+              sar_base   <= '0;
+              sar_mask   <= 10'h200;
+              acc        <= {10'd512, HALF};
+            end else begin
+              acc             <= {sar_final, HALF};
+              state           <= LOOP;
+              lsi_hold        <= 1'b0;
+              unlocked_cycles <= '0;
+              calibrated      <= 1'b1;
+            end
+          end
+
+          // DRIFT SEARCH: the same search around the held codes, each bit held by drift_wait
+          RELOCK: begin
+            div_hold <= 1'b0;
+            if (sar_timer != 5'd0) sar_timer <= sar_timer - 1'b1;
+            else if (sar_mask != 10'd1) begin
+              sar_result <= sar_kept;
+              sar_mask   <= sar_mask >> 1;
+              band       <= drift_next[15:10];
+              acc        <= {drift_next[9:0], HALF};
+              sar_timer  <= drift_wait(sar_mask >> 1);
+            end else begin
+              band            <= drift_final[15:10];
+              acc             <= {drift_final[9:0], HALF};
+              state           <= LOOP;
+              lsi_hold        <= 1'b0;
+              unlocked_cycles <= '0;
+              fast_armed      <= 1'b1;
+              if (drift_final[9:0] == 10'd0 || drift_final[9:0] == 10'd1023) search_fail <= 1'b1;
+            end
+          end
+
+          // ACQUIRE AND TRACK
+          LOOP: begin
+            div_hold <= 1'b0;
+            if (in_loop) begin
+              acc <= acc_loop;
+              if (hand_down) band <= band - 1'b1;
+              if (hand_up) band <= band + 1'b1;
+              if (at_end) fine_limit <= 1'b1;
+            end
+            if (locked) unlocked_cycles <= '0;
+            else if (in_loop && unlocked_cycles != LOCK_TIMEOUT) unlocked_cycles <= unlocked_cycles + 1'b1;
+            if (in_loop && (lost || drift_seen || run_lost) && relock_allowed) begin
+              // drift search around the held codes
+              state       <= RELOCK;
+              lsi_hold    <= 1'b1;
+              drift_watch <= 1'b0;
+              fast_armed  <= 1'b0;
+              sar_base    <= signed'({2'b00, fine}) - 12'sd256;
+              sar_band    <= band;
+              if ((drift_seen || run_lost) && !lost) begin
+                sar_result <= late ? 10'h100 : 10'h000;
+                sar_mask   <= 10'h080;
+                sar_timer  <= drift_wait(10'h080);
+                band       <= drift_first[15:10];
+                acc        <= {drift_first[9:0], HALF};
+              end else begin
+                sar_result <= '0;
+                sar_mask   <= 10'h100;
+                sar_timer  <= drift_wait(10'h100);
+              end
+            end
+          end
+
+          // FAILED SEARCH: ring runs on the nearest band, loop open
+          FAIL: begin
+            div_hold     <= 1'b0;
+            loop_request <= 1'b0;
+          end
+
+          default: state <= SLEEP;
+        endcase
+      end
+
+      // REGISTER WRITES OF THE CODES, which win over the sequencer
+      if (write_codes) begin
+        band <= reg_wdata[5:0];
+        gain <= reg_wdata[8:6];
+      end
+      if (write_fine) acc <= {reg_wdata[9:0], HALF};
+    end
+
+  // WAKE AND LOOP CLOSING
+  logic pfd_free;
+
   // Released on the falling edge after the divider restart, so the PFD never
-  // pairs the first divider edge with a reference edge from before the wake.
+  // pairs the first divider edge with a reference edge from before it.
   always_ff @(negedge ref_clk or negedge reset_n)
     if (!reset_n) pfd_free <= 1'b0;
-    else pfd_free <= div_run;
+    else pfd_free <= loop_request & ~div_hold;
 
-  // fdiv is sampled only, for the frequency counter to come
   always_ff @(posedge ref_clk or negedge reset_n)
-    if (!reset_n) fdiv_seen <= 1'b0;
-    else fdiv_seen <= fdiv;
+    if (!reset_n) closed <= 1'b0;
+    else closed <= active & ~pfd_rst;
 
   assign osc_en = awake;
   assign div_en = awake;
   assign pump_en = awake;
-  assign div_restart = ~div_run;
-  assign pfd_rst = ~(pfd_free & awake);
-  assign lsi_preset_acq = pfd_rst;
-  assign force_up = 1'b0;
-  assign force_dn = 1'b0;
+  assign div_restart = div_hold;
+  assign pfd_rst = ~(pfd_free & awake & loop_request);
+  assign lsi_preset_acq = pfd_rst | lsi_hold;
 
-  // INTEGRAL ACCUMULATOR
-  logic [ACC_BITS-1:0] acc;
-  logic [ACC_BITS:0]   step;
-  logic [ACC_BITS:0]   acc_up;
-  logic [ACC_BITS:0]   acc_down;
-  logic [ACC_BITS-1:0] acc_next;
-  logic                at_end;
-
-  assign step = gear_sync ? KI_TRACK : KI_ACQ;
-  assign acc_up = {1'b0, acc} + step;
-  assign acc_down = {1'b0, acc} - step;
-
-  // saturate at both ends
-  assign acc_next = late ? (acc_up[ACC_BITS] ? ACC_MAX : acc_up[ACC_BITS-1:0])
-                         : (acc_down[ACC_BITS] ? '0 : acc_down[ACC_BITS-1:0]);
-
-  assign at_end = (acc_next[ACC_BITS-1:FRAC] == '0) || (acc_next[ACC_BITS-1:FRAC] == '1);
-
-  // The first update uses the decision of the first reference edge after the
-  // PFD release. The BBPD decision of the edge before it is stale.
+  // BBPD RUN LENGTH
   always_ff @(posedge ref_clk or negedge reset_n)
     if (!reset_n) begin
-      acc        <= {10'd512, 5'b10000};
-      band       <= 6'd32;
-      gain       <= 3'd4;
-      n          <= 5'd20;
-      fine_limit <= 1'b0;
-    end else if (!awake) begin
-      n <= n_in;
-      if (load) begin
-        acc  <= {fine_in, 5'b10000};
-        band <= band_in;
-        gain <= gain_in;
-      end
-    end else if (closed) begin
-      acc <= acc_next;
-      if (at_end) fine_limit <= 1'b1;
+      late_last     <= 1'b0;
+      run_cycles    <= '0;
+      handover_walk <= 1'b0;
+    end else begin
+      late_last <= late;
+      if (!in_loop || late != late_last) run_cycles <= 8'd1;
+      else if (run_cycles != '1) run_cycles <= run_cycles + 1'b1;
+      if (!in_loop) handover_walk <= 1'b0;
+      else if (hand_down || hand_up) handover_walk <= 1'b1;
+      else if (late != late_last) handover_walk <= 1'b0;
     end
 
-  assign fine = acc[ACC_BITS-1:FRAC];
-
   // LOCK DETECT
-  localparam int COUNT_BITS = $clog2(LOCK_CYCLES + 1);
-  localparam int ACQ_BITS = $clog2(UNLOCK_CYCLES + 2);
+  logic [8:0] track_count;
+  logic [8:0] lock_cycles;
+  logic [6:0] acq_count;
+  logic [9:0] fine_min, fine_max, span_min, span_max;
+  logic       span_ok;
 
-  logic [COUNT_BITS-1:0] track_count;
-  logic [ACQ_BITS-1:0]   acq_count;
-  logic [9:0]            fine_min, fine_max, span_min, span_max;
-  logic                  span_ok;
-  logic                  limit_hit;
-
+  assign lock_cycles = {1'b0, lock_window, 4'd0} + 9'd16;
   assign span_min = (fine < fine_min) ? fine : fine_min;
   assign span_max = (fine > fine_max) ? fine : fine_max;
-  assign span_ok = (span_max - span_min) <= 10'(LOCK_SPAN);
-  assign limit_hit = closed & at_end;
+  assign span_ok = (span_max - span_min) <= LOCK_SPAN;
+  assign acq_timeout = acq_count > UNLOCK_CYCLES;
 
   // A window that breaks the span restarts at the present code, which can only
   // delay lock compared with a true sliding window.
@@ -179,25 +767,24 @@ module guelo_ctrl #(
       track_count <= '0;
       fine_min    <= '0;
       fine_max    <= '0;
-    end else if (!closed || !gear_sync || !span_ok) begin
+    end else if (!in_loop || !gear_sync || !span_ok) begin
       track_count <= '0;
       fine_min    <= fine;
       fine_max    <= fine;
     end else begin
-      if (track_count != COUNT_BITS'(LOCK_CYCLES)) track_count <= track_count + 1'b1;
+      if (track_count != lock_cycles) track_count <= track_count + 1'b1;
       fine_min <= span_min;
       fine_max <= span_max;
     end
 
   always_ff @(posedge ref_clk or negedge reset_n)
     if (!reset_n) acq_count <= '0;
-    else if (!closed || gear_sync) acq_count <= '0;
-    else if (acq_count != ACQ_BITS'(UNLOCK_CYCLES + 1)) acq_count <= acq_count + 1'b1;
+    else if (!in_loop || gear_sync) acq_count <= '0;
+    else if (!acq_timeout) acq_count <= acq_count + 1'b1;
 
   always_ff @(posedge ref_clk or negedge reset_n)
     if (!reset_n) locked <= 1'b0;
-    else if (!closed || limit_hit || acq_count > ACQ_BITS'(UNLOCK_CYCLES)) locked <= 1'b0;
-    else if (track_count == COUNT_BITS'(LOCK_CYCLES) && fine_min >= FINE_LOW && fine_max <= FINE_HIGH)
-      locked <= 1'b1;
+    else if (!in_loop || limit_hit || acq_timeout || search_fail || run_lost) locked <= 1'b0;
+    else if (track_count == lock_cycles && fine_min >= LOCK_LOW && fine_max <= LOCK_HIGH) locked <= 1'b1;
 
 endmodule

@@ -19,25 +19,89 @@
 //                       17:8   fine[9:0]
 //                       7:5    gain[2:0]
 //                       4:0    n[4:0]
+//
+// The wrapper turns the bench lines into register writes, one a reference
+// edge. Counting the rising edges of ref from the rise of rst_n, the third
+// edge writes CODES (band_in, gain_in, override) and the fourth FINE (fine_in,
+// override) when load = 1, so band and gain reach the outputs on the third
+// edge and fine on the fourth. The fifth edge (the third when load = 0)
+// writes CTRL (enable, standby, n_in), so a wake comes no earlier than that.
+// After it, a change of enable, standby or n_in is written on the first edge
+// that samples it, which is the edge k of the wake table, and a change of the
+// code lines while the loop sleeps is written on the next free edge.
 
 module guelo_ctrl_cosim (
     input  logic [31:0] din,
     output logic [34:0] dout
 );
 
+  localparam logic [2:0] ADDR_CTRL  = 3'd0;
+  localparam logic [2:0] ADDR_CODES = 3'd2;
+  localparam logic [2:0] ADDR_FINE  = 3'd3;
+
+  logic        ref_clk, rst_n, load;
+  logic [15:0] ctrl_word, codes_word, fine_word;
+
+  assign ref_clk = din[31];
+  assign rst_n = din[27];
+  assign load = din[24];
+  assign ctrl_word = {9'd0, din[4:0], din[25], din[26]};
+  assign codes_word = {1'b1, 6'd0, din[7:5], din[23:18]};
+  assign fine_word = {1'b1, 5'd0, din[17:8]};
+
+  // REGISTER WRITES
+  logic [1:0]  ready_pipe;
+  logic        ready;
+  logic        codes_sent, fine_sent, ctrl_sent;
+  logic [15:0] codes_last, fine_last, ctrl_last;
+  logic        codes_due, fine_due, ctrl_due;
+  logic        reg_write;
+  logic [2:0]  reg_addr;
+  logic [15:0] reg_wdata;
+
+  // same release as the core's own reset synchroniser
+  always_ff @(posedge ref_clk or negedge rst_n)
+    if (!rst_n) ready_pipe <= '0;
+    else ready_pipe <= {ready_pipe[0], 1'b1};
+
+  assign ready = ready_pipe[1];
+
+  // codes follow the lines only while the loop sleeps, as a preset must
+  assign codes_due = load && !dout[34] && (!codes_sent || codes_word != codes_last);
+  assign fine_due = load && !dout[34] && (!fine_sent || fine_word != fine_last);
+  assign ctrl_due = !ctrl_sent || ctrl_word != ctrl_last;
+
+  always_comb begin
+    reg_write = ready && (codes_due || fine_due || ctrl_due);
+    if (codes_due) {reg_addr, reg_wdata} = {ADDR_CODES, codes_word};
+    else if (fine_due) {reg_addr, reg_wdata} = {ADDR_FINE, fine_word};
+    else {reg_addr, reg_wdata} = {ADDR_CTRL, ctrl_word};
+  end
+
+  always_ff @(posedge ref_clk or negedge rst_n)
+    if (!rst_n) begin
+      {codes_sent, fine_sent, ctrl_sent} <= '0;
+      {codes_last, fine_last, ctrl_last} <= '0;
+    end else if (reg_write) begin
+      if (codes_due) {codes_sent, codes_last} <= {1'b1, codes_word};
+      else if (fine_due) {fine_sent, fine_last} <= {1'b1, fine_word};
+      else {ctrl_sent, ctrl_last} <= {1'b1, ctrl_word};
+    end
+
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic [15:0] reg_rdata;
+  /* verilator lint_on UNUSEDSIGNAL */
+
   guelo_ctrl core (
-      .ref_clk       (din[31]),
+      .ref_clk       (ref_clk),
+      .rst_n         (rst_n),
+      .reg_write     (reg_write),
+      .reg_addr      (reg_addr),
+      .reg_wdata     (reg_wdata),
+      .reg_rdata     (reg_rdata),
       .late          (din[30]),
       .gear          (din[29]),
       .fdiv          (din[28]),
-      .rst_n         (din[27]),
-      .enable        (din[26]),
-      .standby       (din[25]),
-      .load          (din[24]),
-      .band_in       (din[23:18]),
-      .fine_in       (din[17:8]),
-      .gain_in       (din[7:5]),
-      .n_in          (din[4:0]),
       .osc_en        (dout[34]),
       .div_en        (dout[33]),
       .pump_en       (dout[32]),

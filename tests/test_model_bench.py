@@ -1,5 +1,6 @@
 import pytest
 
+from guelo import logicbench
 from guelo import loopbench as lb
 from guelo import model as bench
 from model import runs
@@ -25,12 +26,61 @@ def test_worst_slips_are_printed(monkeypatch):
     assert bench.slip_rows(typical())[-1] == "gear_slips = 2"
 
 
-def test_relock_that_never_settles_prints_no_figure(monkeypatch):
-    monkeypatch.setattr(runs, "relock", lambda params, n, error, drift: None if n == 16 else 1e-6)
-    lines = bench.relock_rows(typical())
+def fake_relocks(relock_of):
+    """run_relocks stand-in: each case's relock time from relock_of(case), the search for drifted cases only."""
+    def run_relocks(params, cases, workdir):
+        return [{"relock_us": relock_of(case), "searched": int(case["drift"] != 0), "lock_us": 4.5} for case in cases]
+    return run_relocks
+
+
+def test_relock_that_never_settles_prints_no_figure(monkeypatch, tmp_path):
+    monkeypatch.setattr(logicbench, "run_relocks", fake_relocks(lambda case: None if case["n"] == 16 else 1.0))
+    lines = bench.relock_rows(typical(), tmp_path)
     assert not any(line.startswith("relock_us") for line in lines)
 
 
-def test_relock_prints_the_worst_case(monkeypatch):
-    monkeypatch.setattr(runs, "relock", lambda params, n, error, drift: n * 1e-7 + (drift > 0) * 1e-8)
-    assert bench.relock_rows(typical())[-1] == "relock_us = 2.0100"
+@pytest.mark.parametrize("worst_n", [12, 20])
+def test_relock_prints_the_worst_case_and_names_it(monkeypatch, tmp_path, worst_n):
+    def relock_of(case):
+        worst = (case["n"], case["first_error"], case["drift"]) == (worst_n, -1e-9, -0.01)
+        return 1.9 if worst else 0.8 + case["n"] / 100
+    monkeypatch.setattr(logicbench, "run_relocks", fake_relocks(relock_of))
+    lines = bench.relock_rows(typical(), tmp_path)
+    assert lines[-1] == "relock_us = 1.9000"
+    assert lines[-2] == (f"note: relock_us is the worst of these, N = {worst_n}, -1 ns, -1%: 1.90 us "
+                         "with the drift search")
+    assert "RTL against the fitted plant" in lines[0]
+
+
+def test_relock_runs_every_case_once(monkeypatch, tmp_path):
+    seen = []
+
+    def run_relocks(params, cases, workdir):
+        seen.extend(cases)
+        return fake_relocks(lambda case: 1.0)(params, cases, workdir)
+
+    monkeypatch.setattr(logicbench, "run_relocks", run_relocks)
+    bench.relock_rows(typical(), tmp_path)
+    drifted = {(c["n"], c["first_error"], c["drift"]) for c in seen if not c.get("fine_offset")}
+    assert drifted == {(n, e, d) for n in (12, 16, 20) for e in (1e-9, -1e-9) for d in (0.01, -0.01, 0.0)}
+    assert {c["fine_offset"] for c in seen if c.get("fine_offset")} == {3, -3}
+
+
+def test_a_search_on_a_held_code_off_by_a_few_codes_is_named(monkeypatch, tmp_path):
+    def run_relocks(params, cases, workdir):
+        return [{"relock_us": 1.0, "lock_us": 4.5,
+                 "searched": int(case["drift"] != 0 or case.get("fine_offset") == -3 and case["n"] == 16)}
+                for case in cases]
+    monkeypatch.setattr(logicbench, "run_relocks", run_relocks)
+    lines = bench.relock_rows(typical(), tmp_path)
+    note = next(line for line in lines if "held fine code" in line)
+    assert note.startswith("note: the drift search started on 2 of 12 wakes")
+    assert "N = 16, +1 ns, +0%, fine -3" in note and "N = 16, -1 ns, +0%, fine -3" in note
+
+
+def test_a_relock_run_that_fails_stops_the_bench(monkeypatch, tmp_path):
+    def run_relocks(params, cases, workdir):
+        raise logicbench.BenchError("relock at N = 12 could not run: no result")
+    monkeypatch.setattr(logicbench, "run_relocks", run_relocks)
+    with pytest.raises(logicbench.BenchError):
+        bench.relock_rows(typical(), tmp_path)

@@ -1,0 +1,137 @@
+import json
+import math
+from pathlib import Path
+
+import pytest
+
+from guelo import logicbench as lb
+from model.params import typical
+from model.plant import Plant
+
+CASES = Path(__file__).parent / "cases"
+
+
+def corner_params(corner):
+    if corner == "tt":
+        return typical()
+    return lb.params_from_json(json.loads((CASES / f"model_params_{corner}.json").read_text())["params"])
+
+
+# RELOCK TIME
+
+def test_relock_time_is_the_start_of_the_last_run_under_200_ps():
+    # periods 0 and 1 have no PFD pair, 2 to 4 are over 200 ps, from period 5 on the error stays under it
+    errors = [None, None, 1e-9, 6e-10, 2.5e-10, 1.5e-10, -5e-11, 2e-11, 1e-11]
+    assert lb.relock_us(errors) == pytest.approx(5 * 0.02)
+
+
+def test_relock_time_counts_a_late_excursion_and_both_signs():
+    errors = [-1e-9, 1e-10, -3e-10, 1e-10, 0.0, -1e-10]
+    assert lb.relock_us(errors) == pytest.approx(3 * 0.02)
+    assert lb.relock_us([-error for error in errors]) == pytest.approx(3 * 0.02)
+
+
+def test_relock_time_treats_200_ps_and_a_missing_pair_as_outside():
+    assert lb.relock_us([1e-9, 2e-10, 1e-10, 1e-10]) == pytest.approx(2 * 0.02)
+    assert lb.relock_us([1e-9, 1e-10, None, 1e-10, 1e-10]) == pytest.approx(3 * 0.02)
+
+
+def test_relock_time_is_none_when_the_record_ends_outside():
+    assert lb.relock_us([1e-9, 1e-10, 1e-10, 3e-10]) is None
+
+
+@pytest.mark.parametrize("errors", [[], ["1e-10", "late"]])
+def test_relock_time_refuses_an_empty_or_garbled_record(errors):
+    with pytest.raises((ValueError, TypeError)):
+        lb.relock_us(errors)
+
+
+# FIRST ERROR AFTER THE WAKE
+
+@pytest.mark.parametrize("error", [1e-9, 0.3e-9, -1e-9, -0.3e-9])
+def test_first_edge_gives_the_first_pair_its_error(error):
+    plant = Plant(typical(), n=16)
+    plant.band, plant.fine, plant.gain = 12, 294, 5
+    plant.osc_en = plant.div_en = plant.pump_en = True
+    plant.div_restart, plant.pfd_rst, plant.lsi_preset = True, True, True
+    plant.cycle()
+    plant.div_restart = False
+    plant.cycle()
+    lb.place_first_edge(plant, error)
+    assert plant.bbpd_late() == (error > 0)
+    plant.pfd_rst = plant.lsi_preset = False
+    assert plant.cycle().phase_error == pytest.approx(error, abs=10e-12)
+
+
+def test_first_edge_refuses_an_error_beyond_half_a_period():
+    plant = Plant(typical(), n=16)
+    with pytest.raises(ValueError):
+        lb.place_first_edge(plant, 11e-9)
+
+
+# VERDICT AND GROUPING
+
+def figures(**changes):
+    base = {"relock_us": 1.0, "lock_us": 4.5, "searched": 1, "cold_search": 0}
+    return dict(base, **changes)
+
+
+def test_relock_verdict_checks_the_search_the_time_and_the_lock():
+    assert not lb.relock_verdict(figures(), 2.0, True)["failed"]
+    assert lb.relock_verdict(figures(), 2.0, False)["failed"]
+    assert lb.relock_verdict(figures(searched=0), 2.0, True)["failed"]
+    assert lb.relock_verdict(figures(relock_us=2.02), 2.0, True)["failed"]
+    assert lb.relock_verdict(figures(relock_us=None), None, None)["failed"]
+    assert lb.relock_verdict(figures(lock_us=None), 2.0, True)["failed"]
+    assert lb.relock_verdict(figures(cold_search=1), 2.0, True)["failed"]
+
+
+def test_run_relocks_returns_the_cases_in_their_own_order(monkeypatch, tmp_path):
+    cases = [{"n": 20, "first_error": 1e-9, "drift": 0.01}, {"n": 12, "first_error": -1e-9, "drift": 0.0},
+             {"n": 20, "first_error": -1e-9, "drift": -0.01}]
+    seen = {}
+
+    def fake_plan(workdir, specs, limit):
+        seen.update({spec["name"]: spec["args"]["cases"] for spec in specs})
+        return {spec["name"]: lb.passed(cases=[{"drift": case["drift"], "n": spec["n"]}
+                                               for case in spec["args"]["cases"]])
+                for spec in specs}
+
+    monkeypatch.setattr(lb, "run_plan", fake_plan)
+    results = lb.run_relocks(typical(), cases, tmp_path)
+    assert [(result["n"], result["drift"]) for result in results] == [(20, 0.01), (12, 0.0), (20, -0.01)]
+    assert [case["drift"] for case in seen["relock_20"]] == [0.01, -0.01]
+
+
+@pytest.mark.parametrize("lane", [None, {"failed": True, "reason": "the cold start at N = 12 did not lock"}])
+def test_run_relocks_fails_on_a_lane_that_did_not_run(monkeypatch, tmp_path, lane):
+    monkeypatch.setattr(lb, "run_plan", lambda workdir, specs, limit: {} if lane is None else {"relock_12": lane})
+    with pytest.raises(lb.BenchError):
+        lb.run_relocks(typical(), [{"n": 12, "first_error": 1e-9, "drift": 0.0}], tmp_path)
+
+
+# THE RTL AT THE THREE CORNERS
+
+def test_fitted_corner_cases_are_the_model_bench_parameters():
+    for corner in ("ss", "ff"):
+        data = json.loads((CASES / f"model_params_{corner}.json").read_text())
+        assert f"--corner {corner}" in data["run"]
+        assert corner_params(corner).corner == corner
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_wake_relocks_at_every_corner(corner, tmp_path):
+    """A 1% drift relocks within 2 us through the drift search, and a held code 3 codes off never starts it."""
+    drifted = [(1e-9, 0.01), (-1e-9, -0.01)]
+    offset = [(1e-9, 3), (-1e-9, -3), (1e-9, -3), (-1e-9, 3)]
+    cases = []
+    for n in (12, 20):
+        cases += [{"n": n, "first_error": error, "drift": drift} for error, drift in drifted]
+        cases += [{"n": n, "first_error": error, "drift": 0.0, "fine_offset": codes} for error, codes in offset]
+    results = lb.run_relocks(corner_params(corner), cases, tmp_path)
+    for case, result in zip(cases, results):
+        label = f"{corner} {case}"
+        assert result["relock_us"] is not None and result["relock_us"] < 2.0, label
+        assert result["searched"] == int(case["drift"] != 0), label
+        assert result["lock_us"] is not None, label
+        assert math.isclose(result["first_error_ps"], case["first_error"] * 1e12, abs_tol=10), label

@@ -2,75 +2,172 @@
 
 ## Design
 
-`guelo_ctrl` runs on the rising edge of ref, except for one flop on the falling edge that releases the PFD. The band search, gain trim, fine preset and register block are not in yet. Until the register block exists, the bench sets the codes through `band_in`, `fine_in`, `gain_in` and `load`, which stand in for CODES and FINE with override.
+`guelo_ctrl` runs on two clocks. The reference (50 MHz) clocks the sequencer, the register block, the integral accumulator and the lock detector on its rising edge, and one flop on its falling edge releases the PFD. The divider output clocks only the frequency counter. `rst_n` clears every flop asynchronously and its release is synchronised to ref by two flops.
 
-The integral accumulator holds the fine code with five fractional bits. On every rising edge of ref with the loop closed it adds Ki when late = 1 and subtracts Ki when late = 0. Ki is 1/32 of a fine LSB in tracking and 1/16 in acquisition, set by the parameter `KI_TRACK_SHIFT` until the LOOP register holds it. With the proportional gain trimmed to G Ip R = 0.175, a Ki of 1/16 in tracking left about 43 degrees of margin at N = 12 and 3 ps of phase error, so it was halved. The gear enters through a two-flop synchroniser. The accumulator saturates at 0 and 1023 + 31/32, and a fine code of 0 or 1023 sets `fine_limit` (held until reset) and clears lock.
+The sequencer steps through sleep, band search, gain trim, fine preset and the closed loop (acquire and track). A short drift search replaces the cold search when the ring has drifted against held codes, and a failed search parks the loop open on the nearest band.
 
-Preset codes are loaded with the fraction at one half, so the first few steps of either sign leave the fine code where it was loaded.
+| State | Code | Loop | What runs |
+|---|---|---|---|
+| sleep | 0 | off | standby or disabled, codes held |
+| search | 1 | open | band search by frequency count |
+| trim | 2 | open | gain trim with the base pump forced |
+| preset | 3 | closed, LSI held in acquisition | fine code from the BBPD sign |
+| relock | 4 | closed, LSI held in acquisition | drift search around the held fine code |
+| loop | 5 | closed | integral path, lock detect, band handover |
+| fail | 6 | open | ring on the nearest band, lock never asserted |
 
-## Reset
+Yosys (`read_slang`, `synth -top guelo_ctrl`) maps the core to 3341 generic cells with 314 flops and no latch, and `verilator --lint-only -Wall` is clean.
 
-`rst_n` clears every flop asynchronously, and its release is synchronised to ref by two flops. Every sequencer flop resets to 0, and 0 is the safe state (ring, divider and pump off, divider and PFD held, LSI preset). This matters because Verilator starts from zeros and sees no reset edge when `rst_n` is low from the first instant, so the codes take their reset values only at the first ref edge in reset. The analog controls are safe before that edge.
+## Registers
 
-| Code | Reset value |
-|---|---|
-| band | 32 |
-| fine | 512 (fraction 16/32) |
-| gain | 4 |
-| n | 20 |
+The port is synchronous to ref: `reg_write`, `reg_addr[2:0]`, `reg_wdata[15:0]` and a combinational `reg_rdata[15:0]`. A write is sampled on the rising edge of ref.
 
-`n` follows `n_in` whenever the loop is asleep, so a new ratio takes effect at wake.
+| Address | Register | Bits | Reset |
+|---|---|---|---|
+| 0 | CTRL | [0] enable, [1] standby, [6:2] n | enable 0, standby 0, n 20 |
+| 1 | STATUS (read only) | [0] locked, [1] search_fail, [2] fine_limit, [3] gear (synchronised), [6:4] state, [7] calibrated, [8] bad_write | 0 |
+| 2 | CODES | [5:0] band, [8:6] gain, [15] override | band 32, gain 4, override 0 |
+| 3 | FINE | [9:0] fine, [15] override | fine 512, override 0 |
+| 4 | LOOP | [2:0] ki_track_shift, [7:4] lock_window | 0, 7 |
 
-## Standby and wake
+- A CODES or FINE write loads the working codes at once. With CODES.override set, the band search, the gain trim and the band handover are skipped, so band and gain stay as written. With FINE.override set, the fine preset and the drift search are skipped, and the written fine code is where the integral starts. With both set, a wake closes the loop at once, which is how the transistor benches preset the loop.
+- Tracking Ki is 2^ki_track_shift 32nds of a fine LSB per cycle, and acquisition Ki is twice that. The lock window is 16 (lock_window + 1) cycles, 128 at reset.
+- A CTRL write is refused when n lies outside 12 to 20. CODES, FINE and LOOP writes are refused during the search, trim, preset and drift search. A write to STATUS or to an unused address is refused too. A refused write changes nothing but sets STATUS.bad_write, and the next accepted write clears it.
+- Only a CTRL write that changes n restarts the search or clears the calibrated flag. While the loop sleeps such a write only stores n and clears the flag, so the new ratio reaches the divider at the wake. The flag is set when the fine preset ends and cleared by reset.
+- search_fail and fine_limit are cleared at each wake and at each new n.
 
-While `standby` = 1 or `enable` = 0, the codes are held, `osc_en`, `div_en` and `pump_en` are 0, and `div_restart`, `pfd_rst` and `lsi_preset_acq` are 1. Entering standby drops everything on the same rising edge. The wake sequence counts from the first rising edge k of ref that samples `standby` = 0.
+## Frequency counter
+
+Every count starts with the divider held in restart for 8 cycles, which is also the settling time after a band or pump step. The window opens on the reference edge that releases the divider, so it starts at the divider's own phase, and lasts M cycles (128 for the search, 64 and 256 for the trim). Its end toggles a request that two fdiv flops carry into the counter, and the counter's acknowledge comes back through two ref flops. The count that reaches the reference side holds every divider edge of the window plus the two edges of the request synchroniser, which the logic takes off. A count that has not come back 512 cycles after the window closed sets search_fail.
+
+The fdiv-side flops are cleared by the divider hold itself. Its release follows a ref edge by a clock-to-output delay and comes at least N ring periods before the next divider edge, so the clear needs no synchroniser.
+
+## Sequences
+
+Cycle counts are reference cycles from the CTRL write that wakes the loop.
+
+| Step | Cycles | Rule |
+|---|---|---|
+| Band search | 6 x (8 + 128 + 4) = 840 | Binary search of the band at fine 256 with the PFD held. A band is kept when its count is below M (the ring is slow), so the search ends on the highest band under the target. When no trial band was slow, band 0 is counted once more (140 cycles). |
+| Gain trim | 2 x (8 + 64 + 4) + 9 + 2 x (8 + 256 + 4) + 9 = 706 | Base pump forced up then down at code 0, code chosen, both counts again at that code over 256 cycles, code chosen again. The LSI stays preset through it. |
+| Fine preset | 18 + 9 x 16 = 162 | Divider restarted on the first edge, PFD released on the falling edge after it, then a 10-bit binary search of the fine code, 16 cycles a bit. `late` keeps the bit (the ring is slow). A result under 128 or over 895 moves the band one step that way and runs the search once more (160 cycles). |
+| Acquire and track | about 25 + 128 | LSI preset released, integral running. Lock after 128 cycles in tracking. |
+
+- **Search fine code.** The search runs at fine 256, not at the middle of the fine range. Because it keeps the highest band under the target, the target then needs between 256 and 256 plus one band step, which is 256 to 768 at the nominal step of 512 codes. At fine 512 it would need 512 to 1024, so a quarter of all targets would pin the fine code or take the band move.
+- **Search failure.** A search ending on band 63 (still slow) or a band-0 count at or above M sets search_fail, applies that band and parks the loop in the fail state, open, until a new n or a wake.
+- **Trim rule.** The code is the one that brings (up - down) / (up + down) nearest to g = 0.175, where up and down are the two counts. Because the gain scales as code + 4, the logic compares 40 (up - down)(code + 4) with 7 (up + down)(code used + 4) for the eight codes in turn. Taking the sum of the counts for 2 M keeps the target right when the search band lies up to a band step below the target, and it cancels the even-order bend of the VCR curve. A code can move by more than one step in the second pair. When up is not above down, code 7 is taken.
+- **Wake with the calibrated flag set** (or with both overrides) closes the loop at the held codes with no cold search. With the flag set and FINE.override clear, the loop then watches for drift (see the closed loop below).
 
 | Edge of ref | Action |
 |---|---|
-| rising k | `osc_en`, `div_en`, `pump_en` rise |
+| rising k (the CTRL write) | `osc_en`, `div_en`, `pump_en` rise |
 | rising k+1 | `div_restart` falls, so the divider counts from a known ref edge with the ring already running for a cycle |
 | falling k+1.5 | `pfd_rst` and `lsi_preset_acq` fall |
 | rising k+2 | loop closed flag set, no accumulator step |
 | rising k+3 | first accumulator step |
 
-The PFD is released on the falling edge after the divider restart, so it never pairs the first divider edge with a ref edge from before the wake (design review, R6). The accumulator takes its first step at k+3 because `late` sampled at k+2 is the BBPD decision of edge k+1, made while the divider was still held.
+The first step waits for k+3 because `late` sampled at k+2 is the BBPD decision of edge k+1, made while the divider was still held. Entering standby drops the analog controls on the same rising edge.
 
-## Lock detect
+## Closed loop
 
-`locked` rises when the synchronised gear has been tracking for 128 consecutive ref cycles with the fine code inside a span of 3 codes (max minus min at most 2) and clear of both ends. A window that breaks the span restarts at the present code, which can only delay lock compared with a true sliding window. Lock is lost after more than 64 consecutive cycles in acquisition, on a fine code of 0 or 1023, and in standby.
+- **Integral.** On every rising edge in the loop state the accumulator (ten integer and five fractional bits) adds Ki when `late` = 1 and subtracts it when `late` = 0, saturating at both ends. Codes are loaded with the fraction at one half. The gear enters through a two-flop synchroniser.
+- **Fast window.** For the first 48 loop cycles after a wake on held codes, and again after a drift search, the step is eight times the tracking Ki (a quarter code at reset) in either gear. A held code 3 codes off is then taken out in about 16 cycles, where without it the BBPD kept one sign for 76 to 172 cycles, and most of the codes that a drift search leaves are taken out before the lock window starts.
+- **Lock.** `locked` rises when the synchronised gear has been tracking for the lock window with the fine code inside a span of 3 codes (max minus min at most 2) and between 1 and 1022. A window that breaks the span restarts at the present code, which can only delay lock compared with a true sliding window. Lock is lost after more than 64 consecutive cycles in acquisition, after 255 BBPD decisions of one sign, on a fine code of 0 or 1023 (which also sets fine_limit), on search_fail, and outside the loop state. A run of 255 moves the integral 8 codes in tracking, twice what the lock rule allows in its window, so it catches a ring step too small to send the LSI back to acquisition. The run after a band handover does not count until the sign first changes, because the nominal band step leaves 10 to 20 codes for the integral to walk.
+- **Band handover.** Unless CODES.override is set, a fine code that would fall under 64 or rise over 959 steps the band that way and moves the fine code back by 512 codes on the same edge. 512 is the nominal band step. The typical ring steps by 502 codes near band 20, so the handover leaves a 10-code error for the integral to take up.
+- **Drift search.** With the calibrated flag set, FINE.override clear and no search_fail, the drift search starts when the BBPD gives 32 decisions of one sign inside the fast window after a wake. 32 fast steps move the fine code 8 codes, so such a run means a held code more than about 8 codes off. Wakes with the held code exact or 3 codes off never gave one in our runs at the three corners. The search also starts when lock is lost, and when 512 cycles pass in the loop state without lock. It holds the LSI in acquisition and runs a binary search from the BBPD sign over the held fine code -256 to +255. A run decides the top bit from its own sign, so the first trial is the held code 128 codes that way, and 8 bits remain. Otherwise the held code itself is the first trial of 9 bits.
+- **Bit time.** A trial is held before its decision for a time set by the size of the step that led to it: 12 cycles after a 256-code step, then 10, 8, 6 and 4 for steps of 128, 64, 32 and 16 codes, and 2 for 8 codes or less. The phase error left from a step decays by about 0.7 a cycle in acquisition, so a decision is in doubt only within about 6 codes of the answer at every step. A search started by a run takes 36 cycles and any other 48.
+- **Band in the search.** A trial under 128 is taken on the band below with the fine code raised by 512, and a trial over 895 on the band above with the fine code lowered by 512, so one pass covers the held code -256 to +255 and ends inside 128 to 895. Because the real band step is not 512 codes (491 to 537 codes in the fitted tables), frequency against trial code folds or jumps by up to about 25 codes at these points, which the fast window takes out. With CODES.override set the band stays and trials are clipped. A result pinned at 0 or 1023 (only on band 0 or 63) sets search_fail, so the loop stays closed without lock until the next wake.
 
 ## Co-simulation
 
-The wrapper `guelo_ctrl_cosim` has one input vector `din[31:0]` and one output vector `dout[34:0]`, and its header lists the bit map. d_cosim gives the first node of each list the most significant bit, so a deck lists `din[31]` (ref) first and `dout[34]` (osc_en) first. `make cosim` builds `build/cosim/guelo_ctrl_cosim.so` with vlnggen and Verilator at -Os, and checks that the generated port headers hold exactly these two vectors.
+`tb/guelo_ctrl_cosim.sv` keeps the single vectors `din[31:0]` and `dout[34:0]` with the old bit map, and turns the bench lines into register writes, one a reference edge. Counting rising edges of ref from the rise of `rst_n`:
 
-The d_cosim `delay` parameter defaults to 1 ns, which would shift every output by 1 ns, so decks set it (100 ps in the development deck).
-
-## Development check
-
-`benches/dev/cosim_check.sp` drives the logic from kit cells (ref from a pulse source through `sky130_fd_sc_hd__inv_2`, late from a `sky130_fd_sc_hd__mux2_1`, every bench line into a `sky130_fd_sc_hd__buf_2`) and reads all 35 outputs through dac_bridge into `sky130_fd_sc_hd__buf_2` with 5 fF loads. We ran it at tt with the fast model header. The integral rows below come from the run with Ki at 1/32 and 1/16 (4 us, 809 s of CPU on a loaded machine), whose second-wake measures failed because the run ended before them. The wake rows come from the earlier run with Ki at 1/16 and 1/8 (3 us, 293 s and 314 s in two runs), and the wake sequence has not changed since.
-
-| Figure | Measured | Expected |
+| Edge | Write | Effect |
 |---|---|---|
-| preset band, gain, n after the first wake | 40, 5, 20 | 40, 5, 20 |
-| acquisition, late = 1, 24 cycles | +2 codes from a fraction of one half | +1/16 |
-| acquisition, late = 0, 24 cycles | -2 codes | -1/16 |
-| acquisition, cycles between fine code steps | 16.00 | 16 |
-| gear_sync after gear | second ref edge (1.26 cycles after gear) | two flops |
-| tracking, late = 1, 98 cycles | +3 codes | +1/32 |
-| tracking, cycles between fine code steps | 32.00 | 32 |
-| late toggling, 16 cycles | 0 codes | 0 |
-| fine code across standby and wake | 503 held | held |
-| osc_en after ref rising edge | 280 ps | same edge |
-| div_restart release after osc_en | 1.00 cycle, 306 ps after the ref rising edge | next rising edge |
-| pfd_rst release after the ref falling edge | 326 ps, 10.0 ns after div_restart | next falling edge |
-| lsi_preset_acq release after pfd_rst | 0 ps | together |
+| third | CODES (band_in, gain_in, override) when load = 1 | band and gain on the outputs |
+| fourth | FINE (fine_in, override) when load = 1 | fine on the outputs |
+| fifth (third with load = 0) | CTRL (enable, standby, n_in) | wake table from this edge when standby = 0 |
 
-The delays after the ref edges are the sum of the buffer, adc_bridge (10 ps), d_cosim (100 ps), dac_bridge edge (50 ps) and output buffer. The deck never reaches lock, because its tracking window is shorter than 128 cycles. The lock rule has no bench in the project yet.
+After that, a change of enable, standby or n_in is written on the first edge that samples it, which is edge k of the wake table. Code lines that change while the loop sleeps are written again. Before the register block, codes and wake both came on the third edge. In an ngspice d_cosim run of `build/h_logic_cosim/guelo_ctrl_cosim.so` (ref edges at 10 + 20 k ns, `rst_n` rising at 5 ns, standby falling at 63 ns, delay 100 ps) band and gain changed at 50.17 ns, fine at 70.17 ns, `osc_en` rose at 90.17 ns, `div_restart` fell at 110.17 ns and `pfd_rst` at 120.17 ns. In Icarus the wrapper gives the same edges with standby low from the start.
+
+## Logic bench
+
+`python3 -m guelo.logic` (bench logic) runs guelo_ctrl in Icarus under cocotb against `model.plant.Plant` at the typical figures. Every case is a lane, a copy of the core with its own reference gate, register port and plant, and all lanes run in one simulation. On each rising edge the harness reads the outputs, sets the plant's inputs, runs one plant period and presents `late` and `gear` 1 ps after the next edge, so the logic samples each BBPD decision one cycle after it was made, as on the chip. fdiv clocks only the counter, so each lane's divider edges are driven in fixed slots of the period in which the plant put them, which keeps their count and their order against the ref edges.
+
+| Case | Lanes | Passes when |
+|---|---|---|
+| cold_n12, cold_n16, cold_n20 | 1 each | lock within 50 us, held 100 cycles, fine 128 to 895, calibrated, no search_fail or fine_limit |
+| band_sweep_nN_stepS | 16 each, N = 12, 16, 20, step 512 and 768 codes | target at sixteenths of a band above the searched band (position 0 is a count equal to M), same rule as a cold start |
+| trim_acquisition | 1 | gear in acquisition through the whole trim, trimmed G Ip R within 10% of 0.175 |
+| trim_sweep | 640 | every trim ends in the fine preset and lands within 10% |
+| lock_noiseless | 4 | codes preset 3 codes low at targets of x.0, x.25, x.5 and x.75 codes, lock within 400 cycles and held 200 |
+| standby_search, standby_trim, standby_preset | 1 each | standby 10 cycles into the step stops every analog control with the calibrated flag clear, and the wake searches again and locks within 50 us |
+| n_in_standby | 1 | a write of N = 20 in standby leaves n at 16 until the wake, clears the calibrated flag, and the wake locks at 20 after a search |
+| n_awake | 1 | a write of N = 12 while locked at 16 restarts the search at once and locks |
+| stopped_divider | 1 | divider stopped in the search: search_fail and the fail state, no lock for 300 cycles |
+| no_band | 2 | ring 20% fast at N = 12 (band 0 applied) and 46% slow at N = 20 (band 63 applied): search_fail, no lock |
+| drift_ramp | 1 | cold start with the target 15/16 of a band step above the searched band (fine near 727), then the ring slowing by 1/40 fine code per cycle: one handover up, no fine_limit, lock held through it |
+| wake_drift | 3 | at N = 20, after a cold start and standby, a wake with the ring 0.8% fast (first error left to the plant) and wakes with +1% and a first error of +1 ns and -1% and -1 ns: no cold search, a drift search, lock within 20 us (40 us at 0.8%), and at 1% a phase error under 200 ps for good within 2 us of the wake |
+| wake_good | 4 | the same wakes without drift, first error +-1 ns and the held fine code written 3 codes high or low in standby: no drift search, under 200 ps within 2 us, lock within 20 us |
+| same_n | 1 | a CTRL write with the same n leaves lock alone; standby and wake keep the flag and lock within 10 us with no search |
+| loss_of_lock | 1 | a 1% step of the ring at N = 12 loses lock within 400 cycles, and the drift search relocks within 40 us with no cold search |
+| bad_writes | 1 | CODES in the search, N = 21 and N = 11 are refused and flagged, CTRL reads back unchanged, LOOP reads its reset value |
+
+The trim sweep runs in its own simulation with numpy in place of the plant. Each lane runs a cold start at N = 16 up to the fine preset against the plant's static curve at the forced pump level. The pump unit is scaled so that G Ip R = 0.175 falls at an ideal code swept in sixteenths from 2.5 to 7.4375, and the first divider edge after each release comes N + 1 + k N / 8 ring cycles later (k = 0 to 7), which moves every count window across the divider period in eighths. The landing error is (code + 4) / (ideal + 4) - 1.
+
+The first error of a wake is set in the plant, not left to its start-up. In the first divider period after the release, while the PFD is still held, the harness moves the divider so that the first PFD pair is the given error apart, as `Plant.lock` does, and takes the BBPD decision of that edge again. The relock time runs from the wake edge to the reference edge that opens the first period of the last run of PFD pairs under 200 ps, a period without a pair counting as outside. `guelo.logicbench.run_relocks` runs such wakes for the model bench, one lane for each N, each lane a cold start and then every wake in turn from standby on the codes that it held, written back through CODES and FINE before each. A short test runs 12 such wakes at N = 12 and 20 at each corner's figures: 1% drift must relock within 2 us through the drift search, and a held code 3 codes off must relock without it.
+
+The reset test runs the bare core in Icarus. It reads every output bit, and `reg_rdata` at all eight addresses, with reset asserted and no clock, after three clocks in reset and four clocks after the release (489 bits), and counts each X or Z bit in reset_unknowns.
+
+## Results
+
+From `signoff sim signoff/guelo.toml logic --out build/h_logic2_run` (typical figures, noiseless plant):
+
+| Figure | Value |
+|---|---|
+| failures | 0 of 25 cases |
+| reset_unknowns | 0 |
+| trim_error_pct | 9.43 (code 2 at an ideal code of 2.625) |
+| cold start, N = 12 | 37.38 us (band 3, fine 344, gain 5) |
+| cold start, N = 16 | 37.36 us (band 12, fine 294, gain 5) |
+| cold start, N = 20 | 37.40 us (band 21, fine 257, gain 5) |
+| band sweeps | 37.30 to 40.62 us, the longer ones with the band move at the 768-code step |
+| trim with the LSI in acquisition | code 5, +4.2% |
+| drift ramp | handover 220.9 us into the run, lock held |
+| wake with 0.8% drift | under 200 ps 0.80 us after the wake, lock at 4.48 us |
+| wake with +-1% drift, +-1 ns | under 200 ps after 0.98 us, lock at 4.5 us |
+| wake without drift, +-1 ns, fine 3 codes off | no drift search, under 200 ps after 0.12 to 0.14 us, lock at 3.14 to 3.62 us |
+| loss of lock at 1% | lost after 5.14 us, relocked 3.74 us later |
+| cpu_s | 227.8 |
+
+The trim keeps the lower code past the half-way points, because the plant's VCR curve has a cubic term that makes (up - down) / (up + down) read above the small-signal gain. The run before the typical figures were refitted read 8.57% (code 2 at an ideal code of 2.5625). The RTL from before the drift search changes gives the same 9.43% on the refitted figures, so the change comes from the fit.
+
+The logic fault `tests/faults/logic_bbpd_sign.patch` reads the BBPD sign the wrong way round in the fine search. In a patched copy the bench gave failures = 20, with every cold start stuck in the drift search.
+
+### Relock from standby
+
+`run_relocks` on the plant at the typical figures and at the ss and ff figures of the model bench (kept in tests/cases), first error +1 ns and -1 ns, from the codes held after each lane's own cold start. Times run from the wake edge until the phase error stays under 200 ps.
+
+| Wake | tt | ss | ff |
+|---|---|---|---|
+| +-1%, N = 12 | 1.06 to 1.14 us | 1.08 to 1.18 us | 1.08 to 1.18 us |
+| +-1%, N = 16 | 0.76 to 0.86 us | 0.78 to 0.88 us | 0.78 to 0.88 us |
+| +-1%, N = 20 | 0.90 to 0.98 us | 0.90 to 1.00 us | 0.90 to 1.00 us |
+| +-0.1% to +-0.75%, every N | 0.16 to 1.24 us | 0.10 to 1.24 us | 0.70 to 1.26 us |
+| no drift, fine exact or 3 codes off | 0.12 to 0.14 us | 0.12 to 0.14 us | 0.12 to 0.16 us |
+
+Every drifted wake ran the drift search and none of the 54 wakes without drift did. At every corner the search starts 34 to 39 cycles after the wake (the later when the first error and the drift pull opposite ways) and ends 36 cycles later. Lock follows 4.3 to 7.3 us after the wake. The longest are at ss at N = 20, where the BBPD offset of 31 ps puts the code that the search finds in acquisition about 8 codes from where the loop settles in tracking. The model bench at tt (`build/h_logic2_model_tt`) printed relock_us = 1.14 and took 322 CPU s in all. Its 30 relock wakes took 12 CPU s when run alone.
 
 ## Failures met
 
-- **Output bits above 31 wrong in d_cosim.** With the stock vlnggen build, `osc_en` (dout[34]) rose at the first ref edge while `rst_n` was still low. ngspice's Verilator shim builds its bit masks as `1 << i` on an int, so on a 64-bit vector bit 34 reads bit 2 (n[2], 1 at reset). The make target compiles a copy of the shim with 64-bit shifts (`1ULL << i`), which vlnggen takes from its working folder before its own. Vectors up to 64 bits now work, and wider ones need another vector.
-- **Analog controls active before the first clock in Verilator.** The first sequencer held a `sleep` flag that reset to 1. Verilator starts it at 0 and sees no reset edge, so `osc_en` was 1 and `pfd_rst` was 0 for the first 10 ns. Every sequencer flop now resets to 0, its safe state.
-- **`$ROOT` in `simulation=` not expanded.** d_cosim passed `$ROOT/build/...` literally to dlopen and then looked under `/usr/local/lib/ngspice/`. The simulation went on without the logic, with only an instance message in the log. ngspice expands environment variables in `.include` but not in model strings. The development deck uses a path relative to the project root, and generated decks must write the absolute path.
-- **Hidden library name.** vlnggen names the library after an argument ending in `.v`. With `.sv` sources only it writes `.so` in its working folder, which the make target renames.
-- **Icarus warnings on the saturating adder.** Icarus printed "constant selects in always_* processes are not fully supported" for part selects inside `always_comb`. The saturation is now written with continuous assignments.
+- **Band sweep misses at 1.5 times the plant's band step.** The first sweep scaled the plant's own band step, which is 534 fine codes near band 3, so its 1.5-times case had 801 codes and 22% overlap, under the specification's 25%. Positions 13/16 at N = 12 and 16 locked at fine 105 and 106. At that step no band can hold the target inside 128 to 895 (907 on one band is 106 on the next), so no search could pass. The sweep now sets the step at the searched band to 512 codes (the nominal step, half the fine range) and 768 codes (the overlap limit), and every position passes.
+- **Trim target cut to 14 bits.** The first form of 7 (up + down)(code + 4) multiplied a 14-bit and a 4-bit operand, which SystemVerilog sizes at 14 bits, so the product wrapped above 16383, which a sum of 586 counts reaches at code 0. Verilator's width warning showed it before any run, and the operands are now widened to 18 bits.
+- **Band 0 never counted.** In the first version, when every trial band was fast the search kept its last mask, so the extra band-0 count would have applied band 1. We found it reading the code before the first run. The mask is now cleared for that count, and no_band_fast ends on band 0.
+- **Drift search failure stuck until a new N.** A drift search pinned at an end sets search_fail, which blocks lock and further drift searches, and the calibrated flag then sent every wake straight to the loop. search_fail is now cleared at each wake.
+- **Bench CPU.** The trim sweep with one Python plant object a lane cost 17 s for 80 lanes. Vectorised with numpy, the 640 lanes take 63 s, nearly all of it Icarus at 20 to 45 us a lane and cycle. A Verilator build of the 640-lane top inlines every copy and was still compiling after 10 minutes, so the sweep stays in Icarus.
+- **Count equal to M reads M - 1.** The first divider edge after a release comes one ring cycle beyond N, so a ring within about 0.04% above the target counts M - 1 and the search keeps that band. At N = 20 the search took band 21, which is 0.004% fast at fine 256, and the loop locked at fine 254, so no change was made.
+- **Drift search too late and too slow after a wake.** The search started only on a loss of lock or after 512 cycles in the loop without lock, and took 144 cycles. A wake with the ring 0.8% off the held codes relocked in 10.2 us, and the model bench, which ran the plant with the accumulator alone, read relock_us = 78.6 to 98.9 us against the specification's 2 us. The search now starts from a BBPD run inside the fast window after a wake and takes 36 cycles, and every 1% wake is under 200 ps within 1.18 us.
+- **A run of one sign did not tell drift from a few codes.** In Python runs of the plant with the logic's accumulator, wakes on a held code 3 to 3.5 codes off gave runs of 76 to 172 decisions, because the gear reaches tracking 17 to 27 cycles after the wake and Ki halves, and one wake with no offset gave 35. We first also asked for the gear still in acquisition 40 cycles after the wake. Every 1% wake then relocked within 1.24 us, but a 0.25% or 0.5% drift at ff moves the LSI to tracking (its static error in acquisition is under the 2.7% duty trip), which doubles the error, and those wakes waited for a run of 255 and relocked after 5.2 to 5.6 us. A run of 128 in any gear had started the search on wakes with a held code 3 codes off at ss and ff (relock 3.1 to 3.6 us). The fast window replaced both rules.
+- **Search result 21 codes off at 4 cycles a bit.** With a fixed 4 cycles a bit the decision after a 128-code step still carried about a third of the old error. At tt, N = 16, +1% the search ended at fine 610 against 631 on the band below, the loop walked the rest at 1/32 code a cycle without lock for 512 cycles, and the timeout search pushed the error over 200 ps again (relock 12.0 us, lock 15.5 us). The bit time now follows the step size, and the same wake is under 200 ps after 0.86 us and locks at 4.5 us on fine 630.
+- **Search ended 14 codes from the tracking code at ss.** At ss, N = 20, +0.5% and +1 ns, the search ended at fine 485 in acquisition, where the 31 ps BBPD offset puts the decision about 8.5 codes below the code that tracking settles at (499). The walk at 1/32 code a cycle took more than 512 cycles, the timeout search ran again, and the wake was not under 200 ps for good until 12.3 us and had no lock within 20 us. The fast window now also follows every drift search, and the case is under 200 ps after 0.80 us and locked at 6.98 us.
+- **Lock held through a 1% ring step.** After the typical figures were refitted, loss_of_lock failed on the RTL from before these changes as well. In the plant with the logic's accumulator, a 1% step at N = 12 leaves 0.93 ns of phase error in tracking, whose NOR duty peaks at 6.36% against the 6.44% trip to acquisition, so the LSI stayed in tracking and lock stayed asserted. Lock is now also lost after a run of one sign. A run of 128 broke drift_ramp, because at 1/40 code a cycle the limit cycle gives runs of 105 to 130 late decisions. With 255, and runs after a band handover exempt until the first sign change, drift_ramp holds lock and the 1% step loses it after 5.14 us.

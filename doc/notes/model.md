@@ -1,6 +1,6 @@
 # Loop model notes
 
-The loop model has two parts, both fitted to block benches that the model bench (`python3 -m guelo.model`) runs at its own corner. The plant (model/plant.py) steps the analog loop one reference period at a time in the time domain. It drives the logic's cocotb bench and the cold start, and gives the gear, slip and relock figures. The linearised sampled loop (model/zdomain.py) gives the bandwidth and phase margin rows.
+The loop model has two parts, both fitted to block benches that the model bench (`python3 -m guelo.model`) runs at its own corner. The plant (model/plant.py) steps the analog loop one reference period at a time in the time domain. It drives the logic's cocotb bench, the cold start and the relock from standby, and gives the gear and slip figures. The linearised sampled loop (model/zdomain.py) gives the bandwidth and phase margin rows.
 
 ## Plant
 
@@ -63,10 +63,10 @@ Bench model with `signoff sim signoff/guelo.toml model --corner C --out build/h_
 | pm_acq_deg | 52.9 to 73.0 | 49.8 to 71.7 | 67.7 to 73.3 | 45 or more |
 | gear_slips | 0 | 0 | 0 | 0 |
 | cold_lock_us (RTL on the plant, worst N) | 37.4 | 43.1 | 40.0 | 50 or less |
-| relock_us (1% drift, worst case) | 86.6 | 78.6 | 98.9 | 2 or less |
+| relock_us (RTL on the plant, worst case) | 1.14 | 1.18 | 1.18 | 2 or less |
 | cpu_s | 317.6 | 316.6 | 372.4 | |
 
-The rows missed are bw_track, bw_acq, pm_track (tt and ss, own sigma only) and relock. At sigma = 3 ps every margin is above 68 deg. For a 1 ns reference step at N = 20 the plant gives -1000 ps on the first cycle and -160 ps (tt) and -180 ps (ss) on the tenth; the last CI run of the loop bench read -979 and -195 ps (tt) and -1045 and -250 ps (ss) on transistors, which is not a run of the comparison itself.
+The relock figure at tt is from `build/h_logic2_model_tt`, a later run of the bench at tt (cpu_s 322.2, cold_lock_us 37.4). At ss and ff it is the bench's relock rows run alone on the fitted parameters that build/h_model_ss and build/h_model_ff wrote, which tests/cases keeps. The rows missed are bw_track, bw_acq and pm_track (tt and ss, own sigma only). At sigma = 3 ps every margin is above 68 deg. For a 1 ns reference step at N = 20 the plant gives -1000 ps on the first cycle and -160 ps (tt) and -180 ps (ss) on the tenth; the last CI run of the loop bench read -979 and -195 ps (tt) and -1045 and -250 ps (ss) on transistors, which is not a run of the comparison itself.
 
 The noiseless tracking runs give sigma of 0.6 to 1.5 ps. The lowest margins come from these runs, where the BBPD gain puts the integral zero near the crossover.
 
@@ -80,7 +80,7 @@ The noiseless tracking runs give sigma of 0.6 to 1.5 ps. The lowest margins come
 ### Relock with drifted codes
 - What failed: with the ring 1% off the held codes, the phase error stays above 200 ps for 46 to 99 us.
 - Cause: the proportional path alone holds a static error of d T / g_acq (about 0.55 ns for 1%), and the integral at 1/16 of a code per cycle needs about 2400 cycles to take out the 0.64% that keeps it above 200 ps. Without drift the same runs relock in 0.12 to 0.14 us.
-- Fix: not made in the model. The logic's drift search after the wake is not in the plant runs, which use the accumulator alone.
+- Fix: made in the logic, and the relock rows now run the RTL in Icarus against the plant instead of the accumulator alone. Each case wakes from the codes held after the RTL's own cold start, at N = 12, 16 and 20 with a first error of +1 ns and -1 ns and a drift of +1%, -1% and 0. A run of 32 BBPD decisions of one sign in the fast-integral window after the wake starts the drift search 34 to 39 cycles after the wake, and it ends 36 cycles later. With 1% drift the phase error is under 200 ps for good after 0.76 to 1.18 us at the three corners, the longest at N = 12, and without drift after 0.12 to 0.14 us. Twelve more wakes with no drift and the held fine code 3 codes off check at each corner that a good wake never starts the search. The logic notes give the design and the cases.
 
 ### BBPD offset at ss
 - What was seen: the BBPD decides 30.8 ps after the pump balances at ss, against 2.4 ps at tt. The pump alone balances 15.4 ps early there.
