@@ -1,8 +1,8 @@
 """Bench loop: the loop at N = 20 from codes preset for the corner, with a 1 ns reference phase step, in two runs.
 
 The block benches and the fit are the model bench's. The settling run (oscillator, outbuf and divider
-behavioural, fitted at the corner) starts in tracking from the fine code at which the fitted model settles,
-and shows the lock. The all-transistor run starts from the settling run's fine code with the LSI in
+behavioural, fitted at the corner) wakes in acquisition from the fine code at which the fitted model settles,
+with the wake's first error, and shows the lock. The all-transistor run starts from the settling run's fine code with the LSI in
 tracking and the reference aligned to the first divider edge of an open-loop run of the same deck, and
 gives the spur window, the step and the model's agreement.
 """
@@ -21,9 +21,8 @@ N = 20
 STEP = 1e-9
 T_WAKE = 83e-9           # standby falls 7 ns before the wake edge at 90 ns, once the logic holds its codes
 
-# SETTLING RUN: in tracking from the wake, the step 10 cycles later
-SETTLE_STEP = T_WAKE + 0.2e-6
-SETTLE_STOP = 4.0e-6
+# SETTLING RUN: from the wake in acquisition
+SETTLE_STOP = 4.4e-6
 LOCK_HOLD = 200e-9        # the settling run ends once lock has held this long
 
 # ALL-TRANSISTOR RUN: the ring runs from 1 ns, the logic starts awake with the reference aligned to the
@@ -45,8 +44,8 @@ def main():
     codes.fine = runs.settled_fine(params, N, codes.band, codes.fine, codes.gain)
     figures["fine_settled_model"] = codes.fine
 
-    settle_cpu, settle = lb.loop_run(corner, codes, "settling", SETTLE_STOP, T_WAKE, [(SETTLE_STEP, STEP)],
-                                     model=model, lsi_tracking=True, lock_hold=LOCK_HOLD)
+    settle_cpu, settle = lb.loop_run(corner, codes, "settling", SETTLE_STOP, T_WAKE, model=model,
+                                     lock_hold=LOCK_HOLD)
     figures.update(settling_figures(settle, corner.vdd))
 
     codes.fine = settling.final_fine(settle)
@@ -103,8 +102,7 @@ def settling_figures(run, vdd):
     data = run["data"]
     t_end = run["t"][-1]
     ref, errors, slips = lb.loop_errors(run, T_WAKE)
-    after = ref >= SETTLE_STEP
-    valid = errors[after & np.isfinite(errors)]
+    valid = errors[np.isfinite(errors)]
     locked_flag = lb.high_at(data, "v(locked)", t_end - 1e-9, vdd)
     tracking = lb.high_at(data, "v(gear)", t_end - 1e-9, vdd)
     steady = measure.settled(valid, 100e-12, count=20, bound=200e-12)
@@ -113,9 +111,9 @@ def settling_figures(run, vdd):
         "settling_slips": slips,
         "settling_final_error_ps": float(np.mean(valid[-20:])) * 1e12,
     }
-    t_locked = lb.first_high(data, "v(locked)", SETTLE_STEP, vdd)
+    t_locked = lb.first_high(data, "v(locked)", T_WAKE, vdd)
     if t_locked is not None:
-        figures["settling_locked_at_us"] = t_locked * 1e6
+        figures["settling_locked_at_us"] = (t_locked - T_WAKE) * 1e6
     return figures
 
 

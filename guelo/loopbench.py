@@ -19,7 +19,10 @@ SETTLING_TOP = ROOT / "benches/settling_top.spice"
 
 F_REF = 50e6
 T_REF = 1 / F_REF
-MAX_STEP = 20e-12
+# A ring period that is a whole number of largest steps locks to the step grid: with 20 ps steps the ring at
+# band 20 read exactly 1000.000 MHz at fine 751 and at fine 764 alike, so the loop could not move it. 19 ps
+# puts no whole number of steps near the 1.0 GHz target.
+MAX_STEP = 19e-12
 SETTLING_STEP = 100e-12
 SEARCH_TOLERANCE = 2e-3
 

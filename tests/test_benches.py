@@ -146,12 +146,13 @@ def test_loop_not_tracking_has_no_spur():
     assert "spur_dbc" not in figures
 
 
-def test_loop_settling_lock_after_step():
-    settle = lambda time: 1e-9 * np.exp(-(time - loop.SETTLE_STEP) / 0.1e-6) if time >= loop.SETTLE_STEP else 0.0
+def test_loop_settling_lock_after_the_wake():
+    settle = decaying(1e-9, tau=0.1e-6, t0=loop.T_WAKE)
     run = synthetic_run(loop.T_WAKE, loop.SETTLE_STOP, settle)
     figures = loop.settling_figures(run, VDD)
     assert figures["locked"] == 1
     assert figures["settling_slips"] == 0
+    assert figures["settling_locked_at_us"] == pytest.approx(3.0 - loop.T_WAKE * 1e6, abs=0.01)
     unlocked = synthetic_run(loop.T_WAKE, loop.SETTLE_STOP, settle, t_locked=9e-6)
     assert loop.settling_figures(unlocked, VDD)["locked"] == 0
 

@@ -70,6 +70,11 @@ The lines that reach the behavioural block leave the logic without a kit buffer,
 - Cause: on the whole top the ring frequency still creeps by about 0.1% for more than 100 ns after en, more than on osc, bias and outbuf alone. A short open-loop run right after en therefore misreads the settled ring by 20 to 30 fine codes, while the closed loop runs long enough to see the settled ring. A correction read late enough would need about 300 ns more of whole-top transistor time, which the CPU budget cannot take.
 - Fix: the all-transistor run takes the settling run's fine code as it is. We also tried reading the model's centre frequency from 60 to 100 ns after en on osc, bias and outbuf. That moved the settled fine code from 752 to 761 at tt and from 295 to 271 at ff, and the all-transistor runs then held -40 to -56 ps (tt, bench wake) and +79 ps with a spur of -32.1 dBc (ff, bench loop), so the model keeps the 15 to 40 ns window, which agreed better with the closed loop. A whole-top open-loop run at ff read 1000.00 MHz at fine 271 from 60 ns on, where the closed loop at the same code ran about 0.1% slow, so no open-loop reading we tried predicts the closed loop to a few codes. The residual offset shows as the phase error at the start of the spur window (`window_error_ps`), which the plan wants under 20 ps (pending, `loop_window_error`).
 
+### Ring locked to the 20 ps time grid
+- What failed: with the new fit the all-transistor loop run at tt held -98 ps from the second cycle to the step, with vprop flat at vcm (bench loop, tt, 20 ps steps), and the spur read -41.6 dBc.
+- Cause: a ring period that is a whole number of largest time steps locks to the step grid. On osc, bias and outbuf with 20 ps steps the ring at band 20 read exactly 1000.000 MHz from 80 to 200 ns after en at fine 751 and at fine 764 alike, where 13 codes are 0.056%. The loop could then not move the ring with small pulses, and a fit read early in the run, before the ring had locked to the grid, set a fine code up to 0.05% off. This is also why open-loop whole-top runs read exactly 1000.00 MHz (above) and why the old open-loop correction missed by 20 to 30 codes.
+- Fix: the loop decks and the ring decks of the fit take 19 ps as their largest step, which puts no whole number of steps near the 1.0 GHz period. With 19 ps the same ring read 1000.08 and 1000.67 MHz at fines 751 and 764 (45 kHz a code), within 0.005% from 15 ns after en on.
+
 ### Start-up transient inside the spur window
 - What failed: with the logic waking the ring 20 ns before the divider restart, the aligned all-transistor loop run started at +2 ps, jumped to -285 ps on the second cycle and was still at -240 ps at the start of the spur window at tt (-280 ps at ss), and the spur read -39.2 dBc at tt and -41.0 dBc at ss (first CI run of the split benches).
 - Cause: the ring's frequency has not settled 20 to 60 ns after en on the whole top, and the tracking loop needs many cycles to take out the phase that this builds up.
