@@ -1,11 +1,15 @@
 * osc bench: band sweep, held-pump points, gain, step of vprop and power
 .csparam vddc = {vdd}
 
-* SUPPLIES AND BIAS
+* SUPPLIES
 vsup vdd 0 {vdd}
-vcm vcm 0 {vdd/2}
 vdv vprop vcm dc 0 ac 1
-iib ibias 0 20u
+
+* BIAS, on its own supply so that power_mw is the oscillator alone
+vbias vddbias 0 {vdd}
+xbias vddbias 0 ibias_osc ibias_pump ibias_lsi vcm bias
+rpump vddbias ibias_pump 100k
+rlsi vddbias ibias_lsi 100k
 
 * ENABLE, 100 ps edge through 1 kohm
 ven enr 0 pwl(0 0 0.2n 0 0.3n {vdd})
@@ -30,7 +34,7 @@ vfine8 fine8 0 0
 vfine9 fine9 0 0
 
 * DUT AND LOAD
-xosc vprop vcm ibias band0 band1 band2 band3 band4 band5
+xosc vprop vcm ibias_osc band0 band1 band2 band3 band4 band5
 + fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9
 + en outp outn vdd 0 osc
 
@@ -39,15 +43,21 @@ vbuf vddbuf 0 {vdd}
 xbuf outp outn en clk vddbuf 0 outbuf
 cclk clk 0 50f
 
+* The operating point at ff with vprop = vcm + 0.34 V once converged to a false solution (s2 at 80 V,
+* pd at -0.9 V) and the ring ran at 2.6 GHz. The nodeset keeps Newton near the real one.
+.nodeset v(xosc.s1)=0.4 v(xosc.s2)=0.4 v(xosc.pd)=0.8
+
 .option method=trap
 .control
 set num_threads=1
 
 * JOB LIST
-* The sweep runs up from band 0 at fine 0 and 1023 and stops two bands above the last band that starts
-* at or below 1.0 GHz, so the bands above are not judged. The band-step, band-63 and held-pump jobs are
-* added when it stops.
-let job_slots = 136
+* After band 0 the sweep runs up at fine 0 and 1023 from the highest band whose fine 1023 end is below
+* 600 MHz, and stops two bands above the last band that starts at or below 1.0 GHz, so the bands below
+* and above are not judged. The first band to reach 600 MHz is guessed from band 0, whose fine range
+* spans two band steps, and the guess moves down one band at a time at fine 1023 until it falls below
+* 600 MHz. The band-step, band-63 and held-pump jobs are added when the sweep stops.
+let job_slots = 160
 let jband = vector(job_slots) * 0
 let jfine = vector(job_slots) * 0
 let jdv = vector(job_slots) * 0
@@ -57,6 +67,8 @@ let jfine[1] = 1023
 let njob = 2
 let f0 = vector(64) * 0
 let f1 = vector(64) * 0
+let sweep_start = 0
+let sweep_started = 0
 let sweep_end = -1
 let first_held = -1
 let step_low = 0
@@ -115,13 +127,48 @@ while j < njob
     let f1[b] = jf[j]
   end
 
+* FIRST BAND OF THE SWEEP
+  if (sweep_started = 0) & (j = njob - 1)
+    if b = 0
+      let band_step_guess = (f1[0] - f0[0]) / 2
+      let probe = 0
+      if (f1[0] < 600) & (band_step_guess > 0)
+        let probe = floor((600 - f1[0]) / band_step_guess) + 1
+      end
+      if probe > 62
+        let probe = 62
+      end
+      if probe < 1
+        let sweep_started = 1
+      else
+        let jband[njob] = probe
+        let jfine[njob] = 1023
+        let njob = njob + 1
+      end
+    else
+      if (f1[b] >= 600) & (b > 1)
+        let jband[njob] = b - 1
+        let jfine[njob] = 1023
+        let njob = njob + 1
+      else
+        let sweep_started = 1
+        let sweep_start = b
+        if f1[b] >= 600
+          let sweep_start = 0
+        end
+        let jband[njob] = b
+        let njob = njob + 1
+      end
+    end
+  end
+
 * NEXT BAND OF THE SWEEP
-  if (sweep_end < 0) & (j = njob - 1)
+  if (sweep_started = 1) & (sweep_end < 0) & (j = njob - 1)
     let sweep_done = 0
     if b = 63
       let sweep_done = 1
     else
-      if b > 0
+      if b > sweep_start
         if (f0[b] > 1000) & (f0[b - 1] > 1000)
           let sweep_done = 1
         end
@@ -129,9 +176,12 @@ while j < njob
     end
     if sweep_done = 0
       let jband[njob] = b + 1
-      let jband[njob + 1] = b + 1
-      let jfine[njob + 1] = 1023
-      let njob = njob + 2
+      let njob = njob + 1
+      if f1[b + 1] = 0
+        let jband[njob] = b + 1
+        let jfine[njob] = 1023
+        let njob = njob + 1
+      end
     else
       let sweep_end = b
     end
@@ -141,7 +191,9 @@ while j < njob
       let fmid = (f0 + f1) / 2
       let e1 = abs(fmid - 1000)
       let e6 = abs(fmid - 600)
-      let k = 0
+      let b1g = sweep_start
+      let b600 = sweep_start
+      let k = sweep_start
       while k <= sweep_end
         if e1[k] < e1[b1g]
           let b1g = k
@@ -155,8 +207,8 @@ while j < njob
 * BAND-STEP AND BAND-63 JOBS
       let step_low = b1g - 4
       let step_high = b1g + 4
-      if step_low < 0
-        let step_low = 0
+      if step_low < sweep_start
+        let step_low = sweep_start
       end
       if step_high > 63
         let step_high = 63
@@ -296,7 +348,7 @@ let f_low_mhz = f0[0]
 let f_high_mhz = f1[63]
 
 let overlap_min = 1e3
-let k = 0
+let k = sweep_start
 while k < sweep_end
   if (f1[k] >= 600) & (f0[k + 1] <= 1000)
     let ov = (f1[k] - f0[k + 1]) / (f1[k + 1] - f0[k + 1])
@@ -339,7 +391,14 @@ echo "g_step_per_volt = $&g_step_per_volt"
 echo "vprop_cap_ff = $&vprop_cap_ff"
 
 * PLOT TABLE
-* Bands between the last simulated band and band 63 are linear interpolations, for the plot only.
+* Bands between band 0 and the first swept band, and between the last simulated band and band 63, are
+* linear interpolations, for the plot only.
+let k = 1
+while k < sweep_start
+  let f0[k] = f0[0] + (f0[sweep_start] - f0[0]) * k / sweep_start
+  let f1[k] = f1[0] + (f1[sweep_start] - f1[0]) * k / sweep_start
+  let k = k + 1
+end
 let k = last_fine0_band + 1
 while k < 63
   let f0[k] = f0[last_fine0_band] + (f0[63] - f0[last_fine0_band]) * (k - last_fine0_band) / (63 - last_fine0_band)

@@ -166,12 +166,12 @@ C {lab_pin.sym} 2420 990 0 1 {name=l74 lab=vss}
 C {lab_pin.sym} 2420 960 0 1 {name=l75 lab=vss}
 T {fine lower diode, 16 units} 2460 1000 0 0 0.2 0.2 {}
 T {BAND DAC} 0 1140 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1280 0 0 {name=M17 L=4 W=1 nf=1 mult=53 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1280 0 0 {name=M17 L=4 W=1 nf=1 mult=17 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1250 0 1 {name=l76 lab=vb}
 C {lab_pin.sym} -20 1280 0 0 {name=l77 lab=nd}
 C {lab_pin.sym} 20 1310 0 1 {name=l78 lab=vss}
 C {lab_pin.sym} 20 1280 0 1 {name=l79 lab=vss}
-T {band 0 share, the rest comes from the proportional base} 60 1320 0 0 0.2 0.2 {}
+T {band 0 share, cut with M87 to put band 0 7% under 570 MHz at ff, 1.71 V, 125 C} 60 1320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 480 1280 0 0 {name=M18 L=4 W=1 nf=1 mult=15 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 500 1250 0 1 {name=l80 lab=xb0}
 C {lab_pin.sym} 460 1280 0 0 {name=l81 lab=nd}
@@ -606,12 +606,12 @@ C {lab_pin.sym} -20 5440 0 0 {name=l369 lab=np}
 C {lab_pin.sym} 20 5470 0 1 {name=l370 lab=vss}
 C {lab_pin.sym} 20 5440 0 1 {name=l371 lab=vss}
 T {diode, 48 units of 3.1 uA, np within 1.5 ns of a vprop step} 60 5480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 480 5440 0 0 {name=M87 L=1 W=2 nf=1 mult=20 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 480 5440 0 0 {name=M87 L=1 W=2 nf=1 mult=16 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 500 5410 0 1 {name=l372 lab=vb}
 C {lab_pin.sym} 460 5440 0 0 {name=l373 lab=np}
 C {lab_pin.sym} 500 5470 0 1 {name=l374 lab=vss}
 C {lab_pin.sym} 500 5440 0 1 {name=l375 lab=vss}
-T {base, sized so G is equal at 600 MHz and 1.0 GHz} 540 5480 0 0 0.2 0.2 {}
+T {base, sized with M17 so G is equal at 600 MHz and 1.0 GHz} 540 5480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 960 5440 0 0 {name=M88 L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 980 5410 0 1 {name=l376 lab=xp0}
 C {lab_pin.sym} 940 5440 0 0 {name=l377 lab=np}

@@ -36,7 +36,21 @@ Its bandwidth adapts to the loop's state. A lock status indicator (LSI) passes t
 | osc | Loop resistor and shunt capacitor, VCR driving a proportional DAC into the ring's load bias, band and fine DACs, and 3-stage differential latch ring |
 | outbuf | Differential to CMOS buffer, drives the divider and clk_out |
 | div | TSPC 4/5 prescaler with program and swallow counters, N = 12 to 20, synchronous restart |
-| guelo_ctrl | SystemVerilog core: wake sequence, integral accumulator (Ki 1/32 and 1/16 of a fine code), gear synchroniser, lock detect |
+| guelo_ctrl | SystemVerilog core: start-up sequencer, band search by frequency count, gain trim, fine preset and drift search from the BBPD sign, integral accumulator (Ki 1/32 and 1/16 of a fine code), lock and loss-of-lock detection, register block |
+
+## Registers
+
+The register port of `guelo_ctrl` is synchronous to ref (`reg_write`, `reg_addr[2:0]`, `reg_wdata[15:0]`, `reg_rdata[15:0]`). The sequences and cycle counts are in doc/notes/logic.md.
+
+| Address | Register | Bits | Reset |
+|---|---|---|---|
+| 0 | CTRL | [0] enable, [1] standby, [6:2] n | enable 0, standby 0, n 20 |
+| 1 | STATUS (read only) | [0] locked, [1] search_fail, [2] fine_limit, [3] gear, [6:4] state, [7] calibrated, [8] bad_write | 0 |
+| 2 | CODES | [5:0] band, [8:6] gain, [15] override | band 32, gain 4, override 0 |
+| 3 | FINE | [9:0] fine, [15] override | fine 512, override 0 |
+| 4 | LOOP | [2:0] ki_track_shift, [7:4] lock_window | 0, 7 |
+
+A CTRL write with n outside 12 to 20, a CODES, FINE or LOOP write during calibration, and a write to STATUS or an unused address are refused: they change nothing and set STATUS.bad_write. Only a CTRL write that changes n restarts the search and clears the calibrated flag, and a write of n in standby takes effect at the wake. With both overrides set, a wake closes the loop at once on the written codes.
 
 ## Results
 

@@ -4,6 +4,44 @@ The oscillator is a three-stage differential latch ring in the style of the refe
 
 Three DACs sum into `vb`. The band DAC (long-L units on `nd`) and the fine DAC take a fixed 10 uA reference, so their large gates do not move in operation. The proportional DAC repeats the band code with short units on `np` and carries about half of each band step. Its reference is the VCR output, so a change of vprop moves the same share of the ring current on every band, and the path from vprop to `vb` has only small nodes.
 
+Every current in the cell, the VCR tails included, is a copy of ibias_osc from the bias cell. The beta multiplier follows temperature, and with the osc as its load it delivers 19.5 uA at tt, 13.7 uA at ss, 1.71 V, -40 C and 24.9 uA at ff, 1.71 V, 125 C (scratch runs of the osc bench circuit with an ammeter in ibias_osc). The ring frequency follows it nearly in proportion, so the band range is set with the bias cell in the bench. Band 0 must stay at or below 570 MHz in the fastest case (ff, 1.71 V, 125 C) and band 63 must reach 1.1 GHz in the slowest (ss, 1.71 V, -40 C). The fixed parts of the band 0 current, 17 units of the band DAC (M17) and 16 units of the proportional DAC (M87), put band 0 at 527 MHz in the first, and the DAC scale leaves band 63 at 1284 MHz in the second.
+
+## Results with the real bias
+
+Bench osc on the schematic, with the bias cell feeding ibias_osc and vcm and loaded on its other outputs by 100 kohm to its own supply, one run at each corner and at the two crossings (ss, 1.71 V, -40 C and ff, 1.71 V, 125 C):
+
+| Figure | tt | ss | ff | ss, 1.71 V, -40 C | ff, 1.71 V, 125 C |
+|---|---|---|---|---|---|
+| f_low_mhz | 439.9 | 402.5 | 503.3 | 300.4 | 527.0 |
+| f_high_mhz | 1773.1 | 1665.2 | 1896.1 | 1283.5 | 2027.2 |
+| overlap_min | 0.501 | 0.505 | 0.506 | 0.506 | 0.510 |
+| band_1ghz | 24 | 25 | 20 | 43 | 15 |
+| f_1ghz_mhz | 1008.6 | 992.0 | 1005.9 | 999.2 | 1000.8 |
+| f_hold_high_mhz | 1212.7 | 1181.5 | 1219.5 | 1233.8 | 1194.0 |
+| band_600mhz | 6 | 7 | 3 | 17 | 1 |
+| f_600_mhz | 608.7 | 591.7 | 607.1 | 607.2 | 589.5 |
+| f_hold_low_mhz | 466.7 | 449.7 | 468.3 | 427.0 | 451.1 |
+| band_step_mhz | 21.42 | 21.43 | 22.35 | 14.49 | 28.36 |
+| fine_lsb_khz | 42.68 | 42.72 | 43.84 | 29.02 | 56.61 |
+| g_per_volt | 0.630 | 0.637 | 0.661 | 0.790 | 0.634 |
+| g_per_volt_600 | 0.641 | 0.654 | 0.653 | 0.821 | 0.649 |
+| g_step_per_volt | 0.608 | 0.649 | 0.613 | 0.828 | 0.588 |
+| prop_tau_ns | 2.78 | 3.39 | 2.30 | 3.68 | 2.64 |
+| vprop_cap_ff | 138.3 | 157.3 | 121.0 | 157.3 | 121.2 |
+| power_mw | 2.43 | 2.25 | 2.52 | 2.12 | 2.31 |
+| power_600_mw | 1.48 | 1.39 | 1.48 | 1.30 | 1.41 |
+| startup_ns | 0.66 | 0.72 | 0.65 | 0.62 | 0.71 |
+| cpu_s | 218.7 | 224.0 | 223.3 | 311.7 | 160.5 |
+| jobs (13 ns transients) | 61 | 60 | 57 | 80 | 50 |
+
+The fine DAC spans 2.0 band steps at every condition (fine_lsb_khz x 1023 against band_step_mhz). G lies between 0.630 and 0.821 per volt over both bands and the five conditions, 0.630 to 0.661 at the three corners, and its largest value is 1.30 times its smallest. The cpu_s figures were taken while four to eight other simulations shared the machine's 8 cores, and 61-job runs at tt took 155 to 219 s, so the job counts compare better than the seconds.
+
+With 8 mismatch seeds at tt (bench osc, tt, 8 samples) the least overlap is 0.415, and G lies between 0.631 and 0.712 on the 1.0 GHz band and between 0.636 and 0.695 on the 600 MHz band. The samples now draw mismatch in the bias cell too, whose output sets every DAC current, and f_low_mhz spreads from 413.7 to 462.6 MHz (sigma 16.9 MHz, 3.8%) and f_high_mhz from 1564 to 1831 MHz. The highest sample is 5.1% above the nominal band 0, which would put band 0 at 554 MHz at ff, 1.71 V, 125 C. prop_tau_ns stays between 2.71 and 3.08 ns and vprop_cap_ff between 138.2 and 138.6 fF. The nine runs took 27.9 CPU minutes.
+
+The maxrate bench on the same netlist reads 1805.3 MHz at ss and 2369.9 MHz at ff with no miscounted divider period.
+
+At the passives crossings (ss, 1.71 V, 125 C with low R and C, and ff, 1.89 V, -40 C with high R and C) band 0 runs at 438.8 and 429.0 MHz, band 63 at 1779.1 and 1408.9 MHz, the least overlap is 0.520 and 0.487, G is 0.728 and 0.684 on the 1.0 GHz band and 0.772 and 0.632 on the 600 MHz band, prop_tau_ns is 3.13 and 2.92 and vprop_cap_ff is 121.4 and 157.2 (bench osc, one run each).
+
 ## Failures met and fixes
 
 ### Ring starved from the top ran too slowly
@@ -61,7 +99,7 @@ Bench osc on the schematic, one run at each corner:
 
 The old schematic gave g_per_volt of 1.174, 1.239 and 1.203 and g_per_volt_600 of 0.948, 1.043 and 0.930 (bench osc at tt, ss and ff before the change). G now stays within 0.64 to 0.69 per volt over both bands and the three corners. With 8 mismatch seeds at tt the least overlap is 0.433 and G lies between 0.640 and 0.672 (bench osc, tt, 8 samples).
 
-G falls as the product of the VCR tail current and R3 rises, and the osc bench feeds an ideal 20 uA. With ibias at 14.2 and 29.6 uA, the bias cell's spread at the two crossings, G on band 20 is 0.746 and 0.565 per volt (scratch runs at tt). Both stay inside 0.51 to 0.80, but the real bias should be in the bench before G is judged at the crossings.
+G falls as the product of the VCR tail current and R3 rises, and the osc bench then fed an ideal 20 uA. With ibias at 14.2 and 29.6 uA, the bias cell's spread at the two crossings, G on band 20 is 0.746 and 0.565 per volt (scratch runs at tt). The bench now runs the bias cell, and G at the crossings is in the results with the real bias below.
 
 The proportional DAC units are short (L = 1 um against 4 um in the band DAC) because their gate area sets the time constant of `np`. They carry about half of the ring current, so their flicker noise reaches the ring, and the phase noise has not been run with this cell yet.
 
@@ -80,3 +118,23 @@ The proportional reference and the larger tails stay on in standby, so the osc n
 ### Bench: cost of the band sweep
 - What failed: the bench took 234 to 301 CPU seconds a corner with all 64 bands swept at fine 0 and 1023, and CI runs it 11 times.
 - Fix: the sweep runs up from band 0 and stops once two bands in a row start above 1.0 GHz, so every adjacent pair that reaches 600 MHz to 1.0 GHz is simulated with two bands of margin. Band 63 is simulated at both ends, and the plot table fills the bands between by linear interpolation, which reads up to 2.3% low there because the curve is concave. The bench now runs 53 to 61 jobs and takes 86 to 110 s at tt, ss and ff, with every printed figure equal to the full sweep's (bench osc at each corner and 8 mismatch samples at tt, both decks). A band more than two bands above the stop that fell back below 1.0 GHz would no longer be judged, which only a broken band DAC could do.
+
+### Band 0 too fast with the real bias
+With the bias cell in the bench, band 0 ran at 624.2 MHz at ff, 1.71 V, 125 C against 570 MHz, while band 63 reached 1320.4 MHz at ss, 1.71 V, -40 C against 1.1 GHz (bench osc on the schematic before this change, with the bias cell). The bias delivers 1.27 times its tt current at ff, 1.71 V, 125 C and 0.70 times at ss, 1.71 V, -40 C, and every DAC current and the ring frequency follow it.
+
+Two fixes would do. A reference that follows temperature less (a voltage forced on a poly resistor by an amplifier in the osc) would narrow both ends and G, but it adds an amplifier loop and the resistor's own corner spread to a cell that is otherwise only mirrors. A smaller fixed part of the band 0 current is enough, because the fixed part (53 band units and 20 proportional units, 74 uA at tt by the mirror ratios) is a sixth of the band 63 current (486 uA at fine 1023). Cutting it moves band 0 by about 15% and band 63 by under 3%, and band 63 had 20% to spare. We took the second.
+
+The cut is shared between the two DACs so that G stays flat over the bands. Taking about 15 uA from the band DAC base alone (M17 to 0, M87 to 19) gave G of 0.708 on the 600 MHz band against 0.672 on the 1.0 GHz band at tt, and taking it from the proportional base alone (M87 to 15) gave 0.590 against 0.607. Over tt and the two crossings the largest G was then 1.30 and 1.33 times the smallest, against 1.295 with the cut shared (M17 26, M87 17), in scratch runs of the bench circuit with G interpolated to 600 MHz and 1.0 GHz. That version put band 0 at 551.4 MHz at ff, 1.71 V, 125 C, but the 8 mismatch seeds at tt moved band 0 by up to +5.2%, so we cut a further 5 uA (M17 17, M87 16) for 527.0 MHz, 7.5% under 570 MHz. Band 63 at ss, 1.71 V, -40 C went from 1320.4 to 1283.5 MHz. The other figures changed little (results above).
+
+### Bench: false operating point at ff
+With the bias cell in the bench, the ff run printed f_hold_high_mhz = 2607.9 on a 1009.7 MHz band at 18.9 mW. The operating point at vprop = vcm + 0.34 V had converged to a false solution with s2 at 80.5 V, s1 at -1.03 V and pd at -0.90 V, so vb sat at 54 mV and the loads were fully on. It appears with ngspice's HSPICE-compatible mode (ngbehavior=hsa), in which the signoff runs start, and the same deck without that mode gave 1229.0 MHz. A nodeset of 0.4 V on s1 and s2 and 0.8 V on pd brings the operating point back to the real solution (s2 at 0.368 V and pd at 0.717 V), and the ff figure is now 1219.5 MHz. Every figure at tt is the same with and without the nodeset (bench osc, final netlist).
+
+### Bench: cost of the bias cell and of the lower band 0
+The bias cell adds 99 equations to 766 but no time points, and it raised the CPU of a 13 ns job by 32% (three jobs at tt, 7.57 s against 5.72 s, scratch decks with and without the bias cell). Run side by side at tt on the old schematic, the bench took 150.1 s for 60 jobs with the bias cell and 108.4 s for 59 jobs with the ideal 20 uA. The lower band 0 then added three to four bands below 600 MHz at every condition, and the sweep from band 0 ran 65 jobs at tt.
+
+The sweep now starts below the first band whose fine 1023 end reaches 600 MHz. The bench guesses that band from band 0, whose fine range spans two band steps, and steps down at fine 1023 until the end falls below 600 MHz. Each step down measures a band that the sweep needs anyway, so a guess that is too high costs nothing. Every printed figure is equal to that of the sweep from band 0, at tt on the netlist with M17 26 and M87 17 (61 against 65 jobs) and at ss, 1.71 V, -40 C on the final netlist (80 against 106 jobs). The bench now runs 61, 60 and 57 jobs at tt, ss and ff against 60, 64 and 53 for the old schematic with the full sweep, and 80 and 50 jobs at the two crossings against 100 and 43. A band below the first swept band whose fine 1023 end reached 600 MHz would not be judged, which only a broken band DAC could do.
+
+## Open
+
+- G at ss, 1.71 V, -40 C is 0.790 and 0.821 per volt against 0.630 to 0.661 at the corners, 1.30 times the smallest. G follows the inverse of the VCR tail current times R3, and the tails carry 0.70 of their tt current there with R3 at its high corner. The old schematic with the bias cell gave 0.651 to 0.843 (1.295), so the cut of the band 0 current did not change this spread, but the spread sits at the 30% limit. A reference that follows temperature less would narrow it.
+- The extracted ring will run slower than the schematic, and band 63 at ss, 1.71 V, -40 C is only 17% above 1.1 GHz, so the DAC scale must be checked again on the extracted netlist.
