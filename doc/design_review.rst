@@ -29,7 +29,7 @@ First review
      - Bench ``pump`` (acquisition gear, force_up, every gain code) and the
        project's row ``pump_gain_code``: each code within 10% of
        1.25 uA x (code + 4). The logic bench trim with the LSI in acquisition
-       comes with the logic (pending).
+       is the logic bench's case ``trim_acquisition``.
    * - R2
      - high
      - A band search at fine 512 leaves the band below the target, so the fine
@@ -37,8 +37,8 @@ First review
      - Search at fine 256; a fine preset within 128 codes of an end moves the
        band one step and repeats once.
      - Logic bench cases sweeping the target across a band in sixteenths at
-       N = 12, 16, 20 with band steps of 1.0 and 1.5 times nominal; they come
-       with the band search and the logic bench (pending).
+       N = 12, 16, 20 with band steps of 512 and 768 fine codes (1.0 and 1.5
+       times nominal), case ``band_sweep``.
    * - R3
      - high
      - A lock rule counting BBPD sign changes never asserts in a noiseless run.
@@ -46,8 +46,9 @@ First review
        3 codes, away from both ends.
      - The wake run reads ``locked`` from the logic's lock detector
        (``wake.locked``). At tt it did not assert, because the fine code
-       was still walking when the run ended (see the loop notes). The logic
-       bench cases with the noiseless model come with the model (pending).
+       was still walking when the run ended (see the loop notes); the
+       settling runs now lock (``wake.locked``, ``loop.locked``). The logic
+       bench's noiseless case ``noiseless_lock`` locks in 3.16 us.
    * - R4
      - high
      - At ss a compressed held-up count makes the trim pick a code that puts
@@ -55,7 +56,8 @@ First review
      - Trim counts at code 0 and corrects from a second pair; the ring stays
        linear from 0.65 to 1.35 times the target on the target's band.
      - Bench ``osc`` prints ``f_hold_high_mhz`` and ``f_hold_low_mhz`` at every
-       corner. The model trim at ss comes with the model (pending).
+       corner. The model bench trims at each corner and judges both trim
+       edges (``bw_acq``).
    * - R5
      - medium
      - Standby during the search holds a wrong band; a write of N in standby
@@ -63,7 +65,8 @@ First review
      - Calibrated flag, a write of N in standby takes effect at wake, a count
        time-out of 512 cycles ends the search with search_fail.
      - Logic bench cases with standby in each calibration step, a write of N
-       in standby and a stopped divider; they come with the logic (pending).
+       in standby and a stopped divider (cases ``standby_in_step``,
+       ``n_write_in_standby``, ``stopped_divider``).
    * - R6
      - medium
      - In standby ref keeps running while fdiv stops, so at wake the PFD pairs
@@ -107,8 +110,8 @@ plan as written.
        temperature.
      - In tracking, a fine code near an end steps the band that way and moves
        the fine code back by one band step in the same cycle.
-     - Temperature and supply ramps in the model bench, with the band
-       handover in the logic; both come with the logic and the model
+     - Logic bench case ``drift_ramp`` (the ring slowing across a band edge:
+       one handover, lock held). Ramps in the model bench are not built
        (pending, ``fine_band_handover``).
    * - S2
      - high
@@ -120,8 +123,8 @@ plan as written.
        divider when it closes the loop.
      - Bench ``maxrate`` (band 63, fine 1023, vprop at the pump's limit,
        N = 12 and 20) and the project's rows ``ring_divider_max_rate`` and
-       ``ring_max_rate`` at every corner. The restart at the fine preset comes
-       with the sequencer (pending, ``preset_divider_restart``).
+       ``ring_max_rate`` at every corner. The fine preset restarts the divider
+       (rtl/guelo_ctrl.sv, logic bench cold starts).
    * - S3
      - high
      - The die cools 1% of ring frequency during standby. On wake the
@@ -129,16 +132,16 @@ plan as written.
        limit of 2 us.
      - On wake, a short BBPD-driven search around the held band and fine
        codes runs before the loop is closed.
-     - A relock case with drifted codes in the model and logic benches
-       (pending, ``wake_drift_search``).
+     - Model bench ``relock_us`` (the RTL against the fitted plant, 1% drift,
+       first error of 1 ns either way, N = 12, 16, 20) and logic bench cases
+       ``wake_drift`` and ``wake_good``.
    * - S4
      - medium
      - Entering or leaving standby is a CTRL write, which also writes n, so a
        wake restarts the band search and takes about 34 us.
      - Only a write that changes the value of n restarts the search or
        clears the calibrated flag.
-     - Standby entry and wake through CTRL writes with n unchanged in the
-       logic bench, with the register block (pending, ``ctrl_same_n``).
+     - Logic bench case ``same_n``.
 
 Review of the first transistor loop
 -----------------------------------
@@ -174,14 +177,18 @@ and the plan was revised where a finding held. Findings of the revised plan
        607 MHz against at most 600.
      - The osc bench runs from the bias cell, and band 0 and band 63 reach
        570 MHz and 1.1 GHz at the corners and the two crossings.
-     - Not built yet (pending, ``osc_real_bias_range``).
+     - Bench ``osc`` runs bias, osc and outbuf together; project rows
+       ``osc_band0_hot``, ``osc_band63_hot``, ``osc_band0_cold`` and
+       ``osc_band63_cold`` at the two crossings.
    * - T3
      - medium
      - The trim target set the open-loop crossover at 2 MHz, a closed-loop
        bandwidth of 2.7 MHz in tracking and 6 MHz in acquisition.
      - The trim target is G Ip R = 0.175 (dcount = 0.35 M).
-     - The loop benches trim to 0.175 (``trim_raw_gain`` and ``gain``).
-       The model's bandwidth figures come with the model (pending).
+     - The logic's trim and the loop benches trim to 0.175. The model bench
+       prints both bandwidths with the crossover beside them, and its
+       z-domain code has a known-answer test. The rows miss because of the
+       PFD's small-signal gain (N1).
    * - T4
      - medium
      - The LSI preset cleared only the latch outputs, so a release while the
@@ -218,9 +225,11 @@ and the plan was revised where a finding held. Findings of the revised plan
      - high
      - Held codes from an open-loop search read the ring 0.07% slow against
        the closed loop, so the fine code still walked when the run ended.
-     - The transistor runs start from the fine code that the settling run's
-       closed loop held. The open-loop correction on the whole top was tried
-       and moved the code the wrong way (loop notes), so it is not made.
+     - The settling runs start from the fine code at which the fitted model
+       settles with the measured detector offset, and the transistor runs from
+       the fine code that the settling run's closed loop held. Part of the old
+       misreading was the ring locking to the 20 ps time grid (N2). The
+       open-loop correction on the whole top is still not made (loop notes).
      - ``wake.locked`` and ``loop.locked`` (settling runs), and
        ``loop.window_error_ps`` (all-transistor run).
    * - T8
@@ -247,13 +256,14 @@ and the plan was revised where a finding held. Findings of the revised plan
        N = 12 and 3 ps of phase error.
      - Ki is 1/32 LSB in tracking and 1/16 in acquisition, with five
        fractional bits.
-     - rtl/guelo_ctrl.sv. The model's margin rows come with the model
-       (pending).
+     - Model bench rows ``pm_track`` and ``pm_acq`` at every N, both trim
+       edges, its own sigma and 3 ps. ``pm_track`` misses at the noiseless
+       run's own sigma (pending) and holds above 68 degrees at 3 ps.
    * - P2
      - medium
      - A 64-cycle trim count lands up to 17% off at low codes.
      - The correcting pair counts over 256 cycles from a divider edge.
-     - Comes with the gain trim in the logic (pending, ``logic``).
+     - Logic bench trim sweep, project row ``logic_trim_error``.
    * - P3
      - high
      - With only the oscillator and divider behavioural, outbuf still switches
@@ -270,5 +280,22 @@ and the plan was revised where a finding held. Findings of the revised plan
        LSI in tracking and the reference aligned to the first divider edge,
        settles for 2 cycles, records a 5-cycle spur window and then the 1 ns
        step with ten cycles (shorter than the plan's 20 and 20, for CPU).
-     - ``loop.window_error_ps`` and ``loop.spur_dbc`` from the all-transistor
-       run. The model fault comes with the model (pending).
+     - ``loop.window_error_ps``, ``loop.spur_dbc`` and ``loop.agreement_pct``
+       from the all-transistor run. Fault ``osc_vcr_mirror`` routes the VCR
+       through the DAC mirror gate and must fail ``pm_acq``.
+   * - N1
+     - high
+     - The PFD's lagging pulse shortens as the offset grows, so near balance
+       the pump delivers 1.23 to 1.46 times the held current per ps of phase
+       error, while the trim measures the held current. Tracking bandwidth
+       lands at 2.0 to 3.6 MHz and acquisition up to 7.7 MHz.
+     - The reset delay must not depend on which input arrives last.
+     - Model bench ``pfd_gain`` and the rows ``bw_track`` and ``bw_acq``
+       (pending).
+   * - N2
+     - high
+     - With 20 ps largest steps the ring's 1 ns period locks to the time
+       grid, so the whole-top ring read exactly 1.000 GHz over 13 fine codes
+       and small pump pulses could not move it.
+     - Every ring and loop deck takes 19 ps as its largest step.
+     - Ring runs at fine 751 and 764 (loop notes); ``loop.window_error_ps``.

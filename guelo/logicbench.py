@@ -457,6 +457,41 @@ def drift_ramp(lane, n, codes_per_cycle, after=600, limit=16000):
                   fine=lane.out["fine"])
 
 
+def ramp(lane, n, rate, cycles, hold):
+    """From lock, the ring's drift moving by `rate` a cycle for `cycles` cycles and then held for `hold` more.
+    Counts the drops of lock, fine_limit and the band steps of the loop state over both."""
+    yield from lock_then(lane, n)
+    band, fine = lane.out["band"], lane.out["fine"]
+    figures = {"lock_losses": 0, "losses_at": [], "gear_at_losses": [], "unlocked_cycles": 0, "fine_limit": 0,
+               "handovers": 0, "band_path": [band], "fine_low": fine, "fine_high": fine, "states": ["loop"],
+               "error_peak_ps": 0.0}
+    was_locked = True
+    for index in range(cycles + hold):
+        if index < cycles:
+            lane.drift += rate
+        yield
+        out, state = lane.out, lane.status["state"]
+        if was_locked and not out["locked"]:
+            figures["lock_losses"] += 1
+            figures["losses_at"].append(index)
+            figures["gear_at_losses"].append(out["gear_sync"])
+        was_locked = bool(out["locked"])
+        figures["unlocked_cycles"] += int(not was_locked)
+        if lane.last.phase_error is not None:
+            figures["error_peak_ps"] = max(figures["error_peak_ps"], abs(lane.last.phase_error) * 1e12)
+        figures["fine_limit"] |= out["fine_limit"]
+        if state not in figures["states"]:
+            figures["states"].append(state)
+        if out["band"] != band:
+            if state == "loop":
+                figures["handovers"] += abs(out["band"] - band)
+            band = out["band"]
+            figures["band_path"].append(band)
+        figures["fine_low"] = min(figures["fine_low"], out["fine"])
+        figures["fine_high"] = max(figures["fine_high"], out["fine"])
+    return passed(**figures, locked_end=int(was_locked))
+
+
 def relock_us(errors):
     """Time (us) from the wake edge until the phase error stays under 200 ps, from one error a reference period
     (s, or None for a period without a PFD pair), the first from the period that the wake edge opens. None when
@@ -655,7 +690,7 @@ def n_write_awake(lane, n, n_second):
 
 SCRIPTS = {function.__name__: function for function in (
     cold_start, trim_acquisition, preset_lock, standby_in_step, n_write_in_standby,
-    stopped_divider, no_band, drift_ramp, wake_relock, wake_relocks, same_n, loss_of_lock, bad_writes,
+    stopped_divider, no_band, drift_ramp, ramp, wake_relock, wake_relocks, same_n, loss_of_lock, bad_writes,
     n_write_awake)}
 
 
@@ -1015,3 +1050,25 @@ def run_relock(params, n, first_error, drift, workdir, fine_offset=0):
     """One wake of the RTL on held codes against the plant; see run_relocks."""
     return run_relocks(params, [{"n": n, "first_error": first_error, "drift": drift, "fine_offset": fine_offset}],
                        workdir)[0]
+
+
+def run_ramps(params, cases, workdir):
+    """Drift ramps of the RTL against model.plant.Plant from lock, one lane a case in one simulation. Each case
+    is a dict of name, n, position (of the target above the searched band, as drift_for_position takes it), rate
+    (relative frequency a cycle), cycles and hold; returns a dict for each with lock_losses, fine_limit,
+    handovers, locked_end, the bands passed and the fine codes seen. Calls that run at the same time need their
+    own workdir."""
+    specs = [lane_spec(case["name"], "ramp", params, case["n"],
+                       {key: case[key] for key in ("rate", "cycles", "hold")},
+                       drift=drift_for_position(params, case["n"], case["position"]))
+             for case in cases]
+    longest = max(case["cycles"] + case["hold"] for case in cases)
+    results = run_plan(workdir, specs, limit=round((COLD_LIMIT_US + 10) / us(1)) + longest + 10)
+    figures = []
+    for case in cases:
+        result = results.get(case["name"])
+        if result is None or result.get("failed"):
+            reason = "no result" if result is None else result["reason"]
+            raise BenchError(f"ramp {case['name']} could not run: {reason}")
+        figures.append(result)
+    return figures

@@ -15,6 +15,14 @@ SIGMA_FIXED = 3e-12
 RELOCK_ERRORS = (1e-9, -1e-9)
 RELOCK_DRIFTS = (0.01, -0.01, 0.0)
 RELOCK_OFFSETS = (3, -3)    # fine codes off in the held code, without drift
+RAMP_HANDOVER_RATIOS = (20,)
+RAMP_SUPPLY_RATIOS = (20, 12)
+RAMP_TEMPERATURE_CODES = 260    # fine codes, past the band edge from either lock position
+RAMP_TEMPERATURE_RATE = 1 / 40  # fine codes a cycle, 80% of the tracking integral's slew
+RAMP_TEMPERATURE_HOLD = 800     # cycles
+RAMP_SUPPLY_DRIFT = 0.005
+RAMP_SUPPLY_CYCLES = 1000       # 20 us
+RAMP_SUPPLY_HOLD = 1000
 
 
 def cpu_seconds():
@@ -123,6 +131,103 @@ def cold_rows(params, workdir):
     return lines
 
 
+def ramp_cases(params):
+    """Temperature ramps that carry the fine code over a band edge each way, and supply ramps either way."""
+    cases = []
+    # the ring slows for a climbing fine code, so the drift falls
+    for n in RAMP_HANDOVER_RATIOS:
+        code = params.fine_step / (n * lb.F_REF)
+        for direction, position in (("up", 15 / 16), ("down", 1 / 16)):
+            sign = -1 if direction == "up" else 1
+            cases.append({"name": f"temperature_{direction}_{n}", "kind": "temperature", "direction": direction,
+                          "n": n, "position": position, "rate": sign * RAMP_TEMPERATURE_RATE * code,
+                          "cycles": round(RAMP_TEMPERATURE_CODES / RAMP_TEMPERATURE_RATE),
+                          "hold": RAMP_TEMPERATURE_HOLD})
+    for n in RAMP_SUPPLY_RATIOS:
+        for direction in ("up", "down"):
+            sign = -1 if direction == "up" else 1
+            cases.append({"name": f"supply_{direction}_{n}", "kind": "supply", "direction": direction, "n": n,
+                          "position": 0.5, "rate": sign * RAMP_SUPPLY_DRIFT / RAMP_SUPPLY_CYCLES,
+                          "cycles": RAMP_SUPPLY_CYCLES, "hold": RAMP_SUPPLY_HOLD})
+    return cases
+
+
+def microseconds(cycles):
+    return cycles * lb.T_REF * 1e6
+
+
+def ramp_name(case):
+    return f"N = {case['n']}, {case['kind']}, fine {case['direction']}"
+
+
+def ramp_label(case, result):
+    drift = case["rate"] * case["cycles"]
+    bands = " to ".join(str(band) for band in result["band_path"])
+    losses = f"lock losses {result['lock_losses']}"
+    if result["lock_losses"]:
+        losses += (f" (first {microseconds(result['losses_at'][0]):.1f} us into the ramp, unlocked for "
+                   f"{microseconds(result['unlocked_cycles']):.1f} us)")
+    return (f"{ramp_name(case)}: ring {drift * 100:+.2f}% in {microseconds(case['cycles']):.0f} us and held "
+            f"{microseconds(case['hold']):.0f} us, bands {bands}, handovers {result['handovers']}, {losses}, "
+            f"fine_limit {result['fine_limit']}, fine {result['fine_low']} to {result['fine_high']}, phase error up "
+            f"to {result['error_peak_ps']:.0f} ps, " + ("locked" if result["locked_end"] else "not locked")
+            + " at the end")
+
+
+def ramp_worst(cases, results):
+    """Most lock losses, fine_limit if any case set it, and the fewest band steps of a temperature ramp, each
+    as (value, index of the first case that gave it)."""
+    if not cases or len(cases) != len(results):
+        raise ValueError(f"{len(results)} ramp results for {len(cases)} cases")
+    for case, result in zip(cases, results):
+        for key in ("lock_losses", "fine_limit", "handovers"):
+            value = result.get(key)
+            if isinstance(value, bool) or not isinstance(value, int) or value < 0:
+                raise ValueError(f"ramp {case['name']}: {key} is {value!r}")
+        if result["fine_limit"] > 1:
+            raise ValueError(f"ramp {case['name']}: fine_limit is {result['fine_limit']}, not a flag")
+    everyone = range(len(cases))
+    temperature = [index for index in everyone if cases[index]["kind"] == "temperature"]
+    if not temperature:
+        raise ValueError("no temperature ramp among the cases")
+    losses = max(everyone, key=lambda index: results[index]["lock_losses"])
+    limit = max(everyone, key=lambda index: results[index]["fine_limit"])
+    handovers = min(temperature, key=lambda index: results[index]["handovers"])
+    return {"lock_losses": (results[losses]["lock_losses"], losses),
+            "fine_limit": (results[limit]["fine_limit"], limit),
+            "handovers": (results[handovers]["handovers"], handovers)}
+
+
+def ramp_rows(params, workdir):
+    from guelo import logicbench
+    cases = ramp_cases(params)
+    start = cpu_seconds()
+    try:
+        results = logicbench.run_ramps(params, cases, workdir / "ramp")
+    except logicbench.BenchError as failure:
+        return [f"note: no ramp figure is printed because the ramps did not run: {failure}"]
+    spent = cpu_seconds() - start
+    worst = ramp_worst(cases, results)
+    rates = ", ".join(f"{RAMP_TEMPERATURE_RATE * params.fine_step / (n * lb.F_REF) * 1e6 / microseconds(1):.0f} "
+                      f"ppm/us at N = {n}" for n in RAMP_HANDOVER_RATIOS)
+    lines = [f"note: drift ramps of the RTL against the fitted plant, each from lock after its own cold start. The "
+             f"temperature ramps move the ring by {RAMP_TEMPERATURE_CODES} fine codes at {RAMP_TEMPERATURE_RATE:g} "
+             f"code a cycle ({rates}), the supply ramps by {RAMP_SUPPLY_DRIFT * 100:g}% in "
+             f"{microseconds(RAMP_SUPPLY_CYCLES):.0f} us"]
+    lines += [f"note: ramp {ramp_label(case, result)}" for case, result in zip(cases, results)]
+
+    losses, lossy = worst["lock_losses"]
+    limit, limited = worst["fine_limit"]
+    most = ramp_name(cases[lossy]) if losses else "none lost lock"
+    flagged = ramp_name(cases[limited]) if limit else "none set it"
+    lines.append(f"note: ramp_lock_losses is the most of any ramp ({most}), ramp_fine_limit is 1 when any ramp set "
+                 f"fine_limit ({flagged}), and ramp_handovers is the fewest band steps of a temperature ramp "
+                 f"({ramp_name(cases[worst['handovers'][1]])})")
+    lines += [f"ramp_{key} = {worst[key][0]}" for key in ("lock_losses", "fine_limit", "handovers")]
+    lines.append(f"cpu_ramp_s = {spent:.1f}")
+    return lines
+
+
 def main():
     corner = lb.Corner.from_env()
     calibration = blocks.calibrate(corner, TARGET)
@@ -136,6 +241,7 @@ def main():
     lines += slip_rows(params)
     lines += relock_rows(params, corner.workdir)
     lines += cold_rows(params, corner.workdir)
+    lines += ramp_rows(params, corner.workdir)
     lines.append(f"cpu_ngspice_s = {calibration.cpu:.1f}")
     lines.append(f"cpu_s = {cpu_seconds():.1f}")
     print("\n".join(lines))

@@ -70,6 +70,39 @@ The relock figure at tt is from `build/h_logic2_model_tt`, a later run of the be
 
 The noiseless tracking runs give sigma of 0.6 to 1.5 ps. The lowest margins come from these runs, where the BBPD gain puts the integral zero near the crossover.
 
+## Drift ramps
+
+After lock, a die that heats or cools, or a supply that moves, drifts the ring against its codes. The fine code follows the drift, and a fine code that would leave 64 to 959 steps the band that way and moves back by 512 codes on the same edge (logic notes, band handover). The model bench checks this at its own corner with the RTL in Icarus against the fitted plant (`guelo.logicbench.run_ramps`). Every ramp is a lane of its own, which cold-starts to lock, moves the plant's drift by the same amount every reference cycle and then holds it.
+
+| Ramp | N | Lock point | Drift |
+|---|---|---|---|
+| temperature, fine up | 20 | target 15/16 of a band step above the searched band at fine 256 (fine 715 to 720) | ring slower by 260 fine codes (1.1%) at 1/40 code a cycle, 208 us, then held 16 us |
+| temperature, fine down | 20 | target 1/16 of a band step above it (fine 287) | ring faster by 260 fine codes, same rate |
+| supply, fine up and down | 20 and 12 | half a band step (fine 501 to 524) | ring 0.5% slower or faster in 20 us, then held 20 us |
+
+From these lock points the 260 codes carry the fine code 16 to 21 codes past the upper handover point and 37 codes past the lower one at the three corners, whose band steps at N = 20 are 490 to 495 codes. The temperature rate of 1/40 code a cycle (54 ppm/us at N = 20) is 80% of the slew of the tracking integral (1/32 code a cycle), because a faster drift cannot be followed in tracking. At tt, N = 20, ramps at 1/32 and 1/28 code a cycle lost lock 5.2 us in and 0.029 code a cycle lost it after 8.1 us, while 1/40 held it. At fixed codes the ring runs 0.16 to 0.18% faster per degree (band 63 and band 0 at ss, 1.71 V, -40 C against ss at 125 C, osc design notes, results with the real bias), so this rate is about 30 C per ms and the ramp spans 6 to 7 C. Over -40 to 125 C the ring moves by 30 to 34%, which is 12 to 14 handovers. We run one each way, because each costs about 10400 cycles.
+
+| Figure | Meaning |
+|---|---|
+| ramp_lock_losses | most drops of lock in one ramp, over the ramp and the hold, after lock had been asserted |
+| ramp_fine_limit | 1 when any ramp set fine_limit |
+| ramp_handovers | fewest band steps taken in the loop state by a temperature ramp |
+| cpu_ramp_s | CPU of the ramp simulation |
+
+`ramp_rows` of the model bench, called directly with the typical figures and the ss and ff parameters kept in tests/cases (not a run of the whole bench):
+
+| Result | tt | ss | ff |
+|---|---|---|---|
+| ramp_lock_losses | 1 | 1 | 1 |
+| ramp_fine_limit | 0 | 0 | 0 |
+| ramp_handovers | 1 | 1 | 1 |
+| temperature, fine up: bands, largest phase error | 21 to 22, 80 ps | 22 to 23, 121 ps | 17 to 18, 67 ps |
+| temperature, fine down: bands, largest phase error | 21 to 20, 20 ps | 22 to 21, 49 ps | 17 to 16, 35 ps |
+| supply: lock lost after, unlocked for | 4.9 to 5.2 us, 19.1 to 26.2 us | 5.1 to 5.4 us, 18.7 to 28.6 us | 4.8 to 5.2 us, 19.0 to 28.0 us |
+| cpu_ramp_s | 36.1 | 36.3 | 33.7 |
+
+Every temperature ramp took exactly one band step its own way and kept lock, without fine_limit. Every supply ramp lost lock once and was locked again by the end of its hold. The CPU figures were taken while other simulations shared the machine.
+
 ## Failures met
 
 ### The small-signal pump charge is larger than the held pump
@@ -104,6 +137,11 @@ The noiseless tracking runs give sigma of 0.6 to 1.5 ps. The lowest margins come
 - What failed: a 5 ns reference step left the LSI in tracking, so gear_slips saw only one change.
 - Cause: the pulses sum to about 5 ns / g over some 25 cycles, which is under the trip once the filter's decay over those cycles is counted.
 - Fix: the slip run uses an 8 ns step, which goes back to acquisition and then to tracking at every N.
+
+### Lock lost on a fast supply ramp
+- What failed: a supply ramp of 0.5% in 20 us dropped lock 4.8 to 5.4 us into the ramp at all three corners, at N = 20 and 12, so ramp_lock_losses reads 1.
+- Cause: the ring then drifts by 0.116 fine code a cycle at N = 20 and 0.070 at N = 12, while the tracking integral slews at most 1/32 code a cycle. The BBPD keeps one sign, and its run of 255 decisions ends lock with the gear still in tracking (at tt, N = 20, 254 and 260 cycles into the ramp). The drift search follows while the ring still drifts, the phase error peaks at 249 to 494 ps over the ramp and the hold, and lock returns 18.7 to 28.6 us after it was lost. Because 1/40 code a cycle held lock at tt and 0.029 did not, the loop keeps lock only through supply drifts slower than about 0.5% in 90 us at N = 20 and 0.5% in 56 us at N = 12.
+- Fix: not made. The logic would have to follow a drift faster than its tracking slew before it ends lock, for example with the fast window's quarter code a cycle while a run of one sign lasts, or the supply drift that the loop must hold lock through has to be set slower.
 
 ## Circuit fault
 
