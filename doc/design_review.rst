@@ -110,9 +110,10 @@ plan as written.
        temperature.
      - In tracking, a fine code near an end steps the band that way and moves
        the fine code back by one band step in the same cycle.
-     - Logic bench case ``drift_ramp`` (the ring slowing across a band edge:
-       one handover, lock held). Ramps in the model bench are not built
-       (pending, ``fine_band_handover``).
+     - Logic bench case ``drift_ramp`` and the model bench's ramps at every
+       corner (rows ``handover_fine_limit``, ``handover_bands`` and
+       ``handover_lock_losses``; a fast supply ramp still drops lock once,
+       pending).
    * - S2
      - high
      - At ss a long first up pulse with both pumps on drives the ring past
