@@ -51,6 +51,7 @@ cclk clk 0 50f
 .control
 set num_threads=1
 
+* MEASURE BAND SWEEP
 * JOB LIST
 * After band 0 the sweep runs up at fine 0 and 1023 from the highest band whose fine 1023 end is below
 * 600 MHz, and stops two bands above the last band that starts at or below 1.0 GHz, so the bands below
@@ -77,9 +78,6 @@ let last_fine0_band = 0
 let b1g = 0
 let b600 = 0
 let tstart = 0
-let vprop_cap_ff = 0
-let prop_tau_ns = 0
-let g_step_per_volt = 0
 
 let j = 0
 while j < njob
@@ -103,17 +101,26 @@ while j < njob
   alter vdv dc = $&dvj
 
 * RUN AND MEASURE
+* Every measure starts from zero because a failed meas keeps its old value. A job without two
+* rising crossings after 6 ns keeps zero in jf and jp, and zero marks a failed job from here on.
   tran 20p 13n 0 20p
   let d = v(outp) - v(outn)
+  let tfirst = 0
+  let t1 = 0
+  let t2 = 0
+  let tl = 0
+  let pavg = 0
   meas tran tfirst when d=0 rise=1
   meas tran t1 when d=0 rise=1 from=6n
   meas tran t2 when d=0 rise=2 from=6n
   meas tran tl when d=0 rise=LAST
-  let nper = floor((tl - t1) / (t2 - t1) + 0.5)
-  let pv = -v(vdd) * i(vsup)
-  meas tran pavg avg pv from=$&t1 to=$&tl
-  let jf[j] = nper / (tl - t1) / 1e6
-  let jp[j] = pavg * 1000
+  if (t1 > 0) & (t2 > t1)
+    let nper = floor((tl - t1) / (t2 - t1) + 0.5)
+    let pv = -v(vdd) * i(vsup)
+    meas tran pavg avg pv from=$&t1 to=$&tl
+    let jf[j] = nper / (tl - t1) / 1e6
+    let jp[j] = pavg * 1000
+  end
   if j = first_held
     let tstart = (tfirst - 0.3e-9) * 1e9
   end
@@ -255,15 +262,22 @@ while j < njob
   end
   let j = j + 1
 end
+* END MEASURE
 
-* VPROP CAPACITANCE
+* MEASURE VPROP CAPACITANCE
 * The last held job leaves the 600 MHz band at fine 512, so only vprop goes back to vcm.
+* A failed ac keeps zero, and a capacitance at or below zero is not printed.
 alter vdv dc = 0
+let vprop_cap_ff = 0
 ac lin 1 1meg 1meg
 let vprop_cap_ff = -imag(i(vdv)) / (2 * pi * 1e6) * 1e15
+if vprop_cap_ff > 0
+  echo "vprop_cap_ff = $&vprop_cap_ff"
+end
 destroy all
+* END MEASURE
 
-* STEP OF VPROP
+* MEASURE STEP OF VPROP
 * The step job runs last because a PWL on vdv overrides every later dc alter.
 let k = 0
 while k < 6
@@ -315,17 +329,29 @@ while i < ncross - 1
   end
   let i = i + 1
 end
-let f_before = before_sum / before_count
-let f_after = after_sum / after_count
+let f_before = 0
+let f_after = 0
+if (before_count > 0) & (after_count > 0)
+  let f_before = before_sum / before_count
+  let f_after = after_sum / after_count
+end
 
 * TIME TO 63% OF THE CHANGE
-* The period that straddles the step is left out, and the step itself is the first point.
+* The period that straddles the step is left out, and the step itself is the first point. A ring
+* that moves by less than 1% gives no time constant, because the scatter of single periods would
+* then decide where the share first passes 63%.
+let responded = 0
+if f_before > 0
+  if abs(f_after / f_before - 1) >= 0.01
+    let responded = 1
+  end
+end
 let previous_time = step_time
 let previous_share = 0
 let t63 = step_end
 let found = 0
 let i = 0
-while i < ncross - 1
+while (i < ncross - 1) & (responded = 1)
   if (crossing[i] >= step_time) & (found = 0)
     let share = (1 / (crossing[i + 1] - crossing[i]) - f_before) / (f_after - f_before)
     let middle = (crossing[i] + crossing[i + 1]) / 2
@@ -339,56 +365,110 @@ while i < ncross - 1
   end
   let i = i + 1
 end
-let prop_tau_ns = (t63 - step_time) * 1e9
-let g_step_per_volt = ln(f_after / f_before) / 0.05
+if responded = 1
+  let prop_tau_ns = (t63 - step_time) * 1e9
+  echo "prop_tau_ns = $&prop_tau_ns"
+end
+if f_before > 0
+  let g_step_per_volt = ln(f_after / f_before) / 0.05
+  echo "g_step_per_volt = $&g_step_per_volt"
+end
 destroy all
+* END MEASURE
 
-* FIGURES
-let f_low_mhz = f0[0]
-let f_high_mhz = f1[63]
-
-let overlap_min = 1e3
+* MEASURE BAND FIGURES
+* A figure that rests on a failed job, with zero in jf, jp, f0 or f1, is not printed.
+let sweep_measured = 1
 let k = sweep_start
-while k < sweep_end
-  if (f1[k] >= 600) & (f0[k + 1] <= 1000)
-    let ov = (f1[k] - f0[k + 1]) / (f1[k + 1] - f0[k + 1])
-    if ov < overlap_min
-      let overlap_min = ov
-    end
+while k <= sweep_end
+  if (f0[k] <= 0) | (f1[k] <= 0)
+    let sweep_measured = 0
   end
   let k = k + 1
 end
 
-let band_step_mhz = (f0[step_high] - f0[step_low]) / (step_high - step_low)
-let fine_lsb_khz = (f1[b1g] - f0[b1g]) / 1023 * 1000
+* LEAST OVERLAP
+* A band whose fine range is empty or inverted counts as no overlap, and a sweep that judges no
+* pair prints none.
+let overlap_min = 1e3
+let pairs = 0
+let k = sweep_start
+while k < sweep_end
+  if (f1[k] >= 600) & (f0[k + 1] <= 1000)
+    let ov = 0
+    if f1[k + 1] > f0[k + 1]
+      let ov = (f1[k] - f0[k + 1]) / (f1[k + 1] - f0[k + 1])
+    end
+    if ov < overlap_min
+      let overlap_min = ov
+    end
+    let pairs = pairs + 1
+  end
+  let k = k + 1
+end
+
+* FIGURES
+let f_low_mhz = f0[0]
+let f_high_mhz = f1[63]
 let f_1ghz_mhz = jf[first_held]
 let f_hold_high_mhz = jf[first_held + 1]
-let g_per_volt = ln(jf[first_held + 2] / jf[first_held + 3]) / 0.1
-let power_mw = jp[first_held]
 let f_600_mhz = jf[first_held + 4]
 let f_hold_low_mhz = jf[first_held + 5]
-let g_per_volt_600 = ln(jf[first_held + 6] / jf[first_held + 7]) / 0.1
+let power_mw = jp[first_held]
 let power_600_mw = jp[first_held + 4]
-
-echo "f_low_mhz = $&f_low_mhz"
-echo "f_high_mhz = $&f_high_mhz"
-echo "overlap_min = $&overlap_min"
-echo "band_1ghz = $&b1g"
-echo "f_1ghz_mhz = $&f_1ghz_mhz"
-echo "f_hold_high_mhz = $&f_hold_high_mhz"
-echo "band_600mhz = $&b600"
-echo "f_600_mhz = $&f_600_mhz"
-echo "f_hold_low_mhz = $&f_hold_low_mhz"
-echo "band_step_mhz = $&band_step_mhz"
-echo "fine_lsb_khz = $&fine_lsb_khz"
-echo "g_per_volt = $&g_per_volt"
-echo "g_per_volt_600 = $&g_per_volt_600"
-echo "power_mw = $&power_mw"
-echo "power_600_mw = $&power_600_mw"
-echo "startup_ns = $&tstart"
-echo "prop_tau_ns = $&prop_tau_ns"
-echo "g_step_per_volt = $&g_step_per_volt"
-echo "vprop_cap_ff = $&vprop_cap_ff"
+if f_low_mhz > 0
+  echo "f_low_mhz = $&f_low_mhz"
+end
+if f_high_mhz > 0
+  echo "f_high_mhz = $&f_high_mhz"
+end
+if (sweep_measured = 1) & (pairs > 0)
+  echo "overlap_min = $&overlap_min"
+end
+if sweep_measured = 1
+  echo "band_1ghz = $&b1g"
+end
+if f_1ghz_mhz > 0
+  echo "f_1ghz_mhz = $&f_1ghz_mhz"
+end
+if f_hold_high_mhz > 0
+  echo "f_hold_high_mhz = $&f_hold_high_mhz"
+end
+if sweep_measured = 1
+  echo "band_600mhz = $&b600"
+end
+if f_600_mhz > 0
+  echo "f_600_mhz = $&f_600_mhz"
+end
+if f_hold_low_mhz > 0
+  echo "f_hold_low_mhz = $&f_hold_low_mhz"
+end
+if (f0[step_low] > 0) & (f0[step_high] > 0) & (step_high > step_low)
+  let band_step_mhz = (f0[step_high] - f0[step_low]) / (step_high - step_low)
+  echo "band_step_mhz = $&band_step_mhz"
+end
+if (f0[b1g] > 0) & (f1[b1g] > 0)
+  let fine_lsb_khz = (f1[b1g] - f0[b1g]) / 1023 * 1000
+  echo "fine_lsb_khz = $&fine_lsb_khz"
+end
+if (jf[first_held + 2] > 0) & (jf[first_held + 3] > 0)
+  let g_per_volt = ln(jf[first_held + 2] / jf[first_held + 3]) / 0.1
+  echo "g_per_volt = $&g_per_volt"
+end
+if (jf[first_held + 6] > 0) & (jf[first_held + 7] > 0)
+  let g_per_volt_600 = ln(jf[first_held + 6] / jf[first_held + 7]) / 0.1
+  echo "g_per_volt_600 = $&g_per_volt_600"
+end
+if (f_1ghz_mhz > 0) & (power_mw > 0)
+  echo "power_mw = $&power_mw"
+end
+if (f_600_mhz > 0) & (power_600_mw > 0)
+  echo "power_600_mw = $&power_600_mw"
+end
+if f_1ghz_mhz > 0
+  echo "startup_ns = $&tstart"
+end
+* END MEASURE
 
 * PLOT TABLE
 * Bands between band 0 and the first swept band, and between the last simulated band and band 63, are

@@ -1,0 +1,397 @@
+import math
+
+import pytest
+
+from test_deck_measures import VDD, last, measure_block, run_deck
+
+BANDS = 64
+FINE_FULL = 1023
+VCM = 0.9
+HELD_OFFSETS = [0.0, 0.34, 0.05, -0.05, 0.0, -0.34, 0.05, -0.05]
+
+
+# SYNTHETIC RING
+
+def band_table(first_mhz=440.0, steps_mhz=25.0, spans_mhz=50.0):
+    """Fine 0 and fine 1023 frequencies of the 64 bands, from band 0 and the steps between fine 0 ends
+    (one number or 63) and the fine spans (one number or 64)."""
+    steps = [steps_mhz] * (BANDS - 1) if isinstance(steps_mhz, (int, float)) else list(steps_mhz)
+    spans = [spans_mhz] * BANDS if isinstance(spans_mhz, (int, float)) else list(spans_mhz)
+    low = [first_mhz]
+    for step in steps:
+        low.append(low[-1] + step)
+    return low, [start + span for start, span in zip(low, spans)]
+
+
+def table_function(values):
+    return "pwl(v(band), " + ", ".join(f"{band}, {value:.9g}" for band, value in enumerate(values)) + ")"
+
+
+def osc_circuit(table, gain=0.6, tau=3e-9, cap_ff=120.0, stop=None, supply=True, offset_source=True,
+                fail=None):
+    """Bias-free stand-in for the oscillator with the bench's own sources and nodes. The ring runs at the
+    band table's frequency, interpolated in the fine code and scaled by exp(gain * v(tune)), where tune
+    follows vprop - vcm through one RC pole of time constant tau. Its phase is integrated on a capacitor
+    from the enable edge, so the frequency can change within a run, and the ring stops wherever the B
+    expression stop is true. The supply draws 0.2 mA plus 1 uA per MHz."""
+    low, high = table
+    band = " + ".join(f"{2 ** bit}*v(band{bit})" for bit in range(6))
+    fine = " + ".join(f"{2 ** bit}*v(fine{bit})" for bit in range(10))
+    running = "(v(en) > 0.9)" if stop is None else f"(v(en) > 0.9) * (1 - ({stop}))"
+    circuit = [".param vdd=1.8", ".csparam vddc = {vdd}", ".option method=trap"]
+    circuit.append("vsup vdd 0 {vdd}" if supply else "vother vdd 0 {vdd}")
+    circuit.append(f"vvcm vcm 0 {VCM}")
+    circuit.append("vdv vprop vcm dc 0 ac 1" if offset_source else "rdv vprop vcm 1k")
+    circuit.append(f"cprop vprop 0 {cap_ff}f")
+    circuit.append("ven en 0 pwl(0 0 0.2n 0 0.3n {vdd})")
+    circuit += [f"vband{bit} band{bit} 0 0" for bit in range(6)]
+    circuit += [f"vfine{bit} fine{bit} 0 0" for bit in range(10)]
+    circuit += [
+        f"bband band 0 v = ({band}) / {VDD}",
+        f"bfine fine 0 v = ({fine}) / {VDD}",
+        f"blow low 0 v = {table_function(low)}",
+        f"bhigh high 0 v = {table_function(high)}",
+        "bdrive drive 0 v = v(vprop) - v(vcm)",
+        "rtune drive tune 1k",
+        f"ctune tune 0 {tau / 1e3:.6e}",
+        f"bfreq freq 0 v = (v(low) + (v(high) - v(low)) * v(fine) / {FINE_FULL}) * exp({gain} * v(tune))",
+        # phase in cycles: 1 mA per MHz into 1 nF
+        f"bphase 0 phase i = 1e-3 * v(freq) * {running}",
+        "cphase phase 0 1n",
+        "rphase phase 0 1e12",
+        "boutp outp 0 v = 0.9 + 0.4 * sin(6.283185307179586 * (v(phase) - 0.25))",
+        "boutn outn 0 v = 0.9 - 0.4 * sin(6.283185307179586 * (v(phase) - 0.25))",
+        "bload vdd 0 i = 1e-6 * (200 + v(freq))",
+    ]
+    if fail is not None:
+        # a node with no real operating point wherever fail is true
+        circuit += ["rfail fail 0 1k", f"bfail 0 fail i = ({fail}) * (1 + v(fail)*v(fail))"]
+    return circuit
+
+
+def frequency(table, band, fine, offset=0.0, gain=0.6):
+    low, high = table
+    return (low[band] + (high[band] - low[band]) * fine / FINE_FULL) * math.exp(gain * offset)
+
+
+def power_mw(frequency_mhz):
+    return VDD * (200 + frequency_mhz) * 1e-3
+
+
+def band_condition(band):
+    return f"abs(v(band) - {band}) < 0.5"
+
+
+# BAND SWEEP
+
+JOB_ECHO = """let j = 0
+while j < njob
+  let job_band = jband[j]
+  let job_fine = jfine[j]
+  let job_offset = jdv[j]
+  echo "job_band = $&job_band"
+  echo "job_fine = $&job_fine"
+  echo "job_offset = $&job_offset"
+  let j = j + 1
+end"""
+
+
+def run_sweep(tmp_path, table, exit_code=0, **options):
+    control = [measure_block("osc.sp", "BAND SWEEP"), measure_block("osc.sp", "BAND FIGURES"), JOB_ECHO]
+    return run_deck(tmp_path, osc_circuit(table, **options), control, exit_code)
+
+
+def jobs(figures):
+    return list(zip([int(band) for band in figures["job_band"]], [int(fine) for fine in figures["job_fine"]],
+                    figures["job_offset"]))
+
+
+def nearest_band(table, target_mhz):
+    low, high = table
+    errors = [abs((start + end) / 2 - target_mhz) for start, end in zip(low, high)]
+    return errors.index(min(errors))
+
+
+def judged_overlaps(table):
+    """Overlap of each adjacent pair whose lower band reaches 600 MHz and whose upper band starts at or below
+    1.0 GHz, with an empty or inverted fine range counted as no overlap."""
+    low, high = table
+    overlaps = {}
+    for band in range(BANDS - 1):
+        if high[band] >= 600 and low[band + 1] <= 1000:
+            span = high[band + 1] - low[band + 1]
+            overlaps[band] = (high[band] - low[band + 1]) / span if span > 0 else 0.0
+    return overlaps
+
+
+def sweep_bounds(table):
+    """First swept band (highest band whose fine 1023 end is below 600 MHz) and the last (two above the last
+    band that starts at or below 1.0 GHz)."""
+    low, high = table
+    first = max([band for band in range(BANDS) if high[band] < 600], default=0)
+    last_band = min(max(band for band in range(BANDS) if low[band] <= 1000) + 2, BANDS - 1)
+    return first, last_band
+
+
+# steps that grow with the band and fine spans a little over two steps, so that no two overlaps are equal
+NOMINAL = band_table(steps_mhz=[20 + 0.25 * band for band in range(BANDS - 1)],
+                     spans_mhz=[44 + 0.6 * band for band in range(BANDS)])
+
+
+@pytest.fixture(scope="module")
+def nominal(tmp_path_factory):
+    return run_sweep(tmp_path_factory.mktemp("nominal"), NOMINAL)
+
+
+def test_sweep_known_answer(nominal):
+    low, high = NOMINAL
+    band_1ghz = nearest_band(NOMINAL, 1000)
+    band_600 = nearest_band(NOMINAL, 600)
+    assert nominal["f_low_mhz"] == [pytest.approx(low[0], rel=1e-4)]
+    assert nominal["f_high_mhz"] == [pytest.approx(high[63], rel=1e-4)]
+    assert nominal["overlap_min"] == [pytest.approx(min(judged_overlaps(NOMINAL).values()), abs=2e-3)]
+    assert nominal["band_1ghz"] == [band_1ghz]
+    assert nominal["band_600mhz"] == [band_600]
+    assert nominal["band_step_mhz"] == [pytest.approx((low[band_1ghz + 4] - low[band_1ghz - 4]) / 8, rel=1e-3)]
+    assert nominal["fine_lsb_khz"] == [pytest.approx((high[band_1ghz] - low[band_1ghz]) / 1.023, rel=1e-3)]
+
+
+def test_held_points_known_answer(nominal):
+    band_1ghz = nearest_band(NOMINAL, 1000)
+    band_600 = nearest_band(NOMINAL, 600)
+    f_1ghz = frequency(NOMINAL, band_1ghz, 512)
+    f_600 = frequency(NOMINAL, band_600, 512)
+    assert nominal["f_1ghz_mhz"] == [pytest.approx(f_1ghz, rel=1e-4)]
+    assert nominal["f_hold_high_mhz"] == [pytest.approx(f_1ghz * math.exp(0.6 * 0.34), rel=1e-4)]
+    assert nominal["f_600_mhz"] == [pytest.approx(f_600, rel=1e-4)]
+    assert nominal["f_hold_low_mhz"] == [pytest.approx(f_600 * math.exp(-0.6 * 0.34), rel=1e-4)]
+    assert nominal["g_per_volt"] == [pytest.approx(0.6, rel=2e-3)]
+    assert nominal["g_per_volt_600"] == [pytest.approx(0.6, rel=2e-3)]
+    assert nominal["power_mw"] == [pytest.approx(power_mw(f_1ghz), rel=1e-4)]
+    assert nominal["power_600_mw"] == [pytest.approx(power_mw(f_600), rel=1e-4)]
+    # enable crosses half supply at 0.25 ns and the ring starts a quarter period below zero
+    assert nominal["startup_ns"] == [pytest.approx(0.25 / (f_1ghz / 1e3) - 0.05, abs=0.02)]
+
+
+def test_sweep_job_list(nominal):
+    done = jobs(nominal)
+    first, last_band = sweep_bounds(NOMINAL)
+    band_1ghz = nearest_band(NOMINAL, 1000)
+    band_600 = nearest_band(NOMINAL, 600)
+    assert done[:2] == [(0, 0, 0.0), (0, FINE_FULL, 0.0)]
+    swept = done[:-8]
+    assert all(offset == 0 for band, fine, offset in swept)
+    assert len({(band, fine) for band, fine, offset in swept}) == len(swept), "a code measured twice"
+    assert {band for band, fine, offset in swept if fine == 0} == \
+        {0, 63, *range(first, max(last_band, band_1ghz + 4) + 1)}
+    assert {band for band, fine, offset in swept if fine == FINE_FULL} == {0, 63, *range(first, last_band + 1)}
+    held = [(band_1ghz, 512, offset) for offset in HELD_OFFSETS[:4]]
+    held += [(band_600, 512, offset) for offset in HELD_OFFSETS[4:]]
+    assert [(band, fine, pytest.approx(offset, abs=1e-9)) for band, fine, offset in done[-8:]] == held
+
+
+def with_spans(changes, first_mhz=440.0):
+    """25 MHz steps and 50 MHz fine spans (overlap 0.5) with the given spans changed."""
+    spans = [50.0] * BANDS
+    for band, span in changes.items():
+        spans[band] = span
+    return band_table(first_mhz=first_mhz, steps_mhz=25.0, spans_mhz=spans)
+
+
+SWEEP_FIGURES = ["f_low_mhz", "f_high_mhz", "overlap_min", "band_1ghz", "band_600mhz", "band_step_mhz",
+                 "fine_lsb_khz"]
+HELD_FIGURES = ["f_1ghz_mhz", "f_hold_high_mhz", "f_600_mhz", "f_hold_low_mhz", "g_per_volt", "g_per_volt_600",
+                "power_mw", "power_600_mw", "startup_ns"]
+
+
+# with 25 MHz steps, pair 5 (band 5 reaches 605 MHz or more) is the first judged and pair 21 (band 22
+# starts at 990 MHz) the last
+@pytest.mark.parametrize("spans, least", [({5: 40.0, 21: 45.0}, 0.3), ({5: 45.0, 21: 40.0}, 0.3)],
+                         ids=["least_at_600", "least_at_1000"])
+def test_sweep_least_overlap_either_end(tmp_path, spans, least):
+    table = with_spans(spans)
+    assert min(judged_overlaps(table).values()) == pytest.approx(least)
+    figures = run_sweep(tmp_path, table)
+    assert figures["overlap_min"] == [pytest.approx(least, abs=2e-3)]
+
+
+def test_sweep_pairs_outside_the_range_are_not_judged(tmp_path):
+    # pair 4 ends at 570 MHz and pair 23 starts band 24 at 1040 MHz, both with 0.1 of overlap
+    table = with_spans({4: 30.0, 23: 30.0})
+    assert min(judged_overlaps(table).values()) == pytest.approx(0.5)
+    assert run_sweep(tmp_path, table)["overlap_min"] == [pytest.approx(0.5, abs=2e-3)]
+
+
+def test_sweep_empty_fine_range_is_no_overlap(tmp_path):
+    table = with_spans({22: 0.0})
+    figures = run_sweep(tmp_path, table)
+    assert figures["overlap_min"] == [pytest.approx(0.0, abs=1e-9)]
+
+
+# mid-band frequencies are 465 MHz + 25 MHz x band, shifted by 6 MHz either way
+@pytest.mark.parametrize("first_mhz, band_1ghz, band_600", [(434.0, 22, 6), (446.0, 21, 5)],
+                         ids=["nearest_above", "nearest_below"])
+def test_sweep_band_choice_either_side(tmp_path, first_mhz, band_1ghz, band_600):
+    table = with_spans({}, first_mhz=first_mhz)
+    assert (nearest_band(table, 1000), nearest_band(table, 600)) == (band_1ghz, band_600)
+    figures = run_sweep(tmp_path, table)
+    assert figures["band_1ghz"] == [band_1ghz]
+    assert figures["band_600mhz"] == [band_600]
+    assert figures["f_1ghz_mhz"] == [pytest.approx(frequency(table, band_1ghz, 512), rel=1e-4)]
+    assert figures["f_600_mhz"] == [pytest.approx(frequency(table, band_600, 512), rel=1e-4)]
+
+
+# band 0's fine span sets the first guess: 80 MHz lands it at band 3, below the first band to reach
+# 600 MHz, and 30 MHz at band 9, from where it walks down to band 4
+@pytest.mark.parametrize("span_0, first_swept", [(80.0, 3), (30.0, 4)], ids=["guess_low", "guess_high"])
+def test_sweep_first_band_from_either_side(tmp_path, span_0, first_swept):
+    table = with_spans({0: span_0})
+    assert sweep_bounds(table)[0] == 4
+    figures = run_sweep(tmp_path, table)
+    done = jobs(figures)
+    assert len(set(done)) == len(done), "a code measured twice"
+    assert min(band for band, fine, offset in done if fine == 0 and band > 0) == first_swept
+    assert figures["overlap_min"] == [pytest.approx(0.5, abs=2e-3)]
+    assert figures["band_1ghz"] == [nearest_band(table, 1000)]
+    assert figures["band_600mhz"] == [nearest_band(table, 600)]
+
+
+# in the nominal table the sweep judges bands 5 to 26 and band 27 is the band-step job above band 23
+@pytest.mark.parametrize("band, missing", [
+    (0, {"f_low_mhz", "overlap_min", "band_1ghz", "band_600mhz"}),
+    (10, {"overlap_min", "band_1ghz", "band_600mhz"}),
+    (27, {"band_step_mhz"}),
+    (63, {"f_high_mhz"}),
+])
+def test_sweep_ring_dead_in_one_band(tmp_path, band, missing):
+    figures = run_sweep(tmp_path, NOMINAL, stop=band_condition(band))
+    assert {name for name in SWEEP_FIGURES + HELD_FIGURES if name not in figures} == missing
+    if band != 0:
+        assert figures["f_low_mhz"] == [pytest.approx(NOMINAL[0][0], rel=1e-4)]
+    assert figures["f_1ghz_mhz"] == [pytest.approx(frequency(NOMINAL, nearest_band(NOMINAL, 1000), 512), rel=1e-4)]
+
+
+@pytest.mark.parametrize("output", ["stopped", "missing"])
+def test_sweep_ring_never_runs(tmp_path, output):
+    if output == "stopped":
+        figures = run_sweep(tmp_path, NOMINAL, stop="1")
+    else:
+        circuit = [line for line in osc_circuit(NOMINAL) if not line.startswith("boutp")]
+        control = [measure_block("osc.sp", "BAND SWEEP"), measure_block("osc.sp", "BAND FIGURES")]
+        figures = run_deck(tmp_path, circuit, control)
+    for name in SWEEP_FIGURES + HELD_FIGURES:
+        assert name not in figures, name
+
+
+@pytest.mark.parametrize("first_mhz", [1100.0, 300.0], ids=["every_band_above", "every_band_below"])
+def test_sweep_with_no_judged_pair(tmp_path, first_mhz):
+    table = band_table(first_mhz=first_mhz, steps_mhz=1.0, spans_mhz=2.0)
+    assert not judged_overlaps(table)
+    figures = run_sweep(tmp_path, table)
+    assert "overlap_min" not in figures
+    assert figures["f_low_mhz"] == [pytest.approx(table[0][0], rel=1e-4)]
+    assert figures["f_high_mhz"] == [pytest.approx(table[1][63], rel=1e-4)]
+
+
+def test_sweep_failed_run_in_one_band(tmp_path):
+    # the aborted transient leaves an empty plot, and ngspice exits with 0 because later runs pass
+    figures = run_sweep(tmp_path, NOMINAL, fail=f"{band_condition(12)} * (v(fine) < 0.5)")
+    for name in ["overlap_min", "band_1ghz", "band_600mhz"]:
+        assert name not in figures, name
+    assert figures["f_low_mhz"] == [pytest.approx(NOMINAL[0][0], rel=1e-4)]
+
+
+@pytest.mark.parametrize("gain", [0.6, -0.3, 0.0])
+def test_held_points_gain_and_sign(tmp_path, gain):
+    figures = run_sweep(tmp_path, NOMINAL, gain=gain)
+    f_1ghz = frequency(NOMINAL, nearest_band(NOMINAL, 1000), 512)
+    f_600 = frequency(NOMINAL, nearest_band(NOMINAL, 600), 512)
+    assert figures["g_per_volt"] == [pytest.approx(gain, abs=2e-3)]
+    assert figures["g_per_volt_600"] == [pytest.approx(gain, abs=2e-3)]
+    assert figures["f_hold_high_mhz"] == [pytest.approx(f_1ghz * math.exp(0.34 * gain), rel=1e-4)]
+    assert figures["f_hold_low_mhz"] == [pytest.approx(f_600 * math.exp(-0.34 * gain), rel=1e-4)]
+
+
+def test_held_point_ring_stops_high(tmp_path):
+    figures = run_sweep(tmp_path, NOMINAL, stop="v(tune) > 0.3")
+    assert "f_hold_high_mhz" not in figures
+    assert figures["f_hold_low_mhz"] == [pytest.approx(
+        frequency(NOMINAL, nearest_band(NOMINAL, 600), 512, -0.34), rel=1e-4)]
+    assert figures["g_per_volt"] == [pytest.approx(0.6, rel=2e-3)]
+
+
+@pytest.mark.parametrize("supply", [False, "reversed"], ids=["missing", "reversed"])
+def test_power_from_a_missing_or_reversed_supply(tmp_path, supply):
+    circuit = osc_circuit(NOMINAL, supply=bool(supply))
+    if supply == "reversed":
+        circuit = [line.replace("bload vdd 0", "bload 0 vdd") for line in circuit]
+    control = [measure_block("osc.sp", "BAND SWEEP"), measure_block("osc.sp", "BAND FIGURES")]
+    figures = run_deck(tmp_path, circuit, control)
+    assert "power_mw" not in figures
+    assert "power_600_mw" not in figures
+    assert figures["f_1ghz_mhz"] == [pytest.approx(frequency(NOMINAL, nearest_band(NOMINAL, 1000), 512), rel=1e-4)]
+
+
+# VPROP CAPACITANCE
+
+def run_capacitance(tmp_path, exit_code=0, **options):
+    return run_deck(tmp_path, osc_circuit(NOMINAL, **options), [measure_block("osc.sp", "VPROP CAPACITANCE")],
+                    exit_code)
+
+
+@pytest.mark.parametrize("cap_ff", [60.0, 138.0])
+def test_vprop_capacitance_known_answer(tmp_path, cap_ff):
+    assert run_capacitance(tmp_path, cap_ff=cap_ff)["vprop_cap_ff"] == [pytest.approx(cap_ff, rel=1e-4)]
+
+
+def test_vprop_capacitance_missing_source(tmp_path):
+    assert "vprop_cap_ff" not in run_capacitance(tmp_path, offset_source=False)
+
+
+def test_vprop_capacitance_failed_operating_point(tmp_path):
+    assert "vprop_cap_ff" not in run_capacitance(tmp_path, exit_code=1, fail="1")
+
+
+# STEP OF VPROP
+
+STEP_BAND = 21
+
+
+def run_step(tmp_path, **options):
+    control = [f"let b1g = {STEP_BAND}", measure_block("osc.sp", "STEP OF VPROP")]
+    return run_deck(tmp_path, osc_circuit(NOMINAL, **options), control)
+
+
+# Period averages placed at mid-period, joined by straight lines from the step, read a 2 ns pole up to
+# 6% long at 1 GHz.
+@pytest.mark.parametrize("tau_ns, tolerance", [(2.0, 0.08), (4.0, 0.03)])
+@pytest.mark.parametrize("gain", [0.6, -0.6])
+def test_step_known_answer(tmp_path, tau_ns, tolerance, gain):
+    figures = run_step(tmp_path, tau=tau_ns * 1e-9, gain=gain)
+    assert figures["prop_tau_ns"] == [pytest.approx(tau_ns, rel=tolerance)]
+    assert figures["g_step_per_volt"] == [pytest.approx(gain, rel=3e-3)]
+
+
+def test_step_ring_deaf_to_vprop(tmp_path):
+    figures = run_step(tmp_path, gain=0.0)
+    assert "prop_tau_ns" not in figures
+    assert figures["g_step_per_volt"] == [pytest.approx(0.0, abs=1e-3)]
+
+
+@pytest.mark.parametrize("stop", ["1", "time > 20n"], ids=["never_runs", "stops_after_step"])
+def test_step_ring_not_running(tmp_path, stop):
+    figures = run_step(tmp_path, stop=stop)
+    assert "prop_tau_ns" not in figures
+    assert "g_step_per_volt" not in figures
+
+
+@pytest.mark.parametrize("tau_ns", [30.0, 150.0])
+def test_step_slow_pole_fails(tmp_path, tau_ns):
+    figures = run_step(tmp_path, tau=tau_ns * 1e-9)
+    assert figures.get("prop_tau_ns", [math.inf])[-1] > 8
+
+
+@pytest.mark.xfail(strict=True, reason="the settled frequency is read 25 to 30 ns after the step, where an 8.5 ns "
+                   "pole is still 3 to 5% short of its end, so the 63% point comes early and reads 7.995 ns")
+def test_step_pole_just_above_the_limit(tmp_path):
+    assert last(run_step(tmp_path, tau=8.5e-9), "prop_tau_ns") > 8
