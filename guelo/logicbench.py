@@ -39,6 +39,11 @@ class BenchError(RuntimeError):
     """A case or simulation that could not run."""
 
 
+class LoopMiss(BenchError):
+    """A case that ran but whose loop never reached the state the figure needs, such as a cold start that did
+    not lock before a relock: the figure is missing, while the simulation itself was sound."""
+
+
 # REGISTER WORDS
 
 def ctrl_word(enable, standby, n):
@@ -1040,8 +1045,10 @@ def run_relocks(params, cases, workdir):
     figures = {}
     for n, spec in zip(ratios, specs):
         result = results.get(spec["name"])
-        if result is None or result.get("failed"):
+        if result is None or result.get("error"):
             raise BenchError(f"relock at N = {n} could not run: {'no result' if result is None else result['reason']}")
+        if result.get("failed"):
+            raise LoopMiss(f"relock at N = {n}: {result['reason']}")
         figures[n] = iter(result["cases"])
     return [next(figures[case["n"]]) for case in cases]
 
@@ -1067,8 +1074,10 @@ def run_ramps(params, cases, workdir):
     figures = []
     for case in cases:
         result = results.get(case["name"])
-        if result is None or result.get("failed"):
+        if result is None or result.get("error"):
             reason = "no result" if result is None else result["reason"]
             raise BenchError(f"ramp {case['name']} could not run: {reason}")
+        if result.get("failed"):
+            raise LoopMiss(f"ramp {case['name']}: {result['reason']}")
         figures.append(result)
     return figures

@@ -1,9 +1,9 @@
 import dataclasses
-import importlib.util
 import json
 import resource
 import sys
 
+from guelo import logicbench
 from guelo import loopbench as lb
 from model import blocks, runs, zdomain
 
@@ -67,7 +67,7 @@ def slip_rows(params):
     for n in RATIOS:
         slips, changes = runs.gear_slips(params, n)
         if changes < 3:
-            raise lb.BenchError(f"the gear changed {changes} times at N = {n}, not both ways")
+            raise logicbench.LoopMiss(f"the gear changed {changes} times at N = {n}, not both ways")
         worst = max(worst, slips)
     return [f"note: gear_slips is the most slips at N = 12, 16 and 20 over a wake with a 1 ns first error, "
             f"which moves to tracking, then a {runs.STEP_TO_ACQUISITION * 1e9:.0f} ns reference step, which "
@@ -93,7 +93,6 @@ def relock_label(case, result):
 
 
 def relock_rows(params, workdir):
-    from guelo import logicbench
     drifted, offset = relock_cases()
     results = logicbench.run_relocks(params, drifted + offset, workdir / "relock")
     figures, checks = results[:len(drifted)], results[len(drifted):]
@@ -113,10 +112,6 @@ def relock_rows(params, workdir):
 
 
 def cold_rows(params, workdir):
-    if importlib.util.find_spec("guelo.logicbench") is None:
-        return ["note: cold_lock_us is not printed because the logic's cold-start runner (guelo.logicbench) "
-                "does not exist yet"]
-    from guelo import logicbench
     results = []
     for n in RATIOS:
         result = logicbench.run_cold_start(params, n, workdir / f"cold_{n}")
@@ -199,7 +194,6 @@ def ramp_worst(cases, results):
 
 
 def ramp_rows(params, workdir):
-    from guelo import logicbench
     cases = ramp_cases(params)
     start = cpu_seconds()
     try:
@@ -228,6 +222,16 @@ def ramp_rows(params, workdir):
     return lines
 
 
+def loop_behaviour(rows, *args):
+    """Rows of runs that need the loop to lock or change gear first. When it does not, a note takes the place of
+    their figures, so those rows fail while every other figure of the bench still prints; a simulation that
+    cannot run still ends the bench."""
+    try:
+        return rows(*args)
+    except logicbench.LoopMiss as miss:
+        return [f"note: {miss}, so the figures of {rows.__name__} are not printed"]
+
+
 def main():
     corner = lb.Corner.from_env()
     calibration = blocks.calibrate(corner, TARGET)
@@ -238,10 +242,10 @@ def main():
              "fed with them"]
     lines += [f"{name} = {value:.6g}" for name, value in calibration.figures.items()]
     lines += loop_rows(params)
-    lines += slip_rows(params)
-    lines += relock_rows(params, corner.workdir)
+    lines += loop_behaviour(slip_rows, params)
+    lines += loop_behaviour(relock_rows, params, corner.workdir)
     lines += cold_rows(params, corner.workdir)
-    lines += ramp_rows(params, corner.workdir)
+    lines += loop_behaviour(ramp_rows, params, corner.workdir)
     lines.append(f"cpu_ngspice_s = {calibration.cpu:.1f}")
     lines.append(f"cpu_s = {cpu_seconds():.1f}")
     print("\n".join(lines))

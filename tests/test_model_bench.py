@@ -17,8 +17,22 @@ def test_trims_land_on_both_ends_and_the_picked_code():
 
 def test_gear_that_changes_one_way_only_fails(monkeypatch):
     monkeypatch.setattr(runs, "gear_slips", lambda params, n: (0, 1))
-    with pytest.raises(lb.BenchError):
+    with pytest.raises(logicbench.LoopMiss):
         bench.slip_rows(typical())
+
+
+def test_a_loop_miss_prints_a_note_and_no_figure(monkeypatch):
+    monkeypatch.setattr(runs, "gear_slips", lambda params, n: (0, 1))
+    lines = bench.loop_behaviour(bench.slip_rows, typical())
+    assert len(lines) == 1 and lines[0].startswith("note:")
+    assert not any(line.startswith("gear_slips") for line in lines)
+
+
+def test_a_simulation_that_cannot_run_still_ends_the_bench():
+    def crash(params):
+        raise logicbench.BenchError("icarus exited with 1")
+    with pytest.raises(logicbench.BenchError):
+        bench.loop_behaviour(crash, typical())
 
 
 def test_worst_slips_are_printed(monkeypatch):
