@@ -206,8 +206,9 @@ and the plan was revised where a finding held. Findings of the revised plan
        error after wake could reach 2.1 ns at N = 12.
      - The ring starts from a known state on a known ref edge and the first
        count absorbs its start-up delay.
-     - The wake bench prints ``first_error_ps`` at N = 20. The runs at N = 12
-       and 16 and the fix are not built yet (pending, ``wake_first_error``).
+     - The wake bench prints ``first_error_ps`` at N = 20 (+1165 ps in the
+       last CI run). The runs at N = 12 and 16 and the fix are not built yet
+       (pending, ``wake_first_error``).
    * - T6
      - high
      - Each whole-loop run took 51 to 69 CPU minutes, so CI could not finish
@@ -218,10 +219,10 @@ and the plan was revised where a finding held. Findings of the revised plan
        0.6 us in bench loop, and until the gear change and the power window
        in bench wake). KLU in every loop deck.
      - ``cpu_s``, ``cpu_settling_s`` and ``cpu_transistor_s`` of benches
-       ``wake`` and ``loop`` in every CI run. In the last CI run they took
-       1406 to 1606 s a corner (about 142 core-minutes in all, 33 minutes
-       on 8 cores); the wake and the loop at ff were over their 25 minutes
-       (pending, ``cpu_budget``).
+       ``wake`` and ``loop`` in every CI run. In the last CI run the loop
+       took 1419 to 1497 s a corner and the wake 1618 s, and all benches
+       about 188 core-minutes before the faults, over 150 (pending,
+       ``cpu_budget``).
    * - T7
      - high
      - Held codes from an open-loop search read the ring 0.07% slow against

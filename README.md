@@ -54,66 +54,73 @@ A CTRL write with n outside 12 to 20, a CODES, FINE or LOOP write during calibra
 
 ## Results
 
-Every figure below comes from one clean-clone CI run of this repository on 2026-12-20 at commit 56f6c39 (`signoff run signoff/guelo.toml`, called by `make test`), which ended in SIGNOFF OPEN. Later commits changed only this README and the reasons in signoff/pending. Transistor figures are from the schematics with junction areas and estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout. The loop model, the logic bench and the flow are not built yet, so their rows have no figure. Unmet and unbuilt rows stand in signoff/pending with their reasons.
+Every figure below comes from a clean-clone CI run of this repository on 2026-12-20 (`signoff run signoff/guelo.toml`, called by `make test`) at commit 43d6338, which ended in SIGNOFF OPEN with both faults caught (exit 0, 417 pytest cases passed and 1 listed miss, 52 minutes on 8 cores). Later commits change only this README, the plots and the notes. Transistor figures are from the schematics with junction areas and estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout. The model rows come from the sampled loop model fed with block benches on the schematic cells at the same corner (doc/notes/model.md). The flow and the jitter estimate are not built yet, so their rows have no figure. Unmet and unbuilt rows stand in signoff/pending with their reasons.
 
 The wake and loop benches run the loop twice (design notes in doc/notes/loop.md). The settling run has bias, PFD, BBPD, LSI and pump on transistors, with the oscillator, output buffer and divider behavioural and fitted to the transistor cells at the corner of the run. The all-transistor run has every analog block on transistors and the logic co-simulated. Each figure names its run.
 
 | Row | Limit | Figure | Source | Run |
 |---|---|---|---|---|
-| range_low | at most 600 MHz | 580.1 MHz (ff), 523.8 (tt), 486.6 (ss) | schematic | bench osc, each corner |
-| range_high | at least 1000 MHz | 1720.7 MHz (ss), 1846.1 (tt), 1925.3 (ff) | schematic | bench osc, each corner |
-| band_overlap | at least 0.25 of the fine range | 0.483 (ff), 0.510 (tt), 0.509 (ss) | schematic | bench osc, each corner |
-| band_overlap_mismatch | at least 0.25, 8 seeds at tt | 0.433 worst of 8 | schematic | bench osc, tt mismatch |
-| bw_track | 1.5 to 2.5 MHz | not built | model | |
-| bw_track_15pct (stretch) | 1.7 to 2.3 MHz | not built | model | |
-| pm_track | at least 50 deg | not built | model | |
-| bw_acq | at most 5 MHz | not built | model | |
-| pm_acq | at least 45 deg | not built | model | |
-| gear_slips_model | 0 | not built | model | |
-| cold_start | at most 50 us | not built | model | |
-| relock_model | at most 2 us | not built | model | |
+| range_low | at most 600 MHz | 503.3 MHz (ff), 439.9 (tt), 402.5 (ss) | schematic | bench osc, each corner |
+| range_high | at least 1000 MHz | 1665.2 MHz (ss), 1773.1 (tt), 1896.1 (ff) | schematic | bench osc, each corner |
+| band_overlap | at least 0.25 of the fine range | 0.501 (tt), 0.505 (ss), 0.506 (ff) | schematic | bench osc, each corner |
+| band_overlap_mismatch | at least 0.25, 8 seeds at tt | 0.415 worst of 8 | schematic | bench osc, tt mismatch |
+| bw_track | 1.5 to 2.5 MHz | 2.10 to 3.26 MHz (tt), 2.34 to 3.62 (ss), 2.01 to 2.60 (ff), not met | model | bench model, each corner |
+| bw_track_15pct (stretch) | 1.7 to 2.3 MHz | as bw_track, not met | model | bench model, each corner |
+| pm_track | at least 50 deg | 45.6 deg (tt), 43.2 (ss), 62.2 (ff) at the lowest, not met | model | bench model, each corner |
+| bw_acq | at most 5 MHz | 6.53 MHz (tt), 7.65 (ss), 5.65 (ff) at the highest, not met | model | bench model, each corner |
+| pm_acq | at least 45 deg | 54.3 deg (tt), 51.0 (ss), 67.1 (ff) at the lowest | model | bench model, each corner |
+| gear_slips_model | 0 | 0 at every corner | model | bench model, each corner |
+| cold_start | at most 50 us | 37.4 us (tt), 41.2 (ss), 37.3 (ff) | model driving the RTL | bench model, each corner |
+| relock_model | at most 2 us | 1.18 us (tt), 1.16 (ss), 1.20 (ff) | model driving the RTL | bench model, each corner |
 | jitter | at most 12 ps at ss | not built | model estimate | |
 | jitter_10ps (stretch) | at most 10 ps at ss | not built | model estimate | |
 | lock_corners | locked at every corner | 1 at tt and ff, 0 at ss (not met) | schematic, settling run | bench loop, each corner |
-| ref_spur | at most -35 dBc | -46.7 dBc (tt), -57.0 (ff), -63.7 (ss) | schematic | bench loop, all-transistor run, each corner |
-| model_agreement | at most 20% | not built | model and schematic | |
+| ref_spur | at most -35 dBc | -47.6 dBc (tt), -49.1 (ss), -52.9 (ff) | schematic | bench loop, all-transistor run, each corner |
+| model_agreement | at most 20% | 6.4% (tt), 7.6 (ss), 5.3 (ff) | model and schematic | bench loop, all-transistor run, each corner |
 | lock_typical | locked at tt | 1 | schematic, settling run | bench wake, tt |
-| gear_change_transistor | LSI moves to tracking at tt | 1, at 0.50 us after the wake | schematic | bench wake, all-transistor run, tt |
+| gear_change_transistor | LSI moves to tracking at tt | 1, at 0.48 us after the wake | schematic | bench wake, all-transistor run, tt |
 | gear_slips_transistor | 0 slips at tt | 0 | schematic | bench wake, all-transistor run, tt |
 | relock_transistor | at most 2 us at tt | 0.067 us | schematic | bench wake, all-transistor run, tt |
-| power | at most 12 mW at tt | 3.34 mW | schematic | bench wake, all-transistor run, tt |
-| logic_bench | 0 failures | not built | RTL | |
-| logic_reset | 0 unknown outputs | not built | RTL | |
+| power | at most 12 mW at tt | 3.35 mW | schematic | bench wake, all-transistor run, tt |
+| logic_bench | 0 failures | 0 of 25 cases | RTL against the model | bench logic |
+| logic_reset | 0 unknown outputs | 0 | RTL | bench logic |
 | logic_setup_slack | at least 0 ns | not built | routed logic | |
 | logic_hold_slack | at least 0 ns | not built | routed logic | |
 | logic_route_violations | 0 | not built | routed logic | |
-| pump_gain_code (project) | within 10% of 1.25 uA x (code + 4) | 3.16% worst (ff) | schematic | bench pump, each corner |
+| pump_gain_code (project) | within 10% of 1.25 uA x (code + 4) | 3.25% worst (ff) | schematic | bench pump, each corner |
 | ring_divider_max_rate (project) | 0 miscounted periods | 0 | schematic | bench maxrate, each corner |
-| ring_max_rate (project) | at least 1600 MHz | 1822 MHz (ss), 2058 (tt), 2406 (ff) | schematic | bench maxrate, each corner |
-| osc_prop_tau (project) | at most 8 ns | 3.23 ns (ss), 2.61 (tt), 2.45 (ff) | schematic | bench osc, each corner |
+| ring_max_rate (project) | at least 1600 MHz | 1805 MHz (ss), 2035 (tt), 2370 (ff) | schematic | bench maxrate, each corner |
+| osc_prop_tau (project) | at most 8 ns | 3.39 ns (ss), 2.78 (tt), 2.30 (ff) | schematic | bench osc, each corner |
+| osc_band0_hot, osc_band63_hot (project) | band 0 at most 570 MHz, band 63 at least 1100 MHz | 527.0 and 2027.2 MHz | schematic | bench osc, ff at 1.71 V and 125 C |
+| osc_band0_cold, osc_band63_cold (project) | band 0 at most 570 MHz, band 63 at least 1100 MHz | 300.4 and 1283.5 MHz | schematic | bench osc, ss at 1.71 V and -40 C |
 | lsi_preset_glitches (project) | 0 | 0 at every corner | schematic | bench lsi, each corner |
 | lsi_step_trips (project) | 0 | 0 at every corner | schematic | bench lsi, each corner |
 | lsi_wake_tracking (project) | at most 500 ns | 460 ns (ss), 420 (tt), 320 (ff) | schematic | bench lsi, each corner |
+| logic_trim_error (project) | at most 10% | 9.43% | RTL against the model | bench logic |
+| handover_fine_limit (project) | 0 | 0 at every corner | model driving the RTL | bench model, each corner |
+| handover_bands (project) | at least 1 | 1 at every corner | model driving the RTL | bench model, each corner |
+| handover_lock_losses (project) | 0 | 1 at every corner (a supply ramp of 0.5% in 20 us), not met | model driving the RTL | bench model, each corner |
+
+The bandwidth rows miss because the PFD and pump deliver 1.23 to 1.45 times the held pump current per ps of phase error near balance, while the gain trim measures the held current (design review N1). The tracking margin misses only at the phase-error rms of the model's own noiseless run (0.6 to 1.5 ps), and holds above 68 degrees at 3 ps. Both faults of this stage are planted in CI: `logic_bbpd_sign` must fail the logic bench and `osc_vcr_mirror` must fail pm_acq.
 
 Other figures of the same run, which no row judges yet:
 
 | Figure | tt | ss | ff | Run |
 |---|---|---|---|---|
-| G of the ring on the 1.0 GHz band (per volt) | 0.642 | 0.649 | 0.651 | bench osc |
-| gain code from the trim (raw G Ip R at code 0) | 5 (0.081) | 3 (0.095) | 5 (0.076) | bench loop, fit and operating points |
-| first phase error after the wake (plan: under 1 ns) | +1161 ps | not run | not run | bench wake, all-transistor run |
+| G of the ring on the 1.0 GHz band (per volt) | 0.630 | 0.637 | 0.661 | bench osc |
+| small-signal gain of PFD and pump over the held current | 1.29 | 1.45 | 1.23 | bench model, detector deck |
+| BBPD decision minus PFD and pump balance (ps) | +2.4 | +28.4 | -3.3 | bench model, detector deck |
+| first phase error after the wake (plan: under 1 ns) | +1165 ps | not run | not run | bench wake, all-transistor run |
 | gear changes after the wake (plan: exactly 1) | 1 | not run | not run | bench wake, all-transistor run |
-| phase error at the start of the spur window (plan: under 20 ps) | 19.9 ps | 1.7 ps | 0.7 ps | bench loop, all-transistor run |
-| error of the first cycle after the 1 ns step, and ten cycles later | -979 and -195 ps | -1045 and -250 ps | -998 and -155 ps | bench loop, all-transistor run |
-| divider count after the step, correction toward zero | 20, yes | 20, yes | 20, yes | bench loop, all-transistor run |
+| phase error at the start of the spur window (plan: under 20 ps) | 79.4 ps | 91.2 ps | 37.1 ps | bench loop, all-transistor run |
 
 ![Lock transient of the wake run](doc/lock_transient.png)
 
 ![Oscillator bands](doc/tuning_curves.png)
 
-The two plots are drawn by guelo/plots.py from the waveforms of the same CI run (wake and osc at tt); the main job (`make`) draws them again. Bands above the osc bench's sweep (two bands past 1.0 GHz) are interpolated between the last swept band and band 63.
+The two plots are drawn by guelo/plots.py from the waveforms of a wake and an osc run at tt; the main job (`make`) draws them again. Bands outside the osc bench's sweep are interpolated.
 
-The benches printed these CPU seconds (cpu_s) in that run, on a machine running 8 benches at once: wake 1517 s at tt, loop 1406 s (tt), 1461 s (ss) and 1606 s (ff), osc 124 to 157 s a run (11 runs), maxrate 128 to 301 s, lsi 116 to 138 s and pump under 1 s a corner. The sum is about 142 core-minutes, and the run took 33 minutes on 8 cores. The wake bench (25.3 minutes) and the loop bench at ff (26.8 minutes) are over their budget of 25 minutes a corner (pending, cpu_budget). An earlier CI run of nearly the same benches, under a lighter load, gave 1406 s for the wake and 1564 s for the loop at ff.
+The benches printed these CPU seconds (cpu_s) in that run, with 8 benches running at once on an 8-core machine: wake 1618 s at tt, loop 1419 s (tt), 1430 s (ss) and 1497 s (ff), model 349 to 379 s a corner, logic 212 s, osc 181 to 295 s a run (13 runs, 3194 s in all), maxrate 133 to 196 s, lsi 114 to 126 s and pump under 1 s a corner. The sum is about 188 core-minutes before the two faults, against the budget of 150 (pending, cpu_budget), and the wake bench (27 minutes) is over its 25 minutes a corner. The faults rerun the model bench at three corners (509 to 547 s each) and the logic bench once (265 s), which brings the run to about 219 core-minutes.
 
 ## Set-up and use
 
