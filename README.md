@@ -54,7 +54,7 @@ A CTRL write with n outside 12 to 20, a CODES, FINE or LOOP write during calibra
 
 ## Results
 
-Every figure below comes from a clean-clone CI run of this repository on 2026-12-20 (`signoff run signoff/guelo.toml`, called by `make test`) at commit 43d6338, which ended in SIGNOFF OPEN with both faults caught (exit 0, 417 pytest cases passed and 1 listed miss, 52 minutes on 8 cores). Later commits change only this README, the plots and the notes. Transistor figures are from the schematics with junction areas and estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout. The model rows come from the sampled loop model fed with block benches on the schematic cells at the same corner (doc/notes/model.md). The flow and the jitter estimate are not built yet, so their rows have no figure. Unmet and unbuilt rows stand in signoff/pending with their reasons.
+Every figure below comes from a clean-clone CI run of this repository on 2026-12-20 (`signoff run signoff/guelo.toml`, called by `make test`) at commit 43d6338, which ended in SIGNOFF OPEN with both faults caught (exit 0, 417 pytest cases passed and 1 listed miss, 52 minutes on 8 cores). Later commits change only this README, the plots, the review table and the reasons in signoff/pending. Transistor figures are from the schematics with junction areas and estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout. The model rows come from the sampled loop model fed with block benches on the schematic cells at the same corner (doc/notes/model.md). The flow and the jitter estimate are not built yet, so their rows have no figure. Unmet and unbuilt rows stand in signoff/pending with their reasons.
 
 The wake and loop benches run the loop twice (design notes in doc/notes/loop.md). The settling run has bias, PFD, BBPD, LSI and pump on transistors, with the oscillator, output buffer and divider behavioural and fitted to the transistor cells at the corner of the run. The all-transistor run has every analog block on transistors and the logic co-simulated. Each figure names its run.
 
