@@ -83,6 +83,7 @@ The lines that reach the behavioural block leave the logic without a kit buffer,
 ### No lock at ss in the settling run (open)
 - What failed: in both CI runs of the split benches the loop settling run at ss ended unlocked (3.7 us and then 4.4 us), while tt and ff locked at 3.11 and 3.01 us.
 - Cause: after the wake the integral walks the fine code from the fitted 622 down to 616, one code every 25 cycles or so, so the span of the last 128 cycles keeps passing 3 codes and the lock window restarts. The proportional path holds the phase where the PFD and pump balance, and the BBPD decides at a slightly different phase at ss, so the integral keeps stepping one way until the frequency offset it builds moves the phase onto the BBPD's threshold. At this rate lock would come near 5.8 us.
+- Fourth attempt (last CI run): the settling run woke at the fine code where the fitted model settles with the measured BBPD offset (684 at ss), but the transistor detectors settled near 687.5, so the integral walked one code every 32 cycles and the lock window kept restarting until the run ended at 4.4 us. The model's detector deck read the BBPD offset at ss as 28 ps with a small-signal pump gain of 1.45, which overstates the shift.
 - Fix still open: the sequencer's fine preset from the BBPD sign would start the loop at its own fine code, and the settling run could then stay short. A settling run long enough for ss alone would take the loop bench past its CPU budget.
 
 ### Open-loop whole-top deck found a false operating point

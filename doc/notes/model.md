@@ -146,3 +146,7 @@ Every temperature ramp took exactly one band step its own way and kept lock, wit
 ## Circuit fault
 
 tests/faults/osc_vcr_mirror.patch moves the VCR drain onto the DAC reference diode and the fixed 10 uA onto the VCR load diode, so vprop reaches the ring through the band DAC mirror gate as in the first cut. On a copy of the tree with the patch applied and `make cells`, the bench at tt (build/h_model_fault_tt in that copy) read prop_tau_ns = 126.9, G = 0.820 per volt and gain code 3. pm_track_deg fell to 13.3 to 23.0 deg and pm_acq_deg to 5.9 to 14.1 deg, so pm_track catches it at every case. The slow step is measured by the 600 ns rerun of the vprop step, and the bench took 472 CPU s there.
+
+### Model bench ended on a faulted loop that never locked
+- What failed: in the first CI run with fault osc_vcr_mirror, the faulted model bench at ss exited with 1 because its relock runs need a cold start that locks first, and the faulted loop (pm_acq near 5 deg) never locked. The row pm_acq then read as an error at ss, not a failure, so the fault counted as not caught although pm_acq read 4.9 deg at tt and ff.
+- Fix: a run that ran but whose loop never locked or changed gear raises LoopMiss, and the bench prints a note in place of that run's figures, so its rows fail while the margin rows still print. A simulation that cannot run still ends the bench. The next CI run caught both faults.
