@@ -27,6 +27,7 @@ build/cells/%.spice: cells/%.sch $(wildcard cells/*.sym)
 # CO-SIMULATED LOGIC
 include mk/cosim.mk
 include mk/crossings.mk
+include mk/noisecheck.mk
 
 # MAIN JOB: TYPICAL WAKE RUN AND PLOTS
 wake: venv cells cosim

@@ -112,8 +112,8 @@ plan as written.
        the fine code back by one band step in the same cycle.
      - Logic bench case ``drift_ramp`` and the model bench's ramps at every
        corner (rows ``handover_fine_limit``, ``handover_bands`` and
-       ``handover_lock_losses``; a fast supply ramp still drops lock once,
-       pending).
+       ``handover_lock_losses``). A supply ramp dropped lock until the slew
+       assist (N4).
    * - S2
      - high
      - At ss a long first up pulse with both pumps on drives the ring past
@@ -188,8 +188,10 @@ and the plan was revised where a finding held. Findings of the revised plan
      - The trim target is G Ip R = 0.175 (dcount = 0.35 M).
      - The logic's trim and the loop benches trim to 0.175. The model bench
        prints both bandwidths with the crossover beside them, and its
-       z-domain code has a known-answer test. The rows miss because of the
-       PFD's small-signal gain (N1).
+       z-domain code has a known-answer test. With the rebuilt PFD (N1) every
+       bandwidth meets its limit at 3 ps; ``bw_track`` falls under 1.5 MHz at
+       the low trim edge at the sigma of the model's noisy tracking run
+       (pending), because of the ring's noise (N3).
    * - T4
      - medium
      - The LSI preset cleared only the latch outputs, so a release while the
@@ -259,8 +261,8 @@ and the plan was revised where a finding held. Findings of the revised plan
      - Ki is 1/32 LSB in tracking and 1/16 in acquisition, with five
        fractional bits.
      - Model bench rows ``pm_track`` and ``pm_acq`` at every N, both trim
-       edges, its own sigma and 3 ps. ``pm_track`` misses at the noiseless
-       run's own sigma (pending) and holds above 68 degrees at 3 ps.
+       edges, the sigma of its own tracking run with the estimated noise and
+       3 ps.
    * - P2
      - medium
      - A 64-cycle trim count lands up to 17% off at low codes.
@@ -291,9 +293,11 @@ and the plan was revised where a finding held. Findings of the revised plan
        the pump delivers 1.23 to 1.46 times the held current per ps of phase
        error, while the trim measures the held current. Tracking bandwidth
        lands at 2.0 to 3.6 MHz and acquisition up to 7.7 MHz.
-     - The reset delay must not depend on which input arrives last.
-     - Model bench ``pfd_gain`` and the rows ``bw_track`` and ``bw_acq``
-       (pending).
+     - The reset gate is a NAND of two series stacks in opposite order, and
+       each pulse node drives the reset gate and the output stage through
+       inverters of its own, so the two pulse ends lie within 2.1 ps of each
+       other from -1 to +1 ns at every corner (PFD notes).
+     - Model bench ``pfd_gain`` and the rows ``bw_track`` and ``bw_acq``.
    * - N2
      - high
      - With 20 ps largest steps the ring's 1 ns period locks to the time
@@ -301,3 +305,23 @@ and the plan was revised where a finding held. Findings of the revised plan
        and small pump pulses could not move it.
      - Every ring and loop deck takes 19 ps as its largest step.
      - Ring runs at fine 751 and 764 (loop notes); ``loop.window_error_ps``.
+   * - N3
+     - high
+     - Flicker noise of the bias cell's beta multiplier reaches the ring
+       current, so the ring's phase noise is -68 dBc/Hz at 1 MHz against
+       about -99 dBc/Hz from its own devices, and the jitter estimate reads
+       90 to 96 ps against 12 ps.
+     - Not made. The ring's bias must be filtered or taken from a quieter
+       source.
+     - Model bench ``jitter_ps`` with the share of each device (pending,
+       ``jitter``); the white-noise check of the ISF, ``make noise-check``.
+   * - N4
+     - medium
+     - A supply ramp of 0.5% in 20 us moves the ring 0.07 to 0.12 fine code a
+       cycle, faster than the tracking integral's 1/32, so 255 decisions of
+       one sign dropped lock once in every supply ramp.
+     - After 64 decisions of one sign in lock the integral steps at 8 times
+       the tracking Ki until the sign changes, and follows up to about 0.19
+       code a cycle; a locked loop without drift gives runs of at most 40.
+     - Model bench ramps (row ``handover_lock_losses``), logic bench case
+       ``supply_ramp`` and tests/test_logic_slew.py.

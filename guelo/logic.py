@@ -12,6 +12,8 @@ TRIM_N = 16                 # eighths of a divider period are whole ring cycles
 CASE_LIMIT = 16000          # reference cycles of the case simulation
 TRIM_LIMIT = 2500
 RELOCK_LIMIT_US = 2.0       # the specification's relock from standby
+SUPPLY_DRIFT = 0.005        # ring drift of a supply ramp
+SUPPLY_CYCLES = 1000        # 20 us
 
 
 def case_lanes(params):
@@ -52,6 +54,10 @@ def case_lanes(params):
     add("no_band", "no_band_slow", "no_band", 20, args={"drift": -0.46, "band": 63})
     add("drift_ramp", "drift_ramp", "drift_ramp", 20, args={"codes_per_cycle": 1 / 40},
         drift=lb.drift_for_position(params, 20, 15 / 16))
+    for n, sign in ((20, -1), (12, 1)):
+        add("supply_ramp", f"supply_ramp_n{n}", "ramp_held", n,
+            args={"rate": sign * SUPPLY_DRIFT / SUPPLY_CYCLES, "cycles": SUPPLY_CYCLES, "hold": SUPPLY_CYCLES},
+            drift=lb.drift_for_position(params, n, 0.5))
     add("wake_drift", "wake_drift", "wake_relock", 20, args={"drift": 0.008, "search": True, "limit_us": 40.0})
     for drift, error in ((0.01, 1e-9), (-0.01, -1e-9)):
         add("wake_drift", f"wake_drift_{drift * 100:+.0f}pct", "wake_relock", 20,

@@ -497,6 +497,53 @@ def ramp(lane, n, rate, cycles, hold):
     return passed(**figures, locked_end=int(was_locked))
 
 
+def ramp_runs(lane, n, rate, cycles, hold):
+    """The figures of ramp with run_longest, the longest run of one BBPD sign that the logic sampled while
+    locked. A run that began before lock counts from its start, as the logic counts it."""
+    script = ramp(lane, n, rate, cycles, hold)
+    longest, run, sign = 0, 0, None
+    try:
+        while True:
+            next(script)
+            sampled = lane.late
+            if sampled not in (True, False):
+                raise BenchError(f"{lane.name}: BBPD decision {sampled!r} is not a sign")
+            yield
+            run = run + 1 if sampled == sign else 1
+            sign = sampled
+            if lane.out["locked"]:
+                longest = max(longest, run)
+    except StopIteration as stop:
+        return dict(stop.value, run_longest=longest)
+
+
+def ramp_verdict(figures):
+    """A drift ramp that the loop must follow in lock: no drop of lock, no fine_limit, no state but the loop,
+    locked at the end and the phase error under 200 ps throughout."""
+    try:
+        losses, limit, states = figures["lock_losses"], figures["fine_limit"], figures["states"]
+        peak, at_end = figures["error_peak_ps"], figures["locked_end"]
+    except KeyError as missing:
+        raise BenchError(f"ramp figures without {missing}") from None
+    if losses:
+        return failed(f"lock lost {losses} times", **figures)
+    if limit:
+        return failed("fine_limit during the ramp", **figures)
+    if states != ["loop"]:
+        return failed(f"states {states} during the ramp", **figures)
+    if not at_end:
+        return failed("not locked at the end", **figures)
+    if not peak < RELOCK_ERROR * 1e12:
+        return failed(f"phase error up to {peak:.0f} ps", **figures)
+    return passed(**figures)
+
+
+def ramp_held(lane, n, rate, cycles, hold):
+    """A drift ramp from lock that must keep lock; see ramp and ramp_verdict."""
+    figures = yield from ramp_runs(lane, n, rate, cycles, hold)
+    return ramp_verdict(figures)
+
+
 def relock_us(errors):
     """Time (us) from the wake edge until the phase error stays under 200 ps, from one error a reference period
     (s, or None for a period without a PFD pair), the first from the period that the wake edge opens. None when
@@ -695,8 +742,8 @@ def n_write_awake(lane, n, n_second):
 
 SCRIPTS = {function.__name__: function for function in (
     cold_start, trim_acquisition, preset_lock, standby_in_step, n_write_in_standby,
-    stopped_divider, no_band, drift_ramp, ramp, wake_relock, wake_relocks, same_n, loss_of_lock, bad_writes,
-    n_write_awake)}
+    stopped_divider, no_band, drift_ramp, ramp, ramp_runs, ramp_held, wake_relock, wake_relocks, same_n,
+    loss_of_lock, bad_writes, n_write_awake)}
 
 
 def run_script(lane):

@@ -2,9 +2,9 @@
 
 The block benches and the fit are the model bench's. The settling run (oscillator, outbuf and divider
 behavioural, fitted at the corner) wakes in acquisition from the fine code at which the fitted model settles,
-with the wake's first error, and shows the lock. The all-transistor run starts from the settling run's fine code with the LSI in
-tracking and the reference aligned to the first divider edge of an open-loop run of the same deck, and
-gives the spur window, the step and the model's agreement.
+with the wake's first error, and shows the lock. The all-transistor run starts from the settling run's fine
+code with the LSI in tracking and the reference aligned to the first divider edge of an open-loop run of the
+same deck, and gives the spur window, the step and the model's agreement.
 """
 
 import sys
@@ -22,7 +22,9 @@ STEP = 1e-9
 T_WAKE = 83e-9           # standby falls 7 ns before the wake edge at 90 ns, once the logic holds its codes
 
 # SETTLING RUN: from the wake in acquisition
-SETTLE_STOP = 4.4e-6
+# The lock window is 128 cycles (2.56 us) from the gear change near 0.6 us. A start 3 codes from where the
+# loop settles breaks the first window once as the integral walks in, so lock can come near 5.1 us.
+SETTLE_STOP = 5.6e-6
 LOCK_HOLD = 200e-9        # the settling run ends once lock has held this long
 
 # ALL-TRANSISTOR RUN: the ring runs from 1 ns, the logic starts awake with the reference aligned to the
@@ -49,8 +51,10 @@ def main():
     figures.update(settling_figures(settle, corner.vdd))
 
     codes.fine = settling.final_fine(settle)
-    first_error, open_cpu = lb.first_divider_error(corner, codes)
-    figures.update({"fine": codes.fine, "open_first_error_ps": first_error * 1e12})
+    opened, open_cpu = lb.first_divider_error(corner, codes)
+    first_error = opened.error
+    figures.update({"fine": codes.fine, "open_loop_mhz": opened.frequency / 1e6,
+                    "open_first_error_ps": first_error * 1e12})
 
     shifts = [(FIRST_EDGE - 5e-9, first_error), (STEP_AT, STEP)]
     run_cpu, run = lb.loop_run(corner, codes, "transistor", STOP, 0.0, shifts, lsi_tracking=True,

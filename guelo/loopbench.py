@@ -24,6 +24,7 @@ T_REF = 1 / F_REF
 # puts no whole number of steps near the 1.0 GHz target.
 MAX_STEP = 19e-12
 SETTLING_STEP = 100e-12
+RUNNING_AT = 1e-9          # the bench enables a running loop's ring, divider and pump
 SEARCH_TOLERANCE = 2e-3
 
 
@@ -350,7 +351,7 @@ def closed_loop_deck(corner, codes, path, wave, t_stop, t_wake, shifts=(), model
         lines += [
             "",
             "* RING, DIVIDER AND PUMP ENABLED by the bench 1 ns into the run",
-            f"venable enable_a 0 pwl(0 0 1n 0 1.05n {vdd})",
+            f"venable enable_a 0 pwl(0 0 {RUNNING_AT:.3g} 0 {RUNNING_AT + 50e-12:.4g} {vdd})",
         ] + [f"xbuf_{name}_bench enable_a {kit} {name}_bench sky130_fd_sc_hd__buf_2"
              for name in ("osc_en", "div_en", "pump_en")]
     if open_loop:
@@ -605,19 +606,30 @@ START_BURST = WAKE_EDGE
 RESTART_EDGE = reference_edges(1e-6, EARLY_EDGE, START_BURST)[WAKE_EDGE]
 FIRST_COMPARE = RESTART_EDGE + T_REF
 OPEN_STOP = FIRST_COMPARE + 8e-9
+OPEN_EDGES_FROM = 20e-9    # the ring, enabled at RUNNING_AT, is within 0.01% of its frequency by then
+
+
+@dataclass
+class OpenLoop:
+    error: float           # first divider edge after the restart minus its reference edge (s)
+    edge: float            # time of that divider edge (s)
+    frequency: float       # ring frequency on the whole top from OPEN_EDGES_FROM to the end (Hz)
 
 
 def first_divider_error(corner, codes):
-    """First divider edge minus its reference edge, from the transistor loop deck with the PFD held in reset,
-    so that the logic wakes the ring and restarts the divider exactly as in the closed loop. Returns the error
-    and the CPU seconds."""
+    """First divider edge and ring frequency from the transistor loop deck with the PFD held in reset, so
+    that the logic wakes the ring and restarts the divider exactly as in the closed loop; with the CPU
+    seconds."""
     cpu, run = loop_run(corner, codes, "open_loop", OPEN_STOP, 0.0, open_loop=True, first_edge=EARLY_EDGE,
                         running=True, burst=START_BURST)
-    return divider_lag(run, RESTART_EDGE), cpu
+    out = measure.crossings(run["t"], run["data"]["v(clk_out)"], corner.vdd / 2, "rise")
+    error, edge = divider_lag(run, RESTART_EDGE)
+    return OpenLoop(error=error, edge=edge, frequency=edge_frequency(out, OPEN_EDGES_FROM)), cpu
 
 
 def divider_lag(run, t_from):
+    """The first divider edge after t_from minus the nearest reference edge, and its time."""
     fdiv = run["fdiv"][run["fdiv"] > t_from]
     if fdiv.size == 0 or run["ref"].size == 0:
         raise BenchError(f"no divider edge after {t_from * 1e9:.0f} ns")
-    return float(fdiv[0] - run["ref"][np.argmin(np.abs(run["ref"] - fdiv[0]))])
+    return float(fdiv[0] - run["ref"][np.argmin(np.abs(run["ref"] - fdiv[0]))]), float(fdiv[0])

@@ -1,11 +1,14 @@
 import dataclasses
 import json
+import math
 import resource
 import sys
 
+import numpy as np
+
 from guelo import logicbench
 from guelo import loopbench as lb
-from model import blocks, runs, zdomain
+from model import blocks, noise, runs, zdomain
 
 TARGET = 1.0e9
 RATIOS = (12, 16, 20)
@@ -23,6 +26,8 @@ RAMP_TEMPERATURE_HOLD = 800     # cycles
 RAMP_SUPPLY_DRIFT = 0.005
 RAMP_SUPPLY_CYCLES = 1000       # 20 us
 RAMP_SUPPLY_HOLD = 1000
+JITTER_RATIO = 20
+RING_OFFSET = 1e6       # Hz, the ring budget's offset
 
 
 def cpu_seconds():
@@ -42,17 +47,26 @@ def trims(params):
     return cases
 
 
-def loop_rows(params):
+def loop_rows(params, timing):
     """Bandwidth and margin in both gears for every N, trim and sigma, each with its note."""
     lines = []
     for n in RATIOS:
         for label, trimmed in trims(params):
-            own = runs.tracking_sigma(trimmed, n)
-            for sigma, origin in ((own, "rms of its own noiseless tracking run"), (SIGMA_FIXED, "fixed")):
+            cases = [(SIGMA_FIXED, "fixed")]
+            try:
+                own, outside = runs.tracking_run(trimmed, n, timing)
+            except runs.TrackingMiss as miss:
+                lines.append(f"note: N = {n}, {label}: {miss}, so only the fixed sigma is judged")
+            else:
+                origin = f"rms of its own tracking run with the estimated noise, seed {runs.NOISE_SEED}"
+                if outside:
+                    origin += f", {outside} of {runs.TRACK_RECORD} cycles out of tracking"
+                cases.insert(0, (own, origin))
+            for sigma, source in cases:
                 track = zdomain.loop_figures(zdomain.open_loop(trimmed, n, trimmed.trim_gain, 1, sigma))
                 acquire = zdomain.loop_figures(zdomain.open_loop(trimmed, n, trimmed.trim_gain, 0, sigma))
                 lines += [
-                    f"note: N = {n}, {label}, sigma = {sigma * 1e12:.2f} ps ({origin}): crossover "
+                    f"note: N = {n}, {label}, sigma = {sigma * 1e12:.2f} ps ({source}): crossover "
                     f"{track.crossover / 1e6:.3f} MHz tracking, {acquire.crossover / 1e6:.3f} MHz acquisition",
                     f"bw_track_mhz = {track.bandwidth / 1e6:.4f}",
                     f"pm_track_deg = {track.margin:.2f}",
@@ -60,6 +74,79 @@ def loop_rows(params):
                     f"pm_acq_deg = {acquire.margin:.2f}",
                 ]
     return lines
+
+
+def noise_timing(free, frequency, f_out):
+    """Timing spectra (s^2/Hz) of the free-running ring with its vprop sources, and of the reference."""
+    to_timing = (2 * math.pi * f_out) ** 2
+    return (frequency, (free["ring"] + free["vprop"] + free["pump"]) / to_timing, free["reference"] / to_timing)
+
+
+def ring_contributors(ring, count=3):
+    """The devices with the largest shares of the ring's frequency noise at RING_OFFSET."""
+    shares = noise.ring_shares(ring, RING_OFFSET)
+    order = np.argsort(shares)[::-1][:count]
+    return ", ".join(f"{ring['devices'][index].split('.')[2]}.{ring['devices'][index].split('.')[3]} "
+                     f"{100 * shares[index]:.0f}%" for index in order)
+
+
+def noise_rows(corner, calibration):
+    """Jitter estimate at N = 20 and the trim's code, the figures behind it, and the timing spectra that the
+    tracking runs inject."""
+    params = calibration.params
+    isf, ring, vprop, cpu = blocks.noise_sources(corner, calibration)
+    gamma, charge = blocks.isf_normalised(isf, ring)
+    f_out = JITTER_RATIO * params.f_ref
+
+    # the sigma depends on the injected ring noise, which does not depend on it
+    probe = noise.free_running(ring, vprop, params, JITTER_RATIO, SIGMA_FIXED, noise.offsets())
+    timing = noise_timing(probe, noise.offsets(), f_out)
+    ring_at = noise.ring_phase_noise(ring, [RING_OFFSET])[0]
+    lines = [
+        f"note: the ring's phase noise is from its ISF ({blocks.KICK_COUNT} charge kicks of "
+        f"{blocks.KICK_CHARGE * 1e15:g} fC into {blocks.KICK_NODE}, {len(blocks.LINEARITY_KICKS)} repeated at "
+        f"{blocks.LINEARITY_SHARE:g} of the charge) and .noise of every device at {blocks.NOISE_POINTS} held phase "
+        f"points, each device's DC term with its sign; largest shares at {RING_OFFSET / 1e6:g} MHz: "
+        f"{ring_contributors(ring)}",
+        f"ring_pn_1mhz_dbc = {10 * math.log10(ring_at / 2):.2f}",
+        f"isf_rms = {math.sqrt(np.mean(gamma ** 2)):.4f}",
+        f"isf_dc = {np.mean(gamma):.4f}",
+        f"isf_linearity = {isf['linearity']:.3f}",
+        f"isf_fit_ps = {isf['fit_residual'] * 1e12:.3f}",
+        f"ring_qmax_fc = {charge * 1e15:.2f}",
+        f"cpu_noise_s = {cpu:.1f}",
+    ]
+    try:
+        sigma, outside = runs.tracking_run(params, JITTER_RATIO, timing)
+    except runs.TrackingMiss as miss:
+        lines.insert(0, f"note: the noisy tracking run behind the jitter estimate failed ({miss}), so jitter_ps "
+                        f"and its shares are not printed")
+        return lines, timing
+    result = noise.estimate(ring, vprop, params, JITTER_RATIO, params.trim_gain, sigma)
+
+    spectra = {name: values.tolist() for name, values in result["free"].items()}
+    shaped = {name: values.tolist() for name, values in result["output"].items()}
+    (corner.workdir / "model_noise.json").write_text(json.dumps(
+        {"corner": corner.name, "f_out": f_out, "sigma": sigma, "frequency": result["frequency"].tolist(),
+         "free": spectra, "output": shaped, "isf_phases": isf["phases"].tolist(), "isf": gamma.tolist()}) + "\n")
+
+    shares = ", ".join(f"{name} {result['shares'][name]:.1f}%" for name in noise.SOURCES)
+    lines += [
+        f"note: jitter_ps is an estimate from simulated sensitivities and device noise, not a simulation of "
+        f"random jitter: the ring as above, .noise of R, vcm and the idle pump on vprop and of the pump with up "
+        f"and dn on (duty {params.pfd_reset * params.f_ref * 100:.2f}%), an assumed "
+        f"{noise.REFERENCE_FLOOR_DBC:g} dBc/Hz reference floor and the BBPD residual, through the tracking loop "
+        f"at N = {JITTER_RATIO}, gain code {params.trim_gain}, sigma {sigma * 1e12:.2f} ps, integrated from "
+        f"{noise.F_LOW / 1e3:g} kHz to {noise.F_HIGH / 1e6:g} MHz at {f_out / 1e9:.1f} GHz; shares of the "
+        f"jitter power: {shares}",
+        f"jitter_ps = {result['jitter'] * 1e12:.3f}",
+    ]
+    lines += [f"jitter_share_{name}_pct = {result['shares'][name]:.2f}" for name in noise.SOURCES]
+    lines.append(f"sigma_noise_ps = {sigma * 1e12:.3f}")
+    if outside:
+        lines.insert(0, f"note: the noisy tracking run behind the jitter estimate spent {outside} cycles out of "
+                        f"tracking")
+    return lines, timing
 
 
 def slip_rows(params):
@@ -241,7 +328,9 @@ def main():
     lines = ["note: block figures from the schematic cells at this corner; every row below is the loop model "
              "fed with them"]
     lines += [f"{name} = {value:.6g}" for name, value in calibration.figures.items()]
-    lines += loop_rows(params)
+    noise_lines, timing = noise_rows(corner, calibration)
+    lines += noise_lines
+    lines += loop_rows(params, timing)
     lines += loop_behaviour(slip_rows, params)
     lines += loop_behaviour(relock_rows, params, corner.workdir)
     lines += cold_rows(params, corner.workdir)

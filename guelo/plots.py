@@ -1,4 +1,5 @@
-"""Plots of the main job: oscillator tuning curves and the lock transient of the typical wake run."""
+"""Plots of the main job: oscillator tuning curves, the lock transient of the typical wake run and the phase noise
+estimate by source, each written into doc/."""
 
 import sys
 from pathlib import Path
@@ -79,12 +80,34 @@ def lock_transient(transistor, settling, out, vdd=1.8, t_wake=0.0):
     plt.close(figure)
 
 
+def phase_noise(spectra, out):
+    """Free-running and closed-loop phase noise by source from the model_noise.json that the model bench writes."""
+    import json
+    data = json.loads(Path(spectra).read_text())
+    frequency = np.array(data["frequency"])
+    figure, axis = plt.subplots(figsize=(6, 4), dpi=100)
+    for name, values in data["free"].items():
+        axis.semilogx(frequency, 10 * np.log10(np.array(values) / 2), "--", linewidth=1, label=f"{name}, free")
+    total = sum(np.array(values) for values in data["output"].values())
+    axis.semilogx(frequency, 10 * np.log10(total / 2), "k-", linewidth=2, label="output, closed loop")
+    axis.set_xlabel("offset (Hz)")
+    axis.set_ylabel("L(f) (dBc/Hz)")
+    axis.set_title(f"Phase noise estimate at {data['f_out'] / 1e9:.1f} GHz, schematic, {data['corner']} (bench model)",
+                   fontsize=9)
+    axis.legend(fontsize=7)
+    axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(out)
+    plt.close(figure)
+
+
 def main(build):
     build = Path(build)
     tuning_curves(build / "guelo.sim.osc/spec/osc/tt/osc_sweep.txt", DOC / "tuning_curves.png")
     from guelo.wake import T_WAKE
     folder = build / "guelo.sim.wake/spec/wake/tt"
     lock_transient(folder / "transistor.dat", folder / "settling.dat", DOC / "lock_transient.png", t_wake=T_WAKE)
+    phase_noise(build / "guelo.sim.model/spec/model/tt/model_noise.json", DOC / "phase_noise.png")
 
 
 if __name__ == "__main__":

@@ -16,7 +16,8 @@ from model import blocks, runs
 
 TARGET = 1.0e9
 T_WAKE = 83e-9           # standby falls 7 ns before the wake edge at 90 ns, once the logic holds its codes
-SETTLE_STOP = 4.0e-6
+# lock needs 128 cycles after the integral has walked in from the held code, which came near 4.5 us at tt
+SETTLE_STOP = 5.6e-6
 LOCK_HOLD = 200e-9        # the settling run ends once lock has held this long
 POWER_WINDOW = 60e-9
 # the transistor run ends this long after the settling run's gear change, within the longest run

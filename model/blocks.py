@@ -1,3 +1,4 @@
+import math
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -492,3 +493,474 @@ def calibrate(corner, target_hz=1.0e9, with_lsi=True):
         })
     codes.gain = gain
     return Calibration(params=params, figures=figures, cpu=cpu, codes=codes, oscillator=osc)
+
+
+# RING IMPULSE SENSITIVITY
+
+RING_NODES = ("outp", "outn", "xosc.a1", "xosc.b1", "xosc.a2", "xosc.b2")
+KICK_NODE = "outp"
+KICK_COUNT = 20
+KICK_CHARGE = 2e-15        # C, about 4% of the node's charge swing
+KICK_WIDTH = 10e-12
+KICK_EDGE = 2e-12
+# At 20 ns after en the period has settled to 0.02 ps a cycle; the fit still carries a drift term
+KICK_START = 20e-9
+KICK_SPACING = 3           # whole periods between kicks, plus 1/KICK_COUNT of a period
+# A kick moves the next clk_out edge only in part and leaves a tail of a few per cent for some periods,
+# so the edge within 1.2 periods after each kick is left out of the fit
+KICK_SETTLE = 1.2
+KICK_WINDOW = 6            # periods of edges before the first kick
+KICK_TAIL = 4              # periods after the last kick
+LINEARITY_KICKS = (0, 3, 6, 10, 14, 17)    # repeated at half the charge, KICK_SPACING periods later
+LINEARITY_SHARE = 0.5
+# A 10 ps largest step gave the ISF rms within 0.2% and its mean within 5% of a 5 ps run, at half the CPU
+ISF_STEP = 10e-12
+DRIFT_DEGREE = 3
+
+
+def noise_head(corner, title):
+    """deck_head without KLU, which breaks .noise."""
+    return [line.replace("method=trap klu", "method=trap") for line in lb.deck_head(corner, title)]
+
+
+def kick_schedule(period):
+    """Start times and charges of the kicks, in firing order, and the phase index of each. Kick j sits
+    j/KICK_COUNT of a period after a whole number of periods, at least KICK_SPACING periods after the kick
+    before. A linearity kick repeats its kick's phase at LINEARITY_SHARE of the charge exactly KICK_SPACING
+    periods later, so an error in the period does not move it."""
+    order = []
+    for index in range(KICK_COUNT):
+        order.append((index, 1.0))
+        if index in LINEARITY_KICKS:
+            order.append((index, LINEARITY_SHARE))
+    starts, charges, indices = [], [], []
+    for index, share in order:
+        start = KICK_START + index / KICK_COUNT * period
+        if starts:
+            start += math.ceil((starts[-1] + KICK_SPACING * period - start) / period - 1e-9) * period
+        starts.append(start)
+        charges.append(share * KICK_CHARGE)
+        indices.append(index)
+    return np.array(starts), np.array(charges), np.array(indices)
+
+
+def kick_source(starts, charges, t_stop):
+    points = [(0.0, 0.0)]
+    for start, charge in zip(starts, charges):
+        level = charge / (KICK_WIDTH + KICK_EDGE)
+        points += [(start, 0.0), (start + KICK_EDGE, level), (start + KICK_EDGE + KICK_WIDTH, level),
+                   (start + 2 * KICK_EDGE + KICK_WIDTH, 0.0)]
+    points.append((t_stop, 0.0))
+    if any(later[0] <= earlier[0] for earlier, later in zip(points, points[1:])):
+        raise lb.BenchError("overlapping kicks")
+    body = " ".join(f"{time:.15e} {level:.6e}" for time, level in points)
+    return f"ikick 0 {KICK_NODE} pwl({body})"
+
+
+def isf_deck(corner, band, fine, period, path, wave):
+    starts, charges, indices = kick_schedule(period)
+    t_stop = float(starts.max()) + KICK_TAIL * period
+    lines = lb.ring_deck(corner, band, fine)
+    lines[0] = "* Guelo ring impulse sensitivity, charge kicks into one node"
+    lines.append(kick_source(starts, charges, t_stop))
+    vectors = "v(clk_out) " + " ".join(f"v({node})" for node in RING_NODES)
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=15",
+              f"save {vectors}", f"tran 1p {t_stop:.6e} 0 {ISF_STEP:.3g}", f"wrdata {wave} {vectors}",
+              ".endc", ".end"]
+    Path(path).write_text("\n".join(lines) + "\n")
+    return starts, charges, indices
+
+
+def kick_shifts(edges, starts, charges, period):
+    """Shift of the clk_out edges (s, later positive) caused by each kick, from one least-squares fit of
+    the edge times: a slow drift of the period in the edge count, plus one step per kick. Edges within
+    KICK_SETTLE periods after a kick are left out."""
+    edges = measure._increasing("edges", edges, 8)
+    starts = measure._increasing("kick starts", starts, 1)
+    if np.size(charges) != starts.size:
+        raise ValueError("kick starts and charges differ in length")
+    first = starts[0] - KICK_WINDOW * period
+    edges = edges[edges > first]
+    before = np.count_nonzero(edges < starts[0])
+    after = np.count_nonzero(edges > starts[-1] + KICK_SETTLE * period)
+    if before < KICK_WINDOW - 1 or after < 2:
+        raise ValueError(f"{before} edges before the first kick and {after} after the last")
+    settling = np.any((edges[:, None] > starts[None, :]) & (edges[:, None] < starts[None, :] + KICK_SETTLE * period),
+                      axis=1)
+    kept = edges[~settling]
+    count = np.round((kept - kept[0]) / period)
+    scale = max(count.max(), 1.0)
+    columns = [(count / scale) ** power for power in range(DRIFT_DEGREE + 2)]
+    columns += [(kept > start).astype(float) for start in starts]
+    matrix = np.column_stack(columns)
+    if np.linalg.matrix_rank(matrix) < matrix.shape[1]:
+        raise ValueError("a kick has no settled edge before the next one")
+    solution, *_ = np.linalg.lstsq(matrix, kept, rcond=None)
+    residual = kept - matrix @ solution
+    return solution[DRIFT_DEGREE + 2:], float(np.sqrt(np.mean(residual ** 2)))
+
+
+def node_phases(t, waves, reference, period):
+    """Delay of each node's rising mid-level crossing after reference, as a share of the period."""
+    delays = []
+    for wave in waves:
+        inside = (t > reference) & (t < reference + 2 * period)
+        level = (wave[inside].max() + wave[inside].min()) / 2
+        rises = measure.crossings(t[inside], wave[inside], level, "rise")
+        if rises.size == 0:
+            raise ValueError("a ring node does not rise within two periods")
+        delays.append(((rises[0] - reference) / period) % 1.0)
+    return np.array(delays)
+
+
+def ring_isf(corner, band, fine, f_ring):
+    """Impulse sensitivity of the kicked node (rad per C) at the kick phases, from clk_out, with the node
+    delays, the waveforms over one period before the first kick and the linearity ratio; and the CPU seconds."""
+    period = 1 / f_ring
+    deck, wave = corner.workdir / "noise_isf.sp", corner.workdir / "noise_isf.dat"
+    starts, charges, indices = isf_deck(corner, band, fine, period, deck, wave)
+    cpu = lb.run_ngspice(deck, corner.workdir)
+    data = measure.read_wrdata(wave)
+    return isf_figures(data, corner.vdd, starts, charges, indices, period), cpu
+
+
+def linearity(indices, shifts, charges):
+    """Least-squares slope of the linearity kicks' shifts against the full kicks' at the same phases, over
+    their charge ratio; 1.0 is linear."""
+    full = charges == np.max(charges)
+    by_index = {index: shift for index, shift, one in zip(indices, shifts, full) if one}
+    pairs = [(by_index[index], shift, charge) for index, shift, charge, one in zip(indices, shifts, charges, full)
+             if not one and index in by_index]
+    if not pairs:
+        raise ValueError("no linearity kick repeats a full kick")
+    big, small, charge = (np.array(values) for values in zip(*pairs))
+    if not np.sum(big ** 2) > 0:
+        raise ValueError("the full kicks at the linearity phases moved no edge")
+    return float(np.sum(big * small) / np.sum(big ** 2) / np.mean(charge / np.max(charges)))
+
+
+def isf_figures(data, vdd, starts, charges, indices, period):
+    t = data["time"]
+    edges = measure.crossings(t, data["v(clk_out)"], vdd / 2, "rise")
+    shifts, residual = kick_shifts(edges, starts, charges, period)
+    middles = starts + KICK_EDGE + KICK_WIDTH / 2
+    reference = edges[edges < starts.min()][-2]
+    actual = 1 / np.mean(np.diff(edges[(edges > starts.min() - KICK_WINDOW * period) & (edges < starts.min())]))
+    phases = ((middles - reference) * actual) % 1.0
+    sensitivity = -2 * math.pi * actual * shifts / charges
+    full = charges == np.max(charges)
+    waves = [data[f"v({node})"] for node in RING_NODES]
+    delays = node_phases(t, waves, reference, period)
+    grid = reference + np.arange(200) / 200 / actual
+    return {
+        "f_ring": actual,
+        "phases": phases[full],
+        "sensitivity": sensitivity[full],
+        "linearity": linearity(indices, shifts, charges),
+        "fit_residual": residual,
+        "delays": delays - delays[0],
+        "cycle": np.array([np.interp(grid, t, wave) for wave in waves]),
+    }
+
+
+# RING DEVICE NOISE AT HELD PHASE POINTS
+
+NOISE_POINTS = 20
+NOISE_DECADES = (1e4, 1e9)     # .noise from 10 kHz to 1 GHz, one point a decade; 1 GHz gives the white level
+CAPACITANCE_FREQUENCY = 1e9
+
+
+def periodic(phases, values, at):
+    """Linear interpolation of a function of phase with period 1."""
+    order = np.argsort(phases)
+    phases, values = np.asarray(phases)[order], np.asarray(values)[order]
+    return np.interp(np.asarray(at) % 1.0, np.concatenate((phases - 1, phases, phases + 1)),
+                     np.concatenate((values, values, values)))
+
+
+def node_weights(isf, phase):
+    """ISF of every ring node at one phase of clk_out, from the kicked node's ISF and the node delays."""
+    return periodic(isf["phases"], isf["sensitivity"], phase - isf["delays"])
+
+
+# The held ring's own nodes, in the osc cell's names, by their index in RING_NODES. A tail node passes
+# part of its current on to its stage's output, so a device there takes that output's sign.
+CELL_RING_NODES = {"outp": 0, "outn": 1, "a1": 2, "b1": 3, "a2": 4, "b2": 5}
+CELL_TAIL_NODES = {"esp": 2, "esn": 3}
+CELL_RAILS = ("vdd", "vss")
+PROBE_NODE = "xosc.vload"
+PROBE_FREQUENCY = 1e4
+GENERATORS = (".1overf", ".id", ".igb", ".igd", ".igs", ".rbdb", ".rbpb", ".rbpd", ".rbps", ".rbsb", ".rd", ".rg",
+              ".rs", "_1overf", "_thermal")
+# The device totals must carry the whole output noise, or a generator has gone unread
+DEVICE_SUM_TOLERANCE = 0.1
+
+
+def ring_noise_deck(corner, band, fine, isf, path, table, stem):
+    """Ring at the codes with en high and every ring node held at its value at each phase point. The output
+    is the ISF-weighted sum of the currents into the holding sources, so the noise of one device seen at
+    several nodes adds with its sign. Each point writes every device's output noise, and prints the signed
+    output for a current into the ring's load bias, through which every bias device acts. vtap is tied to
+    vcm, so the R and vcm noise stays with the vprop decks."""
+    vdd = corner.vdd
+    lines = [line for line in lb.ring_deck(corner, band, fine)]
+    lines[0] = "* Guelo ring device noise at held phase points"
+    lines = [line.replace("method=trap klu", "method=trap") for line in lines]
+    lines = [f"ven osc_en 0 {vdd}" if line.startswith("ven ") else line for line in lines]
+    samples = isf["cycle"].shape[1]
+    points = np.arange(NOISE_POINTS) / NOISE_POINTS
+    held = isf["cycle"][:, (np.arange(NOISE_POINTS) * samples) // NOISE_POINTS]
+    for index, node in enumerate(RING_NODES):
+        lines.append(f"vhold{index} {node} 0 dc {held[index, 0]:.6f}" + (" ac 1" if index == 0 else ""))
+        lines.append(f"vweight{index} weight{index} 0 dc 0")
+    lines.append("vtie xosc.vtap vcm 0")
+    lines.append(f"iprobe 0 {PROBE_NODE} dc 0 ac 0")
+    lines.append("bsum ysum 0 v = " + " + ".join(f"v(weight{index})*i(vhold{index})"
+                                                  for index in range(len(RING_NODES))))
+    control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=10"]
+    names = []
+    for point, phase in enumerate(points):
+        weights = node_weights(isf, phase)
+        for index in range(len(RING_NODES)):
+            control += [f"alter vhold{index} dc = {held[index, point]:.6f}",
+                        f"alter vweight{index} dc = {weights[index] * 1e-15:.6e}"]
+        control += [f"noise v(ysum) vhold0 dec 1 {NOISE_DECADES[0]:g} {NOISE_DECADES[1]:g} 1",
+                    f"setplot noise{2 * point + 1}", f"wrdata {stem}_{point}.txt all"]
+        # the probe runs with the noise input's AC off, so the output is the probe's alone
+        probe, capacitance = f"probe_{point}", f"capacitance_{point}"
+        control += ["alter @vhold0[acmag] = 0", "alter @iprobe[acmag] = 1",
+                    f"ac lin 1 {PROBE_FREQUENCY:g} {PROBE_FREQUENCY:g}",
+                    f"let {probe} = real(v(ysum))", f"print {probe} {'>' if not names else '>>'} {table}",
+                    "alter @vhold0[acmag] = 1", "alter @iprobe[acmag] = 0",
+                    f"ac lin 1 {CAPACITANCE_FREQUENCY:g} {CAPACITANCE_FREQUENCY:g}",
+                    f"let {capacitance} = -imag(i(vhold0)) / (2 * pi * {CAPACITANCE_FREQUENCY:g})",
+                    f"print {capacitance} >> {table}"]
+        names += [probe, capacitance]
+    lines += control + [".endc", ".end"]
+    Path(path).write_text("\n".join(lines) + "\n")
+    return points, names
+
+
+def read_device_noise(path):
+    """Output noise (V per root Hz) of every device from an ngspice wrdata file of a whole noise1 plot, by
+    device, with the frequencies. The device totals must add in power to the plot's onoise_spectrum."""
+    lines = Path(path).read_text().splitlines()
+    if len(lines) < 3:
+        raise lb.BenchError(f"{path} holds fewer than two frequencies")
+    names = lines[0].split()
+    try:
+        values = np.array([[float(field) for field in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError as error:
+        raise lb.BenchError(f"{path}: {error}") from None
+    if values.ndim != 2 or values.shape[1] != len(names):
+        raise lb.BenchError(f"{path}: rows do not match the {len(names)} names")
+    if "onoise_spectrum" not in names or "frequency" not in names:
+        raise lb.BenchError(f"{path} has no onoise_spectrum or frequency")
+    devices = {name: values[:, column] for column, name in enumerate(names)
+               if name.startswith(("onoise.", "onoise_")) and name != "onoise_spectrum"
+               and not name.endswith(GENERATORS)}
+    total = values[:, names.index("onoise_spectrum")]
+    covered = np.sqrt(sum(value ** 2 for value in devices.values())) if devices else np.zeros_like(total)
+    if not devices or np.any(np.abs(covered ** 2 / total ** 2 - 1) > DEVICE_SUM_TOLERANCE):
+        raise lb.BenchError(f"{path}: the device noise adds to {covered / total} of the output")
+    return values[:, names.index("frequency")], devices
+
+
+def osc_terminals(netlist):
+    """Drain and source of every transistor of the osc cell, keyed by its output noise vector's name."""
+    text = Path(netlist).read_text()
+    match = re.search(r"^\.subckt osc .*?^\.ends", text, re.M | re.S | re.I)
+    if not match:
+        raise lb.BenchError(f"no osc cell in {netlist}")
+    terminals = {}
+    for line in match.group(0).splitlines():
+        fields = line.split()
+        if len(fields) > 5 and fields[0][0] in "xX" and "fet" in fields[5]:
+            terminals[f"onoise.m.xosc.{fields[0].lower()}.m{fields[5].lower()}"] = (fields[1], fields[3])
+    if not terminals:
+        raise lb.BenchError(f"no transistor in the osc cell of {netlist}")
+    return terminals
+
+
+def device_signs(terminals, names, weights, probe):
+    """Sign of each device's share of the weighted output at each phase point, from where its drain-source
+    noise enters: a ring node's weight, a tail's stage output, or for everything else (bias, DAC, mirrors)
+    the signed output for a current into the load bias. weights is points x ring nodes."""
+    weights, probe = np.asarray(weights, dtype=float), np.asarray(probe, dtype=float)
+
+    def transfer(node):
+        if node in CELL_RING_NODES:
+            return weights[:, CELL_RING_NODES[node]]
+        if node in CELL_TAIL_NODES:
+            return 0.5 * weights[:, CELL_TAIL_NODES[node]]
+        if node in CELL_RAILS:
+            return np.zeros(len(probe))
+        return None
+
+    signs = []
+    for name in names:
+        drain, source = terminals.get(name, (None, None))
+        near = [transfer(node) for node in (drain, source)]
+        if any(value is None for value in near):
+            signs.append(np.sign(probe))
+        else:
+            signs.append(np.sign(near[1] - near[0]))
+    return np.array(signs)
+
+
+def ring_noise(corner, band, fine, isf):
+    """Every device's weighted output noise (rad/s per root Hz) at each phase point and offset with its
+    sign, the kicked node's capacitance at each point, and the CPU seconds. The weights carry 1e-15 so the
+    output stays in range."""
+    deck, table, stem = corner.workdir / "noise_ring.sp", corner.workdir / "noise_ring.txt", "noise_ring_devices"
+    points, names = ring_noise_deck(corner, band, fine, isf, deck, table, stem)
+    cpu = lb.run_ngspice(deck, corner.workdir)
+    values = read_table(table, names)
+    frequency, magnitude, devices = None, [], None
+    for point in range(len(points)):
+        at, noise = read_device_noise(corner.workdir / f"{stem}_{point}.txt")
+        if devices is None:
+            frequency, devices = at, sorted(noise)
+        if sorted(noise) != devices or not np.allclose(at, frequency):
+            raise lb.BenchError(f"phase point {point} lists other devices or frequencies")
+        magnitude.append([noise[name] * 1e15 for name in devices])
+    weights = np.array([node_weights(isf, phase) for phase in points])
+    probe = np.array([values[f"probe_{point}"] for point in range(len(points))])
+    signs = device_signs(osc_terminals(corner.netlist), devices, weights, probe)
+    capacitance = np.array([values[f"capacitance_{point}"] for point in range(len(points))])
+    return {"phases": points, "frequency": frequency, "devices": devices,
+            "magnitude": np.transpose(np.array(magnitude), (1, 0, 2)), "sign": signs,
+            "capacitance": capacitance}, cpu
+
+
+# VPROP NOISE: R, VCM AND PUMP
+
+def vprop_deck(corner, band, fine, gain, pump_on, path, table):
+    """Bias, pump and osc (ring stopped) at the lock bias. With the pump off vprop floats on R and C as in
+    tracking between pulses, and the output is vtap against vcm, the VCR's input; with up and dn both held
+    on, vprop is held at vcm and the output is the pump's noise current."""
+    vdd = corner.vdd
+    level = vdd if pump_on else 0
+    lines = noise_head(corner, "* Guelo vprop noise, pump " + ("on" if pump_on else "off"))
+    lines += supplies(corner, ["ibias_lsi"]) + [
+        f"vup up 0 {level}", f"vupb upb 0 {vdd - level}", f"vdn dn 0 {level}", f"vdnb dnb 0 {vdd - level}",
+        f"vgear gear 0 {vdd}", "vforce force 0 0", f"ven en 0 {vdd}", "vstop osc_en 0 0",
+        "xpump up upb dn dnb gear gain0 gain1 gain2 force force en ibias_pump iprop vdda 0 pump",
+        "xosc vprop vcm ibias_osc band0 band1 band2 band3 band4 band5",
+        "+ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 osc_en outp outn vdda 0 osc",
+    ] + code_sources("gain", gain, 3, vdd) + code_sources("band", band, 6, vdd) + code_sources("fine", fine, 10, vdd)
+    if pump_on:
+        lines += ["evprop vhold 0 vcm 0 1", "vsense vhold iprop dc 0 ac 1",
+                  "hpump pumpnoise 0 vsense 1"]
+        output, source = "v(pumpnoise)", "vsense"
+    else:
+        lines += ["vsense iprop vprop 0", "iprobe 0 vprop dc 0 ac 1"]
+        output, source = "v(xosc.vtap, vcm)", "iprobe"
+    count = int(round(math.log10(NOISE_DECADES[1] / NOISE_DECADES[0]))) + 1
+    control = [".control", "set num_threads=1",
+               f"noise {output} {source} dec 1 {NOISE_DECADES[0]:g} {NOISE_DECADES[1]:g}", "setplot noise1"]
+    names = [f"spectrum_{step}" for step in range(count)]
+    for step, name in enumerate(names):
+        control += [f"let {name} = onoise_spectrum[{step}]", f"print {name} {'>' if not step else '>>'} {table}"]
+    if not pump_on:
+        control += [f"ac lin 1 {NOISE_DECADES[0]:g} {NOISE_DECADES[0]:g}",
+                    "let divider = real(v(xosc.vtap) - v(vcm)) / real(v(vprop) - v(vcm))", f"print divider >> {table}"]
+        names.append("divider")
+    lines += control + [".endc", ".end"]
+    Path(path).write_text("\n".join(lines) + "\n")
+    return names, count
+
+
+def vprop_noise(corner, band, fine, gain):
+    """vtap noise against vcm with the pump off (V^2/Hz), the vtap share of vprop, and the pump's noise
+    current with up and dn on (A^2/Hz), at the NOISE_DECADES offsets; with the CPU seconds."""
+    cpu = 0.0
+    results = {}
+    for pump_on in (False, True):
+        stem = "noise_pump_on" if pump_on else "noise_vprop"
+        deck, table = corner.workdir / f"{stem}.sp", corner.workdir / f"{stem}.txt"
+        names, count = vprop_deck(corner, band, fine, gain, pump_on, deck, table)
+        cpu += lb.run_ngspice(deck, corner.workdir)
+        results[pump_on] = read_table(table, names)
+    spectrum = np.array([results[False][f"spectrum_{step}"] for step in range(count)])
+    pump = np.array([results[True][f"spectrum_{step}"] for step in range(count)])
+    divider = results[False]["divider"]
+    if not 0.05 < divider <= 1.0:
+        raise ValueError(f"vtap moves {divider:.3g} times vprop")
+    return {"frequency": NOISE_DECADES[0] * 10.0 ** np.arange(count), "vtap_psd": spectrum ** 2,
+            "divider": divider, "pump_on_psd": pump ** 2, "temperature": corner.temp}, cpu
+
+
+def noise_sources(corner, calibration):
+    """ISF, ring device noise and vprop noise at the calibration's codes and gain; with the CPU seconds."""
+    codes, osc = calibration.codes, calibration.oscillator
+    isf, cpu = ring_isf(corner, codes.band, codes.fine, osc.f0)
+    ring, seconds = ring_noise(corner, codes.band, codes.fine, isf)
+    cpu += seconds
+    vprop, seconds = vprop_noise(corner, codes.band, codes.fine, codes.gain)
+    cpu += seconds
+    return isf, ring, vprop, cpu
+
+
+def isf_normalised(isf, ring):
+    """The kicked node's ISF as a share of its charge swing, C_node (mean over the held points) times the
+    node's swing over the cycle."""
+    swing = float(np.ptp(isf["cycle"][0]))
+    charge = float(np.mean(ring["capacitance"])) * swing
+    if not charge > 0:
+        raise ValueError(f"the kicked node's charge swing is {charge:.3g} C")
+    return isf["sensitivity"] * charge, charge
+
+
+# WHITE-NOISE CHECK OF THE ISF
+
+CHECK_AMPLITUDE = 2e-6     # A rms of the injected white current
+CHECK_INTERVAL = 10e-12    # s between its samples
+CHECK_RUN = 220e-9
+CHECK_FROM = 20e-9         # edges before this are left out
+
+
+def predicted_period_jitter(isf, density):
+    """Period jitter (s rms) that a white current of one-sided density (A^2/Hz) into the kicked node adds,
+    from the ISF: the phase diffuses by mean(sensitivity^2) density / 2 per second."""
+    if not density > 0:
+        raise ValueError(f"the injected density {density} is not positive")
+    sensitivity = np.asarray(isf["sensitivity"], dtype=float)
+    period = 1 / isf["f_ring"]
+    return math.sqrt(np.mean(sensitivity ** 2) * density / 2 * period) / (2 * math.pi * isf["f_ring"])
+
+
+def added_period_jitter(quiet, noisy, t_from):
+    """RMS of the period difference between two edge trains of one ring (s), from t_from on; the quiet run's
+    own numerical jitter drops out with it."""
+    quiet, noisy = measure._increasing("quiet edges", quiet, 8), measure._increasing("noisy edges", noisy, 8)
+    quiet, noisy = quiet[quiet > t_from], noisy[noisy > t_from]
+    count = min(quiet.size, noisy.size) - 1
+    if count < 20 or abs(noisy[0] - quiet[0]) > 0.25 * (quiet[1] - quiet[0]):
+        raise ValueError("the two runs do not give matching edges")
+    return float(np.std(np.diff(noisy[:count + 1]) - np.diff(quiet[:count + 1])))
+
+
+def white_noise_check(corner, band, fine, isf):
+    """Added period jitter of clk_out with a trnoise current into the kicked node against the ISF's
+    prediction, from two ring runs alike but for that source; and the CPU seconds. trnoise cannot be seeded,
+    so this is a check run outside CI."""
+    density = 2 * CHECK_AMPLITUDE ** 2 * CHECK_INTERVAL
+    cpu, edges = 0.0, {}
+    for name, source in (("check_quiet", None),
+                         ("check_noisy", f"inoise 0 {KICK_NODE} dc 0 trnoise({CHECK_AMPLITUDE:g} "
+                                         f"{CHECK_INTERVAL:g} 0 0)")):
+        deck, wave = corner.workdir / f"{name}.sp", corner.workdir / f"{name}.dat"
+        lines = lb.ring_deck(corner, band, fine)
+        lines[0] = "* Guelo ring with and without a white current into one node"
+        if source:
+            lines.append(source)
+        lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=15",
+                  "save v(clk_out)", f"tran 1p {CHECK_RUN:.6e} 0 {ISF_STEP:.3g}", f"wrdata {wave} v(clk_out)",
+                  ".endc", ".end"]
+        deck.write_text("\n".join(lines) + "\n")
+        cpu += lb.run_ngspice(deck, corner.workdir)
+        data = measure.read_wrdata(wave)
+        edges[name] = measure.crossings(data["time"], data["v(clk_out)"], corner.vdd / 2, "rise")
+    measured = added_period_jitter(edges["check_quiet"], edges["check_noisy"], CHECK_FROM)
+    return {"density": density, "measured": measured, "predicted": predicted_period_jitter(isf, density)}, cpu

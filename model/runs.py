@@ -1,6 +1,7 @@
 import numpy as np
 
 from guelo import measure
+from model import noise as noise_model
 from model.integral import Accumulator
 from model.plant import Plant
 
@@ -11,6 +12,11 @@ RELOCK_LIMIT = 200e-12
 RELOCK_CYCLES = 5000
 WAKE_EDGES = 2            # ref edges from the wake to the first PFD pair
 SETTLED_CYCLES = 1000
+NOISE_SEED = 7
+
+
+class TrackingMiss(ValueError):
+    """A tracking run that gave too few phase errors to give a sigma."""
 
 
 def on_target(params, n, seed=1):
@@ -63,17 +69,44 @@ def settled_fine(params, n, band, fine, gain, cycles=SETTLED_CYCLES):
     return int(round(float(np.mean(fines[cycles // 2:]))))
 
 
-def tracking_sigma(params, n):
-    """Phase-error rms of the noiseless loop in tracking at its own codes, after it has settled."""
+def tracking_sigma(params, n, timing=None, seed=NOISE_SEED):
+    """Phase-error rms of the loop in tracking at its own codes; the loop must stay in tracking."""
+    sigma, outside = tracking_run(params, n, timing, seed)
+    if outside:
+        raise ValueError(f"the loop at N = {n} did not stay in tracking")
+    return sigma
+
+
+def tracking_run(params, n, timing=None, seed=NOISE_SEED):
+    """Phase-error rms of the loop in tracking at its own codes, after it has settled, and the cycles it spent
+    out of tracking in the record.
+
+    With timing = (offsets, ring, reference), one-sided timing spectra (s^2/Hz) of the free-running ring and of
+    the reference, the ring's edges are moved by the change of a seeded ring deviation each reference cycle,
+    and each ref edge by the reference deviation. Without it the loop is noiseless."""
     plant = on_target(params, n)
     plant.lock(gear=1)
-    recorder = Recorder(plant, Accumulator(plant.fine))
-    recorder.accumulator.gear_sync = [1, 1]
-    recorder.run(TRACK_SETTLE + TRACK_RECORD)
-    errors = np.array([e for e in recorder.errors[TRACK_SETTLE:] if e is not None])
-    if errors.size < TRACK_RECORD // 2 or min(recorder.gears[TRACK_SETTLE:]) != 1:
-        raise ValueError(f"the loop at N = {n} did not stay in tracking")
-    return float(np.std(errors))
+    accumulator = Accumulator(plant.fine)
+    accumulator.gear_sync = [1, 1]
+    cycles = TRACK_SETTLE + TRACK_RECORD
+    ring = reference = np.zeros(cycles + 1)
+    if timing is not None:
+        frequency, ring_psd, reference_psd = timing
+        random = np.random.default_rng(seed)
+        ring = noise_model.timing_series(frequency, ring_psd, params.f_ref, cycles, random)
+        reference = noise_model.timing_series(frequency, reference_psd, params.f_ref, cycles, random)
+    errors, gears = [], []
+    for k in range(cycles):
+        # a ring that lags by dt needs dt x f more cycles to the next fdiv edge
+        plant.remaining += (ring[k + 1] - ring[k]) * plant.ring_frequency()
+        period = plant.cycle(stretch=reference[k + 1] - reference[k])
+        plant.fine = accumulator.step(period)
+        errors.append(period.phase_error)
+        gears.append(period.gear)
+    recorded = np.array([e for e in errors[TRACK_SETTLE:] if e is not None])
+    if recorded.size < TRACK_RECORD // 2:
+        raise TrackingMiss(f"the loop at N = {n} gave {recorded.size} phase errors in {TRACK_RECORD} cycles")
+    return float(np.sqrt(np.mean(recorded ** 2) - np.mean(recorded) ** 2)), TRACK_RECORD - sum(gears[TRACK_SETTLE:])
 
 
 def gear_slips(params, n, first_error=1e-9):

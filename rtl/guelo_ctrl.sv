@@ -61,6 +61,7 @@ module guelo_ctrl (
   localparam logic [9:0] LOCK_TIMEOUT   = 10'd512;
   localparam logic [9:0] FAST_WINDOW    = 10'd48;   // cycles of fast integral after a wake or a drift search
   localparam logic [7:0] RUN_DRIFT      = 8'd32;    // decisions of one sign that start the drift search
+  localparam logic [7:0] RUN_SLEW       = 8'd64;    // decisions of one sign in lock that start the slew assist
   localparam logic [7:0] RUN_LOST       = 8'd255;   // decisions of one sign that end lock
   localparam logic [6:0] UNLOCK_CYCLES  = 7'd64;
   localparam logic [9:0] LOCK_SPAN      = 10'd2;    // largest max - min of fine inside the lock window
@@ -222,11 +223,12 @@ module guelo_ctrl (
   logic [ACC_BITS-1:0] acc_loop;
   logic                at_end;
   logic                fast_step;
+  logic                slew_assist;
 
   assign fine = acc[ACC_BITS-1:FRAC];
 
   assign ki_track = 10'd1 << ki_track_shift;
-  assign ki_step = fast_step ? {3'd0, ki_track, 3'd0} : {6'd0, gear_sync ? ki_track : ki_track << 1};
+  assign ki_step = (fast_step || slew_assist) ? {3'd0, ki_track, 3'd0} : {6'd0, gear_sync ? ki_track : ki_track << 1};
   assign acc_up = {1'b0, acc} + ki_step;
   assign acc_down = {1'b0, acc} - ki_step;
   assign acc_next = late ? (acc_up[ACC_BITS] ? ACC_MAX : acc_up[ACC_BITS-1:0])
@@ -369,12 +371,20 @@ module guelo_ctrl (
   assign fast_step = fast_armed && unlocked_cycles < FAST_WINDOW;
   assign drift_seen = drift_watch && fast_step && in_loop && run_cycles >= RUN_DRIFT;
 
-  // One sign for RUN_LOST cycles moves the integral 8 codes in tracking, twice what the lock rule
-  // allows in its window. It catches a ring step too small to send the LSI back to acquisition,
-  // while a ring that drifts at 1/40 code a cycle still gives runs of about 130. A band handover
+  // One sign for RUN_LOST cycles catches a ring step too small to send the LSI back to acquisition,
+  // while the drifts that the slew assist follows give runs of up to about 170. A band handover
   // is exempt until the sign first changes, because the nominal band step leaves 10 to 20 codes
   // for the integral to walk.
   assign run_lost = locked && !handover_walk && run_cycles >= RUN_LOST;
+
+  // SLEW ASSIST
+  // A supply ramp moves the ring by up to 0.12 fine code a cycle, four times the tracking Ki, so the
+  // integral lags while the proportional path holds the phase on one side. After RUN_SLEW decisions
+  // of one sign in lock the integral steps eight times the tracking Ki until the sign changes. A
+  // steady lock gives runs of up to 40, because at 1/32 the integral takes 32 cycles to walk the
+  // fraction of one code before the DAC moves. Against RUN_LOST the assist follows up to about 0.19
+  // code a cycle, (8 (255 - 64) + 64) / 255 tracking Ki.
+  assign slew_assist = locked && late == late_last && run_cycles >= RUN_SLEW;
 
   // SEQUENCER
   logic awake;

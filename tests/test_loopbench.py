@@ -1,4 +1,5 @@
 import re
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -173,19 +174,32 @@ def test_failed_run_logs_fail(log):
     assert lb.log_failures(log)
 
 
-def open_run(lag, stop=67e-9):
-    """The bench's reference edges (burst, then every 20 ns) and divider edges from the first compare edge
-    at 58 ns with a lag."""
+CORNER = SimpleNamespace(vdd=1.8)
+
+
+def open_run(lag, stop=67e-9, ring_hz=999.5e6):
+    """The bench's reference edges (burst, then every 20 ns), divider edges from the first compare edge
+    at 58 ns with a lag, and a ring running from RUNNING_AT."""
     t = np.arange(0, stop, 10e-12)
     ref = lb.reference_edges(stop, lb.EARLY_EDGE, lb.START_BURST)
-    return 1.0, {"t": t, "data": {"time": t}, "ref": ref, "fdiv": ref[ref > lb.RESTART_EDGE + 1e-9] + lag}
+    ring = np.where(t > lb.RUNNING_AT, 0.9 + 0.9 * np.sin(2 * np.pi * ring_hz * (t - lb.RUNNING_AT)), 0.0)
+    return 1.0, {"t": t, "data": {"time": t, "v(clk_out)": ring}, "ref": ref,
+                 "fdiv": ref[ref > lb.RESTART_EDGE + 1e-9] + lag}
 
 
 @pytest.mark.parametrize("lag", [300e-12, -700e-12, 1.6e-9])
 def test_first_divider_error_reads_the_first_edge_after_the_restart(monkeypatch, lag):
     monkeypatch.setattr(lb, "loop_run", lambda *args, **kwargs: open_run(lag))
-    first, cpu = lb.first_divider_error(None, lb.Codes(band=20, fine=500))
-    assert first == pytest.approx(lag)
+    opened, cpu = lb.first_divider_error(CORNER, lb.Codes(band=20, fine=500))
+    assert opened.error == pytest.approx(lag)
+    assert opened.edge == pytest.approx(lb.FIRST_COMPARE + lag, abs=1e-12)
+
+
+@pytest.mark.parametrize("ring_hz", [999.5e6, 1000.6e6])
+def test_first_divider_error_reads_the_ring_frequency(monkeypatch, ring_hz):
+    monkeypatch.setattr(lb, "loop_run", lambda *args, **kwargs: open_run(0.0, ring_hz=ring_hz))
+    opened, cpu = lb.first_divider_error(CORNER, lb.Codes(band=20, fine=500))
+    assert opened.frequency == pytest.approx(ring_hz, abs=10e3)
 
 
 def test_first_divider_error_ignores_edges_before_the_restart(monkeypatch):
@@ -194,13 +208,19 @@ def test_first_divider_error_ignores_edges_before_the_restart(monkeypatch):
         data["fdiv"] = np.concatenate(([lb.RESTART_EDGE - 3e-9], data["fdiv"]))
         return cpu, data
     monkeypatch.setattr(lb, "loop_run", run)
-    assert lb.first_divider_error(None, lb.Codes(band=20, fine=500))[0] == pytest.approx(250e-12)
+    assert lb.first_divider_error(CORNER, lb.Codes(band=20, fine=500))[0].error == pytest.approx(250e-12)
 
 
 def test_first_divider_error_without_an_edge_fails(monkeypatch):
     monkeypatch.setattr(lb, "loop_run", lambda *args, **kwargs: open_run(0.0, stop=lb.FIRST_COMPARE - 5e-9))
     with pytest.raises(lb.BenchError):
-        lb.first_divider_error(None, lb.Codes(band=20, fine=500))
+        lb.first_divider_error(CORNER, lb.Codes(band=20, fine=500))
+
+
+def test_first_divider_error_without_a_running_ring_fails(monkeypatch):
+    monkeypatch.setattr(lb, "loop_run", lambda *args, **kwargs: open_run(0.0, ring_hz=0.0))
+    with pytest.raises(lb.BenchError):
+        lb.first_divider_error(CORNER, lb.Codes(band=20, fine=500))
 
 
 @pytest.mark.parametrize("target", [600e6, 1.0e9])

@@ -135,6 +135,8 @@ make test     # the project's tests, then signoff run on every configuration in 
 
 CI runs `bash .ci/run`, which checks the tools, calls `make test` and prints signoff/pending.
 
+Two longer checks stay outside CI and record their results in the notes: `make crossings` runs each block's shortest bench at the crossings of supply, temperature and passives (doc/crossings.md), and `make noise-check` checks the ring's impulse sensitivity against a white current of known density, whose trnoise source cannot be seeded (doc/notes/model.md).
+
 ## Layout of the repository
 
 | Folder | Contents |
@@ -142,9 +144,10 @@ CI runs `bash .ci/run`, which checks the tools, calls `make test` and prints sig
 | cells/ | xschem leaf cells; osc and lsi are edited by hand, the others still by their generators in cells/gen/ |
 | netlist/ | guelo_analog, the SPICE level that wires the eight cells |
 | rtl/, tb/ | guelo_ctrl in SystemVerilog and its d_cosim wrapper |
-| mk/ | the Verilator build for d_cosim |
+| mk/ | the Verilator build for d_cosim, the crossings and the noise check |
 | benches/ | ngspice decks of the osc, pump, maxrate and lsi benches, the settling-run top with the behavioural oscillator and divider, development decks in benches/dev/ |
 | guelo/ | wake and loop benches, the fit of the settling run's oscillator, measurement code, plots |
+| model/ | the sampled loop model: plant, integral path, z-domain figures, block benches at the corner and the noise estimate |
 | signoff/ | locked limits, configuration, pending list |
 | doc/ | design review, design notes, plots |
 | tests/ | tests of the measurement code, the bench harness and the schematic generators |

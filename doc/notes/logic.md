@@ -16,7 +16,7 @@ The sequencer steps through sleep, band search, gain trim, fine preset and the c
 | loop | 5 | closed | integral path, lock detect, band handover |
 | fail | 6 | open | ring on the nearest band, lock never asserted |
 
-Yosys (`read_slang`, `synth -top guelo_ctrl`) maps the core to 3341 generic cells with 314 flops and no latch, and `verilator --lint-only -Wall` is clean.
+Yosys (`read_slang`, `synth -top guelo_ctrl`) maps the core to 3342 generic cells with 314 flops and no latch, and `verilator --lint-only -Wall` is clean.
 
 ## Registers
 
@@ -72,7 +72,8 @@ The first step waits for k+3 because `late` sampled at k+2 is the BBPD decision 
 
 - **Integral.** On every rising edge in the loop state the accumulator (ten integer and five fractional bits) adds Ki when `late` = 1 and subtracts it when `late` = 0, saturating at both ends. Codes are loaded with the fraction at one half. The gear enters through a two-flop synchroniser.
 - **Fast window.** For the first 48 loop cycles after a wake on held codes, and again after a drift search, the step is eight times the tracking Ki (a quarter code at reset) in either gear. A held code 3 codes off is then taken out in about 16 cycles, where without it the BBPD kept one sign for 76 to 172 cycles, and most of the codes that a drift search leaves are taken out before the lock window starts.
-- **Lock.** `locked` rises when the synchronised gear has been tracking for the lock window with the fine code inside a span of 3 codes (max minus min at most 2) and between 1 and 1022. A window that breaks the span restarts at the present code, which can only delay lock compared with a true sliding window. Lock is lost after more than 64 consecutive cycles in acquisition, after 255 BBPD decisions of one sign, on a fine code of 0 or 1023 (which also sets fine_limit), on search_fail, and outside the loop state. A run of 255 moves the integral 8 codes in tracking, twice what the lock rule allows in its window, so it catches a ring step too small to send the LSI back to acquisition. The run after a band handover does not count until the sign first changes, because the nominal band step leaves 10 to 20 codes for the integral to walk.
+- **Lock.** `locked` rises when the synchronised gear has been tracking for the lock window with the fine code inside a span of 3 codes (max minus min at most 2) and between 1 and 1022. A window that breaks the span restarts at the present code, which can only delay lock compared with a true sliding window. Lock is lost after more than 64 consecutive cycles in acquisition, after 255 BBPD decisions of one sign, on a fine code of 0 or 1023 (which also sets fine_limit), on search_fail, and outside the loop state. The run rule catches a ring step too small to send the LSI back to acquisition, and a drift faster than the slew assist can follow. The run after a band handover does not count until the sign first changes, because the nominal band step leaves 10 to 20 codes for the integral to walk.
+- **Slew assist.** While locked, a run of 64 BBPD decisions of one sign switches the integral step to eight times the tracking Ki (a quarter code at reset), the same step as the fast window, until the sign first changes. The decision that changes the sign already gets the normal step. A supply ramp of 0.5% in 20 us moves the ring by 0.07 fine code a cycle at N = 12 and 0.12 at N = 20, two to four times the tracking Ki, so without help the integral falls behind, the proportional path holds the phase on one side and the run rule drops lock. The run length that starts the assist is set by the steady loop. Because the DAC sees only the integer code, the integral at 1/32 takes up to 32 cycles to walk the fraction of one code before the ring moves, and a noiseless steady lock at ff gave runs of up to 40 (18 at ss, 26 at tt, 16 target positions at N = 12, 16 and 20). A run of 64 therefore never starts the assist without drift. Over a 255-cycle run the integral then moves (64 + 8 x 191) / 32 = 50 codes, so the assist follows a drift up to about 0.19 code a cycle with lock held, and a faster drift still ends lock through the run rule. In plant runs at tt and ff a drift of 0.15 code a cycle kept lock with runs of 156 to 170 (208 across a band handover) and a phase error under 75 ps, and 0.20 code a cycle lost it after 249 to 261 cycles.
 - **Band handover.** Unless CODES.override is set, a fine code that would fall under 64 or rise over 959 steps the band that way and moves the fine code back by 512 codes on the same edge. 512 is the nominal band step. The typical ring steps by 502 codes near band 20, so the handover leaves a 10-code error for the integral to take up.
 - **Drift search.** With the calibrated flag set, FINE.override clear and no search_fail, the drift search starts when the BBPD gives 32 decisions of one sign inside the fast window after a wake. 32 fast steps move the fine code 8 codes, so such a run means a held code more than about 8 codes off. Wakes with the held code exact or 3 codes off never gave one in our runs at the three corners. The search also starts when lock is lost, and when 512 cycles pass in the loop state without lock. It holds the LSI in acquisition and runs a binary search from the BBPD sign over the held fine code -256 to +255. A run decides the top bit from its own sign, so the first trial is the held code 128 codes that way, and 8 bits remain. Otherwise the held code itself is the first trial of 9 bits.
 - **Bit time.** A trial is held before its decision for a time set by the size of the step that led to it: 12 cycles after a 256-code step, then 10, 8, 6 and 4 for steps of 128, 64, 32 and 16 codes, and 2 for 8 codes or less. The phase error left from a step decays by about 0.7 a cycle in acquisition, so a decision is in doubt only within about 6 codes of the answer at every step. A search started by a run takes 36 cycles and any other 48.
@@ -107,6 +108,7 @@ After that, a change of enable, standby or n_in is written on the first edge tha
 | stopped_divider | 1 | divider stopped in the search: search_fail and the fail state, no lock for 300 cycles |
 | no_band | 2 | ring 20% fast at N = 12 (band 0 applied) and 46% slow at N = 20 (band 63 applied): search_fail, no lock |
 | drift_ramp | 1 | cold start with the target 15/16 of a band step above the searched band (fine near 727), then the ring slowing by 1/40 fine code per cycle: one handover up, no fine_limit, lock held through it |
+| supply_ramp | 2 | from lock, the ring moving 0.5% in 20 us and then held for 20 us (N = 20 slowing, N = 12 speeding up): no drop of lock, no fine_limit, no state but the loop, phase error under 200 ps throughout |
 | wake_drift | 3 | at N = 20, after a cold start and standby, a wake with the ring 0.8% fast (first error left to the plant) and wakes with +1% and a first error of +1 ns and -1% and -1 ns: no cold search, a drift search, lock within 20 us (40 us at 0.8%), and at 1% a phase error under 200 ps for good within 2 us of the wake |
 | wake_good | 4 | the same wakes without drift, first error +-1 ns and the held fine code written 3 codes high or low in standby: no drift search, under 200 ps within 2 us, lock within 20 us |
 | same_n | 1 | a CTRL write with the same n leaves lock alone; standby and wake keep the flag and lock within 10 us with no search |
@@ -115,17 +117,17 @@ After that, a change of enable, standby or n_in is written on the first edge tha
 
 The trim sweep runs in its own simulation with numpy in place of the plant. Each lane runs a cold start at N = 16 up to the fine preset against the plant's static curve at the forced pump level. The pump unit is scaled so that G Ip R = 0.175 falls at an ideal code swept in sixteenths from 2.5 to 7.4375, and the first divider edge after each release comes N + 1 + k N / 8 ring cycles later (k = 0 to 7), which moves every count window across the divider period in eighths. The landing error is (code + 4) / (ideal + 4) - 1.
 
-The first error of a wake is set in the plant, not left to its start-up. In the first divider period after the release, while the PFD is still held, the harness moves the divider so that the first PFD pair is the given error apart, as `Plant.lock` does, and takes the BBPD decision of that edge again. The relock time runs from the wake edge to the reference edge that opens the first period of the last run of PFD pairs under 200 ps, a period without a pair counting as outside. `guelo.logicbench.run_relocks` runs such wakes for the model bench, one lane for each N, each lane a cold start and then every wake in turn from standby on the codes that it held, written back through CODES and FINE before each. A short test runs 12 such wakes at N = 12 and 20 at each corner's figures: 1% drift must relock within 2 us through the drift search, and a held code 3 codes off must relock without it.
+The first error of a wake is set in the plant, not left to its start-up. In the first divider period after the release, while the PFD is still held, the harness moves the divider so that the first PFD pair is the given error apart, as `Plant.lock` does, and takes the BBPD decision of that edge again. The relock time runs from the wake edge to the reference edge that opens the first period of the last run of PFD pairs under 200 ps, a period without a pair counting as outside. `guelo.logicbench.run_relocks` runs such wakes for the model bench, one lane for each N, each lane a cold start and then every wake in turn from standby on the codes that it held, written back through CODES and FINE before each. A short test runs 12 such wakes at N = 12 and 20 at each corner's figures: 1% drift must relock within 2 us through the drift search, and a held code 3 codes off must relock without it. Another runs, at each corner's figures, a steady lock of 4000 cycles at N = 12 and 20 on three targets each, whose longest run of one BBPD sign in lock must stay under the 64 that starts the slew assist, the four supply ramps and two ramps of 0.15 code a cycle, which must keep lock, and a ramp of 0.3 code a cycle, which must lose it.
 
 The reset test runs the bare core in Icarus. It reads every output bit, and `reg_rdata` at all eight addresses, with reset asserted and no clock, after three clocks in reset and four clocks after the release (489 bits), and counts each X or Z bit in reset_unknowns.
 
 ## Results
 
-From `signoff sim signoff/guelo.toml logic --out build/h_logic2_run` (typical figures, noiseless plant):
+From `signoff sim signoff/guelo.toml logic --out build/h_slew_logic` (typical figures, noiseless plant):
 
 | Figure | Value |
 |---|---|
-| failures | 0 of 25 cases |
+| failures | 0 of 26 cases |
 | reset_unknowns | 0 |
 | trim_error_pct | 9.43 (code 2 at an ideal code of 2.625) |
 | cold start, N = 12 | 37.38 us (band 3, fine 344, gain 5) |
@@ -134,11 +136,13 @@ From `signoff sim signoff/guelo.toml logic --out build/h_logic2_run` (typical fi
 | band sweeps | 37.30 to 40.62 us, the longer ones with the band move at the 768-code step |
 | trim with the LSI in acquisition | code 5, +4.2% |
 | drift ramp | handover 220.9 us into the run, lock held |
+| supply ramp, N = 20 slowing | lock held, fine 502 to 623, phase error up to 30 ps, longest run 122 |
+| supply ramp, N = 12 speeding up | lock held, fine 444 to 516, phase error up to 22 ps, longest run 89 |
 | wake with 0.8% drift | under 200 ps 0.80 us after the wake, lock at 4.48 us |
 | wake with +-1% drift, +-1 ns | under 200 ps after 0.98 us, lock at 4.5 us |
 | wake without drift, +-1 ns, fine 3 codes off | no drift search, under 200 ps after 0.12 to 0.14 us, lock at 3.14 to 3.62 us |
 | loss of lock at 1% | lost after 5.14 us, relocked 3.74 us later |
-| cpu_s | 227.8 |
+| cpu_s | 238.4 |
 
 The trim keeps the lower code past the half-way points, because the plant's VCR curve has a cubic term that makes (up - down) / (up + down) read above the small-signal gain. The run before the typical figures were refitted read 8.57% (code 2 at an ideal code of 2.5625). The RTL from before the drift search changes gives the same 9.43% on the refitted figures, so the change comes from the fit.
 
@@ -158,6 +162,21 @@ The logic fault `tests/faults/logic_bbpd_sign.patch` reads the BBPD sign the wro
 
 Every drifted wake ran the drift search and none of the 54 wakes without drift did. At every corner the search starts 34 to 39 cycles after the wake (the later when the first error and the drift pull opposite ways) and ends 36 cycles later. Lock follows 4.3 to 7.3 us after the wake. The longest are at ss at N = 20, where the BBPD offset of 31 ps puts the code that the search finds in acquisition about 8 codes from where the loop settles in tracking. The model bench at tt (`build/h_logic2_model_tt`) printed relock_us = 1.14 and took 322 CPU s in all. Its 30 relock wakes took 12 CPU s when run alone.
 
+### Drift ramps
+
+`run_ramps` with the model bench's ramp cases, on the plant at the typical figures and at the ss and ff figures kept in tests/cases, each lane from lock after its own cold start. The temperature ramps move the ring by 260 fine codes at 1/40 code a cycle and hold it for 16 us. The supply ramps move it by 0.5% in 20 us and hold it for 20 us. Every case ended locked, no case set fine_limit, and each temperature ramp made exactly one band handover, both before and after the slew assist.
+
+| Ramp | Corner | Lock losses, without assist | Lock losses, with assist | Fine codes, with assist | Peak phase error, without / with assist | Longest run, with assist |
+|---|---|---|---|---|---|---|
+| temperature, N = 20, fine up | tt / ss / ff | 0 / 0 / 0 | 0 / 0 / 0 | 448 to 959 at each | 80 / 121 / 67 ps, 81 / 116 / 51 ps | 151 / 161 / 152 |
+| temperature, N = 20, fine down | tt / ss / ff | 0 / 0 / 0 | 0 / 0 / 0 | 64 to 575, 580, 586 | 20 / 49 / 35 ps, 15 / 53 / 40 ps | 96 / 77 / 100 |
+| supply, N = 20, fine up | tt / ss / ff | 1 / 1 / 1 | 0 / 0 / 0 | 502 to 623, 492 to 608, 504 to 623 | 260 / 316 / 327 ps, 30 / 55 / 22 ps | 122 / 115 / 124 |
+| supply, N = 20, fine down | tt / ss / ff | 1 / 1 / 1 | 0 / 0 / 0 | 383 to 503, 378 to 493, 387 to 504 | 311 / 249 / 330 ps, 24 / 35 / 34 ps | 121 / 114 / 125 |
+| supply, N = 12, fine up | tt / ss / ff | 1 / 1 / 1 | 0 / 0 / 0 | 516 to 589, 509 to 578, 525 to 597 | 492 / 464 / 494 ps, 27 / 51 / 21 ps | 89 / 86 / 91 |
+| supply, N = 12, fine down | tt / ss / ff | 1 / 1 / 1 | 0 / 0 / 0 | 444 to 516, 442 to 510, 454 to 526 | 483 / 491 / 464 ps, 22 / 37 / 31 ps | 89 / 86 / 92 |
+
+Without the assist every supply ramp dropped lock 4.8 to 5.4 us into the ramp, started a drift search and was locked again 18.7 to 28.6 us after the drop. The longest runs of the temperature ramps with the assist include the walk after the handover, which the run rule exempts. The ramps took 33 to 36 CPU s a corner, and the relock wakes and cold starts of the model bench at tt gave the same figures with and without the assist.
+
 ## Failures met
 
 - **Band sweep misses at 1.5 times the plant's band step.** The first sweep scaled the plant's own band step, which is 534 fine codes near band 3, so its 1.5-times case had 801 codes and 22% overlap, under the specification's 25%. Positions 13/16 at N = 12 and 16 locked at fine 105 and 106. At that step no band can hold the target inside 128 to 895 (907 on one band is 106 on the next), so no search could pass. The sweep now sets the step at the searched band to 512 codes (the nominal step, half the fine range) and 768 codes (the overlap limit), and every position passes.
@@ -171,3 +190,5 @@ Every drifted wake ran the drift search and none of the 54 wakes without drift d
 - **Search result 21 codes off at 4 cycles a bit.** With a fixed 4 cycles a bit the decision after a 128-code step still carried about a third of the old error. At tt, N = 16, +1% the search ended at fine 610 against 631 on the band below, the loop walked the rest at 1/32 code a cycle without lock for 512 cycles, and the timeout search pushed the error over 200 ps again (relock 12.0 us, lock 15.5 us). The bit time now follows the step size, and the same wake is under 200 ps after 0.86 us and locks at 4.5 us on fine 630.
 - **Search ended 14 codes from the tracking code at ss.** At ss, N = 20, +0.5% and +1 ns, the search ended at fine 485 in acquisition, where the 31 ps BBPD offset puts the decision about 8.5 codes below the code that tracking settles at (499). The walk at 1/32 code a cycle took more than 512 cycles, the timeout search ran again, and the wake was not under 200 ps for good until 12.3 us and had no lock within 20 us. The fast window now also follows every drift search, and the case is under 200 ps after 0.80 us and locked at 6.98 us.
 - **Lock held through a 1% ring step.** After the typical figures were refitted, loss_of_lock failed on the RTL from before these changes as well. In the plant with the logic's accumulator, a 1% step at N = 12 leaves 0.93 ns of phase error in tracking, whose NOR duty peaks at 6.36% against the 6.44% trip to acquisition, so the LSI stayed in tracking and lock stayed asserted. Lock is now also lost after a run of one sign. A run of 128 broke drift_ramp, because at 1/40 code a cycle the limit cycle gives runs of 105 to 130 late decisions. With 255, and runs after a band handover exempt until the first sign change, drift_ramp holds lock and the 1% step loses it after 5.14 us.
+- **Lock lost in every supply ramp.** A supply ramp of 0.5% in 20 us moves the ring by 0.07 (N = 12) to 0.12 (N = 20) fine code a cycle against the tracking integral's 1/32. The integral fell behind from the start of the ramp, the proportional path held the phase on one side, and the run of 255 dropped lock 4.8 to 5.4 us in at tt, ss and ff. The drift search relocked each one, and the phase error of those runs peaked at 249 to 494 ps. The slew assist now steps the integral at eight times the tracking Ki after a run of 64 in lock, and every supply ramp holds lock at the three corners with a phase error under 55 ps.
+- **Assist started by the steady limit cycle at 32.** Our first assist started after a run of 32, the same as the drift search. The supply ramps then held lock with runs of 47 to 72, but a noiseless steady lock at ff gave runs of up to 40 (at N = 16 and 20), because the integral walks the whole fraction of a code at 1/32 before the DAC code changes. At 32 the assist would have run in a locked loop without drift, so it now starts at 64.

@@ -69,6 +69,8 @@ The lines that reach the behavioural block leave the logic without a kit buffer,
 - What failed: the fine code was corrected by one open-loop step on the whole top, from the ring frequency 25 to 80 ns after en. At tt the open-loop loop deck read 998.73 MHz at the settling run's fine code 752 and moved it to 782, and the all-transistor run then held -177 ps of static error (window error 195 ps, spur -36.1 dBc). At ff the open-loop whole-top deck read 1000.8 MHz at 295 and moved it to 275, and the run held +226 ps with the integral walking back up (spur -36.8 dBc).
 - Cause: on the whole top the ring frequency still creeps by about 0.1% for more than 100 ns after en, more than on osc, bias and outbuf alone. A short open-loop run right after en therefore misreads the settled ring by 20 to 30 fine codes, while the closed loop runs long enough to see the settled ring. A correction read late enough would need about 300 ns more of whole-top transistor time, which the CPU budget cannot take.
 - Fix: the all-transistor run takes the settling run's fine code as it is. We also tried reading the model's centre frequency from 60 to 100 ns after en on osc, bias and outbuf. That moved the settled fine code from 752 to 761 at tt and from 295 to 271 at ff, and the all-transistor runs then held -40 to -56 ps (tt, bench wake) and +79 ps with a spur of -32.1 dBc (ff, bench loop), so the model keeps the 15 to 40 ns window, which agreed better with the closed loop. A whole-top open-loop run at ff read 1000.00 MHz at fine 271 from 60 ns on, where the closed loop at the same code ran about 0.1% slow, so no open-loop reading we tried predicts the closed loop to a few codes. The residual offset shows as the phase error at the start of the spur window (`window_error_ps`), which the plan wants under 20 ps (pending, `loop_window_error`).
+- Tried again with 19 ps steps, after the time-grid fix below (a development run of bench loop at tt on the rebuilt PFD, outside CI): the open-loop run read 999.606 MHz from 20 to 66 ns at the settling run's fine code 334 and one step along the fitted slope moved it to 343. The all-transistor run then held -87 ps at the start of the spur window, against -40 ps at 330 in the last CI run, and the spur read -42.2 dBc. The closed loop settles well away from the code that puts the whole-top ring on target with vprop at vcm, so the correction is not made.
+- Also seen in that run: the first PFD pair after the release, with up and dn both about 195 ps wide, lifted vprop by 49 mV (about 8 fC), and the phase error went from -3 ps to -132 ps in that cycle. Later pairs carry a dn pulse about 90 ps wider than up at a steady error near -90 ps, so the pump's first event after a long idle delivers charge that its steady events do not. This start-up charge is the other part of the window error.
 
 ### Ring locked to the 20 ps time grid
 - What failed: with the new fit the all-transistor loop run at tt held -98 ps from the second cycle to the step, with vprop flat at vcm (bench loop, tt, 20 ps steps), and the spur read -41.6 dBc.
@@ -85,6 +87,7 @@ The lines that reach the behavioural block leave the logic without a kit buffer,
 - Cause: after the wake the integral walks the fine code from the fitted 622 down to 616, one code every 25 cycles or so, so the span of the last 128 cycles keeps passing 3 codes and the lock window restarts. The proportional path holds the phase where the PFD and pump balance, and the BBPD decides at a slightly different phase at ss, so the integral keeps stepping one way until the frequency offset it builds moves the phase onto the BBPD's threshold. At this rate lock would come near 5.8 us.
 - Fourth attempt (last CI run): the settling run woke at the fine code where the fitted model settles with the measured BBPD offset (684 at ss), but the transistor detectors settled near 687.5, so the integral walked one code every 32 cycles and the lock window kept restarting until the run ended at 4.4 us. The model's detector deck read the BBPD offset at ss as 28 ps with a small-signal pump gain of 1.45, which overstates the shift.
 - Fix still open: the sequencer's fine preset from the BBPD sign would start the loop at its own fine code, and the settling run could then stay short. A settling run long enough for ss alone would take the loop bench past its CPU budget.
+- Fifth attempt, on the rebuilt PFD (development runs of bench loop outside CI, then the CI run): the settling runs of the loop and wake benches now run up to 5.6 us. At ss the fine code walked from the predicted 691 to 688 and lock came 4.47 us after the wake, and at tt from 330 to 333 with lock at 4.45 us. At ff the integral rang slowly instead (fine 400 to 404, back to 401, then 402 to 403 over 4 us), so the run ended unlocked. With the proportional gain now at the trim's target, the noiseless loop's integral is less damped than with the old PFD's 1.23 times excess, as the model's margins at the noiseless sigma showed. The 128-cycle window would close near 5.9 us, and a settling run that long takes the loop bench at ff past its 25-minute budget.
 
 ### Open-loop whole-top deck found a false operating point
 - What was seen: with the default solver the open-loop whole-top deck ran out of its 100 direct Newton iterations, and gmin stepping landed on vcm = 3.0 V and vprop = -2.3 V despite the nodesets, so the ring ran at 216 MHz for the first 100 ns.

@@ -70,6 +70,61 @@ The relock figure at tt is from `build/h_logic2_model_tt`, a later run of the be
 
 The noiseless tracking runs give sigma of 0.6 to 1.5 ps. The lowest margins come from these runs, where the BBPD gain puts the integral zero near the crossover.
 
+## Jitter estimate
+
+ngspice has no periodic noise analysis, so the jitter is an estimate from simulated sensitivities and device noise, made by the model bench at its own corner (model/noise.py, decks in model/blocks.py).
+
+- The ring's impulse sensitivity comes from one transient of bias, osc and outbuf at the calibration's band and fine (trap, 10 ps largest step). Twenty kicks of 2 fC (10 ps pulses into outp, about 4% of the node's charge swing) start 20 ns after en, 3.05 periods apart, so each lands 1/20 of a period later in the cycle. Six of them are repeated at 1 fC exactly 3 periods later, on the same phase. One least-squares fit of the clk_out edges, with a cubic drift and one step per kick, gives each kick's shift. The edge within 1.2 periods after a kick is left out, because a kick moves it only in part.
+- The ring's device noise comes from .noise (without KLU) at 20 phase points of the cycle, with the six ring nodes held at their values at that point and vtap tied to vcm. The output is the sum of the six holding currents, each weighted by its node's ISF (the kicked node's ISF shifted by the node's measured delay). Every device's own output noise is written at every point.
+- Each device's share is taken with its sign over the cycle. A device on a ring node takes that node's ISF sign, a device on a stage-1 tail (esp, esn) that of its stage output, and every other device (bias cell, DAC, mirrors) the sign of the output for a current into the load bias vload, which an .ac at 10 kHz gives at each point. The DC term of each device's signed output carries its noise at each offset, flicker included, as Hajimiri and Lee do. The other harmonics carry its noise at 1 GHz, by Parseval. Devices add in power.
+- vprop: .noise of bias, pump (off) and osc with vprop floating, read at vtap against vcm and referred to vprop by the measured divider. The kit's xhigh_po body is a voltage-dependent resistor, which ngspice turns into a behavioural source without noise, so 4kTR of the fitted R is added by hand. The pump with up and dn held on is read as a current into vprop held at vcm, and enters white in proportion to the duty (reset delay times f_ref) and flicker to its square. Both go through g1 and the prop_tau pole.
+- Assumed, not simulated: a 50 MHz reference floor of -150 dBc/Hz, and the BBPD residual of a sign decision on Gaussian error (1 - 2/pi decisions squared, white to f_ref/2).
+- Each source goes through its own transfer of the tracking loop at N = 20 and the trim's code: 1 - H for the ring and vprop sources, H for the reference, the integral path over 1 + L for the BBPD residual. The jitter is integrated from 10 kHz to 25 MHz at 1.0 GHz. Every .noise density is one-sided in V per root Hz and is squared before use, and L(f) is S_phi/2.
+
+The sigma for the bandwidth and margin rows is the phase-error rms of the plant's own tracking run (500 cycles to settle, 1000 recorded) with the ring, vprop and reference spectra injected per reference cycle as a seeded time series (seed 7). A tracking run that gives too few phase errors prints a note, and that case is judged at the fixed 3 ps alone. The 3 ps case is kept.
+
+### Checks of the method
+
+Two runs outside CI check the two paths that carry the ring's noise, both at tt on band 24, fine 331 with the cells of the bench run below.
+
+- White noise on the kicked node (`blocks.white_noise_check`; `make noise-check` runs it at tt through `guelo.noisecheck`): a trnoise current of 2 uA rms every 10 ps (8e-23 A^2/Hz one-sided) into outp, 220 ns at a 10 ps largest step, against the same deck without it. The added period jitter of clk_out is 0.243 ps rms, and the detrended phase diffusion over 2 to 10 periods reads 0.25 to 0.27 ps per root period. The bench's ISF (rms 1.06e13 rad/C) predicts 0.338 ps, so the ISF reads 1.39 times high (2.9 dB in power), within the factor of 1.5 that we require. An ISF from 4 fC kicks (rms 1.01e13 rad/C) gave a ratio of 0.76. The kicks read each step within 3 periods, while part of a shift decays over the next few periods, so the ISF errs high. The noise also ran the ring 0.054% fast, which the period difference removes. The two runs took 373 CPU seconds.
+- `make noise-check` on the same cells, with trnoise's own unseeded sample, read 0.284 ps measured against 0.338 ps predicted, a ratio of 1.19, with the ISF's linearity at 0.932 (build/noisecheck/run, 440 CPU s with the code search and the ISF run).
+- Load bias (scratch deck build/h_noise2_work/exp/inject.sp): 1 uA DC into xosc.vload moves the ring from 1001.47 to 996.83 MHz, -4.64 MHz. The mean over the 20 held points of the .ac output for that current predicts -5.04 MHz, 8% high.
+
+### Results
+
+Bench model with `signoff sim signoff/guelo.toml model --corner CORNER --out build/h_noise2_CORNER` (schematic cells):
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| jitter_ps (estimate, limit 12) | 95.9 | 89.7 | 96.2 |
+| shares of the jitter power: ring, vprop, pump, reference, BBPD (%) | 99.86, 0.12, 0.01, 0.00, 0.02 | 99.78, 0.19, 0.01, 0.00, 0.02 | 99.89, 0.08, 0.00, 0.00, 0.02 |
+| ring phase noise at 1 MHz, free-running (dBc/Hz) | -68.17 | -68.73 | -68.47 |
+| largest shares of the ring's frequency noise at 1 MHz | xbias.xmn1 39%, xmp1 18%, xmp2 18% | xbias.xmn1 36%, xmp1 16%, xmp2 16% | xbias.xmn1 39%, xmp1 18%, xmp2 18% |
+| ISF rms, mean of the kicked node | 0.577, 0.217 | 0.631, 0.265 | 0.572, 0.194 |
+| isf_linearity (1 fC against 2 fC) | 0.932 | 0.993 | 0.833 (miss) |
+| q_max of the kicked node (fC), fit residual of the edges (ps) | 54.2, 0.013 | 52.0, 0.028 | 55.5, 0.053 |
+| sigma_noise_ps (N = 20, trim's code) | 83.2 | 69.3 | 83.0 |
+| sigma with noise, N = 12 to 20 and both trim ends (ps) | 77.1 to 92.9 | 64.7 to 82.5 | 80.4 to 93.6 |
+| bw_track_mhz at that sigma, at 3 ps | 1.370 to 1.717, 1.708 to 2.168 | 1.403 to 1.762, 1.738 to 2.210 | 1.283 to 1.605, 1.651 to 2.096 |
+| pm_track_deg at that sigma, at 3 ps | 83.6 to 84.8, 59.6 to 73.0 | 83.1 to 84.4, 59.8 to 72.9 | 84.0 to 85.1, 56.6 to 71.6 |
+| bw_acq_mhz at that sigma, at 3 ps | 3.05 to 3.95, 3.38 to 4.38 | 3.14 to 4.10, 3.48 to 4.52 | 2.82 to 3.64, 3.19 to 4.11 |
+| pm_acq_deg at that sigma, at 3 ps | 78.3 to 80.4, 66.5 to 73.1 | 77.4 to 79.7, 66.2 to 72.3 | 79.2 to 81.2, 64.9 to 73.0 |
+| cpu_noise_s, cpu_s | 61.7, 509.0 | 55.5, 504.2 | 67.1, 447.9 |
+
+The white part of the ring alone (the harmonics of every device) gave -98.6 dBc/Hz at 1 MHz in a run of the same tt decks with the 4 fC ISF (build/h_noise2_work/run1), near Hajimiri and Lee's floor for a ring of this power. The rest is flicker noise of the bias cell's beta multiplier, which reaches the ring through ibias_osc, the osc mirrors and vload. In that run the .ac output for a current into vload had the same sign at all 20 points, so the signed DC term of these devices came within 0.1 dB of the bound that drops the sign. doc/phase_noise.png (`guelo.plots.phase_noise`) shows the tt spectra.
+
+### ISF extraction drowned in drift and settling
+- What failed: with 1 fC kicks 2.05 periods apart and 0.9 period left out after each, the repeated kicks at 2 fC read 0.22 of twice the single shift, and the ISF read rms 0.75 and mean 0.32 (build/h_noise_tt). A run with 4 fC kicks repeated at 2 fC (build/h_noise2_work/bench_tt_4fc) then read 0.875.
+- Cause: a 1 fC kick moves clk_out by 0.1 to 4 ps, and the edge after a kick moves only in part. The linearity kicks fell up to 21 periods after their first kick, scheduled on the calibration's period. A 4 fC kick at the ISF's peak moves the edge by 18 ps, beyond the small-signal range.
+- Fix: 2 fC kicks, 3.05 periods apart from 20 ns after en, 1.2 periods left out after each, and each linearity kick exactly 3 periods after its full kick. The fit residual fell from 0.11 to 0.013 ps and linearity reads 0.93 (tt) and 0.99 (ss).
+- Still open at ff: linearity reads 0.833 and the fit residual 0.053 ps. Between 10 and 20 ns after en the ff period still wanders between 998.27 and 998.63 ps without a trend, so the kicks with shifts under 0.3 ps read noise, and the pairs with large shifts read 0.81 and 1.30. A later start would cost CPU that the 67.1 s of cpu_noise_s at ff does not leave under the 75 s budget.
+
+### The bias cell's flicker noise sets the jitter
+- What failed: jitter_ps reads 95.9 ps at tt, 89.7 ps at ss and 96.2 ps at ff against 12 ps, and the ring's phase noise -68 dBc/Hz at 1 MHz against the ring budget's -90 dBc/Hz.
+- Cause: the beta multiplier's flicker noise modulates the ring current (xmn1, xmp1 and xmp2 alone hold 68 to 75% of the ring's frequency noise at 1 MHz at the three corners). The two checks above agree with the estimate within a factor of 1.4, and the device noise is the kit's model. The large sigma with noise (65 to 94 ps) then makes the BBPD gain small, so the loop's low-frequency suppression is left to the proportional path.
+- Fix: not made. The ring's bias must be filtered or taken from a quieter source, with its effect on prop_tau kept in view, which is a change to the bias or osc cell.
+
 ## Drift ramps
 
 After lock, a die that heats or cools, or a supply that moves, drifts the ring against its codes. The fine code follows the drift, and a fine code that would leave 64 to 959 steps the band that way and moves back by 512 codes on the same edge (logic notes, band handover). The model bench checks this at its own corner with the RTL in Icarus against the fitted plant (`guelo.logicbench.run_ramps`). Every ramp is a lane of its own, which cold-starts to lock, moves the plant's drift by the same amount every reference cycle and then holds it.
@@ -132,6 +187,10 @@ Every temperature ramp took exactly one band step its own way and kept lock, wit
 - The detector deck with the oscillator itself loading vprop took over 5 CPU minutes for 370 ns and was stopped. The fitted R and C in its place took 70 s.
 - The LSI deck took 109 s with a 20 ps largest step and 41 s with 50 ps, with tau 0.347 and 0.351 us.
 - The bench now takes 318 CPU s at tt, 317 at ss and 372 at ff, of which 265 to 323 s is ngspice.
+
+### Detector deck's 20 ps step (open)
+- What was seen: on the rebuilt PFD at tt (gain code 5, vprop on 25.1 kohm and 139 fF) the detector deck read the BBPD offset as -1.7 ps and the slope near balance as 1.02 times the held current with its 20 ps largest step. A 5 ps step gave +7.1 ps and 0.98, and a 10 ps step with 12 ns cycles for the inner points (20 ns after an outer point) gave +6.3 ps and 0.99 at about the same CPU as the 20 ps deck. The net charge of the inner points scatters by about 3 ps x Ip at 20 ps and by under 0.4 ps x Ip at 10 ps.
+- Why it stays: the settling runs of the loop and wake benches take 100 ps steps, and their fine code settled 3 codes from the code that the 20 ps deck predicts (330 to 333 at tt, 691 to 688 at ss) and 5 codes from the 10 ps deck's (329 to 334 at tt). The more exact deck would start them further from their own lock point and past their run length, so it waits until the settling run's start no longer hangs on the prediction (pending, `detector_deck_step`).
 
 ### Gear change back to acquisition
 - What failed: a 5 ns reference step left the LSI in tracking, so gear_slips saw only one change.
