@@ -33,6 +33,7 @@ include mk/noisecheck.mk
 wake: venv cells cosim
 	signoff sim signoff/guelo.toml wake --corner tt
 	signoff sim signoff/guelo.toml osc --corner tt --samples 0
+	signoff sim signoff/guelo.toml model --corner tt
 	python -m guelo.plots build/signoff
 
 # TESTS AND SIGN-OFF

@@ -129,7 +129,7 @@ The project needs the tools of this machine kind on the PATH: ngspice 45 with XS
 On a fresh machine two commands do all the set-up:
 
 ```
-make          # main job: builds the cells and the logic, runs the typical wake run and draws the plots in doc/
+make          # main job: builds the cells and the logic, runs the typical wake, osc and model benches and draws the plots in doc/
 make test     # the project's tests, then signoff run on every configuration in signoff/
 ```
 
