@@ -15,6 +15,9 @@ rlsi vddbias ibias_lsi 100k
 ven enr 0 pwl(0 0 0.2n 0 0.3n {vdd})
 ren enr en 1k
 
+* START KICK, set by the band sweep
+ikick outn outp pwl(0 0 1 0)
+
 * CODES
 vband0 band0 0 0
 vband1 band1 0 0
@@ -47,7 +50,10 @@ cclk clk 0 50f
 * pd at -0.9 V) and the ring ran at 2.6 GHz. The nodeset keeps Newton near the real one.
 .nodeset v(xosc.s1)=0.4 v(xosc.s2)=0.4 v(xosc.pd)=0.8
 
-.option method=trap
+* Every operating point goes straight to gmin stepping (noopiter). The plain Newton attempt gave up
+* after 100 iterations on every job at tt, ss, ff and ff 1.71 V 125 C and on most at ss 1.71 V -40 C,
+* and skipping it left the operating points of 178 codes the same, within 0.2 mV at ss 1.71 V -40 C.
+.option method=trap noopiter
 .control
 set num_threads=1
 
@@ -64,6 +70,7 @@ let jfine = vector(job_slots) * 0
 let jdv = vector(job_slots) * 0
 let jf = vector(job_slots) * 0
 let jp = vector(job_slots) * 0
+let jstop = vector(job_slots) * 0 + 5.5e-9
 let jfine[1] = 1023
 let njob = 2
 let f0 = vector(64) * 0
@@ -77,7 +84,16 @@ let step_high = 0
 let last_fine0_band = 0
 let b1g = 0
 let b600 = 0
-let tstart = 0
+let job_stop = 0
+let job_runs = 0
+
+* QUICK START
+* A job starts from an operating point with en high, where vb already sits at its running value and the
+* outbuf coupling nodes (ga, gb) within about 0.15 V of vtrip, and a 0.6 fC kick between the ring outputs
+* sets it going. A wake from standby lifts vb by up to 180 mV and leaves ga and gb 0.2 to 1.2 V from
+* vtrip, and the frequency then drifts by up to 0.5% over the 30 ns they take to recover.
+alter @ven[pwl] = [ 0 $&vddc 1 $&vddc ]
+alter @ikick[pwl] = [ 0 0 10p 20u 30p 20u 40p 0 ]
 
 let j = 0
 while j < njob
@@ -101,30 +117,51 @@ while j < njob
   alter vdv dc = $&dvj
 
 * RUN AND MEASURE
-* Every measure starts from zero because a failed meas keeps its old value. A job without two
-* rising crossings after 6 ns keeps zero in jf and jp, and zero marks a failed job from here on.
-  tran 20p 13n 0 20p
-  let d = v(outp) - v(outn)
-  let tfirst = 0
-  let t1 = 0
-  let t2 = 0
-  let tl = 0
-  let pavg = 0
-  meas tran tfirst when d=0 rise=1
-  meas tran t1 when d=0 rise=1 from=6n
-  meas tran t2 when d=0 rise=2 from=6n
-  meas tran tl when d=0 rise=LAST
-  if (t1 > 0) & (t2 > t1)
-    let nper = floor((tl - t1) / (t2 - t1) + 0.5)
-    let pv = -v(vdd) * i(vsup)
-    meas tran pavg avg pv from=$&t1 to=$&tl
-    let jf[j] = nper / (tl - t1) / 1e6
-    let jp[j] = pavg * 1000
+* Every measure starts from zero because a failed meas keeps its old value. The frequency is read over
+* whole periods from the first rising crossing after 1.5 ns to the end of the run. A 5.5 ns job without
+* two rising crossings there (only possible below 500 MHz) runs again to 13 ns, and a job without them
+* at 13 ns keeps zero in jf and jp, and zero marks a failed job from here on. Crossings are counted from
+* time 0 and only up to the last one, because meas with from= returned a crossing 3 to 19 ps early when
+* it fell in the first step after from=, and a measure that finds nothing voids the run.
+  let job_stop = jstop[j]
+  let job_runs = 0
+  while job_runs < 2
+    tran 20p $&job_stop 0 20p
+    let d = v(outp) - v(outn)
+    let t1 = 0
+    let t2 = 0
+    let tl = 0
+    let pavg = 0
+    meas tran tl when d=0 rise=LAST
+    let rise_count = 0
+    let crossing_time = 1
+    while (tl >= 1.5e-9) & (t1 = 0) & (crossing_time > 0)
+      let rise_count = rise_count + 1
+      let crossing_time = 0
+      meas tran crossing_time when d=0 rise=$&rise_count
+      if crossing_time >= 1.5e-9
+        let t1 = crossing_time
+      end
+    end
+    if (t1 > 0) & (tl > t1)
+      let rise_count = rise_count + 1
+      meas tran t2 when d=0 rise=$&rise_count
+    end
+    let job_runs = job_runs + 1
+    if (t1 > 0) & (t2 > t1)
+      let nper = floor((tl - t1) / (t2 - t1) + 0.5)
+      let pv = -v(vdd) * i(vsup)
+      meas tran pavg avg pv from=$&t1 to=$&tl
+      let jf[j] = nper / (tl - t1) / 1e6
+      let jp[j] = pavg * 1000
+      let job_runs = 2
+    end
+    if job_stop >= 13e-9
+      let job_runs = 2
+    end
+    let job_stop = 13e-9
+    destroy all
   end
-  if j = first_held
-    let tstart = (tfirst - 0.3e-9) * 1e9
-  end
-  destroy all
 
 * BAND RESULT
   if fc = 0
@@ -257,12 +294,25 @@ while j < njob
       let jdv[njob + 5] = -0.34
       let jdv[njob + 6] = 0.05
       let jdv[njob + 7] = -0.05
+
+* The four gain jobs run to 13 ns. Each g rests on two readings 6% apart, which a 4 ns window scatters
+* by up to 0.1%, and at ss 1.71 V -40 C that put g_per_volt_600 about 1.3% below its value from 30 to
+* 40 ns.
+      let jstop[njob + 2] = 13e-9
+      let jstop[njob + 3] = 13e-9
+      let jstop[njob + 6] = 13e-9
+      let jstop[njob + 7] = 13e-9
       let njob = njob + 8
     end
   end
   let j = j + 1
 end
 * END MEASURE
+
+* STANDBY START
+* The capacitance and the step job start from standby, as the ring wakes in the loop.
+alter @ven[pwl] = [ 0 0 0.2n 0 0.3n $&vddc ]
+alter @ikick[pwl] = [ 0 0 1 0 ]
 
 * MEASURE VPROP CAPACITANCE
 * The last held job leaves the 600 MHz band at fine 512, so only vprop goes back to vcm.
@@ -296,8 +346,17 @@ let step_end = 40e-9
 alter @vdv[pwl] = [ 0 0 10n 0 10.02n 0.05 ]
 tran 20p 40n 0 20p
 
-* RISING CROSSINGS
+* START-UP TIME
+* Time from the end of the en edge to the first rising crossing.
 let d = v(outp) - v(outn)
+let tfirst = 0
+meas tran tfirst when d=0 rise=1
+if tfirst > 0
+  let startup_ns = (tfirst - 0.3e-9) * 1e9
+  echo "startup_ns = $&startup_ns"
+end
+
+* RISING CROSSINGS
 let t = time
 let npoint = length(d)
 let crossing = vector(100) * 0
@@ -334,6 +393,52 @@ let f_after = 0
 if (before_count > 0) & (after_count > 0)
   let f_before = before_sum / before_count
   let f_after = after_sum / after_count
+end
+
+* SETTLED LEVEL
+* The periods after the step are fitted with a + b exp(-(t - step_time) / tau), tau on a 2% grid from
+* 0.2 to 200 ns, and the part of the fitted decay still left in the last 5 ns comes off their mean. A
+* pole near 8 ns is 3 to 5% short of its end there, which would put the 63% point early.
+let fit_weight = vector(100) * 0
+let late_weight = vector(100) * 0
+let fit_time = vector(100) * 0 + step_time
+let fit_frequency = vector(100) * 0
+let i = 0
+while i < ncross - 1
+  if crossing[i] >= step_time
+    let fit_weight[i] = 1
+    let fit_time[i] = (crossing[i] + crossing[i + 1]) / 2
+    let fit_frequency[i] = 1 / (crossing[i + 1] - crossing[i])
+  end
+  if crossing[i] >= step_end - 5e-9
+    let late_weight[i] = 1
+  end
+  let i = i + 1
+end
+let weight_mean = mean(fit_weight)
+let frequency_mean = mean(fit_frequency)
+let best_score = -1
+let best_tau = 1
+let best_slope = 0
+let tau = 0.2e-9
+while (tau < 200e-9) & (f_after > 0)
+  let decay = exp((step_time - fit_time) / tau) * fit_weight
+  let decay_mean = mean(decay)
+  let decay_variance = mean(decay * decay) - decay_mean * decay_mean / weight_mean
+  let covariance = mean(decay * fit_frequency) - decay_mean * frequency_mean / weight_mean
+  if decay_variance > 0
+    let score = covariance * covariance / decay_variance
+    if score > best_score
+      let best_score = score
+      let best_tau = tau
+      let best_slope = covariance / decay_variance
+    end
+  end
+  let tau = tau * 1.02
+end
+if f_after > 0
+  let late_decay = mean(exp((step_time - fit_time) / best_tau) * late_weight) / mean(late_weight)
+  let f_after = f_after - best_slope * late_decay
 end
 
 * TIME TO 63% OF THE CHANGE
@@ -464,9 +569,6 @@ if (f_1ghz_mhz > 0) & (power_mw > 0)
 end
 if (f_600_mhz > 0) & (power_600_mw > 0)
   echo "power_600_mw = $&power_600_mw"
-end
-if f_1ghz_mhz > 0
-  echo "startup_ns = $&tstart"
 end
 * END MEASURE
 

@@ -134,6 +134,50 @@ The bias cell adds 99 equations to 766 but no time points, and it raised the CPU
 
 The sweep now starts below the first band whose fine 1023 end reaches 600 MHz. The bench guesses that band from band 0, whose fine range spans two band steps, and steps down at fine 1023 until the end falls below 600 MHz. Each step down measures a band that the sweep needs anyway, so a guess that is too high costs nothing. Every printed figure is equal to that of the sweep from band 0, at tt on the netlist with M17 26 and M87 17 (61 against 65 jobs) and at ss, 1.71 V, -40 C on the final netlist (80 against 106 jobs). The bench now runs 61, 60 and 57 jobs at tt, ss and ff against 60, 64 and 53 for the old schematic with the full sweep, and 80 and 50 jobs at the two crossings against 100 and 43. A band below the first swept band whose fine 1023 end reached 600 MHz would not be judged, which only a broken band DAC could do.
 
+### Bench: CPU of the sweep jobs and the drift after wake
+Each sweep job used to wake the ring from standby, run 13 ns and read it from 6 to 13 ns, which made the osc bench the largest CPU share of CI after the loop. The wake lifts vb by up to 180 mV (band 0 at tt) and starts the outbuf coupling nodes ga and gb 0.2 to 1.2 V from vtrip, and ga and gb take about 30 ns to recover. The 6 to 13 ns reading therefore sat on a drift of up to 0.5% against the mean from 30 to 40 ns of a 40 ns run (band 0 at tt, and 0.28 to 0.44% on the 1.0 GHz band at ss, 1.71 V, -40 C), and the fine span of that band read 4% short there.
+
+A job now starts from an operating point with en high, where vb already sits at its running value and ga and gb within about 0.15 V of vtrip, and a 0.6 fC current kick between outp and outn starts the ring. It runs 5.5 ns and is read from the first rising crossing after 1.5 ns, and these readings lie within 0.08% of the 30 to 40 ns mean on the 1.0 GHz band and up to 0.32% high below 600 MHz, where the ring settles more slowly (tt and ss, 1.71 V, -40 C, 40 ns scratch runs with the kick). A job without two crossings in that window runs again to 13 ns, which can only happen below 500 MHz and happened up to twice a run. The four gain jobs run to 13 ns, because g rests on two readings 6% apart and a 4 ns window scattered them enough to put g_per_volt_600 about 1.3% low at ss, 1.71 V, -40 C. Every operating point skips the plain Newton attempt (noopiter), which gave up after 100 iterations on every job at tt, ss and ff. Without it the operating points of 178 codes came out the same at tt, ss and ff, at ff with 1.71 V and 125 C and in a mismatch sample, and within 0.2 mV at ss with 1.71 V and -40 C. The step job still wakes the ring from standby on the code of the first held job, so it now also gives startup_ns, and its figures did not change.
+
+Two hazards of the measurement came up on the way. The old deck's meas with from=6n returned a crossing 3 to 7 ps early when the crossing fell in the first time step after 6 ns (19 ps in a scratch deck with from=2n), and it did so in at least one job of four of the ten old runs below. At tt it put the +0.05 V gain job 0.1% low, so g_per_volt read 0.630 where its own waveform gives 0.641, and at ff it put fine_lsb_khz 1% low. The new jobs count crossings from time 0 instead. A measure that finds nothing also voids a signoff run when other lines use its name, so a 5.5 ns job first reads the last crossing and only then asks for the ones before it.
+
+Bench osc with the old and the new deck, `signoff sim` at tt, ss and ff with the crossings that each brings, and with 2 mismatch samples at tt:
+
+| Run | cpu_s, old deck | cpu_s, new deck | transient runs, old / new |
+|---|---|---|---|
+| tt | 181.5 | 79.1 | 61 / 61 |
+| ss | 193.9 | 90.7 | 60 / 61 |
+| ff | 185.8 | 88.5 | 59 / 59 |
+| ss, 1.71 V, -40 C | 232.1 | 108.3 | 80 / 81 |
+| ff, 1.71 V, 125 C | 188.2 | 62.1 | 50 / 50 |
+| tt, sample 1 | 190.9 | 90.7 | 61 / 61 |
+| tt, sample 2 | 206.3 | 93.4 | 67 / 68 |
+
+Those runs shared the machine with other work that changed from run to run, so the two decks were also run side by side from the same netlist. At tt the new deck took 89.4 s against 167.6 s (53%) and 89529 Newton iterations against 173171 (52%), and at ss, 1.71 V, -40 C it took 111.6 s against 198.4 s (56%) and 120921 iterations against 220760 (55%).
+
+Figures of the same runs, old deck / new deck:
+
+| Figure | tt | ss | ff | ss, 1.71 V, -40 C | ff, 1.71 V, 125 C | tt, sample 2 |
+|---|---|---|---|---|---|---|
+| f_low_mhz | 439.9 / 438.2 | 402.5 / 401.5 | 503.3 / 502.1 | 300.4 / 300.1 | 527.0 / 525.5 | 413.7 / 411.9 |
+| f_high_mhz | 1773.1 / 1775.7 | 1665.2 / 1668.2 | 1896.1 / 1896.8 | 1283.5 / 1288.6 | 2027.2 / 2028.5 | 1564.0 / 1566.3 |
+| overlap_min | 0.501 / 0.504 | 0.505 / 0.511 | 0.506 / 0.498 | 0.506 / 0.508 | 0.510 / 0.509 | 0.415 / 0.417 |
+| band_1ghz, band_600mhz | 24, 6 / same | 25, 7 / same | 20, 3 / same | 43, 17 / same | 15, 1 / same | 30, 8 / same |
+| f_1ghz_mhz | 1008.6 / 1008.2 | 992.0 / 992.6 | 1005.9 / 1005.2 | 999.2 / 1002.3 | 1000.8 / 1000.0 | 1003.3 / 1003.7 |
+| f_hold_high_mhz | 1212.7 / 1212.2 | 1181.5 / 1181.8 | 1219.5 / 1218.7 | 1233.8 / 1237.6 | 1194.0 / 1193.4 | 1230.3 / 1229.7 |
+| f_600_mhz | 608.7 / 607.5 | 591.7 / 590.5 | 607.1 / 605.4 | 607.2 / 607.3 | 589.5 / 588.2 | 593.9 / 592.7 |
+| f_hold_low_mhz | 466.7 / 466.0 | 449.7 / 450.1 | 468.3 / 467.1 | 427.0 / 428.6 | 451.1 / 450.4 | 449.8 / 449.6 |
+| band_step_mhz | 21.42 / 21.46 | 21.43 / 21.56 | 22.35 / 22.22 | 14.49 / 14.49 | 28.36 / 28.42 | 17.34 / 17.35 |
+| fine_lsb_khz | 42.68 / 43.38 | 42.72 / 43.65 | 43.84 / 44.21 | 29.02 / 30.33 | 56.60 / 56.74 | 33.51 / 33.91 |
+| g_per_volt | 0.630 / 0.641 | 0.637 / 0.639 | 0.661 / 0.661 | 0.790 / 0.791 | 0.634 / 0.635 | 0.712 / 0.716 |
+| g_per_volt_600 | 0.641 / 0.641 | 0.654 / 0.656 | 0.653 / 0.664 | 0.821 / 0.818 | 0.649 / 0.649 | 0.695 / 0.694 |
+| power_mw | 2.434 / 2.435 | 2.249 / 2.252 | 2.515 / 2.516 | 2.125 / 2.133 | 2.306 / 2.306 | 2.345 / 2.348 |
+| power_600_mw | 1.477 / 1.477 | 1.388 / 1.388 | 1.485 / 1.485 | 1.295 / 1.298 | 1.406 / 1.405 | 1.367 / 1.367 |
+
+prop_tau_ns, g_step_per_volt, vprop_cap_ff and startup_ns stay within 0.02% of their old values in every run. The limited figures moved by at most 1.8 MHz on band 0, where the new reading is lower, 5.1 MHz on band 63, where it is higher, and 0.008 on the least overlap, which is 3% of its margin of 0.25. fine_lsb_khz and g moved by up to 4.5% and 1.6%. Against the mean from 30 to 40 ns of 40 ns runs, the new reading is the nearer one for fine_lsb_khz at ss, 1.71 V, -40 C (30.21 kHz), g_per_volt at tt (0.640) and g_per_volt_600 at ff (0.659 to 0.661), and the old one for g_per_volt_600 at ss, 1.71 V, -40 C (0.820 to 0.822). G at the corners is now 0.639 to 0.664, and the largest G over the corners and the two crossings is 1.29 times the smallest. The results table at the top of this note was read with the old deck.
+
+The step of vprop had a listed miss: its settled level was the mean of the last 5 ns, 25 to 30 ns after the step, where an 8.5 ns pole is still 3 to 5% short of its end, so that pole read 7.995 ns. The periods after the step are now fitted with one exponential on a 2% grid of time constants, and the part of the fitted decay still left in the last 5 ns comes off that mean. The synthetic ring of the deck tests now reads the 8.5 ns pole as 8.62 ns, a 4 ns pole as 4.09 ns (4.08 before) and a 2 ns pole as 2.12 ns as before, and on the transistor ring the correction moved prop_tau_ns by under 0.02%.
+
 ## Open
 
 - G at ss, 1.71 V, -40 C is 0.790 and 0.821 per volt against 0.630 to 0.661 at the corners, 1.30 times the smallest. G follows the inverse of the VCR tail current times R3, and the tails carry 0.70 of their tt current there with R3 at its high corner. The old schematic with the bias cell gave 0.651 to 0.843 (1.295), so the cut of the band 0 current did not change this spread, but the spread sits at the 30% limit. A reference that follows temperature less would narrow it.
