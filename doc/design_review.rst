@@ -208,7 +208,7 @@ and the plan was revised where a finding held. Findings of the revised plan
        error after wake could reach 2.1 ns at N = 12.
      - The ring starts from a known state on a known ref edge and the first
        count absorbs its start-up delay.
-     - The wake bench prints ``first_error_ps`` at N = 20 (+1165 ps in the
+     - The wake bench prints ``first_error_ps`` at N = 20 (+1159 ps in the
        last CI run). The runs at N = 12 and 16 and the fix are not built yet
        (pending, ``wake_first_error``).
    * - T6
@@ -222,9 +222,9 @@ and the plan was revised where a finding held. Findings of the revised plan
        in bench wake). KLU in every loop deck.
      - ``cpu_s``, ``cpu_settling_s`` and ``cpu_transistor_s`` of benches
        ``wake`` and ``loop`` in every CI run. In the last CI run the loop
-       took 1419 to 1497 s a corner and the wake 1618 s, and all benches
-       about 188 core-minutes before the faults, over 150 (pending,
-       ``cpu_budget``).
+       took 1472 to 1749 s a corner and the wake 1697 s, and all benches
+       about 160 core-minutes before the faults and 190 with them, over 150
+       (pending, ``cpu_budget``).
    * - T7
      - high
      - Held codes from an open-loop search read the ring 0.07% slow against
@@ -233,7 +233,10 @@ and the plan was revised where a finding held. Findings of the revised plan
        settles with the measured detector offset, and the transistor runs from
        the fine code that the settling run's closed loop held. Part of the old
        misreading was the ring locking to the 20 ps time grid (N2). The
-       open-loop correction on the whole top is still not made (loop notes).
+       settling runs now run up to 5.6 us, because the integral walks about
+       3 codes in before the 128-cycle window can close. The open-loop
+       correction on the whole top moved the start away from the closed
+       loop's own code again and is not made (loop notes).
      - ``wake.locked`` and ``loop.locked`` (settling runs), and
        ``loop.window_error_ps`` (all-transistor run).
    * - T8

@@ -54,35 +54,35 @@ A CTRL write with n outside 12 to 20, a CODES, FINE or LOOP write during calibra
 
 ## Results
 
-Every figure below comes from a clean-clone CI run of this repository on 2026-12-20 (`signoff run signoff/guelo.toml`, called by `make test`) at commit 43d6338, which ended in SIGNOFF OPEN with both faults caught (exit 0, 417 pytest cases passed and 1 listed miss, 52 minutes on 8 cores). Later commits change only this README, the plots, the review table and the reasons in signoff/pending. Transistor figures are from the schematics with junction areas and estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout. The model rows come from the sampled loop model fed with block benches on the schematic cells at the same corner (doc/notes/model.md). The flow and the jitter estimate are not built yet, so their rows have no figure. Unmet and unbuilt rows stand in signoff/pending with their reasons.
+Every figure below comes from a clean-clone CI run of this repository on 2026-12-21 (`signoff run signoff/guelo.toml`, called by `make test`) at commit 83de391, which ended in SIGNOFF OPEN with both faults caught (exit 0, 469 pytest cases passed and 1 listed miss, 46 minutes on 8 cores). Later commits change only this README, the notes, the review table and the reasons in signoff/pending. Transistor figures are from the schematics with junction areas and estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout. The model rows come from the sampled loop model fed with block benches on the schematic cells at the same corner (doc/notes/model.md). The jitter is an estimate from simulated sensitivities and device noise, not a simulation of random jitter. The flow is not built yet, so its rows have no figure. Unmet and unbuilt rows stand in signoff/pending with their reasons.
 
 The wake and loop benches run the loop twice (design notes in doc/notes/loop.md). The settling run has bias, PFD, BBPD, LSI and pump on transistors, with the oscillator, output buffer and divider behavioural and fitted to the transistor cells at the corner of the run. The all-transistor run has every analog block on transistors and the logic co-simulated. Each figure names its run.
 
 | Row | Limit | Figure | Source | Run |
 |---|---|---|---|---|
-| range_low | at most 600 MHz | 503.3 MHz (ff), 439.9 (tt), 402.5 (ss) | schematic | bench osc, each corner |
-| range_high | at least 1000 MHz | 1665.2 MHz (ss), 1773.1 (tt), 1896.1 (ff) | schematic | bench osc, each corner |
-| band_overlap | at least 0.25 of the fine range | 0.501 (tt), 0.505 (ss), 0.506 (ff) | schematic | bench osc, each corner |
-| band_overlap_mismatch | at least 0.25, 8 seeds at tt | 0.415 worst of 8 | schematic | bench osc, tt mismatch |
-| bw_track | 1.5 to 2.5 MHz | 2.10 to 3.26 MHz (tt), 2.34 to 3.62 (ss), 2.01 to 2.60 (ff), not met | model | bench model, each corner |
+| range_low | at most 600 MHz | 502.1 MHz (ff), 438.2 (tt), 401.5 (ss) | schematic | bench osc, each corner |
+| range_high | at least 1000 MHz | 1668.2 MHz (ss), 1775.7 (tt), 1896.8 (ff) | schematic | bench osc, each corner |
+| band_overlap | at least 0.25 of the fine range | 0.504 (tt), 0.511 (ss), 0.498 (ff) | schematic | bench osc, each corner |
+| band_overlap_mismatch | at least 0.25, 8 seeds at tt | 0.417 worst of 8 | schematic | bench osc, tt mismatch |
+| bw_track | 1.5 to 2.5 MHz | 1.41 to 2.21 MHz (tt), 1.32 to 2.13 (ss), 1.18 to 2.00 (ff), not met at the low trim edge at the sigma with noise | model | bench model, each corner |
 | bw_track_15pct (stretch) | 1.7 to 2.3 MHz | as bw_track, not met | model | bench model, each corner |
-| pm_track | at least 50 deg | 45.6 deg (tt), 43.2 (ss), 62.2 (ff) at the lowest, not met | model | bench model, each corner |
-| bw_acq | at most 5 MHz | 6.53 MHz (tt), 7.65 (ss), 5.65 (ff) at the highest, not met | model | bench model, each corner |
-| pm_acq | at least 45 deg | 54.3 deg (tt), 51.0 (ss), 67.1 (ff) at the lowest | model | bench model, each corner |
+| pm_track | at least 50 deg | 60.5 deg (tt), 57.8 (ss), 53.5 (ff) at the lowest | model | bench model, each corner |
+| bw_acq | at most 5 MHz | 4.51 MHz (tt), 4.26 (ss), 3.80 (ff) at the highest | model | bench model, each corner |
+| pm_acq | at least 45 deg | 67.0 deg (tt), 65.1 (ss), 62.9 (ff) at the lowest | model | bench model, each corner |
 | gear_slips_model | 0 | 0 at every corner | model | bench model, each corner |
-| cold_start | at most 50 us | 37.4 us (tt), 41.2 (ss), 37.3 (ff) | model driving the RTL | bench model, each corner |
-| relock_model | at most 2 us | 1.18 us (tt), 1.16 (ss), 1.20 (ff) | model driving the RTL | bench model, each corner |
-| jitter | at most 12 ps at ss | not built | model estimate | |
-| jitter_10ps (stretch) | at most 10 ps at ss | not built | model estimate | |
-| lock_corners | locked at every corner | 1 at tt and ff, 0 at ss (not met) | schematic, settling run | bench loop, each corner |
-| ref_spur | at most -35 dBc | -47.6 dBc (tt), -49.1 (ss), -52.9 (ff) | schematic | bench loop, all-transistor run, each corner |
-| model_agreement | at most 20% | 6.4% (tt), 7.6 (ss), 5.3 (ff) | model and schematic | bench loop, all-transistor run, each corner |
-| lock_typical | locked at tt | 1 | schematic, settling run | bench wake, tt |
-| gear_change_transistor | LSI moves to tracking at tt | 1, at 0.48 us after the wake | schematic | bench wake, all-transistor run, tt |
+| cold_start | at most 50 us | 37.4 us (tt), 37.5 (ss), 37.3 (ff) | model driving the RTL | bench model, each corner |
+| relock_model | at most 2 us | 1.18 us (tt), 1.18 (ss), 1.22 (ff) | model driving the RTL | bench model, each corner |
+| jitter | at most 12 ps at ss | 93.9 ps, not met (94.0 at tt, 102.5 at ff) | model estimate | bench model, each corner |
+| jitter_10ps (stretch) | at most 10 ps at ss | 93.9 ps, not met | model estimate | bench model, ss |
+| lock_corners | locked at every corner | 1 at tt and ss, 0 at ff (not met) | schematic, settling run | bench loop, each corner |
+| ref_spur | at most -35 dBc | -46.3 dBc (tt), -47.3 (ss), -52.7 (ff) | schematic | bench loop, all-transistor run, each corner |
+| model_agreement | at most 20% | 7.0% (tt), 6.9 (ss), 3.5 (ff) | model and schematic | bench loop, all-transistor run, each corner |
+| lock_typical | locked at tt | 1, 4.45 us after the wake | schematic, settling run | bench wake, tt |
+| gear_change_transistor | LSI moves to tracking at tt | 1, at 0.44 us after the wake | schematic | bench wake, all-transistor run, tt |
 | gear_slips_transistor | 0 slips at tt | 0 | schematic | bench wake, all-transistor run, tt |
 | relock_transistor | at most 2 us at tt | 0.067 us | schematic | bench wake, all-transistor run, tt |
-| power | at most 12 mW at tt | 3.35 mW | schematic | bench wake, all-transistor run, tt |
-| logic_bench | 0 failures | 0 of 25 cases | RTL against the model | bench logic |
+| power | at most 12 mW at tt | 3.36 mW | schematic | bench wake, all-transistor run, tt |
+| logic_bench | 0 failures | 0 of 26 cases | RTL against the model | bench logic |
 | logic_reset | 0 unknown outputs | 0 | RTL | bench logic |
 | logic_setup_slack | at least 0 ns | not built | routed logic | |
 | logic_hold_slack | at least 0 ns | not built | routed logic | |
@@ -91,36 +91,40 @@ The wake and loop benches run the loop twice (design notes in doc/notes/loop.md)
 | ring_divider_max_rate (project) | 0 miscounted periods | 0 | schematic | bench maxrate, each corner |
 | ring_max_rate (project) | at least 1600 MHz | 1805 MHz (ss), 2035 (tt), 2370 (ff) | schematic | bench maxrate, each corner |
 | osc_prop_tau (project) | at most 8 ns | 3.39 ns (ss), 2.78 (tt), 2.30 (ff) | schematic | bench osc, each corner |
-| osc_band0_hot, osc_band63_hot (project) | band 0 at most 570 MHz, band 63 at least 1100 MHz | 527.0 and 2027.2 MHz | schematic | bench osc, ff at 1.71 V and 125 C |
-| osc_band0_cold, osc_band63_cold (project) | band 0 at most 570 MHz, band 63 at least 1100 MHz | 300.4 and 1283.5 MHz | schematic | bench osc, ss at 1.71 V and -40 C |
+| osc_band0_hot, osc_band63_hot (project) | band 0 at most 570 MHz, band 63 at least 1100 MHz | 525.5 and 2028.6 MHz | schematic | bench osc, ff at 1.71 V and 125 C |
+| osc_band0_cold, osc_band63_cold (project) | band 0 at most 570 MHz, band 63 at least 1100 MHz | 300.1 and 1288.6 MHz | schematic | bench osc, ss at 1.71 V and -40 C |
 | lsi_preset_glitches (project) | 0 | 0 at every corner | schematic | bench lsi, each corner |
 | lsi_step_trips (project) | 0 | 0 at every corner | schematic | bench lsi, each corner |
 | lsi_wake_tracking (project) | at most 500 ns | 460 ns (ss), 420 (tt), 320 (ff) | schematic | bench lsi, each corner |
 | logic_trim_error (project) | at most 10% | 9.43% | RTL against the model | bench logic |
 | handover_fine_limit (project) | 0 | 0 at every corner | model driving the RTL | bench model, each corner |
 | handover_bands (project) | at least 1 | 1 at every corner | model driving the RTL | bench model, each corner |
-| handover_lock_losses (project) | 0 | 1 at every corner (a supply ramp of 0.5% in 20 us), not met | model driving the RTL | bench model, each corner |
+| handover_lock_losses (project) | 0 | 0 at every corner | model driving the RTL | bench model, each corner |
 
-The bandwidth rows miss because the PFD and pump deliver 1.23 to 1.45 times the held pump current per ps of phase error near balance, while the gain trim measures the held current (design review N1). The tracking margin misses only at the phase-error rms of the model's own noiseless run (0.6 to 1.5 ps), and holds above 68 degrees at 3 ps. Both faults of this stage are planted in CI: `logic_bbpd_sign` must fail the logic bench and `osc_vcr_mirror` must fail pm_acq.
+The model judges each bandwidth and margin at N = 12, 16 and 20, at both ends of the trim's landing range and at the trim's code, once at sigma = 3 ps and once at the phase-error rms of its own tracking run with the estimated noise (73 to 96 ps). At 3 ps every bandwidth and margin meets its limit at every corner; at the sigma with noise the BBPD's gain is small, and tracking bandwidth falls to 1.18 MHz at ff. The estimated noise comes almost wholly from the ring, whose phase noise at 1 MHz (-68 dBc/Hz) is set by flicker noise of the bias cell's beta multiplier (design review N3). Both faults of this stage are planted in CI: `logic_bbpd_sign` must fail the logic bench and `osc_vcr_mirror` must fail pm_acq.
 
 Other figures of the same run, which no row judges yet:
 
 | Figure | tt | ss | ff | Run |
 |---|---|---|---|---|
-| G of the ring on the 1.0 GHz band (per volt) | 0.630 | 0.637 | 0.661 | bench osc |
-| small-signal gain of PFD and pump over the held current | 1.29 | 1.45 | 1.23 | bench model, detector deck |
-| BBPD decision minus PFD and pump balance (ps) | +2.4 | +28.4 | -3.3 | bench model, detector deck |
-| first phase error after the wake (plan: under 1 ns) | +1165 ps | not run | not run | bench wake, all-transistor run |
+| G of the ring on the 1.0 GHz band (per volt) | 0.641 | 0.639 | 0.661 | bench osc |
+| small-signal gain of PFD and pump over the held current | 1.02 | 0.95 | 0.86 | bench model, detector deck (20 ps step) |
+| BBPD decision minus PFD and pump balance (ps) | -1.7 | +7.8 | -4.0 | bench model, detector deck (20 ps step) |
+| ring phase noise at 1 MHz, free-running (dBc/Hz) | -68.2 | -68.7 | -68.5 | bench model, noise decks (estimate) |
+| first phase error after the wake (plan: under 1 ns) | +1159 ps | not run | not run | bench wake, all-transistor run |
 | gear changes after the wake (plan: exactly 1) | 1 | not run | not run | bench wake, all-transistor run |
-| phase error at the start of the spur window (plan: under 20 ps) | 79.4 ps | 91.2 ps | 37.1 ps | bench loop, all-transistor run |
+| phase error at the start of the spur window (plan: under 20 ps) | 83.9 ps | 89.2 ps | 42.7 ps | bench loop, all-transistor run |
+| whole-top ring frequency, open loop at the settling run's fine code | 999.57 MHz | 999.61 MHz | 999.50 MHz | bench loop, open-loop run |
 
 ![Lock transient of the wake run](doc/lock_transient.png)
 
 ![Oscillator bands](doc/tuning_curves.png)
 
-The two plots are drawn by guelo/plots.py from the waveforms of a wake and an osc run at tt; the main job (`make`) draws them again. Bands outside the osc bench's sweep are interpolated.
+![Phase noise estimate by source](doc/phase_noise.png)
 
-The benches printed these CPU seconds (cpu_s) in that run, with 8 benches running at once on an 8-core machine: wake 1618 s at tt, loop 1419 s (tt), 1430 s (ss) and 1497 s (ff), model 349 to 379 s a corner, logic 212 s, osc 181 to 295 s a run (13 runs, 3194 s in all), maxrate 133 to 196 s, lsi 114 to 126 s and pump under 1 s a corner. The sum is about 188 core-minutes before the two faults, against the budget of 150 (pending, cpu_budget), and the wake bench (27 minutes) is over its 25 minutes a corner. The faults rerun the model bench at three corners (509 to 547 s each) and the logic bench once (265 s), which brings the run to about 219 core-minutes.
+The three plots are drawn by guelo/plots.py from the wake and osc runs and the model bench's noise figures at tt of the CI run above; the main job (`make`) draws them again. Bands outside the osc bench's sweep are interpolated. The phase noise is an estimate from simulated sensitivities and device noise.
+
+The benches printed these CPU seconds (cpu_s) in that run, with 8 benches running at once on an 8-core machine: wake 1697 s at tt, loop 1549 s (tt), 1472 s (ss) and 1749 s (ff), model 371 to 396 s a corner, logic 203 s, osc 73 to 108 s a run (13 runs, 1187 s in all), maxrate 96 to 150 s, lsi 76 to 80 s and pump under 1 s a corner. The sum is about 160 core-minutes before the two faults, against the budget of 150 (pending, cpu_budget), and the wake bench (28 minutes) and the loop bench at tt and ff are over their 25 minutes a corner. The faults rerun the model bench at three corners (507 to 538 s each) and the logic bench once (249 s), which brings the run to about 190 core-minutes.
 
 ## Set-up and use
 

@@ -71,6 +71,7 @@ The lines that reach the behavioural block leave the logic without a kit buffer,
 - Fix: the all-transistor run takes the settling run's fine code as it is. We also tried reading the model's centre frequency from 60 to 100 ns after en on osc, bias and outbuf. That moved the settled fine code from 752 to 761 at tt and from 295 to 271 at ff, and the all-transistor runs then held -40 to -56 ps (tt, bench wake) and +79 ps with a spur of -32.1 dBc (ff, bench loop), so the model keeps the 15 to 40 ns window, which agreed better with the closed loop. A whole-top open-loop run at ff read 1000.00 MHz at fine 271 from 60 ns on, where the closed loop at the same code ran about 0.1% slow, so no open-loop reading we tried predicts the closed loop to a few codes. The residual offset shows as the phase error at the start of the spur window (`window_error_ps`), which the plan wants under 20 ps (pending, `loop_window_error`).
 - Tried again with 19 ps steps, after the time-grid fix below (a development run of bench loop at tt on the rebuilt PFD, outside CI): the open-loop run read 999.606 MHz from 20 to 66 ns at the settling run's fine code 334 and one step along the fitted slope moved it to 343. The all-transistor run then held -87 ps at the start of the spur window, against -40 ps at 330 in the last CI run, and the spur read -42.2 dBc. The closed loop settles well away from the code that puts the whole-top ring on target with vprop at vcm, so the correction is not made.
 - Also seen in that run: the first PFD pair after the release, with up and dn both about 195 ps wide, lifted vprop by 49 mV (about 8 fC), and the phase error went from -3 ps to -132 ps in that cycle. Later pairs carry a dn pulse about 90 ps wider than up at a steady error near -90 ps, so the pump's first event after a long idle delivers charge that its steady events do not. This start-up charge is the other part of the window error.
+- The osc bench's rework found a third part (osc notes): a wake from standby lifts vb by up to 180 mV and starts the outbuf's coupling nodes ga and gb 0.2 to 1.2 V from their trip point, and they take about 30 ns to recover, so the ring runs 0.1 to 0.5% off for about 30 ns after en. The all-transistor loop run enables the ring 57 ns before its first compare, but every real wake starts its first divider period inside that drift.
 
 ### Ring locked to the 20 ps time grid
 - What failed: with the new fit the all-transistor loop run at tt held -98 ps from the second cycle to the step, with vprop flat at vcm (bench loop, tt, 20 ps steps), and the spur read -41.6 dBc.

@@ -112,6 +112,8 @@ Bench model with `signoff sim signoff/guelo.toml model --corner CORNER --out bui
 | pm_acq_deg at that sigma, at 3 ps | 78.3 to 80.4, 66.5 to 73.1 | 77.4 to 79.7, 66.2 to 72.3 | 79.2 to 81.2, 64.9 to 73.0 |
 | cpu_noise_s, cpu_s | 61.7, 509.0 | 55.5, 504.2 | 67.1, 447.9 |
 
+These development runs had the detector deck at a 10 ps step, which was then set back to 20 ps (see Detector deck's 20 ps step below). The CI run of commit 83de391 printed jitter_ps = 94.0 ps (tt), 93.9 ps (ss) and 102.5 ps (ff), the ring's phase noise at 1 MHz at -68.2, -68.7 and -68.5 dBc/Hz, isf_linearity 0.932, 0.993 and 0.833, a sigma with noise of 73 to 96 ps, and cpu_noise_s of 48.7 to 57.3 s.
+
 The white part of the ring alone (the harmonics of every device) gave -98.6 dBc/Hz at 1 MHz in a run of the same tt decks with the 4 fC ISF (build/h_noise2_work/run1), near Hajimiri and Lee's floor for a ring of this power. The rest is flicker noise of the bias cell's beta multiplier, which reaches the ring through ibias_osc, the osc mirrors and vload. In that run the .ac output for a current into vload had the same sign at all 20 points, so the signed DC term of these devices came within 0.1 dB of the bound that drops the sign. doc/phase_noise.png (`guelo.plots.phase_noise`) shows the tt spectra.
 
 ### ISF extraction drowned in drift and settling

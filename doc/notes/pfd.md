@@ -74,6 +74,10 @@ PFD alone with kit `buf_2` drivers on their own supply, 10 fF on each output and
 
 In the standby case `ref` runs for over 40 ns with `fdiv` stopped. `up` and `dn` stay at 0 V through standby and until the next reference edge, both for a release while `ref` is high (stale edge) and for a release 0.3 ns after its falling edge, and the first pulses are the same in both cases. The previous cell drew 25.7 uW in the same lock deck at tt.
 
+### In the loop
+
+The CI run of commit 83de391 (schematic cells, detector deck at 20 ps) read the small-signal gain as 1.02, 0.95 and 0.86 times the held current and the BBPD offset as -1.7, +7.8 and -4.0 ps at tt, ss and ff. At 3 ps every bandwidth and margin of the model meets its limit at every corner (tracking 1.57 to 2.21 MHz, acquisition at most 4.51 MHz, margins at least 53.5 and 62.9 degrees). The settling runs locked at tt and ss and not at ff, where the noiseless loop's integral now rings slowly (loop notes), and the spur read -46.3, -47.3 and -52.7 dBc.
+
 ## Failures met
 
 - The first reset path (NOR, then a 20 um poly RC on gate cap, then two inverters) gave 2 ns pulses, and 485 ps with the RC shrunk to nothing. The loop had six gate stages and the NOR's PMOS stack was slow. We moved the RC ahead of the NOR on each pulse node, sized the NOR (5 um PMOS) to drive the reset gates itself, and shrank the precharge PMOS stack to 0.6 um, because precharge has half a period. This brought the width to 199 ps at tt.
