@@ -126,6 +126,7 @@ The white part of the ring alone (the harmonics of every device) gave -98.6 dBc/
 - What failed: jitter_ps reads 95.9 ps at tt, 89.7 ps at ss and 96.2 ps at ff against 12 ps, and the ring's phase noise -68 dBc/Hz at 1 MHz against the ring budget's -90 dBc/Hz.
 - Cause: the beta multiplier's flicker noise modulates the ring current (xmn1, xmp1 and xmp2 alone hold 68 to 75% of the ring's frequency noise at 1 MHz at the three corners). The two checks above agree with the estimate within a factor of 1.4, and the device noise is the kit's model. The large sigma with noise (65 to 94 ps) then makes the BBPD gain small, so the loop's low-frequency suppression is left to the proportional path.
 - Fix: not made. The ring's bias must be filtered or taken from a quieter source, with its effect on prop_tau kept in view, which is a change to the bias or osc cell.
+- Development run outside CI, not a design change: an ideal 500 kohm and 5 pF low-pass (corner 64 kHz) between the osc's input diode XM1 and the gate of its first mirror XM2, in a copy of the tt netlist, took the ring's phase noise at 1 MHz from -68.2 to -78.0 dBc/Hz and the jitter estimate from 94.0 to 45.9 ps (sigma with noise 34 ps), with the same ISF. The largest shares then moved to the osc's own mirror diodes (xosc.xm3 30%, xm4 10%, xm11 10%), so those mirrors need filtering or larger devices as well.
 
 ## Drift ramps
 
