@@ -612,7 +612,6 @@ OPEN_EDGES_FROM = 20e-9    # the ring, enabled at RUNNING_AT, is within 0.01% of
 @dataclass
 class OpenLoop:
     error: float           # first divider edge after the restart minus its reference edge (s)
-    edge: float            # time of that divider edge (s)
     frequency: float       # ring frequency on the whole top from OPEN_EDGES_FROM to the end (Hz)
 
 
@@ -623,13 +622,11 @@ def first_divider_error(corner, codes):
     cpu, run = loop_run(corner, codes, "open_loop", OPEN_STOP, 0.0, open_loop=True, first_edge=EARLY_EDGE,
                         running=True, burst=START_BURST)
     out = measure.crossings(run["t"], run["data"]["v(clk_out)"], corner.vdd / 2, "rise")
-    error, edge = divider_lag(run, RESTART_EDGE)
-    return OpenLoop(error=error, edge=edge, frequency=edge_frequency(out, OPEN_EDGES_FROM)), cpu
+    return OpenLoop(error=divider_lag(run, RESTART_EDGE), frequency=edge_frequency(out, OPEN_EDGES_FROM)), cpu
 
 
 def divider_lag(run, t_from):
-    """The first divider edge after t_from minus the nearest reference edge, and its time."""
     fdiv = run["fdiv"][run["fdiv"] > t_from]
     if fdiv.size == 0 or run["ref"].size == 0:
         raise BenchError(f"no divider edge after {t_from * 1e9:.0f} ns")
-    return float(fdiv[0] - run["ref"][np.argmin(np.abs(run["ref"] - fdiv[0]))]), float(fdiv[0])
+    return float(fdiv[0] - run["ref"][np.argmin(np.abs(run["ref"] - fdiv[0]))])

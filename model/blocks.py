@@ -518,9 +518,9 @@ ISF_STEP = 10e-12
 DRIFT_DEGREE = 3
 
 
-def noise_head(corner, title):
-    """deck_head without KLU, which breaks .noise."""
-    return [line.replace("method=trap klu", "method=trap") for line in lb.deck_head(corner, title)]
+def without_klu(lines):
+    """Deck lines with KLU taken out of the options, because it breaks .noise."""
+    return [line.replace("method=trap klu", "method=trap") for line in lines]
 
 
 def kick_schedule(period):
@@ -703,9 +703,8 @@ def ring_noise_deck(corner, band, fine, isf, path, table, stem):
     output for a current into the ring's load bias, through which every bias device acts. vtap is tied to
     vcm, so the R and vcm noise stays with the vprop decks."""
     vdd = corner.vdd
-    lines = [line for line in lb.ring_deck(corner, band, fine)]
+    lines = without_klu(lb.ring_deck(corner, band, fine))
     lines[0] = "* Guelo ring device noise at held phase points"
-    lines = [line.replace("method=trap klu", "method=trap") for line in lines]
     lines = [f"ven osc_en 0 {vdd}" if line.startswith("ven ") else line for line in lines]
     samples = isf["cycle"].shape[1]
     points = np.arange(NOISE_POINTS) / NOISE_POINTS
@@ -841,7 +840,7 @@ def vprop_deck(corner, band, fine, gain, pump_on, path, table):
     on, vprop is held at vcm and the output is the pump's noise current."""
     vdd = corner.vdd
     level = vdd if pump_on else 0
-    lines = noise_head(corner, "* Guelo vprop noise, pump " + ("on" if pump_on else "off"))
+    lines = without_klu(lb.deck_head(corner, "* Guelo vprop noise, pump " + ("on" if pump_on else "off")))
     lines += supplies(corner, ["ibias_lsi"]) + [
         f"vup up 0 {level}", f"vupb upb 0 {vdd - level}", f"vdn dn 0 {level}", f"vdnb dnb 0 {vdd - level}",
         f"vgear gear 0 {vdd}", "vforce force 0 0", f"ven en 0 {vdd}", "vstop osc_en 0 0",

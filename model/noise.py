@@ -87,8 +87,8 @@ def vprop_spectra(vprop, params, f_out, duty, at):
     at = np.asarray(at, dtype=float)
     if not 0 < duty < 1:
         raise ValueError(f"the pump duty {duty} is not a share of the cycle")
-    vtap = (loglog(vprop["frequency"], vprop["vtap_psd"], at) + resistor_noise(params, vprop["divider"], at, vprop["temperature"])) \
-        / vprop["divider"] ** 2
+    vtap = loglog(vprop["frequency"], vprop["vtap_psd"], at)
+    vtap = (vtap + resistor_noise(params, vprop["divider"], at, vprop["temperature"])) / vprop["divider"] ** 2
     pump = np.asarray(vprop["pump_on_psd"], dtype=float)
     white = pump[-1]
     on = loglog(vprop["frequency"], pump, at)

@@ -69,14 +69,6 @@ def settled_fine(params, n, band, fine, gain, cycles=SETTLED_CYCLES):
     return int(round(float(np.mean(fines[cycles // 2:]))))
 
 
-def tracking_sigma(params, n, timing=None, seed=NOISE_SEED):
-    """Phase-error rms of the loop in tracking at its own codes; the loop must stay in tracking."""
-    sigma, outside = tracking_run(params, n, timing, seed)
-    if outside:
-        raise ValueError(f"the loop at N = {n} did not stay in tracking")
-    return sigma
-
-
 def tracking_run(params, n, timing=None, seed=NOISE_SEED):
     """Phase-error rms of the loop in tracking at its own codes, after it has settled, and the cycles it spent
     out of tracking in the record.

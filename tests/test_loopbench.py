@@ -192,7 +192,6 @@ def test_first_divider_error_reads_the_first_edge_after_the_restart(monkeypatch,
     monkeypatch.setattr(lb, "loop_run", lambda *args, **kwargs: open_run(lag))
     opened, cpu = lb.first_divider_error(CORNER, lb.Codes(band=20, fine=500))
     assert opened.error == pytest.approx(lag)
-    assert opened.edge == pytest.approx(lb.FIRST_COMPARE + lag, abs=1e-12)
 
 
 @pytest.mark.parametrize("ring_hz", [999.5e6, 1000.6e6])

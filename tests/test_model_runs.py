@@ -31,5 +31,7 @@ def test_a_lost_divider_edge_counts_as_a_slip():
     assert slips >= 1
 
 
-def test_tracking_sigma_is_a_few_picoseconds_or_less():
-    assert 0.1e-12 < runs.tracking_sigma(PARAMS, 20) < 5e-12
+def test_noiseless_tracking_sigma_is_a_few_picoseconds_or_less():
+    sigma, outside = runs.tracking_run(PARAMS, 20)
+    assert 0.1e-12 < sigma < 5e-12
+    assert outside == 0
