@@ -54,7 +54,7 @@ A CTRL write with n outside 12 to 20, a CODES, FINE or LOOP write during calibra
 
 ## Results
 
-Every figure below comes from a clean-clone CI run of this repository on 2026-12-21 (`signoff run signoff/guelo.toml`, called by `make test`) at commit 83de391, which ended in SIGNOFF OPEN with both faults caught (exit 0, 469 pytest cases passed and 1 listed miss, 46 minutes on 8 cores). Later commits change only this README, the notes, the review table and the reasons in signoff/pending. Transistor figures are from the schematics with junction areas and estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout. The model rows come from the sampled loop model fed with block benches on the schematic cells at the same corner (doc/notes/model.md). The jitter is an estimate from simulated sensitivities and device noise, not a simulation of random jitter. The flow is not built yet, so its rows have no figure. Unmet and unbuilt rows stand in signoff/pending with their reasons.
+Every figure below comes from a clean-clone CI run of this repository on 2026-12-21 (`signoff run signoff/guelo.toml`, called by `make test`) at commit 83de391, which ended in SIGNOFF OPEN with both faults caught (exit 0, 469 pytest cases passed and 1 listed miss, 46 minutes on 8 cores). A second clean-clone CI run at commit 20d9ab7, after a clean-up of unused code, printed the same row figures (values.csv identical) in 53 minutes. Later commits change only this README, the notes and the reasons in signoff/pending. Transistor figures are from the schematics with junction areas and estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout. The model rows come from the sampled loop model fed with block benches on the schematic cells at the same corner (doc/notes/model.md). The jitter is an estimate from simulated sensitivities and device noise, not a simulation of random jitter. The flow is not built yet, so its rows have no figure. Unmet and unbuilt rows stand in signoff/pending with their reasons.
 
 The wake and loop benches run the loop twice (design notes in doc/notes/loop.md). The settling run has bias, PFD, BBPD, LSI and pump on transistors, with the oscillator, output buffer and divider behavioural and fitted to the transistor cells at the corner of the run. The all-transistor run has every analog block on transistors and the logic co-simulated. Each figure names its run.
 
@@ -124,7 +124,7 @@ Other figures of the same run, which no row judges yet:
 
 The three plots are drawn by guelo/plots.py from the wake and osc runs and the model bench's noise figures at tt of the CI run above; the main job (`make`) draws them again. Bands outside the osc bench's sweep are interpolated. The phase noise is an estimate from simulated sensitivities and device noise.
 
-The benches printed these CPU seconds (cpu_s) in that run, with 8 benches running at once on an 8-core machine: wake 1697 s at tt, loop 1549 s (tt), 1472 s (ss) and 1749 s (ff), model 371 to 396 s a corner, logic 203 s, osc 73 to 108 s a run (13 runs, 1187 s in all), maxrate 96 to 150 s, lsi 76 to 80 s and pump under 1 s a corner. The sum is about 160 core-minutes before the two faults, against the budget of 150 (pending, cpu_budget), and the wake bench (28 minutes) and the loop bench at tt and ff are over their 25 minutes a corner. The faults rerun the model bench at three corners (507 to 538 s each) and the logic bench once (249 s), which brings the run to about 190 core-minutes.
+The benches printed these CPU seconds (cpu_s) in that run, with 8 benches running at once on an 8-core machine: wake 1697 s at tt, loop 1549 s (tt), 1472 s (ss) and 1749 s (ff), model 371 to 396 s a corner, logic 203 s, osc 73 to 108 s a run (13 runs, 1187 s in all), maxrate 96 to 150 s, lsi 76 to 80 s and pump under 1 s a corner. The sum is about 160 core-minutes before the two faults, against the budget of 150 (pending, cpu_budget), and the wake bench (28 minutes) and the loop bench at tt and ff are over their 25 minutes a corner. The faults rerun the model bench at three corners (507 to 538 s each) and the logic bench once (249 s), which brings the run to about 190 core-minutes. The run at 20d9ab7 printed 174 and 202 core-minutes for the same work (loop 1571 to 1917 s, wake 1867 s), so the CPU figures move by about 10% from run to run.
 
 ## Set-up and use
 
