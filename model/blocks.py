@@ -21,6 +21,9 @@ FIRST_EDGE = 10e-9
 INNER_OFFSETS = tuple(np.round(np.arange(-25e-12, 35.1e-12, 5e-12), 15))
 OUTER_OFFSETS = (-150e-12, -60e-12, 60e-12, 150e-12)
 SWEEP_OFFSETS = tuple(sorted(INNER_OFFSETS + OUTER_OFFSETS))
+# The sweep runs at 13 ns a cycle, where the charge windows abut: the pump is off 10 ns after each edge and
+# the 4 ns of the vprop load have decayed to 3% by the next, and the deck costs 35% less than at 20 ns.
+DETECTOR_PERIOD = 13e-9
 CHARGE_WINDOW = (-3e-9, 10e-9)     # around each ref edge
 LATE_SAMPLE = 8e-9                 # after each ref edge
 FDIV_HIGH = 4e-9
@@ -208,7 +211,7 @@ def currents_from_ops(values):
 
 def detector_deck(corner, gain, load, path, wave):
     vdd = corner.vdd
-    period = lb.T_REF
+    period = DETECTOR_PERIOD
     count = len(SWEEP_OFFSETS) + 1
     t_stop = FIRST_EDGE + count * period
     ref_edges = FIRST_EDGE + period * np.arange(count)

@@ -44,9 +44,9 @@ def test_decision_that_does_not_turn_once_fails(lates):
 def test_offset_sign_of_the_detector_figures():
     vdd = 1.8
     count = len(blocks.SWEEP_OFFSETS) + 1
-    ref_edges = blocks.FIRST_EDGE + 20e-9 * np.arange(count)
+    ref_edges = blocks.FIRST_EDGE + blocks.DETECTOR_PERIOD * np.arange(count)
     offsets = np.concatenate(([0.0], blocks.SWEEP_OFFSETS))
-    t = np.arange(0, blocks.FIRST_EDGE + count * 20e-9, 0.5e-12)
+    t = np.arange(0, blocks.FIRST_EDGE + count * blocks.DETECTOR_PERIOD, 0.5e-12)
     balance, decision, reset = -4e-12, 6e-12, 180e-12
 
     def square(starts, width):
@@ -67,8 +67,8 @@ def test_offset_sign_of_the_detector_figures():
         # net charge 10 uA x (offset - balance) near balance and 8 uA x offset beyond, over 1 ns after the edge
         charge = 10e-6 * (offset - balance) if np.isclose(offset, blocks.INNER_OFFSETS, atol=1e-15).any() else 8e-6 * offset
         current[(t >= ref + 1e-9) & (t < ref + 2e-9)] = charge / 1e-9
-        late[(t >= ref + 1e-9) & (t < ref + 19e-9)] = vdd if offset > decision else 0
-    data = {"time": t, "v(ref)": square(ref_edges, 10e-9), "v(fdiv)": square(fdiv_edges, 4e-9),
+        late[(t >= ref + 1e-9) & (t < ref + blocks.DETECTOR_PERIOD - 1e-9)] = vdd if offset > decision else 0
+    data = {"time": t, "v(ref)": square(ref_edges, blocks.DETECTOR_PERIOD / 2), "v(fdiv)": square(fdiv_edges, 4e-9),
             "v(up)": up, "v(dn)": dn, "v(late)": late, "i(vsense)": current}
     figures = blocks.detector_figures(data, vdd)
     assert figures["balance"] == pytest.approx(balance, abs=0.2e-12)
