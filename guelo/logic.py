@@ -14,6 +14,9 @@ TRIM_LIMIT = 2500
 RELOCK_LIMIT_US = 2.0       # the specification's relock from standby
 SUPPLY_DRIFT = 0.005        # ring drift of a supply ramp
 SUPPLY_CYCLES = 1000        # 20 us
+RINGING_DEAD_ZONE = 60e-12  # s, PFD pairs that give the pump no net charge
+RINGING_OFFSET = -6         # fine codes of the preset from the target
+RINGING_LIMIT = 750         # cycles from the wake to lock
 
 
 def case_lanes(params):
@@ -45,6 +48,18 @@ def case_lanes(params):
         add("lock_noiseless", f"lock_noiseless_{quarter}", "preset_lock", 20,
             args={"band": band, "fine": nearest - 3, "gain": params.trim_gain}, drift=drift)
 
+    ringing = lb.dead_zone(params, RINGING_DEAD_ZONE)
+    for n in (12, 20):
+        target = n * lb.F_REF
+        band = ringing.band_for(target)
+        nearest = ringing.fine_for(band, target)
+        for quarter in range(4):
+            drift = target / ringing.base_frequency(band, nearest + quarter / 4) - 1
+            add("lock_ringing", f"lock_ringing_n{n}_{quarter}", "ringing_lock", n, ringing,
+                args={"band": band, "fine": nearest + RINGING_OFFSET, "gain": ringing.trim_gain,
+                      "limit": RINGING_LIMIT},
+                drift=drift)
+
     for step in ("search", "trim", "preset"):
         add(f"standby_{step}", f"standby_{step}", "standby_in_step", 20, args={"step": step})
     add("n_in_standby", "n_in_standby", "n_write_in_standby", 16, args={"n_second": 20})
@@ -68,6 +83,11 @@ def case_lanes(params):
                 args={"first_error": error, "fine_offset": offset, "search": False, "relock_limit_us": RELOCK_LIMIT_US})
     add("same_n", "same_n", "same_n", 16)
     add("loss_of_lock", "loss_of_lock", "loss_of_lock", 12, args={"drift": 0.01})
+    for n, drift in ((12, 0.02), (20, -0.02)):
+        add("loss_of_lock_acquisition", f"loss_of_lock_acquisition_n{n}", "loss_of_lock", n,
+            args={"drift": drift, "in_acquisition": True})
+    for drift in (0.01, -0.01):
+        add("step_in_tracking", f"step_in_tracking_{drift * 100:+.0f}pct", "step_in_tracking", 12, args={"drift": drift})
     add("bad_writes", "bad_writes", "bad_writes", 20)
     return lanes
 
@@ -106,7 +126,8 @@ def case_summary(case, members):
         return f"{case}: " + ", ".join(f"{key} {value:.4g}" if isinstance(value, float) else f"{key} {value}"
                                        for key, value in shown.items())
     parts = [f"{len(results)} lanes"]
-    for key, unit in (("relock_us", " us"), ("lock_us", " us"), ("fine", ""), ("band", "")):
+    for key, unit in (("relock_us", " us"), ("lock_us", " us"), ("settle_us", " us"), ("ring_codes", ""),
+                      ("error_peak_ps", " ps"), ("fine", ""), ("band", "")):
         values = [result[key] for result in results if result.get(key) is not None]
         if values:
             parts.append(f"{key} {min(values):.4g} to {max(values):.4g}{unit}")

@@ -341,6 +341,43 @@ def preset_lock(lane, n, band, fine, gain, limit=400, hold=200):
     return passed(lock_us=us(waited), fine_min=min(fine_seen), fine_max=max(fine_seen))
 
 
+def ringing_lock(lane, n, band, fine, gain, limit=500, hold=400, ring_codes=4):
+    """Codes preset with override, then a wake on a plant whose integral rings: lock within `limit` cycles, then
+    held for `hold` cycles with the phase error under 200 ps while the fine code still spans `ring_codes` codes
+    or more."""
+    lane.write(CODES, codes_word(band, gain, 1))
+    yield
+    lane.write(FINE, fine_word(fine, 1))
+    yield
+    lane.write(CTRL, ctrl_word(1, 0, n))
+    yield
+    waited = yield from wait_for(lane, locked, limit)
+    if waited is None:
+        return failed(f"no lock within {limit} cycles from fine {fine}", fine=lane.out["fine"])
+    seen, peak = [], 0.0
+    for _ in range(hold):
+        if not locked(lane):
+            return failed("lock lost", lock_us=us(waited))
+        seen.append(lane.out["fine"])
+        if lane.last.phase_error is not None:
+            peak = max(peak, abs(lane.last.phase_error) * 1e12)
+        yield
+    figures = {"lock_us": us(waited), "ring_codes": max(seen) - min(seen) + 1, "error_peak_ps": peak}
+    if figures["ring_codes"] < ring_codes:
+        return failed(f"the fine code spanned {figures['ring_codes']} codes in lock, so the plant did not ring",
+                      **figures)
+    if not peak < RELOCK_ERROR * 1e12:
+        return failed(f"phase error up to {peak:.0f} ps in lock", **figures)
+    return passed(**figures)
+
+
+def dead_zone(params, width):
+    """The same corner with no net pump charge from a PFD pair under `width` seconds apart, rising to the plain
+    charge at twice that, so that only the integral acts near balance."""
+    return dataclasses.replace(params, excess_table=((-2 * width, 0.0), (-width, width), (width, -width),
+                                                     (2 * width, 0.0)))
+
+
 def standby_in_step(lane, n, step, after=10, pause=30):
     lane.write(CTRL, ctrl_word(1, 0, n))
     yield
@@ -667,13 +704,17 @@ def same_n(lane, n, pause=50, limit_us=10.0):
     return passed(relock_us=us(waited))
 
 
-def loss_of_lock(lane, n, drift, limit_us=40.0):
+def loss_of_lock(lane, n, drift, limit_us=40.0, in_acquisition=False):
+    """A ring step from lock that must lose lock within 400 cycles, with the gear in acquisition if asked, and
+    relock through the drift search with no cold search."""
     yield from lock_then(lane, n)
     lane.drift += drift
     step = lane.cycle
     lost = yield from wait_for(lane, lambda l: not l.out["locked"], 400)
     if lost is None:
         return failed(f"lock held through a {100 * drift:+.1f}% step")
+    if in_acquisition and lane.out["gear_sync"]:
+        return failed(f"lock lost in tracking {us(lost):.2f} us after a {100 * drift:+.1f}% step")
     waited = yield from wait_for(lane, locked, round(limit_us / us(1)))
     if lane.visited(CALIBRATION, step):
         return failed("the loss of lock ran a cold search")
@@ -682,6 +723,28 @@ def loss_of_lock(lane, n, drift, limit_us=40.0):
     if waited is None:
         return failed(f"no relock within {limit_us:g} us")
     return passed(lost_us=us(lost), relock_us=us(waited))
+
+
+def step_in_tracking(lane, n, drift, watch_us=40.0, settle_us=20.0):
+    """A ring step from lock that leaves the LSI in tracking: lock held with no drift search, and the phase error
+    under 200 ps for good within settle_us of the step."""
+    yield from lock_then(lane, n)
+    lane.drift += drift
+    step = lane.cycle
+    errors, gears = [], []
+    for _ in range(round(watch_us / us(1))):
+        yield
+        if not locked(lane):
+            return failed(f"lock lost {us(lane.cycle - step):.2f} us after a {100 * drift:+.1f}% step")
+        errors.append(lane.last.phase_error)
+        gears.append(lane.out["gear_sync"])
+    figures = {"settle_us": relock_us(errors), "error_peak_ps": max(abs(error) for error in errors if error is not None)
+               * 1e12, "acquisition_cycles": gears.count(0)}
+    if lane.visited(CALIBRATION | {"relock"}, step):
+        return failed("the step started a search", **figures)
+    if figures["settle_us"] is None or figures["settle_us"] > settle_us:
+        return failed(f"the phase error was not under 200 ps for good within {settle_us:g} us", **figures)
+    return passed(**figures)
 
 
 def bad_writes(lane, n):
@@ -741,9 +804,9 @@ def n_write_awake(lane, n, n_second):
 
 
 SCRIPTS = {function.__name__: function for function in (
-    cold_start, trim_acquisition, preset_lock, standby_in_step, n_write_in_standby,
+    cold_start, trim_acquisition, preset_lock, ringing_lock, standby_in_step, n_write_in_standby,
     stopped_divider, no_band, drift_ramp, ramp, ramp_runs, ramp_held, wake_relock, wake_relocks, same_n,
-    loss_of_lock, bad_writes, n_write_awake)}
+    loss_of_lock, step_in_tracking, bad_writes, n_write_awake)}
 
 
 def run_script(lane):

@@ -58,13 +58,10 @@ module guelo_ctrl (
   localparam logic [9:0] HANDOVER_LOW   = 10'd64;
   localparam logic [9:0] HANDOVER_HIGH  = 10'd959;
   localparam logic [9:0] BAND_STEP_FINE = 10'd512;  // fine codes in one nominal band step
-  localparam logic [9:0] LOCK_TIMEOUT   = 10'd512;
-  localparam logic [9:0] FAST_WINDOW    = 10'd48;   // cycles of fast integral after a wake or a drift search
+  localparam logic [5:0] FAST_WINDOW    = 6'd48;    // cycles of fast integral after a wake or a drift search
   localparam logic [7:0] RUN_DRIFT      = 8'd32;    // decisions of one sign that start the drift search
-  localparam logic [7:0] RUN_SLEW       = 8'd64;    // decisions of one sign in lock that start the slew assist
-  localparam logic [7:0] RUN_LOST       = 8'd255;   // decisions of one sign that end lock
+  localparam logic [7:0] RUN_SLEW       = 8'd64;    // decisions of one sign that start the slew assist
   localparam logic [6:0] UNLOCK_CYCLES  = 7'd64;
-  localparam logic [9:0] LOCK_SPAN      = 10'd2;    // largest max - min of fine inside the lock window
   localparam logic [9:0] LOCK_LOW       = 10'd1;
   localparam logic [9:0] LOCK_HIGH      = 10'd1022;
 
@@ -347,21 +344,24 @@ module guelo_ctrl (
   logic       in_loop;
   logic       acq_timeout;
   logic       limit_hit;
-  logic [9:0] unlocked_cycles;
+  logic [5:0] unlocked_cycles;                  // loop cycles without lock, up to FAST_WINDOW
   logic       relock_allowed;
   logic       lost;
   logic       drift_watch;                      // loop closed on held codes, no drift search yet
   logic       fast_armed;
   logic       late_last;
   logic [7:0] run_cycles;                       // BBPD decisions in a row with one sign
+  logic       long_before;                      // the run before this one reached RUN_SLEW
   logic       drift_seen;
-  logic       run_lost;
-  logic       handover_walk;                    // band handed over, BBPD sign not yet changed
 
   assign in_loop = state == LOOP && closed;
   assign limit_hit = in_loop && at_end;
   assign relock_allowed = calibrated && !fine_override && !search_fail;
-  assign lost = acq_timeout || limit_hit || (!locked && unlocked_cycles == LOCK_TIMEOUT);
+
+  // Only a fine limit or more than UNLOCK_CYCLES in acquisition starts a drift search on a running
+  // loop, because its trials move the clock by up to 0.5%. A long run of one sign, or a long wait
+  // for lock in tracking, is an integral still walking, which the slew assist or the walk ends.
+  assign lost = acq_timeout || limit_hit;
 
   // For FAST_WINDOW cycles after a wake on held codes the integral steps eight times the
   // tracking Ki (a quarter code at reset), so a held code 3 codes off is taken out in about 16
@@ -371,20 +371,16 @@ module guelo_ctrl (
   assign fast_step = fast_armed && unlocked_cycles < FAST_WINDOW;
   assign drift_seen = drift_watch && fast_step && in_loop && run_cycles >= RUN_DRIFT;
 
-  // One sign for RUN_LOST cycles catches a ring step too small to send the LSI back to acquisition,
-  // while the drifts that the slew assist follows give runs of up to about 170. A band handover
-  // is exempt until the sign first changes, because the nominal band step leaves 10 to 20 codes
-  // for the integral to walk.
-  assign run_lost = locked && !handover_walk && run_cycles >= RUN_LOST;
-
   // SLEW ASSIST
   // A supply ramp moves the ring by up to 0.12 fine code a cycle, four times the tracking Ki, so the
   // integral lags while the proportional path holds the phase on one side. After RUN_SLEW decisions
-  // of one sign in lock the integral steps eight times the tracking Ki until the sign changes. A
-  // steady lock gives runs of up to 40, because at 1/32 the integral takes 32 cycles to walk the
-  // fraction of one code before the DAC moves. Against RUN_LOST the assist follows up to about 0.19
-  // code a cycle, (8 (255 - 64) + 64) / 255 tracking Ki.
-  assign slew_assist = locked && late == late_last && run_cycles >= RUN_SLEW;
+  // of one sign in lock or in tracking the integral steps eight times the tracking Ki until the sign
+  // changes. A steady lock gives runs of up to 40, because at 1/32 the integral takes 32 cycles to walk
+  // the fraction of one code before the DAC moves. The assist follows up to a quarter code a cycle, and
+  // a faster drift builds phase error until the LSI returns to acquisition. A long run right after a
+  // long run of the other sign is a ringing integral, not a drift, and gets no assist, because the
+  // assist would add to each swing and pump the ringing up.
+  assign slew_assist = (locked || gear_sync) && late == late_last && run_cycles >= RUN_SLEW && !long_before;
 
   // SEQUENCER
   logic awake;
@@ -681,8 +677,8 @@ module guelo_ctrl (
               if (at_end) fine_limit <= 1'b1;
             end
             if (locked) unlocked_cycles <= '0;
-            else if (in_loop && unlocked_cycles != LOCK_TIMEOUT) unlocked_cycles <= unlocked_cycles + 1'b1;
-            if (in_loop && (lost || drift_seen || run_lost) && relock_allowed) begin
+            else if (in_loop && unlocked_cycles != FAST_WINDOW) unlocked_cycles <= unlocked_cycles + 1'b1;
+            if (in_loop && (lost || drift_seen) && relock_allowed) begin
               // drift search around the held codes
               state       <= RELOCK;
               lsi_hold    <= 1'b1;
@@ -690,7 +686,7 @@ module guelo_ctrl (
               fast_armed  <= 1'b0;
               sar_base    <= signed'({2'b00, fine}) - 12'sd256;
               sar_band    <= band;
-              if ((drift_seen || run_lost) && !lost) begin
+              if (drift_seen && !lost) begin
                 sar_result <= late ? 10'h100 : 10'h000;
                 sar_mask   <= 10'h080;
                 sar_timer  <= drift_wait(10'h080);
@@ -745,46 +741,79 @@ module guelo_ctrl (
   // BBPD RUN LENGTH
   always_ff @(posedge ref_clk or negedge reset_n)
     if (!reset_n) begin
-      late_last     <= 1'b0;
-      run_cycles    <= '0;
-      handover_walk <= 1'b0;
+      late_last   <= 1'b0;
+      run_cycles  <= '0;
+      long_before <= 1'b0;
     end else begin
       late_last <= late;
       if (!in_loop || late != late_last) run_cycles <= 8'd1;
       else if (run_cycles != '1) run_cycles <= run_cycles + 1'b1;
-      if (!in_loop) handover_walk <= 1'b0;
-      else if (hand_down || hand_up) handover_walk <= 1'b1;
-      else if (late != late_last) handover_walk <= 1'b0;
+      if (!in_loop) long_before <= 1'b0;
+      else if (late != late_last) long_before <= run_cycles >= RUN_SLEW;
     end
 
   // LOCK DETECT
-  logic [8:0] track_count;
-  logic [8:0] lock_cycles;
-  logic [6:0] acq_count;
-  logic [9:0] fine_min, fine_max, span_min, span_max;
-  logic       span_ok;
+  // The integral's mean is compared over the two halves of the lock window in tracking. Both halves have
+  // the same length, so their sums are compared instead: the means lie within one fine code when the sums
+  // differ by at most the half window times 32, one code in accumulator units. The window slides by a
+  // quarter, so a noiseless integral ringing in a limit cycle is seen near its turning points sooner.
+  localparam int QUARTER_BITS = ACC_BITS + 6;   // a quarter window of up to 64 cycles
 
-  assign lock_cycles = {1'b0, lock_window, 4'd0} + 9'd16;
-  assign span_min = (fine < fine_min) ? fine : fine_min;
-  assign span_max = (fine > fine_max) ? fine : fine_max;
-  assign span_ok = (span_max - span_min) <= LOCK_SPAN;
+  logic [6:0]              quarter_cycles;      // 4 (lock_window + 1)
+  logic [6:0]              quarter_count;
+  logic [QUARTER_BITS-1:0] quarter_sum, quarter_next;
+  logic [QUARTER_BITS-1:0] quarter_old, quarter_middle, quarter_last;   // the three quarters before, oldest first
+  logic [1:0]              quarters_held;       // whole quarters in tracking before this one, up to 3
+  logic [2:0]              quarters_in_range;   // fine within LOCK_LOW to LOCK_HIGH through each of them
+  logic                    quarter_in_range, in_range_next;
+  logic                    quarter_end;
+  logic [QUARTER_BITS:0]   first_half, second_half;
+  logic [QUARTER_BITS+1:0] half_difference;
+  logic [QUARTER_BITS:0]   half_distance;
+  logic                    means_close;
+  logic                    window_ready;
+  logic [6:0]              acq_count;
+
+  assign quarter_cycles = {1'b0, lock_window, 2'd0} + 7'd4;
+  assign quarter_next = quarter_sum + QUARTER_BITS'(acc);
+  assign in_range_next = quarter_in_range && fine >= LOCK_LOW && fine <= LOCK_HIGH;
+  assign quarter_end = quarter_count >= quarter_cycles - 7'd1;
+  assign first_half = {1'b0, quarter_old} + {1'b0, quarter_middle};
+  assign second_half = {1'b0, quarter_last} + {1'b0, quarter_next};
+  assign half_difference = {1'b0, second_half} - {1'b0, first_half};
+  assign half_distance = half_difference[QUARTER_BITS+1] ? (QUARTER_BITS+1)'(-half_difference)
+                                                          : half_difference[QUARTER_BITS:0];
+  assign means_close = half_distance <= {{(QUARTER_BITS-12){1'b0}}, quarter_cycles, 6'd0};
+  assign window_ready = quarter_end && quarters_held == 2'd3 && quarters_in_range == 3'b111 && in_range_next;
   assign acq_timeout = acq_count > UNLOCK_CYCLES;
 
-  // A window that breaks the span restarts at the present code, which can only
-  // delay lock compared with a true sliding window.
+  // A LOOP write restarts the window, so a new lock_window never compares halves of two lengths.
   always_ff @(posedge ref_clk or negedge reset_n)
     if (!reset_n) begin
-      track_count <= '0;
-      fine_min    <= '0;
-      fine_max    <= '0;
-    end else if (!in_loop || !gear_sync || !span_ok) begin
-      track_count <= '0;
-      fine_min    <= fine;
-      fine_max    <= fine;
+      quarter_count     <= '0;
+      quarter_sum       <= '0;
+      quarter_in_range  <= 1'b1;
+      quarter_old       <= '0;
+      quarter_middle    <= '0;
+      quarter_last      <= '0;
+      quarters_held     <= '0;
+      quarters_in_range <= '0;
+    end else if (!in_loop || !gear_sync || write_loop) begin
+      quarter_count    <= '0;
+      quarter_sum      <= '0;
+      quarter_in_range <= 1'b1;
+      quarters_held    <= '0;
+    end else if (quarter_end) begin
+      quarter_count     <= '0;
+      quarter_sum       <= '0;
+      quarter_in_range  <= 1'b1;
+      {quarter_old, quarter_middle, quarter_last} <= {quarter_middle, quarter_last, quarter_next};
+      quarters_in_range <= {quarters_in_range[1:0], in_range_next};
+      if (quarters_held != 2'd3) quarters_held <= quarters_held + 1'b1;
     end else begin
-      if (track_count != lock_cycles) track_count <= track_count + 1'b1;
-      fine_min <= span_min;
-      fine_max <= span_max;
+      quarter_count    <= quarter_count + 1'b1;
+      quarter_sum      <= quarter_next;
+      quarter_in_range <= in_range_next;
     end
 
   always_ff @(posedge ref_clk or negedge reset_n)
@@ -792,9 +821,10 @@ module guelo_ctrl (
     else if (!in_loop || gear_sync) acq_count <= '0;
     else if (!acq_timeout) acq_count <= acq_count + 1'b1;
 
+  // Lock holds until a loss of lock, a failed search or the end of the loop state.
   always_ff @(posedge ref_clk or negedge reset_n)
     if (!reset_n) locked <= 1'b0;
-    else if (!in_loop || limit_hit || acq_timeout || search_fail || run_lost) locked <= 1'b0;
-    else if (track_count == lock_cycles && fine_min >= LOCK_LOW && fine_max <= LOCK_HIGH) locked <= 1'b1;
+    else if (!in_loop || limit_hit || acq_timeout || search_fail) locked <= 1'b0;
+    else if (gear_sync && !write_loop && window_ready && means_close) locked <= 1'b1;
 
 endmodule

@@ -101,7 +101,7 @@ def test_a_ramp_verdict_without_its_figures_fails():
 
 def test_slew_numbers_are_read_from_the_rtl():
     assert localparam("RUN_SLEW") == 64
-    assert localparam("RUN_LOST") == 255
+    assert localparam("UNLOCK_CYCLES") == 64
     with pytest.raises(ValueError):
         localparam("RUN_NONE")
 
@@ -109,7 +109,8 @@ def test_slew_numbers_are_read_from_the_rtl():
 @pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
 def test_slew_assist_follows_supply_ramps_and_stays_out_of_a_steady_lock(corner, tmp_path):
     """Steady lock at N = 12 and 20 for 4000 cycles never gives a run that starts the assist, supply ramps and
-    ramps of 0.15 code a cycle keep lock, and a ramp of 0.3 code a cycle still loses it."""
+    ramps of 0.15 code a cycle keep lock, and a ramp of 0.5 code a cycle, twice what the assist follows, loses it
+    through a return to acquisition."""
     params = corner_params(corner)
     code = {n: params.fine_step / (n * lb.F_REF) for n in (12, 20)}
     specs = []
@@ -125,10 +126,10 @@ def test_slew_assist_follows_supply_ramps_and_stays_out_of_a_steady_lock(corner,
     for n, sign in ((12, -1), (20, 1)):
         specs.append(lb.lane_spec(f"slew_{n}_{sign:+d}", "ramp_held", params, n,
                                   {"rate": sign * 0.15 * code[n], "cycles": 1500, "hold": 300}))
-    specs.append(lb.lane_spec("too_fast_20", "ramp_runs", params, 20, {"rate": -0.3 * code[20], "cycles": 1500, "hold": 0}))
+    specs.append(lb.lane_spec("too_fast_20", "ramp_runs", params, 20, {"rate": -0.5 * code[20], "cycles": 1500, "hold": 0}))
     results = lb.run_plan(tmp_path, specs, 7000)
 
-    run_slew, run_lost = localparam("RUN_SLEW"), localparam("RUN_LOST")
+    run_slew = localparam("RUN_SLEW")
     for spec in specs:
         result = results.get(spec["name"])
         label = f"{corner} {spec['name']}"
@@ -138,4 +139,73 @@ def test_slew_assist_follows_supply_ramps_and_stays_out_of_a_steady_lock(corner,
             assert 0 < result["run_longest"] < run_slew, label
         elif spec["name"].startswith("too_fast"):
             assert result["lock_losses"] >= 1, label
-            assert result["losses_at"][0] <= run_lost + 10, label
+            assert result["gear_at_losses"][0] == 0, label
+
+
+# RINGING PLANT
+
+def test_dead_zone_gives_no_net_charge_inside_it_and_the_plain_charge_beyond():
+    params = lb.dead_zone(typical(), 60e-12)
+    current = params.pump_current(params.trim_gain, 1)
+
+    def share(offset):
+        """Net charge of a pair over its plain charge, offset x current."""
+        return (offset * current + params.excess_charge(offset, current)) / (offset * current)
+
+    for sign in (1, -1):
+        for offset in (10e-12, 30e-12, 60e-12):
+            assert share(sign * offset) == pytest.approx(0.0, abs=1e-9)
+        for offset in (120e-12, 200e-12):
+            assert share(sign * offset) == pytest.approx(1.0)
+        # net charge 2 (offset - width) between the edge and twice the width
+        assert share(sign * 80e-12) == pytest.approx(0.5)
+        assert share(sign * 90e-12) == pytest.approx(2 / 3)
+
+
+def drive_ringing(fines, lock_after, errors=None, hold=6, **limits):
+    """Result of lb.ringing_lock with lock seen after `lock_after` cycles and the given fine codes and phase errors in
+    the hold."""
+    lane = fake_lane()
+    lane.out["locked"] = 0
+    script = lb.ringing_lock(lane, 20, 21, 500, 5, hold=hold, **limits)
+    for _ in range(3 + lock_after):
+        next(script)
+    lane.out["locked"] = 1
+    try:
+        for index in range(hold):
+            lane.out["fine"] = fines[index]
+            lane.last = SimpleNamespace(phase_error=None if errors is None else errors[index])
+            next(script)
+        next(script)
+    except StopIteration as stop:
+        return stop.value
+    raise AssertionError("ringing_lock did not end")
+
+
+def test_ringing_lock_reports_the_codes_spanned_in_lock():
+    result = drive_ringing([500, 502, 504, 503, 501, 500], 40, [1e-11, -6e-11, 2e-11, None, 5e-11, 0.0])
+    assert not result["failed"]
+    assert result["ring_codes"] == 5
+    assert result["error_peak_ps"] == pytest.approx(60.0)
+    assert result["lock_us"] == pytest.approx(40 * 0.02)
+
+
+@pytest.mark.parametrize("fines", [[500, 501, 502, 501, 500, 501], [503, 502, 501, 502, 503, 503]])
+def test_ringing_lock_fails_when_the_plant_did_not_ring(fines):
+    assert drive_ringing(fines, 10)["failed"]
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_ringing_lock_fails_on_a_phase_error_of_200_ps(sign):
+    errors = [0.0, sign * 2e-10, 0.0, 0.0, 0.0, 0.0]
+    assert drive_ringing([500, 502, 504, 503, 501, 500], 10, errors)["failed"]
+
+
+def test_ringing_lock_without_lock_fails():
+    lane = fake_lane()
+    lane.out["locked"] = 0
+    script = lb.ringing_lock(lane, 20, 21, 500, 5, limit=5)
+    with pytest.raises(StopIteration) as stop:
+        for _ in range(20):
+            next(script)
+    assert stop.value.value["failed"]

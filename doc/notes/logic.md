@@ -16,7 +16,7 @@ The sequencer steps through sleep, band search, gain trim, fine preset and the c
 | loop | 5 | closed | integral path, lock detect, band handover |
 | fail | 6 | open | ring on the nearest band, lock never asserted |
 
-Yosys (`read_slang`, `synth -top guelo_ctrl`) maps the core to 3342 generic cells with 314 flops and no latch, and `verilator --lint-only -Wall` is clean.
+Yosys (`read_slang`, `synth -top guelo_ctrl`) maps the core to 3704 generic cells with 377 flops and no latch, and `verilator --lint-only -Wall` is clean.
 
 ## Registers
 
@@ -32,6 +32,7 @@ The port is synchronous to ref: `reg_write`, `reg_addr[2:0]`, `reg_wdata[15:0]` 
 
 - A CODES or FINE write loads the working codes at once. With CODES.override set, the band search, the gain trim and the band handover are skipped, so band and gain stay as written. With FINE.override set, the fine preset and the drift search are skipped, and the written fine code is where the integral starts. With both set, a wake closes the loop at once, which is how the transistor benches preset the loop.
 - Tracking Ki is 2^ki_track_shift 32nds of a fine LSB per cycle, and acquisition Ki is twice that. The lock window is 16 (lock_window + 1) cycles, 128 at reset.
+- STATUS.locked shows that the integral has settled. It is set when the integral's mean, fraction included, differs by at most one fine code between the two halves of a lock window spent in tracking, with the fine code between 1 and 1022, and it holds until a loss of lock (more than 64 cycles in acquisition, or a fine limit), a failed search, standby or a new n.
 - A CTRL write is refused when n lies outside 12 to 20. CODES, FINE and LOOP writes are refused during the search, trim, preset and drift search. A write to STATUS or to an unused address is refused too. A refused write changes nothing but sets STATUS.bad_write, and the next accepted write clears it.
 - Only a CTRL write that changes n restarts the search or clears the calibrated flag. While the loop sleeps such a write only stores n and clears the flag, so the new ratio reaches the divider at the wake. The flag is set when the fine preset ends and cleared by reset.
 - search_fail and fine_limit are cleared at each wake and at each new n.
@@ -72,10 +73,12 @@ The first step waits for k+3 because `late` sampled at k+2 is the BBPD decision 
 
 - **Integral.** On every rising edge in the loop state the accumulator (ten integer and five fractional bits) adds Ki when `late` = 1 and subtracts it when `late` = 0, saturating at both ends. Codes are loaded with the fraction at one half. The gear enters through a two-flop synchroniser.
 - **Fast window.** For the first 48 loop cycles after a wake on held codes, and again after a drift search, the step is eight times the tracking Ki (a quarter code at reset) in either gear. A held code 3 codes off is then taken out in about 16 cycles, where without it the BBPD kept one sign for 76 to 172 cycles, and most of the codes that a drift search leaves are taken out before the lock window starts.
-- **Lock.** `locked` rises when the synchronised gear has been tracking for the lock window with the fine code inside a span of 3 codes (max minus min at most 2) and between 1 and 1022. A window that breaks the span restarts at the present code, which can only delay lock compared with a true sliding window. Lock is lost after more than 64 consecutive cycles in acquisition, after 255 BBPD decisions of one sign, on a fine code of 0 or 1023 (which also sets fine_limit), on search_fail, and outside the loop state. The run rule catches a ring step too small to send the LSI back to acquisition, and a drift faster than the slew assist can follow. The run after a band handover does not count until the sign first changes, because the nominal band step leaves 10 to 20 codes for the integral to walk.
-- **Slew assist.** While locked, a run of 64 BBPD decisions of one sign switches the integral step to eight times the tracking Ki (a quarter code at reset), the same step as the fast window, until the sign first changes. The decision that changes the sign already gets the normal step. A supply ramp of 0.5% in 20 us moves the ring by 0.07 fine code a cycle at N = 12 and 0.12 at N = 20, two to four times the tracking Ki, so without help the integral falls behind, the proportional path holds the phase on one side and the run rule drops lock. The run length that starts the assist is set by the steady loop. Because the DAC sees only the integer code, the integral at 1/32 takes up to 32 cycles to walk the fraction of one code before the ring moves, and a noiseless steady lock at ff gave runs of up to 40 (18 at ss, 26 at tt, 16 target positions at N = 12, 16 and 20). A run of 64 therefore never starts the assist without drift. Over a 255-cycle run the integral then moves (64 + 8 x 191) / 32 = 50 codes, so the assist follows a drift up to about 0.19 code a cycle with lock held, and a faster drift still ends lock through the run rule. In plant runs at tt and ff a drift of 0.15 code a cycle kept lock with runs of 156 to 170 (208 across a band handover) and a phase error under 75 ps, and 0.20 code a cycle lost it after 249 to 261 cycles.
+- **Lock.** While the synchronised gear is tracking, the lock detector sums the accumulator, fraction included, over quarters of the lock window (32 cycles at reset). At the end of every quarter it compares the sum of the last two quarters with the sum of the two before them. Both halves have the same length, so their means differ by at most one fine code when the sums differ by at most the half window times 32, and no divider is needed. `locked` rises on the first comparison that passes with the fine code between 1 and 1022 through the whole window. A return to acquisition, a LOOP write or the end of the loop state restarts the window, so lock needs at least the whole window in tracking. An integral still slewing at 1/32 code a cycle moves 2 codes between the half means and is rejected, while the codes that the loop's own noise adds average out in the means. A noiseless integral that rings in a limit cycle passes only near its turning points, which is why the window slides by a quarter and not by a half (see the failures below).
+- **Loss of lock.** The flag then holds until more than 64 consecutive cycles in acquisition, or a fine code of 0 or 1023 (which also sets fine_limit). search_fail and the end of the loop state clear it too. A loss of lock starts the drift search when the calibrated flag is set, FINE.override is clear and no search failed. Nothing else starts a drift search on a running loop, because its first trial moves a running clock by 128 codes (about 0.5%).
+- **Run rule and timeout dropped.** Lock used to end after 255 BBPD decisions of one sign, and a drift search used to start after 512 loop cycles without lock. A run of 255 in tracking is a ring step or a drift too small to send the LSI back to acquisition. The slew assist follows it with lock held, and a 1% step at N = 12 is back under 200 ps after 10.2 us with no search, where the run rule moved the clock by 0.5% with a drift search. A drift faster than the assist builds phase error until the LSI returns to acquisition, which is a loss of lock. The timeout fired on loops in tracking whose integral was still walking toward its code, which the mean rule rightly keeps unlocked, and its search moved the clock again and restarted the walk (the failure at ss below). Such a walk now gets the slew assist, and a loop that has really lost the reference returns to acquisition.
+- **Slew assist.** In lock, or in tracking before lock, a run of 64 BBPD decisions of one sign switches the integral step to eight times the tracking Ki (a quarter code at reset), the same step as the fast window, until the sign first changes. The decision that changes the sign already gets the normal step. A run that follows a run of 64 or more of the other sign gets no assist, because that is a ringing integral, and the assist would speed up every swing and pump the ringing up. A supply ramp of 0.5% in 20 us moves the ring by 0.07 fine code a cycle at N = 12 and 0.12 at N = 20, two to four times the tracking Ki, so without help the integral falls behind while the proportional path holds the phase on one side, and the supply ramps reached 249 to 494 ps of phase error before the assist. The run length that starts the assist is set by the steady loop. Because the DAC sees only the integer code, the integral at 1/32 takes up to 32 cycles to walk the fraction of one code before the ring moves, and a noiseless steady lock at ff gave runs of up to 40 (18 at ss, 26 at tt, 16 target positions at N = 12, 16 and 20). A run of 64 therefore never starts the assist without drift. The assist follows a drift of up to a quarter code a cycle. In plant runs at N = 20 a drift of 0.15 code a cycle kept lock at tt, ss and ff, 0.3 code a cycle kept lock for 30 us with the phase error growing to 435 to 615 ps, and 0.5 code a cycle lost lock through a return to acquisition after 719 to 1036 cycles, with 0.94 to 1.33 ns of phase error.
 - **Band handover.** Unless CODES.override is set, a fine code that would fall under 64 or rise over 959 steps the band that way and moves the fine code back by 512 codes on the same edge. 512 is the nominal band step. The typical ring steps by 502 codes near band 20, so the handover leaves a 10-code error for the integral to take up.
-- **Drift search.** With the calibrated flag set, FINE.override clear and no search_fail, the drift search starts when the BBPD gives 32 decisions of one sign inside the fast window after a wake. 32 fast steps move the fine code 8 codes, so such a run means a held code more than about 8 codes off. Wakes with the held code exact or 3 codes off never gave one in our runs at the three corners. The search also starts when lock is lost, and when 512 cycles pass in the loop state without lock. It holds the LSI in acquisition and runs a binary search from the BBPD sign over the held fine code -256 to +255. A run decides the top bit from its own sign, so the first trial is the held code 128 codes that way, and 8 bits remain. Otherwise the held code itself is the first trial of 9 bits.
+- **Drift search.** With the calibrated flag set, FINE.override clear and no search_fail, the drift search starts when the BBPD gives 32 decisions of one sign inside the fast window after a wake. 32 fast steps move the fine code 8 codes, so such a run means a held code more than about 8 codes off. Wakes with the held code exact or 3 codes off never gave one in our runs at the three corners. The search also starts on a loss of lock. The search that the fast window starts stays, although the loop is already closed, because lock has not asserted, the clock has only just been woken, and the specification's relock within 2 us after a 1% drift needs it: even at a quarter code a cycle the integral would need 560 cycles (11 us) for the 139 codes of 1% at N = 12. It holds the LSI in acquisition and runs a binary search from the BBPD sign over the held fine code -256 to +255. A run decides the top bit from its own sign, so the first trial is the held code 128 codes that way, and 8 bits remain. Otherwise the held code itself is the first trial of 9 bits.
 - **Bit time.** A trial is held before its decision for a time set by the size of the step that led to it: 12 cycles after a 256-code step, then 10, 8, 6 and 4 for steps of 128, 64, 32 and 16 codes, and 2 for 8 codes or less. The phase error left from a step decays by about 0.7 a cycle in acquisition, so a decision is in doubt only within about 6 codes of the answer at every step. A search started by a run takes 36 cycles and any other 48.
 - **Band in the search.** A trial under 128 is taken on the band below with the fine code raised by 512, and a trial over 895 on the band above with the fine code lowered by 512, so one pass covers the held code -256 to +255 and ends inside 128 to 895. Because the real band step is not 512 codes (491 to 537 codes in the fitted tables), frequency against trial code folds or jumps by up to about 25 codes at these points, which the fast window takes out. With CODES.override set the band stays and trials are clipped. A result pinned at 0 or 1023 (only on band 0 or 63) sets search_fail, so the loop stays closed without lock until the next wake.
 
@@ -102,6 +105,7 @@ After that, a change of enable, standby or n_in is written on the first edge tha
 | trim_acquisition | 1 | gear in acquisition through the whole trim, trimmed G Ip R within 10% of 0.175 |
 | trim_sweep | 640 | every trim ends in the fine preset and lands within 10% |
 | lock_noiseless | 4 | codes preset 3 codes low at targets of x.0, x.25, x.5 and x.75 codes, lock within 400 cycles and held 200 |
+| lock_ringing | 8 | a plant with a dead zone in the PFD and pump (no net charge from a pair under 60 ps, the plain charge from 120 ps on), where only the integral acts near balance and rings over 4 to 6 codes in a limit cycle of about 6 us: codes preset 6 codes low at N = 12 and 20 on targets of x.0, x.25, x.5 and x.75 codes, lock within 750 cycles, then lock held for 400 cycles with the phase error under 200 ps while the fine code still spans 4 codes or more |
 | standby_search, standby_trim, standby_preset | 1 each | standby 10 cycles into the step stops every analog control with the calibrated flag clear, and the wake searches again and locks within 50 us |
 | n_in_standby | 1 | a write of N = 20 in standby leaves n at 16 until the wake, clears the calibrated flag, and the wake locks at 20 after a search |
 | n_awake | 1 | a write of N = 12 while locked at 16 restarts the search at once and locks |
@@ -112,41 +116,46 @@ After that, a change of enable, standby or n_in is written on the first edge tha
 | wake_drift | 3 | at N = 20, after a cold start and standby, a wake with the ring 0.8% fast (first error left to the plant) and wakes with +1% and a first error of +1 ns and -1% and -1 ns: no cold search, a drift search, lock within 20 us (40 us at 0.8%), and at 1% a phase error under 200 ps for good within 2 us of the wake |
 | wake_good | 4 | the same wakes without drift, first error +-1 ns and the held fine code written 3 codes high or low in standby: no drift search, under 200 ps within 2 us, lock within 20 us |
 | same_n | 1 | a CTRL write with the same n leaves lock alone; standby and wake keep the flag and lock within 10 us with no search |
-| loss_of_lock | 1 | a 1% step of the ring at N = 12 loses lock within 400 cycles, and the drift search relocks within 40 us with no cold search |
+| loss_of_lock | 1 | a 1% step of the ring at N = 12 loses lock within 400 cycles, and the drift search relocks within 40 us with no cold search (listed miss, see the failures below) |
+| loss_of_lock_acquisition | 2 | a 2% step at N = 12 and a -2% step at N = 20, which send the LSI back to acquisition: lock lost within 400 cycles with the gear in acquisition, and a drift search and lock again within 40 us with no cold search |
+| step_in_tracking | 2 | a 1% step either way at N = 12, which leaves the LSI in tracking: lock held for 40 us with no search, and the phase error under 200 ps for good within 20 us |
 | bad_writes | 1 | CODES in the search, N = 21 and N = 11 are refused and flagged, CTRL reads back unchanged, LOOP reads its reset value |
 
 The trim sweep runs in its own simulation with numpy in place of the plant. Each lane runs a cold start at N = 16 up to the fine preset against the plant's static curve at the forced pump level. The pump unit is scaled so that G Ip R = 0.175 falls at an ideal code swept in sixteenths from 2.5 to 7.4375, and the first divider edge after each release comes N + 1 + k N / 8 ring cycles later (k = 0 to 7), which moves every count window across the divider period in eighths. The landing error is (code + 4) / (ideal + 4) - 1.
 
-The first error of a wake is set in the plant, not left to its start-up. In the first divider period after the release, while the PFD is still held, the harness moves the divider so that the first PFD pair is the given error apart, as `Plant.lock` does, and takes the BBPD decision of that edge again. The relock time runs from the wake edge to the reference edge that opens the first period of the last run of PFD pairs under 200 ps, a period without a pair counting as outside. `guelo.logicbench.run_relocks` runs such wakes for the model bench, one lane for each N, each lane a cold start and then every wake in turn from standby on the codes that it held, written back through CODES and FINE before each. A short test runs 12 such wakes at N = 12 and 20 at each corner's figures: 1% drift must relock within 2 us through the drift search, and a held code 3 codes off must relock without it. Another runs, at each corner's figures, a steady lock of 4000 cycles at N = 12 and 20 on three targets each, whose longest run of one BBPD sign in lock must stay under the 64 that starts the slew assist, the four supply ramps and two ramps of 0.15 code a cycle, which must keep lock, and a ramp of 0.3 code a cycle, which must lose it.
+The first error of a wake is set in the plant, not left to its start-up. In the first divider period after the release, while the PFD is still held, the harness moves the divider so that the first PFD pair is the given error apart, as `Plant.lock` does, and takes the BBPD decision of that edge again. The relock time runs from the wake edge to the reference edge that opens the first period of the last run of PFD pairs under 200 ps, a period without a pair counting as outside. `guelo.logicbench.run_relocks` runs such wakes for the model bench, one lane for each N, each lane a cold start and then every wake in turn from standby on the codes that it held, written back through CODES and FINE before each. A short test runs 12 such wakes at N = 12 and 20 at each corner's figures: 1% drift must relock within 2 us through the drift search, and a held code 3 codes off must relock without it. Another runs, at each corner's figures, a steady lock of 4000 cycles at N = 12 and 20 on three targets each, whose longest run of one BBPD sign in lock must stay under the 64 that starts the slew assist, the four supply ramps and two ramps of 0.15 code a cycle, which must keep lock, and a ramp of 0.5 code a cycle, which must lose it through a return to acquisition.
 
 The reset test runs the bare core in Icarus. It reads every output bit, and `reg_rdata` at all eight addresses, with reset asserted and no clock, after three clocks in reset and four clocks after the release (489 bits), and counts each X or Z bit in reset_unknowns.
 
 ## Results
 
-From `signoff sim signoff/guelo.toml logic --out build/h_slew_logic` (typical figures, noiseless plant):
+From `signoff sim signoff/guelo.toml logic --out build/logic` (typical figures, noiseless plant), after the lock rule on the integral's mean:
 
 | Figure | Value |
 |---|---|
-| failures | 0 of 26 cases |
+| failures | 1 of 29 cases (loss_of_lock, listed miss) |
 | reset_unknowns | 0 |
 | trim_error_pct | 9.43 (code 2 at an ideal code of 2.625) |
-| cold start, N = 12 | 37.38 us (band 3, fine 344, gain 5) |
-| cold start, N = 16 | 37.36 us (band 12, fine 294, gain 5) |
-| cold start, N = 20 | 37.40 us (band 21, fine 257, gain 5) |
-| band sweeps | 37.30 to 40.62 us, the longer ones with the band move at the 768-code step |
+| cold start, N = 12 | 37.36 us (band 3, fine 344, gain 5) |
+| cold start, N = 16 | 37.34 us (band 12, fine 294, gain 5) |
+| cold start, N = 20 | 37.38 us (band 21, fine 257, gain 5) |
+| band sweeps | 37.28 to 40.60 us, the longer ones with the band move at the 768-code step |
 | trim with the LSI in acquisition | code 5, +4.2% |
+| noiseless lock from 3 codes off | 3.04 us at each of the four targets |
+| lock on the ringing plant | 7.58 us (N = 12) and 8.22 to 8.86 us (N = 20), then 4 to 6 codes of ringing and under 64 ps in lock |
 | drift ramp | handover 220.9 us into the run, lock held |
-| supply ramp, N = 20 slowing | lock held, fine 502 to 623, phase error up to 30 ps, longest run 122 |
+| supply ramp, N = 20 slowing | lock held, fine 502 to 623, phase error up to 29 ps, longest run 121 |
 | supply ramp, N = 12 speeding up | lock held, fine 444 to 516, phase error up to 22 ps, longest run 89 |
-| wake with 0.8% drift | under 200 ps 0.80 us after the wake, lock at 4.48 us |
-| wake with +-1% drift, +-1 ns | under 200 ps after 0.98 us, lock at 4.5 us |
-| wake without drift, +-1 ns, fine 3 codes off | no drift search, under 200 ps after 0.12 to 0.14 us, lock at 3.14 to 3.62 us |
-| loss of lock at 1% | lost after 5.14 us, relocked 3.74 us later |
-| cpu_s | 238.4 |
+| wake with 0.8% drift | under 200 ps 0.80 us after the wake, lock at 4.46 us |
+| wake with +-1% drift, +-1 ns | under 200 ps after 0.98 us, lock at 4.48 us |
+| wake without drift, +-1 ns, fine 3 codes off | no drift search, under 200 ps after 0.12 to 0.14 us, lock at 3.10 to 3.12 us |
+| 1% step at N = 12, either way | lock held with no search, phase error up to 1.07 and 1.09 ns, under 200 ps for good 10.2 us after the step |
+| 2% step at N = 12, -2% at N = 20 | lock lost in acquisition after 1.72 us, locked again 3.96 and 6.24 us later |
+| cpu_s | 218.9 |
 
 The trim keeps the lower code past the half-way points, because the plant's VCR curve has a cubic term that makes (up - down) / (up + down) read above the small-signal gain. The run before the typical figures were refitted read 8.57% (code 2 at an ideal code of 2.5625). The RTL from before the drift search changes gives the same 9.43% on the refitted figures, so the change comes from the fit.
 
-The logic fault `tests/faults/logic_bbpd_sign.patch` reads the BBPD sign the wrong way round in the fine search. In a patched copy the bench gave failures = 20, with every cold start stuck in the drift search.
+The logic fault `tests/faults/logic_bbpd_sign.patch` reads the BBPD sign the wrong way round in the fine search. In a patched copy the bench gave failures = 20, with every cold start stuck in the drift search, and 23 of 29 after the lock rule on the mean (a copy of the tree with the regenerated patch, `python3 -m guelo.logic`).
 
 ### Relock from standby
 
@@ -160,7 +169,7 @@ The logic fault `tests/faults/logic_bbpd_sign.patch` reads the BBPD sign the wro
 | +-0.1% to +-0.75%, every N | 0.16 to 1.24 us | 0.10 to 1.24 us | 0.70 to 1.26 us |
 | no drift, fine exact or 3 codes off | 0.12 to 0.14 us | 0.12 to 0.14 us | 0.12 to 0.16 us |
 
-Every drifted wake ran the drift search and none of the 54 wakes without drift did. At every corner the search starts 34 to 39 cycles after the wake (the later when the first error and the drift pull opposite ways) and ends 36 cycles later. Lock follows 4.3 to 7.3 us after the wake. The longest are at ss at N = 20, where the BBPD offset of 31 ps puts the code that the search finds in acquisition about 8 codes from where the loop settles in tracking. The model bench at tt (`build/h_logic2_model_tt`) printed relock_us = 1.14 and took 322 CPU s in all. Its 30 relock wakes took 12 CPU s when run alone.
+Every drifted wake ran the drift search and none of the 54 wakes without drift did. At every corner the search starts 34 to 39 cycles after the wake (the later when the first error and the drift pull opposite ways) and ends 36 cycles later. Lock follows 4.3 to 7.3 us after the wake. The longest are at ss at N = 20, where the BBPD offset of 31 ps puts the code that the search finds in acquisition about 8 codes from where the loop settles in tracking. The model bench at tt (`build/h_logic2_model_tt`) printed relock_us = 1.14 and took 322 CPU s in all. Its 30 relock wakes took 12 CPU s when run alone. After the lock rule on the mean, the same wakes at every corner passed the short test again, and the model bench at tt (`signoff sim signoff/guelo.toml model --corner tt --out build/model_tt`) printed relock_us = 1.18 (N = 12, +1 ns, +1%), cold_lock_us = 37.38, no lock loss and no fine_limit in the six drift ramps (phase error up to 76 ps), and cpu_s = 338.6.
 
 ### Drift ramps
 
@@ -192,3 +201,7 @@ Without the assist every supply ramp dropped lock 4.8 to 5.4 us into the ramp, s
 - **Lock held through a 1% ring step.** After the typical figures were refitted, loss_of_lock failed on the RTL from before these changes as well. In the plant with the logic's accumulator, a 1% step at N = 12 leaves 0.93 ns of phase error in tracking, whose NOR duty peaks at 6.36% against the 6.44% trip to acquisition, so the LSI stayed in tracking and lock stayed asserted. Lock is now also lost after a run of one sign. A run of 128 broke drift_ramp, because at 1/40 code a cycle the limit cycle gives runs of 105 to 130 late decisions. With 255, and runs after a band handover exempt until the first sign change, drift_ramp holds lock and the 1% step loses it after 5.14 us.
 - **Lock lost in every supply ramp.** A supply ramp of 0.5% in 20 us moves the ring by 0.07 (N = 12) to 0.12 (N = 20) fine code a cycle against the tracking integral's 1/32. The integral fell behind from the start of the ramp, the proportional path held the phase on one side, and the run of 255 dropped lock 4.8 to 5.4 us in at tt, ss and ff. The drift search relocked each one, and the phase error of those runs peaked at 249 to 494 ps. The slew assist now steps the integral at eight times the tracking Ki after a run of 64 in lock, and every supply ramp holds lock at the three corners with a phase error under 55 ps.
 - **Assist started by the steady limit cycle at 32.** Our first assist started after a run of 32, the same as the drift search. The supply ramps then held lock with runs of 47 to 72, but a noiseless steady lock at ff gave runs of up to 40 (at N = 16 and 20), because the integral walks the whole fraction of a code at 1/32 before the DAC code changes. At 32 the assist would have run in a locked loop without drift, so it now starts at 64.
+- **Lock at the turning points only every half window.** The first form of the mean rule compared each half window with the one before it at the end of every half (every 64 cycles). On plants whose integral rings in a steady limit cycle (a PFD and pump dead zone of 60 to 100 ps, or the proportional gain cut to 1 or 2% of the target), Python runs of the plant with the logic's accumulator (24 starts each, N = 12, 16 and 20) locked after a median of 320 to 448 cycles and up to 768 to 896. A limit cycle near a whole number of comparisons shows the same phases at every comparison, and with 4 to 5 codes of ringing only a comparison within about 9 cycles of a turning point passes. The RTL with this form took up to 22.3 us on the ringing plant (60 ps, N = 20). Sliding the window by a quarter cut the worst to 352 to 448 cycles in Python, and an eighth gained little more (336 to 432) for four more sums. On 72 RTL lanes of the ringing plant (60, 80 and 100 ps, N = 12, 16 and 20, preset 3 and 6 codes off) the quarter slide locked every lane within 3.7 to 7.0 us, where the span rule missed 15 lanes within 30 us and took up to 11.8 us on the others.
+- **Slew assist pumped a ringing integral.** Once lock came on a ringing plant, every swing of the limit cycle lasted over 64 decisions and got the assist, so each swing overshot further. On the dead-zone plant the fine code grew from 4 to 5 codes of ringing to 11 to 15 codes in lock, and with the proportional gain cut to 2% and 5% of the target the phase error grew to 0.67 to 1.33 ns, and in four of the eight lanes the LSI went back to acquisition and lock was lost. The span rule had the same hazard wherever it locked (13 to 14 codes on the dead-zone plant). A run that follows a run of 64 or more of the other sign now gets no assist. The dead-zone plant then keeps 4 to 6 codes and under 64 ps in lock, the 5% plant 4 codes and 43 to 88 ps, and the 2% plant 6 codes and 141 to 265 ps. The supply and drift ramps gave the same figures as before, because their long runs all have one sign.
+- **No relock after a 1.5% step at N = 20.** With the 512-cycle timeout dropped, a 1.5% step at N = 20 lost lock through acquisition and the drift search ended at band 20, fine 503, about 70 codes from the ring's code, because 1.5% (348 codes) lies beyond the search's 256. The integral then walked at 1/32 code a cycle with about 300 ps of phase error and no lock, because its half means moved 2 codes apart, and was not locked 40 us after the loss. The RTL with the timeout relocked after 15.2 us through a second search. The slew assist now also acts in tracking before lock, and the same step relocks 9.98 us after the loss with no second search (2% steps 3.96 to 6.24 us, 3% 6.24 to 8.52 us). On the ringing plant the approach from 6 codes off now gets the assist too and overshoots, which moved lock there from 5.66 to 6.30 us to 7.58 to 8.86 us.
+- **loss_of_lock is a listed miss.** A 1% step at N = 12 leaves the LSI in tracking (its NOR duty peaks at 6.36% against the 6.44% trip at the typical figures). The loss of lock is now a return to acquisition for over 64 cycles or a fine limit, so lock is held, and the case, which asks for a loss within 400 cycles and a drift search, fails with "lock held through a +1.0% step". It stays in unchanged. The cases that match the rule are loss_of_lock_acquisition (a 2% step, which the LSI sees) and step_in_tracking (the same 1% step, lock held with no search). Note that the loop then holds about 1.1 ns of phase error for several microseconds with STATUS.locked set, while the slew assist walks the 139 codes.
