@@ -22,9 +22,9 @@ STEP = 1e-9
 T_WAKE = 83e-9           # standby falls 7 ns before the wake edge at 90 ns, once the logic holds its codes
 
 # SETTLING RUN: from the wake in acquisition
-# The lock window is 128 cycles (2.56 us) from the gear change near 0.6 us. A start 3 codes from where the
-# loop settles breaks the first window once as the integral walks in, so lock can come near 5.1 us.
-SETTLE_STOP = 5.6e-6
+# The lock window is 128 cycles (2.56 us) from the gear change near 0.5 us, so lock comes near 3.1 us. The
+# stop leaves room for one more window while the integral walks in from a start a few codes off.
+SETTLE_STOP = 4.4e-6
 LOCK_HOLD = 200e-9        # the settling run ends once lock has held this long
 
 # ALL-TRANSISTOR RUN: the ring runs from 1 ns, the logic starts awake with the reference aligned to the
