@@ -140,12 +140,32 @@ def drift_for_position(params, n, position):
 # SOURCES OF THE DIVIDER EDGES, LATE AND GEAR
 
 class PlantSource:
-    """model.plant.Plant driven by one lane's outputs."""
+    """model.plant.Plant driven by one lane's outputs, with seeded timing noise on the ring and the reference when
+    the lane asks for it (see noise_series)."""
 
-    def __init__(self, params, n, seed):
+    def __init__(self, params, n, seed, noise=None):
         from model.plant import Plant
         self.params = params
         self.plant = Plant(params, n=n, seed=seed)
+        self.ring = self.reference = None
+        self.index = 0
+        if noise is not None:
+            self.ring, self.reference = noise_series(noise)
+
+    def noise_step(self):
+        """Move the ring's next divider edge by this period's change of the ring deviation, and return the change of
+        the reference deviation as the stretch of the period, as model.runs.tracking_run does."""
+        if self.ring is None:
+            return 0.0
+        index = self.index
+        if index + 1 >= self.ring.size:
+            raise BenchError(f"the noise series ended after {index} cycles")
+        plant = self.plant
+        if plant.counting:
+            # a ring that lags by dt needs dt x f more cycles to the next fdiv edge
+            plant.remaining += (self.ring[index + 1] - self.ring[index]) * plant.ring_frequency()
+        self.index += 1
+        return float(self.reference[index + 1] - self.reference[index])
 
     def cycle(self, out, lane):
         plant = self.plant
@@ -156,8 +176,9 @@ class PlantSource:
         plant.lsi_preset = bool(out["lsi_preset_acq"])
         plant.force_up, plant.force_dn = bool(out["force_up"]), bool(out["force_dn"])
         plant.drift = lane.drift
+        stretch = self.noise_step()
         was_counting = plant.counting
-        result = plant.cycle()
+        result = plant.cycle(stretch)
         if lane.first_error is not None and plant.counting and not was_counting:
             if not plant.pfd_rst or result.fdiv_edges:
                 raise BenchError(f"{lane.name}: a divider edge came before the PFD release")
@@ -165,6 +186,35 @@ class PlantSource:
             result.late = plant.bbpd_late()
             lane.first_error = None
         return result
+
+
+def noise_spec(timing, scale, seed, cycles, f_ref=F_REF):
+    """Seeded timing deviations (s) of the ring and of the reference for one lane, one sample a reference cycle over
+    `cycles` cycles, from one-sided timing spectra (offsets, ring, reference in s^2/Hz) with their power scaled. The
+    ring's series is drawn first, as in model.runs.tracking_run. The series are made here, because the simulator's
+    Python would take about 15 s to import the noise model."""
+    import numpy as np
+    from model import noise as noise_model
+
+    frequency, ring, reference = timing
+    random = np.random.default_rng(seed)
+    return {"ring": noise_model.timing_series(frequency, np.asarray(ring) * scale, f_ref, cycles, random).tolist(),
+            "reference": noise_model.timing_series(frequency, np.asarray(reference) * scale, f_ref, cycles,
+                                                   random).tolist()}
+
+
+def noise_series(noise):
+    """The ring's and the reference's timing series of a lane's noise_spec as arrays of one length."""
+    import numpy as np
+
+    try:
+        ring, reference = np.asarray(noise["ring"], dtype=float), np.asarray(noise["reference"], dtype=float)
+    except KeyError as missing:
+        raise BenchError(f"the lane's noise has no {missing}") from None
+    if ring.ndim != 1 or ring.size < 2 or ring.shape != reference.shape or not np.all(np.isfinite(ring)) \
+            or not np.all(np.isfinite(reference)):
+        raise BenchError("the lane's noise series are not two finite series of one length")
+    return ring, reference
 
 
 def place_first_edge(plant, error):
@@ -747,6 +797,47 @@ def step_in_tracking(lane, n, drift, watch_us=40.0, settle_us=20.0):
     return passed(**figures)
 
 
+def lock_events(flags, states):
+    """Drops of lock and entries into a search (the drift search or a calibration step) in a record that starts in
+    lock, from one lock flag (0 or 1) and one state name a cycle."""
+    if not flags or len(flags) != len(states):
+        raise ValueError(f"a record of {len(flags)} lock flags and {len(states)} states")
+    if any(isinstance(flag, bool) or flag not in (0, 1) for flag in flags):
+        raise ValueError("a lock flag that is not 0 or 1")
+    if any(state not in STATES for state in states):
+        raise ValueError(f"an unknown state among {sorted(set(map(str, states)))}")
+    searching = CALIBRATION | {"relock"}
+    losses = sum(1 for before, after in zip([1] + list(flags), flags) if before and not after)
+    searches = sum(1 for before, after in zip(["loop"] + list(states), states)
+                   if after in searching and before not in searching)
+    return losses, searches
+
+
+def noisy_lock(lane, n, cycles):
+    """Cold start on a plant with timing noise, then `cycles` cycles from lock: the drops of lock and the searches,
+    and the phase error's rms over those cycles. A run that never locks reports locked 0."""
+    lane.write(CTRL, ctrl_word(1, 0, n))
+    yield
+    waited = yield from wait_for(lane, locked, round((COLD_LIMIT_US + 10) / us(1)))
+    if waited is None:
+        return passed(locked=0, lock_us=None, state=lane.status["state"])
+    flags, states, errors, fines = [], [], [], []
+    for _ in range(cycles):
+        yield
+        flags.append(lane.out["locked"])
+        states.append(lane.status["state"])
+        fines.append(lane.out["fine"])
+        if lane.last.phase_error is not None:
+            errors.append(lane.last.phase_error)
+    losses, searches = lock_events(flags, states)
+    if not errors:
+        raise CaseMiss(f"no PFD pair in the {cycles} cycles after lock")
+    mean = sum(errors) / len(errors)
+    rms = math.sqrt(sum((error - mean) ** 2 for error in errors) / len(errors))
+    return passed(locked=1, lock_us=us(waited), losses=losses, searches=searches, unlocked_cycles=flags.count(0),
+                  error_rms_ps=rms * 1e12, fine_low=min(fines), fine_high=max(fines))
+
+
 def bad_writes(lane, n):
     lane.write(CTRL, ctrl_word(1, 0, n))
     yield
@@ -806,7 +897,7 @@ def n_write_awake(lane, n, n_second):
 SCRIPTS = {function.__name__: function for function in (
     cold_start, trim_acquisition, preset_lock, ringing_lock, standby_in_step, n_write_in_standby,
     stopped_divider, no_band, drift_ramp, ramp, ramp_runs, ramp_held, wake_relock, wake_relocks, same_n,
-    loss_of_lock, step_in_tracking, bad_writes, n_write_awake)}
+    loss_of_lock, step_in_tracking, noisy_lock, bad_writes, n_write_awake)}
 
 
 def run_script(lane):
@@ -827,7 +918,7 @@ def build_lanes(plan):
     lanes = []
     for spec in plan["lanes"]:
         params = params_from_json(spec["params"])
-        source = PlantSource(params, spec["n"], spec.get("seed", 1))
+        source = PlantSource(params, spec["n"], spec.get("seed", 1), spec.get("noise"))
         lane = Lane(spec["name"], source, SCRIPTS[spec["script"]], spec["n"], spec["args"])
         lane.drift = spec.get("drift", 0.0)
         lanes.append(lane)
@@ -1189,5 +1280,25 @@ def run_ramps(params, cases, workdir):
             raise BenchError(f"ramp {case['name']} could not run: {reason}")
         if result.get("failed"):
             raise LoopMiss(f"ramp {case['name']}: {result['reason']}")
+        figures.append(result)
+    return figures
+
+
+def run_noisy_locks(params, timing, cases, cycles, workdir):
+    """Cold starts of the RTL against model.plant.Plant carrying seeded timing noise, each followed for `cycles`
+    cycles from lock, one lane a case in one simulation. timing is (offsets, ring, reference), one-sided timing
+    spectra in s^2/Hz; each case is a dict of name, n, scale (of the noise power) and seed. Returns noisy_lock's
+    figures for each case. Calls that run at the same time need their own workdir."""
+    limit = round((COLD_LIMIT_US + 10) / us(1)) + cycles + 10
+    specs = [lane_spec(case["name"], "noisy_lock", params, case["n"], {"cycles": cycles},
+                       noise=noise_spec(timing, case["scale"], case["seed"], limit + 10, params.f_ref))
+             for case in cases]
+    results = run_plan(workdir, specs, limit)
+    figures = []
+    for case in cases:
+        result = results.get(case["name"])
+        if result is None or result.get("error") or result.get("failed"):
+            reason = "no result" if result is None else result["reason"]
+            raise BenchError(f"noisy lock {case['name']} could not run: {reason}")
         figures.append(result)
     return figures

@@ -26,6 +26,10 @@ RAMP_TEMPERATURE_HOLD = 800     # cycles
 RAMP_SUPPLY_DRIFT = 0.005
 RAMP_SUPPLY_CYCLES = 1000       # 20 us
 RAMP_SUPPLY_HOLD = 1000
+NOISY_RATIOS = (12, 20)
+NOISY_CYCLES = 20000            # cycles watched from lock
+NOISY_RAISED_DB = 10
+NOISY_SEED = 23
 JITTER_RATIO = 20
 RING_OFFSET = 1e6       # Hz, the ring budget's offset
 
@@ -309,6 +313,68 @@ def ramp_rows(params, workdir):
     return lines
 
 
+def noisy_lock_cases():
+    """A cold start at each N with the noise at the estimate and raised by NOISY_RAISED_DB, the same seeded series at
+    both levels."""
+    return [{"name": f"noisy_{n}_{raised}db", "n": n, "raised_db": raised, "scale": 10 ** (raised / 10),
+             "seed": NOISY_SEED + n}
+            for raised in (0, NOISY_RAISED_DB) for n in NOISY_RATIOS]
+
+
+def noisy_lock_figures(results):
+    """(asserted, events) over runs: asserted is 1 when every run asserted lock, and events the drops of lock plus the
+    searches after lock over all runs, or None when a run never locked."""
+    if not results:
+        raise ValueError("no noisy lock runs")
+    for result in results:
+        locked = result.get("locked")
+        if locked not in (0, 1) or isinstance(locked, bool):
+            raise ValueError(f"a noisy lock run with locked = {locked!r}")
+        if locked:
+            for key in ("losses", "searches"):
+                value = result.get(key)
+                if isinstance(value, bool) or not isinstance(value, int) or value < 0:
+                    raise ValueError(f"a noisy lock run with {key} = {value!r}")
+    asserted = int(all(result["locked"] for result in results))
+    events = sum(result["losses"] + result["searches"] for result in results) if asserted else None
+    return asserted, events
+
+
+def noisy_lock_label(case, result):
+    label = f"N = {case['n']}, noise +{case['raised_db']} dB"
+    if not result["locked"]:
+        return f"{label}: no lock within {logicbench.COLD_LIMIT_US + 10:g} us (state {result.get('state')})"
+    return (f"{label}: lock {result['lock_us']:.2f} us after the CTRL write, then in {NOISY_CYCLES} cycles "
+            f"{result['losses']} losses of lock and {result['searches']} searches ({result['unlocked_cycles']} cycles "
+            f"unlocked), phase error {result['error_rms_ps']:.1f} ps rms, fine {result['fine_low']} to "
+            f"{result['fine_high']}")
+
+
+def noisy_lock_rows(params, timing, workdir):
+    cases = noisy_lock_cases()
+    start = cpu_seconds()
+    try:
+        results = logicbench.run_noisy_locks(params, timing, cases, NOISY_CYCLES, workdir / "noisy")
+    except logicbench.BenchError as failure:
+        return [f"note: no noisy lock figure is printed because the noisy lock runs did not run: {failure}"]
+    spent = cpu_seconds() - start
+    lines = [f"note: noisy lock of the RTL against the fitted plant, a cold start at N = 12 and 20 with the ring's and "
+             f"the reference's edges moved by seeded timing series at this corner's noise estimate (the spectra that "
+             f"the tracking runs inject) and at {NOISY_RAISED_DB} dB more, watched for {NOISY_CYCLES} cycles from "
+             f"lock: " + "; ".join(noisy_lock_label(case, result) for case, result in zip(cases, results))]
+    for raised, suffix in ((0, ""), (NOISY_RAISED_DB, f"_{NOISY_RAISED_DB}db")):
+        asserted, events = noisy_lock_figures([result for case, result in zip(cases, results)
+                                               if case["raised_db"] == raised])
+        if not raised:
+            lines.append(f"noisy_lock_asserted = {asserted}")
+        if events is None:
+            lines.append(f"note: a run at +{raised} dB never locked, so noisy_lock_losses{suffix} is not printed")
+        else:
+            lines.append(f"noisy_lock_losses{suffix} = {events}")
+    lines.append(f"cpu_noisy_lock_s = {spent:.1f}")
+    return lines
+
+
 def loop_behaviour(rows, *args):
     """Rows of runs that need the loop to lock or change gear first. When it does not, a note takes the place of
     their figures, so those rows fail while every other figure of the bench still prints; a simulation that
@@ -335,6 +401,7 @@ def main():
     lines += loop_behaviour(relock_rows, params, corner.workdir)
     lines += cold_rows(params, corner.workdir)
     lines += loop_behaviour(ramp_rows, params, corner.workdir)
+    lines += noisy_lock_rows(params, timing, corner.workdir)
     lines.append(f"cpu_ngspice_s = {calibration.cpu:.1f}")
     lines.append(f"cpu_s = {cpu_seconds():.1f}")
     print("\n".join(lines))

@@ -123,13 +123,13 @@ After that, a change of enable, standby or n_in is written on the first edge tha
 
 The trim sweep runs in its own simulation with numpy in place of the plant. Each lane runs a cold start at N = 16 up to the fine preset against the plant's static curve at the forced pump level. The pump unit is scaled so that G Ip R = 0.175 falls at an ideal code swept in sixteenths from 2.5 to 7.4375, and the first divider edge after each release comes N + 1 + k N / 8 ring cycles later (k = 0 to 7), which moves every count window across the divider period in eighths. The landing error is (code + 4) / (ideal + 4) - 1.
 
-The first error of a wake is set in the plant, not left to its start-up. In the first divider period after the release, while the PFD is still held, the harness moves the divider so that the first PFD pair is the given error apart, as `Plant.lock` does, and takes the BBPD decision of that edge again. The relock time runs from the wake edge to the reference edge that opens the first period of the last run of PFD pairs under 200 ps, a period without a pair counting as outside. `guelo.logicbench.run_relocks` runs such wakes for the model bench, one lane for each N, each lane a cold start and then every wake in turn from standby on the codes that it held, written back through CODES and FINE before each. A short test runs 12 such wakes at N = 12 and 20 at each corner's figures: 1% drift must relock within 2 us through the drift search, and a held code 3 codes off must relock without it. Another runs, at each corner's figures, a steady lock of 4000 cycles at N = 12 and 20 on three targets each, whose longest run of one BBPD sign in lock must stay under the 64 that starts the slew assist, the four supply ramps and two ramps of 0.15 code a cycle, which must keep lock, and a ramp of 0.5 code a cycle, which must lose it through a return to acquisition.
+The first error of a wake is set in the plant, not left to its start-up. In the first divider period after the release, while the PFD is still held, the harness moves the divider so that the first PFD pair is the given error apart, as `Plant.lock` does, and takes the BBPD decision of that edge again. The relock time runs from the wake edge to the reference edge that opens the first period of the last run of PFD pairs under 200 ps, a period without a pair counting as outside. `guelo.logicbench.run_relocks` runs such wakes for the model bench, one lane for each N, each lane a cold start and then every wake in turn from standby on the codes that it held, written back through CODES and FINE before each. A short test runs 12 such wakes at N = 12 and 20 at each corner's figures: 1% drift must relock within 2 us through the drift search, and a held code 3 codes off must relock without it. Another runs, at each corner's figures, a steady lock of 4000 cycles at N = 12 and 20 on three targets each, whose longest run of one BBPD sign in lock must stay under the 64 that starts the slew assist, the four supply ramps and two ramps of 0.15 code a cycle, which must keep lock, and a ramp of 0.5 code a cycle, which must lose it through a return to acquisition. `guelo.logicbench.run_noisy_locks` runs the noisy cold starts of the model bench (below), each lane with its own seeded series.
 
 The reset test runs the bare core in Icarus. It reads every output bit, and `reg_rdata` at all eight addresses, with reset asserted and no clock, after three clocks in reset and four clocks after the release (489 bits), and counts each X or Z bit in reset_unknowns.
 
 ## Results
 
-From `signoff sim signoff/guelo.toml logic --out build/logic` (typical figures, noiseless plant), after the lock rule on the integral's mean:
+From `signoff sim signoff/guelo.toml logic --out build/logic2` (typical figures, noiseless plant), after the lock rule on the integral's mean:
 
 | Figure | Value |
 |---|---|
@@ -151,7 +151,7 @@ From `signoff sim signoff/guelo.toml logic --out build/logic` (typical figures, 
 | wake without drift, +-1 ns, fine 3 codes off | no drift search, under 200 ps after 0.12 to 0.14 us, lock at 3.10 to 3.12 us |
 | 1% step at N = 12, either way | lock held with no search, phase error up to 1.07 and 1.09 ns, under 200 ps for good 10.2 us after the step |
 | 2% step at N = 12, -2% at N = 20 | lock lost in acquisition after 1.72 us, locked again 3.96 and 6.24 us later |
-| cpu_s | 218.9 |
+| cpu_s | 148.5 (218.9 for the same cases in an earlier run on a busier machine) |
 
 The trim keeps the lower code past the half-way points, because the plant's VCR curve has a cubic term that makes (up - down) / (up + down) read above the small-signal gain. The run before the typical figures were refitted read 8.57% (code 2 at an ideal code of 2.5625). The RTL from before the drift search changes gives the same 9.43% on the refitted figures, so the change comes from the fit.
 
@@ -170,6 +170,24 @@ The logic fault `tests/faults/logic_bbpd_sign.patch` reads the BBPD sign the wro
 | no drift, fine exact or 3 codes off | 0.12 to 0.14 us | 0.12 to 0.14 us | 0.12 to 0.16 us |
 
 Every drifted wake ran the drift search and none of the 54 wakes without drift did. At every corner the search starts 34 to 39 cycles after the wake (the later when the first error and the drift pull opposite ways) and ends 36 cycles later. Lock follows 4.3 to 7.3 us after the wake. The longest are at ss at N = 20, where the BBPD offset of 31 ps puts the code that the search finds in acquisition about 8 codes from where the loop settles in tracking. The model bench at tt (`build/h_logic2_model_tt`) printed relock_us = 1.14 and took 322 CPU s in all. Its 30 relock wakes took 12 CPU s when run alone. After the lock rule on the mean, the same wakes at every corner passed the short test again, and the model bench at tt (`signoff sim signoff/guelo.toml model --corner tt --out build/model_tt`) printed relock_us = 1.18 (N = 12, +1 ns, +1%), cold_lock_us = 37.38, no lock loss and no fine_limit in the six drift ramps (phase error up to 76 ps), and cpu_s = 338.6.
+
+### Lock in the loop's own noise
+
+The model bench also runs the RTL against each corner's fitted plant with seeded timing noise on the ring's and the reference's edges, from the same one-sided spectra that its noisy tracking runs inject: the ring with its vprop and pump sources, and the reference floor, from the corner's own noise estimate. In every period the next divider edge moves by the change of the ring's deviation, and the period stretches by the change of the reference's deviation, as in the tracking runs. Each run is a cold start at N = 12 or 20 with the noise on from the CTRL write, watched for 20,000 cycles (400 us) from lock. The same seeded series raised by 10 dB run beside them in the same simulation. `noisy_lock_asserted` is 1 when every run at the estimate locked, and `noisy_lock_losses` counts the drops of lock plus the searches after lock over those runs, with project rows of at least 1 and at most 0 at every corner. `noisy_lock_losses_10db` is the same count at 10 dB more and has no row.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| noisy_lock_asserted | 1 | 1 | 1 |
+| noisy_lock_losses | 0 | 0 | 0 |
+| noisy_lock_losses_10db | 0 | 0 | 0 |
+| lock after the CTRL write, N = 12 and 20 | 40.66, 38.02 us | 38.02, 37.48 us | 39.16, 39.18 us |
+| the same at +10 dB | 43.88, 38.16 us | 42.28, 42.48 us | 39.14, 37.96 us |
+| phase error rms in lock, N = 12 and 20 | 105.1, 98.8 ps | 91.4, 89.0 ps | 103.0, 105.6 ps |
+| the same at +10 dB | 294.1, 307.5 ps | 305.1, 327.2 ps | 286.5, 323.9 ps |
+| fine codes in the 20,000 cycles, N = 12 and 20 | 506 to 534, 299 to 350 | 335 to 359, 677 to 709 | 504 to 531, 379 to 422 |
+| cpu_noisy_lock_s | 43.6 | 48.9 | 40.8 |
+
+From `signoff sim signoff/guelo.toml model --corner C --out build/model2_C`, which printed cpu_s = 370.5 (tt), 380.9 (ss) and 315.4 (ff). The noise at the estimate, whose ring part is the bias chain's flicker, moves the tracked code over 24 to 51 codes in 400 us, and the gear never left tracking. In Python runs of the plant with the logic's accumulator at the tt estimate (20,000 cycles in tracking at N = 12 and 20), 62 to 69% of the quarter-window comparisons found the half means within one code, at both noise levels, so lock follows soon after the window fills. The span rule, run on the same seeded lanes at tt, locked 39.2 to 55.1 us after the CTRL write (55.1 us at N = 12 at the estimate, over the specification's 50 us for a cold start) and held lock for 5000 cycles after it.
 
 ### Drift ramps
 
@@ -205,3 +223,4 @@ Without the assist every supply ramp dropped lock 4.8 to 5.4 us into the ramp, s
 - **Slew assist pumped a ringing integral.** Once lock came on a ringing plant, every swing of the limit cycle lasted over 64 decisions and got the assist, so each swing overshot further. On the dead-zone plant the fine code grew from 4 to 5 codes of ringing to 11 to 15 codes in lock, and with the proportional gain cut to 2% and 5% of the target the phase error grew to 0.67 to 1.33 ns, and in four of the eight lanes the LSI went back to acquisition and lock was lost. The span rule had the same hazard wherever it locked (13 to 14 codes on the dead-zone plant). A run that follows a run of 64 or more of the other sign now gets no assist. The dead-zone plant then keeps 4 to 6 codes and under 64 ps in lock, the 5% plant 4 codes and 43 to 88 ps, and the 2% plant 6 codes and 141 to 265 ps. The supply and drift ramps gave the same figures as before, because their long runs all have one sign.
 - **No relock after a 1.5% step at N = 20.** With the 512-cycle timeout dropped, a 1.5% step at N = 20 lost lock through acquisition and the drift search ended at band 20, fine 503, about 70 codes from the ring's code, because 1.5% (348 codes) lies beyond the search's 256. The integral then walked at 1/32 code a cycle with about 300 ps of phase error and no lock, because its half means moved 2 codes apart, and was not locked 40 us after the loss. The RTL with the timeout relocked after 15.2 us through a second search. The slew assist now also acts in tracking before lock, and the same step relocks 9.98 us after the loss with no second search (2% steps 3.96 to 6.24 us, 3% 6.24 to 8.52 us). On the ringing plant the approach from 6 codes off now gets the assist too and overshoots, which moved lock there from 5.66 to 6.30 us to 7.58 to 8.86 us.
 - **loss_of_lock is a listed miss.** A 1% step at N = 12 leaves the LSI in tracking (its NOR duty peaks at 6.36% against the 6.44% trip at the typical figures). The loss of lock is now a return to acquisition for over 64 cycles or a fine limit, so lock is held, and the case, which asks for a loss within 400 cycles and a drift search, fails with "lock held through a +1.0% step". It stays in unchanged. The cases that match the rule are loss_of_lock_acquisition (a 2% step, which the LSI sees) and step_in_tracking (the same 1% step, lock held with no search). Note that the loop then holds about 1.1 ns of phase error for several microseconds with STATUS.locked set, while the slew assist walks the 139 codes.
+- **Noise model imported in the simulator.** The first noisy lanes drew their timing series inside the cocotb process. Importing the noise model there loads the control and scipy packages through pytest's assertion rewriting, which the cocotb run applies to the modules that it imports, and took about 15 CPU s of the first 22 s. The series are now drawn in the bench's own process and passed to the lanes in the plan, and the four lanes of 20,000 cycles after lock take 41 to 49 CPU s a corner.
