@@ -202,3 +202,20 @@ def test_case_summary_shows_a_lane_or_the_spread_of_a_sweep():
     sweep = [("a", {"lock_us": 40.66, "fine": 160, "failed": False}), ("b", {"lock_us": 37.36, "fine": 880}),
              ("c", {"lock_us": None, "fine": 300, "failed": True})]
     assert logic.case_summary("band_sweep", sweep) == "band_sweep: 3 lanes, lock_us 37.36 to 40.66 us, fine 160 to 880"
+
+
+# LISTED MISSES
+
+def test_listed_miss_is_counted_apart():
+    failures, misses, passed = logic.count_failures({"a": 0, "b": 1, "c": 1}, {"c": "why"})
+    assert (failures, misses, passed) == (1, ["c"], [])
+
+
+def test_listed_case_that_passes_is_a_failure():
+    failures, misses, passed = logic.count_failures({"a": 0, "c": 0}, {"c": "why"})
+    assert (failures, misses, passed) == (1, [], ["c"])
+
+
+def test_listed_name_that_is_no_case_fails():
+    with pytest.raises(ValueError):
+        logic.count_failures({"a": 0}, {"nocase": "why"})
