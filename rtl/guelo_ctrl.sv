@@ -480,9 +480,11 @@ module guelo_ctrl (
         drift_watch     <= 1'b0;
         fast_armed      <= 1'b0;
         if (n_change) calibrated <= 1'b0;
+        // From sleep the divider leaves restart on the wake edge, one edge before the
+        // ring starts; a running ring keeps it held for one edge as before.
         if ((calibrated && !n_change) || (codes_override && fine_override)) begin
           state        <= LOOP;
-          div_hold     <= 1'b1;
+          div_hold     <= awake;
           loop_request <= 1'b1;
           lsi_hold     <= 1'b0;
           count_phase  <= COUNT_IDLE;
@@ -490,7 +492,7 @@ module guelo_ctrl (
           fast_armed   <= calibrated && !n_change && !fine_override;
         end else if (codes_override) begin
           state        <= PRESET;
-          div_hold     <= 1'b1;
+          div_hold     <= awake;
           loop_request <= 1'b1;
           lsi_hold     <= 1'b1;
           count_phase  <= COUNT_IDLE;
@@ -724,19 +726,28 @@ module guelo_ctrl (
 
   // WAKE AND LOOP CLOSING
   logic pfd_free;
+  logic running;
 
-  // Released on the falling edge after the divider restart, so the PFD never
-  // pairs the first divider edge with a reference edge from before it.
+  // The ring and the divider start together one edge after the wake, with the
+  // divider already out of restart, so the divider counts from the ring's first
+  // edge and its first count takes up the ring's start-up delay.
+  always_ff @(posedge ref_clk or negedge reset_n)
+    if (!reset_n) running <= 1'b0;
+    else running <= awake;
+
+  // Released on the falling edge after the divider restart and the ring start,
+  // so the PFD never pairs the first divider edge with a reference edge from
+  // before it.
   always_ff @(negedge ref_clk or negedge reset_n)
     if (!reset_n) pfd_free <= 1'b0;
-    else pfd_free <= loop_request & ~div_hold;
+    else pfd_free <= loop_request & ~div_hold & running;
 
   always_ff @(posedge ref_clk or negedge reset_n)
     if (!reset_n) closed <= 1'b0;
     else closed <= active & ~pfd_rst;
 
-  assign osc_en = awake;
-  assign div_en = awake;
+  assign osc_en = awake & running;
+  assign div_en = awake & running;
   assign pump_en = awake;
   assign div_restart = div_hold;
   assign pfd_rst = ~(pfd_free & awake & loop_request);
