@@ -22,7 +22,7 @@ xpump up upb dn dnb gear gain0 gain1 gain2 force_up force_dn pump_en ibias_pump 
 xosc vprop vcm ibias_osc band0 band1 band2 band3 band4 band5
 + fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9
 + osc_en outp outn vdd vss osc
-xoutbuf outp outn osc_en clk_out vdd vss outbuf
+xoutbuf outp outn div_en clk_out vdd vss outbuf
 
 * FEEDBACK DIVIDER
 xdiv clk_out n0 n1 n2 n3 n4 div_en div_restart fdiv vdd vss div

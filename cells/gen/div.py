@@ -44,28 +44,31 @@ note = "min size, static control"
 schematic.gate("ENB", "en", "enb", 0.42, 0.84, note)
 schematic.gate("RSTB", ("p", "restart", "enb"), "rstb", 0.42, 0.84, note)
 schematic.gate("RST", "rstb", "rst", 0.42, 0.84, note)
+schematic.gate("RSB", "restart", "rsb", 0.42, 0.84, note)
 schematic.gate("N4B", "n4", "n4b", 0.42, 0.84, note)
 schematic.gate("N2B", "n2", "n2b", 0.42, 0.84, note)
 
 schematic.section("INPUT CLOCK GATE")
-schematic.gate("CKG", ("s", "clk", "en"), "ckb", 1.0, 1.0, "small for light load on outbuf")
+schematic.gate("CKI", "clk", "clkb", 1.0, 1.0, "small for light load on outbuf")
+schematic.gate("CKG", ("s", "clkb", "en"), "ckb", 1.0, 1.0, "counts falling clk edges, so en rising is an edge")
 schematic.gate("CK", "ckb", "ck", 2.0, 4.0, "drives 12 clock gates at 1.6 GHz")
 schematic.wire_cap("ck", "4f", "est. 40 um of clock wire")
 
 schematic.section("4/5 PRESCALER")
 note = "full-rate TSPC, sized for 1.6 GHz at ss"
 flop("F1", "ck", ("p", "q2", ("s", "q3", "mc")), "q1", PRESCALER, ("high", "en"), note)
-flop("F2", "ck", ("s", "q1", "rstb"), "q2b", PRESCALER, ("high", "en"), note)
+flop("F2", "ck", ("s", "q1", "rsb"), "q2b", PRESCALER, ("low", "enb"), note)
 flop("F3", "ck", "q2b", "q3", PRESCALER, ("low", "enb"), note)
-schematic.gate("FP", "q2b", "q2", 0.84, 1.68, "drives the counter clocks and F1")
-schematic.wire_cap("q2", "3f", "est. 30 um of wire to the counter")
+schematic.gate("FP", "q2b", "q2", 0.84, 1.68, "drives F1")
+schematic.gate("QG", ("p", "q2b", "rst"), "q2g", 0.84, 3.36, "counter clock, held low in restart")
+schematic.wire_cap("q2g", "3f", "est. 30 um of wire to the counter")
 
 schematic.section("JOHNSON COUNTER AND OUTPUT FLOP")
 note = "quarter-rate TSPC, small for power"
-flop("FA", "q2", ("p", "qc", "term"), "qa", COUNTER, ("low", "rst"), note)
-flop("FB", "q2", ("s", "qa", "termb"), "qbb", COUNTER, ("high", "rstb"), note)
-flop("FC", "q2", ("p", "qbb", "term"), "qc", COUNTER, ("high", "rstb"), note)
-flop("FD", "q2", "termb", "fdq", COUNTER, ("low", "rst"), note)
+flop("FA", "q2g", ("p", "qc", "term"), "qa", COUNTER, ("low", "rst"), note)
+flop("FB", "q2g", ("s", "qa", "termb"), "qbb", COUNTER, ("high", "rstb"), note)
+flop("FC", "q2g", ("p", "qbb", "term"), "qc", COUNTER, ("high", "rstb"), note)
+flop("FD", "q2g", "termb", "fdq", COUNTER, ("low", "rst"), note)
 
 schematic.section("COUNT DECODE")
 note = "min size, one counter cycle of slack"
@@ -81,9 +84,14 @@ schematic.gate("MCG", ("s", "qcb", ("p", ("s", "n1", "n0"), ("s", "n1", "qbb"), 
                "mcb", 0.42, 0.84, note)
 schematic.gate("MCI", "mcb", "mc", 0.42, 0.84, note)
 
+schematic.section("FAST OUTPUT EDGE")
+schematic.gate("ARM", ("s", "q1", "q2b", "term"), "armb", 1.26, 0.84, "last prescaler state of the terminal count")
+schematic.gate("FK", ("p", "clk", "enb"), "fk", 0.84, 3.36, "FE clock, two stages ahead of ck")
+flop("FE", "fk", "armb", "fe", PRESCALER, ("low", "rst"), "full-rate TSPC, high for one clk period")
+
 schematic.section("OUTPUT BUFFER")
-schematic.gate("OB1", "fdq", "fdivb", 0.84, 1.68, "light load on the dynamic flop output")
-schematic.gate("OB2", "fdivb", "fdiv", 1.68, 3.36, "drives pfd, bbpd and logic input")
+schematic.gate("OB1", ("p", "fe", "fdq"), "fdivb", 1.68, 3.36, "fe sets the edge, fdq holds it for the cycle")
+schematic.gate("OB2", "fdivb", "fdiv", 1.68, 5.04, "drives pfd, bbpd and logic input")
 schematic.wire_cap("fdiv", "10f", "est. 100 um of wire to pfd and bbpd")
 
 schematic.write()
