@@ -38,14 +38,20 @@ bfreq freq vss v = ({model_f0} + {model_band_step} * (v(bandcode) - {model_band0
 
 * DIVIDER PHASE IN DIVIDER CYCLES
 * The phase runs at f / N while en is high and restart low, and is pulled to its start value
-* otherwise, so the first rising edge of fdiv after the restart comes model_latency later.
+* otherwise. From a ring started with en, as at a wake, the first rising edge of fdiv comes
+* N + model_start_cycles ring periods and model_start_delay after en, which is where the transistor
+* ring, outbuf and divider put it. After a restart on a running ring it comes N + 1 ring periods
+* after restart falls, the divider's restart latency.
 brun run vss v = (v(en) > {model_vdd / 2}) * (v(restart) < {model_vdd / 2})
-bphase vss phase i = v(run) > 0.5 ? v(freq) / max(v(ratio), 1) : (-{model_latency_cycles} - v(phase)) * 1
+bstart start vss v = v(en) > {model_vdd / 2} ? -(max(v(ratio), 1) + 1) / max(v(ratio), 1)
++ : -(max(v(ratio), 1) + {model_start_cycles} + {model_start_delay * 1e9} * v(freq)) / max(v(ratio), 1)
+bphase vss phase i = v(run) > 0.5 ? v(freq) / max(v(ratio), 1) : (v(start) - v(phase)) * 1
 cphase phase vss 1n
 
 * DIVIDER OUTPUT
-* rising at every whole phase, edges of about 50 ps, driven through 100 ohm into 300 fF
-bfdiv fdivi vss v = {model_vdd / 2} * (1 + tanh(150 * sin(2 * pi * v(phase))))
+* rising at every whole phase from 0 on, edges of about 50 ps, driven through 100 ohm into 300 fF;
+* the start values lie near -1, so the output is held low up to a quarter cycle before phase 0
+bfdiv fdivi vss v = {model_vdd / 2} * (1 + tanh(150 * sin(2 * pi * v(phase)))) * (v(phase) > -0.25 ? 1 : 0)
 rfdiv fdivi fdiv 100
 cfdiv fdiv vss 300f
 

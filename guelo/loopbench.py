@@ -250,12 +250,12 @@ WAKE_EDGE = 5
 BURST_PERIOD = 4e-9
 
 
-def reference_edges(t_stop, first=10e-9, burst=0):
-    """Rising edges of the reference: burst edges BURST_PERIOD apart from first, then one every T_REF.
+def reference_edges(t_stop, first=10e-9, burst=0, burst_period=BURST_PERIOD):
+    """Rising edges of the reference: burst edges burst_period apart from first, then one every T_REF.
 
     A burst carries the logic through its reset release and register writes in a few ns while the loop is
     still open, so the transistor runs spend no reference cycles on them."""
-    edges = [first + BURST_PERIOD * index for index in range(burst)]
+    edges = [first + burst_period * index for index in range(burst)]
     t = edges[-1] + T_REF if edges else first
     while t < t_stop:
         edges.append(t)
@@ -263,14 +263,14 @@ def reference_edges(t_stop, first=10e-9, burst=0):
     return np.array(edges)
 
 
-def reference_pwl(vdd, t_stop, shifts=(), edge=100e-12, first=10e-9, burst=0):
+def reference_pwl(vdd, t_stop, shifts=(), edge=100e-12, first=10e-9, burst=0, burst_period=BURST_PERIOD):
     """Reference square wave on reference_edges; each (t_from, delay) of shifts delays every edge due at or
     after t_from."""
     points = [(0.0, 0.0)]
-    edges = reference_edges(t_stop, first, burst)
+    edges = reference_edges(t_stop, first, burst, burst_period)
     for index, t in enumerate(edges):
         rise = t + sum(delay for t_from, delay in shifts if t >= t_from)
-        high = (BURST_PERIOD if index < burst else T_REF) / 2
+        high = (burst_period if index < burst else T_REF) / 2
         points += [(rise, 0.0), (rise + edge, vdd), (rise + high, vdd), (rise + high + edge, 0.0)]
     points = [p for p in points if p[0] <= t_stop]
     if any(later[0] <= earlier[0] for earlier, later in zip(points, points[1:])):
@@ -295,7 +295,8 @@ CODE_LINES = {f"band{i}" for i in range(6)} | {f"fine{i}" for i in range(10)} | 
 
 
 def closed_loop_deck(corner, codes, path, wave, t_stop, t_wake, shifts=(), model=None, lsi_tracking=False,
-                     open_loop=False, first_edge=10e-9, running=False, lock_hold=None, burst=0):
+                     open_loop=False, first_edge=10e-9, running=False, lock_hold=None, burst=0,
+                     burst_period=BURST_PERIOD):
     """Whole loop with guelo_ctrl co-simulated: the analog top on transistors, or with a fitted model
     (settling.Model) the settling top, whose oscillator, outbuf and divider are behavioural.
 
@@ -313,7 +314,7 @@ def closed_loop_deck(corner, codes, path, wave, t_stop, t_wake, shifts=(), model
         top, max_step, direct = "guelo_analog", MAX_STEP, set()
     else:
         lines = deck_head(corner, "* Guelo settling run: behavioural oscillator and divider, co-simulated logic")
-        lines += model.param_lines(vdd) + [f".include {SETTLING_TOP}"]
+        lines += model.param_lines(vdd, corner.name) + [f".include {SETTLING_TOP}"]
         top, max_step, direct = "guelo_settling", SETTLING_STEP, MODEL_CONTROLS
     preset = "lsi_preset_bench" if lsi_tracking else "lsi_preset_acq"
     reset = "pfd_rst_bench" if open_loop else "pfd_rst"
@@ -325,7 +326,7 @@ def closed_loop_deck(corner, codes, path, wave, t_stop, t_wake, shifts=(), model
         "vssd vssd 0 0",
         "",
         "* REFERENCE through a real source impedance and kit inverters",
-        reference_pwl(vdd, t_stop, shifts, first=first_edge, burst=burst),
+        reference_pwl(vdd, t_stop, shifts, first=first_edge, burst=burst, burst_period=burst_period),
         "rrefsrc refsrc refr 200",
         f"xrefinv1 refr {kit} refb sky130_fd_sc_hd__inv_2",
         f"xrefinv2 refb {kit} ref sky130_fd_sc_hd__inv_4",
@@ -403,7 +404,7 @@ def closed_loop_deck(corner, codes, path, wave, t_stop, t_wake, shifts=(), model
         "",
     ]
     if held:
-        held_end = reference_edges(t_stop, first_edge, burst)[CODES_EDGE - 1] + 3e-9
+        held_end = reference_edges(t_stop, first_edge, burst, burst_period)[CODES_EDGE - 1] + 3e-9
         values = dict(bits("band", codes.band, 6) + bits("fine", codes.fine, 10) + bits("gain", codes.gain, 3)
                       + bits("n", codes.n, 5))
         lines += [
@@ -586,12 +587,12 @@ def trim_gain(corner, codes, model):
 
 
 def loop_run(corner, codes, name, t_stop, t_wake, shifts=(), model=None, lsi_tracking=False, open_loop=False,
-             first_edge=10e-9, running=False, lock_hold=None, burst=0):
+             first_edge=10e-9, running=False, lock_hold=None, burst=0, burst_period=BURST_PERIOD):
     """One closed-loop run; returns its CPU seconds and waveforms."""
     deck = corner.workdir / f"{name}.sp"
     wave = corner.workdir / f"{name}.dat"
     closed_loop_deck(corner, codes, deck, wave, t_stop, t_wake, shifts, model, lsi_tracking, open_loop, first_edge,
-                     running, lock_hold, burst)
+                     running, lock_hold, burst, burst_period)
     cpu = run_ngspice(deck, corner.workdir)
     return cpu, read_loop(wave, corner.vdd)
 

@@ -167,6 +167,32 @@ def phase_errors(ref_edges, div_edges, t_end=None):
     return errors, slips
 
 
+def first_error(ref_edges, div_edges, t_from, period):
+    """First divider edge after t_from minus the reference edge nearest to it (positive when the divider
+    lags).
+
+    Raises ValueError when no divider edge follows t_from, or when the nearest reference edge lies half
+    a reference period or more away from it, so an edge beyond the end of the reference record fails."""
+    ref = _increasing("ref_edges", ref_edges, 1)
+    div = _series("div_edges", div_edges, 0)
+    if not (math.isfinite(t_from) and math.isfinite(period) and period > 0):
+        raise ValueError("t_from and period must be finite, period positive")
+    later = div[div > t_from]
+    if later.size == 0:
+        raise ValueError(f"no divider edge after {t_from:.4g} s")
+    edge = later.min()
+    offset = edge - ref[np.argmin(np.abs(ref - edge))]
+    if abs(offset) >= period / 2:
+        raise ValueError(f"the divider edge at {edge:.4g} s has no reference edge within half a period")
+    return float(offset)
+
+
+def largest_magnitude(values):
+    """The value of largest magnitude, with its sign. Raises ValueError on an empty or non-finite input."""
+    values = _series("values", values, 1)
+    return float(values[np.argmax(np.abs(values))])
+
+
 def relock_time(times, errors, limit=200e-12, t0=None):
     """First time at or after t0 from which |error| stays under limit to the end.
 

@@ -14,7 +14,15 @@ STEP_OFFSET = 0.05
 STEP_AT = 25e-9
 STEP_RUN = 40e-9
 AC_FREQUENCY = 10e6
-LATENCY = 0.01            # divider cycles from restart to the first edge
+
+# FIRST DIVIDER EDGE AFTER A WAKE
+# The short all-transistor wakes at N = 12, 16 and 20 give a first error of c + (a - 1.5) T against the
+# reference edge (loop notes), with c = 1.163, 1.390 and 0.949 ns and a - 1.5 = -0.833, -0.751 and -0.841
+# at tt, ss and ff. The behavioural divider's first edge comes N + a - 1.5 ring periods and a delay after its
+# own en, where the delay is c less the 222, 224 and 184 ps from the reference edge to the model's en in the
+# settling deck, which has no kit buffer on that line, and less the model's own 55 ps from phase 0 to the
+# fdiv crossing with 100 ps steps.
+START_FIT = {"tt": (-0.833, 0.886e-9), "ss": (-0.751, 1.111e-9), "ff": (-0.841, 0.710e-9)}
 
 
 @dataclass
@@ -40,15 +48,24 @@ class Model:
         base = self.f0 + self.band_step * (band - self.band0)
         return int(np.clip(round(self.fine0 + (target_hz - base) / self.fine_step), 0, 1023))
 
-    def param_lines(self, vdd):
+    def param_lines(self, vdd, corner):
+        start_cycles, start_delay = start_of(corner)
         values = {
             "model_vdd": vdd, "model_f0": self.f0, "model_band0": self.band0, "model_fine0": self.fine0,
             "model_band_step": self.band_step, "model_fine_step": self.fine_step,
             "model_g1": self.g1, "model_g2": self.g2, "model_g3": self.g3,
             "model_tau": self.tau, "model_r": self.r, "model_c": self.c,
-            "model_latency_cycles": LATENCY,
+            "model_start_cycles": start_cycles, "model_start_delay": start_delay,
         }
         return [f".param {name} = {value:.9g}" for name, value in values.items()]
+
+
+def start_of(corner):
+    """Ring periods beyond N and delay of the first divider edge after en at the corner's process."""
+    process = corner.split("_")[0]
+    if process not in START_FIT:
+        raise ValueError(f"no divider start for corner {corner!r}")
+    return START_FIT[process]
 
 
 # FIT

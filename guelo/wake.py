@@ -2,9 +2,12 @@
 
 The all-transistor run lasts until the gear has moved to tracking and the power window has passed. The
 settling run (oscillator, outbuf and divider behavioural, fitted at the corner) repeats the wake for the
-lock detector.
+lock detector. Two short all-transistor wakes at N = 12 and 16 give the first phase error at those ratios,
+and the all-transistor run gives it at N = 20. With --short the bench runs only short wakes, at N = 12, 16
+and 20.
 """
 
+import argparse
 import sys
 
 import numpy as np
@@ -24,12 +27,34 @@ POWER_WINDOW = 60e-9
 GEAR_MARGIN = 80e-9
 LONGEST_RUN = 1.3e-6
 
+# SHORT WAKES
+# A burst of reference edges 2 ns apart carries the logic through its register writes to the wake edge at
+# 10 ns and on to the edge that starts the ring at 12 ns, with the analog blocks in standby on the held
+# codes until then. Every step before the ring starts costs about as much as one after it, because the run
+# keeps its 19 ps largest step. The first divider edge is compared one reference period later, at 32 ns, and
+# the run ends an eighth of a period after that, so a divider edge more than 2.5 ns late fails the bench.
+SHORT_TARGETS = {12: 0.6e9, 16: 0.8e9}
+SHORT_FIRST_EDGE = 2e-9
+SHORT_BURST = lb.WAKE_EDGE + 1
+SHORT_BURST_PERIOD = 2e-9
+SHORT_EDGES = lb.reference_edges(1e-6, SHORT_FIRST_EDGE, SHORT_BURST, SHORT_BURST_PERIOD)
+SHORT_WAKE = SHORT_EDGES[lb.WAKE_EDGE - 1]
+SHORT_STOP = SHORT_EDGES[SHORT_BURST] + lb.T_REF / 8
+FINE_RANGE = (128, 895)   # the cold start's landing range
+RATIOS = (12, 16, 20)
 
-def main():
+
+def main(short=False):
     corner = lb.Corner.from_env()
+    if short:
+        short_only(corner)
+        return
     calibration = blocks.calibrate(corner, TARGET, with_lsi=False)
     codes, model, cpu = calibration.codes, calibration.oscillator, calibration.cpu
     figures = dict(calibration.figures)
+
+    table = calibration.params.band_table
+    short_cpu, errors = short_wakes(corner, table, model.fine_step, model.band_step, codes.gain)
     # held standby codes are those of a loop that was in lock before the standby
     codes.fine = runs.settled_fine(calibration.params, codes.n, codes.band, codes.fine, codes.gain)
     figures["fine_settled_model"] = codes.fine
@@ -42,13 +67,91 @@ def main():
 
     run_cpu, run = lb.loop_run(corner, codes, "transistor", run_stop(settle, corner.vdd), T_WAKE)
     figures.update(transistor_figures(run, corner.vdd))
+    errors[codes.n] = figures["first_error_n20_ps"] / 1e12
+    figures.update(first_error_figures(errors))
     figures["cpu_fit_s"] = cpu
+    figures["cpu_short_s"] = short_cpu
     figures["cpu_settling_s"] = settle_cpu
     figures["cpu_transistor_s"] = run_cpu
-    figures["cpu_s"] = cpu + settle_cpu + run_cpu
+    figures["cpu_s"] = cpu + short_cpu + settle_cpu + run_cpu
     print("note: locked and settling_* come from the settling run (behavioural oscillator, outbuf and divider);"
-          " every other wake figure comes from the all-transistor run")
+          " first_error_n12_ps and first_error_n16_ps come from short all-transistor wakes; every other wake"
+          " figure comes from the all-transistor run")
     lb.print_figures(figures)
+
+
+def short_only(corner):
+    """Short wakes at N = 12, 16 and 20 alone, from the 1.0 GHz codes of the bench's own search. The gain code
+    stays at its reset value, because the pump acts only after the first compare."""
+    codes, cpu = lb.find_codes(corner, TARGET)
+    table = tuple(sorted((band, hz) for (band, fine), hz in codes.history if fine == 512))
+    points = dict(codes.history)
+    others = [fine for (band, fine) in points if band == codes.band and fine != 512]
+    if not others:
+        raise lb.BenchError(f"the search left no fine pair on band {codes.band}")
+    fine_step = (points[(codes.band, others[0])] - points[(codes.band, 512)]) / (others[0] - 512)
+    band_step = local_band_step(table, codes.band)
+    targets = {**SHORT_TARGETS, 20: TARGET}
+    seconds, errors = short_wakes(corner, table, fine_step, band_step, 4, targets)
+    figures = first_error_figures(errors)
+    figures["cpu_s"] = cpu + seconds
+    print("note: every figure comes from short all-transistor wakes")
+    lb.print_figures(figures)
+
+
+def local_band_step(table, band):
+    """Hz per band code at band, from the piecewise-linear table of (band, Hz at fine 512)."""
+    bands, hertz = (np.array(values, dtype=float) for values in zip(*table))
+    return float(np.interp(band + 0.5, bands, hertz) - np.interp(band - 0.5, bands, hertz))
+
+
+def short_codes(corner, table, fine_step, band_step, target_hz, n, gain):
+    """Held codes for the target from the band table and one ring point, or two when the fine code falls
+    outside the landing range; with the CPU seconds.
+
+    The band comes from the table and the fine code from the point at fine 512, with the fine step of the
+    1.0 GHz band scaled by the local band step, since both DACs scale the same ring current."""
+    bands, hertz = zip(*table)
+    band = int(np.clip(round(np.interp(target_hz, hertz, bands)), 0, 63))
+    cpu = 0.0
+    for _ in range(2):
+        hz, seconds = lb.open_loop_frequency(corner, band, 512, f"short_n{n}")
+        cpu += seconds
+        step = fine_step * local_band_step(table, band) / band_step
+        fine = int(round(512 + (target_hz - hz) / step))
+        if FINE_RANGE[0] <= fine <= FINE_RANGE[1]:
+            return lb.Codes(band=band, fine=fine, gain=gain, n=n, measured_hz=hz + step * (fine - 512)), cpu
+        band += 1 if fine > FINE_RANGE[1] else -1
+        if not 0 <= band <= 63:
+            break
+    raise lb.BenchError(f"no band holds {target_hz / 1e6:.0f} MHz inside fine {FINE_RANGE[0]} to {FINE_RANGE[1]}")
+
+
+def short_wakes(corner, table, fine_step, band_step, gain, targets=None):
+    """First phase error of a short all-transistor wake from held standby codes at each ratio of targets
+    (N = 12 and 16 by default); returns the CPU seconds and the errors (s) by N."""
+    cpu, errors = 0.0, {}
+    for n, target_hz in (targets or SHORT_TARGETS).items():
+        codes, seconds = short_codes(corner, table, fine_step, band_step, target_hz, n, gain)
+        cpu += seconds
+        seconds, run = lb.loop_run(corner, codes, f"short_wake_n{n}", SHORT_STOP, 0.0, first_edge=SHORT_FIRST_EDGE,
+                                   burst=SHORT_BURST, burst_period=SHORT_BURST_PERIOD)
+        cpu += seconds
+        errors[n] = measure.first_error(run["ref"], run["fdiv"], SHORT_WAKE, lb.T_REF)
+        print(f"note: short wake at N = {n} on band {codes.band} fine {codes.fine} ({codes.measured_hz / 1e6:.2f} MHz"
+              f" open loop), first error {errors[n] * 1e12:+.1f} ps")
+    return cpu, errors
+
+
+def first_error_figures(errors):
+    """first_error_ps, the largest magnitude with its sign, and the error at each ratio, from the errors (s)
+    by N; every ratio of RATIOS must be there."""
+    missing = [n for n in RATIOS if n not in errors]
+    if missing:
+        raise ValueError(f"no first error at N = {missing}")
+    figures = {f"first_error_n{n}_ps": errors[n] * 1e12 for n in RATIOS}
+    figures["first_error_ps"] = measure.largest_magnitude([figures[f"first_error_n{n}_ps"] for n in RATIOS])
+    return figures
 
 
 def run_stop(settle, vdd):
@@ -90,7 +193,7 @@ def transistor_figures(run, vdd):
     relock = measure.relock_time(ref[:complete], errors[:complete], 200e-12, t0=ref[0])
 
     figures = {
-        "first_error_ps": errors[0] * 1e12,
+        "first_error_n20_ps": measure.first_error(run["ref"], run["fdiv"], T_WAKE, lb.T_REF) * 1e12,
         "peak_error_ps": float(np.nanmax(np.abs(errors[1:]))) * 1e12,
         "slips": slips,
         "gear_tracking": int((not gear_at_wake) and gear_at_end),
@@ -112,8 +215,10 @@ def transistor_figures(run, vdd):
 
 
 if __name__ == "__main__":
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--short", action="store_true", help="short wakes at N = 12, 16 and 20 only")
     try:
-        main()
+        main(parser.parse_args().short)
     except (lb.BenchError, ValueError, OSError) as failure:
         print(f"wake bench failed: {failure}", file=sys.stderr)
         sys.exit(1)

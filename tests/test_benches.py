@@ -28,7 +28,8 @@ def test_wake_figures_known_answer():
     # 1 ns decaying with 0.15 us reaches 200 ps after 0.15 us x ln 5 = 0.241 us
     assert figures["relock_us"] == pytest.approx(0.241, abs=0.025)
     first_edge = run["ref"][run["ref"] > wake.T_WAKE][0]
-    assert figures["first_error_ps"] == pytest.approx(1000 * np.exp(-(first_edge - wake.T_WAKE) / 0.15e-6), rel=0.02)
+    assert figures["first_error_n20_ps"] == pytest.approx(1000 * np.exp(-(first_edge - wake.T_WAKE) / 0.15e-6),
+                                                          rel=0.02)
     assert figures["peak_error_ps"] == pytest.approx(1000 * np.exp(-(first_edge + 20e-9 - wake.T_WAKE) / 0.15e-6),
                                                      rel=0.02)
     assert figures["slips"] == 0
@@ -41,7 +42,84 @@ def test_wake_figures_known_answer():
 def test_wake_lag_and_lead_give_opposite_first_errors():
     lag = wake.transistor_figures(synthetic_run(wake.T_WAKE, 1.2e-6, decaying(1e-9, t0=wake.T_WAKE)), VDD)
     lead = wake.transistor_figures(synthetic_run(wake.T_WAKE, 1.2e-6, decaying(-1e-9, t0=wake.T_WAKE)), VDD)
-    assert lag["first_error_ps"] > 0 > lead["first_error_ps"]
+    assert lag["first_error_n20_ps"] > 0 > lead["first_error_n20_ps"]
+
+
+# FIRST ERROR AT EACH RATIO
+
+def test_first_error_figures_known_answer():
+    figures = wake.first_error_figures({12: -206e-12, 16: 141e-12, 20: 351e-12})
+    assert figures["first_error_n12_ps"] == pytest.approx(-206)
+    assert figures["first_error_n16_ps"] == pytest.approx(141)
+    assert figures["first_error_n20_ps"] == pytest.approx(351)
+    assert figures["first_error_ps"] == pytest.approx(351)
+
+
+@pytest.mark.parametrize("errors, answer", [
+    ({12: -0.9e-9, 16: 0.3e-9, 20: 0.5e-9}, -900),
+    ({12: 0.3e-9, 16: 0.5e-9, 20: -0.9e-9}, -900),
+    ({12: 0.9e-9, 16: -0.3e-9, 20: -0.5e-9}, 900),
+    ({12: -0.5e-9, 16: -0.3e-9, 20: 0.9e-9}, 900),
+])
+def test_first_error_figures_largest_magnitude_with_sign(errors, answer):
+    assert wake.first_error_figures(errors)["first_error_ps"] == pytest.approx(answer)
+
+
+@pytest.mark.parametrize("errors", [{12: 1e-10, 16: 1e-10}, {16: 1e-10, 20: 1e-10}, {}])
+def test_first_error_figures_missing_run_fails(errors):
+    with pytest.raises(ValueError):
+        wake.first_error_figures(errors)
+
+
+def ring(band, fine):
+    """A ring of 440 MHz at band 0, 22 MHz a band and 43 kHz a fine code, linear in both."""
+    return 440e6 + 22e6 * band + 43e3 * (fine - 512)
+
+
+TABLE = ((0, ring(0, 512)), (24, ring(24, 512)), (25, ring(25, 512)), (63, ring(63, 512)))
+
+
+def test_local_band_step_known_answer():
+    assert wake.local_band_step(TABLE, 10) == pytest.approx(22e6)
+    assert wake.local_band_step(((0, 400e6), (10, 600e6), (20, 900e6)), 15) == pytest.approx(30e6)
+
+
+@pytest.mark.parametrize("target", [600e6, 800e6, 611e6])
+def test_short_codes_hit_the_target(monkeypatch, target):
+    measured = []
+
+    def frequency(corner, band, fine, tag):
+        measured.append((band, fine))
+        return ring(band, fine), 8.0
+
+    monkeypatch.setattr(wake.lb, "open_loop_frequency", frequency)
+    codes, cpu = wake.short_codes(None, TABLE, 43e3, 22e6, target, 12, 3)
+    assert ring(codes.band, codes.fine) == pytest.approx(target, abs=22e3)
+    assert wake.FINE_RANGE[0] <= codes.fine <= wake.FINE_RANGE[1]
+    assert (codes.n, codes.gain) == (12, 3)
+    assert cpu == pytest.approx(8.0 * len(measured))
+
+
+def test_short_codes_move_the_band_when_the_fine_code_leaves_its_range(monkeypatch):
+    # the table's band 0 runs 30 MHz fast, so its guess is a band low and the fine code would need 980; its
+    # local band step reads 6% low, which leaves the fine code within 0.1% of the target
+    table = ((0, ring(0, 512) + 30e6),) + TABLE[1:]
+    seen = []
+
+    def frequency(corner, band, fine, tag):
+        seen.append(band)
+        return ring(band, fine), 8.0
+
+    monkeypatch.setattr(wake.lb, "open_loop_frequency", frequency)
+    codes, cpu = wake.short_codes(None, table, 43e3, 22e6, ring(7, 900), 12, 3)
+    assert len(seen) == 2 and seen[1] == seen[0] + 1
+    assert ring(codes.band, codes.fine) == pytest.approx(ring(7, 900), rel=1e-3)
+
+
+def test_short_codes_fail_when_no_band_holds_the_target(monkeypatch):
+    monkeypatch.setattr(wake.lb, "open_loop_frequency", lambda corner, band, fine, tag: (ring(band, fine), 8.0))
+    with pytest.raises(wake.lb.BenchError):
+        wake.short_codes(None, TABLE, 43e3, 22e6, 200e6, 12, 3)
 
 
 def test_wake_relock_ignores_the_unfinished_last_cycle():

@@ -5,7 +5,8 @@ import numpy as np
 import pytest
 
 from guelo.measure import (
-    crossings, mean_power, phase_errors, read_wrdata, relock_time, settled, spur_dbc,
+    crossings, first_error, largest_magnitude, mean_power, phase_errors, read_wrdata, relock_time, settled,
+    spur_dbc,
 )
 
 # ngspice output of a 1.8 V pulse (1 ns delay, 100 ps edges, 0.9 ns flat top,
@@ -219,6 +220,62 @@ def test_phase_errors_start_and_end():
 def test_phase_errors_bad_input(ref, div):
     with pytest.raises(ValueError):
         phase_errors(ref, div)
+
+
+# FIRST ERROR AFTER A WAKE
+
+def _burst_ref():
+    """Reference edges as the short wakes have them: a burst 2 ns apart, then one every 20 ns."""
+    return np.concatenate((2e-9 + 2e-9 * np.arange(6), 32e-9 + T_REF * np.arange(2)))
+
+
+@pytest.mark.parametrize("offset", [350 * PS, -206 * PS])
+def test_first_error_known_answer_and_sign(offset):
+    ref = _burst_ref()
+    assert first_error(ref, [ref[6] + offset, ref[7] + offset], 10e-9, T_REF) == pytest.approx(offset, abs=1e-3 * PS)
+
+
+def test_first_error_takes_the_first_edge_after_the_wake():
+    ref = _burst_ref()
+    # an edge before the wake is ignored, an early extra edge after it is the first
+    assert first_error(ref, [5e-9, ref[6] + 100 * PS], 10e-9, T_REF) == pytest.approx(100 * PS, abs=1e-3 * PS)
+    assert first_error(ref, [ref[5] + 2e-9, ref[6] + 100 * PS], 10e-9, T_REF) == pytest.approx(2e-9, abs=1e-3 * PS)
+
+
+def test_first_error_beyond_the_last_reference_edge():
+    ref = _burst_ref()[:7]
+    assert first_error(ref, [ref[6] + 2.4e-9], 10e-9, T_REF) == pytest.approx(2.4e-9, abs=1e-3 * PS)
+    with pytest.raises(ValueError):
+        first_error(ref, [ref[6] + 10e-9], 10e-9, T_REF)
+
+
+@pytest.mark.parametrize("ref, div, period", [
+    (_burst_ref(), [], T_REF),
+    (_burst_ref(), [5e-9], T_REF),
+    ([], [40e-9], T_REF),
+    (_burst_ref(), [np.nan], T_REF),
+    (_burst_ref()[::-1], [40e-9], T_REF),
+    (_burst_ref(), [40e-9], 0.0),
+])
+def test_first_error_missing_or_garbled(ref, div, period):
+    with pytest.raises(ValueError):
+        first_error(ref, div, 10e-9, period)
+
+
+@pytest.mark.parametrize("values, answer", [
+    ([-206.1, 140.5, 351.0], 351.0),
+    ([351.0, 140.5, -206.1], 351.0),
+    ([206.1, -140.5, -351.0], -351.0),
+    ([-351.0, -140.5, 206.1], -351.0),
+])
+def test_largest_magnitude_keeps_its_sign_in_either_order(values, answer):
+    assert largest_magnitude(values) == answer
+
+
+@pytest.mark.parametrize("values", [[], [100.0, np.nan], [[1.0, 2.0]]])
+def test_largest_magnitude_bad_input(values):
+    with pytest.raises(ValueError):
+        largest_magnitude(values)
 
 
 # RELOCK

@@ -89,10 +89,37 @@ def test_model_frequency_follows_vprop():
 
 
 def test_model_parameters_are_written():
-    lines = model().param_lines(1.8)
+    lines = model().param_lines(1.8, "tt")
     assert ".param model_f0 = 1e+09" in lines
     assert ".param model_tau = 5e-09" in lines
     assert ".param model_vdd = 1.8" in lines
+    assert ".param model_start_cycles = -0.833" in lines
+    assert ".param model_start_delay = 8.86e-10" in lines
+
+
+def test_divider_start_by_process():
+    assert settling.start_of("ss") == settling.START_FIT["ss"]
+    assert settling.start_of("ff_highrc") == settling.START_FIT["ff"]
+    assert settling.start_of("ss") != settling.start_of("ff")
+
+
+def test_divider_start_of_unknown_corner_fails():
+    with pytest.raises(ValueError):
+        settling.start_of("nokit")
+    with pytest.raises(ValueError):
+        model().param_lines(1.8, "sf")
+
+
+@pytest.mark.parametrize("process, n, error_ps", [
+    ("tt", 20, 332), ("tt", 12, -224), ("ss", 20, 635), ("ss", 12, 136), ("ff", 20, 107), ("ff", 12, -453),
+])
+def test_divider_start_gives_the_transistor_first_error(process, n, error_ps):
+    # the fit of the short wakes with the model's en delay and its own edge delay put back
+    en_delay = {"tt": 221.8e-12, "ss": 223.7e-12, "ff": 183.6e-12}[process]
+    cycles, delay = settling.start_of(process)
+    period = 1 / (n * 50e6)
+    first = en_delay + (n + cycles) * period + delay + 55e-12
+    assert (first - 20e-9) * 1e12 == pytest.approx(error_ps, abs=10)
 
 
 def test_final_fine_reads_the_last_sample():
