@@ -599,9 +599,10 @@ def loop_run(corner, codes, name, t_stop, t_wake, shifts=(), model=None, lsi_tra
 
 # OPEN-LOOP RUN OF THE LOOP DECK
 
-# the logic starts awake: a burst of reference edges carries it to the wake edge at 18 ns, the divider
-# restart falls on the edge at 38 ns and the first divider edge comes near 58 ns; the bench has the ring
-# running from 1 ns
+# the logic starts awake: a burst of reference edges carries it to the wake edge at 18 ns, where it releases
+# the divider restart, and the PFD is released at 48 ns. The bench has the ring running from 1 ns, so a
+# divider edge comes near 39 ns, before the PFD release, and the one near 58 ns is the first compared; the
+# lag is read from the first divider edge after the edge at 38 ns, one divider period before that compare.
 EARLY_EDGE = 2e-9
 START_BURST = WAKE_EDGE
 RESTART_EDGE = reference_edges(1e-6, EARLY_EDGE, START_BURST)[WAKE_EDGE]
@@ -612,7 +613,7 @@ OPEN_EDGES_FROM = 20e-9    # the ring, enabled at RUNNING_AT, is within 0.01% of
 
 @dataclass
 class OpenLoop:
-    error: float           # first divider edge after the restart minus its reference edge (s)
+    error: float           # first divider edge after RESTART_EDGE minus its reference edge (s)
     frequency: float       # ring frequency on the whole top from OPEN_EDGES_FROM to the end (Hz)
 
 

@@ -42,6 +42,7 @@ SHORT_WAKE = SHORT_EDGES[lb.WAKE_EDGE - 1]
 SHORT_STOP = SHORT_EDGES[SHORT_BURST] + lb.T_REF / 8
 FINE_RANGE = (128, 895)   # the cold start's landing range
 RATIOS = (12, 16, 20)
+RESET_GAIN = 4
 
 
 def main(short=False):
@@ -92,7 +93,7 @@ def short_only(corner):
     fine_step = (points[(codes.band, others[0])] - points[(codes.band, 512)]) / (others[0] - 512)
     band_step = local_band_step(table, codes.band)
     targets = {**SHORT_TARGETS, 20: TARGET}
-    seconds, errors = short_wakes(corner, table, fine_step, band_step, 4, targets)
+    seconds, errors = short_wakes(corner, table, fine_step, band_step, RESET_GAIN, targets)
     figures = first_error_figures(errors)
     figures["cpu_s"] = cpu + seconds
     print("note: every figure comes from short all-transistor wakes")

@@ -60,13 +60,13 @@ Cycle counts are reference cycles from the CTRL write that wakes the loop.
 
 | Edge of ref | Action |
 |---|---|
-| rising k (the CTRL write) | `osc_en`, `div_en`, `pump_en` rise |
-| rising k+1 | `div_restart` falls, so the divider counts from a known ref edge with the ring already running for a cycle |
+| rising k (the CTRL write) | `pump_en` rises and `div_restart` falls, while `div_en` low still holds the divider |
+| rising k+1 | `osc_en` and `div_en` rise together, so the ring starts from its standby state on a known edge and the divider counts from its first edge |
 | falling k+1.5 | `pfd_rst` and `lsi_preset_acq` fall |
-| rising k+2 | loop closed flag set, no accumulator step |
+| rising k+2 | first divider edge compared, loop closed flag set, no accumulator step |
 | rising k+3 | first accumulator step |
 
-The first step waits for k+3 because `late` sampled at k+2 is the BBPD decision of edge k+1, made while the divider was still held. Entering standby drops the analog controls on the same rising edge.
+The divider's en release absorbs 1.5 ring periods of the ring's start-up delay (divider notes), so the first divider edge lands within 1 ns of edge k+2 at every N and corner that was run (loop notes). The first step waits for k+3 because `late` sampled at k+2 is the BBPD decision of edge k+1, made while the divider was still held. Entering standby drops the analog controls on the same rising edge. A new n while the ring runs keeps the old order, restart released one edge after the write. After a wake into the search the ring starts one edge into the first 8-cycle settle.
 
 ## Closed loop
 
@@ -89,7 +89,7 @@ The first step waits for k+3 because `late` sampled at k+2 is the BBPD decision 
 | fourth | FINE (fine_in, override) when load = 1 | fine on the outputs |
 | fifth (third with load = 0) | CTRL (enable, standby, n_in) | wake table from this edge when standby = 0 |
 
-After that, a change of enable, standby or n_in is written on the first edge that samples it, which is edge k of the wake table. Code lines that change while the loop sleeps are written again. Before the register block, codes and wake both came on the third edge. In an ngspice d_cosim run of `build/h_logic_cosim/guelo_ctrl_cosim.so` (ref edges at 10 + 20 k ns, `rst_n` rising at 5 ns, standby falling at 63 ns, delay 100 ps) band and gain changed at 50.17 ns, fine at 70.17 ns, `osc_en` rose at 90.17 ns, `div_restart` fell at 110.17 ns and `pfd_rst` at 120.17 ns. In Icarus the wrapper gives the same edges with standby low from the start.
+After that, a change of enable, standby or n_in is written on the first edge that samples it, which is edge k of the wake table. Code lines that change while the loop sleeps are written again. Before the register block, codes and wake both came on the third edge. In an ngspice d_cosim run of `build/h_logic_cosim/guelo_ctrl_cosim.so` (ref edges at 10 + 20 k ns, `rst_n` rising at 5 ns, standby falling at 63 ns, delay 100 ps) band and gain changed at 50.17 ns and fine at 70.17 ns. In Icarus the wrapper gives the same edges with standby low from the start. With the wake sequence above, a short all-transistor wake at ss (wake edge at 38.15 ns on the ref node) showed `div_restart` falling at 38.49 ns, `div_en` rising at 58.47 ns, `osc_en` at 58.59 ns and `pfd_rst` falling at 68.53 ns, each after the d_cosim delay and its kit buffer.
 
 ## Logic bench
 

@@ -15,6 +15,25 @@ Each bench first finds the codes that a calibrated loop would hold. A band guess
 
 The lines that reach the behavioural block leave the logic without a kit buffer, because no transistor block sits on them. In the transistor decks the code lines carry the held codes from the operating point on, as after a long standby, and pass to the logic's outputs once the logic has loaded the same codes (see the failure below). The plan asks for 20 cycles to settle and a 20-cycle spur window. We use 2 and 5, because 20 of each would take the loop bench over its 25 CPU minutes at ff (the whole-top run costs about 25 CPU minutes per simulated microsecond there), because with the reference aligned to the first divider edge there is no start-up error to settle, and because the spur is periodic in the reference. The plan also asks for the fine code to be corrected by one open-loop step on the whole top; that correction is not made (see the failure below).
 
+## First phase error after a wake
+
+The logic releases the divider restart on the wake edge and raises the ring's and the divider's enables together on the next reference edge, and the divider's en release takes up 1.5 ring periods of the ring's start-up delay (divider and logic notes). The first divider edge is compared on the second reference edge after the wake, and the plan wants it within 1 ns of that edge at every N and corner.
+
+The wake bench measures it at N = 20 in the all-transistor run and at N = 12 and 16 in two short all-transistor wakes from held standby codes for 600 and 800 MHz, and prints `first_error_ps`, the largest magnitude of the three with its sign, beside each one. The short wakes find their codes as the bench finds the 1.0 GHz codes, on bias, osc and outbuf with vprop at vcm, but cheaply: the band comes from the calibration's table (bands 0 and 63 and the bands near 1.0 GHz at fine 512), and the fine code from one ring point at fine 512 on that band, with the fine step of the 1.0 GHz band scaled by the local band step. A second point on the next band is taken only when the fine code falls outside 128 to 895. A short wake is the whole-top deck of the all-transistor run with a burst of reference edges 2 ns apart that carries the logic through its register writes to the wake edge (10 ns) and the ring's start (12 ns). It compares the first divider edge at 32 ns and ends 2.5 ns later, so a divider edge more than 2.5 ns late, or none, fails the bench. `python3 -m guelo.wake --short` runs short wakes alone at N = 12, 16 and 20 from the bench's own 1.0 GHz search, with the gain code at its reset value, and served for the other corners through a configuration under build/ that adds it as a bench.
+
+Short wakes alone (`--short`, one signoff sim at each corner):
+
+| N | tt | ss | ff |
+|---|---|---|---|
+| 12 (600 MHz) | -223.9 ps | +135.6 ps | -453.5 ps |
+| 16 (800 MHz) | +120.2 ps | +457.7 ps | -101.9 ps |
+| 20 (1.0 GHz) | +331.9 ps | +634.6 ps | +107.1 ps |
+| cpu_s (1.0 GHz search, three ring points, three wakes) | 211.7 | 191.0 | 229.7 |
+
+A straight line e = c + (a - 1.5) T through each column, with T the ring period, fits within 7 ps and gives c = 1.163, 1.390 and 0.949 ns and a - 1.5 = -0.833, -0.751 and -0.841 at tt, ss and ff. The behavioural divider of the settling run starts its first edge from these figures (the settling script's table), and settling decks with it put the first edge within 34 ps of the short wakes at N = 12, 16 and 20 at tt and at N = 12 and 20 at ss and ff.
+
+In the burst the pump is enabled 2 ns before the ring starts, where a wake enables it one reference period before. A short wake at tt, N = 16 with that period in place (burst of five edges 4 ns apart, ring start at 38 ns) read +140.5 ps against +120.2 ps. At tt the two wakes at N = 12 and 16 took 48 and 52 CPU s and their ring points 6 and 7 s, 113 s in all.
+
 ## Failures met
 
 ### XSPICE bridges slowed every run by about 2.5 times
@@ -89,6 +108,16 @@ The lines that reach the behavioural block leave the logic without a kit buffer,
 - Fourth attempt (last CI run): the settling run woke at the fine code where the fitted model settles with the measured BBPD offset (684 at ss), but the transistor detectors settled near 687.5, so the integral walked one code every 32 cycles and the lock window kept restarting until the run ended at 4.4 us. The model's detector deck read the BBPD offset at ss as 28 ps with a small-signal pump gain of 1.45, which overstates the shift.
 - Fix still open: the sequencer's fine preset from the BBPD sign would start the loop at its own fine code, and the settling run could then stay short. A settling run long enough for ss alone would take the loop bench past its CPU budget.
 - Fifth attempt, on the rebuilt PFD (development runs of bench loop outside CI, then the CI run): the settling runs of the loop and wake benches now run up to 5.6 us. At ss the fine code walked from the predicted 691 to 688 and lock came 4.47 us after the wake, and at tt from 330 to 333 with lock at 4.45 us. At ff the integral rang slowly instead (fine 400 to 404, back to 401, then 402 to 403 over 4 us), so the run ended unlocked. With the proportional gain now at the trim's target, the noiseless loop's integral is less damped than with the old PFD's 1.23 times excess, as the model's margins at the noiseless sigma showed. The 128-cycle window would close near 5.9 us, and a settling run that long takes the loop bench at ff past its 25-minute budget.
+
+### Short wakes over their CPU share
+- What failed: the first short wakes (a burst of five reference edges 4 ns apart, wake edge at 18 ns, ring start at 38 ns, end at 63 ns) took 67, 84 and 88 CPU s at tt at N = 12, 16 and 20, against about 150 s for the two at N = 12 and 16 with their code search.
+- Cause: the run keeps its 19 ps largest step in standby, so the 38 ns before the ring started took about as many steps as the ring's own 25 ns, at about 30 ms a step on the whole top.
+- Fix: the burst runs 2 ns apart and also carries the edge that starts the ring, which then starts at 12 ns, and the run ends 2.5 ns after the first compare. The wakes take 48 to 52 CPU s at tt.
+
+### Behavioural divider's first edge came at once
+- What failed: after a wake the settling run's divider gave its first edge 0.01 divider cycles after its release, before the PFD release, and a settling deck at tt, N = 20 put the first compared edge +454 ps from its reference edge, where the transistor wakes read +1159 ps with the old wake sequence and +332 ps with the new one. With the start fitted to the new transistor wake, the first settling deck's divider output sat at half the supply and toggled on the solver's noise for the first 10 ns.
+- Cause: the model's start value did not follow the transistor divider. The second fault came from the start value itself, which was 0 while the logic had not yet driven the ratio lines, so the phase sat on a rising edge of the output.
+- Fix: the model now holds its phase at a start value for each release (en from standby as at a wake, or restart on a running ring) and takes the ratio as at least 1 there, and it keeps its output low up to a quarter cycle before phase 0.
 
 ### Open-loop whole-top deck found a false operating point
 - What was seen: with the default solver the open-loop whole-top deck ran out of its 100 direct Newton iterations, and gmin stepping landed on vcm = 3.0 V and vprop = -2.3 V despite the nodesets, so the ring ran at 216 MHz for the first 100 ns.
