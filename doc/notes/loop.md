@@ -32,6 +32,8 @@ Short wakes alone (`--short`, one signoff sim at each corner):
 
 A straight line e = c + (a - 1.5) T through each column, with T the ring period, fits within 7 ps and gives c = 1.163, 1.390 and 0.949 ns and a - 1.5 = -0.833, -0.751 and -0.841 at tt, ss and ff. The behavioural divider of the settling run starts its first edge from these figures (the settling script's table), and settling decks with it put the first edge within 34 ps of the short wakes at N = 12, 16 and 20 at tt and at N = 12 and 20 at ss and ff.
 
+The whole wake bench at tt (`signoff sim signoff/guelo.toml wake --corner tt --out build/wake_tt`) read +349.5 ps at N = 20 in its all-transistor run and the same -223.9 and +120.2 ps in its short wakes, so `first_error_ps` = +349.5 ps. Its other figures: locked 1 (settling run, lock 4.43 us after the wake), slips 0, gear_tracking 1, gear_changes 1, tracking_at_us 0.437, relock_us 0.127, peak_error_ps 457.5 and power_mw 3.45, in 1414.4 CPU s (fit 134.1, short wakes 87.6, settling 283.7, all-transistor 909.1). The settling run's behavioural divider gave +353 ps at the same wake.
+
 In the burst the pump is enabled 2 ns before the ring starts, where a wake enables it one reference period before. A short wake at tt, N = 16 with that period in place (burst of five edges 4 ns apart, ring start at 38 ns) read +140.5 ps against +120.2 ps. At tt the two wakes at N = 12 and 16 took 48 and 52 CPU s and their ring points 6 and 7 s, 113 s in all.
 
 ## Failures met
