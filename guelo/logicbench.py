@@ -371,15 +371,20 @@ def trim_acquisition(lane, n):
     return passed(**figures)
 
 
-def preset_lock(lane, n, band, fine, gain, limit=400, hold=200):
-    """Codes preset through CODES and FINE with override, then a wake: lock from the limit cycle alone."""
+def wake_on_preset(lane, n, band, fine, gain, limit):
+    """Codes preset through CODES and FINE with override, then a wake; the cycles to lock, or None."""
     lane.write(CODES, codes_word(band, gain, 1))
     yield
     lane.write(FINE, fine_word(fine, 1))
     yield
     lane.write(CTRL, ctrl_word(1, 0, n))
     yield
-    waited = yield from wait_for(lane, locked, limit)
+    return (yield from wait_for(lane, locked, limit))
+
+
+def preset_lock(lane, n, band, fine, gain, limit=400, hold=200):
+    """Codes preset through CODES and FINE with override, then a wake: lock from the limit cycle alone."""
+    waited = yield from wake_on_preset(lane, n, band, fine, gain, limit)
     if waited is None:
         return failed(f"no lock within {limit} cycles from fine {fine}", fine=lane.out["fine"])
     fine_seen = []
@@ -395,13 +400,7 @@ def ringing_lock(lane, n, band, fine, gain, limit=500, hold=400, ring_codes=4):
     """Codes preset with override, then a wake on a plant whose integral rings: lock within `limit` cycles, then
     held for `hold` cycles with the phase error under 200 ps while the fine code still spans `ring_codes` codes
     or more."""
-    lane.write(CODES, codes_word(band, gain, 1))
-    yield
-    lane.write(FINE, fine_word(fine, 1))
-    yield
-    lane.write(CTRL, ctrl_word(1, 0, n))
-    yield
-    waited = yield from wait_for(lane, locked, limit)
+    waited = yield from wake_on_preset(lane, n, band, fine, gain, limit)
     if waited is None:
         return failed(f"no lock within {limit} cycles from fine {fine}", fine=lane.out["fine"])
     seen, peak = [], 0.0

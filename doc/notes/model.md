@@ -11,7 +11,7 @@ Each period runs from one ref rising edge to the next as a chain of events: the 
 - At the end of each PFD pair the charge that the detector sweep found beyond Ip x offset is added to vprop as a step of charge over C. It is interpolated in the measured table and held at its ends.
 - vprop against vcm follows C dv/dt = i - v/R, and the VCR output x follows tau dx/dt = v - x. For a constant current both are sums of exp(-t/RC) and exp(-t/tau), so v and x are exact at any time.
 - The ring runs at f = (B(band) + fine_step (fine - 512)) (1 + drift) exp(g1 x + g2 x^2 + g3 x^3). B is piecewise linear through the bands that the search measured at fine 512. Its phase is the integral of f, taken by 10-point Gauss-Legendre quadrature in pieces of at most four time constants, and fdiv edges are found by Newton steps on that integral.
-- The divider gives an fdiv edge every N ring edges. After a release of restart or en, the first edge follows ring edge N + 1, as in the divider's own notes. At the BBPD fdiv is high for 4 ring periods, and late is fdiv low at the ref edge plus the measured BBPD offset.
+- The divider gives an fdiv edge every N ring edges. After a release of restart or en, the first edge follows ring edge N + 1. The transistor divider now counts 1.5 periods fewer after an en release from standby (divider notes), which the plant does not follow. Only a run that leaves the first error after a wake to the plant sees it (the first case of the logic bench's wake_drift), because the relock runs set the first error themselves. At the BBPD fdiv is high for 4 ring periods, and late is fdiv low at the ref edge plus the measured BBPD offset.
 - The LSI filter d(duty)/dt = (pulse - duty)/tau runs on NOR(up, dn). The trigger leaves acquisition below the tracking trip and returns above the acquisition trip, and the latch passes its state to the gear only at the falling ref edge. The preset holds the filter at the preset level and the gear at 0.
 
 A period costs about 0.4 ms of Python. model/integral.py models the logic's accumulator (Ki of 1/32 and 1/16 of a fine code, five fractional bits, the decision of the previous edge, the gear through two flops) for the plant runs that need no RTL.
@@ -206,6 +206,8 @@ Every temperature ramp took exactly one band step its own way and kept lock, wit
 - Fix: not made. The logic would have to follow a drift faster than its tracking slew before it ends lock, for example with the fast window's quarter code a cycle while a run of one sign lasts, or the supply drift that the loop must hold lock through has to be set slower.
 
 ## Circuit fault
+
+CI aims this fault at the osc bench's `prop_tau_ns` (row osc_prop_tau), which reads 30 ns on the patched copy at tt against 8, because rerunning the model bench at three corners cost about 26 CPU minutes. A model bench at tt on the same patched copy, run outside CI, read prop_tau_ns = 124.7 and pm_acq_deg down to 5.1 deg (pm_track_deg 11.9).
 
 tests/faults/osc_vcr_mirror.patch moves the VCR drain onto the DAC reference diode and the fixed 10 uA onto the VCR load diode, so vprop reaches the ring through the band DAC mirror gate as in the first cut. On a copy of the tree with the patch applied and `make cells`, the bench at tt (build/h_model_fault_tt in that copy) read prop_tau_ns = 126.9, G = 0.820 per volt and gain code 3. pm_track_deg fell to 13.3 to 23.0 deg and pm_acq_deg to 5.9 to 14.1 deg, so pm_track catches it at every case. The slow step is measured by the 600 ns rerun of the vprop step, and the bench took 472 CPU s there.
 
