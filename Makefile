@@ -30,11 +30,17 @@ include mk/crossings.mk
 include mk/noisecheck.mk
 
 # MAIN JOB: TYPICAL WAKE RUN AND PLOTS
+# signoff sim exits non-zero on a missed row as well, so the job goes on and fails only on a row that the
+# bench left without a figure.
+MAIN := build/signoff
 wake: venv cells cosim
-	signoff sim signoff/guelo.toml wake --corner tt
-	signoff sim signoff/guelo.toml osc --corner tt --samples 0
-	signoff sim signoff/guelo.toml model --corner tt
-	python -m guelo.plots build/signoff
+	@echo "main job at tt: bench wake (about 25 CPU minutes), bench osc (about 3), bench model (about 6), then the plots in doc/"
+	-signoff sim signoff/guelo.toml wake --corner tt
+	-signoff sim signoff/guelo.toml osc --corner tt --samples 0
+	-signoff sim signoff/guelo.toml model --corner tt
+	python -m guelo.mainjob $(MAIN)/guelo.sim.wake/spec/table.md $(MAIN)/guelo.sim.osc/spec/table.md \
+	  $(MAIN)/guelo.sim.model/spec/table.md
+	python -m guelo.plots $(MAIN)
 
 # TESTS AND SIGN-OFF
 test: pytest signoff
