@@ -50,14 +50,11 @@ def tuning_curves(sweep, out):
     plt.close(figure)
 
 
-def lock_transient(transistor, settling, out, vdd=1.8, t_wake=0.0, t_wake_transistor=None):
-    """Phase error, fine code and gear of the wake: the all-transistor run and the settling run, each against
-    the time from its own wake."""
+def lock_transient(transistor, settling, out, vdd=1.8, t_wake=0.0):
+    """Phase error, fine code and gear of the wake: the all-transistor run and the settling run."""
     figure, axes = plt.subplots(3, 1, figsize=(6, 6), dpi=100, sharex=True)
-    wakes = {settling: t_wake, transistor: t_wake if t_wake_transistor is None else t_wake_transistor}
     for wave, label, style in ((settling, "settling run (behavioural osc, outbuf, div)", "-"),
                                (transistor, "all-transistor run", "-")):
-        t_wake = wakes[wave]
         run = lb.read_loop(wave, vdd)
         data = run["data"]
         ref, errors, _ = lb.loop_errors(run, t_wake)
@@ -107,10 +104,9 @@ def phase_noise(spectra, out):
 def main(build):
     build = Path(build)
     tuning_curves(build / "guelo.sim.osc/spec/osc/tt/osc_sweep.txt", DOC / "tuning_curves.png")
-    from guelo.wake import RUN_WAKE, T_WAKE
+    from guelo.wake import T_WAKE
     folder = build / "guelo.sim.wake/spec/wake/tt"
-    lock_transient(folder / "transistor.dat", folder / "settling.dat", DOC / "lock_transient.png", t_wake=T_WAKE,
-                   t_wake_transistor=RUN_WAKE)
+    lock_transient(folder / "transistor.dat", folder / "settling.dat", DOC / "lock_transient.png", t_wake=T_WAKE)
     phase_noise(build / "guelo.sim.model/spec/model/tt/model_noise.json", DOC / "phase_noise.png")
 
 

@@ -27,15 +27,6 @@ POWER_WINDOW = 60e-9
 GEAR_MARGIN = 80e-9
 LONGEST_RUN = 1.3e-6
 
-# ALL-TRANSISTOR RUN
-# A burst of reference edges 2 ns apart carries the logic through its register writes to the wake edge at
-# 10 ns, where the settling run wakes at 90 ns, because a standby step costs as much as a running one. The
-# ring then starts one reference period after the wake edge, as in the settling run.
-RUN_FIRST_EDGE = 2e-9
-RUN_BURST = lb.WAKE_EDGE
-RUN_BURST_PERIOD = 2e-9
-RUN_WAKE = lb.reference_edges(1e-6, RUN_FIRST_EDGE, RUN_BURST, RUN_BURST_PERIOD)[lb.WAKE_EDGE - 1] - (90e-9 - T_WAKE)
-
 # SHORT WAKES
 # A burst of reference edges 2 ns apart carries the logic through its register writes to the wake edge at
 # 10 ns and on to the edge that starts the ring at 12 ns, with the analog blocks in standby on the held
@@ -75,9 +66,8 @@ def main(short=False):
     codes.fine = settling.final_fine(settle)
     figures["fine"] = codes.fine
 
-    run_cpu, run = lb.loop_run(corner, codes, "transistor", run_stop(settle, corner.vdd), 0.0,
-                               first_edge=RUN_FIRST_EDGE, burst=RUN_BURST, burst_period=RUN_BURST_PERIOD)
-    figures.update(transistor_figures(run, corner.vdd, RUN_WAKE))
+    run_cpu, run = lb.loop_run(corner, codes, "transistor", run_stop(settle, corner.vdd), T_WAKE)
+    figures.update(transistor_figures(run, corner.vdd))
     errors[codes.n] = figures["first_error_n20_ps"] / 1e12
     figures.update(first_error_figures(errors))
     figures["cpu_fit_s"] = cpu
@@ -166,12 +156,11 @@ def first_error_figures(errors):
 
 
 def run_stop(settle, vdd):
-    """End of the transistor run: the power window after the settling run's gear change and a margin, in the
-    transistor run's time from its own wake."""
+    """End of the transistor run: the power window after the settling run's gear change and a margin."""
     t_tracking = lb.first_high(settle["data"], "v(gear)", T_WAKE + 10e-9, vdd)
     if t_tracking is None:
         return LONGEST_RUN
-    return min(LONGEST_RUN, t_tracking - T_WAKE + RUN_WAKE + GEAR_MARGIN + POWER_WINDOW)
+    return min(LONGEST_RUN, t_tracking + GEAR_MARGIN + POWER_WINDOW)
 
 
 def settling_figures(run, vdd):
@@ -192,30 +181,30 @@ def settling_figures(run, vdd):
     return figures
 
 
-def transistor_figures(run, vdd, t_wake=T_WAKE):
+def transistor_figures(run, vdd):
     data = run["data"]
     t_end = run["t"][-1]
-    ref, errors, slips = lb.loop_errors(run, t_wake)
+    ref, errors, slips = lb.loop_errors(run, T_WAKE)
 
-    gear_at_wake = lb.high_at(data, "v(gear)", t_wake + 10e-9, vdd)
+    gear_aT_WAKE = lb.high_at(data, "v(gear)", T_WAKE + 10e-9, vdd)
     gear_at_end = lb.high_at(data, "v(gear)", t_end - POWER_WINDOW, vdd) and \
         lb.high_at(data, "v(gear)", t_end - 1e-9, vdd)
-    changes = measure.level_changes(data["time"], data["v(gear)"], vdd / 2, t_wake + 10e-9)
+    changes = measure.level_changes(data["time"], data["v(gear)"], vdd / 2, T_WAKE + 10e-9)
     complete = np.flatnonzero(np.isfinite(errors))[-1] + 1
     relock = measure.relock_time(ref[:complete], errors[:complete], 200e-12, t0=ref[0])
 
     figures = {
-        "first_error_n20_ps": measure.first_error(run["ref"], run["fdiv"], t_wake, lb.T_REF) * 1e12,
+        "first_error_n20_ps": measure.first_error(run["ref"], run["fdiv"], T_WAKE, lb.T_REF) * 1e12,
         "peak_error_ps": float(np.nanmax(np.abs(errors[1:]))) * 1e12,
         "slips": slips,
-        "gear_tracking": int((not gear_at_wake) and gear_at_end),
+        "gear_tracking": int((not gear_aT_WAKE) and gear_at_end),
         "gear_changes": changes,
     }
-    t_tracking = lb.first_high(data, "v(gear)", t_wake + 10e-9, vdd)
+    t_tracking = lb.first_high(data, "v(gear)", T_WAKE + 10e-9, vdd)
     if t_tracking is not None:
-        figures["tracking_at_us"] = (t_tracking - t_wake) * 1e6
+        figures["tracking_at_us"] = (t_tracking - T_WAKE) * 1e6
     if relock is not None:
-        figures["relock_us"] = (relock - t_wake) * 1e6
+        figures["relock_us"] = (relock - T_WAKE) * 1e6
     else:
         print("note: the phase error never stayed under 200 ps, so relock_us is not printed")
     if gear_at_end:

@@ -146,9 +146,7 @@ def test_wake_gear_late_has_no_power():
 
 def test_wake_run_stops_after_the_settling_gear_change():
     settle = synthetic_run(wake.T_WAKE, wake.SETTLE_STOP, lambda time: 0.0, t_gear=0.7e-6)
-    stop = 0.7e-6 - wake.T_WAKE + wake.RUN_WAKE + wake.GEAR_MARGIN + wake.POWER_WINDOW
-    assert wake.run_stop(settle, VDD) == pytest.approx(stop, abs=1e-9)
-    assert wake.RUN_WAKE == pytest.approx(3e-9, abs=1e-12)
+    assert wake.run_stop(settle, VDD) == pytest.approx(0.7e-6 + wake.GEAR_MARGIN + wake.POWER_WINDOW, abs=1e-9)
     never = synthetic_run(wake.T_WAKE, wake.SETTLE_STOP, lambda time: 0.0, t_gear=9e-6)
     assert wake.run_stop(never, VDD) == wake.LONGEST_RUN
 

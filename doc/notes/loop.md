@@ -126,3 +126,9 @@ In the burst the pump is enabled 2 ns before the ring starts, where a wake enabl
 ### Open-loop whole-top deck found a false operating point
 - What was seen: with the default solver the open-loop whole-top deck ran out of its 100 direct Newton iterations, and gmin stepping landed on vcm = 3.0 V and vprop = -2.3 V despite the nodesets, so the ring ran at 216 MHz for the first 100 ns.
 - Fix: with KLU the direct Newton reaches the real point (vcm = vprop = 0.90 V) in 52 iterations. Every bench deck of the loop now sets KLU.
+
+### Wake run shortened by a reference burst
+- What failed: to save the standby steps, the wake bench's all-transistor run was started with the logic awake and a burst of reference edges 2 ns apart up to the wake edge at 10 ns, as in the short wakes. At tt the run took 784 CPU s against 909 s, and its phase errors matched the run from a long standby to 1 ps, but the gear moved to tracking 277 ns after the wake against 437 ns.
+- Cause: the LSI is preset only from the logic's reset release, so its filter had about 10 ns of preset before the wake, where a chip after a standby has it fully preset.
+- Fix: the wake run keeps its 90 ns of standby before the wake. The short wakes keep the burst, because the PFD and the LSI act only after their first compare.
+
