@@ -208,9 +208,9 @@ and the plan was revised where a finding held. Findings of the revised plan
        error after wake could reach 2.1 ns at N = 12.
      - The ring starts from a known state on a known ref edge and the first
        count absorbs its start-up delay.
-     - The wake bench prints ``first_error_ps`` at N = 20 (+1159 ps in the
-       last CI run). The runs at N = 12 and 16 and the fix are not built yet
-       (pending, ``wake_first_error``).
+     - Bench ``wake`` prints ``first_error_ps``, the largest magnitude of the
+       wakes at N = 12, 16 and 20, with the project row
+       ``wake_first_error`` at tt (see V7).
    * - T6
      - high
      - Each whole-loop run took 51 to 69 CPU minutes, so CI could not finish
@@ -289,7 +289,9 @@ and the plan was revised where a finding held. Findings of the revised plan
        step with ten cycles (shorter than the plan's 20 and 20, for CPU).
      - ``loop.window_error_ps``, ``loop.spur_dbc`` and ``loop.agreement_pct``
        from the all-transistor run. Fault ``osc_vcr_mirror`` routes the VCR
-       through the DAC mirror gate and must fail ``pm_acq``.
+       through the DAC mirror gate and must fail ``osc_prop_tau``. On a
+       patched copy it also took ``pm_acq`` to 5.1 degrees in a model bench
+       run at tt, outside CI.
    * - N1
      - high
      - The PFD's lagging pulse shortens as the offset grows, so near balance
@@ -328,3 +330,99 @@ and the plan was revised where a finding held. Findings of the revised plan
        code a cycle; a locked loop without drift gives runs of at most 40.
      - Model bench ramps (row ``handover_lock_losses``), logic bench case
        ``supply_ramp`` and tests/test_logic_slew.py.
+
+Review of the calibrated loop
+-----------------------------
+
+The loop calibrates itself in the logic, is modelled at each corner and
+locked on transistors at tt and ss when this review was made. The bias and
+oscillator netlists, the noise estimate, the lock and drift rules, the pending
+list and the plots were read, and each finding was checked against the cells
+and the figures of the landed CI run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 26 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - V1
+     - high
+     - The ring current carries the flicker noise of the reference chain (the
+       beta multiplier, the oscillator's reference mirrors and the short
+       proportional mirrors), so the ring reads -68 dBc/Hz at 1 MHz against
+       -99 from its own devices and the jitter estimate is 94 to 103 ps.
+     - Not built yet. The slow gates of the chain reach the ring through a
+       low-pass near 1 kHz, bypassed in start-up, and the devices after the
+       filters get the area or degeneration their flicker needs.
+     - Model bench ``jitter_ps`` with the share of each device (pending,
+       ``jitter``); the ring phase-noise rows come with the filters.
+   * - V2
+     - high
+     - The lock rule asked for a 3-code span of the integer fine code, which
+       a noiseless settling run at ff (ringing over 4 to 5 codes) and the
+       loop's own noise both break, and a loss of lock, a run of 255 or 512
+       cycles without lock each started a drift search that moves a running
+       clock by 0.5%.
+     - Lock is judged on the integral's mean, fraction included, over the two
+       halves of the lock window, compared every quarter window. Loss of lock
+       is a return to acquisition for over 64 cycles or a fine limit, and only
+       that, or a run of one sign in the fast window just after a wake, starts
+       a drift search. The slew assist also acts in tracking before lock and
+       skips a run that follows a long run of the other sign.
+     - Logic bench cases ``lock_ringing``, ``loss_of_lock_acquisition`` and
+       ``step_in_tracking`` (``loss_of_lock`` is a listed miss under the new
+       rule); model bench rows ``noisy_lock_asserted`` and
+       ``noisy_lock_losses`` at every corner; ``loop.locked`` at ff
+       (``lock_corners``).
+   * - V3
+     - medium
+     - The fine DAC's upper bits are binary and its lower segment comes
+       through a single unit, so the step at code 511 to 512 is
+       non-monotonic on about 40% of dies.
+     - Not built yet. Thermometer-coded upper units and a lower segment from
+       a unit of the same array.
+     - The osc bench's worst segment step over 8 mismatch seeds, to come with
+       the DAC (pending, ``fine_dac_segments``).
+   * - V4
+     - medium
+     - A code change on a running ring kicks the DAC mirror gates, and the
+       ring recovers with a time constant near 300 ns.
+     - Not built yet. Every DAC switch steers its unit's current to a node
+       held at the vb level.
+     - The osc bench's code step on the running ring, to come with the DAC
+       (pending, ``osc_code_settling``).
+   * - V5
+     - medium
+     - The ring nodes carry 3 fF of estimated wire, while an extracted ring
+       runs at 0.45 to 0.8 of its bare schematic, so band 63 holds 1.1 GHz at
+       ss, 1.71 V, -40 C only above 0.85 of the schematic's speed.
+     - Not built yet. The ring nodes carry 10 to 15 fF and the bands are
+       re-centred before the layout.
+     - osc bench at the corners and the crossings (pending,
+       ``ring_wire_loads``).
+   * - V6
+     - high
+     - The CI run printed 174 to 202 core-minutes against 150.
+     - The settling runs end once lock asserts under V2's rule (3.6 us at ff
+       against 5.6 us), the detector deck runs at 13 ns a cycle, and the VCR
+       fault is aimed at the osc bench's ``prop_tau_ns`` (on a patched copy
+       it gave 30 ns there at tt, and 5.1 degrees of acquisition margin in
+       the model bench).
+     - The sum of ``cpu_s`` in each CI run (README).
+   * - V7
+     - medium
+     - The first phase error after a wake was +1159 ps at tt, N = 20, and
+       was measured at one N only.
+     - The logic releases the divider restart on the wake edge and starts the
+       ring and the divider together on the next edge. The divider's en
+       holds its prescaler one state on and the divider counts falling clock
+       edges, so the first count takes up 1.5 periods of the ring's start-up,
+       and fdiv rises from a full-rate flop to cut the fixed delay (divider
+       notes).
+     - Bench ``wake`` prints ``first_error_ps`` from short all-transistor
+       wakes at N = 12 and 16 and the wake run at N = 20, with the project
+       row ``wake_first_error`` at tt.

@@ -50,6 +50,8 @@ The register port of `guelo_ctrl` is synchronous to ref (`reg_write`, `reg_addr[
 | 3 | FINE | [9:0] fine, [15] override | fine 512, override 0 |
 | 4 | LOOP | [2:0] ki_track_shift, [7:4] lock_window | 0, 7 |
 
+STATUS.locked is set when the integral's mean, fraction included, has moved by at most one fine code between the two halves of a lock window spent in tracking, with the fine code away from both ends. It holds until more than 64 cycles in acquisition, a fine limit, a failed search, standby or a new n. Only such a loss of lock, or a run of one BBPD sign just after a wake on held codes, starts a drift search.
+
 A CTRL write with n outside 12 to 20, a CODES, FINE or LOOP write during calibration, and a write to STATUS or an unused address are refused: they change nothing and set STATUS.bad_write. Only a CTRL write that changes n restarts the search and clears the calibrated flag, and a write of n in standby takes effect at the wake. With both overrides set, a wake closes the loop at once on the written codes.
 
 ## Results
@@ -133,11 +135,11 @@ The project needs the tools of this machine kind on the PATH: ngspice 45 with XS
 On a fresh machine two commands do all the set-up:
 
 ```
-make          # main job: builds the cells and the logic, runs the typical wake, osc and model benches and draws the plots in doc/
+make          # main job: builds the cells and the logic, runs the typical wake, osc and model benches and draws the plots in doc/ (about 35 CPU minutes)
 make test     # the project's tests, then signoff run on every configuration in signoff/
 ```
 
-CI runs `bash .ci/run`, which checks the tools, calls `make test` and prints signoff/pending.
+The main job prints every figure and every missed row, and ends with exit 0 unless a bench leaves a row without a figure. CI runs `bash .ci/run`, which checks the tools, calls `make test` and prints signoff/pending.
 
 Two longer checks stay outside CI and record their results in the notes: `make crossings` runs each block's shortest bench at the crossings of supply, temperature and passives (doc/crossings.md), and `make noise-check` checks the ring's impulse sensitivity against a white current of known density, whose trnoise source cannot be seeded (doc/notes/model.md).
 
