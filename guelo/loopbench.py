@@ -296,7 +296,7 @@ CODE_LINES = {f"band{i}" for i in range(6)} | {f"fine{i}" for i in range(10)} | 
 
 def closed_loop_deck(corner, codes, path, wave, t_stop, t_wake, shifts=(), model=None, lsi_tracking=False,
                      open_loop=False, first_edge=10e-9, running=False, lock_hold=None, burst=0,
-                     burst_period=BURST_PERIOD):
+                     burst_period=BURST_PERIOD, hold_on="locked"):
     """Whole loop with guelo_ctrl co-simulated: the analog top on transistors, or with a fitted model
     (settling.Model) the settling top, whose oscillator, outbuf and divider are behavioural.
 
@@ -306,7 +306,8 @@ def closed_loop_deck(corner, codes, path, wave, t_stop, t_wake, shifts=(), model
     working as in the closed loop. A t_wake of 0 starts the logic awake, so it loads the codes and wakes
     the analog blocks on the same reference edge. With running the bench enables the ring, divider and pump
     1 ns into the run, as in a loop that has been running, and the logic restarts the divider and releases
-    the PFD as usual. With lock_hold the run stops once locked has stayed high for that long."""
+    the PFD as usual. With lock_hold the run stops once the status line hold_on (locked, or gear_sync) has
+    stayed high for that long."""
     vdd = corner.vdd
     kit = "vssd vssd vddd vddd"
     if model is None:
@@ -440,11 +441,13 @@ def closed_loop_deck(corner, codes, path, wave, t_stop, t_wake, shifts=(), model
     for name in buffered:
         lines.append(f"xbuf_{name} {name}_b {kit} {name} sky130_fd_sc_hd__buf_2")
     if lock_hold:
-        # RC delay on the lock flag: it reaches 90% only after locked has been high for lock_hold
+        # RC delay on a status line: it reaches 90% only after the line has been high for lock_hold
+        if hold_on not in STATUS:
+            raise BenchError(f"no status line {hold_on} to hold on")
         lines += [
             "",
-            "* STOP ONCE LOCK HAS HELD (bench only)",
-            "rlockhold locked lockhold 1k",
+            f"* STOP ONCE {hold_on.upper()} HAS HELD (bench only)",
+            f"rlockhold {hold_on} lockhold 1k",
             f"clockhold lockhold 0 {lock_hold / (1e3 * np.log(10)):.4g}",
         ]
     lines += [
@@ -587,12 +590,13 @@ def trim_gain(corner, codes, model):
 
 
 def loop_run(corner, codes, name, t_stop, t_wake, shifts=(), model=None, lsi_tracking=False, open_loop=False,
-             first_edge=10e-9, running=False, lock_hold=None, burst=0, burst_period=BURST_PERIOD):
+             first_edge=10e-9, running=False, lock_hold=None, burst=0, burst_period=BURST_PERIOD,
+             hold_on="locked"):
     """One closed-loop run; returns its CPU seconds and waveforms."""
     deck = corner.workdir / f"{name}.sp"
     wave = corner.workdir / f"{name}.dat"
     closed_loop_deck(corner, codes, deck, wave, t_stop, t_wake, shifts, model, lsi_tracking, open_loop, first_edge,
-                     running, lock_hold, burst, burst_period)
+                     running, lock_hold, burst, burst_period, hold_on)
     cpu = run_ngspice(deck, corner.workdir)
     return cpu, read_loop(wave, corner.vdd)
 

@@ -15,7 +15,7 @@ import numpy as np
 from guelo import loopbench as lb
 from guelo import measure
 from guelo import settling
-from model import blocks, runs
+from model import blocks
 
 TARGET = 1.0e9
 T_WAKE = 83e-9           # standby falls 7 ns before the wake edge at 90 ns, once the logic holds its codes
@@ -23,8 +23,10 @@ T_WAKE = 83e-9           # standby falls 7 ns before the wake edge at 90 ns, onc
 SETTLE_STOP = 4.4e-6
 LOCK_HOLD = 200e-9        # the settling run ends once lock has held this long
 POWER_WINDOW = 60e-9
-# the transistor run ends this long after the settling run's gear change, within the longest run
-GEAR_MARGIN = 80e-9
+# The transistor run stops once the logic's synchronised gear has shown tracking for the power window and a
+# little more, and at the latest this long after the settling run's gear change, within the longest run.
+GEAR_HOLD = POWER_WINDOW + 10e-9
+GEAR_MARGIN = 200e-9
 LONGEST_RUN = 1.3e-6
 
 # SHORT WAKES
@@ -50,15 +52,17 @@ def main(short=False):
     if short:
         short_only(corner)
         return
-    calibration = blocks.calibrate(corner, TARGET, with_lsi=False)
-    codes, model, cpu = calibration.codes, calibration.oscillator, calibration.cpu
-    figures = dict(calibration.figures)
+    # The held standby codes are the fitted codes at the target. The settled code that the model draws from
+    # the detector deck came no nearer to where the settling runs settle (330 and 331 against 333 at tt), so
+    # the wake does without that deck.
+    codes, model, table, cpu = blocks.oscillator(corner, TARGET)
+    codes.gain, raw, seconds = lb.trim_gain(corner, codes, model)
+    cpu += seconds
+    figures = {"band": codes.band, "fine_fit": codes.fine, "gain": codes.gain, "trim_raw_gain": raw,
+               "g_per_volt": model.g1, "prop_tau_ns": model.tau * 1e9, "fine_khz": model.fine_step / 1e3,
+               "band_mhz": model.band_step / 1e6}
 
-    table = calibration.params.band_table
     short_cpu, errors = short_wakes(corner, table, model.fine_step, model.band_step, codes.gain)
-    # held standby codes are those of a loop that was in lock before the standby
-    codes.fine = runs.settled_fine(calibration.params, codes.n, codes.band, codes.fine, codes.gain)
-    figures["fine_settled_model"] = codes.fine
 
     settle_cpu, settle = lb.loop_run(corner, codes, "settling", SETTLE_STOP, T_WAKE, model=model, lock_hold=LOCK_HOLD)
     figures.update(settling_figures(settle, corner.vdd))
@@ -66,7 +70,8 @@ def main(short=False):
     codes.fine = settling.final_fine(settle)
     figures["fine"] = codes.fine
 
-    run_cpu, run = lb.loop_run(corner, codes, "transistor", run_stop(settle, corner.vdd), T_WAKE)
+    run_cpu, run = lb.loop_run(corner, codes, "transistor", run_stop(settle, corner.vdd), T_WAKE,
+                               lock_hold=GEAR_HOLD, hold_on="gear_sync")
     figures.update(transistor_figures(run, corner.vdd))
     errors[codes.n] = figures["first_error_n20_ps"] / 1e12
     figures.update(first_error_figures(errors))
@@ -156,7 +161,7 @@ def first_error_figures(errors):
 
 
 def run_stop(settle, vdd):
-    """End of the transistor run: the power window after the settling run's gear change and a margin."""
+    """Latest end of the transistor run: the power window after the settling run's gear change and a margin."""
     t_tracking = lb.first_high(settle["data"], "v(gear)", T_WAKE + 10e-9, vdd)
     if t_tracking is None:
         return LONGEST_RUN

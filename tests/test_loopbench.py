@@ -237,3 +237,26 @@ def test_code_search_with_bands_in_reverse_fails(monkeypatch):
     monkeypatch.setattr(lb, "open_loop_frequency", lambda corner, band, fine, *args, **kwargs: (2e9 - 18e6 * band, 1.0))
     with pytest.raises(lb.BenchError):
         lb.find_codes(None, 1.0e9)
+
+
+# STOP ON A HELD STATUS LINE
+
+def held_deck(tmp_path, hold_on):
+    corner = lb.Corner(name="tt", vdd=1.8, temp=27, header=tmp_path / "header.spice",
+                       netlist=tmp_path / "cells.spice", workdir=tmp_path)
+    deck = tmp_path / "held.sp"
+    lb.closed_loop_deck(corner, lb.Codes(band=20, fine=512, gain=4), deck, tmp_path / "held.dat", 1e-6, 83e-9,
+                        lock_hold=70e-9, hold_on=hold_on)
+    return deck.read_text()
+
+
+@pytest.mark.parametrize("line", ["locked", "gear_sync"])
+def test_run_stops_on_the_named_status_line(tmp_path, line):
+    text = held_deck(tmp_path, line)
+    assert f"rlockhold {line} lockhold 1k" in text
+    assert "stop when v(lockhold) > 1.62" in text
+
+
+def test_hold_on_a_line_that_is_no_status_fails(tmp_path):
+    with pytest.raises(lb.BenchError):
+        held_deck(tmp_path, "gear")

@@ -132,3 +132,8 @@ In the burst the pump is enabled 2 ns before the ring starts, where a wake enabl
 - Cause: the LSI is preset only from the logic's reset release, so its filter had about 10 ns of preset before the wake, where a chip after a standby has it fully preset.
 - Fix: the wake run keeps its 90 ns of standby before the wake. The short wakes keep the burst, because the PFD and the LSI act only after their first compare.
 
+### CI over its CPU budget after the split
+- What failed: the CI run of the split benches printed 174 to 202 core-minutes against 150, with the wake (1697 to 1867 s) and the loop at tt and ff over their 25 minutes.
+- Cause: settling runs that lasted up to 5.6 us because the span rule kept lock away (never at ff), a detector deck of 20 ns cycles in every loop, wake and model bench, and the circuit fault rerunning the model bench at three corners.
+- Fix: lock under the rule on the integral's mean comes 3.6 to 3.8 us after the wake, and the settling runs stop once it has held 200 ns, with 4.4 us as their longest. The detector deck runs at 13 ns a cycle. The VCR fault is judged on the osc bench. The wake's all-transistor run stops once the logic's synchronised gear has shown tracking for 70 ns (it ended at 620 ns against 700 ns at tt, power 3.452 against 3.453 mW), and the wake bench takes its held codes from the fit without the detector deck. The CI run before the last two changes printed 164 core-minutes with both faults; the README has the last run's figures.
+
