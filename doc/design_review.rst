@@ -222,9 +222,9 @@ and the plan was revised where a finding held. Findings of the revised plan
        in bench wake). KLU in every loop deck.
      - ``cpu_s``, ``cpu_settling_s`` and ``cpu_transistor_s`` of benches
        ``wake`` and ``loop`` in every CI run. In the last CI run the loop
-       took 1472 to 1749 s a corner and the wake 1697 s, and all benches
-       about 160 core-minutes before the faults and 190 with them, over 150
-       (pending, ``cpu_budget``).
+       took 1378 to 1563 s a corner and the wake 1578 s, and all benches
+       158 core-minutes before the faults and 168 with them, over 150
+       (pending, ``cpu_budget``, and V6).
    * - T7
      - high
      - Held codes from an open-loop search read the ring 0.07% slow against
@@ -232,9 +232,9 @@ and the plan was revised where a finding held. Findings of the revised plan
      - The settling runs start from the fine code at which the fitted model
        settles with the measured detector offset, and the transistor runs from
        the fine code that the settling run's closed loop held. Part of the old
-       misreading was the ring locking to the 20 ps time grid (N2). The
-       settling runs now run up to 5.6 us, because the integral walks about
-       3 codes in before the 128-cycle window can close. The open-loop
+       misreading was the ring locking to the 20 ps time grid (N2). Under
+       the rule on the integral's mean (V2) the settling runs lock 3.6 to
+       3.8 us after the wake at tt, ss and ff. The open-loop
        correction on the whole top moved the start away from the closed
        loop's own code again and is not made (loop notes).
      - ``wake.locked`` and ``loop.locked`` (settling runs), and
@@ -407,12 +407,16 @@ and the figures of the landed CI run.
    * - V6
      - high
      - The CI run printed 174 to 202 core-minutes against 150.
-     - The settling runs end once lock asserts under V2's rule (3.6 us at ff
-       against 5.6 us), the detector deck runs at 13 ns a cycle, and the VCR
-       fault is aimed at the osc bench's ``prop_tau_ns`` (on a patched copy
-       it gave 30 ns there at tt, and 5.1 degrees of acquisition margin in
-       the model bench).
-     - The sum of ``cpu_s`` in each CI run (README).
+     - Partly made. The settling runs end once lock asserts under V2's rule
+       (3.6 to 3.8 us after the wake, against up to 5.6 us), the detector
+       deck runs at 13 ns a cycle, the VCR fault is aimed at the osc bench's
+       ``prop_tau_ns`` (on a patched copy it gave 30 ns there at tt, and 5.1
+       degrees of acquisition margin in the model bench), and the wake's
+       all-transistor run stops once the synchronised gear has held
+       tracking for 70 ns.
+     - The sum of ``cpu_s`` in each CI run (README): 168 core-minutes with
+       the faults in the last run, still over 150 (pending,
+       ``cpu_budget``).
    * - V7
      - medium
      - The first phase error after a wake was +1159 ps at tt, N = 20, and

@@ -56,7 +56,7 @@ A CTRL write with n outside 12 to 20, a CODES, FINE or LOOP write during calibra
 
 ## Results
 
-Every figure below comes from a clean-clone CI run of this repository on 2026-12-21 (`signoff run signoff/guelo.toml`, called by `make test`) at commit 83de391, which ended in SIGNOFF OPEN with both faults caught (exit 0, 469 pytest cases passed and 1 listed miss, 46 minutes on 8 cores). A second clean-clone CI run at commit 20d9ab7, after a clean-up of unused code, printed the same row figures (values.csv identical) in 53 minutes. Later commits change only this README, the notes and the reasons in signoff/pending. Transistor figures are from the schematics with junction areas and estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout. The model rows come from the sampled loop model fed with block benches on the schematic cells at the same corner (doc/notes/model.md). The jitter is an estimate from simulated sensitivities and device noise, not a simulation of random jitter. The flow is not built yet, so its rows have no figure. Unmet and unbuilt rows stand in signoff/pending with their reasons.
+Every figure below comes from a clean-clone CI run of this repository on 2026-12-21 (`signoff run signoff/guelo.toml`, called by `make test`) at commit dbcc7ce, which ended in SIGNOFF OPEN with both faults caught (exit 0, 560 pytest cases passed and 1 listed miss, 40 minutes on 8 cores). A clean-clone CI run at commit 74e0d3f, before the wake bench's last two CPU cuts, printed the same figures but for power (3.453 mW). Later commits change only this README, the plots, the notes, the review table and the reasons in signoff/pending. Transistor figures are from the schematics with junction areas and estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout. The model rows come from the sampled loop model fed with block benches on the schematic cells at the same corner (doc/notes/model.md). The jitter is an estimate from simulated sensitivities and device noise, not a simulation of random jitter. The flow is not built yet, so its rows have no figure. Unmet and unbuilt rows stand in signoff/pending with their reasons.
 
 The wake and loop benches run the loop twice (design notes in doc/notes/loop.md). The settling run has bias, PFD, BBPD, LSI and pump on transistors, with the oscillator, output buffer and divider behavioural and fitted to the transistor cells at the corner of the run. The all-transistor run has every analog block on transistors and the logic co-simulated. Each figure names its run.
 
@@ -66,25 +66,25 @@ The wake and loop benches run the loop twice (design notes in doc/notes/loop.md)
 | range_high | at least 1000 MHz | 1668.2 MHz (ss), 1775.7 (tt), 1896.8 (ff) | schematic | bench osc, each corner |
 | band_overlap | at least 0.25 of the fine range | 0.504 (tt), 0.511 (ss), 0.498 (ff) | schematic | bench osc, each corner |
 | band_overlap_mismatch | at least 0.25, 8 seeds at tt | 0.417 worst of 8 | schematic | bench osc, tt mismatch |
-| bw_track | 1.5 to 2.5 MHz | 1.41 to 2.21 MHz (tt), 1.32 to 2.13 (ss), 1.18 to 2.00 (ff), not met at the low trim edge at the sigma with noise | model | bench model, each corner |
+| bw_track | 1.5 to 2.5 MHz | 1.47 to 2.27 MHz (tt), 1.40 to 2.21 (ss), 1.25 to 2.07 (ff), not met at the low trim edge at the sigma with noise | model | bench model, each corner |
 | bw_track_15pct (stretch) | 1.7 to 2.3 MHz | as bw_track, not met | model | bench model, each corner |
-| pm_track | at least 50 deg | 60.5 deg (tt), 57.8 (ss), 53.5 (ff) at the lowest | model | bench model, each corner |
-| bw_acq | at most 5 MHz | 4.51 MHz (tt), 4.26 (ss), 3.80 (ff) at the highest | model | bench model, each corner |
-| pm_acq | at least 45 deg | 67.0 deg (tt), 65.1 (ss), 62.9 (ff) at the lowest | model | bench model, each corner |
+| pm_track | at least 50 deg | 61.9 deg (tt), 59.7 (ss), 55.8 (ff) at the lowest | model | bench model, each corner |
+| bw_acq | at most 5 MHz | 4.72 MHz (tt), 4.51 (ss), 4.02 (ff) at the highest | model | bench model, each corner |
+| pm_acq | at least 45 deg | 67.7 deg (tt), 66.1 (ss), 64.4 (ff) at the lowest | model | bench model, each corner |
 | gear_slips_model | 0 | 0 at every corner | model | bench model, each corner |
-| cold_start | at most 50 us | 37.4 us (tt), 37.5 (ss), 37.3 (ff) | model driving the RTL | bench model, each corner |
+| cold_start | at most 50 us | 37.4 us (tt), 38.1 (ss), 37.3 (ff) | model driving the RTL | bench model, each corner |
 | relock_model | at most 2 us | 1.18 us (tt), 1.18 (ss), 1.22 (ff) | model driving the RTL | bench model, each corner |
-| jitter | at most 12 ps at ss | 93.9 ps, not met (94.0 at tt, 102.5 at ff) | model estimate | bench model, each corner |
-| jitter_10ps (stretch) | at most 10 ps at ss | 93.9 ps, not met | model estimate | bench model, ss |
-| lock_corners | locked at every corner | 1 at tt and ss, 0 at ff (not met) | schematic, settling run | bench loop, each corner |
-| ref_spur | at most -35 dBc | -46.3 dBc (tt), -47.3 (ss), -52.7 (ff) | schematic | bench loop, all-transistor run, each corner |
-| model_agreement | at most 20% | 7.0% (tt), 6.9 (ss), 3.5 (ff) | model and schematic | bench loop, all-transistor run, each corner |
-| lock_typical | locked at tt | 1, 4.45 us after the wake | schematic, settling run | bench wake, tt |
-| gear_change_transistor | LSI moves to tracking at tt | 1, at 0.44 us after the wake | schematic | bench wake, all-transistor run, tt |
+| jitter | at most 12 ps at ss | 90.1 ps, not met (90.9 at tt, 97.8 at ff) | model estimate | bench model, each corner |
+| jitter_10ps (stretch) | at most 10 ps at ss | 90.1 ps, not met | model estimate | bench model, ss |
+| lock_corners | locked at every corner | 1 at tt, ss and ff (3.71, 3.79 and 3.59 us after the wake) | schematic, settling run | bench loop, each corner |
+| ref_spur | at most -35 dBc | -46.5 dBc (tt), -47.4 (ss), -50.8 (ff) | schematic | bench loop, all-transistor run, each corner |
+| model_agreement | at most 20% | 6.1% (tt), 5.8 (ss), 2.5 (ff) | model and schematic | bench loop, all-transistor run, each corner |
+| lock_typical | locked at tt | 1, 3.71 us after the wake | schematic, settling run | bench wake, tt |
+| gear_change_transistor | LSI moves to tracking at tt | 1, at 0.44 us after the wake, one gear change | schematic | bench wake, all-transistor run, tt |
 | gear_slips_transistor | 0 slips at tt | 0 | schematic | bench wake, all-transistor run, tt |
-| relock_transistor | at most 2 us at tt | 0.067 us | schematic | bench wake, all-transistor run, tt |
-| power | at most 12 mW at tt | 3.36 mW | schematic | bench wake, all-transistor run, tt |
-| logic_bench | 0 failures | 0 of 26 cases | RTL against the model | bench logic |
+| relock_transistor | at most 2 us at tt | 0.127 us | schematic | bench wake, all-transistor run, tt |
+| power | at most 12 mW at tt | 3.45 mW | schematic | bench wake, all-transistor run, tt |
+| logic_bench | 0 failures | 0 of 29 cases, and the listed miss loss_of_lock apart (signoff/pending) | RTL against the model | bench logic |
 | logic_reset | 0 unknown outputs | 0 | RTL | bench logic |
 | logic_setup_slack | at least 0 ns | not built | routed logic | |
 | logic_hold_slack | at least 0 ns | not built | routed logic | |
@@ -98,25 +98,28 @@ The wake and loop benches run the loop twice (design notes in doc/notes/loop.md)
 | lsi_preset_glitches (project) | 0 | 0 at every corner | schematic | bench lsi, each corner |
 | lsi_step_trips (project) | 0 | 0 at every corner | schematic | bench lsi, each corner |
 | lsi_wake_tracking (project) | at most 500 ns | 460 ns (ss), 420 (tt), 320 (ff) | schematic | bench lsi, each corner |
+| wake_first_error (project) | within 1000 ps at tt | +349 ps (N = 20), -224 (N = 12), +120 (N = 16) | schematic | bench wake, all-transistor runs, tt |
 | logic_trim_error (project) | at most 10% | 9.43% | RTL against the model | bench logic |
 | handover_fine_limit (project) | 0 | 0 at every corner | model driving the RTL | bench model, each corner |
 | handover_bands (project) | at least 1 | 1 at every corner | model driving the RTL | bench model, each corner |
 | handover_lock_losses (project) | 0 | 0 at every corner | model driving the RTL | bench model, each corner |
+| noisy_lock_asserted (project) | 1 | 1 at every corner | model driving the RTL, with seeded phase noise | bench model, each corner |
+| noisy_lock_losses (project) | 0 | 0 at every corner (0 also with the noise raised 10 dB) | model driving the RTL, with seeded phase noise | bench model, each corner |
 
-The model judges each bandwidth and margin at N = 12, 16 and 20, at both ends of the trim's landing range and at the trim's code, once at sigma = 3 ps and once at the phase-error rms of its own tracking run with the estimated noise (73 to 96 ps). At 3 ps every bandwidth and margin meets its limit at every corner; at the sigma with noise the BBPD's gain is small, and tracking bandwidth falls to 1.18 MHz at ff. The estimated noise comes almost wholly from the ring, whose phase noise at 1 MHz (-68 dBc/Hz) is set by flicker noise of the bias cell's beta multiplier (design review N3). Both faults of this stage are planted in CI: `logic_bbpd_sign` must fail the logic bench and `osc_vcr_mirror` must fail pm_acq.
+The model judges each bandwidth and margin at N = 12, 16 and 20, at both ends of the trim's landing range and at the trim's code, once at sigma = 3 ps and once at the phase-error rms of its own tracking run with the estimated noise (78 to 84 ps). At 3 ps every bandwidth and margin meets its limit at every corner. At the sigma with noise the BBPD's gain is small, and tracking bandwidth falls to 1.25 MHz at ff. The estimated noise comes almost wholly from the ring, whose phase noise at 1 MHz (-68 dBc/Hz) is set by flicker noise of the bias cell's beta multiplier (design review N3 and V1). The model bench also runs the RTL against each corner's fitted plant carrying a seeded phase-noise series at that corner's estimate, 20,000 cycles after lock at N = 12 and 20, for the noisy-lock rows. Both faults of this stage are planted in CI: `logic_bbpd_sign` must fail the logic bench, and `osc_vcr_mirror` must fail the osc bench's osc_prop_tau. The same VCR patch also took the model's pm_acq to 5.1 deg in a model bench run at tt outside CI (doc/notes/model.md).
 
 Other figures of the same run, which no row judges yet:
 
 | Figure | tt | ss | ff | Run |
 |---|---|---|---|---|
 | G of the ring on the 1.0 GHz band (per volt) | 0.641 | 0.639 | 0.661 | bench osc |
-| small-signal gain of PFD and pump over the held current | 1.02 | 0.95 | 0.86 | bench model, detector deck (20 ps step) |
-| BBPD decision minus PFD and pump balance (ps) | -1.7 | +7.8 | -4.0 | bench model, detector deck (20 ps step) |
+| small-signal gain of PFD and pump over the held current | 1.06 | 1.01 | 0.91 | bench model, detector deck (20 ps step, 13 ns cycles) |
+| BBPD decision minus PFD and pump balance (ps) | -1.9 | +7.6 | -4.7 | bench model, detector deck (20 ps step, 13 ns cycles) |
 | ring phase noise at 1 MHz, free-running (dBc/Hz) | -68.2 | -68.7 | -68.5 | bench model, noise decks (estimate) |
-| first phase error after the wake (plan: under 1 ns) | +1159 ps | not run | not run | bench wake, all-transistor run |
-| gear changes after the wake (plan: exactly 1) | 1 | not run | not run | bench wake, all-transistor run |
-| phase error at the start of the spur window (plan: under 20 ps) | 83.9 ps | 89.2 ps | 42.7 ps | bench loop, all-transistor run |
-| whole-top ring frequency, open loop at the settling run's fine code | 999.57 MHz | 999.61 MHz | 999.50 MHz | bench loop, open-loop run |
+| first phase error after a wake, largest of N = 12, 16 and 20 | row wake_first_error | +635 ps | -454 ps | short wakes alone, development runs outside CI (loop notes) |
+| phase error after the wake, largest after the first cycle | 458 ps | not run | not run | bench wake, all-transistor run |
+| phase error at the start of the spur window (plan: under 20 ps) | 74.3 ps | 81.8 ps | 54.2 ps | bench loop, all-transistor run |
+| whole-top ring frequency, open loop at the settling run's fine code | 999.57 MHz | 999.59 MHz | 999.41 MHz | bench loop, open-loop run |
 
 ![Lock transient of the wake run](doc/lock_transient.png)
 
@@ -126,7 +129,7 @@ Other figures of the same run, which no row judges yet:
 
 The three plots are drawn by guelo/plots.py from the wake and osc runs and the model bench's noise figures at tt of the CI run above; the main job (`make`) draws them again. Bands outside the osc bench's sweep are interpolated. The phase noise is an estimate from simulated sensitivities and device noise.
 
-The benches printed these CPU seconds (cpu_s) in that run, with 8 benches running at once on an 8-core machine: wake 1697 s at tt, loop 1549 s (tt), 1472 s (ss) and 1749 s (ff), model 371 to 396 s a corner, logic 203 s, osc 73 to 108 s a run (13 runs, 1187 s in all), maxrate 96 to 150 s, lsi 76 to 80 s and pump under 1 s a corner. The sum is about 160 core-minutes before the two faults, against the budget of 150 (pending, cpu_budget), and the wake bench (28 minutes) and the loop bench at tt and ff are over their 25 minutes a corner. The faults rerun the model bench at three corners (507 to 538 s each) and the logic bench once (249 s), which brings the run to about 190 core-minutes. The run at 20d9ab7 printed 174 and 202 core-minutes for the same work (loop 1571 to 1917 s, wake 1867 s), so the CPU figures move by about 10% from run to run.
+The benches printed these CPU seconds (cpu_s) in that run, with 8 benches running at once on an 8-core machine: wake 1578 s at tt (fit 127, short wakes 151, settling run 426, all-transistor run 875), loop 1420 s (tt), 1378 s (ss) and 1563 s (ff) (fit 215 to 231, settling run 466 to 486, open-loop run 88 to 116, all-transistor run 588 to 744), model 440 to 477 s a corner, logic 229 s, osc 75 to 111 s a run (13 runs, 1244 s in all), maxrate 123 to 182 s, lsi 79 to 86 s and pump under 1 s a corner. The faults rerun the osc bench at three corners (349 s) and the logic bench once (270 s). The sum is 158 core-minutes before the faults and 168 with them, against the budget of 150 (pending, cpu_budget), and the wake bench and the loop bench at ff are over their 25 minutes a corner. The run at 74e0d3f printed 164 core-minutes with the faults (wake 1720 s, loop 1407 to 1516 s), and the CPU figures of the same benches move by up to 10% from run to run with the load of the others.
 
 ## Set-up and use
 
@@ -152,7 +155,7 @@ Two longer checks stay outside CI and record their results in the notes: `make c
 | rtl/, tb/ | guelo_ctrl in SystemVerilog and its d_cosim wrapper |
 | mk/ | the Verilator build for d_cosim, the crossings and the noise check |
 | benches/ | ngspice decks of the osc, pump, maxrate and lsi benches, the settling-run top with the behavioural oscillator and divider, development decks in benches/dev/ |
-| guelo/ | wake and loop benches, the fit of the settling run's oscillator, measurement code, plots |
+| guelo/ | wake, loop, model and logic benches, the fit of the settling run's oscillator, measurement code, plots, the main job's check for rows without a figure |
 | model/ | the sampled loop model: plant, integral path, z-domain figures, block benches at the corner and the noise estimate |
 | signoff/ | locked limits, configuration, pending list |
 | doc/ | design review, design notes, plots |
