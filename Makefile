@@ -28,6 +28,7 @@ build/cells/%.spice: cells/%.sch $(wildcard cells/*.sym)
 include mk/cosim.mk
 include mk/crossings.mk
 include mk/noisecheck.mk
+include mk/ringnoise.mk
 
 # MAIN JOB: TYPICAL WAKE RUN AND PLOTS
 # signoff sim exits non-zero on a missed row as well, so the job goes on and fails only on a row that the
