@@ -11,10 +11,11 @@ import sys
 
 import numpy as np
 
+from guelo import blocks
 from guelo import loopbench as lb
 from guelo import measure
 from guelo import settling
-from model import blocks, response, runs
+from model import response, runs
 
 TARGET = 1.0e9
 N = 20

@@ -7,8 +7,10 @@ import sys
 import numpy as np
 
 from guelo import logicbench
+from guelo import blocks
 from guelo import loopbench as lb
-from model import blocks, noise, runs, zdomain
+from guelo import modelruns
+from model import noise, runs, zdomain
 
 TARGET = 1.0e9
 RATIOS = (12, 16, 20)
@@ -156,12 +158,12 @@ def noise_rows(corner, calibration):
 def slip_rows(params):
     worst = 0
     for n in RATIOS:
-        slips, changes = runs.gear_slips(params, n)
+        slips, changes = modelruns.gear_slips(params, n)
         if changes < 3:
             raise logicbench.LoopMiss(f"the gear changed {changes} times at N = {n}, not both ways")
         worst = max(worst, slips)
     return [f"note: gear_slips is the most slips at N = 12, 16 and 20 over a wake with a 1 ns first error, "
-            f"which moves to tracking, then a {runs.STEP_TO_ACQUISITION * 1e9:.0f} ns reference step, which "
+            f"which moves to tracking, then a {modelruns.STEP_TO_ACQUISITION * 1e9:.0f} ns reference step, which "
             f"moves back to acquisition and on to tracking (plant)",
             f"gear_slips = {worst}"]
 

@@ -5,8 +5,8 @@ trnoise cannot be seeded, so this runs outside CI (make noise-check) and its res
 
 import sys
 
+from guelo import blocks
 from guelo import loopbench as lb
-from model import blocks
 
 TARGET = 1.0e9
 

@@ -9,8 +9,9 @@ import sys
 
 import numpy as np
 
+from guelo import blocks
 from guelo import loopbench as lb
-from model import blocks, noise
+from model import noise
 
 TARGET = 1.0e9
 OFFSETS = (1e5, 1e6)

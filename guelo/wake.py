@@ -12,10 +12,10 @@ import sys
 
 import numpy as np
 
+from guelo import blocks
 from guelo import loopbench as lb
 from guelo import measure
 from guelo import settling
-from model import blocks
 
 TARGET = 1.0e9
 T_WAKE = 83e-9           # standby falls 7 ns before the wake edge at 90 ns, once the logic holds its codes

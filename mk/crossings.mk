@@ -38,7 +38,7 @@ cell = ["bias", "pfd", "pump", "lsi", "bbpd"]
 minutes = 20
 command = '''python3 -c "
 from guelo import loopbench as lb
-from model import blocks
+from guelo import blocks
 figures, seconds = blocks.detectors(lb.Corner.from_env(), 4, (25e3, 160e-15))
 for name, key, scale in (('pfd_reset_ps', 'pfd_reset', 1e12), ('bbpd_offset_ps', 'bbpd_offset', 1e12),
                          ('pump_balance_ps', 'balance', 1e12), ('bbpd_decision_ps', 'decision', 1e12),

@@ -3,7 +3,7 @@ import pytest
 from guelo import logicbench
 from guelo import loopbench as lb
 from guelo import model as bench
-from model import runs
+from guelo import modelruns
 from model.params import typical
 
 
@@ -16,13 +16,13 @@ def test_trims_land_on_both_ends_and_the_picked_code():
 
 
 def test_gear_that_changes_one_way_only_fails(monkeypatch):
-    monkeypatch.setattr(runs, "gear_slips", lambda params, n: (0, 1))
+    monkeypatch.setattr(modelruns, "gear_slips", lambda params, n: (0, 1))
     with pytest.raises(logicbench.LoopMiss):
         bench.slip_rows(typical())
 
 
 def test_a_loop_miss_prints_a_note_and_no_figure(monkeypatch):
-    monkeypatch.setattr(runs, "gear_slips", lambda params, n: (0, 1))
+    monkeypatch.setattr(modelruns, "gear_slips", lambda params, n: (0, 1))
     lines = bench.loop_behaviour(bench.slip_rows, typical())
     assert len(lines) == 1 and lines[0].startswith("note:")
     assert not any(line.startswith("gear_slips") for line in lines)
@@ -36,7 +36,7 @@ def test_a_simulation_that_cannot_run_still_ends_the_bench():
 
 
 def test_worst_slips_are_printed(monkeypatch):
-    monkeypatch.setattr(runs, "gear_slips", lambda params, n: ({12: 0, 16: 2, 20: 1}[n], 3))
+    monkeypatch.setattr(modelruns, "gear_slips", lambda params, n: ({12: 0, 16: 2, 20: 1}[n], 3))
     assert bench.slip_rows(typical())[-1] == "gear_slips = 2"
 
 

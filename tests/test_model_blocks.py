@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
+from guelo import blocks
 from guelo import loopbench as lb
-from model import blocks
 
 
 # PUMP BALANCE AND BBPD DECISION

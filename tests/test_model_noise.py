@@ -3,7 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from model import blocks, noise, zdomain
+from guelo import blocks
+from model import noise, zdomain
 from model.params import typical
 
 PARAMS = typical()

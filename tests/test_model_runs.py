@@ -1,3 +1,4 @@
+from guelo import modelruns
 from model import runs
 from model.integral import Accumulator
 from model.params import typical
@@ -6,23 +7,23 @@ PARAMS = typical()
 
 
 def test_relock_without_drift_takes_a_few_cycles():
-    settled = runs.relock(PARAMS, 20, 1e-9, 0.0, cycles=200)
+    settled = modelruns.relock(PARAMS, 20, 1e-9, 0.0, cycles=200)
     assert 0.06e-6 < settled < 0.3e-6
 
 
 def test_relock_with_drift_beyond_the_run_is_none():
-    assert runs.relock(PARAMS, 20, 1e-9, 0.01, cycles=200) is None
+    assert modelruns.relock(PARAMS, 20, 1e-9, 0.01, cycles=200) is None
 
 
 def test_gear_changes_both_ways_without_slips():
-    slips, changes = runs.gear_slips(PARAMS, 16)
+    slips, changes = modelruns.gear_slips(PARAMS, 16)
     assert slips == 0 and changes >= 3
 
 
 def test_a_lost_divider_edge_counts_as_a_slip():
     plant = runs.on_target(PARAMS, 20)
     plant.lock(gear=1)
-    recorder = runs.Recorder(plant, Accumulator(plant.fine)).run(20)
+    recorder = modelruns.Recorder(plant, Accumulator(plant.fine)).run(20)
     plant.div_en = False
     recorder.run(1)
     plant.div_en = True

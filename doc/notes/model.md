@@ -72,7 +72,7 @@ The noiseless tracking runs give sigma of 0.6 to 1.5 ps. The lowest margins come
 
 ## Jitter estimate
 
-ngspice has no periodic noise analysis, so the jitter is an estimate from simulated sensitivities and device noise, made by the model bench at its own corner (model/noise.py, decks in model/blocks.py).
+ngspice has no periodic noise analysis, so the jitter is an estimate from simulated sensitivities and device noise, made by the model bench at its own corner (model/noise.py, decks in guelo/blocks.py).
 
 - The ring's impulse sensitivity comes from one transient of bias, osc and outbuf at the calibration's band and fine (trap, 10 ps largest step). Twenty kicks of 2 fC (10 ps pulses into outp, about 4% of the node's charge swing) start 20 ns after en, 3.05 periods apart, so each lands 1/20 of a period later in the cycle. Six of them are repeated at 1 fC exactly 3 periods later, on the same phase. One least-squares fit of the clk_out edges, with a cubic drift and one step per kick, gives each kick's shift. The edge within 1.2 periods after a kick is left out, because a kick moves it only in part.
 - The ring's device noise comes from .noise (without KLU) at 20 phase points of the cycle, with the six ring nodes held at their values at that point and vtap tied to vcm. The output is the sum of the six holding currents, each weighted by its node's ISF (the kicked node's ISF shifted by the node's measured delay). Every device's own output noise is written at every point.
