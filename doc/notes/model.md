@@ -91,6 +91,8 @@ Two runs outside CI check the two paths that carry the ring's noise, both at tt 
 - `make noise-check` on the same cells, with trnoise's own unseeded sample, read 0.284 ps measured against 0.338 ps predicted, a ratio of 1.19, with the ISF's linearity at 0.932 (build/noisecheck/run, 440 CPU s with the code search and the ISF run).
 - Load bias (scratch deck build/h_noise2_work/exp/inject.sp): 1 uA DC into xosc.vload moves the ring from 1001.47 to 996.83 MHz, -4.64 MHz. The mean over the 20 held points of the .ac output for that current predicts -5.04 MHz, 8% high.
 
+Many devices of the osc and bias cells are one instance with mult and m (xschem writes both, up to 480), so tests/test_noise_mult.py checks that .noise scales such a device as it scales devices in parallel. With the kit's tt models it compares the drain current noise of an nfet_01v8 W=1 L=4 (Vgs 0.7 V, 0.64 uA a unit) and a pfet_01v8 W=1 L=2 (Vsg 1.2 V, 1.05 uA a unit), both at 0.9 V across the channel, as one instance with mult=5 m=5, as five instances in parallel and as one instance, at 1 kHz, 100 kHz, 10 MHz and 1 GHz. The multiplied device read 1.000 of the five in parallel and 5.000 of the single one in power at every point, within 1e-10, and 1 kHz lay 50.6 (nfet) and 61.4 (pfet) times above 1 GHz, so the flicker term scales with m as the thermal term does. The test asks for 5% and a factor of 10, and takes 9.5 CPU s, nearly all of it the kit's load. In a scratch deck of the same devices, mult=5 with m=1 read the same as one device, because the kit's subcircuit uses mult only for the mismatch area. Only m multiplies the device.
+
 ### Results
 
 Bench model with `signoff sim signoff/guelo.toml model --corner CORNER --out build/h_noise2_CORNER` (schematic cells):
