@@ -39,10 +39,10 @@ C {lab_pin.sym} 480 -30 0 1 {name=l4 lab=vtap}
 C {lab_pin.sym} 480 30 0 1 {name=l5 lab=vcm}
 C {lab_pin.sym} 460 0 0 0 {name=l6 lab=vss}
 T {lower half, tap halves vprop-vcm for the VCR} 540 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 960 0 0 0 {name=C1 W=8 L=8 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 960 0 0 0 {name=C1 W=7.5 L=7.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 960 -30 0 1 {name=l7 lab=vprop}
 C {lab_pin.sym} 960 30 0 1 {name=l8 lab=vss}
-T {134 fF, RC pole 47 MHz} 1020 40 0 0 0.2 0.2 {}
+T {118 fF, leaves room under 160 fF for the wider VCR pair} 1020 40 0 0 0.2 0.2 {}
 T {BIAS INPUT} 0 180 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 320 0 0 {name=M1 L=2 W=2 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 350 0 1 {name=l9 lab=ibias}
@@ -62,18 +62,18 @@ C {lab_pin.sym} 940 320 0 0 {name=l18 lab=nbt}
 C {lab_pin.sym} 980 350 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} 980 320 0 1 {name=l20 lab=vss}
 T {tail reference diode} 1020 360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1440 320 0 0 {name=M4 L=2 W=2 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1440 320 0 0 {name=M4 L=4 W=49 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1460 290 0 1 {name=l21 lab=s1}
-C {lab_pin.sym} 1420 320 0 0 {name=l22 lab=nbt}
+C {lab_pin.sym} 1420 320 0 0 {name=l22 lab=nd}
 C {lab_pin.sym} 1460 350 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 1460 320 0 1 {name=l24 lab=vss}
-T {tail 20 uA, W/L=1 for low Vdsat} 1500 360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1920 320 0 0 {name=M5 L=2 W=2 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+T {tail 100 uA from the filtered band gate; its white noise falls with current} 1500 360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1920 320 0 0 {name=M5 L=4 W=49 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1940 290 0 1 {name=l25 lab=s2}
-C {lab_pin.sym} 1900 320 0 0 {name=l26 lab=nbt}
+C {lab_pin.sym} 1900 320 0 0 {name=l26 lab=nd}
 C {lab_pin.sym} 1940 350 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 1940 320 0 1 {name=l28 lab=vss}
-T {tail 20 uA} 1980 360 0 0 0.2 0.2 {}
+T {tail 100 uA} 1980 360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 320 0 0 {name=M83 L=2 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2420 290 0 1 {name=l356 lab=pr}
 C {lab_pin.sym} 2380 320 0 0 {name=l357 lab=nbt}
@@ -81,19 +81,19 @@ C {lab_pin.sym} 2420 350 0 1 {name=l358 lab=vss}
 C {lab_pin.sym} 2420 320 0 1 {name=l359 lab=vss}
 T {10 uA into the DAC reference, independent of vprop} 2460 360 0 0 0.2 0.2 {}
 T {VCR} 0 500 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 640 0 0 {name=M6 L=0.5 W=16 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 640 0 0 {name=M6 L=0.5 W=48 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 610 0 1 {name=l29 lab=pd}
 C {lab_pin.sym} -20 640 0 0 {name=l30 lab=vtap}
 C {lab_pin.sym} 20 670 0 1 {name=l31 lab=s1}
 C {lab_pin.sym} 20 640 0 1 {name=l32 lab=vss}
 T {VCR pair, lvt for headroom at vcm-0.17 V, W/L=32 so R3 sets G} 60 680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 480 640 0 0 {name=M7 L=0.5 W=16 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 480 640 0 0 {name=M7 L=0.5 W=48 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 500 610 0 1 {name=l33 lab=vdd}
 C {lab_pin.sym} 460 640 0 0 {name=l34 lab=vcm}
 C {lab_pin.sym} 500 670 0 1 {name=l35 lab=s2}
 C {lab_pin.sym} 500 640 0 1 {name=l36 lab=vss}
 T {VCR pair reference side} 540 680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 960 640 0 0 {name=R3 W=0.69 L=3.4 mult=1 model=res_xhigh_po spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po.sym} 960 640 0 0 {name=R3 W=1.38 L=0.9 mult=1 model=res_xhigh_po spiceprefix=X}
 C {lab_pin.sym} 960 610 0 1 {name=l37 lab=s1}
 C {lab_pin.sym} 960 670 0 1 {name=l38 lab=s2}
 C {lab_pin.sym} 940 640 0 0 {name=l39 lab=vss}
@@ -105,45 +105,33 @@ C {lab_pin.sym} 1460 610 0 1 {name=l42 lab=vdd}
 C {lab_pin.sym} 1460 640 0 1 {name=l43 lab=vdd}
 T {DAC reference diode, fixed 10 uA, slow gate kept off the VCR path} 1500 680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1920 640 0 0 {name=M9 L=2 W=1 nf=1 mult=22 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1940 670 0 1 {name=l44 lab=nd}
+C {lab_pin.sym} 1940 670 0 1 {name=l44 lab=nd_raw}
 C {lab_pin.sym} 1900 640 0 0 {name=l45 lab=pr}
 C {lab_pin.sym} 1940 610 0 1 {name=l46 lab=vdd}
 C {lab_pin.sym} 1940 640 0 1 {name=l47 lab=vdd}
 T {22:32, band DAC gives half of each band step} 1980 680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 640 0 0 {name=M10 L=2 W=1 nf=1 mult=20 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2420 670 0 1 {name=l48 lab=nfh}
-C {lab_pin.sym} 2380 640 0 0 {name=l49 lab=pr}
-C {lab_pin.sym} 2420 610 0 1 {name=l50 lab=vdd}
-C {lab_pin.sym} 2420 640 0 1 {name=l51 lab=vdd}
-T {fine reference, one band step (20:32)} 2460 680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2880 640 0 0 {name=M84 L=0.3 W=1.2 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2880 640 0 0 {name=M84 L=0.6 W=2.4 nf=1 mult=20 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2900 670 0 1 {name=l360 lab=pd}
 C {lab_pin.sym} 2860 640 0 0 {name=l361 lab=pd}
-C {lab_pin.sym} 2900 610 0 1 {name=l362 lab=vdd}
+C {lab_pin.sym} 2900 610 0 1 {name=l362 lab=s84}
 C {lab_pin.sym} 2900 640 0 1 {name=l363 lab=vdd}
 T {VCR load diode, short L keeps pd under 1 ns} 2940 680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3360 640 0 0 {name=M85 L=0.3 W=1.2 nf=1 mult=30 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3360 640 0 0 {name=M85 L=0.6 W=2.4 nf=1 mult=30 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3380 670 0 1 {name=l364 lab=np}
 C {lab_pin.sym} 3340 640 0 0 {name=l365 lab=pd}
-C {lab_pin.sym} 3380 610 0 1 {name=l366 lab=vdd}
+C {lab_pin.sym} 3380 610 0 1 {name=l366 lab=s85}
 C {lab_pin.sym} 3380 640 0 1 {name=l367 lab=vdd}
-T {30:4, 150 uA into np at vprop=vcm} 3420 680 0 0 0.2 0.2 {}
+T {30:20, 150 uA into np at vprop=vcm, lvt for headroom on pd} 3420 680 0 0 0.2 0.2 {}
 T {DAC REFERENCES} 0 820 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 960 0 0 {name=M11 L=4 W=1 nf=1 mult=32 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 930 0 1 {name=l52 lab=nd}
-C {lab_pin.sym} -20 960 0 0 {name=l53 lab=nd}
+C {sky130_fd_pr/nfet_01v8.sym} 0 960 0 0 {name=M11 L=16 W=0.42 nf=1 mult=32 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 930 0 1 {name=l52 lab=nd_raw}
+C {lab_pin.sym} -20 960 0 0 {name=l53 lab=nd_raw}
 C {lab_pin.sym} 20 990 0 1 {name=l54 lab=vss}
 C {lab_pin.sym} 20 960 0 1 {name=l55 lab=vss}
-T {band DAC diode, long L for matching and flicker} 60 1000 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 480 960 0 0 {name=M12 L=4 W=1 nf=1 mult=16 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 500 930 0 1 {name=l56 lab=nfh}
-C {lab_pin.sym} 460 960 0 0 {name=l57 lab=nfh}
-C {lab_pin.sym} 500 990 0 1 {name=l58 lab=vss}
-C {lab_pin.sym} 500 960 0 1 {name=l59 lab=vss}
-T {fine upper diode, 16 units} 540 1000 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 960 960 0 0 {name=M13 L=4 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {band DAC diode, L=16 so the units sit at 0.22 V overdrive, not in weak inversion} 60 1000 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 960 960 0 0 {name=M13 L=16 W=0.76 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 980 930 0 1 {name=l60 lab=pfl}
-C {lab_pin.sym} 940 960 0 0 {name=l61 lab=nfh}
+C {lab_pin.sym} 940 960 0 0 {name=l61 lab=nd}
 C {lab_pin.sym} 980 990 0 1 {name=l62 lab=vss}
 C {lab_pin.sym} 980 960 0 1 {name=l63 lab=vss}
 T {1/16 step into lower chain} 1020 1000 0 0 0.2 0.2 {}
@@ -166,13 +154,13 @@ C {lab_pin.sym} 2420 990 0 1 {name=l74 lab=vss}
 C {lab_pin.sym} 2420 960 0 1 {name=l75 lab=vss}
 T {fine lower diode, 16 units} 2460 1000 0 0 0.2 0.2 {}
 T {BAND DAC} 0 1140 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1280 0 0 {name=M17 L=4 W=1 nf=1 mult=17 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1280 0 0 {name=M17 L=16 W=0.42 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1250 0 1 {name=l76 lab=vb}
 C {lab_pin.sym} -20 1280 0 0 {name=l77 lab=nd}
 C {lab_pin.sym} 20 1310 0 1 {name=l78 lab=vss}
 C {lab_pin.sym} 20 1280 0 1 {name=l79 lab=vss}
 T {band 0 share, cut with M87 to put band 0 7% under 570 MHz at ff, 1.71 V, 125 C} 60 1320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 480 1280 0 0 {name=M18 L=4 W=1 nf=1 mult=15 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 480 1280 0 0 {name=M18 L=16 W=0.42 nf=1 mult=15 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 500 1250 0 1 {name=l80 lab=xb0}
 C {lab_pin.sym} 460 1280 0 0 {name=l81 lab=nd}
 C {lab_pin.sym} 500 1310 0 1 {name=l82 lab=vss}
@@ -184,7 +172,7 @@ C {lab_pin.sym} 940 1280 0 0 {name=l85 lab=band0}
 C {lab_pin.sym} 980 1310 0 1 {name=l86 lab=xb0}
 C {lab_pin.sym} 980 1280 0 1 {name=l87 lab=vss}
 T {switch, min L} 1020 1320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1440 1280 0 0 {name=M20 L=4 W=1 nf=1 mult=30 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1440 1280 0 0 {name=M20 L=16 W=0.42 nf=1 mult=30 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1460 1250 0 1 {name=l88 lab=xb1}
 C {lab_pin.sym} 1420 1280 0 0 {name=l89 lab=nd}
 C {lab_pin.sym} 1460 1310 0 1 {name=l90 lab=vss}
@@ -196,7 +184,7 @@ C {lab_pin.sym} 1900 1280 0 0 {name=l93 lab=band1}
 C {lab_pin.sym} 1940 1310 0 1 {name=l94 lab=xb1}
 C {lab_pin.sym} 1940 1280 0 1 {name=l95 lab=vss}
 T {switch, min L} 1980 1320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 1280 0 0 {name=M22 L=4 W=1 nf=1 mult=60 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 1280 0 0 {name=M22 L=16 W=0.42 nf=1 mult=60 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2420 1250 0 1 {name=l96 lab=xb2}
 C {lab_pin.sym} 2380 1280 0 0 {name=l97 lab=nd}
 C {lab_pin.sym} 2420 1310 0 1 {name=l98 lab=vss}
@@ -208,7 +196,7 @@ C {lab_pin.sym} 2860 1280 0 0 {name=l101 lab=band2}
 C {lab_pin.sym} 2900 1310 0 1 {name=l102 lab=xb2}
 C {lab_pin.sym} 2900 1280 0 1 {name=l103 lab=vss}
 T {switch, min L} 2940 1320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3360 1280 0 0 {name=M24 L=4 W=1 nf=1 mult=120 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3360 1280 0 0 {name=M24 L=16 W=0.42 nf=1 mult=120 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3380 1250 0 1 {name=l104 lab=xb3}
 C {lab_pin.sym} 3340 1280 0 0 {name=l105 lab=nd}
 C {lab_pin.sym} 3380 1310 0 1 {name=l106 lab=vss}
@@ -220,7 +208,7 @@ C {lab_pin.sym} -20 1600 0 0 {name=l109 lab=band3}
 C {lab_pin.sym} 20 1630 0 1 {name=l110 lab=xb3}
 C {lab_pin.sym} 20 1600 0 1 {name=l111 lab=vss}
 T {switch, min L} 60 1640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 480 1600 0 0 {name=M26 L=4 W=1 nf=1 mult=240 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 480 1600 0 0 {name=M26 L=16 W=0.42 nf=1 mult=240 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 500 1570 0 1 {name=l112 lab=xb4}
 C {lab_pin.sym} 460 1600 0 0 {name=l113 lab=nd}
 C {lab_pin.sym} 500 1630 0 1 {name=l114 lab=vss}
@@ -232,7 +220,7 @@ C {lab_pin.sym} 940 1600 0 0 {name=l117 lab=band4}
 C {lab_pin.sym} 980 1630 0 1 {name=l118 lab=xb4}
 C {lab_pin.sym} 980 1600 0 1 {name=l119 lab=vss}
 T {switch, min L} 1020 1640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1440 1600 0 0 {name=M28 L=4 W=1 nf=1 mult=480 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1440 1600 0 0 {name=M28 L=16 W=0.42 nf=1 mult=480 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1460 1570 0 1 {name=l120 lab=xb5}
 C {lab_pin.sym} 1420 1600 0 0 {name=l121 lab=nd}
 C {lab_pin.sym} 1460 1630 0 1 {name=l122 lab=vss}
@@ -245,9 +233,9 @@ C {lab_pin.sym} 1940 1630 0 1 {name=l126 lab=xb5}
 C {lab_pin.sym} 1940 1600 0 1 {name=l127 lab=vss}
 T {switch, min L} 1980 1640 0 0 0.2 0.2 {}
 T {FINE DAC} 0 1780 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1920 0 0 {name=M30 L=4 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1920 0 0 {name=M30 L=16 W=0.76 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1890 0 1 {name=l128 lab=xf5}
-C {lab_pin.sym} -20 1920 0 0 {name=l129 lab=nfh}
+C {lab_pin.sym} -20 1920 0 0 {name=l129 lab=nd}
 C {lab_pin.sym} 20 1950 0 1 {name=l130 lab=vss}
 C {lab_pin.sym} 20 1920 0 1 {name=l131 lab=vss}
 T {1 units} 60 1960 0 0 0.2 0.2 {}
@@ -257,9 +245,9 @@ C {lab_pin.sym} 460 1920 0 0 {name=l133 lab=fine5}
 C {lab_pin.sym} 500 1950 0 1 {name=l134 lab=xf5}
 C {lab_pin.sym} 500 1920 0 1 {name=l135 lab=vss}
 T {switch, min L} 540 1960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 960 1920 0 0 {name=M32 L=4 W=1 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 960 1920 0 0 {name=M32 L=16 W=0.76 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 980 1890 0 1 {name=l136 lab=xf6}
-C {lab_pin.sym} 940 1920 0 0 {name=l137 lab=nfh}
+C {lab_pin.sym} 940 1920 0 0 {name=l137 lab=nd}
 C {lab_pin.sym} 980 1950 0 1 {name=l138 lab=vss}
 C {lab_pin.sym} 980 1920 0 1 {name=l139 lab=vss}
 T {2 units} 1020 1960 0 0 0.2 0.2 {}
@@ -269,9 +257,9 @@ C {lab_pin.sym} 1420 1920 0 0 {name=l141 lab=fine6}
 C {lab_pin.sym} 1460 1950 0 1 {name=l142 lab=xf6}
 C {lab_pin.sym} 1460 1920 0 1 {name=l143 lab=vss}
 T {switch, min L} 1500 1960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1920 1920 0 0 {name=M34 L=4 W=1 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1920 1920 0 0 {name=M34 L=16 W=0.76 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1940 1890 0 1 {name=l144 lab=xf7}
-C {lab_pin.sym} 1900 1920 0 0 {name=l145 lab=nfh}
+C {lab_pin.sym} 1900 1920 0 0 {name=l145 lab=nd}
 C {lab_pin.sym} 1940 1950 0 1 {name=l146 lab=vss}
 C {lab_pin.sym} 1940 1920 0 1 {name=l147 lab=vss}
 T {4 units} 1980 1960 0 0 0.2 0.2 {}
@@ -281,9 +269,9 @@ C {lab_pin.sym} 2380 1920 0 0 {name=l149 lab=fine7}
 C {lab_pin.sym} 2420 1950 0 1 {name=l150 lab=xf7}
 C {lab_pin.sym} 2420 1920 0 1 {name=l151 lab=vss}
 T {switch, min L} 2460 1960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2880 1920 0 0 {name=M36 L=4 W=1 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2880 1920 0 0 {name=M36 L=16 W=0.76 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2900 1890 0 1 {name=l152 lab=xf8}
-C {lab_pin.sym} 2860 1920 0 0 {name=l153 lab=nfh}
+C {lab_pin.sym} 2860 1920 0 0 {name=l153 lab=nd}
 C {lab_pin.sym} 2900 1950 0 1 {name=l154 lab=vss}
 C {lab_pin.sym} 2900 1920 0 1 {name=l155 lab=vss}
 T {8 units} 2940 1960 0 0 0.2 0.2 {}
@@ -293,9 +281,9 @@ C {lab_pin.sym} 3340 1920 0 0 {name=l157 lab=fine8}
 C {lab_pin.sym} 3380 1950 0 1 {name=l158 lab=xf8}
 C {lab_pin.sym} 3380 1920 0 1 {name=l159 lab=vss}
 T {switch, min L} 3420 1960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2240 0 0 {name=M38 L=4 W=1 nf=1 mult=16 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2240 0 0 {name=M38 L=16 W=0.76 nf=1 mult=16 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 2210 0 1 {name=l160 lab=xf9}
-C {lab_pin.sym} -20 2240 0 0 {name=l161 lab=nfh}
+C {lab_pin.sym} -20 2240 0 0 {name=l161 lab=nd}
 C {lab_pin.sym} 20 2270 0 1 {name=l162 lab=vss}
 C {lab_pin.sym} 20 2240 0 1 {name=l163 lab=vss}
 T {16 units} 60 2280 0 0 0.2 0.2 {}
@@ -366,12 +354,12 @@ C {lab_pin.sym} 1460 2590 0 1 {name=l206 lab=xf4}
 C {lab_pin.sym} 1460 2560 0 1 {name=l207 lab=vss}
 T {switch, min L} 1500 2600 0 0 0.2 0.2 {}
 T {LOAD BIAS AND ENABLE} 0 2740 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2880 0 0 {name=M50 L=0.3 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2880 0 0 {name=M50 L=0.3 W=32 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 2910 0 1 {name=l208 lab=vb}
 C {lab_pin.sym} -20 2880 0 0 {name=l209 lab=vb}
-C {lab_pin.sym} 20 2850 0 1 {name=l210 lab=vdd}
+C {lab_pin.sym} 20 2850 0 1 {name=l210 lab=n50a}
 C {lab_pin.sym} 20 2880 0 1 {name=l211 lab=vdd}
-T {load diode, same size as ring loads} 60 2920 0 0 0.2 0.2 {}
+T {load diode, top of a stack of four 32/0.3 devices} 60 2920 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 480 2880 0 0 {name=M51 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 500 2850 0 1 {name=l212 lab=vload}
 C {lab_pin.sym} 460 2880 0 0 {name=l213 lab=en}
@@ -603,19 +591,19 @@ T {PROPORTIONAL DAC} 0 5300 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 5440 0 0 {name=M86 L=1 W=2 nf=1 mult=48 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 5410 0 1 {name=l368 lab=np}
 C {lab_pin.sym} -20 5440 0 0 {name=l369 lab=np}
-C {lab_pin.sym} 20 5470 0 1 {name=l370 lab=vss}
+C {lab_pin.sym} 20 5470 0 1 {name=l370 lab=t86}
 C {lab_pin.sym} 20 5440 0 1 {name=l371 lab=vss}
 T {diode, 48 units of 3.1 uA, np within 1.5 ns of a vprop step} 60 5480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 480 5440 0 0 {name=M87 L=1 W=2 nf=1 mult=16 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 480 5440 0 0 {name=M87 L=1 W=2 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 500 5410 0 1 {name=l372 lab=vb}
 C {lab_pin.sym} 460 5440 0 0 {name=l373 lab=np}
-C {lab_pin.sym} 500 5470 0 1 {name=l374 lab=vss}
+C {lab_pin.sym} 500 5470 0 1 {name=l374 lab=t87}
 C {lab_pin.sym} 500 5440 0 1 {name=l375 lab=vss}
 T {base, sized with M17 so G is equal at 600 MHz and 1.0 GHz} 540 5480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 960 5440 0 0 {name=M88 L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 980 5410 0 1 {name=l376 lab=xp0}
 C {lab_pin.sym} 940 5440 0 0 {name=l377 lab=np}
-C {lab_pin.sym} 980 5470 0 1 {name=l378 lab=vss}
+C {lab_pin.sym} 980 5470 0 1 {name=l378 lab=t88}
 C {lab_pin.sym} 980 5440 0 1 {name=l379 lab=vss}
 T {1 unit, half a band step} 1020 5480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1440 5440 0 0 {name=M89 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -627,7 +615,7 @@ T {switch, min L} 1500 5480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1920 5440 0 0 {name=M90 L=1 W=2 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1940 5410 0 1 {name=l384 lab=xp1}
 C {lab_pin.sym} 1900 5440 0 0 {name=l385 lab=np}
-C {lab_pin.sym} 1940 5470 0 1 {name=l386 lab=vss}
+C {lab_pin.sym} 1940 5470 0 1 {name=l386 lab=t90}
 C {lab_pin.sym} 1940 5440 0 1 {name=l387 lab=vss}
 T {2 units} 1980 5480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 5440 0 0 {name=M91 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -639,7 +627,7 @@ T {switch, min L} 2460 5480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2880 5440 0 0 {name=M92 L=1 W=2 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2900 5410 0 1 {name=l392 lab=xp2}
 C {lab_pin.sym} 2860 5440 0 0 {name=l393 lab=np}
-C {lab_pin.sym} 2900 5470 0 1 {name=l394 lab=vss}
+C {lab_pin.sym} 2900 5470 0 1 {name=l394 lab=t92}
 C {lab_pin.sym} 2900 5440 0 1 {name=l395 lab=vss}
 T {4 units} 2940 5480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3360 5440 0 0 {name=M93 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -651,7 +639,7 @@ T {switch, min L} 3420 5480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 5760 0 0 {name=M94 L=1 W=2 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 5730 0 1 {name=l400 lab=xp3}
 C {lab_pin.sym} -20 5760 0 0 {name=l401 lab=np}
-C {lab_pin.sym} 20 5790 0 1 {name=l402 lab=vss}
+C {lab_pin.sym} 20 5790 0 1 {name=l402 lab=t94}
 C {lab_pin.sym} 20 5760 0 1 {name=l403 lab=vss}
 T {8 units} 60 5800 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 480 5760 0 0 {name=M95 L=0.15 W=1 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
@@ -663,7 +651,7 @@ T {switch, min L} 540 5800 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 960 5760 0 0 {name=M96 L=1 W=2 nf=1 mult=16 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 980 5730 0 1 {name=l408 lab=xp4}
 C {lab_pin.sym} 940 5760 0 0 {name=l409 lab=np}
-C {lab_pin.sym} 980 5790 0 1 {name=l410 lab=vss}
+C {lab_pin.sym} 980 5790 0 1 {name=l410 lab=t96}
 C {lab_pin.sym} 980 5760 0 1 {name=l411 lab=vss}
 T {16 units} 1020 5800 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1440 5760 0 0 {name=M97 L=0.15 W=1 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
@@ -675,7 +663,7 @@ T {switch, min L} 1500 5800 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1920 5760 0 0 {name=M98 L=1 W=2 nf=1 mult=32 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1940 5730 0 1 {name=l416 lab=xp5}
 C {lab_pin.sym} 1900 5760 0 0 {name=l417 lab=np}
-C {lab_pin.sym} 1940 5790 0 1 {name=l418 lab=vss}
+C {lab_pin.sym} 1940 5790 0 1 {name=l418 lab=t98}
 C {lab_pin.sym} 1940 5760 0 1 {name=l419 lab=vss}
 T {32 units} 1980 5800 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 5760 0 0 {name=M99 L=0.15 W=1 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
@@ -684,3 +672,83 @@ C {lab_pin.sym} 2380 5760 0 0 {name=l421 lab=band5}
 C {lab_pin.sym} 2420 5790 0 1 {name=l422 lab=xp5}
 C {lab_pin.sym} 2420 5760 0 1 {name=l423 lab=vss}
 T {switch, min L} 2460 5800 0 0 0.2 0.2 {}
+T {REFERENCE FILTER AND DEGENERATION} 0 6200 0 0 0.4 0.4 {}
+C {sky130_fd_pr/res_xhigh_po.sym} 0 6360 0 0 {name=Rf1 W=0.35 L=455 mult=1 model=res_xhigh_po spiceprefix=X}
+C {lab_pin.sym} 0 6330 0 1 {name=l424 lab=nd_raw}
+C {lab_pin.sym} 0 6390 0 1 {name=l425 lab=nd}
+C {lab_pin.sym} -20 6360 0 0 {name=l426 lab=vss}
+T {2.6 Mohm into about 60 pF of unit gates, pole near 1 kHz} 60 6400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 480 6360 0 0 {name=Mbyp L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 500 6330 0 1 {name=l427 lab=nd_raw}
+C {lab_pin.sym} 460 6360 0 0 {name=l428 lab=vss}
+C {lab_pin.sym} 500 6390 0 1 {name=l429 lab=nd}
+C {lab_pin.sym} 500 6360 0 1 {name=l430 lab=vss}
+T {filter bypass, off} 540 6400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po.sym} 960 6360 0 0 {name=R84 W=1 L=1 mult=1 model=res_xhigh_po spiceprefix=X}
+C {lab_pin.sym} 960 6330 0 1 {name=l431 lab=vdd}
+C {lab_pin.sym} 960 6390 0 1 {name=l432 lab=s84}
+C {lab_pin.sym} 940 6360 0 0 {name=l433 lab=vss}
+T {2 kohm, 0.2 V at 100 uA cuts M84 flicker} 1020 6400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po.sym} 1440 6360 0 0 {name=R85 W=1.5 L=1 mult=1 model=res_xhigh_po spiceprefix=X}
+C {lab_pin.sym} 1440 6330 0 1 {name=l434 lab=vdd}
+C {lab_pin.sym} 1440 6390 0 1 {name=l435 lab=s85}
+C {lab_pin.sym} 1420 6360 0 0 {name=l436 lab=vss}
+T {1.3 kohm, same drop as R84} 1500 6400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po.sym} 0 6680 0 0 {name=R86 W=0.35 L=8.6 mult=48 model=res_xhigh_po spiceprefix=X}
+C {lab_pin.sym} 0 6650 0 1 {name=l437 lab=t86}
+C {lab_pin.sym} 0 6710 0 1 {name=l438 lab=vss}
+C {lab_pin.sym} -20 6680 0 0 {name=l439 lab=vss}
+T {49 kohm a unit, 0.15 V at 3.1 uA} 60 6720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po.sym} 480 6680 0 0 {name=R87 W=0.35 L=8.6 mult=8 model=res_xhigh_po spiceprefix=X}
+C {lab_pin.sym} 480 6650 0 1 {name=l440 lab=t87}
+C {lab_pin.sym} 480 6710 0 1 {name=l441 lab=vss}
+C {lab_pin.sym} 460 6680 0 0 {name=l442 lab=vss}
+T {base units} 540 6720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po.sym} 960 6680 0 0 {name=R88 W=0.35 L=8.6 mult=1 model=res_xhigh_po spiceprefix=X}
+C {lab_pin.sym} 960 6650 0 1 {name=l443 lab=t88}
+C {lab_pin.sym} 960 6710 0 1 {name=l444 lab=vss}
+C {lab_pin.sym} 940 6680 0 0 {name=l445 lab=vss}
+T {band0 unit} 1020 6720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po.sym} 1440 6680 0 0 {name=R90 W=0.35 L=8.6 mult=2 model=res_xhigh_po spiceprefix=X}
+C {lab_pin.sym} 1440 6650 0 1 {name=l446 lab=t90}
+C {lab_pin.sym} 1440 6710 0 1 {name=l447 lab=vss}
+C {lab_pin.sym} 1420 6680 0 0 {name=l448 lab=vss}
+T {band1 units} 1500 6720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po.sym} 1920 6680 0 0 {name=R92 W=0.35 L=8.6 mult=4 model=res_xhigh_po spiceprefix=X}
+C {lab_pin.sym} 1920 6650 0 1 {name=l449 lab=t92}
+C {lab_pin.sym} 1920 6710 0 1 {name=l450 lab=vss}
+C {lab_pin.sym} 1900 6680 0 0 {name=l451 lab=vss}
+T {band2 units} 1980 6720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po.sym} 2400 6680 0 0 {name=R94 W=0.35 L=8.6 mult=8 model=res_xhigh_po spiceprefix=X}
+C {lab_pin.sym} 2400 6650 0 1 {name=l452 lab=t94}
+C {lab_pin.sym} 2400 6710 0 1 {name=l453 lab=vss}
+C {lab_pin.sym} 2380 6680 0 0 {name=l454 lab=vss}
+T {band3 units} 2460 6720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po.sym} 2880 6680 0 0 {name=R96 W=0.35 L=8.6 mult=16 model=res_xhigh_po spiceprefix=X}
+C {lab_pin.sym} 2880 6650 0 1 {name=l455 lab=t96}
+C {lab_pin.sym} 2880 6710 0 1 {name=l456 lab=vss}
+C {lab_pin.sym} 2860 6680 0 0 {name=l457 lab=vss}
+T {band4 units} 2940 6720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po.sym} 3360 6680 0 0 {name=R98 W=0.35 L=8.6 mult=32 model=res_xhigh_po spiceprefix=X}
+C {lab_pin.sym} 3360 6650 0 1 {name=l458 lab=t98}
+C {lab_pin.sym} 3360 6710 0 1 {name=l459 lab=vss}
+C {lab_pin.sym} 3340 6680 0 0 {name=l460 lab=vss}
+T {band5 units} 3420 6720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 7000 0 0 {name=M50b L=0.3 W=32 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 7030 0 1 {name=l461 lab=n50a}
+C {lab_pin.sym} -20 7000 0 0 {name=l462 lab=vb}
+C {lab_pin.sym} 20 6970 0 1 {name=l463 lab=n50b}
+C {lab_pin.sym} 20 7000 0 1 {name=l464 lab=vdd}
+T {stack, 16 times the area of one load at its W/L, for flicker} 60 7040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 480 7000 0 0 {name=M50c L=0.3 W=32 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 500 7030 0 1 {name=l465 lab=n50b}
+C {lab_pin.sym} 460 7000 0 0 {name=l466 lab=vb}
+C {lab_pin.sym} 500 6970 0 1 {name=l467 lab=n50c}
+C {lab_pin.sym} 500 7000 0 1 {name=l468 lab=vdd}
+T {stack} 540 7040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 960 7000 0 0 {name=M50d L=0.3 W=32 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 980 7030 0 1 {name=l469 lab=n50c}
+C {lab_pin.sym} 940 7000 0 0 {name=l470 lab=vb}
+C {lab_pin.sym} 980 6970 0 1 {name=l471 lab=vdd}
+C {lab_pin.sym} 980 7000 0 1 {name=l472 lab=vdd}
+T {stack, source at vdd} 1020 7040 0 0 0.2 0.2 {}

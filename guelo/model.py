@@ -34,6 +34,7 @@ NOISY_RAISED_DB = 10
 NOISY_SEED = 23
 JITTER_RATIO = 20
 RING_OFFSET = 1e6       # Hz, the ring budget's offset
+RING_FLICKER_OFFSET = 1e5
 
 
 def cpu_seconds():
@@ -88,9 +89,9 @@ def noise_timing(free, frequency, f_out):
     return (frequency, (free["ring"] + free["vprop"] + free["pump"]) / to_timing, free["reference"] / to_timing)
 
 
-def ring_contributors(ring, count=3):
-    """The devices with the largest shares of the ring's frequency noise at RING_OFFSET."""
-    shares = noise.ring_shares(ring, RING_OFFSET)
+def ring_contributors(ring, count=3, offset=RING_OFFSET):
+    """The devices with the largest shares of the ring's frequency noise at one offset."""
+    shares = noise.ring_shares(ring, offset)
     order = np.argsort(shares)[::-1][:count]
     return ", ".join(f"{ring['devices'][index].split('.')[2]}.{ring['devices'][index].split('.')[3]} "
                      f"{100 * shares[index]:.0f}%" for index in order)
@@ -107,14 +108,19 @@ def noise_rows(corner, calibration):
     # the sigma depends on the injected ring noise, which does not depend on it
     probe = noise.free_running(ring, vprop, params, JITTER_RATIO, SIGMA_FIXED, noise.offsets())
     timing = noise_timing(probe, noise.offsets(), f_out)
-    ring_at = noise.ring_phase_noise(ring, [RING_OFFSET])[0]
+    ring_at, ring_flicker = noise.ring_phase_noise(ring, [RING_OFFSET, RING_FLICKER_OFFSET])
+    largest = max(noise.ring_shares(ring, RING_OFFSET))
     lines = [
         f"note: the ring's phase noise is from its ISF ({blocks.KICK_COUNT} charge kicks of "
         f"{blocks.KICK_CHARGE * 1e15:g} fC into {blocks.KICK_NODE}, {len(blocks.LINEARITY_KICKS)} repeated at "
         f"{blocks.LINEARITY_SHARE:g} of the charge) and .noise of every device at {blocks.NOISE_POINTS} held phase "
         f"points, each device's DC term with its sign; largest shares at {RING_OFFSET / 1e6:g} MHz: "
         f"{ring_contributors(ring)}",
+        f"note: largest shares at {RING_FLICKER_OFFSET / 1e3:g} kHz: "
+        f"{ring_contributors(ring, offset=RING_FLICKER_OFFSET)}",
         f"ring_pn_1mhz_dbc = {10 * math.log10(ring_at / 2):.2f}",
+        f"ring_pn_100khz_dbc = {10 * math.log10(ring_flicker / 2):.2f}",
+        f"ring_largest_share_pct = {100 * largest:.1f}",
         f"isf_rms = {math.sqrt(np.mean(gamma ** 2)):.4f}",
         f"isf_dc = {np.mean(gamma):.4f}",
         f"isf_linearity = {isf['linearity']:.3f}",
