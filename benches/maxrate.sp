@@ -56,7 +56,7 @@ rn4 n4src n4 1k
 * RING, BUFFER AND DIVIDER
 xosc vprop vcm bosc band0 band1 band2 band3 band4 band5
 + fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9
-+ en outp outn vdd 0 osc
++ en en outp outn vdd 0 osc
 xbuf outp outn en clk vdd 0 outbuf
 xdiv clk n0 n1 n2 n3 n4 en restart fdiv vdd 0 div
 cclk clk 0 50f

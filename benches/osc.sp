@@ -39,7 +39,7 @@ vfine9 fine9 0 0
 * DUT AND LOAD
 xosc vprop vcm ibias_osc band0 band1 band2 band3 band4 band5
 + fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9
-+ en outp outn vdd 0 osc
++ en en outp outn vdd 0 osc
 
 * outbuf on its own supply so that power_mw is the oscillator alone
 vbuf vddbuf 0 {vdd}

@@ -24,6 +24,7 @@ C {ipin.sym} -500 640 0 0 {name=p17 lab=fine7}
 C {ipin.sym} -500 680 0 0 {name=p18 lab=fine8}
 C {ipin.sym} -500 720 0 0 {name=p19 lab=fine9}
 C {ipin.sym} -500 760 0 0 {name=p20 lab=en}
+C {ipin.sym} -700 760 0 0 {name=p25 lab=filter_on}
 C {opin.sym} -500 800 0 0 {name=p21 lab=outp}
 C {opin.sym} -500 840 0 0 {name=p22 lab=outn}
 C {iopin.sym} -500 880 0 0 {name=p23 lab=vdd}
@@ -680,10 +681,10 @@ C {lab_pin.sym} -20 6360 0 0 {name=l426 lab=vss}
 T {2.6 Mohm into about 60 pF of unit gates, pole near 1 kHz} 60 6400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 480 6360 0 0 {name=Mbyp L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 500 6330 0 1 {name=l427 lab=nd_raw}
-C {lab_pin.sym} 460 6360 0 0 {name=l428 lab=vss}
+C {lab_pin.sym} 460 6360 0 0 {name=l428 lab=bypass}
 C {lab_pin.sym} 500 6390 0 1 {name=l429 lab=nd}
 C {lab_pin.sym} 500 6360 0 1 {name=l430 lab=vss}
-T {filter bypass, off} 540 6400 0 0 0.2 0.2 {}
+T {filter bypass while the loop sleeps (reset and standby), 1.1 kohm against 60 pF} 540 6400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po.sym} 960 6360 0 0 {name=R84 W=1 L=1 mult=1 model=res_xhigh_po spiceprefix=X}
 C {lab_pin.sym} 960 6330 0 1 {name=l431 lab=vdd}
 C {lab_pin.sym} 960 6390 0 1 {name=l432 lab=s84}
@@ -752,3 +753,15 @@ C {lab_pin.sym} 940 7000 0 0 {name=l470 lab=vb}
 C {lab_pin.sym} 980 6970 0 1 {name=l471 lab=vdd}
 C {lab_pin.sym} 980 7000 0 1 {name=l472 lab=vdd}
 T {stack, source at vdd} 1020 7040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1440 7000 0 0 {name=Mbi1 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1460 7030 0 1 {name=l473 lab=bypass}
+C {lab_pin.sym} 1420 7000 0 0 {name=l474 lab=filter_on}
+C {lab_pin.sym} 1460 6970 0 1 {name=l475 lab=vdd}
+C {lab_pin.sym} 1460 7000 0 1 {name=l476 lab=vdd}
+T {bypass gate, high while filter_on is low} 1500 7040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1920 7000 0 0 {name=Mbi2 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1940 6970 0 1 {name=l477 lab=bypass}
+C {lab_pin.sym} 1900 7000 0 0 {name=l478 lab=filter_on}
+C {lab_pin.sym} 1940 7030 0 1 {name=l479 lab=vss}
+C {lab_pin.sym} 1940 7000 0 1 {name=l480 lab=vss}
+T {inverter pull-down} 1980 7040 0 0 0.2 0.2 {}

@@ -699,6 +699,77 @@ GENERATORS = (".1overf", ".id", ".igb", ".igd", ".igs", ".rbdb", ".rbpb", ".rbpd
 DEVICE_SUM_TOLERANCE = 0.1
 
 
+# The body of the kit's xhigh poly resistor depends on its own voltage, so ngspice makes it a behavioural
+# resistor without noise. Each one in bias and osc gets a twin for .noise: an ideal resistor of the body's
+# value shorted by a 0 V source, whose noise current a CCCS drives across the poly resistor's ends. R1 and R2
+# of the osc are the loop resistor, whose noise the vprop decks and the model carry.
+POLY_MODEL = "sky130_fd_pr__res_xhigh_po"
+POLY_SHEET = 2000.0
+POLY_TC = (-1.47e-3, 0.0)          # body temperature coefficients of the kit's model
+POLY_TNOM = 27.0
+POLY_CELLS = ("osc", "bias")
+POLY_SKIPPED = {"osc": {"xr1", "xr2"}}
+
+
+def poly_body_ohms(width, length, mult, temperature):
+    """Body resistance of the kit's xhigh poly resistor at zero bias, as its model computes it."""
+    if not (width > 0.056 and length > 0.0592 and mult > 0):
+        raise lb.BenchError(f"no body for a poly resistor of W = {width}, L = {length}, mult = {mult}")
+    effective = width - 0.056 - 0.0672 * max(0.69 - width, 0.0)
+    delta = temperature - POLY_TNOM
+    return POLY_SHEET * (length - 0.0592) / effective * (1 + POLY_TC[0] * delta + POLY_TC[1] * delta ** 2) / mult
+
+
+def subckt_lines(netlist_text, cell):
+    match = re.search(rf"^\.subckt {cell} .*?^\.ends", netlist_text, re.M | re.S | re.I)
+    if not match:
+        raise lb.BenchError(f"no {cell} cell in the netlist")
+    return match.group(0).replace("\n+", " ").splitlines()
+
+
+def instance_ports(lines, instance):
+    """Top-level nodes of one instance in a deck, joining its continuation lines."""
+    text = "\n".join(lines).replace("\n+", " ")
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[0].lower() == instance:
+            return fields[1:-1], fields[-1]
+    raise lb.BenchError(f"no instance {instance} in the deck")
+
+
+def poly_twins(lines, netlist, temperature):
+    """Noise twins of the poly bodies in the listed cells, as deck lines."""
+    text = Path(netlist).read_text()
+    twins = []
+    for cell in POLY_CELLS:
+        instance = f"x{cell}"
+        nodes, model = instance_ports(lines, instance)
+        if model.lower() != cell:
+            raise lb.BenchError(f"{instance} is a {model}, not a {cell}")
+        body = subckt_lines(text, cell)
+        ports = body[0].split()[2:]
+        if len(ports) != len(nodes):
+            raise lb.BenchError(f"{instance} has {len(nodes)} nodes against {len(ports)} ports of {cell}")
+        top = dict(zip((port.lower() for port in ports), nodes))
+        for line in body[1:]:
+            fields = line.split()
+            if len(fields) < 5 or fields[0][0] not in "xX" or fields[4].lower() != POLY_MODEL:
+                continue
+            name = fields[0].lower()
+            if name in POLY_SKIPPED.get(cell, ()):
+                continue
+            values = dict(re.findall(r"\b(w|l|m)=([0-9.eE+-]+)", line.lower()))
+            if not {"w", "l"} <= set(values):
+                raise lb.BenchError(f"{cell}.{name} gives no W or L")
+            # m puts copies in parallel; the kit's mult only scales the mismatch
+            ohms = poly_body_ohms(float(values["w"]), float(values["l"]), float(values.get("m", 1)), temperature)
+            ends = [top.get(node.lower(), f"{instance}.{node.lower()}") for node in fields[1:3]]
+            tag = f"{cell}_{name}"
+            twins += [f"rtwin_{tag} twin_{tag} 0 {ohms:.6g}", f"vtwin_{tag} twin_{tag} 0 dc 0",
+                      f"ftwin_{tag} {ends[0]} {ends[1]} vtwin_{tag} 1"]
+    return twins
+
+
 def ring_noise_deck(corner, band, fine, isf, path, table, stem):
     """Ring at the codes with en high and every ring node held at its value at each phase point. The output
     is the ISF-weighted sum of the currents into the holding sources, so the noise of one device seen at
@@ -716,6 +787,7 @@ def ring_noise_deck(corner, band, fine, isf, path, table, stem):
         lines.append(f"vhold{index} {node} 0 dc {held[index, 0]:.6f}" + (" ac 1" if index == 0 else ""))
         lines.append(f"vweight{index} weight{index} 0 dc 0")
     lines.append("vtie xosc.vtap vcm 0")
+    lines += poly_twins(lines, corner.netlist, corner.temp)
     lines.append(f"iprobe 0 {PROBE_NODE} dc 0 ac 0")
     lines.append("bsum ysum 0 v = " + " + ".join(f"v(weight{index})*i(vhold{index})"
                                                   for index in range(len(RING_NODES))))
@@ -849,7 +921,7 @@ def vprop_deck(corner, band, fine, gain, pump_on, path, table):
         f"vgear gear 0 {vdd}", "vforce force 0 0", f"ven en 0 {vdd}", "vstop osc_en 0 0",
         "xpump up upb dn dnb gear gain0 gain1 gain2 force force en ibias_pump iprop vdda 0 pump",
         "xosc vprop vcm ibias_osc band0 band1 band2 band3 band4 band5",
-        "+ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 osc_en outp outn vdda 0 osc",
+        "+ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 osc_en osc_en outp outn vdda 0 osc",
     ] + code_sources("gain", gain, 3, vdd) + code_sources("band", band, 6, vdd) + code_sources("fine", fine, 10, vdd)
     if pump_on:
         lines += ["evprop vhold 0 vcm 0 1", "vsense vhold iprop dc 0 ac 1",

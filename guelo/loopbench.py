@@ -139,7 +139,7 @@ def ring_deck(corner, band, fine, vprop="0"):
         "evprop vprop vcm vset 0 1",
         f"vset vset 0 {vprop}",
         "xosc vprop vcm ibias_osc band0 band1 band2 band3 band4 band5",
-        "+ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 osc_en outp outn vdda 0 osc",
+        "+ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 osc_en osc_en outp outn vdda 0 osc",
         "xoutbuf outp outn osc_en clk_out vdda 0 outbuf",
         f"cdiv clk_out 0 {RING_LOAD}",
         "cclk clk_out 0 50f",
@@ -537,7 +537,7 @@ def held_pump_deck(corner, codes, path, table):
         f"ven osc_en 0 {vdd}",
         "xpump up upb dn dnb gear 0 0 0 force_up force_dn osc_en ibias_pump vprop vdda 0 pump",
         "xosc vprop vcm ibias_osc band0 band1 band2 band3 band4 band5",
-        "+ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 osc_en outp outn vdda 0 osc",
+        "+ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 osc_en osc_en outp outn vdda 0 osc",
         "xoutbuf outp outn osc_en clk_out vdda 0 outbuf",
     ]
     values = bits("band", codes.band, 6) + bits("fine", codes.fine, 10)

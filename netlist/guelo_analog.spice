@@ -21,7 +21,7 @@ xpump up upb dn dnb gear gain0 gain1 gain2 force_up force_dn pump_en ibias_pump 
 * OSCILLATOR AND OUTPUT
 xosc vprop vcm ibias_osc band0 band1 band2 band3 band4 band5
 + fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9
-+ osc_en outp outn vdd vss osc
++ osc_en pump_en outp outn vdd vss osc
 xoutbuf outp outn div_en clk_out vdd vss outbuf
 
 * FEEDBACK DIVIDER

@@ -55,7 +55,7 @@ bip vss iprop i = (v(en) > 0.9 ? 1 : 0) * 1.25e-6 * (4 + (v(gain0) > 0.9) + 2 * 
 
 * frequency from band and fine codes, relative gain of 1 per volt about vcm
 .subckt osc vprop vcm ibias band0 band1 band2 band3 band4 band5
-+ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 en outp outn vdd vss
++ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 en filter_on outp outn vdd vss
 rprop vprop vcm 25k
 cprop vprop vss 150f
 bband code vss v = (v(band0) > 0.9) + 2 * (v(band1) > 0.9) + 4 * (v(band2) > 0.9) + 8 * (v(band3) > 0.9)

@@ -42,6 +42,38 @@ The maxrate bench on the same netlist reads 1805.3 MHz at ss and 2369.9 MHz at f
 
 At the passives crossings (ss, 1.71 V, 125 C with low R and C, and ff, 1.89 V, -40 C with high R and C) band 0 runs at 438.8 and 429.0 MHz, band 63 at 1779.1 and 1408.9 MHz, the least overlap is 0.520 and 0.487, G is 0.728 and 0.684 on the 1.0 GHz band and 0.772 and 0.632 on the 600 MHz band, prop_tau_ns is 3.13 and 2.92 and vprop_cap_ff is 121.4 and 157.2 (bench osc, one run each).
 
+## Flicker of the reference chain
+
+The ring frequency follows its load current nearly in proportion, so every relative noise of the DAC and proportional currents is a relative frequency noise. With the first reference chain the ring read -68.1 dBc/Hz at 1 MHz and -42.4 dBc/Hz at 100 kHz at tt, and the bias cell's beta multiplier (MN1, MP1, MP2) carried 72% of it (make ring-noise, tt, band 24).
+
+The band DAC gate is now filtered. The diode M11 sits on nd_raw and reaches the unit gates on nd through Rf1, 2.6 Mohm of xhigh poly, into about 60 pF of unit gates, a pole near 1 kHz. Mbyp shorts Rf1 while the filter is bypassed. Every DC current of the ring hangs on that one gate: the band units, the fine units and both VCR tails. The band units moved from W=1 L=4 in weak inversion to W=0.42 L=16 at about 0.25 V of overdrive, which lowers their own noise and gives the filter its capacitance. The tails take 100 uA each from nd (W=49 L=4), because their white noise is relative to their current and reached the ring through the proportional DAC, which carries about half of the ring current.
+
+The devices behind the filter and on the proportional path carry degeneration or area. M84 and M85 are lvt 2.4/0.6 units on 2 kohm and 1.3 kohm (0.2 V), the proportional mirror and DAC units carry 49 kohm a unit (0.15 V at 3.1 uA), and the load diode M50 is a stack of four 32/0.3 devices, 16 times the area of one load at the same W/L. In the bias cell the vcm amplifier's pair and loads are long (8/4 and 2/4 units), because vcm reached the VCR as a common-mode input.
+
+Steps we ran, each a ring-noise run at tt on a scratch copy of the netlist (ideal resistors for the filters in the first steps), with the ring's phase noise at 1 MHz and 100 kHz:
+
+| Step | 1 MHz (dBc/Hz) | 100 kHz (dBc/Hz) | Largest shares at 1 MHz |
+|---|---|---|---|
+| First chain | -68.1 | -42.4 | bias MN1 39%, MP1 18%, MP2 18% |
+| Filters on nd, nfh, nfl, tails on nd | -82.1 | -56.7 | tail M4 32% (white), M84 16%, M86 13% |
+| VCR at 5 times the current, tail diode of its own | -84.2 | -58.0 | M86 20%, M87 19% |
+| Degenerated proportional mirror and M84, M85 | -87.5 | -62.1 | band units M24 12%, M50 11%, tail M4 9% |
+| Band units at L=16, tails on nd | -88.2 | -63.4 | M50 14%, tail M4 14% |
+| M50 stacked, vcm amplifier long | -88.1 | -63.4 | tail M4 6%, M86 5%, band units 5% |
+| This cell (real Rf1, fine units on nd) | -89.0 | -64.4 | band units M26 15%, tail M4 13%, M50 stack 9% |
+
+The total stopped near -89 dBc/Hz because no one device carries much of it any more. The ring's own devices (the loads M63, M64, M71, M72, M79, M80, the latches and the inputs) carry 2 to 4% each, about a third together, so the ring alone is near -94 dBc/Hz, and the -92 dBc/Hz row needs quieter loads as well as a quieter chain.
+
+### VCR out of headroom with degenerated standard PMOS
+- What failed: with M84 and M85 as standard-Vt 2.4/0.6 units on 0.2 V of degeneration and 150 uA tails, pd sat at 0.40 V and s1 at 0.23 V at tt, so M6 had 0.17 V across it and the tails were near triode. The vcm amplifier's share of the ring noise rose from 5 to 14%, because the pair lost its common-mode rejection.
+- Cause: the PMOS diode needs 1.19 V from vdd with its degeneration, and a 150 uA tail from the band gate needs about 0.3 V.
+- Fix: M84 and M85 are lvt, the tails carry 100 uA, and M6 and M7 are 48/0.5 lvt. pd and s1 now sit near 0.8 V and 0.35 V. The wider pair loads vtap, so C1 went from 8 x 8 to 7.5 x 7.5 um and vprop carries 138 fF.
+
+### Long load diode moved the mirror ratio
+- What failed: M50 at 32/1.2 (the loads' W/L) ran the ring 15 to 30% faster at every code, and band 0 read 692 MHz at tt.
+- Cause: the short loads carry more current than a long diode of the same W/L at the same gate voltage.
+- Fix: M50 is a stack of four 32/0.3 devices, each at the loads' channel length. The stack still runs the loads a little harder, so the band and proportional bases went from 17 and 16 units to 8 and 8.
+
 ## Failures met and fixes
 
 ### Ring starved from the top ran too slowly
