@@ -442,13 +442,13 @@ C {lab_pin.sym} 2380 3520 0 0 {name=l261 lab=a1}
 C {lab_pin.sym} 2420 3550 0 1 {name=l262 lab=vss}
 C {lab_pin.sym} 2420 3520 0 1 {name=l263 lab=vss}
 T {NMOS latch} 2460 3560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2880 3520 0 0 {name=M63 L=0.3 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2880 3520 0 0 {name=M63 L=0.3 W=12.8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2900 3550 0 1 {name=l264 lab=a1}
 C {lab_pin.sym} 2860 3520 0 0 {name=l265 lab=vload}
 C {lab_pin.sym} 2900 3490 0 1 {name=l266 lab=vdd}
 C {lab_pin.sym} 2900 3520 0 1 {name=l267 lab=vdd}
-T {load current source sets f, 2x min L} 2940 3560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3360 3520 0 0 {name=M64 L=0.3 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {load current source sets f, 2x min L, 1.6 times the diode stack W/L per unit for the drawn wire} 2940 3560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3360 3520 0 0 {name=M64 L=0.3 W=12.8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3380 3550 0 1 {name=l268 lab=b1}
 C {lab_pin.sym} 3340 3520 0 0 {name=l269 lab=vload}
 C {lab_pin.sym} 3380 3490 0 1 {name=l270 lab=vdd}
@@ -466,14 +466,14 @@ C {lab_pin.sym} 460 3840 0 0 {name=l277 lab=a1}
 C {lab_pin.sym} 500 3810 0 1 {name=l278 lab=vdd}
 C {lab_pin.sym} 500 3840 0 1 {name=l279 lab=vdd}
 T {weak PMOS latch} 540 3880 0 0 0.2 0.2 {}
-C {capa.sym} 960 3840 0 0 {name=Cw_a1 value=3f m=1}
+C {capa.sym} 960 3840 0 0 {name=Cw_a1 value=12f m=1}
 C {lab_pin.sym} 960 3810 0 1 {name=l280 lab=a1}
 C {lab_pin.sym} 960 3870 0 1 {name=l281 lab=vss}
-T {wire estimate} 1020 3880 0 0 0.2 0.2 {}
-C {capa.sym} 1440 3840 0 0 {name=Cw_b1 value=3f m=1}
+T {wire of a drawn ring, 12 fF a node} 1020 3880 0 0 0.2 0.2 {}
+C {capa.sym} 1440 3840 0 0 {name=Cw_b1 value=12f m=1}
 C {lab_pin.sym} 1440 3810 0 1 {name=l282 lab=b1}
 C {lab_pin.sym} 1440 3870 0 1 {name=l283 lab=vss}
-T {wire estimate} 1500 3880 0 0 0.2 0.2 {}
+T {wire of a drawn ring, 12 fF a node} 1500 3880 0 0 0.2 0.2 {}
 T {RING STAGE 2} 0 4020 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 4160 0 0 {name=M67 L=0.3 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 4130 0 1 {name=l284 lab=a2}
@@ -499,13 +499,13 @@ C {lab_pin.sym} 1420 4160 0 0 {name=l297 lab=a2}
 C {lab_pin.sym} 1460 4190 0 1 {name=l298 lab=vss}
 C {lab_pin.sym} 1460 4160 0 1 {name=l299 lab=vss}
 T {NMOS latch} 1500 4200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1920 4160 0 0 {name=M71 L=0.3 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1920 4160 0 0 {name=M71 L=0.3 W=12.8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1940 4190 0 1 {name=l300 lab=a2}
 C {lab_pin.sym} 1900 4160 0 0 {name=l301 lab=vload}
 C {lab_pin.sym} 1940 4130 0 1 {name=l302 lab=vdd}
 C {lab_pin.sym} 1940 4160 0 1 {name=l303 lab=vdd}
 T {load current source sets f, 2x min L} 1980 4200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 4160 0 0 {name=M72 L=0.3 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 4160 0 0 {name=M72 L=0.3 W=12.8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2420 4190 0 1 {name=l304 lab=b2}
 C {lab_pin.sym} 2380 4160 0 0 {name=l305 lab=vload}
 C {lab_pin.sym} 2420 4130 0 1 {name=l306 lab=vdd}
@@ -523,14 +523,14 @@ C {lab_pin.sym} 3340 4160 0 0 {name=l313 lab=a2}
 C {lab_pin.sym} 3380 4130 0 1 {name=l314 lab=vdd}
 C {lab_pin.sym} 3380 4160 0 1 {name=l315 lab=vdd}
 T {weak PMOS latch} 3420 4200 0 0 0.2 0.2 {}
-C {capa.sym} 0 4480 0 0 {name=Cw_a2 value=3f m=1}
+C {capa.sym} 0 4480 0 0 {name=Cw_a2 value=12f m=1}
 C {lab_pin.sym} 0 4450 0 1 {name=l316 lab=a2}
 C {lab_pin.sym} 0 4510 0 1 {name=l317 lab=vss}
-T {wire estimate} 60 4520 0 0 0.2 0.2 {}
-C {capa.sym} 480 4480 0 0 {name=Cw_b2 value=3f m=1}
+T {wire of a drawn ring, 12 fF a node} 60 4520 0 0 0.2 0.2 {}
+C {capa.sym} 480 4480 0 0 {name=Cw_b2 value=12f m=1}
 C {lab_pin.sym} 480 4450 0 1 {name=l318 lab=b2}
 C {lab_pin.sym} 480 4510 0 1 {name=l319 lab=vss}
-T {wire estimate} 540 4520 0 0 0.2 0.2 {}
+T {wire of a drawn ring, 12 fF a node} 540 4520 0 0 0.2 0.2 {}
 T {RING STAGE 3} 0 4660 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 4800 0 0 {name=M75 L=0.3 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 4770 0 1 {name=l320 lab=outp}
@@ -556,13 +556,13 @@ C {lab_pin.sym} 1420 4800 0 0 {name=l333 lab=outp}
 C {lab_pin.sym} 1460 4830 0 1 {name=l334 lab=vss}
 C {lab_pin.sym} 1460 4800 0 1 {name=l335 lab=vss}
 T {NMOS latch} 1500 4840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1920 4800 0 0 {name=M79 L=0.3 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1920 4800 0 0 {name=M79 L=0.3 W=12.8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1940 4830 0 1 {name=l336 lab=outp}
 C {lab_pin.sym} 1900 4800 0 0 {name=l337 lab=vload}
 C {lab_pin.sym} 1940 4770 0 1 {name=l338 lab=vdd}
 C {lab_pin.sym} 1940 4800 0 1 {name=l339 lab=vdd}
 T {load current source sets f, 2x min L} 1980 4840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 4800 0 0 {name=M80 L=0.3 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 4800 0 0 {name=M80 L=0.3 W=12.8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2420 4830 0 1 {name=l340 lab=outn}
 C {lab_pin.sym} 2380 4800 0 0 {name=l341 lab=vload}
 C {lab_pin.sym} 2420 4770 0 1 {name=l342 lab=vdd}
@@ -580,14 +580,14 @@ C {lab_pin.sym} 3340 4800 0 0 {name=l349 lab=outp}
 C {lab_pin.sym} 3380 4770 0 1 {name=l350 lab=vdd}
 C {lab_pin.sym} 3380 4800 0 1 {name=l351 lab=vdd}
 T {weak PMOS latch} 3420 4840 0 0 0.2 0.2 {}
-C {capa.sym} 0 5120 0 0 {name=Cw_outp value=3f m=1}
+C {capa.sym} 0 5120 0 0 {name=Cw_outp value=12f m=1}
 C {lab_pin.sym} 0 5090 0 1 {name=l352 lab=outp}
 C {lab_pin.sym} 0 5150 0 1 {name=l353 lab=vss}
-T {wire estimate} 60 5160 0 0 0.2 0.2 {}
-C {capa.sym} 480 5120 0 0 {name=Cw_outn value=3f m=1}
+T {wire of a drawn ring, 12 fF a node} 60 5160 0 0 0.2 0.2 {}
+C {capa.sym} 480 5120 0 0 {name=Cw_outn value=12f m=1}
 C {lab_pin.sym} 480 5090 0 1 {name=l354 lab=outn}
 C {lab_pin.sym} 480 5150 0 1 {name=l355 lab=vss}
-T {wire estimate} 540 5160 0 0 0.2 0.2 {}
+T {wire of a drawn ring, 12 fF a node} 540 5160 0 0 0.2 0.2 {}
 T {PROPORTIONAL DAC} 0 5300 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 5440 0 0 {name=M86 L=1 W=2 nf=1 mult=48 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 5410 0 1 {name=l368 lab=np}

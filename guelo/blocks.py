@@ -737,6 +737,18 @@ def instance_ports(lines, instance):
     raise lb.BenchError(f"no instance {instance} in the deck")
 
 
+def device_label(name):
+    """Short name of a noise generator: xosc.xm26 for a transistor, osc.xr3 body for a poly twin."""
+    parts = name.split(".")
+    if len(parts) >= 4 and parts[1] == "m":
+        return f"{parts[2]}.{parts[3]}"
+    tail = parts[-1].removeprefix("onoise_")
+    if tail.startswith("rtwin_"):
+        cell, _, device = tail[len("rtwin_"):].partition("_")
+        return f"{cell}.{device} body"
+    return tail
+
+
 def poly_twins(lines, netlist, temperature):
     """Noise twins of the poly bodies in the listed cells, as deck lines."""
     text = Path(netlist).read_text()

@@ -93,8 +93,7 @@ def ring_contributors(ring, count=3, offset=RING_OFFSET):
     """The devices with the largest shares of the ring's frequency noise at one offset."""
     shares = noise.ring_shares(ring, offset)
     order = np.argsort(shares)[::-1][:count]
-    return ", ".join(f"{ring['devices'][index].split('.')[2]}.{ring['devices'][index].split('.')[3]} "
-                     f"{100 * shares[index]:.0f}%" for index in order)
+    return ", ".join(f"{blocks.device_label(ring['devices'][index])} {100 * shares[index]:.0f}%" for index in order)
 
 
 def noise_rows(corner, calibration):

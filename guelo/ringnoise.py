@@ -32,7 +32,7 @@ def main():
         shares = noise.ring_shares(ring, offset)
         order = np.argsort(shares)[::-1][:LISTED]
         print(f"note: largest shares at {offset / 1e3:g} kHz: " + ", ".join(
-            f"{'.'.join(ring['devices'][index].split('.')[2:4])} {100 * shares[index]:.1f}%" for index in order))
+            f"{blocks.device_label(ring['devices'][index])} {100 * shares[index]:.1f}%" for index in order))
     figures["cpu_s"] = cpu
     lb.print_figures(figures)
 
