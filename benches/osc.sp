@@ -49,6 +49,10 @@ cclk clk 0 50f
 * The operating point at ff with vprop = vcm + 0.34 V once converged to a false solution (s2 at 80 V,
 * pd at -0.9 V) and the ring ran at 2.6 GHz. The nodeset keeps Newton near the real one.
 .nodeset v(xosc.s1)=0.4 v(xosc.s2)=0.4 v(xosc.pd)=0.8
+* Gmin stepping at tt, 1.71 V, -40 C drove the source of an idle proportional unit so far that
+* the kit's xhigh body model overflowed, which voids the run; the degenerated sources start near their level.
+.nodeset v(xosc.t86)=0.15 v(xosc.t87)=0.15 v(xosc.t88)=0.1 v(xosc.t90)=0.1 v(xosc.t92)=0.1
+.nodeset v(xosc.t94)=0.1 v(xosc.t96)=0.1 v(xosc.t98)=0.1
 
 * Every operating point goes straight to gmin stepping (noopiter). The plain Newton attempt gave up
 * after 100 iterations on every job at tt, ss, ff and ff 1.71 V 125 C and on most at ss 1.71 V -40 C,

@@ -40,10 +40,10 @@ C {lab_pin.sym} 480 -30 0 1 {name=l4 lab=vtap}
 C {lab_pin.sym} 480 30 0 1 {name=l5 lab=vcm}
 C {lab_pin.sym} 460 0 0 0 {name=l6 lab=vss}
 T {lower half, tap halves vprop-vcm for the VCR} 540 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 960 0 0 0 {name=C1 W=7.5 L=7.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 960 0 0 0 {name=C1 W=7 L=7 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 960 -30 0 1 {name=l7 lab=vprop}
 C {lab_pin.sym} 960 30 0 1 {name=l8 lab=vss}
-T {118 fF, leaves room under 160 fF for the wider VCR pair} 1020 40 0 0 0.2 0.2 {}
+T {103 fF, leaves room under 160 fF for the wider VCR pair} 1020 40 0 0 0.2 0.2 {}
 T {BIAS INPUT} 0 180 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 320 0 0 {name=M1 L=2 W=2 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 350 0 1 {name=l9 lab=ibias}
@@ -82,23 +82,23 @@ C {lab_pin.sym} 2420 350 0 1 {name=l358 lab=vss}
 C {lab_pin.sym} 2420 320 0 1 {name=l359 lab=vss}
 T {10 uA into the DAC reference, independent of vprop} 2460 360 0 0 0.2 0.2 {}
 T {VCR} 0 500 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 640 0 0 {name=M6 L=0.5 W=48 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 640 0 0 {name=M6 L=0.5 W=64 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 610 0 1 {name=l29 lab=pd}
 C {lab_pin.sym} -20 640 0 0 {name=l30 lab=vtap}
 C {lab_pin.sym} 20 670 0 1 {name=l31 lab=s1}
 C {lab_pin.sym} 20 640 0 1 {name=l32 lab=vss}
 T {VCR pair, lvt for headroom at vcm-0.17 V, W/L=32 so R3 sets G} 60 680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 480 640 0 0 {name=M7 L=0.5 W=48 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 480 640 0 0 {name=M7 L=0.5 W=64 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 500 610 0 1 {name=l33 lab=vdd}
 C {lab_pin.sym} 460 640 0 0 {name=l34 lab=vcm}
 C {lab_pin.sym} 500 670 0 1 {name=l35 lab=s2}
 C {lab_pin.sym} 500 640 0 1 {name=l36 lab=vss}
 T {VCR pair reference side} 540 680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 960 640 0 0 {name=R3 W=1.38 L=0.9 mult=1 model=res_xhigh_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 960 640 0 0 {name=R3 W=1 L=2.8 mult=1 model=res_high_po spiceprefix=X}
 C {lab_pin.sym} 960 610 0 1 {name=l37 lab=s1}
 C {lab_pin.sym} 960 670 0 1 {name=l38 lab=s2}
 C {lab_pin.sym} 940 640 0 0 {name=l39 lab=vss}
-T {degeneration, G about 0.65/V with the 20 uA tails} 1020 680 0 0 0.2 0.2 {}
+T {degeneration, 1.3 kohm of high poly, whose kit model is linear, for G near 0.7/V with the 100 uA tails} 1020 680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1440 640 0 0 {name=M8 L=2 W=1 nf=1 mult=32 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1460 670 0 1 {name=l40 lab=pr}
 C {lab_pin.sym} 1420 640 0 0 {name=l41 lab=pr}
@@ -111,13 +111,13 @@ C {lab_pin.sym} 1900 640 0 0 {name=l45 lab=pr}
 C {lab_pin.sym} 1940 610 0 1 {name=l46 lab=vdd}
 C {lab_pin.sym} 1940 640 0 1 {name=l47 lab=vdd}
 T {22:32, band DAC gives half of each band step} 1980 680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2880 640 0 0 {name=M84 L=0.6 W=2.4 nf=1 mult=20 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2880 640 0 0 {name=M84 L=0.45 W=1.8 nf=1 mult=20 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2900 670 0 1 {name=l360 lab=pd}
 C {lab_pin.sym} 2860 640 0 0 {name=l361 lab=pd}
 C {lab_pin.sym} 2900 610 0 1 {name=l362 lab=s84}
 C {lab_pin.sym} 2900 640 0 1 {name=l363 lab=vdd}
 T {VCR load diode, short L keeps pd under 1 ns} 2940 680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3360 640 0 0 {name=M85 L=0.6 W=2.4 nf=1 mult=30 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3360 640 0 0 {name=M85 L=0.45 W=1.8 nf=1 mult=30 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3380 670 0 1 {name=l364 lab=np}
 C {lab_pin.sym} 3340 640 0 0 {name=l365 lab=pd}
 C {lab_pin.sym} 3380 610 0 1 {name=l366 lab=s85}
@@ -130,7 +130,7 @@ C {lab_pin.sym} -20 960 0 0 {name=l53 lab=nd_raw}
 C {lab_pin.sym} 20 990 0 1 {name=l54 lab=vss}
 C {lab_pin.sym} 20 960 0 1 {name=l55 lab=vss}
 T {band DAC diode, L=16 so the units sit at 0.22 V overdrive, not in weak inversion} 60 1000 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 960 960 0 0 {name=M13 L=16 W=0.76 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 960 960 0 0 {name=M13 L=16 W=0.83 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 980 930 0 1 {name=l60 lab=pfl}
 C {lab_pin.sym} 940 960 0 0 {name=l61 lab=nd}
 C {lab_pin.sym} 980 990 0 1 {name=l62 lab=vss}
@@ -234,7 +234,7 @@ C {lab_pin.sym} 1940 1630 0 1 {name=l126 lab=xb5}
 C {lab_pin.sym} 1940 1600 0 1 {name=l127 lab=vss}
 T {switch, min L} 1980 1640 0 0 0.2 0.2 {}
 T {FINE DAC} 0 1780 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1920 0 0 {name=M30 L=16 W=0.76 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1920 0 0 {name=M30 L=16 W=0.83 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1890 0 1 {name=l128 lab=xf5}
 C {lab_pin.sym} -20 1920 0 0 {name=l129 lab=nd}
 C {lab_pin.sym} 20 1950 0 1 {name=l130 lab=vss}
@@ -246,7 +246,7 @@ C {lab_pin.sym} 460 1920 0 0 {name=l133 lab=fine5}
 C {lab_pin.sym} 500 1950 0 1 {name=l134 lab=xf5}
 C {lab_pin.sym} 500 1920 0 1 {name=l135 lab=vss}
 T {switch, min L} 540 1960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 960 1920 0 0 {name=M32 L=16 W=0.76 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 960 1920 0 0 {name=M32 L=16 W=0.83 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 980 1890 0 1 {name=l136 lab=xf6}
 C {lab_pin.sym} 940 1920 0 0 {name=l137 lab=nd}
 C {lab_pin.sym} 980 1950 0 1 {name=l138 lab=vss}
@@ -258,7 +258,7 @@ C {lab_pin.sym} 1420 1920 0 0 {name=l141 lab=fine6}
 C {lab_pin.sym} 1460 1950 0 1 {name=l142 lab=xf6}
 C {lab_pin.sym} 1460 1920 0 1 {name=l143 lab=vss}
 T {switch, min L} 1500 1960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1920 1920 0 0 {name=M34 L=16 W=0.76 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1920 1920 0 0 {name=M34 L=16 W=0.83 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1940 1890 0 1 {name=l144 lab=xf7}
 C {lab_pin.sym} 1900 1920 0 0 {name=l145 lab=nd}
 C {lab_pin.sym} 1940 1950 0 1 {name=l146 lab=vss}
@@ -270,7 +270,7 @@ C {lab_pin.sym} 2380 1920 0 0 {name=l149 lab=fine7}
 C {lab_pin.sym} 2420 1950 0 1 {name=l150 lab=xf7}
 C {lab_pin.sym} 2420 1920 0 1 {name=l151 lab=vss}
 T {switch, min L} 2460 1960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2880 1920 0 0 {name=M36 L=16 W=0.76 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2880 1920 0 0 {name=M36 L=16 W=0.83 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2900 1890 0 1 {name=l152 lab=xf8}
 C {lab_pin.sym} 2860 1920 0 0 {name=l153 lab=nd}
 C {lab_pin.sym} 2900 1950 0 1 {name=l154 lab=vss}
@@ -282,7 +282,7 @@ C {lab_pin.sym} 3340 1920 0 0 {name=l157 lab=fine8}
 C {lab_pin.sym} 3380 1950 0 1 {name=l158 lab=xf8}
 C {lab_pin.sym} 3380 1920 0 1 {name=l159 lab=vss}
 T {switch, min L} 3420 1960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2240 0 0 {name=M38 L=16 W=0.76 nf=1 mult=16 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2240 0 0 {name=M38 L=16 W=0.83 nf=1 mult=16 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 2210 0 1 {name=l160 lab=xf9}
 C {lab_pin.sym} -20 2240 0 0 {name=l161 lab=nd}
 C {lab_pin.sym} 20 2270 0 1 {name=l162 lab=vss}
@@ -589,19 +589,19 @@ C {lab_pin.sym} 480 5090 0 1 {name=l354 lab=outn}
 C {lab_pin.sym} 480 5150 0 1 {name=l355 lab=vss}
 T {wire of a drawn ring, 12 fF a node} 540 5160 0 0 0.2 0.2 {}
 T {PROPORTIONAL DAC} 0 5300 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 5440 0 0 {name=M86 L=1 W=2 nf=1 mult=48 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 5440 0 0 {name=M86 L=1 W=1 nf=1 mult=48 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 5410 0 1 {name=l368 lab=np}
 C {lab_pin.sym} -20 5440 0 0 {name=l369 lab=np}
 C {lab_pin.sym} 20 5470 0 1 {name=l370 lab=t86}
 C {lab_pin.sym} 20 5440 0 1 {name=l371 lab=vss}
 T {diode, 48 units of 3.1 uA, np within 1.5 ns of a vprop step} 60 5480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 480 5440 0 0 {name=M87 L=1 W=2 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 480 5440 0 0 {name=M87 L=1 W=1 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 500 5410 0 1 {name=l372 lab=vb}
 C {lab_pin.sym} 460 5440 0 0 {name=l373 lab=np}
 C {lab_pin.sym} 500 5470 0 1 {name=l374 lab=t87}
 C {lab_pin.sym} 500 5440 0 1 {name=l375 lab=vss}
 T {base, sized with M17 so G is equal at 600 MHz and 1.0 GHz} 540 5480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 960 5440 0 0 {name=M88 L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 960 5440 0 0 {name=M88 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 980 5410 0 1 {name=l376 lab=xp0}
 C {lab_pin.sym} 940 5440 0 0 {name=l377 lab=np}
 C {lab_pin.sym} 980 5470 0 1 {name=l378 lab=t88}
@@ -613,7 +613,7 @@ C {lab_pin.sym} 1420 5440 0 0 {name=l381 lab=band0}
 C {lab_pin.sym} 1460 5470 0 1 {name=l382 lab=xp0}
 C {lab_pin.sym} 1460 5440 0 1 {name=l383 lab=vss}
 T {switch, min L} 1500 5480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1920 5440 0 0 {name=M90 L=1 W=2 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1920 5440 0 0 {name=M90 L=1 W=1 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1940 5410 0 1 {name=l384 lab=xp1}
 C {lab_pin.sym} 1900 5440 0 0 {name=l385 lab=np}
 C {lab_pin.sym} 1940 5470 0 1 {name=l386 lab=t90}
@@ -625,7 +625,7 @@ C {lab_pin.sym} 2380 5440 0 0 {name=l389 lab=band1}
 C {lab_pin.sym} 2420 5470 0 1 {name=l390 lab=xp1}
 C {lab_pin.sym} 2420 5440 0 1 {name=l391 lab=vss}
 T {switch, min L} 2460 5480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2880 5440 0 0 {name=M92 L=1 W=2 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2880 5440 0 0 {name=M92 L=1 W=1 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2900 5410 0 1 {name=l392 lab=xp2}
 C {lab_pin.sym} 2860 5440 0 0 {name=l393 lab=np}
 C {lab_pin.sym} 2900 5470 0 1 {name=l394 lab=t92}
@@ -637,7 +637,7 @@ C {lab_pin.sym} 3340 5440 0 0 {name=l397 lab=band2}
 C {lab_pin.sym} 3380 5470 0 1 {name=l398 lab=xp2}
 C {lab_pin.sym} 3380 5440 0 1 {name=l399 lab=vss}
 T {switch, min L} 3420 5480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 5760 0 0 {name=M94 L=1 W=2 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 5760 0 0 {name=M94 L=1 W=1 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 5730 0 1 {name=l400 lab=xp3}
 C {lab_pin.sym} -20 5760 0 0 {name=l401 lab=np}
 C {lab_pin.sym} 20 5790 0 1 {name=l402 lab=t94}
@@ -649,7 +649,7 @@ C {lab_pin.sym} 460 5760 0 0 {name=l405 lab=band3}
 C {lab_pin.sym} 500 5790 0 1 {name=l406 lab=xp3}
 C {lab_pin.sym} 500 5760 0 1 {name=l407 lab=vss}
 T {switch, min L} 540 5800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 960 5760 0 0 {name=M96 L=1 W=2 nf=1 mult=16 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 960 5760 0 0 {name=M96 L=1 W=1 nf=1 mult=16 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 980 5730 0 1 {name=l408 lab=xp4}
 C {lab_pin.sym} 940 5760 0 0 {name=l409 lab=np}
 C {lab_pin.sym} 980 5790 0 1 {name=l410 lab=t96}
@@ -661,7 +661,7 @@ C {lab_pin.sym} 1420 5760 0 0 {name=l413 lab=band4}
 C {lab_pin.sym} 1460 5790 0 1 {name=l414 lab=xp4}
 C {lab_pin.sym} 1460 5760 0 1 {name=l415 lab=vss}
 T {switch, min L} 1500 5800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1920 5760 0 0 {name=M98 L=1 W=2 nf=1 mult=32 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1920 5760 0 0 {name=M98 L=1 W=1 nf=1 mult=32 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1940 5730 0 1 {name=l416 lab=xp5}
 C {lab_pin.sym} 1900 5760 0 0 {name=l417 lab=np}
 C {lab_pin.sym} 1940 5790 0 1 {name=l418 lab=t98}
@@ -685,56 +685,56 @@ C {lab_pin.sym} 460 6360 0 0 {name=l428 lab=bypass}
 C {lab_pin.sym} 500 6390 0 1 {name=l429 lab=nd}
 C {lab_pin.sym} 500 6360 0 1 {name=l430 lab=vss}
 T {filter bypass while the loop sleeps (reset and standby), 1.1 kohm against 60 pF} 540 6400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 960 6360 0 0 {name=R84 W=1 L=1 mult=1 model=res_xhigh_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 960 6360 0 0 {name=R84 W=1 L=5.1 mult=1 model=res_high_po spiceprefix=X}
 C {lab_pin.sym} 960 6330 0 1 {name=l431 lab=vdd}
 C {lab_pin.sym} 960 6390 0 1 {name=l432 lab=s84}
 C {lab_pin.sym} 940 6360 0 0 {name=l433 lab=vss}
 T {2 kohm, 0.2 V at 100 uA cuts M84 flicker} 1020 6400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 1440 6360 0 0 {name=R85 W=1.5 L=1 mult=1 model=res_xhigh_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1440 6360 0 0 {name=R85 W=1 L=2.9 mult=1 model=res_high_po spiceprefix=X}
 C {lab_pin.sym} 1440 6330 0 1 {name=l434 lab=vdd}
 C {lab_pin.sym} 1440 6390 0 1 {name=l435 lab=s85}
 C {lab_pin.sym} 1420 6360 0 0 {name=l436 lab=vss}
 T {1.3 kohm, same drop as R84} 1500 6400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 0 6680 0 0 {name=R86 W=0.35 L=8.6 mult=48 model=res_xhigh_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 0 6680 0 0 {name=R86 W=1 L=2.94 mult=1 model=res_high_po spiceprefix=X}
 C {lab_pin.sym} 0 6650 0 1 {name=l437 lab=t86}
 C {lab_pin.sym} 0 6710 0 1 {name=l438 lab=vss}
 C {lab_pin.sym} -20 6680 0 0 {name=l439 lab=vss}
-T {49 kohm a unit, 0.15 V at 3.1 uA} 60 6720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 480 6680 0 0 {name=R87 W=0.35 L=8.6 mult=8 model=res_xhigh_po spiceprefix=X}
+T {one high-poly resistor for the 48 units, 63 kohm a unit, 0.2 V at 3.1 uA} 60 6720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 480 6680 0 0 {name=R87 W=0.35 L=7.1 mult=1 model=res_high_po spiceprefix=X}
 C {lab_pin.sym} 480 6650 0 1 {name=l440 lab=t87}
 C {lab_pin.sym} 480 6710 0 1 {name=l441 lab=vss}
 C {lab_pin.sym} 460 6680 0 0 {name=l442 lab=vss}
-T {base units} 540 6720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 960 6680 0 0 {name=R88 W=0.35 L=8.6 mult=1 model=res_xhigh_po spiceprefix=X}
+T {8 base units share it} 540 6720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 960 6680 0 0 {name=R88 W=0.35 L=63.7 mult=1 model=res_high_po spiceprefix=X}
 C {lab_pin.sym} 960 6650 0 1 {name=l443 lab=t88}
 C {lab_pin.sym} 960 6710 0 1 {name=l444 lab=vss}
 C {lab_pin.sym} 940 6680 0 0 {name=l445 lab=vss}
 T {band0 unit} 1020 6720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 1440 6680 0 0 {name=R90 W=0.35 L=8.6 mult=2 model=res_xhigh_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1440 6680 0 0 {name=R90 W=0.35 L=31.4 mult=1 model=res_high_po spiceprefix=X}
 C {lab_pin.sym} 1440 6650 0 1 {name=l446 lab=t90}
 C {lab_pin.sym} 1440 6710 0 1 {name=l447 lab=vss}
 C {lab_pin.sym} 1420 6680 0 0 {name=l448 lab=vss}
-T {band1 units} 1500 6720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 1920 6680 0 0 {name=R92 W=0.35 L=8.6 mult=4 model=res_xhigh_po spiceprefix=X}
+T {2 units share it} 1500 6720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1920 6680 0 0 {name=R92 W=0.35 L=15.2 mult=1 model=res_high_po spiceprefix=X}
 C {lab_pin.sym} 1920 6650 0 1 {name=l449 lab=t92}
 C {lab_pin.sym} 1920 6710 0 1 {name=l450 lab=vss}
 C {lab_pin.sym} 1900 6680 0 0 {name=l451 lab=vss}
-T {band2 units} 1980 6720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 2400 6680 0 0 {name=R94 W=0.35 L=8.6 mult=8 model=res_xhigh_po spiceprefix=X}
+T {4 units share it} 1980 6720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2400 6680 0 0 {name=R94 W=0.35 L=7.1 mult=1 model=res_high_po spiceprefix=X}
 C {lab_pin.sym} 2400 6650 0 1 {name=l452 lab=t94}
 C {lab_pin.sym} 2400 6710 0 1 {name=l453 lab=vss}
 C {lab_pin.sym} 2380 6680 0 0 {name=l454 lab=vss}
-T {band3 units} 2460 6720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 2880 6680 0 0 {name=R96 W=0.35 L=8.6 mult=16 model=res_xhigh_po spiceprefix=X}
+T {8 units share it} 2460 6720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2880 6680 0 0 {name=R96 W=1 L=11.2 mult=1 model=res_high_po spiceprefix=X}
 C {lab_pin.sym} 2880 6650 0 1 {name=l455 lab=t96}
 C {lab_pin.sym} 2880 6710 0 1 {name=l456 lab=vss}
 C {lab_pin.sym} 2860 6680 0 0 {name=l457 lab=vss}
-T {band4 units} 2940 6720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 3360 6680 0 0 {name=R98 W=0.35 L=8.6 mult=32 model=res_xhigh_po spiceprefix=X}
+T {16 units share it} 2940 6720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 3360 6680 0 0 {name=R98 W=1 L=5.0 mult=1 model=res_high_po spiceprefix=X}
 C {lab_pin.sym} 3360 6650 0 1 {name=l458 lab=t98}
 C {lab_pin.sym} 3360 6710 0 1 {name=l459 lab=vss}
 C {lab_pin.sym} 3340 6680 0 0 {name=l460 lab=vss}
-T {band5 units} 3420 6720 0 0 0.2 0.2 {}
+T {32 units share it} 3420 6720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 7000 0 0 {name=M50b L=0.3 W=32 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 7030 0 1 {name=l461 lab=n50a}
 C {lab_pin.sym} -20 7000 0 0 {name=l462 lab=vb}

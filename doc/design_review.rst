@@ -289,9 +289,10 @@ and the plan was revised where a finding held. Findings of the revised plan
        step with ten cycles (shorter than the plan's 20 and 20, for CPU).
      - ``loop.window_error_ps``, ``loop.spur_dbc`` and ``loop.agreement_pct``
        from the all-transistor run. Fault ``osc_vcr_mirror`` routes the VCR
-       through the DAC mirror gate and must fail ``osc_prop_tau``. On a
-       patched copy it also took ``pm_acq`` to 5.1 degrees in a model bench
-       run at tt, outside CI.
+       onto the DAC reference and must fail ``osc_gain`` (it failed
+       ``osc_prop_tau`` before the band gate was filtered). On a patched
+       copy of the earlier cell it also took ``pm_acq`` to 5.1 degrees in a
+       model bench run at tt, outside CI.
    * - N1
      - high
      - The PFD's lagging pulse shortens as the offset grows, so near balance

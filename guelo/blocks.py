@@ -934,6 +934,7 @@ def vprop_deck(corner, band, fine, gain, pump_on, path, table):
         "xpump up upb dn dnb gear gain0 gain1 gain2 force force en ibias_pump iprop vdda 0 pump",
         "xosc vprop vcm ibias_osc band0 band1 band2 band3 band4 band5",
         "+ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 osc_en osc_en outp outn vdda 0 osc",
+        lb.osc_nodeset(),
     ] + code_sources("gain", gain, 3, vdd) + code_sources("band", band, 6, vdd) + code_sources("fine", fine, 10, vdd)
     if pump_on:
         lines += ["evprop vhold 0 vcm 0 1", "vsense vhold iprop dc 0 ac 1",

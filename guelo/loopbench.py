@@ -126,6 +126,12 @@ RING_LOAD = 3e-15          # divider clock input of the top, on clk_out beside t
 RUN = (40e-9, 15e-9)       # stop, start of the edges read
 
 
+# Gmin stepping can land on a false operating point of the VCR (s2 at tens of volts, pd below ground) in
+# which the ring runs at its band 63 rate; the nodeset keeps Newton near the real one, as in the osc bench.
+def osc_nodeset(path="xosc."):
+    return f".nodeset v({path}s1)=0.4 v({path}s2)=0.4 v({path}pd)=0.8"
+
+
 def ring_deck(corner, band, fine, vprop="0"):
     """Bias, osc and outbuf with vprop held by a source; vprop is an offset from vcm or a PWL of offsets."""
     vdd = corner.vdd
@@ -143,6 +149,7 @@ def ring_deck(corner, band, fine, vprop="0"):
         "xoutbuf outp outn osc_en clk_out vdda 0 outbuf",
         f"cdiv clk_out 0 {RING_LOAD}",
         "cclk clk_out 0 50f",
+        osc_nodeset(),
     ]
     values = bits("band", band, 6) + bits("fine", fine, 10)
     lines += [f"v{name} {name} 0 {vdd if bit else 0}" for name, bit in values]
@@ -340,6 +347,8 @@ def closed_loop_deck(corner, codes, path, wave, t_stop, t_wake, shifts=(), model
         f"+ clk_out fdiv late gear up dn {top}",
         "cclk clk_out 0 50f",
     ]
+    if model is None:
+        lines.append(osc_nodeset("xtop.xosc."))
     if lsi_tracking:
         lines += [
             "",
@@ -539,6 +548,7 @@ def held_pump_deck(corner, codes, path, table):
         "xosc vprop vcm ibias_osc band0 band1 band2 band3 band4 band5",
         "+ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 osc_en osc_en outp outn vdda 0 osc",
         "xoutbuf outp outn osc_en clk_out vdda 0 outbuf",
+        osc_nodeset(),
     ]
     values = bits("band", codes.band, 6) + bits("fine", codes.fine, 10)
     lines += [f"v{name} {name} 0 {vdd if bit else 0}" for name, bit in values]

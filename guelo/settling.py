@@ -139,6 +139,7 @@ def vprop_admittance(corner, band, fine):
         "vsense vprop_s vprop 0",
         "xosc vprop vcm ibias_osc band0 band1 band2 band3 band4 band5",
         "+ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 osc_en osc_en outp outn vdda 0 osc",
+        lb.osc_nodeset(),
     ]
     values = lb.bits("band", band, 6) + lb.bits("fine", fine, 10)
     lines += [f"v{name} {name} 0 {corner.vdd if bit else 0}" for name, bit in values]

@@ -75,6 +75,11 @@ The total stopped near -89 dBc/Hz because no one device carries much of it any m
 - Fix: M50 is a stack of four 32/0.3 devices, each at the loads' channel length. The stack still runs the loads a little harder, so the band and proportional bases went from 17 and 16 units to 8 and 8.
 
 ## Failures met and fixes
+### False operating points with short xhigh resistors
+- What failed: with R3 as 1.38/0.9 and R84, R85 as 1/1 and 1.5/1 of xhigh poly, the model bench stopped at ff ("no band lies under 600 MHz") and at tt ("held pump gave f_up 599.3 MHz below f_down 1663 MHz"), and its vprop curve at tt read 1207.6 MHz at +0.1 V against 1153.7 MHz at +0.3 V. The search deck at ff had converged with s2 at 42.4 V, s1 at -0.95 V and pd at -0.92 V.
+- Cause: the kit's xhigh body resistance falls with the voltage across it, by a factor that grows as 1/leff, and turns negative above about 6 V on a 0.84 um body, so gmin stepping finds solutions far outside the rails. The osc bench already carried a nodeset for the same hazard, and the decks of the model and loop benches did not.
+- Fix: R3, R84 and R85 are high poly (1/2.8, 1/5.1 and 1/2.9), whose kit model is a linear resistor, and every deck that instantiates osc or the analog top carries the osc bench's nodeset on s1, s2 and pd.
+
 
 ### Ring starved from the top ran too slowly
 - What failed: a ring of differential inverters fed from a current-starved supply node gave 765 MHz at 1.3 V (tt) and drew only 0.24 mA.
