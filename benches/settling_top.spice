@@ -31,10 +31,13 @@ bratio ratio vss v = (v(n0) > {model_vdd / 2}) + 2 * (v(n1) > {model_vdd / 2})
 + + 16 * (v(n4) > {model_vdd / 2})
 
 * OUTPUT FREQUENCY IN GHZ
-* f = (f0 + band step + fine step) x exp(g1 dv + g2 dv^2 + g3 dv^3), dv through the proportional pole
+* f = (f0 + band step + fine step) x exp(g1 dv + g2 dv^2 + g3 dv^3), dv through the proportional pole.
+* dv is clamped to the 0.9 V that vprop can move about vcm, because gmin stepping once drove it far
+* enough for a negative g3 to overflow the exponential.
+bdv dv vss v = min(max(v(slow), -0.9), 0.9)
 bfreq freq vss v = ({model_f0} + {model_band_step} * (v(bandcode) - {model_band0})
 + + {model_fine_step} * (v(finecode) - {model_fine0}))
-+ * exp({model_g1} * v(slow) + {model_g2} * v(slow)^2 + {model_g3} * v(slow)^3) / 1e9
++ * exp({model_g1} * v(dv) + {model_g2} * v(dv)^2 + {model_g3} * v(dv)^3) / 1e9
 
 * DIVIDER PHASE IN DIVIDER CYCLES
 * The phase runs at f / N while en is high and restart low, and is pulled to its start value

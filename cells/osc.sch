@@ -68,13 +68,13 @@ C {lab_pin.sym} 1460 290 0 1 {name=l21 lab=s1}
 C {lab_pin.sym} 1420 320 0 0 {name=l22 lab=nd}
 C {lab_pin.sym} 1460 350 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 1460 320 0 1 {name=l24 lab=vss}
-T {tail 100 uA from the filtered band gate; its white noise falls with current} 1500 360 0 0 0.2 0.2 {}
+T {tail about 80 uA from the filtered band gate; its white noise falls with current} 1500 360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1920 320 0 0 {name=M5 L=4 W=49 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1940 290 0 1 {name=l25 lab=s2}
 C {lab_pin.sym} 1900 320 0 0 {name=l26 lab=nd}
 C {lab_pin.sym} 1940 350 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 1940 320 0 1 {name=l28 lab=vss}
-T {tail 100 uA} 1980 360 0 0 0.2 0.2 {}
+T {tail about 80 uA} 1980 360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 320 0 0 {name=M83 L=2 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2420 290 0 1 {name=l356 lab=pr}
 C {lab_pin.sym} 2380 320 0 0 {name=l357 lab=nbt}
@@ -87,7 +87,7 @@ C {lab_pin.sym} 20 610 0 1 {name=l29 lab=pd}
 C {lab_pin.sym} -20 640 0 0 {name=l30 lab=vtap}
 C {lab_pin.sym} 20 670 0 1 {name=l31 lab=s1}
 C {lab_pin.sym} 20 640 0 1 {name=l32 lab=vss}
-T {VCR pair, lvt for headroom at vcm-0.17 V, W/L=32 so R3 sets G} 60 680 0 0 0.2 0.2 {}
+T {VCR pair, lvt 64/0.5 so the tail keeps its headroom at vcm-0.17 V} 60 680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 480 640 0 0 {name=M7 L=0.5 W=64 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 500 610 0 1 {name=l33 lab=vdd}
 C {lab_pin.sym} 460 640 0 0 {name=l34 lab=vcm}
@@ -105,37 +105,37 @@ C {lab_pin.sym} 1420 640 0 0 {name=l41 lab=pr}
 C {lab_pin.sym} 1460 610 0 1 {name=l42 lab=vdd}
 C {lab_pin.sym} 1460 640 0 1 {name=l43 lab=vdd}
 T {DAC reference diode, fixed 10 uA, slow gate kept off the VCR path} 1500 680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1920 640 0 0 {name=M9 L=2 W=1 nf=1 mult=22 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1920 640 0 0 {name=M9 L=2 W=1 nf=1 mult=18 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1940 670 0 1 {name=l44 lab=nd_raw}
 C {lab_pin.sym} 1900 640 0 0 {name=l45 lab=pr}
 C {lab_pin.sym} 1940 610 0 1 {name=l46 lab=vdd}
 C {lab_pin.sym} 1940 640 0 1 {name=l47 lab=vdd}
-T {22:32, band DAC gives half of each band step} 1980 680 0 0 0.2 0.2 {}
+T {18:32, sets every current on the band gate, the tails included; band step near 23 MHz at 1.0 GHz} 1980 680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2880 640 0 0 {name=M84 L=0.45 W=1.8 nf=1 mult=20 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2900 670 0 1 {name=l360 lab=pd}
 C {lab_pin.sym} 2860 640 0 0 {name=l361 lab=pd}
 C {lab_pin.sym} 2900 610 0 1 {name=l362 lab=s84}
 C {lab_pin.sym} 2900 640 0 1 {name=l363 lab=vdd}
-T {VCR load diode, short L keeps pd under 1 ns} 2940 680 0 0 0.2 0.2 {}
+T {VCR load diode, lvt 1.8/0.45 units on R84 keep pd near 1 ns} 2940 680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3360 640 0 0 {name=M85 L=0.45 W=1.8 nf=1 mult=30 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3380 670 0 1 {name=l364 lab=np}
 C {lab_pin.sym} 3340 640 0 0 {name=l365 lab=pd}
 C {lab_pin.sym} 3380 610 0 1 {name=l366 lab=s85}
 C {lab_pin.sym} 3380 640 0 1 {name=l367 lab=vdd}
-T {30:20, 150 uA into np at vprop=vcm, lvt for headroom on pd} 3420 680 0 0 0.2 0.2 {}
+T {30:20 into np at vprop=vcm, lvt for headroom on pd} 3420 680 0 0 0.2 0.2 {}
 T {DAC REFERENCES} 0 820 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 960 0 0 {name=M11 L=16 W=0.42 nf=1 mult=32 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 930 0 1 {name=l52 lab=nd_raw}
 C {lab_pin.sym} -20 960 0 0 {name=l53 lab=nd_raw}
 C {lab_pin.sym} 20 990 0 1 {name=l54 lab=vss}
 C {lab_pin.sym} 20 960 0 1 {name=l55 lab=vss}
-T {band DAC diode, L=16 so the units sit at 0.22 V overdrive, not in weak inversion} 60 1000 0 0 0.2 0.2 {}
+T {band DAC diode, L=16 so the units sit at about 0.25 V overdrive, not in weak inversion} 60 1000 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 960 960 0 0 {name=M13 L=16 W=0.83 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 980 930 0 1 {name=l60 lab=pfl}
 C {lab_pin.sym} 940 960 0 0 {name=l61 lab=nd}
 C {lab_pin.sym} 980 990 0 1 {name=l62 lab=vss}
 C {lab_pin.sym} 980 960 0 1 {name=l63 lab=vss}
-T {1/16 step into lower chain} 1020 1000 0 0 0.2 0.2 {}
+T {one fine unit into the lower chain} 1020 1000 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1440 960 0 0 {name=M14 L=2 W=0.42 nf=1 mult=32 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1460 990 0 1 {name=l64 lab=pfl}
 C {lab_pin.sym} 1420 960 0 0 {name=l65 lab=pfl}
@@ -160,7 +160,7 @@ C {lab_pin.sym} 20 1250 0 1 {name=l76 lab=vb}
 C {lab_pin.sym} -20 1280 0 0 {name=l77 lab=nd}
 C {lab_pin.sym} 20 1310 0 1 {name=l78 lab=vss}
 C {lab_pin.sym} 20 1280 0 1 {name=l79 lab=vss}
-T {band 0 share, cut with M87 to put band 0 7% under 570 MHz at ff, 1.71 V, 125 C} 60 1320 0 0 0.2 0.2 {}
+T {band 0 share, with M87 it sets band 0 under 570 MHz at ff, 1.71 V, 125 C} 60 1320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 480 1280 0 0 {name=M18 L=16 W=0.42 nf=1 mult=15 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 500 1250 0 1 {name=l80 lab=xb0}
 C {lab_pin.sym} 460 1280 0 0 {name=l81 lab=nd}
@@ -239,7 +239,7 @@ C {lab_pin.sym} 20 1890 0 1 {name=l128 lab=xf5}
 C {lab_pin.sym} -20 1920 0 0 {name=l129 lab=nd}
 C {lab_pin.sym} 20 1950 0 1 {name=l130 lab=vss}
 C {lab_pin.sym} 20 1920 0 1 {name=l131 lab=vss}
-T {1 units} 60 1960 0 0 0.2 0.2 {}
+T {1 unit of 0.83/16, 32 fine LSB, the fine range two band steps} 60 1960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 480 1920 0 0 {name=M31 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 500 1890 0 1 {name=l132 lab=vb}
 C {lab_pin.sym} 460 1920 0 0 {name=l133 lab=fine5}
@@ -594,7 +594,7 @@ C {lab_pin.sym} 20 5410 0 1 {name=l368 lab=np}
 C {lab_pin.sym} -20 5440 0 0 {name=l369 lab=np}
 C {lab_pin.sym} 20 5470 0 1 {name=l370 lab=t86}
 C {lab_pin.sym} 20 5440 0 1 {name=l371 lab=vss}
-T {diode, 48 units of 3.1 uA, np within 1.5 ns of a vprop step} 60 5480 0 0 0.2 0.2 {}
+T {diode, 48 units of 1/1 on R86, np within 2 ns of a vprop step} 60 5480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 480 5440 0 0 {name=M87 L=1 W=1 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 500 5410 0 1 {name=l372 lab=vb}
 C {lab_pin.sym} 460 5440 0 0 {name=l373 lab=np}
@@ -678,7 +678,7 @@ C {sky130_fd_pr/res_xhigh_po.sym} 0 6360 0 0 {name=Rf1 W=0.35 L=455 mult=1 model
 C {lab_pin.sym} 0 6330 0 1 {name=l424 lab=nd_raw}
 C {lab_pin.sym} 0 6390 0 1 {name=l425 lab=nd}
 C {lab_pin.sym} -20 6360 0 0 {name=l426 lab=vss}
-T {2.6 Mohm into about 60 pF of unit gates, pole near 1 kHz} 60 6400 0 0 0.2 0.2 {}
+T {3.4 Mohm into about 60 pF of unit gates, pole near 1 kHz} 60 6400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 480 6360 0 0 {name=Mbyp L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 500 6330 0 1 {name=l427 lab=nd_raw}
 C {lab_pin.sym} 460 6360 0 0 {name=l428 lab=bypass}
@@ -699,7 +699,7 @@ C {sky130_fd_pr/res_high_po.sym} 0 6680 0 0 {name=R86 W=1 L=2.94 mult=1 model=re
 C {lab_pin.sym} 0 6650 0 1 {name=l437 lab=t86}
 C {lab_pin.sym} 0 6710 0 1 {name=l438 lab=vss}
 C {lab_pin.sym} -20 6680 0 0 {name=l439 lab=vss}
-T {one high-poly resistor for the 48 units, 63 kohm a unit, 0.2 V at 3.1 uA} 60 6720 0 0 0.2 0.2 {}
+T {one high-poly resistor for the 48 units, 63 kohm a unit, about 0.16 V at tt} 60 6720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 480 6680 0 0 {name=R87 W=0.35 L=7.1 mult=1 model=res_high_po spiceprefix=X}
 C {lab_pin.sym} 480 6650 0 1 {name=l440 lab=t87}
 C {lab_pin.sym} 480 6710 0 1 {name=l441 lab=vss}

@@ -356,11 +356,18 @@ and the figures of the landed CI run.
        beta multiplier, the oscillator's reference mirrors and the short
        proportional mirrors), so the ring reads -68 dBc/Hz at 1 MHz against
        -99 from its own devices and the jitter estimate is 94 to 103 ps.
-     - Not built yet. The slow gates of the chain reach the ring through a
-       low-pass near 1 kHz, bypassed in start-up, and the devices after the
-       filters get the area or degeneration their flicker needs.
-     - Model bench ``jitter_ps`` with the share of each device (pending,
-       ``jitter``); the ring phase-noise rows come with the filters.
+     - Made. Every DC current of the ring hangs on one band DAC gate, reached
+       through 3.4 Mohm of poly into about 60 pF of unit gates (near 1 kHz)
+       and bypassed while the loop sleeps. The band units are long, the VCR
+       tails come from that gate at about 80 uA, the proportional mirror and
+       units are degenerated, the load diode is a stack, the vcm amplifier is
+       long, and the noise deck now counts the xhigh poly bodies. The ring's
+       phase noise went from -68 to about -89 dBc/Hz at 1 MHz at tt.
+     - Model bench rows ``ring_pn_1mhz`` (-88.7 to -90.0 dBc/Hz against -92,
+       pending with its attempts) and ``ring_pn_100khz`` (met at every
+       corner), and ``jitter`` (about 10 ps at every corner, met at ss);
+       ``tests/test_noise_mult.py`` (mult against separate devices) and
+       ``tests/test_noise_twins.py`` (the poly noise twins).
    * - V2
      - high
      - The lock rule asked for a 3-code span of the integer fine code, which
@@ -384,8 +391,10 @@ and the figures of the landed CI run.
      - The fine DAC's upper bits are binary and its lower segment comes
        through a single unit, so the step at code 511 to 512 is
        non-monotonic on about 40% of dies.
-     - Not built yet. Thermometer-coded upper units and a lower segment from
-       a unit of the same array.
+     - Not built yet. A segmented DAC of 32 steered units with the lower
+       segment fed by the selected unit was built and run at tt (boundary steps
+       0.99 to 1.04 LSB) but added 221 devices and 3.7 times the osc bench's
+       CPU, so it was not taken into the cell (pending).
      - The osc bench's worst segment step over 8 mismatch seeds, to come with
        the DAC (pending, ``fine_dac_segments``).
    * - V4
@@ -401,10 +410,12 @@ and the figures of the landed CI run.
      - The ring nodes carry 3 fF of estimated wire, while an extracted ring
        runs at 0.45 to 0.8 of its bare schematic, so band 63 holds 1.1 GHz at
        ss, 1.71 V, -40 C only above 0.85 of the schematic's speed.
-     - Not built yet. The ring nodes carry 10 to 15 fF and the bands are
-       re-centred before the layout.
-     - osc bench at the corners and the crossings (pending,
-       ``ring_wire_loads``).
+     - Made. The ring nodes carry 12 fF of wire each, the loads are 12.8/0.3
+       and the bands were re-centred with the filter work. Band 63 keeps 23%
+       over 1.1 GHz at ss, 1.71 V, -40 C, so the range holds down to 0.82 of
+       the schematic's speed (osc notes).
+     - osc bench at the corners and the crossings, and with 8 mismatch
+       samples at tt (``band_overlap_mismatch``).
    * - V6
      - high
      - The CI run printed 174 to 202 core-minutes against 150.

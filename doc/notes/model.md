@@ -213,7 +213,7 @@ tests/faults/osc_vcr_mirror.patch moves the VCR drain onto the DAC reference dio
 
 With the first reference chain vprop then reached the ring through the band DAC mirror gate, and the osc bench read prop_tau_ns = 30 ns at tt against 8 (row osc_prop_tau). A model bench at tt on that patched copy, run outside CI, read prop_tau_ns = 126.9, G = 0.820 per volt and gain code 3, pm_track_deg 13.3 to 23.0 deg and pm_acq_deg 5.9 to 14.1 deg.
 
-Once the band gate was filtered, the same patch left the step's fast part only, and the osc bench read prop_tau_ns = 0.53 ns at tt, inside the row. It read g_per_volt = 0.009 per volt against 0.72 on the cell (bench osc at tt on a patched copy), so the fault now aims at row osc_gain, which holds G inside the span that the pump's gain trim covers (0.4 to 1.2 per volt).
+Once the band gate was filtered, the osc bench on a patched copy of this cell read prop_tau_ns = 0.54 ns at tt, inside its row, and g_per_volt = 0.0083 per volt against 0.81 on the cell, so the fault now aims at row osc_gain, which holds G inside the span that the pump's gain trim covers (0.4 to 1.2 per volt).
 
 ### Model bench ended on a faulted loop that never locked
 - What failed: in the first CI run with fault osc_vcr_mirror, the faulted model bench at ss exited with 1 because its relock runs need a cold start that locks first, and the faulted loop (pm_acq near 5 deg) never locked. The row pm_acq then read as an error at ss, not a failure, so the fault counted as not caught although pm_acq read 4.9 deg at tt and ff.

@@ -46,9 +46,9 @@ At the passives crossings (ss, 1.71 V, 125 C with low R and C, and ff, 1.89 V, -
 
 The ring frequency follows its load current nearly in proportion, so every relative noise of the DAC and proportional currents is a relative frequency noise. With the first reference chain the ring read -68.1 dBc/Hz at 1 MHz and -42.4 dBc/Hz at 100 kHz at tt, and the bias cell's beta multiplier (MN1, MP1, MP2) carried 72% of it (make ring-noise, tt, band 24).
 
-The band DAC gate is now filtered. The diode M11 sits on nd_raw and reaches the unit gates on nd through Rf1, 2.6 Mohm of xhigh poly, into about 60 pF of unit gates, a pole near 1 kHz. Mbyp shorts Rf1 while the filter is bypassed. Every DC current of the ring hangs on that one gate: the band units, the fine units and both VCR tails. The band units moved from W=1 L=4 in weak inversion to W=0.42 L=16 at about 0.25 V of overdrive, which lowers their own noise and gives the filter its capacitance. The tails take 100 uA each from nd (W=49 L=4), because their white noise is relative to their current and reached the ring through the proportional DAC, which carries about half of the ring current.
+The band DAC gate is now filtered. The diode M11 sits on nd_raw and reaches the unit gates on nd through Rf1, 3.4 Mohm of xhigh poly, into about 60 pF of unit gates, a pole near 1 kHz. Mbyp shorts Rf1 while filter_on is low; the analog top drives filter_on from pump_en, so the filter is bypassed through reset and standby, when the bias starts and the ring is off, and the cold start keeps its budget. Every DC current of the ring hangs on that one gate: the band units, the fine units and both VCR tails. The band units moved from W=1 L=4 in weak inversion to W=0.42 L=16 at about 0.25 V of overdrive, which lowers their own noise and gives the filter its capacitance. The tails take about 80 uA each from nd (W=49 L=4), because their white noise is relative to their current and reached the ring through the proportional DAC, which carries about half of the ring current. M9 (18 of 32 units) sets every current on nd.
 
-The devices behind the filter and on the proportional path carry degeneration or area. M84 and M85 are lvt 2.4/0.6 units on 2 kohm and 1.3 kohm (0.2 V), the proportional mirror and DAC units carry 49 kohm a unit (0.15 V at 3.1 uA), and the load diode M50 is a stack of four 32/0.3 devices, 16 times the area of one load at the same W/L. In the bias cell the vcm amplifier's pair and loads are long (8/4 and 2/4 units), because vcm reached the VCR as a common-mode input.
+The devices behind the filter and on the proportional path carry degeneration or area. M84 and M85 are lvt 1.8/0.45 units on 2 kohm and 1.3 kohm of high poly, the proportional mirror and DAC units are 1/1 on 63 kohm a unit (one high-poly resistor for each group of units, which share their source), and the load diode M50 is a stack of four 32/0.3 devices, 16 times the area of one load at the same W/L. The VCR pair is lvt 64/0.5 and R3 is 1.3 kohm of high poly. In the bias cell the vcm amplifier's pair and loads are long (8/4 and 2/4 units), because vcm reached the VCR as a common-mode input.
 
 Steps we ran, each a ring-noise run at tt on a scratch copy of the netlist (ideal resistors for the filters in the first steps), with the ring's phase noise at 1 MHz and 100 kHz:
 
@@ -60,14 +60,15 @@ Steps we ran, each a ring-noise run at tt on a scratch copy of the netlist (idea
 | Degenerated proportional mirror and M84, M85 | -87.5 | -62.1 | band units M24 12%, M50 11%, tail M4 9% |
 | Band units at L=16, tails on nd | -88.2 | -63.4 | M50 14%, tail M4 14% |
 | M50 stacked, vcm amplifier long | -88.1 | -63.4 | tail M4 6%, M86 5%, band units 5% |
-| This cell (real Rf1, fine units on nd) | -89.0 | -64.4 | band units M26 15%, tail M4 13%, M50 stack 9% |
+| Real Rf1, fine units on nd | -89.0 | -64.4 | band units M26 15%, tail M4 13%, M50 stack 9% |
+| Ring at 12 fF a node, loads 12.8/0.3 | -89.2 | -65.0 | band units M26 14%, tail M4 12% |
 
 The total stopped near -89 dBc/Hz because no one device carries much of it any more. The ring's own devices (the loads M63, M64, M71, M72, M79, M80, the latches and the inputs) carry 2 to 4% each, about a third together, so the ring alone is near -94 dBc/Hz, and the -92 dBc/Hz row needs quieter loads as well as a quieter chain.
 
 ### VCR out of headroom with degenerated standard PMOS
 - What failed: with M84 and M85 as standard-Vt 2.4/0.6 units on 0.2 V of degeneration and 150 uA tails, pd sat at 0.40 V and s1 at 0.23 V at tt, so M6 had 0.17 V across it and the tails were near triode. The vcm amplifier's share of the ring noise rose from 5 to 14%, because the pair lost its common-mode rejection.
 - Cause: the PMOS diode needs 1.19 V from vdd with its degeneration, and a 150 uA tail from the band gate needs about 0.3 V.
-- Fix: M84 and M85 are lvt, the tails carry 100 uA, and M6 and M7 are 48/0.5 lvt. pd and s1 now sit near 0.8 V and 0.35 V. The wider pair loads vtap, so C1 went from 8 x 8 to 7.5 x 7.5 um and vprop carries 138 fF.
+- Fix: M84 and M85 are lvt, the tails carry about 80 uA, and M6 and M7 are 64/0.5 lvt. With a pair of 80/0.5 and the short xhigh R3 the model bench met a false operating point (next note), and a pair of 48/0.5 left the tails near triode at ff, where the gain trim under-read G by 19% and landed at 1.27 times its target. The wider pair loads vtap, so C1 went from 8 x 8 to 7 x 7 um and vprop carries 116 to 130 fF.
 
 ### Long load diode moved the mirror ratio
 - What failed: M50 at 32/1.2 (the loads' W/L) ran the ring 15 to 30% faster at every code, and band 0 read 692 MHz at tt.
@@ -79,6 +80,29 @@ The total stopped near -89 dBc/Hz because no one device carries much of it any m
 - What failed: with R3 as 1.38/0.9 and R84, R85 as 1/1 and 1.5/1 of xhigh poly, the model bench stopped at ff ("no band lies under 600 MHz") and at tt ("held pump gave f_up 599.3 MHz below f_down 1663 MHz"), and its vprop curve at tt read 1207.6 MHz at +0.1 V against 1153.7 MHz at +0.3 V. The search deck at ff had converged with s2 at 42.4 V, s1 at -0.95 V and pd at -0.92 V.
 - Cause: the kit's xhigh body resistance falls with the voltage across it, by a factor that grows as 1/leff, and turns negative above about 6 V on a 0.84 um body, so gmin stepping finds solutions far outside the rails. The osc bench already carried a nodeset for the same hazard, and the decks of the model and loop benches did not.
 - Fix: R3, R84 and R85 are high poly (1/2.8, 1/5.1 and 1/2.9), whose kit model is a linear resistor, and every deck that instantiates osc or the analog top carries the osc bench's nodeset on s1, s2 and pd.
+- The same overflow came back in the osc bench at tt, 1.71 V, -40 C from the xhigh source resistors of idle proportional units (xr98), and an "Error:" line voids a signoff deck run even when gmin stepping then converges. Those resistors are high poly too now, one resistor for each group of units that share a source, and the osc bench carries nodesets on the group sources.
+
+## Ring ready for layout
+
+The ring's six nodes carry 12 fF of wire each (Cw_a1 to Cw_outn), the wire of a drawn ring, in place of the 3 fF estimate. The loads went from 8/0.3 to 12.8/0.3, 1.6 times the diode stack's W/L per unit, so the ring runs its range again, and the band and fine units were re-sized with the filter work above. With the 12 fF wire and the old 8/0.3 loads band 63 read 1714 MHz at tt against 1850 MHz with 12.8/0.3 (scratch osc bench runs at tt).
+
+Bench osc on this cell, development runs at each corner with the crossings that each brings:
+
+| Figure | tt | ss | ff | ss, 1.71 V, -40 C | ff, 1.71 V, 125 C |
+|---|---|---|---|---|---|
+| f_low_mhz | 312.7 | 297.4 | 347.7 | 232.8 | 351.7 |
+| f_high_mhz | 1757.9 | 1581.0 | 1966.6 | 1348.3 | 1876.6 |
+| overlap_min | 0.478 | 0.503 | 0.413 | 0.463 | 0.438 |
+| band_1ghz | 22 | 22 | 21 | 34 | 16 |
+| band_step_mhz | 27.46 | 25.64 | 26.57 | 17.23 | 34.34 |
+| fine_lsb_khz | 51.39 | 49.57 | 49.25 | 32.09 | 64.31 |
+| g_per_volt | 0.810 | 0.567 | 0.896 | 0.722 | 0.674 |
+| prop_tau_ns | 4.34 | 4.88 | 3.78 | 5.57 | 4.20 |
+| vprop_cap_ff | 129.5 | 145.1 | 116.5 | 144.7 | 116.6 |
+| power_mw | 3.36 | 3.16 | 3.51 | 2.92 | 3.10 |
+
+Band 63 at ss, 1.71 V, -40 C has 23% above the 1.1 GHz row, so the range holds on an extracted ring down to 0.82 of this schematic's speed. At 0.8 band 63 would reach 1079 MHz there, 2% short, and at 0.6 about 809 MHz, 26% short; band 0 stays under 570 MHz at any slower speed. The DAC scale will be set again on the extracted cell. The band step over the fine LSB is 534, 517 and 539 codes at tt, ss and ff, against the 512 that the logic's band handover and drift search assume; at 550 to 583 the model bench lost lock in a temperature ramp at ss and took 3.9 us to relock at ff, which is why the fine units are 0.83/16.
+
 
 
 ### Ring starved from the top ran too slowly
