@@ -2,11 +2,13 @@
 
 The oscillator is a three-stage differential latch ring in the style of the reference thesis (section 3.3, VCR and latch oscillator). Each half-stage has an NMOS input, a PMOS current-source load biased from `vb`, and NMOS and PMOS cross-coupled pairs. The loads set the rising edge, so the frequency follows the load current that the DACs sink from the `vb` diode.
 
-Three DACs sum into `vb`. The band DAC (long-L units on `nd`) and the fine DAC take a fixed 10 uA reference, so their large gates do not move in operation. The proportional DAC repeats the band code with short units on `np` and carries about half of each band step. Its reference is the VCR output, so a change of vprop moves the same share of the ring current on every band, and the path from vprop to `vb` has only small nodes.
+Three DACs sum into `vb`. The band and fine DACs are long-L units on one gate, `nd`, which takes a fixed reference through a low-pass near 1 kHz, so their large gates do not move in operation and the reference chain's flicker stays out of the ring. The proportional DAC repeats the band code with degenerated units on `np` and carries about half of each band step. Its reference is the VCR output, so a change of vprop moves the same share of the ring current on every band, and the path from vprop to `vb` has only small nodes.
 
 Every current in the cell, the VCR tails included, is a copy of ibias_osc from the bias cell. The beta multiplier follows temperature, and with the osc as its load it delivers 19.5 uA at tt, 13.7 uA at ss, 1.71 V, -40 C and 24.9 uA at ff, 1.71 V, 125 C (scratch runs of the osc bench circuit with an ammeter in ibias_osc). The ring frequency follows it nearly in proportion, so the band range is set with the bias cell in the bench. Band 0 must stay at or below 570 MHz in the fastest case (ff, 1.71 V, 125 C) and band 63 must reach 1.1 GHz in the slowest (ss, 1.71 V, -40 C). The fixed parts of the band 0 current, 17 units of the band DAC (M17) and 16 units of the proportional DAC (M87), put band 0 at 527 MHz in the first, and the DAC scale leaves band 63 at 1284 MHz in the second.
 
 ## Results with the real bias
+
+The tables in this section are of the cell before the filtered reference chain and the drawn-ring wire. The present cell's figures are under Ring ready for layout below.
 
 Bench osc on the schematic, with the bias cell feeding ibias_osc and vcm and loaded on its other outputs by 100 kohm to its own supply, one run at each corner and at the two crossings (ss, 1.71 V, -40 C and ff, 1.71 V, 125 C):
 
