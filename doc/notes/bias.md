@@ -19,6 +19,8 @@ A 200 ps pulse of 27.5 uA drawn straight from vcm dips it by 3.6 mV at tt, and i
 - **Short-L units moved the slow corner.** To speed up the start-up we first tried NMOS units of 0.5/2. The core current then rose 9.7% at ss, 125 C, and the pump gain error at ss reached 9.2% against its 10% limit. We went back to 1/4 units (+2.5% at ss) and made only the sink short.
 - **Sink too weak.** A 10/1 sink carried only about 25 uA and could not take 30 uA at ss, -40 C. It is 15/1 now.
 
+- **vcm amplifier noise reached the ring.** With the oscillator's reference chain filtered, the vcm amplifier's input pair (MA1, MA2 at 2/1) carried 7% each of the ring's frequency noise at 1 MHz at tt and 13% and 10% at ss (make ring-noise and the model bench, development runs), because vcm drives both gates of the VCR pair and the pair's common-mode rejection is finite. The pair is now two 8/4 units a side and the mirror loads four 2/4 units (the same W/L of 2), so both shares fell under 5%. The noise deck of the ring now also counts the 400 kohm divider halves RD1 and RD2, whose xhigh bodies ngspice leaves silent (model notes). The amplifier's stability was not rerun on its own; the loop, wake, pump and lsi benches ran on this cell.
+
 ## Open
 
 - The current is PTAT-like, as in any constant-gm bias with poly resistors. At tt it is 4.19, 5.02 and 6.07 uA for ibias_pump at -40, 27 and 125 C. The signoff corners pair slow with hot and fast with cold, so they stay within 4%, but the crossings do not: 3.54 uA (-29%) at ss, 1.71 V, -40 C and 7.38 uA (+48%) at ff, 1.71 V, 125 C. The pump gain code and the osc band range follow this spread, and the gain trim has to absorb it.

@@ -77,6 +77,7 @@ ngspice has no periodic noise analysis, so the jitter is an estimate from simula
 - The ring's impulse sensitivity comes from one transient of bias, osc and outbuf at the calibration's band and fine (trap, 10 ps largest step). Twenty kicks of 2 fC (10 ps pulses into outp, about 4% of the node's charge swing) start 20 ns after en, 3.05 periods apart, so each lands 1/20 of a period later in the cycle. Six of them are repeated at 1 fC exactly 3 periods later, on the same phase. One least-squares fit of the clk_out edges, with a cubic drift and one step per kick, gives each kick's shift. The edge within 1.2 periods after a kick is left out, because a kick moves it only in part.
 - The ring's device noise comes from .noise (without KLU) at 20 phase points of the cycle, with the six ring nodes held at their values at that point and vtap tied to vcm. The output is the sum of the six holding currents, each weighted by its node's ISF (the kicked node's ISF shifted by the node's measured delay). Every device's own output noise is written at every point.
 - Each device's share is taken with its sign over the cycle. A device on a ring node takes that node's ISF sign, a device on a stage-1 tail (esp, esn) that of its stage output, and every other device (bias cell, DAC, mirrors) the sign of the output for a current into the load bias vload, which an .ac at 10 kHz gives at each point. The DC term of each device's signed output carries its noise at each offset, flicker included, as Hajimiri and Lee do. The other harmonics carry its noise at 1 GHz, by Parseval. Devices add in power.
+- The same ngspice behaviour leaves every other xhigh poly body of bias and osc silent (the band gate's filter resistor, the vcm divider). The ring deck gives each a twin: an ideal resistor of the body's value at the corner's temperature, shorted by a 0 V source, whose noise current a CCCS drives across the poly resistor's ends, so no DC moves (tests/test_noise_twins.py). The high poly bodies are linear resistors in the kit's model and carry their own noise.
 - vprop: .noise of bias, pump (off) and osc with vprop floating, read at vtap against vcm and referred to vprop by the measured divider. The kit's xhigh_po body is a voltage-dependent resistor, which ngspice turns into a behavioural source without noise, so 4kTR of the fitted R is added by hand. The pump with up and dn held on is read as a current into vprop held at vcm, and enters white in proportion to the duty (reset delay times f_ref) and flicker to its square. Both go through g1 and the prop_tau pole.
 - Assumed, not simulated: a 50 MHz reference floor of -150 dBc/Hz, and the BBPD residual of a sign decision on Gaussian error (1 - 2/pi decisions squared, white to f_ref/2).
 - Each source goes through its own transfer of the tracking loop at N = 20 and the trim's code: 1 - H for the ring and vprop sources, H for the reference, the integral path over 1 + L for the BBPD residual. The jitter is integrated from 10 kHz to 25 MHz at 1.0 GHz. Every .noise density is one-sided in V per root Hz and is squared before use, and L(f) is S_phi/2.
@@ -124,10 +125,10 @@ The white part of the ring alone (the harmonics of every device) gave -98.6 dBc/
 - Fix: 2 fC kicks, 3.05 periods apart from 20 ns after en, 1.2 periods left out after each, and each linearity kick exactly 3 periods after its full kick. The fit residual fell from 0.11 to 0.013 ps and linearity reads 0.93 (tt) and 0.99 (ss).
 - Still open at ff: linearity reads 0.833 and the fit residual 0.053 ps. Between 10 and 20 ns after en the ff period still wanders between 998.27 and 998.63 ps without a trend, so the kicks with shifts under 0.3 ps read noise, and the pairs with large shifts read 0.81 and 1.30. A later start would cost CPU that the 67.1 s of cpu_noise_s at ff does not leave under the 75 s budget.
 
-### The bias cell's flicker noise sets the jitter
+### The bias cell's flicker noise set the jitter
 - What failed: jitter_ps reads 95.9 ps at tt, 89.7 ps at ss and 96.2 ps at ff against 12 ps, and the ring's phase noise -68 dBc/Hz at 1 MHz against the ring budget's -90 dBc/Hz.
 - Cause: the beta multiplier's flicker noise modulates the ring current (xmn1, xmp1 and xmp2 alone hold 68 to 75% of the ring's frequency noise at 1 MHz at the three corners). The two checks above agree with the estimate within a factor of 1.4, and the device noise is the kit's model. The large sigma with noise (65 to 94 ps) then makes the BBPD gain small, so the loop's low-frequency suppression is left to the proportional path.
-- Fix: not made. The ring's bias must be filtered or taken from a quieter source, with its effect on prop_tau kept in view, which is a change to the bias or osc cell.
+- Fix: the oscillator's reference chain is filtered near 1 kHz at the band DAC gate, which also feeds the fine units and the VCR tails, and the devices behind the filter carry degeneration or area (osc notes, Flicker of the reference chain). Development runs of the model bench on that cell (`signoff sim signoff/guelo.toml model --corner CORNER --out build/pre3/model_CORNER`) read jitter_ps = 9.96 ps (tt), 10.33 ps (ss) and 9.66 ps (ff), the ring's phase noise at 1 MHz at -88.7, -88.7 and -90.0 dBc/Hz and at 100 kHz at -64.1, -64.9 and -65.0 dBc/Hz, with a sigma with noise near 10 ps. The jitter row is met at ss; the ring row at 1 MHz is not (signoff/pending).
 - Development run outside CI, not a design change: an ideal 500 kohm and 5 pF low-pass (corner 64 kHz) between the osc's input diode XM1 and the gate of its first mirror XM2, in a copy of the tt netlist, took the ring's phase noise at 1 MHz from -68.2 to -78.0 dBc/Hz and the jitter estimate from 94.0 to 45.9 ps (sigma with noise 34 ps), with the same ISF. The largest shares then moved to the osc's own mirror diodes (xosc.xm3 30%, xm4 10%, xm11 10%), so those mirrors need filtering or larger devices as well.
 
 ## Drift ramps
