@@ -61,6 +61,10 @@ xbuf outp outn en clk vdd 0 outbuf
 xdiv clk n0 n1 n2 n3 n4 en restart fdiv vdd 0 div
 cclk clk 0 50f
 
+* Gmin stepping at ss once settled on a false operating point with vprop at -53 V and vcm at 3.4 V,
+* where the kit's xhigh bodies turn negative; the nodeset keeps Newton near the real one.
+.nodeset v(vprop)=1.5 v(vcm)=0.9 v(xosc.vtap)=1.2 v(xosc.s1)=0.6 v(xosc.s2)=0.4 v(xosc.pd)=0.8
+
 .option method=trap
 .control
 set num_threads=1

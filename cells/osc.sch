@@ -689,7 +689,7 @@ C {sky130_fd_pr/res_high_po.sym} 960 6360 0 0 {name=R84 W=1 L=5.1 mult=1 model=r
 C {lab_pin.sym} 960 6330 0 1 {name=l431 lab=vdd}
 C {lab_pin.sym} 960 6390 0 1 {name=l432 lab=s84}
 C {lab_pin.sym} 940 6360 0 0 {name=l433 lab=vss}
-T {2 kohm, 0.2 V at 100 uA cuts M84 flicker} 1020 6400 0 0 0.2 0.2 {}
+T {2 kohm of high poly, about 0.16 V at tt, cuts M84 flicker} 1020 6400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1440 6360 0 0 {name=R85 W=1 L=2.9 mult=1 model=res_high_po spiceprefix=X}
 C {lab_pin.sym} 1440 6330 0 1 {name=l434 lab=vdd}
 C {lab_pin.sym} 1440 6390 0 1 {name=l435 lab=s85}

@@ -62,49 +62,52 @@ The wake and loop benches run the loop twice (design notes in doc/notes/loop.md)
 
 | Row | Limit | Figure | Source | Run |
 |---|---|---|---|---|
-| range_low | at most 600 MHz | 502.1 MHz (ff), 438.2 (tt), 401.5 (ss) | schematic | bench osc, each corner |
-| range_high | at least 1000 MHz | 1668.2 MHz (ss), 1775.7 (tt), 1896.8 (ff) | schematic | bench osc, each corner |
-| band_overlap | at least 0.25 of the fine range | 0.504 (tt), 0.511 (ss), 0.498 (ff) | schematic | bench osc, each corner |
-| band_overlap_mismatch | at least 0.25, 8 seeds at tt | 0.417 worst of 8 | schematic | bench osc, tt mismatch |
-| bw_track | 1.5 to 2.5 MHz | 1.47 to 2.27 MHz (tt), 1.40 to 2.21 (ss), 1.25 to 2.07 (ff), not met at the low trim edge at the sigma with noise | model | bench model, each corner |
+| range_low | at most 600 MHz | 347.7 MHz (ff), 312.7 (tt), 297.4 (ss) | schematic | bench osc, each corner |
+| range_high | at least 1000 MHz | 1581.0 MHz (ss), 1757.9 (tt), 1966.6 (ff) | schematic | bench osc, each corner |
+| band_overlap | at least 0.25 of the fine range | 0.478 (tt), 0.503 (ss), 0.413 (ff) | schematic | bench osc, each corner |
+| band_overlap_mismatch | at least 0.25, 8 seeds at tt | 0.414 worst of 8 | schematic | bench osc, tt mismatch |
+| bw_track | 1.5 to 2.5 MHz | 1.62 to 2.41 MHz (tt), 1.53 to 2.31 (ss), 1.37 to 2.12 (ff), not met at ff at the low trim edge at the sigma with noise | model | bench model, each corner |
 | bw_track_15pct (stretch) | 1.7 to 2.3 MHz | as bw_track, not met | model | bench model, each corner |
-| pm_track | at least 50 deg | 61.9 deg (tt), 59.7 (ss), 55.8 (ff) at the lowest | model | bench model, each corner |
-| bw_acq | at most 5 MHz | 4.72 MHz (tt), 4.51 (ss), 4.02 (ff) at the highest | model | bench model, each corner |
-| pm_acq | at least 45 deg | 67.7 deg (tt), 66.1 (ss), 64.4 (ff) at the lowest | model | bench model, each corner |
+| pm_track | at least 50 deg | 58.6 deg (tt), 55.9 (ss), 53.6 (ff) at the lowest | model | bench model, each corner |
+| bw_acq | at most 5 MHz | 5.00 MHz (tt, 4.996), 4.71 (ss), 4.10 (ff) at the highest | model | bench model, each corner |
+| pm_acq | at least 45 deg | 64.9 deg (tt), 62.6 (ss), 62.6 (ff) at the lowest | model | bench model, each corner |
 | gear_slips_model | 0 | 0 at every corner | model | bench model, each corner |
-| cold_start | at most 50 us | 37.4 us (tt), 38.1 (ss), 37.3 (ff) | model driving the RTL | bench model, each corner |
-| relock_model | at most 2 us | 1.18 us (tt), 1.18 (ss), 1.22 (ff) | model driving the RTL | bench model, each corner |
-| jitter | at most 12 ps at ss | 90.1 ps, not met (90.9 at tt, 97.8 at ff) | model estimate | bench model, each corner |
-| jitter_10ps (stretch) | at most 10 ps at ss | 90.1 ps, not met | model estimate | bench model, ss |
-| lock_corners | locked at every corner | 1 at tt, ss and ff (3.71, 3.79 and 3.59 us after the wake) | schematic, settling run | bench loop, each corner |
-| ref_spur | at most -35 dBc | -46.5 dBc (tt), -47.4 (ss), -50.8 (ff) | schematic | bench loop, all-transistor run, each corner |
-| model_agreement | at most 20% | 6.1% (tt), 5.8 (ss), 2.5 (ff) | model and schematic | bench loop, all-transistor run, each corner |
-| lock_typical | locked at tt | 1, 3.71 us after the wake | schematic, settling run | bench wake, tt |
-| gear_change_transistor | LSI moves to tracking at tt | 1, at 0.44 us after the wake, one gear change | schematic | bench wake, all-transistor run, tt |
+| cold_start | at most 50 us | 37.4 us (tt), 37.5 (ss), 37.3 (ff) | model driving the RTL | bench model, each corner |
+| relock_model | at most 2 us | 1.48 us (tt), 1.18 (ss), 1.40 (ff) | model driving the RTL | bench model, each corner |
+| jitter | at most 12 ps at ss | 10.33 ps (9.96 at tt, 9.66 at ff) | model estimate | bench model, each corner |
+| jitter_10ps (stretch) | at most 10 ps at ss | 10.33 ps, not met | model estimate | bench model, ss |
+| lock_corners | locked at every corner | 1 at tt, ss and ff | schematic, settling run | bench loop, each corner |
+| ref_spur | at most -35 dBc | -43.4 dBc (tt), -44.8 (ss), -47.4 (ff) | schematic | bench loop, all-transistor run, each corner |
+| model_agreement | at most 20% | 10.6% (tt), 14.4 (ss), 4.1 (ff) | model and schematic | bench loop, all-transistor run, each corner |
+| lock_typical | locked at tt | 1 | schematic, settling run | bench wake, tt |
+| gear_change_transistor | LSI moves to tracking at tt | 1 | schematic | bench wake, all-transistor run, tt |
 | gear_slips_transistor | 0 slips at tt | 0 | schematic | bench wake, all-transistor run, tt |
 | relock_transistor | at most 2 us at tt | 0.127 us | schematic | bench wake, all-transistor run, tt |
-| power | at most 12 mW at tt | 3.45 mW | schematic | bench wake, all-transistor run, tt |
+| power | at most 12 mW at tt | 4.38 mW | schematic | bench wake, all-transistor run, tt |
 | logic_bench | 0 failures | 0 of 29 cases, and the listed miss loss_of_lock apart (signoff/pending) | RTL against the model | bench logic |
 | logic_reset | 0 unknown outputs | 0 | RTL | bench logic |
 | logic_setup_slack | at least 0 ns | not built | routed logic | |
 | logic_hold_slack | at least 0 ns | not built | routed logic | |
 | logic_route_violations | 0 | not built | routed logic | |
 | pump_gain_code (project) | within 10% of 1.25 uA x (code + 4) | 3.25% worst (ff) | schematic | bench pump, each corner |
-| ring_divider_max_rate (project) | 0 miscounted periods | 0 | schematic | bench maxrate, each corner |
-| ring_max_rate (project) | at least 1600 MHz | 1805 MHz (ss), 2035 (tt), 2370 (ff) | schematic | bench maxrate, each corner |
-| osc_prop_tau (project) | at most 8 ns | 3.39 ns (ss), 2.78 (tt), 2.30 (ff) | schematic | bench osc, each corner |
-| osc_band0_hot, osc_band63_hot (project) | band 0 at most 570 MHz, band 63 at least 1100 MHz | 525.5 and 2028.6 MHz | schematic | bench osc, ff at 1.71 V and 125 C |
-| osc_band0_cold, osc_band63_cold (project) | band 0 at most 570 MHz, band 63 at least 1100 MHz | 300.1 and 1288.6 MHz | schematic | bench osc, ss at 1.71 V and -40 C |
+| ring_divider_max_rate (project) | 0 miscounted periods | 0 at every corner | schematic | bench maxrate, each corner |
+| ring_max_rate (project) | at least 1600 MHz | 1607 MHz (ss), 1812 (tt), 2102 (ff) | schematic | bench maxrate, each corner |
+| osc_prop_tau (project) | at most 8 ns | 4.88 ns (ss), 4.34 (tt), 3.78 (ff) | schematic | bench osc, each corner |
+| osc_gain (project) | 0.4 to 1.2 per volt | 0.567 (ss), 0.810 (tt), 0.896 (ff) | schematic | bench osc, each corner |
+| osc_band0_hot, osc_band63_hot (project) | band 0 at most 570 MHz, band 63 at least 1100 MHz | 351.7 and 1876.6 MHz | schematic | bench osc, ff at 1.71 V and 125 C |
+| osc_band0_cold, osc_band63_cold (project) | band 0 at most 570 MHz, band 63 at least 1100 MHz | 232.8 and 1348.3 MHz | schematic | bench osc, ss at 1.71 V and -40 C |
 | lsi_preset_glitches (project) | 0 | 0 at every corner | schematic | bench lsi, each corner |
 | lsi_step_trips (project) | 0 | 0 at every corner | schematic | bench lsi, each corner |
 | lsi_wake_tracking (project) | at most 500 ns | 460 ns (ss), 420 (tt), 320 (ff) | schematic | bench lsi, each corner |
-| wake_first_error (project) | within 1000 ps at tt | +349 ps (N = 20), -224 (N = 12), +120 (N = 16) | schematic | bench wake, all-transistor runs, tt |
+| wake_first_error (project) | within 1000 ps at tt | +891 ps, largest of N = 12, 16 and 20 | schematic | bench wake, all-transistor runs, tt |
 | logic_trim_error (project) | at most 10% | 9.43% | RTL against the model | bench logic |
 | handover_fine_limit (project) | 0 | 0 at every corner | model driving the RTL | bench model, each corner |
 | handover_bands (project) | at least 1 | 1 at every corner | model driving the RTL | bench model, each corner |
 | handover_lock_losses (project) | 0 | 0 at every corner | model driving the RTL | bench model, each corner |
 | noisy_lock_asserted (project) | 1 | 1 at every corner | model driving the RTL, with seeded phase noise | bench model, each corner |
-| noisy_lock_losses (project) | 0 | 0 at every corner (0 also with the noise raised 10 dB) | model driving the RTL, with seeded phase noise | bench model, each corner |
+| noisy_lock_losses (project) | 0 | 0 at every corner | model driving the RTL, with seeded phase noise | bench model, each corner |
+| ring_pn_1mhz (project) | at most -92 dBc/Hz | -88.7 (tt), -88.7 (ss), -90.0 (ff), not met | model estimate | bench model, each corner |
+| ring_pn_100khz (project) | at most -62 dBc/Hz | -64.1 (tt), -64.9 (ss), -65.0 (ff) | model estimate | bench model, each corner |
 
 The model judges each bandwidth and margin at N = 12, 16 and 20, at both ends of the trim's landing range and at the trim's code, once at sigma = 3 ps and once at the phase-error rms of its own tracking run with the estimated noise (78 to 84 ps). At 3 ps every bandwidth and margin meets its limit at every corner. At the sigma with noise the BBPD's gain is small, and tracking bandwidth falls to 1.25 MHz at ff. The estimated noise comes almost wholly from the ring, whose phase noise at 1 MHz (-68 dBc/Hz) is set by flicker noise of the bias cell's beta multiplier (design review N3 and V1). The model bench also runs the RTL against each corner's fitted plant carrying a seeded phase-noise series at that corner's estimate, 20,000 cycles after lock at N = 12 and 20, for the noisy-lock rows. Both faults of this stage are planted in CI: `logic_bbpd_sign` must fail the logic bench, and `osc_vcr_mirror` must fail the osc bench's osc_prop_tau. The same VCR patch also took the model's pm_acq to 5.1 deg in a model bench run at tt outside CI (doc/notes/model.md).
 
