@@ -99,7 +99,7 @@ The wake and loop benches run the loop twice (design notes in doc/notes/loop.md)
 | lsi_preset_glitches (project) | 0 | 0 at every corner | schematic | bench lsi, each corner |
 | lsi_step_trips (project) | 0 | 0 at every corner | schematic | bench lsi, each corner |
 | lsi_wake_tracking (project) | at most 500 ns | 460 ns (ss), 420 (tt), 320 (ff) | schematic | bench lsi, each corner |
-| wake_first_error (project) | within 1000 ps at tt | +891 ps, largest of N = 12, 16 and 20 | schematic | bench wake, all-transistor runs, tt |
+| wake_first_error (project) | within 1000 ps at tt | +891 ps (N = 20), +613 (N = 12), +776 (N = 16) | schematic | bench wake, all-transistor runs, tt |
 | logic_trim_error (project) | at most 10% | 9.43% | RTL against the model | bench logic |
 | handover_fine_limit (project) | 0 | 0 at every corner | model driving the RTL | bench model, each corner |
 | handover_bands (project) | at least 1 | 1 at every corner | model driving the RTL | bench model, each corner |
@@ -109,20 +109,20 @@ The wake and loop benches run the loop twice (design notes in doc/notes/loop.md)
 | ring_pn_1mhz (project) | at most -92 dBc/Hz | -88.7 (tt), -88.7 (ss), -90.0 (ff), not met | model estimate | bench model, each corner |
 | ring_pn_100khz (project) | at most -62 dBc/Hz | -64.1 (tt), -64.9 (ss), -65.0 (ff) | model estimate | bench model, each corner |
 
-The model judges each bandwidth and margin at N = 12, 16 and 20, at both ends of the trim's landing range and at the trim's code, once at sigma = 3 ps and once at the phase-error rms of its own tracking run with the estimated noise (78 to 84 ps). At 3 ps every bandwidth and margin meets its limit at every corner. At the sigma with noise the BBPD's gain is small, and tracking bandwidth falls to 1.25 MHz at ff. The estimated noise comes almost wholly from the ring, whose phase noise at 1 MHz (-68 dBc/Hz) is set by flicker noise of the bias cell's beta multiplier (design review N3 and V1). The model bench also runs the RTL against each corner's fitted plant carrying a seeded phase-noise series at that corner's estimate, 20,000 cycles after lock at N = 12 and 20, for the noisy-lock rows. Both faults of this stage are planted in CI: `logic_bbpd_sign` must fail the logic bench, and `osc_vcr_mirror` must fail the osc bench's osc_prop_tau. The same VCR patch also took the model's pm_acq to 5.1 deg in a model bench run at tt outside CI (doc/notes/model.md).
+The model judges each bandwidth and margin at N = 12, 16 and 20, at both ends of the trim's landing range and at the trim's code, once at sigma = 3 ps and once at the phase-error rms of its own tracking run with the estimated noise (near 10 ps). At 3 ps every bandwidth and margin meets its limit at every corner. At the sigma with noise the tracking bandwidth falls to 1.37 MHz at ff at the low trim edge. The oscillator's reference chain reaches the ring through a low-pass near 1 kHz on its one band DAC gate (design review V1, doc/notes/osc.md), so the ring's phase noise at 1 MHz is near -89 dBc/Hz (it was -68 dBc/Hz, set by the bias cell's beta multiplier), and the jitter estimate is about 10 ps at every corner. The model bench also runs the RTL against each corner's fitted plant carrying a seeded phase-noise series at that corner's estimate, 20,000 cycles after lock at N = 12 and 20, for the noisy-lock rows. Both faults of this stage are planted in CI: `logic_bbpd_sign` must fail the logic bench, and `osc_vcr_mirror` must fail the osc bench's osc_gain (doc/notes/model.md).
 
 Other figures of the same run, which no row judges yet:
 
 | Figure | tt | ss | ff | Run |
 |---|---|---|---|---|
-| G of the ring on the 1.0 GHz band (per volt) | 0.641 | 0.639 | 0.661 | bench osc |
-| small-signal gain of PFD and pump over the held current | 1.06 | 1.01 | 0.91 | bench model, detector deck (20 ps step, 13 ns cycles) |
-| BBPD decision minus PFD and pump balance (ps) | -1.9 | +7.6 | -4.7 | bench model, detector deck (20 ps step, 13 ns cycles) |
-| ring phase noise at 1 MHz, free-running (dBc/Hz) | -68.2 | -68.7 | -68.5 | bench model, noise decks (estimate) |
-| first phase error after a wake, largest of N = 12, 16 and 20 | row wake_first_error | +635 ps | -454 ps | short wakes alone, development runs outside CI (loop notes) |
-| phase error after the wake, largest after the first cycle | 458 ps | not run | not run | bench wake, all-transistor run |
-| phase error at the start of the spur window (plan: under 20 ps) | 74.3 ps | 81.8 ps | 54.2 ps | bench loop, all-transistor run |
-| whole-top ring frequency, open loop at the settling run's fine code | 999.57 MHz | 999.59 MHz | 999.41 MHz | bench loop, open-loop run |
+| largest device share of the ring's frequency noise at 1 MHz | VCR tail xm4, 13% | band units xm26, 10% | VCR tail xm4, 14% | bench model, noise decks (estimate) |
+| small-signal gain of PFD and pump over the held current | 1.08 | 1.00 | 0.92 | bench model, detector deck (20 ps step, 13 ns cycles) |
+| BBPD decision minus PFD and pump balance (ps) | -0.6 | +7.8 | -1.9 | bench model, detector deck (20 ps step, 13 ns cycles) |
+| lock after the wake in the settling run | 3.09 us | | | bench wake, settling run |
+| first phase error after a wake, largest of N = 12, 16 and 20 | row wake_first_error | not run on this cell | not run on this cell | short wakes alone, development runs outside CI; the cell before the filtered reference read +635 and -454 ps (loop notes) |
+| phase error after the wake, largest after the first cycle | 357 ps | not run | not run | bench wake, all-transistor run |
+| phase error at the start of the spur window (plan: under 20 ps) | 115.5 ps | 117.0 ps | 86.7 ps | bench loop, all-transistor run |
+| whole-top ring frequency, open loop at the settling run's fine code | 999.80 MHz | 1000.31 MHz | 999.03 MHz | bench loop, open-loop run |
 
 ![Lock transient of the wake run](doc/lock_transient.png)
 

@@ -84,6 +84,11 @@ The total stopped near -89 dBc/Hz because no one device carries much of it any m
 - Fix: R3, R84 and R85 are high poly (1/2.8, 1/5.1 and 1/2.9), whose kit model is a linear resistor, and every deck that instantiates osc or the analog top carries the osc bench's nodeset on s1, s2 and pd.
 - The same overflow came back in the osc bench at tt, 1.71 V, -40 C from the xhigh source resistors of idle proportional units (xr98), and an "Error:" line voids a signoff deck run even when gmin stepping then converges. Those resistors are high poly too now, one resistor for each group of units that share a source, and the osc bench carries nodesets on the group sources.
 
+### Ring maximum rate at ss
+- What failed: the first CI run on the filtered oscillator read ring_max_rate = 1107.5 MHz and 5 miscounted divider periods at ss. Its operating point had vprop at -52.8 V, vtap at -24.7 V and vcm at 3.38 V, the same kind of false solution as above, which the maxrate deck, without a nodeset, had not met before.
+- Fix: the maxrate deck carries a nodeset on vprop, vcm, vtap, s1, s2 and pd. It then reads 1606.8 MHz at ss with no miscount, 1811.7 MHz at tt (development runs).
+- Open: 1606.8 MHz is 0.4% over the row's 1.6 GHz, against 1805 MHz on the cell before the filter work. With vprop at the pump's limit the VCR's load diode (lvt, on R84) leaves pd little above s1, so the proportional current stops rising; a less degenerated M84 would buy margin there at some flicker.
+
 ## Ring ready for layout
 
 The ring's six nodes carry 12 fF of wire each (Cw_a1 to Cw_outn), the wire of a drawn ring, in place of the 3 fF estimate. The loads went from 8/0.3 to 12.8/0.3, 1.6 times the diode stack's W/L per unit, so the ring runs its range again, and the band and fine units were re-sized with the filter work above. With the 12 fF wire and the old 8/0.3 loads band 63 read 1714 MHz at tt against 1850 MHz with 12.8/0.3 (scratch osc bench runs at tt).
