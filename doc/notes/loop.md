@@ -34,7 +34,7 @@ A straight line e = c + (a - 1.5) T through each column, with T the ring period,
 
 The whole wake bench at tt (`signoff sim signoff/guelo.toml wake --corner tt --out build/wake_tt`) read +349.5 ps at N = 20 in its all-transistor run and the same -223.9 and +120.2 ps in its short wakes, so `first_error_ps` = +349.5 ps. Its other figures: locked 1 (settling run, lock 4.43 us after the wake), slips 0, gear_tracking 1, gear_changes 1, tracking_at_us 0.437, relock_us 0.127, peak_error_ps 457.5 and power_mw 3.45, in 1414.4 CPU s (fit 134.1, short wakes 87.6, settling 283.7, all-transistor 909.1). The settling run's behavioural divider gave +353 ps at the same wake.
 
-On the oscillator with the filtered reference chain and 12 fF of ring wire, the CI run read +890.5 ps at N = 20 and +613.0 and +775.9 ps in the short wakes at N = 12 and 16, so the row keeps 11% of its 1000 ps (bench wake at tt, in CI). The ring's start-up after en is now slower than the 1.5 ring periods that the divider's first count takes up, and the short wakes at ss and ff have not been run on this cell; a first count that takes up one more period is the next step if they miss.
+On the oscillator with the filtered reference chain and 12 fF of ring wire, the CI run read +890.5 ps at N = 20 and +613.0 and +775.9 ps in the short wakes at N = 12 and 16, so the row keeps 11% of its 1000 ps (bench wake at tt, in CI). The error grew by about 540 ps at N = 20 with the new oscillator, and its cause was not isolated; the short wakes at ss and ff have not been run on this cell.
 
 In the loop bench the bench runs the ring from 1 ns, so the logic, waking from sleep on the edge at 18 ns, now releases the restart there, and the divider gives an edge near 39 ns that the PFD, still in reset, does not compare. The open-loop run reads the lag from that edge: at tt on band 24, fine 333 it read +1023.3 ps, and the compared edge at 59 ns lay +1029 ps from its reference edge, so the alignment still holds (86.7 CPU s). The loop bench itself was not run after these changes.
 
