@@ -419,16 +419,17 @@ and the figures of the landed CI run.
    * - V6
      - high
      - The CI run printed 174 to 202 core-minutes against 150.
-     - Partly made. The settling runs end once lock asserts under V2's rule
+     - Made. The settling runs end once lock asserts under V2's rule
        (3.6 to 3.8 us after the wake, against up to 5.6 us), the detector
        deck runs at 13 ns a cycle, the VCR fault is aimed at the osc bench's
        ``prop_tau_ns`` (on a patched copy it gave 30 ns there at tt, and 5.1
        degrees of acquisition margin in the model bench), and the wake's
        all-transistor run stops once the synchronised gear has held
        tracking for 70 ns.
-     - The sum of ``cpu_s`` in each CI run (README): 168 core-minutes with
-       the faults in the last run, still over 150 (pending,
-       ``cpu_budget``).
+     - The sum of ``cpu_s`` in each CI run (README): 142.1 core-minutes
+       with the faults in the last run, under 150, with every loop and wake
+       bench under 25 minutes (168 in the run before, on the earlier
+       oscillator and under more load).
    * - V7
      - medium
      - The first phase error after a wake was +1159 ps at tt, N = 20, and

@@ -56,7 +56,7 @@ A CTRL write with n outside 12 to 20, a CODES, FINE or LOOP write during calibra
 
 ## Results
 
-Every figure below comes from a clean-clone CI run of this repository on 2026-12-21 (`signoff run signoff/guelo.toml`, called by `make test`) at commit dbcc7ce, which ended in SIGNOFF OPEN with both faults caught (exit 0, 560 pytest cases passed and 1 listed miss, 40 minutes on 8 cores). A clean-clone CI run at commit 74e0d3f, before the wake bench's last two CPU cuts, printed the same figures but for power (3.453 mW). Later commits change only this README, the plots, the notes, the review table and the reasons in signoff/pending. Transistor figures are from the schematics with junction areas and estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout. The model rows come from the sampled loop model fed with block benches on the schematic cells at the same corner (doc/notes/model.md). The jitter is an estimate from simulated sensitivities and device noise, not a simulation of random jitter. The flow is not built yet, so its rows have no figure. Unmet and unbuilt rows stand in signoff/pending with their reasons.
+Every figure below comes from a clean-clone CI run of this repository on 2026-12-21 (`signoff run signoff/guelo.toml`, called by `make test`) at commit 8617910, which ended in SIGNOFF OPEN with both faults caught (exit 0, 578 pytest cases passed and 1 listed miss, 33 minutes on 8 cores). Later commits change only this README, the plots, the notes, the review table and the reasons in signoff/pending. Transistor figures are from the schematics with junction areas and estimated wire loads (the ring carries 12 fF of wire a node, as a drawn ring would). No block is drawn yet, so no figure comes from an extracted layout. The model rows come from the sampled loop model fed with block benches on the schematic cells at the same corner (doc/notes/model.md). The jitter and the ring's phase noise are estimates from simulated sensitivities and device noise, not a simulation of random jitter. The flow is not built yet, so its rows have no figure. Unmet and unbuilt rows stand in signoff/pending with their reasons.
 
 The wake and loop benches run the loop twice (design notes in doc/notes/loop.md). The settling run has bias, PFD, BBPD, LSI and pump on transistors, with the oscillator, output buffer and divider behavioural and fitted to the transistor cells at the corner of the run. The all-transistor run has every analog block on transistors and the logic co-simulated. Each figure names its run.
 
@@ -132,7 +132,7 @@ Other figures of the same run, which no row judges yet:
 
 The three plots are drawn by guelo/plots.py from the wake and osc runs and the model bench's noise figures at tt of the CI run above; the main job (`make`) draws them again. Bands outside the osc bench's sweep are interpolated. The phase noise is an estimate from simulated sensitivities and device noise.
 
-The benches printed these CPU seconds (cpu_s) in that run, with 8 benches running at once on an 8-core machine: wake 1578 s at tt (fit 127, short wakes 151, settling run 426, all-transistor run 875), loop 1420 s (tt), 1378 s (ss) and 1563 s (ff) (fit 215 to 231, settling run 466 to 486, open-loop run 88 to 116, all-transistor run 588 to 744), model 440 to 477 s a corner, logic 229 s, osc 75 to 111 s a run (13 runs, 1244 s in all), maxrate 123 to 182 s, lsi 79 to 86 s and pump under 1 s a corner. The faults rerun the osc bench at three corners (349 s) and the logic bench once (270 s). The sum is 158 core-minutes before the faults and 168 with them, against the budget of 150 (pending, cpu_budget), and the wake bench and the loop bench at ff are over their 25 minutes a corner. The run at 74e0d3f printed 164 core-minutes with the faults (wake 1720 s, loop 1407 to 1516 s), and the CPU figures of the same benches move by up to 10% from run to run with the load of the others.
+The benches printed these CPU seconds (cpu_s) in that run, with 8 benches running at once on an 8-core machine: wake 1377 s at tt (fit 114, short wakes 138, settling run 300, all-transistor run 826), loop 1274 s (tt), 1154 s (ss) and 1354 s (ff) (fit 180 to 187, settling run 323 to 393, open-loop run 86 to 110, all-transistor run 558 to 666), model 382 to 405 s a corner, logic 199 s, osc 1057 s over 13 runs, maxrate 96 to 176 s, lsi 68 to 82 s and pump under 1 s a corner. The faults rerun the osc bench at three corners (125 s) and the logic bench once (201 s). The sum is 142.1 core-minutes with the faults, under the budget of 150, and every loop and wake bench is under its 25 minutes a corner. The run before it at dbcc7ce printed 168 core-minutes with the faults; the CPU figures of the same benches move by 10 to 20% with the load of the others, so the margin is thin. A deck bench's cpu_s is the analysis time that ngspice reports, without the 12 s load of the kit.
 
 ## Set-up and use
 
