@@ -222,9 +222,8 @@ and the plan was revised where a finding held. Findings of the revised plan
        in bench wake). KLU in every loop deck.
      - ``cpu_s``, ``cpu_settling_s`` and ``cpu_transistor_s`` of benches
        ``wake`` and ``loop`` in every CI run. In the last CI run the loop
-       took 1378 to 1563 s a corner and the wake 1578 s, and all benches
-       158 core-minutes before the faults and 168 with them, over 150
-       (pending, ``cpu_budget``, and V6).
+       took 1154 to 1354 s a corner and the wake 1377 s, and all benches
+       142.1 core-minutes with the faults, under 150 (V6).
    * - T7
      - high
      - Held codes from an open-loop search read the ring 0.07% slow against
