@@ -36,6 +36,8 @@ The whole wake bench at tt (`signoff sim signoff/guelo.toml wake --corner tt --o
 
 On the oscillator with the filtered reference chain and 12 fF of ring wire, the CI run read +890.5 ps at N = 20 and +613.0 and +775.9 ps in the short wakes at N = 12 and 16, so the row keeps 11% of its 1000 ps (bench wake at tt, in CI). The error grew by about 540 ps at N = 20 with the new oscillator, and its cause was not isolated; the short wakes at ss and ff have not been run on this cell.
 
+The settling run at ff on the filtered oscillator once stopped with "Error: -0.493398, -inf out of range for *" in the behavioural oscillator: the fit gave a negative cubic term (g3 = -0.49 per volt cubed), and gmin stepping drove the vprop offset far enough to overflow the exponential. The behavioural oscillator now clamps the offset to the 0.9 V that vprop can move about vcm; the loop bench at ff then locked (lock_corners 1).
+
 In the loop bench the bench runs the ring from 1 ns, so the logic, waking from sleep on the edge at 18 ns, now releases the restart there, and the divider gives an edge near 39 ns that the PFD, still in reset, does not compare. The open-loop run reads the lag from that edge: at tt on band 24, fine 333 it read +1023.3 ps, and the compared edge at 59 ns lay +1029 ps from its reference edge, so the alignment still holds (86.7 CPU s). The loop bench itself was not run after these changes.
 
 In the burst the pump is enabled 2 ns before the ring starts, where a wake enables it one reference period before. A short wake at tt, N = 16 with that period in place (burst of five edges 4 ns apart, ring start at 38 ns) read +140.5 ps against +120.2 ps. At tt the two wakes at N = 12 and 16 took 48 and 52 CPU s and their ring points 6 and 7 s, 113 s in all.

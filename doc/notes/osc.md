@@ -89,6 +89,11 @@ The total stopped near -89 dBc/Hz because no one device carries much of it any m
 - Fix: the maxrate deck carries a nodeset on vprop, vcm, vtap, s1, s2 and pd. It then reads 1606.8 MHz at ss with no miscount, 1811.7 MHz at tt (development runs).
 - Open: 1606.8 MHz is 0.4% over the row's 1.6 GHz, against 1805 MHz on the cell before the filter work. With vprop at the pump's limit the VCR's load diode (lvt, on R84) leaves pd little above s1, so the proportional current stops rising; a less degenerated M84 would buy margin there at some flicker.
 
+### Loop rows moved by the re-sized oscillator
+- Acquisition bandwidth: with M84 and M85 at 2.4/0.6 and the proportional units at 2/1 the model's prop_tau_ns read 6.0 ns at tt and bw_acq 5.03 MHz against 5 (N = 12, trim edge 1.1, sigma 3 ps). M84 and M85 went to 1.8/0.45 and the units to 1/1 on a resistor 1.4 times larger, which keeps their flicker and shortens np; the CI run reads prop_tau_ns 4.34 ns on the osc bench and bw_acq 4.996 MHz at tt.
+- Tracking margin: with the band step near 33 MHz and the fine LSB near 61 kHz at ff, the integral path's gain put pm_track at 48.1 deg at ff (N = 12, trim edge 0.9, sigma 3 ps). M9 went from 22 to 18 of 32 units, which scales every current on the band gate, so 1.0 GHz sits five bands higher (band 22 at tt, 21 at ff) and the fine LSB is 49 to 51 kHz; pm_track reads 53.6 deg at ff.
+- Model bins: band units at L=21.3 found no model bin ("could not find a valid modelname"), and at L=20 the operating point at ss failed on a singular body node of the 480-unit bit; the band units stay at L=16 and M9 scales the currents instead.
+
 ## Ring ready for layout
 
 The ring's six nodes carry 12 fF of wire each (Cw_a1 to Cw_outn), the wire of a drawn ring, in place of the 3 fF estimate. The loads went from 8/0.3 to 12.8/0.3, 1.6 times the diode stack's W/L per unit, so the ring runs its range again, and the band and fine units were re-sized with the filter work above. With the 12 fF wire and the old 8/0.3 loads band 63 read 1714 MHz at tt against 1850 MHz with 12.8/0.3 (scratch osc bench runs at tt).
