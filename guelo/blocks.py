@@ -738,10 +738,13 @@ def instance_ports(lines, instance):
 
 
 def device_label(name):
-    """Short name of a noise generator: xosc.xm26 for a transistor, osc.xr3 body for a poly twin."""
+    """Short name of a noise generator: xosc.xm26 for a transistor, xosc.xr86 rbody for a kit resistor's part,
+    osc.xr3 body for a poly twin."""
     parts = name.split(".")
     if len(parts) >= 4 and parts[1] == "m":
         return f"{parts[2]}.{parts[3]}"
+    if len(parts) >= 3:
+        return f"{'.'.join(parts[1:-1])} {parts[-1]}"
     tail = parts[-1].removeprefix("onoise_")
     if tail.startswith("rtwin_"):
         cell, _, device = tail[len("rtwin_"):].partition("_")
@@ -854,12 +857,8 @@ def read_device_noise(path):
 
 def osc_terminals(netlist):
     """Drain and source of every transistor of the osc cell, keyed by its output noise vector's name."""
-    text = Path(netlist).read_text()
-    match = re.search(r"^\.subckt osc .*?^\.ends", text, re.M | re.S | re.I)
-    if not match:
-        raise lb.BenchError(f"no osc cell in {netlist}")
     terminals = {}
-    for line in match.group(0).splitlines():
+    for line in subckt_lines(Path(netlist).read_text(), "osc"):
         fields = line.split()
         if len(fields) > 5 and fields[0][0] in "xX" and "fet" in fields[5]:
             terminals[f"onoise.m.xosc.{fields[0].lower()}.m{fields[5].lower()}"] = (fields[1], fields[3])

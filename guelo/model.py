@@ -108,7 +108,6 @@ def noise_rows(corner, calibration):
     probe = noise.free_running(ring, vprop, params, JITTER_RATIO, SIGMA_FIXED, noise.offsets())
     timing = noise_timing(probe, noise.offsets(), f_out)
     ring_at, ring_flicker = noise.ring_phase_noise(ring, [RING_OFFSET, RING_FLICKER_OFFSET])
-    largest = max(noise.ring_shares(ring, RING_OFFSET))
     lines = [
         f"note: the ring's phase noise is from its ISF ({blocks.KICK_COUNT} charge kicks of "
         f"{blocks.KICK_CHARGE * 1e15:g} fC into {blocks.KICK_NODE}, {len(blocks.LINEARITY_KICKS)} repeated at "
@@ -119,7 +118,7 @@ def noise_rows(corner, calibration):
         f"{ring_contributors(ring, offset=RING_FLICKER_OFFSET)}",
         f"ring_pn_1mhz_dbc = {10 * math.log10(ring_at / 2):.2f}",
         f"ring_pn_100khz_dbc = {10 * math.log10(ring_flicker / 2):.2f}",
-        f"ring_largest_share_pct = {100 * largest:.1f}",
+        f"ring_largest_share_pct = {100 * max(noise.ring_shares(ring, RING_OFFSET)):.1f}",
         f"isf_rms = {math.sqrt(np.mean(gamma ** 2)):.4f}",
         f"isf_dc = {np.mean(gamma):.4f}",
         f"isf_linearity = {isf['linearity']:.3f}",

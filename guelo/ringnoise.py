@@ -7,10 +7,9 @@ with its rows.
 import math
 import sys
 
-import numpy as np
-
 from guelo import blocks
 from guelo import loopbench as lb
+from guelo import model
 from model import noise
 
 TARGET = 1.0e9
@@ -29,10 +28,7 @@ def main():
     for offset in OFFSETS:
         s_phi = noise.ring_phase_noise(ring, [offset])[0]
         figures[f"ring_pn_{offset / 1e3:g}khz_dbc"] = 10 * math.log10(s_phi / 2)
-        shares = noise.ring_shares(ring, offset)
-        order = np.argsort(shares)[::-1][:LISTED]
-        print(f"note: largest shares at {offset / 1e3:g} kHz: " + ", ".join(
-            f"{blocks.device_label(ring['devices'][index])} {100 * shares[index]:.1f}%" for index in order))
+        print(f"note: largest shares at {offset / 1e3:g} kHz: {model.ring_contributors(ring, LISTED, offset)}")
     figures["cpu_s"] = cpu
     lb.print_figures(figures)
 

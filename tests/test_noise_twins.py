@@ -65,3 +65,4 @@ def test_device_labels():
     assert blocks.device_label("onoise.m.xosc.xm26.msky130_fd_pr__nfet_01v8") == "xosc.xm26"
     assert blocks.device_label("onoise_rtwin_osc_xr3") == "osc.xr3 body"
     assert blocks.device_label("onoise_rtwin_bias_xrd1") == "bias.xrd1 body"
+    assert blocks.device_label("onoise_r.xosc.xr86.rbody") == "xosc.xr86 rbody"
