@@ -56,7 +56,7 @@ A CTRL write with n outside 12 to 20, a CODES, FINE or LOOP write during calibra
 
 ## Results
 
-Every figure below comes from a clean-clone CI run of this repository on 2026-12-21 (`signoff run signoff/guelo.toml`, called by `make test`) at commit 8617910, which ended in SIGNOFF OPEN with both faults caught (exit 0, 578 pytest cases passed and 1 listed miss, 33 minutes on 8 cores). Later commits change only this README, the plots, the notes, the review table and the reasons in signoff/pending. Transistor figures are from the schematics with junction areas and estimated wire loads (the ring carries 12 fF of wire a node, as a drawn ring would). No block is drawn yet, so no figure comes from an extracted layout. The model rows come from the sampled loop model fed with block benches on the schematic cells at the same corner (doc/notes/model.md). The jitter and the ring's phase noise are estimates from simulated sensitivities and device noise, not a simulation of random jitter. The flow is not built yet, so its rows have no figure. Unmet and unbuilt rows stand in signoff/pending with their reasons.
+Every figure below comes from a clean-clone CI run of this repository on 2026-12-21 (`signoff run signoff/guelo.toml`, called by `make test`) at commit 8617910, which ended in SIGNOFF OPEN with both faults caught (exit 0, 578 pytest cases passed and 1 listed miss, 33 minutes on 8 cores). Later commits change this README, the plots, the notes, the review table and the reasons in signoff/pending, and the labels of the noise report (the device names in its notes, no figure); those were run with pytest and one make ring-noise at tt, not with a whole CI run. Transistor figures are from the schematics with junction areas and estimated wire loads (the ring carries 12 fF of wire a node, as a drawn ring would). No block is drawn yet, so no figure comes from an extracted layout. The model rows come from the sampled loop model fed with block benches on the schematic cells at the same corner (doc/notes/model.md). The jitter and the ring's phase noise are estimates from simulated sensitivities and device noise, not a simulation of random jitter. The flow is not built yet, so its rows have no figure. Unmet and unbuilt rows stand in signoff/pending with their reasons.
 
 The wake and loop benches run the loop twice (design notes in doc/notes/loop.md). The settling run has bias, PFD, BBPD, LSI and pump on transistors, with the oscillator, output buffer and divider behavioural and fitted to the transistor cells at the corner of the run. The all-transistor run has every analog block on transistors and the logic co-simulated. Each figure names its run.
 
