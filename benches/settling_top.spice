@@ -62,9 +62,10 @@ cfdiv fdiv vss 300f
 
 
 * The ports are those of guelo_analog followed by the upper fine bits, which the behavioural oscillator
-* reads as a binary code in place of the fine units' on, off and sel lines.
+* reads as a binary code in place of the fine units' on, off and sel lines. filter_on ends at the port,
+* because the behavioural oscillator has no reference filter.
 .subckt guelo_settling vdd vss ref
-+ osc_en div_en pump_en div_restart pfd_rst lsi_preset_acq force_up force_dn
++ osc_en div_en pump_en div_restart pfd_rst lsi_preset_acq force_up force_dn filter_on
 + band0 band1 band2 band3 band4 band5 bandn0 bandn1 bandn2 bandn3 bandn4 bandn5
 + fine0 fine1 fine2 fine3 fine4 fine5 finen0 finen1 finen2 finen3 finen4 finen5
 + fon0 fon1 fon2 fon3 fon4 fon5 fon6 fon7 fon8 fon9 fon10 fon11 fon12 fon13 fon14

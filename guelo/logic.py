@@ -36,6 +36,7 @@ def case_lanes(params):
 
     for n in (12, 16, 20):
         add(f"cold_n{n}", f"cold_n{n}", "cold_start", n)
+    add("power_on", "power_on", "power_on", 20)
 
     for n in SWEEP_N:
         for label, scale in SWEEP_STEPS.items():

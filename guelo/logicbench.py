@@ -22,8 +22,9 @@ FINE_LOW, FINE_HIGH = 128, 895
 
 # REGISTER MAP
 CTRL, STATUS, CODES, FINE, LOOP = 0, 1, 2, 3, 4
-STATES = ("sleep", "search", "trim", "preset", "relock", "loop", "fail", "unused")
+STATES = ("sleep", "search", "trim", "preset", "relock", "loop", "fail", "wait")
 CALIBRATION = {"search", "trim", "preset"}
+CLOSED = {"preset", "relock", "loop"}    # states that switch the osc's reference filter in
 LOOP_RESET = 7 << 4          # ki_track_shift 0, lock_window 7 (128 cycles)
 
 # fdiv clocks only the frequency counter, so each lane's divider edges are driven in fixed slots of
@@ -33,6 +34,8 @@ RISE_PS = (2000, 6000, 12000, 16000)
 FALL_PS = (4000, 8000, 14000, 18000)
 REF_FALL_PS = 10000
 RESET_CYCLES = 3
+RELEASE_CYCLE = 1            # lane cycle whose edge releases the core's reset synchroniser
+POWER_ON_WAIT = 50           # cycles from that release to the first edge that can wake the loop
 
 
 class BenchError(RuntimeError):
@@ -322,6 +325,68 @@ def cold_start(lane, n, limit_us=COLD_LIMIT_US + 10, hold=100, fine_check=True):
     return passed(**figures)
 
 
+def power_on(lane, n, pause=30, relock_limit_us=10.0):
+    """Enable written on the first edge after the reset release. The loop sleeps with the filter out through the
+    power-on wait, the search starts on the edge that ends it with the ring on one edge later and the first count
+    window 8 edges after that start, the filter stays out through the search and the trim, comes in on the edge
+    that starts the fine preset, and stays in through lock, a standby and the wake."""
+    lane.write(CTRL, ctrl_word(1, 0, n))
+    yield
+    written = lane.cycle
+    search_at = RELEASE_CYCLE + POWER_ON_WAIT
+
+    # POWER-ON WAIT
+    while lane.cycle < search_at:
+        out = lane.out
+        if out["osc_en"] or out["div_en"] or out["pump_en"] or not out["div_restart"] or out["filter_on"]:
+            return failed(f"cycle {lane.cycle}: ring, divider, pump or filter on in the power-on wait")
+        # the write cycle reads CTRL, so its state is the one before
+        if lane.cycle > written and lane.status["state"] != "wait":
+            return failed(f"cycle {lane.cycle}: state {lane.status['state']} in the power-on wait")
+        yield
+
+    # SEARCH START: (cycles after the start, state, pump_en, osc_en and div_en, div_restart)
+    expected = [(0, "search", 1, 0, 1)] + [(k, "search", 1, 1, 1) for k in range(1, 8)] + [(8, "search", 1, 1, 0)]
+    for after, state, pump, ring, restart in expected:
+        out = lane.out
+        seen = (lane.status["state"], out["pump_en"], out["osc_en"], out["div_en"], out["div_restart"])
+        if seen != (state, pump, ring, ring, restart):
+            return failed(f"cycle {lane.cycle}, {after} after the wait: state, pump_en, osc_en, div_en, div_restart "
+                          f"read {seen}")
+        yield
+
+    # SEARCH AND TRIM
+    while lane.status["state"] in ("search", "trim"):
+        if lane.out["filter_on"]:
+            return failed(f"filter_on high in the {lane.status['state']} step")
+        if lane.cycle - written > 2000:
+            return failed("no fine preset within 2000 cycles")
+        yield
+    if lane.status["state"] != "preset" or not lane.out["filter_on"]:
+        return failed(f"state {lane.status['state']} with filter_on {lane.out['filter_on']} after the trim")
+    filter_at = lane.cycle
+
+    # LOCK, STANDBY AND WAKE with the filter in
+    waited = yield from wait_for(lane, lambda l: locked(l) or not l.out["filter_on"], round((COLD_LIMIT_US + 10) / us(1)))
+    if waited is None or not lane.out["filter_on"]:
+        return failed("no lock after the power-on wait" if waited is None else "filter_on fell before lock")
+    lock_at = lane.cycle
+    lane.write(CTRL, ctrl_word(1, 1, n))
+    yield
+    for _ in range(pause):
+        if lane.out["osc_en"] or not lane.out["filter_on"]:
+            return failed(f"osc_en {lane.out['osc_en']}, filter_on {lane.out['filter_on']} in standby")
+        yield
+    lane.write(CTRL, ctrl_word(1, 0, n))
+    yield
+    waited = yield from wait_for(lane, lambda l: locked(l) or not l.out["filter_on"], round(relock_limit_us / us(1)))
+    if waited is None or not lane.out["filter_on"]:
+        return failed(f"no lock within {relock_limit_us:g} us of the wake" if waited is None
+                      else "filter_on fell after the wake")
+    return passed(search_cycles=search_at - written, filter_us=us(filter_at - written), lock_us=us(lock_at - written),
+                  relock_us=us(waited))
+
+
 def cold_figures(lane, start, waited):
     return {
         "lock_us": us(waited) if waited is not None else None,
@@ -442,6 +507,8 @@ def standby_in_step(lane, n, step, after=10, pause=30):
               and out["pfd_rst"] and out["lsi_preset_acq"] and not out["force_up"] and not out["force_dn"])
     if not asleep or lane.status["state"] != "sleep":
         return failed(f"standby did not stop the loop in the {step} step")
+    if out["filter_on"] != int(step == "preset"):
+        return failed(f"filter_on {out['filter_on']} in standby from the {step} step")
     if lane.status["calibrated"]:
         return failed(f"calibrated set after standby in the {step} step")
     lane.write(CTRL, ctrl_word(1, 0, n))
@@ -466,8 +533,8 @@ def n_write_in_standby(lane, n, n_second):
     lane.write(CTRL, ctrl_word(1, 1, n_second))
     yield
     for _ in range(20):
-        if lane.out["n"] != n_first or lane.status["bad_write"] or lane.out["osc_en"]:
-            return failed(f"N = {lane.out['n']} or a wake in standby after the write")
+        if lane.out["n"] != n_first or lane.status["bad_write"] or lane.out["osc_en"] or not lane.out["filter_on"]:
+            return failed(f"N = {lane.out['n']}, a wake or the filter out in standby after the write")
         yield
     if lane.status["calibrated"]:
         return failed("the write of N in standby left the calibrated flag set")
@@ -485,7 +552,8 @@ def n_write_in_standby(lane, n, n_second):
 def stopped_divider(lane, n, after=20, limit=1200, watch=300):
     lane.write(CTRL, ctrl_word(1, 0, n))
     yield
-    yield from wait_for(lane, lambda l: l.status["state"] == "search", 10)
+    if (yield from wait_for(lane, lambda l: l.status["state"] == "search", POWER_ON_WAIT + 10)) is None:
+        return failed("the search never started")
     yield from wait(lane, after)
     lane.divider_stopped = True
     stop = lane.cycle
@@ -495,8 +563,8 @@ def stopped_divider(lane, n, after=20, limit=1200, watch=300):
     if lane.status["state"] != "fail":
         return failed(f"state {lane.status['state']} after the failed count")
     for _ in range(watch):
-        if locked(lane):
-            return failed("locked after search_fail")
+        if locked(lane) or lane.out["filter_on"]:
+            return failed("locked or filter_on high after search_fail")
         yield
     return passed(fail_us=us(lane.cycle - watch - stop))
 
@@ -509,8 +577,9 @@ def no_band(lane, n, drift, band, limit=1500, watch=300):
     if waited is None:
         return failed(f"no search_fail (state {lane.status['state']}, band {lane.out['band']})")
     for _ in range(watch):
-        if locked(lane) or lane.status["state"] != "fail":
-            return failed(f"state {lane.status['state']} with lock {lane.out['locked']} after search_fail")
+        if locked(lane) or lane.status["state"] != "fail" or lane.out["filter_on"]:
+            return failed(f"state {lane.status['state']} with lock {lane.out['locked']} and filter_on "
+                          f"{lane.out['filter_on']} after search_fail")
         yield
     if lane.out["band"] != band:
         return failed(f"band {lane.out['band']} applied, nearest is {band}")
@@ -840,7 +909,8 @@ def noisy_lock(lane, n, cycles):
 def bad_writes(lane, n):
     lane.write(CTRL, ctrl_word(1, 0, n))
     yield
-    yield from wait_for(lane, lambda l: l.status["state"] == "search", 10)
+    if (yield from wait_for(lane, lambda l: l.status["state"] == "search", POWER_ON_WAIT + 10)) is None:
+        return failed("the search never started")
     yield from wait(lane, 10)
     band = lane.out["band"]
     refused = [("CODES in the search", CODES, codes_word(5, 3, 1)),
@@ -912,7 +982,7 @@ def n_write_awake(lane, n, n_second):
 
 
 SCRIPTS = {function.__name__: function for function in (
-    cold_start, trim_acquisition, preset_lock, ringing_lock, standby_in_step, n_write_in_standby,
+    cold_start, power_on, trim_acquisition, preset_lock, ringing_lock, standby_in_step, n_write_in_standby,
     stopped_divider, no_band, drift_ramp, ramp, ramp_runs, ramp_held, wake_relock, wake_relocks, same_n,
     loss_of_lock, step_in_tracking, noisy_lock, bad_writes, n_write_awake, code_lines)}
 
@@ -978,9 +1048,25 @@ def line_failure(band, fine, wrong):
     return ", ".join(wrong) + f" for band {band}, fine {fine}"
 
 
+# REFERENCE FILTER LINE
+
+def filter_error(level, closed, state):
+    """What is wrong with the osc's filter line, or None: it must be low until the loop first closes (the
+    fine preset, the drift search or the loop state) and high from then on until the next reset."""
+    if isinstance(level, bool) or level not in (0, 1):
+        raise BenchError(f"filter_on reads {level!r}, not a level")
+    if state not in STATES:
+        raise BenchError(f"unknown state {state!r}")
+    if level and not closed:
+        return f"filter_on high in {state} before the loop first closed"
+    if closed and not level:
+        return f"filter_on low in {state} after the loop closed"
+    return None
+
+
 OUTPUTS = (("band", 6), ("fine", 10), ("gain", 3), ("force_up", 1), ("force_dn", 1), ("n", 5),
            ("osc_en", 1), ("div_en", 1), ("pump_en", 1), ("div_restart", 1), ("pfd_rst", 1),
-           ("lsi_preset_acq", 1), ("locked", 1), ("gear_sync", 1), ("fine_limit", 1)) \
+           ("lsi_preset_acq", 1), ("filter_on", 1), ("locked", 1), ("gear_sync", 1), ("fine_limit", 1)) \
     + tuple((port, width) for port, width, _ in LINES)
 
 
@@ -1042,12 +1128,21 @@ async def run_lanes(dut, lanes, limit):
                 addresses.append(STATUS)
                 wdata.append(0)
                 continue
-            if lane.address == STATUS and lane.write_data is None:
+            fresh = lane.address == STATUS and lane.write_data is None
+            if fresh:
                 lane.status = decode_status(rdata[index])
             else:
                 lane.read_value = rdata[index]
             if not lane.states or lane.states[-1][1] != lane.status["state"]:
                 lane.states.append((lane.cycle, lane.status["state"]))
+            # a cycle that read another register or wrote one has no fresh state to judge the filter by
+            wrong = filter_error(lane.out["filter_on"], lane.visited(CLOSED), lane.status["state"]) if fresh else None
+            if wrong:
+                lane.done = True
+                lane.result = failed(f"cycle {lane.cycle}: {wrong}")
+                addresses.append(STATUS)
+                wdata.append(0)
+                continue
             late |= int(lane.late) << index
             gear |= int(lane.gear) << index
 
@@ -1124,7 +1219,8 @@ async def run_trim_sweep(dut, sweep, limit):
     Lane i has its pump scaled by sweep["scale"][i], and its first divider edge after a release comes
     N + 1 + sweep["phase"][i] N ring cycles later, which moves the count windows across the divider period.
     Returns the gain code of each lane as the fine preset starts, or -1 when it never does, and the line
-    errors. A lane whose code lines disagree with its codes stops there with -1."""
+    errors. A lane whose code lines disagree with its codes, or whose filter line is not low through the wait,
+    the search and the trim and high as the fine preset starts, stops there with -1."""
     import numpy as np
     from cocotb.triggers import Timer
 
@@ -1171,8 +1267,16 @@ async def run_trim_sweep(dut, sweep, limit):
             wrong = line_errors(*codes_read, {port: read[port][lane] for port in read})
             line_misses.append(f"lane {lane}, cycle {cycle + 1}: " + line_failure(*codes_read, wrong))
         running &= ~bad
-        finished = running & (cycle > 1) & (state != STATES.index("search")) & (state != STATES.index("trim"))
-        codes[finished & (state == STATES.index("preset"))] = gain[finished & (state == STATES.index("preset"))]
+        # the second cycle reads CTRL, which it writes, in place of STATUS
+        finished = running & (cycle > 1) & ~np.isin(state, [STATES.index(name) for name in ("wait", "search", "trim")])
+        preset = finished & (state == STATES.index("preset"))
+        filter_on = unpack(dut.filter_on, 1, count).astype(bool)
+        for lane in np.flatnonzero(running & (filter_on != preset)):
+            line_misses.append(f"lane {lane}, cycle {cycle + 1}: filter_on {'high' if filter_on[lane] else 'low'}"
+                               + (f" in {STATES[state[lane]]}" if cycle != 1 else " at the CTRL write"))
+        running &= filter_on == preset
+        finished &= running
+        codes[finished & preset] = gain[finished & preset]
         running &= ~finished
 
         if cycle == 0:

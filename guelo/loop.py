@@ -20,7 +20,7 @@ from model import response, runs
 TARGET = 1.0e9
 N = 20
 STEP = 1e-9
-T_WAKE = 83e-9           # standby falls 7 ns before the wake edge at 90 ns, once the logic holds its codes
+T_WAKE = lb.T_WAKE       # standby falls 7 ns before the wake edge at 90 ns, once the logic holds its codes
 
 # SETTLING RUN: from the wake in acquisition
 # The lock window is 128 cycles (2.56 us) from the gear change near 0.5 us, so lock comes near 3.1 us. The
@@ -29,7 +29,7 @@ SETTLE_STOP = 4.4e-6
 LOCK_HOLD = 200e-9        # the settling run ends once lock has held this long
 
 # ALL-TRANSISTOR RUN: the ring runs from 1 ns, the logic starts awake with the reference aligned to the
-# first divider edge (near 58 ns), 2 cycles to settle, a 5-cycle spur window, then the step and ten cycles
+# first divider edge (near 67.5 ns), 2 cycles to settle, a 5-cycle spur window, then the step and ten cycles
 FIRST_EDGE = lb.FIRST_COMPARE
 WINDOW_START = FIRST_EDGE + 2 * lb.T_REF
 WINDOW_END = WINDOW_START + 5 * lb.T_REF

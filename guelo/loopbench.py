@@ -286,25 +286,37 @@ COSIM_INPUTS = (["ref_d", "late_d", "gear_d", "fdiv_d", "rst_n", "enable", "stan
 COSIM_LINES = ([f"bandn{i}" for i in reversed(range(6))] + [f"finen{i}" for i in reversed(range(6))]
                + [f"fon{unit}" for unit in reversed(range(15))] + [f"foff{unit}" for unit in reversed(range(1, 16))]
                + [f"fsel{unit}" for unit in reversed(range(16))])
-COSIM_OUTPUTS = (["osc_en_d", "div_en_d", "pump_en_d", "div_restart_d", "pfd_rst_d", "lsi_preset_acq_d",
-                  "force_up_d", "force_dn_d", "locked_d", "gear_sync_d", "fine_limit_d"]
+COSIM_OUTPUTS = (["filter_on_d", "osc_en_d", "div_en_d", "pump_en_d", "div_restart_d", "pfd_rst_d",
+                  "lsi_preset_acq_d", "force_up_d", "force_dn_d", "locked_d", "gear_sync_d", "fine_limit_d"]
                  + [f"band{i}_d" for i in reversed(range(6))] + [f"fine{i}_d" for i in reversed(range(10))]
                  + [f"gain{i}_d" for i in reversed(range(3))] + [f"n{i}_d" for i in reversed(range(5))]
                  + [f"{name}_d" for name in COSIM_LINES])
 # Lines into the analog top in its port order after ref, and the upper fine bits that only the settling
 # top's behavioural oscillator reads
 ANALOG_CONTROLS = (["osc_en", "div_en", "pump_en", "div_restart", "pfd_rst", "lsi_preset_acq",
-                    "force_up", "force_dn"]
+                    "force_up", "force_dn", "filter_on"]
                    + OSC_CODE_PORTS + [f"gain{i}" for i in range(3)] + [f"n{i}" for i in range(5)])
 FINE_UPPER = [f"fine{i}" for i in range(FINE_LOW_BITS, 10)]
 STATUS = ["locked", "gear_sync", "fine_limit"]
 
 
-# The wrapper of the logic writes CODES on the third reference edge after the reset release, FINE on the
-# fourth and CTRL on the fifth, which is also the wake edge when standby is already low.
+# Counting reference edges from the rise of rst_n, the logic's reset synchroniser releases on the second, its
+# wrapper writes CODES on the third, FINE on the fourth and CTRL on the fifth, and the power-on wait holds every
+# wake until the 50th edge after the release. Every closed-loop deck carries the logic through these edges in a
+# burst of edges BURST_PERIOD apart while the loop is still open, so the runs spend no reference cycles on them.
+RELEASE_EDGE = 2
 CODES_EDGE = 4
-WAKE_EDGE = 5
-BURST_PERIOD = 4e-9
+POWER_ON_WAIT = 50
+WAKE_EDGE = RELEASE_EDGE + POWER_ON_WAIT
+BURST_PERIOD = 0.5e-9
+
+# A run that wakes from standby has the burst end one edge before the wait does, at 30 ns, and standby falls
+# 7 ns before the edge at 90 ns, once the logic holds its codes, so the analog blocks keep the 90 ns of standby
+# before the wake that the wake run needs (loop notes).
+STANDBY_FIRST_EDGE = 5e-9
+STANDBY_BURST = WAKE_EDGE - 1
+STANDBY_WAKE_EDGE = 90e-9
+T_WAKE = STANDBY_WAKE_EDGE - 7e-9
 
 
 def reference_edges(t_stop, first=10e-9, burst=0, burst_period=BURST_PERIOD):
@@ -338,8 +350,11 @@ def reference_pwl(vdd, t_stop, shifts=(), edge=100e-12, first=10e-9, burst=0, bu
 
 # Lines that reach the behavioural oscillator and divider of the settling run, and the oscillator code lines
 # that reach no block there, which the bridges may drive directly because no transistor block sits on them.
-MODEL_CONTROLS = {"osc_en", "div_en", "div_restart"} | set(OSC_CODE_PORTS) | set(FINE_UPPER) \
+MODEL_CONTROLS = {"osc_en", "div_en", "div_restart", "filter_on"} | set(OSC_CODE_PORTS) | set(FINE_UPPER) \
     | {f"n{i}" for i in range(5)}
+
+# Lines that the bench drives in place of the logic for a loop that has been running
+RUNNING_LINES = ("osc_en", "div_en", "pump_en", "filter_on")
 
 # LSI state at 1% pulse duty, the tracking end, for runs that start in lock
 LSI_TRACKING = {"va": 0.2, "m": 1.0, "s": 0.0}
@@ -363,8 +378,8 @@ def fine_probe(vdd, binary):
 
 
 def closed_loop_deck(corner, codes, path, wave, t_stop, t_wake, shifts=(), model=None, lsi_tracking=False,
-                     open_loop=False, first_edge=10e-9, running=False, lock_hold=None, burst=0,
-                     burst_period=BURST_PERIOD, hold_on="locked"):
+                     open_loop=False, first_edge=STANDBY_FIRST_EDGE, running=False, lock_hold=None,
+                     burst=STANDBY_BURST, burst_period=BURST_PERIOD, hold_on="locked"):
     """Whole loop with guelo_ctrl co-simulated: the analog top on transistors, or with a fitted model
     (settling.Model) the settling top, whose oscillator, outbuf and divider are behavioural.
 
@@ -374,8 +389,9 @@ def closed_loop_deck(corner, codes, path, wave, t_stop, t_wake, shifts=(), model
     working as in the closed loop. A t_wake of 0 starts the logic awake, so it loads the codes and wakes
     the analog blocks on the same reference edge. With running the bench enables the ring, divider and pump
     1 ns into the run, as in a loop that has been running, and the logic restarts the divider and releases
-    the PFD as usual. With lock_hold the run stops once the status line hold_on (locked, or gear_sync) has
-    stayed high for that long."""
+    the PFD as usual, and the bench switches the oscillator's reference filter in with them. With lock_hold the
+    run stops once the status line hold_on (locked, or gear_sync) has stayed high for that long. The reference
+    starts with a burst of `burst` edges from first_edge (see WAKE_EDGE)."""
     vdd = corner.vdd
     kit = "vssd vssd vddd vddd"
     if model is None:
@@ -389,6 +405,7 @@ def closed_loop_deck(corner, codes, path, wave, t_stop, t_wake, shifts=(), model
     preset = "lsi_preset_bench" if lsi_tracking else "lsi_preset_acq"
     reset = "pfd_rst_bench" if open_loop else "pfd_rst"
     enables = "osc_en_bench div_en_bench pump_en_bench" if running else "osc_en div_en pump_en"
+    filter_line = "filter_on_bench" if running else "filter_on"
     lines += [
         "* SUPPLIES: analog blocks and divider on vdda, logic-side kit cells on vddd",
         f"vdda vdda 0 {vdd}",
@@ -402,7 +419,7 @@ def closed_loop_deck(corner, codes, path, wave, t_stop, t_wake, shifts=(), model
         f"xrefinv2 refb {kit} ref sky130_fd_sc_hd__inv_4",
         "",
         "* ANALOG TOP",
-        f"xtop vdda 0 ref {enables} div_restart {reset} {preset} force_up force_dn",
+        f"xtop vdda 0 ref {enables} div_restart {reset} {preset} force_up force_dn {filter_line}",
         *continued(OSC_CODE_PORTS),
         "+ gain0 gain1 gain2 n0 n1 n2 n3 n4",
         *continued(["clk_out", "fdiv", "late", "gear", "up", "dn"] + upper + [top]),
@@ -422,10 +439,10 @@ def closed_loop_deck(corner, codes, path, wave, t_stop, t_wake, shifts=(), model
     if running:
         lines += [
             "",
-            "* RING, DIVIDER AND PUMP ENABLED by the bench 1 ns into the run",
+            "* RING, DIVIDER, PUMP AND REFERENCE FILTER ENABLED by the bench 1 ns into the run",
             f"venable enable_a 0 pwl(0 0 {RUNNING_AT:.3g} 0 {RUNNING_AT + 50e-12:.4g} {vdd})",
         ] + [f"xbuf_{name}_bench enable_a {kit} {name}_bench sky130_fd_sc_hd__buf_2"
-             for name in ("osc_en", "div_en", "pump_en")]
+             for name in RUNNING_LINES]
     if open_loop:
         lines += [
             "",
@@ -460,7 +477,7 @@ def closed_loop_deck(corner, codes, path, wave, t_stop, t_wake, shifts=(), model
     fixed.update(dict(bits("n_in", codes.n, 5)))
     inputs = [("one" if fixed[name] else "zero") if name in fixed else name for name in COSIM_INPUTS]
     unused = ({"lsi_preset_acq"} if lsi_tracking else set()) | ({"pfd_rst"} if open_loop else set()) \
-        | ({"osc_en", "div_en", "pump_en"} if running else set())
+        | (set(RUNNING_LINES) if running else set())
     outputs = [name[:-2] + "_unused" if name[:-2] in unused else name for name in COSIM_OUTPUTS]
     buffered = [name for name in controls if name not in direct and name not in unused]
     held = [name for name in controls if name in CODE_LINES and name not in unused] if model is None else []
@@ -661,8 +678,8 @@ def trim_gain(corner, codes, model):
 
 
 def loop_run(corner, codes, name, t_stop, t_wake, shifts=(), model=None, lsi_tracking=False, open_loop=False,
-             first_edge=10e-9, running=False, lock_hold=None, burst=0, burst_period=BURST_PERIOD,
-             hold_on="locked"):
+             first_edge=STANDBY_FIRST_EDGE, running=False, lock_hold=None, burst=STANDBY_BURST,
+             burst_period=BURST_PERIOD, hold_on="locked"):
     """One closed-loop run; returns its CPU seconds and waveforms."""
     deck = corner.workdir / f"{name}.sp"
     wave = corner.workdir / f"{name}.dat"
@@ -674,10 +691,10 @@ def loop_run(corner, codes, name, t_stop, t_wake, shifts=(), model=None, lsi_tra
 
 # OPEN-LOOP RUN OF THE LOOP DECK
 
-# the logic starts awake: a burst of reference edges carries it to the wake edge at 18 ns, where it releases
-# the divider restart, and the PFD is released at 48 ns. The bench has the ring running from 1 ns, so a
-# divider edge comes near 39 ns, before the PFD release, and the one near 58 ns is the first compared; the
-# lag is read from the first divider edge after the edge at 38 ns, one divider period before that compare.
+# the logic starts awake: a burst of reference edges carries it to the wake edge at 27.5 ns, where it releases
+# the divider restart, and the PFD is released at 57.5 ns. The bench has the ring running from 1 ns, so a
+# divider edge comes near 48.5 ns, before the PFD release, and the one near 67.5 ns is the first compared; the
+# lag is read from the first divider edge after the edge at 47.5 ns, one divider period before that compare.
 EARLY_EDGE = 2e-9
 START_BURST = WAKE_EDGE
 RESTART_EDGE = reference_edges(1e-6, EARLY_EDGE, START_BURST)[WAKE_EDGE]

@@ -18,7 +18,7 @@ from guelo import measure
 from guelo import settling
 
 TARGET = 1.0e9
-T_WAKE = 83e-9           # standby falls 7 ns before the wake edge at 90 ns, once the logic holds its codes
+T_WAKE = lb.T_WAKE       # standby falls 7 ns before the wake edge at 90 ns, once the logic holds its codes
 # lock needs the 128-cycle window in tracking from the gear change near 0.5 us, so it comes near 3.1 us
 SETTLE_STOP = 4.4e-6
 LOCK_HOLD = 200e-9        # the settling run ends once lock has held this long
@@ -30,15 +30,16 @@ GEAR_MARGIN = 200e-9
 LONGEST_RUN = 1.3e-6
 
 # SHORT WAKES
-# A burst of reference edges 2 ns apart carries the logic through its register writes to the wake edge at
-# 10 ns and on to the edge that starts the ring at 12 ns, with the analog blocks in standby on the held
-# codes until then. Every step before the ring starts costs about as much as one after it, because the run
-# keeps its 19 ps largest step. The first divider edge is compared one reference period later, at 32 ns, and
-# the run ends an eighth of a period after that, so a divider edge more than 2.5 ns late fails the bench.
+# A burst of reference edges 0.5 ns apart carries the logic through its register writes and power-on wait to
+# the wake edge at 27.5 ns and on to the edge that starts the ring at 28 ns, with the analog blocks in standby
+# on the held codes until then. Every step before the ring starts costs about as much as one after it, because
+# the run keeps its 19 ps largest step. The first divider edge is compared one reference period later, at
+# 48 ns, and the run ends an eighth of a period after that, so a divider edge more than 2.5 ns late fails the
+# bench.
 SHORT_TARGETS = {12: 0.6e9, 16: 0.8e9}
 SHORT_FIRST_EDGE = 2e-9
 SHORT_BURST = lb.WAKE_EDGE + 1
-SHORT_BURST_PERIOD = 2e-9
+SHORT_BURST_PERIOD = lb.BURST_PERIOD
 SHORT_EDGES = lb.reference_edges(1e-6, SHORT_FIRST_EDGE, SHORT_BURST, SHORT_BURST_PERIOD)
 SHORT_WAKE = SHORT_EDGES[lb.WAKE_EDGE - 1]
 SHORT_STOP = SHORT_EDGES[SHORT_BURST] + lb.T_REF / 8

@@ -21,6 +21,6 @@ $(COSIM_DIR)/guelo_ctrl_cosim.so: $(COSIM_SOURCES) mk/cosim.mk
 	cd $(COSIM_WORK) && ngspice $(NGSPICE_SCRIPTS)/vlnggen -- $(COSIM_FLAGS) $(abspath $(COSIM_SOURCES)) >vlnggen.log 2>&1 || (cat vlnggen.log; exit 1)
 	@grep -q -- '-I\.\./\. ' $(COSIM_WORK)/vlnggen.log || (echo "vlnggen did not compile the local shim"; exit 1)
 	@test "$$(grep -h VL_DATA $(COSIM_WORK)/_obj_dir/inputs.h)" = "VL_DATA(,din,31,0)" || (echo "cosim input vector is not din[31:0]"; exit 1)
-	@test "$$(grep -h VL_DATA $(COSIM_WORK)/_obj_dir/outputs.h | paste -sd ' ')" = "VL_DATA(64,dout,34,0) VL_DATA(64,dline,57,0)" || (echo "cosim outputs are not dout[34:0] then dline[57:0]"; exit 1)
+	@test "$$(grep -h VL_DATA $(COSIM_WORK)/_obj_dir/outputs.h | paste -sd ' ')" = "VL_DATA(64,dout,35,0) VL_DATA(64,dline,57,0)" || (echo "cosim outputs are not dout[35:0] then dline[57:0]"; exit 1)
 	@test -f $(COSIM_WORK)/.so || (cat $(COSIM_WORK)/vlnggen.log; exit 1)
 	mv $(COSIM_WORK)/.so $@

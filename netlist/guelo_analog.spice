@@ -1,7 +1,7 @@
 * Guelo analog top: the eight leaf cells wired as the loop
 
 .subckt guelo_analog vdd vss ref
-+ osc_en div_en pump_en div_restart pfd_rst lsi_preset_acq force_up force_dn
++ osc_en div_en pump_en div_restart pfd_rst lsi_preset_acq force_up force_dn filter_on
 + band0 band1 band2 band3 band4 band5 bandn0 bandn1 bandn2 bandn3 bandn4 bandn5
 + fine0 fine1 fine2 fine3 fine4 fine5 finen0 finen1 finen2 finen3 finen4 finen5
 + fon0 fon1 fon2 fon3 fon4 fon5 fon6 fon7 fon8 fon9 fon10 fon11 fon12 fon13 fon14
@@ -28,7 +28,7 @@ xosc vprop vcm ibias_osc
 + fon0 fon1 fon2 fon3 fon4 fon5 fon6 fon7 fon8 fon9 fon10 fon11 fon12 fon13 fon14
 + foff1 foff2 foff3 foff4 foff5 foff6 foff7 foff8 foff9 foff10 foff11 foff12 foff13 foff14 foff15
 + fsel0 fsel1 fsel2 fsel3 fsel4 fsel5 fsel6 fsel7 fsel8 fsel9 fsel10 fsel11 fsel12 fsel13 fsel14 fsel15
-+ osc_en pump_en outp outn vdd vss osc
++ osc_en filter_on outp outn vdd vss osc
 xoutbuf outp outn div_en clk_out vdd vss outbuf
 
 * FEEDBACK DIVIDER

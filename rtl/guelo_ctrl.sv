@@ -37,6 +37,7 @@ module guelo_ctrl (
     output logic        div_restart,
     output logic        pfd_rst,
     output logic        lsi_preset_acq,
+    output logic        filter_on,     // osc reference filter in, from the first loop closing on
 
     // STATUS
     output logic        locked,
@@ -69,6 +70,7 @@ module guelo_ctrl (
   localparam logic [6:0] UNLOCK_CYCLES  = 7'd64;
   localparam logic [9:0] LOCK_LOW       = 10'd1;
   localparam logic [9:0] LOCK_HIGH      = 10'd1022;
+  localparam logic [5:0] POWER_ON_WAIT  = 6'd50;    // cycles from the reset release to the first wake
 
   localparam int FRAC = 5;
   localparam int ACC_BITS = 10 + FRAC;
@@ -82,7 +84,8 @@ module guelo_ctrl (
     PRESET = 3'd3,
     RELOCK = 3'd4,
     LOOP   = 3'd5,
-    FAIL   = 3'd6
+    FAIL   = 3'd6,
+    WAIT   = 3'd7
   } state_t;
 
   typedef enum logic [1:0] {
@@ -101,6 +104,18 @@ module guelo_ctrl (
     else reset_pipe <= {reset_pipe[0], 1'b1};
 
   assign reset_n = reset_pipe[1];
+
+  // POWER-ON WAIT
+  // The bias starts and the band DAC gate charges through the filter's bypass in this time, so no
+  // wake comes before it ends and no count reads a gate still charging.
+  logic [5:0] wait_count;
+  logic       powered;
+
+  always_ff @(posedge ref_clk or negedge reset_n)
+    if (!reset_n) wait_count <= '0;
+    else if (!powered) wait_count <= wait_count + 1'b1;
+
+  assign powered = wait_count == POWER_ON_WAIT - 6'd1;
 
   // GEAR SYNCHRONISER
   logic gear_meta;
@@ -406,6 +421,7 @@ module guelo_ctrl (
     if (!reset_n) begin
       state           <= SLEEP;
       awake           <= 1'b0;
+      filter_on       <= 1'b0;
       div_hold        <= 1'b1;
       loop_request    <= 1'b0;
       lsi_hold        <= 1'b0;
@@ -479,7 +495,10 @@ module guelo_ctrl (
         drift_watch   <= 1'b0;
         fast_armed    <= 1'b0;
         if (n_change) calibrated <= 1'b0;
-      end else if (state == SLEEP || n_change) begin
+      end else if (!powered) begin
+        // enabled before the power-on wait ends: held as in sleep until it does
+        state <= WAIT;
+      end else if (state == SLEEP || state == WAIT || n_change) begin
         // WAKE OR NEW RATIO
         awake           <= 1'b1;
         n               <= next_n;
@@ -495,6 +514,7 @@ module guelo_ctrl (
         // ring starts; a running ring keeps it held for one edge as before.
         if ((calibrated && !n_change) || (codes_override && fine_override)) begin
           state        <= LOOP;
+          filter_on    <= 1'b1;
           div_hold     <= awake;
           loop_request <= 1'b1;
           lsi_hold     <= 1'b0;
@@ -503,6 +523,7 @@ module guelo_ctrl (
           fast_armed   <= calibrated && !n_change && !fine_override;
         end else if (codes_override) begin
           state        <= PRESET;
+          filter_on    <= 1'b1;
           div_hold     <= awake;
           loop_request <= 1'b1;
           lsi_hold     <= 1'b1;
@@ -618,6 +639,7 @@ module guelo_ctrl (
                 end else begin
                   // close the loop through a divider restart into the fine preset
                   state        <= PRESET;
+                  filter_on    <= 1'b1;
                   div_hold     <= 1'b1;
                   loop_request <= 1'b1;
                   lsi_hold     <= 1'b1;

@@ -2,22 +2,23 @@
 
 // d_cosim maps its first listed node to the most significant bit of each
 // vector, so a deck lists din[31] down to din[0], and then every output in
-// the order of the model's outputs.h, dout[34] down to dout[0] followed by
+// the order of the model's outputs.h, dout[35] down to dout[0] followed by
 // dline[57] down to dline[0]. The shim packs each vector into one 64-bit word.
 //
 //   din   signal        dout   signal           dline  signal
-//   31    ref_clk       34     osc_en           57:52  band_n[5:0]
-//   30    late          33     div_en           51:46  fine_n[5:0]
-//   29    gear          32     pump_en          45:31  fine_on[14:0]
-//   28    fdiv          31     div_restart      30:16  fine_off[15:1]
-//   27    rst_n         30     pfd_rst          15:0   fine_sel[15:0]
-//   26    enable        29     lsi_preset_acq
-//   25    standby       28     force_up
-//   24    load          27     force_dn
-//   23:18 band_in[5:0]  26     locked
-//   17:8  fine_in[9:0]  25     gear_sync
-//   7:5   gain_in[2:0]  24     fine_limit
-//   4:0   n_in[4:0]     23:18  band[5:0]
+//   31    ref_clk       35     filter_on        57:52  band_n[5:0]
+//   30    late          34     osc_en           51:46  fine_n[5:0]
+//   29    gear          33     div_en           45:31  fine_on[14:0]
+//   28    fdiv          32     pump_en          30:16  fine_off[15:1]
+//   27    rst_n         31     div_restart      15:0   fine_sel[15:0]
+//   26    enable        30     pfd_rst
+//   25    standby       29     lsi_preset_acq
+//   24    load          28     force_up
+//   23:18 band_in[5:0]  27     force_dn
+//   17:8  fine_in[9:0]  26     locked
+//   7:5   gain_in[2:0]  25     gear_sync
+//   4:0   n_in[4:0]     24     fine_limit
+//                       23:18  band[5:0]
 //                       17:8   fine[9:0]
 //                       7:5    gain[2:0]
 //                       4:0    n[4:0]
@@ -27,14 +28,16 @@
 // edge writes CODES (band_in, gain_in, override) and the fourth FINE (fine_in,
 // override) when load = 1, so band and gain reach the outputs on the third
 // edge and fine on the fourth. The fifth edge (the third when load = 0)
-// writes CTRL (enable, standby, n_in), so a wake comes no earlier than that.
-// After it, a change of enable, standby or n_in is written on the first edge
-// that samples it, which is the edge k of the wake table, and a change of the
-// code lines while the loop sleeps is written on the next free edge.
+// writes CTRL (enable, standby, n_in). After it, a change of enable, standby
+// or n_in is written on the first edge that samples it, which is the edge k of
+// the wake table, and a change of the code lines while the loop sleeps is
+// written on the next free edge. The core's power-on wait holds every wake
+// until the 52nd edge, the 50th after its reset synchroniser releases, so an
+// enable written earlier wakes the loop on that edge.
 
 module guelo_ctrl_cosim (
     input  logic [31:0] din,
-    output logic [34:0] dout,
+    output logic [35:0] dout,
     output logic [57:0] dline
 );
 
@@ -111,6 +114,7 @@ module guelo_ctrl_cosim (
       .div_restart   (dout[31]),
       .pfd_rst       (dout[30]),
       .lsi_preset_acq(dout[29]),
+      .filter_on     (dout[35]),
       .force_up      (dout[28]),
       .force_dn      (dout[27]),
       .locked        (dout[26]),

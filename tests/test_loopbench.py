@@ -179,9 +179,9 @@ def test_failed_run_logs_fail(log):
 CORNER = SimpleNamespace(vdd=1.8)
 
 
-def open_run(lag, stop=67e-9, ring_hz=999.5e6):
+def open_run(lag, stop=lb.OPEN_STOP, ring_hz=999.5e6):
     """The bench's reference edges (burst, then every 20 ns), divider edges from the first compare edge
-    at 58 ns with a lag, and a ring running from RUNNING_AT."""
+    with a lag, and a ring running from RUNNING_AT."""
     t = np.arange(0, stop, 10e-12)
     ref = lb.reference_edges(stop, lb.EARLY_EDGE, lb.START_BURST)
     ring = np.where(t > lb.RUNNING_AT, 0.9 + 0.9 * np.sin(2 * np.pi * ring_hz * (t - lb.RUNNING_AT)), 0.0)
@@ -247,7 +247,7 @@ def held_deck(tmp_path, hold_on):
     corner = lb.Corner(name="tt", vdd=1.8, temp=27, header=tmp_path / "header.spice",
                        netlist=tmp_path / "cells.spice", workdir=tmp_path)
     deck = tmp_path / "held.sp"
-    lb.closed_loop_deck(corner, lb.Codes(band=20, fine=512, gain=4), deck, tmp_path / "held.dat", 1e-6, 83e-9,
+    lb.closed_loop_deck(corner, lb.Codes(band=20, fine=512, gain=4), deck, tmp_path / "held.dat", 1e-6, lb.T_WAKE,
                         lock_hold=70e-9, hold_on=hold_on)
     return deck.read_text()
 
@@ -267,7 +267,8 @@ def test_hold_on_a_line_that_is_no_status_fails(tmp_path):
 # CODE LINES IN THE DECKS
 
 ROOT = Path(__file__).resolve().parents[1]
-CONTROLS = ["osc_en", "div_en", "pump_en", "div_restart", "pfd_rst", "lsi_preset_acq", "force_up", "force_dn"]
+CONTROLS = ["osc_en", "div_en", "pump_en", "div_restart", "pfd_rst", "lsi_preset_acq", "force_up", "force_dn",
+            "filter_on"]
 TOP_PORTS = (["vdd", "vss", "ref"] + CONTROLS + lb.OSC_CODE_PORTS + ["gain0", "gain1", "gain2"]
              + [f"n{i}" for i in range(5)] + ["clk_out", "fdiv", "late", "gear", "up", "dn"])
 
@@ -288,7 +289,7 @@ def loop_deck(tmp_path, model=None, **options):
     corner = lb.Corner(name="tt", vdd=1.8, temp=27, header=tmp_path / "header.spice",
                        netlist=tmp_path / "cells.spice", workdir=tmp_path)
     deck = tmp_path / "loop.sp"
-    lb.closed_loop_deck(corner, lb.Codes(band=22, fine=600, gain=4), deck, tmp_path / "loop.dat", 1e-6, 83e-9,
+    lb.closed_loop_deck(corner, lb.Codes(band=22, fine=600, gain=4), deck, tmp_path / "loop.dat", 1e-6, lb.T_WAKE,
                         model=model, **options)
     return deck.read_text()
 
@@ -302,7 +303,7 @@ def test_analog_top_ports_and_osc_lines():
     text = (ROOT / "netlist/guelo_analog.spice").read_text()
     assert element(text, "guelo_analog") == TOP_PORTS
     assert element(text, "xosc") == ["vprop", "vcm", "ibias_osc"] + lb.OSC_CODE_PORTS \
-        + ["osc_en", "pump_en", "outp", "outn", "vdd", "vss", "osc"]
+        + ["osc_en", "filter_on", "outp", "outn", "vdd", "vss", "osc"]
 
 
 def test_settling_top_mirrors_the_analog_top_and_reads_the_binary_fine_code():
@@ -330,9 +331,10 @@ def logic_outputs(text):
 
 def test_logic_lists_dout_then_dline_most_significant_first(tmp_path):
     outputs = logic_outputs(loop_deck(tmp_path, FittedModel()))
-    assert len(outputs) == 35 + 58
-    assert outputs[17:27] == [f"fine{i}_d" for i in reversed(range(10))]
-    dline = outputs[35:]
+    assert len(outputs) == 36 + 58
+    assert outputs[:2] == ["filter_on_d", "osc_en_d"]
+    assert outputs[18:28] == [f"fine{i}_d" for i in reversed(range(10))]
+    dline = outputs[36:]
     assert dline[:12] == [f"bandn{i}_d" for i in (5, 4, 3, 2, 1, 0)] + [f"finen{i}_d" for i in (5, 4, 3, 2, 1, 0)]
     assert dline[12:27] == [f"fon{unit}_d" for unit in reversed(range(15))]
     assert dline[27:42] == [f"foff{unit}_d" for unit in reversed(range(1, 16))]
@@ -350,7 +352,7 @@ def test_transistor_top_takes_every_osc_line_from_the_logic_without_a_kit_buffer
     assert set(driven.split()) == set(lb.OSC_CODE_PORTS)
     assert dict(zip(driven.split(), inputs.split()))["fsel9"] == "fsel9_d"
     # the other lines into transistor blocks keep their kit buffers
-    for line in ("gain0", "n4", "osc_en", "pfd_rst"):
+    for line in ("gain0", "n4", "osc_en", "pfd_rst", "filter_on"):
         assert element(text, f"xbuf_{line}") == [f"{line}_b", "vssd", "vssd", "vddd", "vddd", line,
                                                   "sky130_fd_sc_hd__buf_2"]
     # the binary upper fine bits reach no transistor block
@@ -414,3 +416,47 @@ def test_maxrate_sets_every_osc_line_at_band_63_fine_1023():
         + ["en", "en", "outp", "outn", "vdd", "0", "osc"]
     for line, level in lb.osc_lines(63, 1023):
         assert element(text, f"v{line}") == [line, "0", "{vdd}" if level else "0"]
+
+
+# REFERENCE FILTER LINE AND START BURST
+
+def test_running_loop_has_the_filter_in_from_the_bench(tmp_path):
+    text = loop_deck(tmp_path, running=True, first_edge=lb.EARLY_EDGE, burst=lb.START_BURST)
+    assert element(text, "xtop")[11] == "filter_on_bench"
+    assert element(text, "xbuf_filter_on_bench") == ["enable_a", "vssd", "vssd", "vddd", "vddd", "filter_on_bench",
+                                                     "sky130_fd_sc_hd__buf_2"]
+    assert "filter_on_unused" in logic_outputs(text) and "xbuf_filter_on " not in text
+
+
+def test_settling_run_ends_the_filter_line_at_the_top(tmp_path):
+    text = loop_deck(tmp_path, FittedModel())
+    assert "xbuf_filter_on " not in text
+    model_lines = joined(text).split("\namodel ", 1)[1].splitlines()[0]
+    inputs, driven = re.findall(r"\[([^\]]*)\]", model_lines)
+    assert dict(zip(driven.split(), inputs.split()))["filter_on"] == "filter_on_d"
+
+
+def reset_and_standby(text):
+    rise = re.search(r"vrstn rstn_a 0 pwl\(0 0 (\S+) 0", text).group(1)
+    fall = re.search(r"vstandby standby_a 0 pwl\(0 \S+ (\S+) ", text).group(1)
+    return float(rise), float(fall)
+
+
+def test_standby_falls_just_before_the_first_edge_that_can_wake(tmp_path):
+    text = loop_deck(tmp_path)
+    rst_rise, standby_fall = reset_and_standby(text)
+    assert standby_fall == pytest.approx(lb.T_WAKE)
+    edges = pwl_rising_edges(next(line for line in text.splitlines() if line.startswith("vrefsrc")))
+    after_reset = edges[edges > rst_rise]
+    # the release on the second edge and the power-on wait of 50 pass before standby falls, 7 ns before an edge
+    assert lb.WAKE_EDGE == 52
+    assert after_reset[lb.WAKE_EDGE - 1] < lb.T_WAKE
+    wake_edge = after_reset[after_reset > lb.T_WAKE][0]
+    assert wake_edge - lb.T_WAKE == pytest.approx(7e-9)
+    assert wake_edge == pytest.approx(lb.STANDBY_WAKE_EDGE)
+
+
+def test_running_loop_wakes_on_the_last_burst_edge():
+    edges = lb.reference_edges(1e-6, lb.EARLY_EDGE, lb.START_BURST)
+    assert edges[lb.WAKE_EDGE - 1] == pytest.approx(lb.EARLY_EDGE + (lb.WAKE_EDGE - 1) * lb.BURST_PERIOD)
+    assert lb.RESTART_EDGE == pytest.approx(edges[lb.WAKE_EDGE - 1] + lb.T_REF)

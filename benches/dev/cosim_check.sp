@@ -16,14 +16,14 @@ vrefsrc refsrc 0 pulse({vdd} 0 10n 50p 50p 9.95n 20n)
 xrefinv refsrc vssd vssd vddd vddd ref sky130_fd_sc_hd__inv_2
 
 * BBPD STAND-IN: a kit mux picks a level or a toggle, 0.5 ns after the ref edges
-* late 1 to 0.67 us, 0 to 1.33 us, 1 to 3.31 us, then toggling each cycle
-vlatelevel latelevel 0 pwl(0 {vdd} 0.6705u {vdd} 0.6706u 0 1.3305u 0 1.3306u {vdd})
-vlatetoggle latetoggle 0 pulse(0 {vdd} 3.3105u 50p 50p 19.95n 40n)
-vlatesel latesel 0 pwl(0 0 3.3105u 0 3.3106u {vdd})
+* late 1 to 1.61 us, 0 to 2.27 us, 1 to 4.25 us, then toggling each cycle
+vlatelevel latelevel 0 pwl(0 {vdd} 1.6105u {vdd} 1.6106u 0 2.2705u 0 2.2706u {vdd})
+vlatetoggle latetoggle 0 pulse(0 {vdd} 4.2505u 50p 50p 19.95n 40n)
+vlatesel latesel 0 pwl(0 0 4.2505u 0 4.2506u {vdd})
 xlatemux latelevel latetoggle latesel vssd vssd vddd vddd late sky130_fd_sc_hd__mux2_1
 
-* LSI STAND-IN: tracking from 1.205 us
-vgearsrc gearsrc 0 pwl(0 0 1.205u 0 1.2051u {vdd})
+* LSI STAND-IN: tracking from 2.145 us
+vgearsrc gearsrc 0 pwl(0 0 2.145u 0 2.1451u {vdd})
 rgear gearsrc gear 1k
 
 * DIVIDER STAND-IN: fdiv held low, sampled only
@@ -31,8 +31,9 @@ vfdivsrc fdivsrc 0 0
 rfdiv fdivsrc fdiv 1k
 
 * BENCH CONTROLS: reset release, first wake with preset load, standby and second wake
+* The CTRL write of 130 ns waits out the logic's power-on wait, so the first wake comes at 1.07 us.
 vrstsrc rstsrc 0 pwl(0 0 45n 0 45.1n {vdd})
-vstbsrc stbsrc 0 pwl(0 {vdd} 105n {vdd} 105.1n 0 3.645u 0 3.6451u {vdd} 3.845u {vdd} 3.8451u 0)
+vstbsrc stbsrc 0 pwl(0 {vdd} 105n {vdd} 105.1n 0 4.585u 0 4.5851u {vdd} 4.785u {vdd} 4.7851u 0)
 vloadsrc loadsrc 0 pwl(0 {vdd} 0.3u {vdd} 0.3001u 0)
 rrst rstsrc rst_n 1k
 rstb stbsrc standby 1k
@@ -55,13 +56,13 @@ alo lo pulllo
 .model pullhi d_pullup
 .model pulllo d_pulldown
 
-* LOGIC: din[31] first, then dout[34] and dline[57] first; the dline lines are left open
+* LOGIC: din[31] first, then dout[35] and dline[57] first; the dline lines are left open
 acore [ref_d late_d gear_d fdiv_d rst_n_d hi standby_d load_d
 + hi lo hi lo lo lo
 + lo hi hi hi hi hi lo hi lo lo
 + hi lo hi
 + hi lo hi lo lo]
-+ [osc_en_d div_en_d pump_en_d div_restart_d pfd_rst_d lsi_preset_acq_d force_up_d force_dn_d
++ [filter_on_d osc_en_d div_en_d pump_en_d div_restart_d pfd_rst_d lsi_preset_acq_d force_up_d force_dn_d
 + locked_d gear_sync_d fine_limit_d
 + band5_d band4_d band3_d band2_d band1_d band0_d
 + fine9_d fine8_d fine7_d fine6_d fine5_d fine4_d fine3_d fine2_d fine1_d fine0_d
@@ -73,12 +74,12 @@ acore [ref_d late_d gear_d fdiv_d rst_n_d hi standby_d load_d
 .model guelo_ctrl d_cosim simulation="build/cosim/guelo_ctrl_cosim.so" delay=100p
 
 * DIGITAL TO ANALOG: every line leaves through a kit buffer
-atoana [osc_en_d div_en_d pump_en_d div_restart_d pfd_rst_d lsi_preset_acq_d force_up_d force_dn_d
+atoana [filter_on_d osc_en_d div_en_d pump_en_d div_restart_d pfd_rst_d lsi_preset_acq_d force_up_d force_dn_d
 + locked_d gear_sync_d fine_limit_d
 + band5_d band4_d band3_d band2_d band1_d band0_d
 + fine9_d fine8_d fine7_d fine6_d fine5_d fine4_d fine3_d fine2_d fine1_d fine0_d
 + gain2_d gain1_d gain0_d n4_d n3_d n2_d n1_d n0_d]
-+ [osc_en_b div_en_b pump_en_b div_restart_b pfd_rst_b lsi_preset_acq_b force_up_b force_dn_b
++ [filter_on_b osc_en_b div_en_b pump_en_b div_restart_b pfd_rst_b lsi_preset_acq_b force_up_b force_dn_b
 + locked_b gear_sync_b fine_limit_b
 + band5_b band4_b band3_b band2_b band1_b band0_b
 + fine9_b fine8_b fine7_b fine6_b fine5_b fine4_b fine3_b fine2_b fine1_b fine0_b
@@ -90,6 +91,7 @@ xbuf in vssd vssd vddd vddd out sky130_fd_sc_hd__buf_2
 cload out vssd 5f
 .ends outbuf
 
+xfilter_on filter_on_b filter_on vssd vddd outbuf
 xosc_en osc_en_b osc_en vssd vddd outbuf
 xdiv_en div_en_b div_en vssd vddd outbuf
 xpump_en pump_en_b pump_en vssd vddd outbuf
@@ -128,7 +130,7 @@ xn0 n0_b n0 vssd vddd outbuf
 
 .control
 set num_threads=1
-tran 20p 4u 0 20p
+tran 20p 4.94u 0 20p
 
 * codes read on the buffered nets, 5 ns after a ref rising edge
 let half = 0.9
@@ -137,37 +139,44 @@ let bandcode = (v(band0) gt half) + 2*(v(band1) gt half) + 4*(v(band2) gt half) 
 let gaincode = (v(gain0) gt half) + 2*(v(gain1) gt half) + 4*(v(gain2) gt half)
 let ncode = (v(n0) gt half) + 2*(v(n1) gt half) + 4*(v(n2) gt half) + 8*(v(n3) gt half) + 16*(v(n4) gt half)
 
+* filter in from the first wake on, and the first wake against the power-on wait
+meas tran filter_wait find v(filter_on) at=1.05u
+meas tran filter_run find v(filter_on) at=1.115u
+meas tran filter_standby find v(filter_on) at=4.69u
+meas tran t_first_wake when v(div_restart)=0.9 fall=1
+meas tran t_rst when v(rst_n)=0.9 rise=1
+
 * presets after the first wake
-meas tran band_run find bandcode at=0.175u
-meas tran gain_run find gaincode at=0.175u
-meas tran n_run find ncode at=0.175u
+meas tran band_run find bandcode at=1.115u
+meas tran gain_run find gaincode at=1.115u
+meas tran n_run find ncode at=1.115u
 
 * acquisition, late = 1 then 0, 24 cycles each
-meas tran fine_a0 find finecode at=0.175u
-meas tran fine_a1 find finecode at=0.655u
-meas tran fine_b0 find finecode at=0.695u
-meas tran fine_b1 find finecode at=1.175u
-meas tran t_acq1 when v(fine0)=0.9 cross=1 td=0.2u
-meas tran t_acq2 when v(fine0)=0.9 cross=2 td=0.2u
+meas tran fine_a0 find finecode at=1.115u
+meas tran fine_a1 find finecode at=1.595u
+meas tran fine_b0 find finecode at=1.635u
+meas tran fine_b1 find finecode at=2.115u
+meas tran t_acq1 when v(fine0)=0.9 cross=1 td=1.14u
+meas tran t_acq2 when v(fine0)=0.9 cross=2 td=1.14u
 
 * tracking, late = 1, 98 cycles
 meas tran t_gear when v(gear)=0.9 rise=1
 meas tran t_gear_sync when v(gear_sync)=0.9 rise=1
-meas tran fine_c0 find finecode at=1.335u
-meas tran fine_c1 find finecode at=3.295u
-meas tran t_trk1 when v(fine0)=0.9 cross=1 td=1.4u
-meas tran t_trk2 when v(fine0)=0.9 cross=2 td=1.4u
+meas tran fine_c0 find finecode at=2.275u
+meas tran fine_c1 find finecode at=4.235u
+meas tran t_trk1 when v(fine0)=0.9 cross=1 td=2.34u
+meas tran t_trk2 when v(fine0)=0.9 cross=2 td=2.34u
 
 * late toggling, then standby
-meas tran fine_d0 find finecode at=3.315u
-meas tran fine_d1 find finecode at=3.635u
-meas tran fine_s0 find finecode at=3.655u
-meas tran fine_s1 find finecode at=3.835u
-meas tran osc_standby find v(osc_en) at=3.75u
-meas tran pfd_rst_standby find v(pfd_rst) at=3.75u
-meas tran restart_standby find v(div_restart) at=3.75u
-meas tran lsi_standby find v(lsi_preset_acq) at=3.75u
-meas tran locked_end find v(locked) at=3.99u
+meas tran fine_d0 find finecode at=4.255u
+meas tran fine_d1 find finecode at=4.575u
+meas tran fine_s0 find finecode at=4.595u
+meas tran fine_s1 find finecode at=4.775u
+meas tran osc_standby find v(osc_en) at=4.69u
+meas tran pfd_rst_standby find v(pfd_rst) at=4.69u
+meas tran restart_standby find v(div_restart) at=4.69u
+meas tran lsi_standby find v(lsi_preset_acq) at=4.69u
+meas tran locked_end find v(locked) at=4.93u
 
 * second wake: release times against the ref edge just before
 meas tran t_stb_fall when v(standby)=0.9 fall=2
@@ -181,8 +190,8 @@ let t_look = t_restart_off - 5n
 meas tran t_ref_restart when v(ref)=0.9 rise=1 td=$&t_look
 let t_look = t_pfd_off - 5n
 meas tran t_reffall_pfd when v(ref)=0.9 fall=1 td=$&t_look
-meas tran fine_w0 find finecode at=3.855u
-meas tran fine_w1 find finecode at=3.995u
+meas tran fine_w0 find finecode at=4.795u
+meas tran fine_w1 find finecode at=4.935u
 
 * FIGURES
 let acq_up_step = (fine_a1 - fine_a0)/24
@@ -200,11 +209,13 @@ let restart_after_ref_ps = (t_restart_off - t_ref_restart)/1p
 let pfd_after_reffall_ps = (t_pfd_off - t_reffall_pfd)/1p
 let pfd_after_restart_ns = (t_pfd_off - t_restart_off)/1n
 let lsi_minus_pfd_ps = (t_lsi_off - t_pfd_off)/1p
+let first_wake_after_rst_cycles = (t_first_wake - t_rst)/20n
 print band_run gain_run n_run fine_a0 fine_a1 fine_b1 fine_c1 fine_d1 fine_s1 fine_w1
 print acq_up_step acq_down_step acq_cycles_per_code gear_sync_delay_cycles track_up_step track_cycles_per_code
 print toggle_drift standby_drift wake_drift osc_standby pfd_rst_standby restart_standby lsi_standby locked_end
 print t_stb_fall t_ref_osc t_osc_on t_ref_restart t_restart_off t_reffall_pfd t_pfd_off t_lsi_off
 print osc_on_after_ref_ps restart_after_osc_cycles restart_after_ref_ps pfd_after_reffall_ps pfd_after_restart_ns lsi_minus_pfd_ps
+print filter_wait filter_run filter_standby first_wake_after_rst_cycles
 rusage time
 .endc
 .end

@@ -37,6 +37,7 @@ module guelo_ctrl_lanes #(
     output logic [LANES-1:0]    div_restart,
     output logic [LANES-1:0]    pfd_rst,
     output logic [LANES-1:0]    lsi_preset_acq,
+    output logic [LANES-1:0]    filter_on,
 
     // STATUS
     output logic [LANES-1:0]    locked,
@@ -72,6 +73,7 @@ module guelo_ctrl_lanes #(
         .div_restart   (div_restart[lane]),
         .pfd_rst       (pfd_rst[lane]),
         .lsi_preset_acq(lsi_preset_acq[lane]),
+        .filter_on     (filter_on[lane]),
         .locked        (locked[lane]),
         .gear_sync     (gear_sync[lane]),
         .fine_limit    (fine_limit[lane])

@@ -7,8 +7,8 @@ from cocotb.triggers import Timer
 
 INPUTS = ("ref_clk", "rst_n", "reg_write", "reg_addr", "reg_wdata", "late", "gear", "fdiv")
 OUTPUTS = ("reg_rdata", "band", "fine", "band_n", "fine_n", "fine_on", "fine_off", "fine_sel", "gain", "force_up",
-           "force_dn", "n", "osc_en", "div_en", "pump_en", "div_restart", "pfd_rst", "lsi_preset_acq", "locked",
-           "gear_sync", "fine_limit")
+           "force_dn", "n", "osc_en", "div_en", "pump_en", "div_restart", "pfd_rst", "lsi_preset_acq", "filter_on",
+           "locked", "gear_sync", "fine_limit")
 HALF_PERIOD_NS = 10
 
 

@@ -36,7 +36,7 @@ Its bandwidth adapts to the loop's state. A lock status indicator (LSI) passes t
 | osc | Loop resistor and shunt capacitor, VCR driving a proportional DAC into the ring's load bias, band DAC and a segmented fine DAC (16 units of one array and a 6-bit lower segment fed by the selected unit), every DAC switch steered between the load diode and a dump, and 3-stage differential latch ring |
 | outbuf | Differential to CMOS buffer, drives the divider and clk_out |
 | div | TSPC 4/5 prescaler with program and swallow counters, N = 12 to 20, synchronous restart |
-| guelo_ctrl | SystemVerilog core: start-up sequencer, band search by frequency count, gain trim, fine preset and drift search from the BBPD sign, integral accumulator (Ki 1/32 and 1/16 of a fine code), lock and loss-of-lock detection, the DAC's code lines (band and lower fine bits with their complements, on, sel and off lines of the 16 fine units), register block |
+| guelo_ctrl | SystemVerilog core: start-up sequencer with a power-on wait, band search by frequency count, gain trim, fine preset and drift search from the BBPD sign, integral accumulator (Ki 1/32 and 1/16 of a fine code), lock and loss-of-lock detection, the DAC's code lines (band and lower fine bits with their complements, on, sel and off lines of the 16 fine units), the oscillator's reference filter line, register block |
 
 ## Registers
 
@@ -45,7 +45,7 @@ The register port of `guelo_ctrl` is synchronous to ref (`reg_write`, `reg_addr[
 | Address | Register | Bits | Reset |
 |---|---|---|---|
 | 0 | CTRL | [0] enable, [1] standby, [6:2] n | enable 0, standby 0, n 20 |
-| 1 | STATUS (read only) | [0] locked, [1] search_fail, [2] fine_limit, [3] gear, [6:4] state, [7] calibrated, [8] bad_write | 0 |
+| 1 | STATUS (read only) | [0] locked, [1] search_fail, [2] fine_limit, [3] gear, [6:4] state (0 sleep, 1 search, 2 trim, 3 fine preset, 4 drift search, 5 loop, 6 fail, 7 wait), [7] calibrated, [8] bad_write | 0 |
 | 2 | CODES | [5:0] band, [8:6] gain, [15] override | band 32, gain 4, override 0 |
 | 3 | FINE | [9:0] fine, [15] override | fine 512, override 0 |
 | 4 | LOOP | [2:0] ki_track_shift, [7:4] lock_window | 0, 7 |
@@ -53,6 +53,8 @@ The register port of `guelo_ctrl` is synchronous to ref (`reg_write`, `reg_addr[
 STATUS.locked is set when the integral's mean, fraction included, has moved by at most one fine code between the two halves of a lock window spent in tracking, with the fine code away from both ends. It holds until more than 64 cycles in acquisition, a fine limit, a failed search, standby or a new n. Only such a loss of lock, or a run of one BBPD sign just after a wake on held codes, starts a drift search.
 
 A CTRL write with n outside 12 to 20, a CODES, FINE or LOOP write during calibration, and a write to STATUS or an unused address are refused: they change nothing and set STATUS.bad_write. Only a CTRL write that changes n restarts the search and clears the calibrated flag, and a write of n in standby takes effect at the wake. With both overrides set, a wake closes the loop at once on the written codes.
+
+After reset no wake comes before 50 reference cycles (1.0 us) have passed since the reset release, so the bias can start and the oscillator's band DAC gate can charge through its filter bypass. An enable written earlier shows STATUS.state = 7 (wait), with the ring, divider and pump off, and the loop wakes on the edge where the wait ends. Standby or a cleared enable during the wait returns the state to sleep, and every register write is taken as in sleep. The oscillator's reference filter (`filter_on`) stays bypassed from reset through the wait, the band search and the gain trim, is switched in on the edge where the loop first closes, and stays in through standby and every later wake and search until the next reset.
 
 ## Results
 

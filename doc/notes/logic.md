@@ -4,11 +4,12 @@
 
 `guelo_ctrl` runs on two clocks. The reference (50 MHz) clocks the sequencer, the register block, the integral accumulator and the lock detector on its rising edge, and one flop on its falling edge releases the PFD. The divider output clocks only the frequency counter. `rst_n` clears every flop asynchronously and its release is synchronised to ref by two flops.
 
-The sequencer steps through sleep, band search, gain trim, fine preset and the closed loop (acquire and track). A short drift search replaces the cold search when the ring has drifted against held codes, and a failed search parks the loop open on the nearest band.
+The sequencer steps through sleep, band search, gain trim, fine preset and the closed loop (acquire and track). A short drift search replaces the cold search when the ring has drifted against held codes, and a failed search parks the loop open on the nearest band. After reset no wake comes before the power-on wait has passed.
 
 | State | Code | Loop | What runs |
 |---|---|---|---|
 | sleep | 0 | off | standby or disabled, codes held |
+| wait | 7 | off | enabled before the power-on wait has ended, held as in sleep |
 | search | 1 | open | band search by frequency count |
 | trim | 2 | open | gain trim with the base pump forced |
 | preset | 3 | closed, LSI held in acquisition | fine code from the BBPD sign |
@@ -16,7 +17,14 @@ The sequencer steps through sleep, band search, gain trim, fine preset and the c
 | loop | 5 | closed | integral path, lock detect, band handover |
 | fail | 6 | open | ring on the nearest band, lock never asserted |
 
-Yosys (`read_slang`, `synth -top guelo_ctrl`) maps the core to 3757 generic cells with 378 flops and no latch, and `verilator --lint-only -Wall` is clean. The code line decoders below add 78 of those cells and no flop.
+Yosys (`read_slang`, `synth -top guelo_ctrl`) maps the core to 3880 generic cells with 385 flops and no latch, and `verilator --lint-only -Wall` is clean. The code line decoders below add 78 of those cells and no flop, and the power-on wait and the filter line add 7 flops.
+
+## Power-on wait and reference filter
+
+The oscillator's band DAC gate (about 60 pF of unit gates) reaches the reference chain through a filter near 1 kHz, and its bypass is on while `filter_on` is low (osc notes). The gate charges through the bypass after power-up, so the logic keeps the filter out, and the ring, divider and pump off, until that charge is done.
+
+- **Wait.** A 6-bit counter starts at the release of the reset synchroniser. No wake, into the search or straight into the loop, comes before the 50th reference edge after that release (1.0 us). An enable written earlier moves the state to wait (7), with `osc_en`, `div_en` and `pump_en` low and the divider, PFD and LSI held, and the loop wakes on the edge where the wait ends, as a wake from sleep on that edge would. Standby or a cleared enable during the wait returns the state to sleep, and the next enable after the wait wakes at once. Every register write is taken during the wait as in sleep. A write of n is stored and reaches the divider at the wake, and no write can shorten the wait.
+- **Filter.** `filter_on` is low from reset and rises on the edge where the sequencer first closes the loop, which is the entry to the fine preset, the drift search or the loop state, whichever comes first. A wake with both overrides set closes the loop on its wake edge and raises the line there. It then stays high through standby, wakes, new ratios and later searches until the next reset, so a wake finds the filtered gate where it was and no wake freezes a sample of the unfiltered chain noise. The band search and the gain trim after power-up count on the bypassed gate, which the oscillator must settle within the wait, and a later search counts on the filtered gate, which held its level through standby. A failed search never raises the line.
 
 ## Oscillator code lines
 
@@ -50,6 +58,7 @@ The port is synchronous to ref: `reg_write`, `reg_addr[2:0]`, `reg_wdata[15:0]` 
 - A CTRL write is refused when n lies outside 12 to 20. CODES, FINE and LOOP writes are refused during the search, trim, preset and drift search. A write to STATUS or to an unused address is refused too. A refused write changes nothing but sets STATUS.bad_write, and the next accepted write clears it.
 - Only a CTRL write that changes n restarts the search or clears the calibrated flag. While the loop sleeps such a write only stores n and clears the flag, so the new ratio reaches the divider at the wake. The flag is set when the fine preset ends and cleared by reset.
 - search_fail and fine_limit are cleared at each wake and at each new n.
+- STATUS.state reads 7 (wait) while the loop is enabled and out of standby but the power-on wait has not ended.
 
 ## Frequency counter
 
@@ -59,13 +68,14 @@ The fdiv-side flops are cleared by the divider hold itself. Its release follows 
 
 ## Sequences
 
-Cycle counts are reference cycles from the CTRL write that wakes the loop.
+Cycle counts are reference cycles from the CTRL write that wakes the loop. After reset the wake waits for the power-on wait, so a cold start whose enable comes on the first edge after the release of the reset synchroniser spends 49 more cycles (0.98 us) in the wait state before the search.
 
 | Step | Cycles | Rule |
 |---|---|---|
+| Power-on wait | 50 from the reset release | Ring, divider and pump off, PFD and LSI held, filter bypassed. The search starts on the 50th edge after the release, or on the enable write if it comes later. |
 | Band search | 6 x (8 + 128 + 4) = 840 | Binary search of the band at fine 256 with the PFD held. A band is kept when its count is below M (the ring is slow), so the search ends on the highest band under the target. When no trial band was slow, band 0 is counted once more (140 cycles). |
 | Gain trim | 2 x (8 + 64 + 4) + 9 + 2 x (8 + 256 + 4) + 9 = 706 | Base pump forced up then down at code 0, code chosen, both counts again at that code over 256 cycles, code chosen again. The LSI stays preset through it. |
-| Fine preset | 18 + 9 x 16 = 162 | Divider restarted on the first edge, PFD released on the falling edge after it, then a 10-bit binary search of the fine code, 16 cycles a bit. `late` keeps the bit (the ring is slow). A result under 128 or over 895 moves the band one step that way and runs the search once more (160 cycles). |
+| Fine preset | 18 + 9 x 16 = 162 | `filter_on` rises on the edge that enters it. Divider restarted on the first edge, PFD released on the falling edge after it, then a 10-bit binary search of the fine code, 16 cycles a bit. `late` keeps the bit (the ring is slow). A result under 128 or over 895 moves the band one step that way and runs the search once more (160 cycles). |
 | Acquire and track | about 25 + 128 | LSI preset released, integral running. Lock after 128 cycles in tracking. |
 
 - **Search fine code.** The search runs at fine 256, not at the middle of the fine range. Because it keeps the highest band under the target, the target then needs between 256 and 256 plus one band step, which is 256 to 768 at the nominal step of 512 codes. At fine 512 it would need 512 to 1024, so a quarter of all targets would pin the fine code or take the band move.
@@ -75,13 +85,24 @@ Cycle counts are reference cycles from the CTRL write that wakes the loop.
 
 | Edge of ref | Action |
 |---|---|
-| rising k (the CTRL write) | `pump_en` rises and `div_restart` falls, while `div_en` low still holds the divider |
+| rising k (the CTRL write, or the end of the power-on wait) | `pump_en` rises and `div_restart` falls, while `div_en` low still holds the divider. On a wake into the loop state `filter_on` rises if it is still low |
 | rising k+1 | `osc_en` and `div_en` rise together, so the ring starts from its standby state on a known edge and the divider counts from its first edge |
 | falling k+1.5 | `pfd_rst` and `lsi_preset_acq` fall |
 | rising k+2 | first divider edge compared, loop closed flag set, no accumulator step |
 | rising k+3 | first accumulator step |
 
-The divider's en release absorbs 1.5 ring periods of the ring's start-up delay (divider notes), so the first divider edge lands within 1 ns of edge k+2 at every N and corner that was run (loop notes). The first step waits for k+3 because `late` sampled at k+2 is the BBPD decision of edge k+1, made while the divider was still held. Entering standby drops the analog controls on the same rising edge. A new n while the ring runs keeps the old order, restart released one edge after the write. After a wake into the search the ring starts one edge into the first 8-cycle settle.
+The divider's en release absorbs 1.5 ring periods of the ring's start-up delay (divider notes), so the first divider edge lands within 1 ns of edge k+2 at every N and corner that was run (loop notes). The first step waits for k+3 because `late` sampled at k+2 is the BBPD decision of edge k+1, made while the divider was still held. Entering standby drops the analog controls on the same rising edge, and `filter_on` stays as it was. A new n while the ring runs keeps the old order, restart released one edge after the write.
+
+After a wake into the search the ring starts one edge into the first 8-cycle settle. With the edge that starts the search as s (the CTRL write, or the edge where the power-on wait ends), the first band count runs as follows.
+
+| Edge of ref | Action |
+|---|---|
+| rising s | state search, band 32, fine 256, `pump_en` rises, `div_restart` stays high, `filter_on` stays low |
+| rising s+1 | `osc_en` and `div_en` rise, the ring starts on band 32 |
+| rising s+8 | `div_restart` falls and the first count window opens |
+| rising s+136 | the window closes, and the count returns through the handshake by s+140 |
+
+With enable written on the first edge after the reset release, s is the 50th edge after that release. A power-up bench that releases `rst_n` before the reference edge r sees the synchroniser release on edge r+1 and the search start on edge r+51, so an enable written 1 us after the release also starts the search on its own edge.
 
 ## Closed loop
 
@@ -98,13 +119,14 @@ The divider's en release absorbs 1.5 ring periods of the ring's start-up delay (
 
 ## Co-simulation
 
-`tb/guelo_ctrl_cosim.sv` keeps the vectors `din[31:0]` and `dout[34:0]` with the old bit map and adds the output vector `dline[57:0]` for the oscillator code lines. It turns the bench lines into register writes, one a reference edge. Counting rising edges of ref from the rise of `rst_n`:
+`tb/guelo_ctrl_cosim.sv` keeps the vectors `din[31:0]` and `dout[35:0]` with the old bit map, `filter_on` on dout[35] above it, and the output vector `dline[57:0]` for the oscillator code lines. It turns the bench lines into register writes, one a reference edge. Counting rising edges of ref from the rise of `rst_n`:
 
 | Edge | Write | Effect |
 |---|---|---|
 | third | CODES (band_in, gain_in, override) when load = 1 | band and gain on the outputs |
 | fourth | FINE (fine_in, override) when load = 1 | fine on the outputs |
-| fifth (third with load = 0) | CTRL (enable, standby, n_in) | wake table from this edge when standby = 0 |
+| fifth (third with load = 0) | CTRL (enable, standby, n_in) | wait state when standby = 0 |
+| 52nd (the 50th after the release on the second) | none | end of the power-on wait, wake table from this edge when enable = 1 and standby = 0 |
 
 After that, a change of enable, standby or n_in is written on the first edge that samples it, which is edge k of the wake table. Code lines that change while the loop sleeps are written again. Before the register block, codes and wake both came on the third edge. In an ngspice d_cosim run of `build/h_logic_cosim/guelo_ctrl_cosim.so` (ref edges at 10 + 20 k ns, `rst_n` rising at 5 ns, standby falling at 63 ns, delay 100 ps) band and gain changed at 50.17 ns and fine at 70.17 ns. In Icarus the wrapper gives the same edges with standby low from the start. With the wake sequence above, a short all-transistor wake at ss (wake edge at 38.15 ns on the ref node) showed `div_restart` falling at 38.49 ns, `div_en` rising at 58.47 ns, `osc_en` at 58.59 ns and `pfd_rst` falling at 68.53 ns, each after the d_cosim delay and its kit buffer.
 
@@ -116,7 +138,7 @@ After that, a change of enable, standby or n_in is written on the first edge tha
 | 30:16 | fine_off[15:1] |
 | 15:0 | fine_sel[15:0] |
 
-Verilator lists `dout` first and `dline` second in the model's outputs.h, so a deck lists the 35 nodes of dout, most significant first, and then the 58 of dline in the same way. The build checks both vectors by name and width. A vector wider than 64 bits would become a Verilator wide word, which the 64-bit shim cannot read. A deck that still lists only the 35 dout nodes runs with the warning "mismatched XSPICE/co-simulator output counts: 35/93" and drives dout as before. In ngspice d_cosim runs of the model with all 93 outputs and the codes written in sleep (band 22 and fine 960, 41 and 453, 63 and 1023, 0 and 0), all 74 code lines (band, band_n, fine, fine_n, on, off and sel) matched the oscillator bench's line table, including dline bits 32 to 57.
+Verilator lists `dout` first and `dline` second in the model's outputs.h, so a deck lists the 36 nodes of dout, most significant first (`filter_on` first), and then the 58 of dline in the same way. The build checks both vectors by name and width. A vector wider than 64 bits would become a Verilator wide word, which the 64-bit shim cannot read. A deck that lists fewer outputs than the model still runs, with the warning "mismatched XSPICE/co-simulator output counts", so every deck lists all 94. In ngspice d_cosim runs of the model with all 93 outputs of the time before the filter line and the codes written in sleep (band 22 and fine 960, 41 and 453, 63 and 1023, 0 and 0), all 74 code lines (band, band_n, fine, fine_n, on, off and sel) matched the oscillator bench's line table, including dline bits 32 to 57.
 
 ## Logic bench
 
@@ -125,16 +147,17 @@ Verilator lists `dout` first and `dline` second in the model's outputs.h, so a d
 | Case | Lanes | Passes when |
 |---|---|---|
 | cold_n12, cold_n16, cold_n20 | 1 each | lock within 50 us, held 100 cycles, fine 128 to 895, calibrated, no search_fail or fine_limit |
+| power_on | 1 | enable written on the first edge after the reset release at N = 20: state wait with ring, divider, pump and filter off until the 50th edge after the release, the search on that edge with `pump_en` high, `osc_en` and `div_en` one edge later and `div_restart` falling 8 edges after the search start, the filter low through the search and the trim and high on the edge that enters the fine preset, then lock, 30 cycles of standby and a wake with lock within 10 us, the filter high throughout |
 | band_sweep_nN_stepS | 16 each, N = 12, 16, 20, step 512 and 768 codes | target at sixteenths of a band above the searched band (position 0 is a count equal to M), same rule as a cold start |
 | trim_acquisition | 1 | gear in acquisition through the whole trim, trimmed G Ip R within 10% of 0.175 |
 | trim_sweep | 640 | every trim ends in the fine preset and lands within 10% |
 | lock_noiseless | 4 | codes preset 3 codes low at targets of x.0, x.25, x.5 and x.75 codes, lock within 400 cycles and held 200 |
 | lock_ringing | 8 | a plant with a dead zone in the PFD and pump (no net charge from a pair under 60 ps, the plain charge from 120 ps on), where only the integral acts near balance and rings over 4 to 6 codes in a limit cycle of about 6 us: codes preset 6 codes low at N = 12 and 20 on targets of x.0, x.25, x.5 and x.75 codes, lock within 750 cycles, then lock held for 400 cycles with the phase error under 200 ps while the fine code still spans 4 codes or more |
-| standby_search, standby_trim, standby_preset | 1 each | standby 10 cycles into the step stops every analog control with the calibrated flag clear, and the wake searches again and locks within 50 us |
+| standby_search, standby_trim, standby_preset | 1 each | standby 10 cycles into the step stops every analog control with the calibrated flag clear and the filter still out (in, from the preset), and the wake searches again and locks within 50 us |
 | n_in_standby | 1 | a write of N = 20 in standby leaves n at 16 until the wake, clears the calibrated flag, and the wake locks at 20 after a search |
 | n_awake | 1 | a write of N = 12 while locked at 16 restarts the search at once and locks |
-| stopped_divider | 1 | divider stopped in the search: search_fail and the fail state, no lock for 300 cycles |
-| no_band | 2 | ring 20% fast at N = 12 (band 0 applied) and 46% slow at N = 20 (band 63 applied): search_fail, no lock |
+| stopped_divider | 1 | divider stopped in the search: search_fail and the fail state, no lock and the filter low for 300 cycles |
+| no_band | 2 | ring 20% fast at N = 12 (band 0 applied) and 46% slow at N = 20 (band 63 applied): search_fail, no lock, the filter low |
 | drift_ramp | 1 | cold start with the target 15/16 of a band step above the searched band (fine near 727), then the ring slowing by 1/40 fine code per cycle: one handover up, no fine_limit, lock held through it |
 | supply_ramp | 2 | from lock, the ring moving 0.5% in 20 us and then held for 20 us (N = 20 slowing, N = 12 speeding up): no drop of lock, no fine_limit, no state but the loop, phase error under 200 ps throughout |
 | wake_drift | 3 | at N = 20, after a cold start and standby, a wake with the ring 0.8% fast (first error left to the plant) and wakes with +1% and a first error of +1 ns and -1% and -1 ns: no cold search, a drift search, lock within 20 us (40 us at 0.8%), and at 1% a phase error under 200 ps for good within 2 us of the wake |
@@ -146,13 +169,13 @@ Verilator lists `dout` first and `dline` second in the model's outputs.h, so a d
 | bad_writes | 1 | CODES in the search, N = 21 and N = 11 are refused and flagged, CTRL reads back unchanged, LOOP reads its reset value |
 | code_lines | 1 | CODES and FINE written in sleep at fine 0, 64 k - 1 and 64 k for k = 1 to 15, and 1023, with bands 0, 22, 41 and 63 in turn, read back on band and fine |
 
-On every edge of every case the harness also compares the oscillator code lines with the band and fine codes on the same outputs. A wrong line ends the case as a failure that names each wrong line with its level and the codes, for example "cycle 1: fine_sel[7] high for band 32, fine 512". The trim sweep makes the same check on all its lanes at once and stops a lane on a wrong line, which fails the sweep.
+On every edge of every case the harness also compares the oscillator code lines with the band and fine codes on the same outputs. A wrong line ends the case as a failure that names each wrong line with its level and the codes, for example "cycle 1: fine_sel[7] high for band 32, fine 512". On every edge where the lane reads STATUS it also checks `filter_on` against the states the lane has shown since reset: low until the fine preset, the drift search or the loop state first shows, and high from then on, for example "cycle 51: filter_on high in search before the loop first closed". The trim sweep makes the same checks on all its lanes at once, the filter low through the wait, the search and the trim and high as the fine preset starts, and stops a lane on a wrong line, which fails the sweep.
 
 The trim sweep runs in its own simulation with numpy in place of the plant. Each lane runs a cold start at N = 16 up to the fine preset against the plant's static curve at the forced pump level. The pump unit is scaled so that G Ip R = 0.175 falls at an ideal code swept in sixteenths from 2.5 to 7.4375, and the first divider edge after each release comes N + 1 + k N / 8 ring cycles later (k = 0 to 7), which moves every count window across the divider period in eighths. The landing error is (code + 4) / (ideal + 4) - 1.
 
 The first error of a wake is set in the plant, not left to its start-up. In the first divider period after the release, while the PFD is still held, the harness moves the divider so that the first PFD pair is the given error apart, as `Plant.lock` does, and takes the BBPD decision of that edge again. The relock time runs from the wake edge to the reference edge that opens the first period of the last run of PFD pairs under 200 ps, a period without a pair counting as outside. `guelo.logicbench.run_relocks` runs such wakes for the model bench, one lane for each N, each lane a cold start and then every wake in turn from standby on the codes that it held, written back through CODES and FINE before each. A short test runs 12 such wakes at N = 12 and 20 at each corner's figures: 1% drift must relock within 2 us through the drift search, and a held code 3 codes off must relock without it. Another runs, at each corner's figures, a steady lock of 4000 cycles at N = 12 and 20 on three targets each, whose longest run of one BBPD sign in lock must stay under the 64 that starts the slew assist, the four supply ramps and two ramps of 0.15 code a cycle, which must keep lock, and a ramp of 0.5 code a cycle, which must lose it through a return to acquisition. `guelo.logicbench.run_noisy_locks` runs the noisy cold starts of the model bench (below), each lane with its own seeded series.
 
-The reset test runs the bare core in Icarus. It reads every output bit, and `reg_rdata` at all eight addresses, with reset asserted and no clock, after three clocks in reset and four clocks after the release (663 bits), and counts each X or Z bit in reset_unknowns.
+The reset test runs the bare core in Icarus. It reads every output bit, and `reg_rdata` at all eight addresses, with reset asserted and no clock, after three clocks in reset and four clocks after the release (666 bits), and counts each X or Z bit in reset_unknowns.
 
 ## Results
 
