@@ -16,14 +16,14 @@ vrefsrc refsrc 0 pulse({vdd} 0 10n 50p 50p 9.95n 20n)
 xrefinv refsrc vssd vssd vddd vddd ref sky130_fd_sc_hd__inv_2
 
 * BBPD STAND-IN: a kit mux picks a level or a toggle, 0.5 ns after the ref edges
-* late 1 to 1.61 us, 0 to 2.27 us, 1 to 4.25 us, then toggling each cycle
-vlatelevel latelevel 0 pwl(0 {vdd} 1.6105u {vdd} 1.6106u 0 2.2705u 0 2.2706u {vdd})
-vlatetoggle latetoggle 0 pulse(0 {vdd} 4.2505u 50p 50p 19.95n 40n)
-vlatesel latesel 0 pwl(0 0 4.2505u 0 4.2506u {vdd})
+* late 1 to 1.63 us, 0 to 2.29 us, 1 to 4.27 us, then toggling each cycle
+vlatelevel latelevel 0 pwl(0 {vdd} 1.6305u {vdd} 1.6306u 0 2.2905u 0 2.2906u {vdd})
+vlatetoggle latetoggle 0 pulse(0 {vdd} 4.2705u 50p 50p 19.95n 40n)
+vlatesel latesel 0 pwl(0 0 4.2705u 0 4.2706u {vdd})
 xlatemux latelevel latetoggle latesel vssd vssd vddd vddd late sky130_fd_sc_hd__mux2_1
 
-* LSI STAND-IN: tracking from 2.145 us
-vgearsrc gearsrc 0 pwl(0 0 2.145u 0 2.1451u {vdd})
+* LSI STAND-IN: tracking from 2.165 us
+vgearsrc gearsrc 0 pwl(0 0 2.165u 0 2.1651u {vdd})
 rgear gearsrc gear 1k
 
 * DIVIDER STAND-IN: fdiv held low, sampled only
@@ -33,7 +33,7 @@ rfdiv fdivsrc fdiv 1k
 * BENCH CONTROLS: reset release, first wake with preset load, standby and second wake
 * The CTRL write of 130 ns waits out the logic's power-on wait, so the first wake comes at 1.07 us.
 vrstsrc rstsrc 0 pwl(0 0 45n 0 45.1n {vdd})
-vstbsrc stbsrc 0 pwl(0 {vdd} 105n {vdd} 105.1n 0 4.585u 0 4.5851u {vdd} 4.785u {vdd} 4.7851u 0)
+vstbsrc stbsrc 0 pwl(0 {vdd} 105n {vdd} 105.1n 0 4.605u 0 4.6051u {vdd} 4.805u {vdd} 4.8051u 0)
 vloadsrc loadsrc 0 pwl(0 {vdd} 0.3u {vdd} 0.3001u 0)
 rrst rstsrc rst_n 1k
 rstb stbsrc standby 1k
@@ -130,7 +130,7 @@ xn0 n0_b n0 vssd vddd outbuf
 
 .control
 set num_threads=1
-tran 20p 4.94u 0 20p
+tran 20p 4.96u 0 20p
 
 * codes read on the buffered nets, 5 ns after a ref rising edge
 let half = 0.9
@@ -142,7 +142,7 @@ let ncode = (v(n0) gt half) + 2*(v(n1) gt half) + 4*(v(n2) gt half) + 8*(v(n3) g
 * filter in from the first wake on, and the first wake against the power-on wait
 meas tran filter_wait find v(filter_on) at=1.05u
 meas tran filter_run find v(filter_on) at=1.115u
-meas tran filter_standby find v(filter_on) at=4.69u
+meas tran filter_standby find v(filter_on) at=4.71u
 meas tran t_first_wake when v(div_restart)=0.9 fall=1
 meas tran t_rst when v(rst_n)=0.9 rise=1
 
@@ -152,31 +152,31 @@ meas tran gain_run find gaincode at=1.115u
 meas tran n_run find ncode at=1.115u
 
 * acquisition, late = 1 then 0, 24 cycles each
-meas tran fine_a0 find finecode at=1.115u
-meas tran fine_a1 find finecode at=1.595u
-meas tran fine_b0 find finecode at=1.635u
-meas tran fine_b1 find finecode at=2.115u
-meas tran t_acq1 when v(fine0)=0.9 cross=1 td=1.14u
-meas tran t_acq2 when v(fine0)=0.9 cross=2 td=1.14u
+meas tran fine_a0 find finecode at=1.135u
+meas tran fine_a1 find finecode at=1.615u
+meas tran fine_b0 find finecode at=1.655u
+meas tran fine_b1 find finecode at=2.135u
+meas tran t_acq1 when v(fine0)=0.9 cross=1 td=1.16u
+meas tran t_acq2 when v(fine0)=0.9 cross=2 td=1.16u
 
 * tracking, late = 1, 98 cycles
 meas tran t_gear when v(gear)=0.9 rise=1
 meas tran t_gear_sync when v(gear_sync)=0.9 rise=1
-meas tran fine_c0 find finecode at=2.275u
-meas tran fine_c1 find finecode at=4.235u
-meas tran t_trk1 when v(fine0)=0.9 cross=1 td=2.34u
-meas tran t_trk2 when v(fine0)=0.9 cross=2 td=2.34u
+meas tran fine_c0 find finecode at=2.295u
+meas tran fine_c1 find finecode at=4.255u
+meas tran t_trk1 when v(fine0)=0.9 cross=1 td=2.36u
+meas tran t_trk2 when v(fine0)=0.9 cross=2 td=2.36u
 
 * late toggling, then standby
-meas tran fine_d0 find finecode at=4.255u
-meas tran fine_d1 find finecode at=4.575u
-meas tran fine_s0 find finecode at=4.595u
-meas tran fine_s1 find finecode at=4.775u
-meas tran osc_standby find v(osc_en) at=4.69u
-meas tran pfd_rst_standby find v(pfd_rst) at=4.69u
-meas tran restart_standby find v(div_restart) at=4.69u
-meas tran lsi_standby find v(lsi_preset_acq) at=4.69u
-meas tran locked_end find v(locked) at=4.93u
+meas tran fine_d0 find finecode at=4.275u
+meas tran fine_d1 find finecode at=4.595u
+meas tran fine_s0 find finecode at=4.615u
+meas tran fine_s1 find finecode at=4.795u
+meas tran osc_standby find v(osc_en) at=4.71u
+meas tran pfd_rst_standby find v(pfd_rst) at=4.71u
+meas tran restart_standby find v(div_restart) at=4.71u
+meas tran lsi_standby find v(lsi_preset_acq) at=4.71u
+meas tran locked_end find v(locked) at=4.95u
 
 * second wake: release times against the ref edge just before
 meas tran t_stb_fall when v(standby)=0.9 fall=2
@@ -190,8 +190,8 @@ let t_look = t_restart_off - 5n
 meas tran t_ref_restart when v(ref)=0.9 rise=1 td=$&t_look
 let t_look = t_pfd_off - 5n
 meas tran t_reffall_pfd when v(ref)=0.9 fall=1 td=$&t_look
-meas tran fine_w0 find finecode at=4.795u
-meas tran fine_w1 find finecode at=4.935u
+meas tran fine_w0 find finecode at=4.815u
+meas tran fine_w1 find finecode at=4.955u
 
 * FIGURES
 let acq_up_step = (fine_a1 - fine_a0)/24

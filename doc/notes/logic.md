@@ -128,7 +128,11 @@ With enable written on the first edge after the reset release, s is the 50th edg
 | fifth (third with load = 0) | CTRL (enable, standby, n_in) | wait state when standby = 0 |
 | 52nd (the 50th after the release on the second) | none | end of the power-on wait, wake table from this edge when enable = 1 and standby = 0 |
 
-After that, a change of enable, standby or n_in is written on the first edge that samples it, which is edge k of the wake table. Code lines that change while the loop sleeps are written again. Before the register block, codes and wake both came on the third edge. In an ngspice d_cosim run of `build/h_logic_cosim/guelo_ctrl_cosim.so` (ref edges at 10 + 20 k ns, `rst_n` rising at 5 ns, standby falling at 63 ns, delay 100 ps) band and gain changed at 50.17 ns and fine at 70.17 ns. In Icarus the wrapper gives the same edges with standby low from the start. With the wake sequence above, a short all-transistor wake at ss (wake edge at 38.15 ns on the ref node) showed `div_restart` falling at 38.49 ns, `div_en` rising at 58.47 ns, `osc_en` at 58.59 ns and `pfd_rst` falling at 68.53 ns, each after the d_cosim delay and its kit buffer.
+After that, a change of enable, standby or n_in is written on the first edge that samples it, which is edge k of the wake table. Code lines that change while the loop sleeps are written again.
+
+The loop and wake decks (`guelo/loopbench.py`) carry the logic through the release, the register writes and the power-on wait in a burst of reference edges 0.5 ns apart with 100 ps edges, so no run spends 1 us of whole-top transistor time on the wait. A deck that wakes from standby runs the burst from 5 to 30 ns, then edges every 20 ns, and keeps the wake edge at 90 ns with standby falling at 83 ns, so the analog blocks stay in standby as long as before. The decks that start awake wake on the burst's last edge, which is 27.5 ns in the loop bench's open-loop and all-transistor runs (first compare near 67.5 ns) and in the short wakes (ring start at 28 ns, first compare at 48 ns). The running runs of the loop bench also take `filter_on` from the bench, high from 1 ns with the ring, divider and pump. In the settling top `filter_on` ends at the port, because the behavioural oscillator has no filter.
+
+`benches/dev/cosim_check.sp` (the logic behind kit cells with stand-ins for the BBPD and the LSI, run from the root at tt) releases `rst_n` at 45 ns, writes CTRL at 130 ns and now wakes on the 52nd edge after the release of `rst_n`, at 1.070 us, with `filter_on` low before the wake and high after it. Its integral read 16.0 cycles a code in acquisition and 32.0 in tracking. The run stopped at 4.30 us with "Timestep too small", 29.5 ns into the stand-in's toggling `late`, so the standby and second-wake measures did not run (900 CPU s). A run with the stand-ins 20 ns earlier stopped at the same point of their schedule, 4.28 us (1321 CPU s on a busier machine). Before the register block, codes and wake both came on the third edge. In an ngspice d_cosim run of `build/h_logic_cosim/guelo_ctrl_cosim.so` (ref edges at 10 + 20 k ns, `rst_n` rising at 5 ns, standby falling at 63 ns, delay 100 ps) band and gain changed at 50.17 ns and fine at 70.17 ns. In Icarus the wrapper gives the same edges with standby low from the start. With the wake sequence above, a short all-transistor wake at ss (wake edge at 38.15 ns on the ref node) showed `div_restart` falling at 38.49 ns, `div_en` rising at 58.47 ns, `osc_en` at 58.59 ns and `pfd_rst` falling at 68.53 ns, each after the d_cosim delay and its kit buffer.
 
 | dline | Signal |
 |---|---|
@@ -211,6 +215,12 @@ The fault `tests/faults/logic_fine_line.patch` decodes fine_sel with >= in place
 
 The logic fault `tests/faults/logic_bbpd_sign.patch` reads the BBPD sign the wrong way round in the fine search. In a patched copy the bench gave failures = 20, with every cold start stuck in the drift search, and 23 of 29 after the lock rule on the mean (a copy of the tree with the regenerated patch, `python3 -m guelo.logic`).
 
+`signoff sim signoff/guelo.toml logic --out build/logic` with the power-on wait and the filter line gave failures = 0 of 31 cases (loss_of_lock listed), reset_unknowns = 0, trim_error_pct = 9.434 and cpu_s = 232.9. The cold starts locked 38.34, 38.32 and 38.36 us after the CTRL write (N = 12, 16, 20), 0.98 us later than before, which is the wait. power_on saw the search start 49 cycles after its write, the filter come in 32.12 us after it, lock at 38.36 us and lock 3.10 us after the wake. The planted fault `tests/faults/logic_filter_search.patch` switches the filter in on the edge that starts the search. On a patched copy of the tree `python3 -m guelo.logic` gave failures = 27 in 33.8 CPU s. Every case that runs a search failed at cycle 51 with "filter_on high in search before the loop first closed", power_on among them, and the trim sweep stopped all 640 lanes there. lock_noiseless, lock_ringing and code_lines, which never search, passed. `tests/test_logic_filter.py` applies the patch to a copy and runs power_on and one trim lane on it.
+
+The band sweeps (38.26 to 41.58 us) and the drift ramp's handover (221.9 us into the run) moved by the same 0.98 us. The cases that preset codes and wake from reset now count the wait as well: noiseless lock came 4.04 to 4.06 us after the CTRL write, and lock on the ringing plant 4.80 to 9.86 us after it, a wider spread than the 7.58 to 8.86 us before, which we have not looked into. Every ringing lane still locked within its 750 cycles and held under 70 ps with 4 to 6 codes of ringing. The wake with 0.8% drift, whose first error is left to the plant, was under 200 ps after 0.82 us against 0.80 and locked at 4.48 us against 4.46. Every other figure read as in the table above.
+
+The model bench at tt with the same RTL (`signoff sim signoff/guelo.toml model --corner tt --out build/model_tt`, cpu_s = 586.8) printed cold_lock_us = 38.38 (37.38 before), with lock 38.34 to 38.38 us after the CTRL write at N = 12, 16 and 20, and every other row as in the last CI run: relock_us = 1.18, bw_track 1.62 to 2.39 MHz, pm_track 59.2 deg, bw_acq 4.95 MHz, pm_acq 65.5 deg, jitter 9.82 ps, the ramps without a lock loss or a fine limit and with one handover, and noisy_lock_asserted = 1 with no loss, locking 38.36 to 38.40 us after the CTRL write. The temperature ramp with the fine code falling at N = 20 peaked at 444 ps of phase error. The RTL from before the wait gave the same ramp figures on the same lanes, so the peak does not come from this change, and no row judges it.
+
 ### Relock from standby
 
 `run_relocks` on the plant at the typical figures and at the ss and ff figures of the model bench (kept in tests/cases), first error +1 ns and -1 ns, from the codes held after each lane's own cold start. Times run from the wake edge until the phase error stays under 200 ps.
@@ -278,3 +288,6 @@ Without the assist every supply ramp dropped lock 4.8 to 5.4 us into the ramp, s
 - **No relock after a 1.5% step at N = 20.** With the 512-cycle timeout dropped, a 1.5% step at N = 20 lost lock through acquisition and the drift search ended at band 20, fine 503, about 70 codes from the ring's code, because 1.5% (348 codes) lies beyond the search's 256. The integral then walked at 1/32 code a cycle with about 300 ps of phase error and no lock, because its half means moved 2 codes apart, and was not locked 40 us after the loss. The RTL with the timeout relocked after 15.2 us through a second search. The slew assist now also acts in tracking before lock, and the same step relocks 9.98 us after the loss with no second search (2% steps 3.96 to 6.24 us, 3% 6.24 to 8.52 us). On the ringing plant the approach from 6 codes off now gets the assist too and overshoots, which moved lock there from 5.66 to 6.30 us to 7.58 to 8.86 us.
 - **loss_of_lock is a listed miss.** A 1% step at N = 12 leaves the LSI in tracking (its NOR duty peaks at 6.36% against the 6.44% trip at the typical figures). The loss of lock is now a return to acquisition for over 64 cycles or a fine limit, so lock is held, and the case, which asks for a loss within 400 cycles and a drift search, fails with "lock held through a +1.0% step". It stays in unchanged. The cases that match the rule are loss_of_lock_acquisition (a 2% step, which the LSI sees) and step_in_tracking (the same 1% step, lock held with no search). Note that the loop then holds about 1.1 ns of phase error for several microseconds with STATUS.locked set, while the slew assist walks the 139 codes.
 - **Noise model imported in the simulator.** The first noisy lanes drew their timing series inside the cocotb process. Importing the noise model there loads the control and scipy packages through pytest's assertion rewriting, which the cocotb run applies to the modules that it imports, and took about 15 CPU s of the first 22 s. The series are now drawn in the bench's own process and passed to the lanes in the plan, and the four lanes of 20,000 cycles after lock take 41 to 49 CPU s a corner.
+- **Filter switched in with the search.** The osc's reference filter followed `pump_en`, which rises at the wake that starts the band search, so the search counted on a band DAC gate still charging through 3.4 Mohm and, in standby, the bypass came back on, so every wake froze a sample of the unfiltered chain noise on the gate. The logic now drives the filter with its own line, low until the loop first closes and high from then on to reset, and holds every wake after reset for the power-on wait.
+- **Cases that gave the search 10 cycles to start.** stopped_divider and bad_writes waited 10 cycles after the CTRL write for the search, and the trim sweep took any state but search and trim as the end of the trim. With the power-on wait the first two would have stopped the divider, and written their refused CODES, in the wait state, and the sweep would have ended every lane at its second cycle with no code. We found them reading the bench before the first run. Both cases now wait up to 60 cycles for the search and fail when it never comes, and the sweep runs on through the wait state.
+- **Loop decks that woke on the fifth edge.** The loop, wake and short-wake decks woke the logic on the fifth reference edge, which the wait moves to the 52nd. At 20 ns a cycle that is 1 us more of whole-top transistor time a run, 12 to 16 CPU minutes. The decks now run the burst of 0.5 ns edges described under co-simulation. A development run of the transistor deck at tt, then with the wake edge at 50 ns, went through the burst on transistor PFD, BBPD and LSI and showed `filter_on` rising 0.27 ns after the wake edge on the ref node (99 CPU s for 60 ns), and the running deck woke on the burst's last edge at 27.63 ns with its first divider edge at 49.5 ns (113 CPU s for 50 ns). The wake from standby was then moved back to 90 ns, because the wake run needs its 90 ns of standby (loop notes). A settling deck at tt with that timing, the behavioural oscillator on a made-up fit, raised `filter_on` at 90.35 ns against the wake edge at 90.13 ns on the ref node, started the ring at 110.35 ns, released the PFD at 120.46 ns and gave its first divider edge at 130.48 ns (27.5 CPU s for 140 ns). No loop, wake or short-wake bench was run on the new decks.
