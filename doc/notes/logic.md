@@ -85,7 +85,7 @@ Cycle counts are reference cycles from the CTRL write that wakes the loop. After
 
 | Edge of ref | Action |
 |---|---|
-| rising k (the CTRL write, or the end of the power-on wait) | `pump_en` rises and `div_restart` falls, while `div_en` low still holds the divider. On a wake into the loop state `filter_on` rises if it is still low |
+| rising k (the CTRL write, or the end of the power-on wait) | `pump_en` rises and `div_restart` falls, while `div_en` low still holds the divider. On a wake into the loop state, or into the fine preset with CODES.override set, `filter_on` rises if it is still low |
 | rising k+1 | `osc_en` and `div_en` rise together, so the ring starts from its standby state on a known edge and the divider counts from its first edge |
 | falling k+1.5 | `pfd_rst` and `lsi_preset_acq` fall |
 | rising k+2 | first divider edge compared, loop closed flag set, no accumulator step |
