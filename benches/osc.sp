@@ -1,4 +1,4 @@
-* osc bench: band sweep, held-pump points, gain, step of vprop and power
+* osc bench: band sweep, held-pump points of the 600 MHz band, step of vprop and code steps
 .csparam vddc = {vdd}
 .csparam mismatch_on = {MC_MM_SWITCH}
 
@@ -332,6 +332,8 @@ while j < njob
       end
 
 * BAND-STEP AND BAND-63 JOBS
+* The mismatch samples leave them out, with every job below, since their rows read only the least
+* overlap.
       let step_low = b1g - 4
       let step_high = b1g + 4
       if step_low < sweep_start
@@ -341,7 +343,7 @@ while j < njob
         let step_high = 63
       end
       let last_fine0_band = sweep_end
-      if step_high > sweep_end
+      if (step_high > sweep_end) & (mismatch_on = 0)
         let last_fine0_band = step_high
       end
       let k = sweep_end + 1
@@ -350,45 +352,37 @@ while j < njob
         let njob = njob + 1
         let k = k + 1
       end
-      if last_fine0_band < 63
+      if (last_fine0_band < 63) & (mismatch_on = 0)
         let jband[njob] = 63
         let njob = njob + 1
       end
-      if sweep_end < 63
+      if (sweep_end < 63) & (mismatch_on = 0)
         let jband[njob] = 63
         let jfine[njob] = 1023
         let njob = njob + 1
       end
 
 * HELD-PUMP JOBS
-* The mismatch samples leave them out, with the capacitance and the step of vprop below, since only the
-* band and DAC figures are wanted there.
+* The 600 MHz band at fine 512 with vprop at vcm, vcm - 0.34 V and vcm + and - 0.05 V. The held points
+* and the gain of the 1.0 GHz band are the oscgain bench's.
       let first_held = njob
       if mismatch_on = 0
         let k = njob
-        while k < njob + 8
-          let jband[k] = b1g
-          if k >= njob + 4
-            let jband[k] = b600
-          end
+        while k < njob + 4
+          let jband[k] = b600
           let jfine[k] = 512
           let k = k + 1
         end
-        let jdv[njob + 1] = 0.34
+        let jdv[njob + 1] = -0.34
         let jdv[njob + 2] = 0.05
         let jdv[njob + 3] = -0.05
-        let jdv[njob + 5] = -0.34
-        let jdv[njob + 6] = 0.05
-        let jdv[njob + 7] = -0.05
 
-* The four gain jobs run to 13 ns. Each g rests on two readings 6% apart, which a 4 ns window scatters
+* The two gain jobs run to 13 ns. Each g rests on two readings 6% apart, which a 4 ns window scatters
 * by up to 0.1%, and at ss 1.71 V -40 C that put g_per_volt_600 about 1.3% below its value from 30 to
 * 40 ns.
         let jstop[njob + 2] = 13e-9
         let jstop[njob + 3] = 13e-9
-        let jstop[njob + 6] = 13e-9
-        let jstop[njob + 7] = 13e-9
-        let njob = njob + 8
+        let njob = njob + 4
       end
     end
   end
@@ -589,185 +583,134 @@ if mismatch_on = 0
 * END MEASURE
 end
 
-* MEASURE FINE STEPS
-* Operating points with en low, where vb is the plain diode of the DAC current, at both ends of every
-* segment of the fine DAC on the 1.0 GHz and the 600 MHz bands. The step at a segment boundary is the
-* change of v(xosc.vb) from code 64k - 1 to 64k over the mean change per code inside the segment below
-* it, so the diode's curvature over the fine range does not enter. A step against the direction of
-* the segment's own codes is negative.
-alter @ven[pwl] = [ 0 0 1 0 ]
-let fine_step_min_lsb = 1e3
-let fine_step_max_lsb = -1e3
-let fine_steps = 0
-let step_bands = vector(2)
-let step_bands[0] = b1g
-let step_bands[1] = b600
-let segment_end = vector(32) * 0
-let step_band_index = 0
-while step_band_index < 2
-  let end_index = 0
-  while end_index < 32
-    let segment_code = 64 * floor(end_index / 2) + 63 * (end_index - 2 * floor(end_index / 2))
-    let code_band = step_bands[step_band_index]
-    let code_fine = segment_code
-    let k = 0
-    while k < 6
-      let bit = floor(code_band / 2^k) - 2 * floor(code_band / 2^(k + 1))
-      let level = bit * vddc
-      let other = (1 - bit) * vddc
-      alter vband{$&k} dc = $&level
-      alter vbandn{$&k} dc = $&other
-      let bit = floor(code_fine / 2^k) - 2 * floor(code_fine / 2^(k + 1))
-      let level = bit * vddc
-      let other = (1 - bit) * vddc
-      alter vfine{$&k} dc = $&level
-      alter vfinen{$&k} dc = $&other
-      let k = k + 1
-    end
-    let unit = floor(code_fine / 64)
-    let k = 0
-    while k < 16
-      let level = (k eq unit) * vddc
-      alter vfsel{$&k} dc = $&level
-      if k < 15
-        let level = (k lt unit) * vddc
-        alter vfon{$&k} dc = $&level
-      end
-      if k > 0
-        let level = (k gt unit) * vddc
-        alter vfoff{$&k} dc = $&level
-      end
-      let k = k + 1
-    end
-    op
-    let segment_end[end_index] = v(xosc.vb)
-    destroy all
-    let end_index = end_index + 1
-  end
-  let k = 1
-  while k < 16
-    let segment_lsb = (segment_end[2 * k - 1] - segment_end[2 * k - 2]) / 63
-    if segment_lsb ne 0
-      let boundary_step = (segment_end[2 * k] - segment_end[2 * k - 1]) / segment_lsb
-      if boundary_step < fine_step_min_lsb
-        let fine_step_min_lsb = boundary_step
-      end
-      if boundary_step > fine_step_max_lsb
-        let fine_step_max_lsb = boundary_step
-      end
-      let fine_steps = fine_steps + 1
-    end
-    let k = k + 1
-  end
-  let step_band_index = step_band_index + 1
-end
-if fine_steps = 30
-  echo "fine_step_min_lsb = $&fine_step_min_lsb"
-  echo "fine_step_max_lsb = $&fine_step_max_lsb"
-end
-* END MEASURE
-
 * MEASURE CODE STEP
-* The running ring on the 1.0 GHz band at fine 960 steps at 3 ns to the next band at fine 448, and its
-* mean frequency from 97.5 to 102.5 ns after the step is compared with the settled one, which a second
-* run at the new codes reads from 15 to 20 ns after a start from its own operating point. Every DAC
-* gate sits on the filtered reference at its operating point in both runs, so a kick of a DAC gate
-* by the step stays in the first run's reading. Both means are taken over whole periods from
-* crossings interpolated here, because meas with from= can return a crossing up to 19 ps early. The
-* mismatch samples leave it out, since only the DAC figures are wanted there. The codes are PWL
-* sources from here on, since a PWL overrides a later dc alter, and the stop times are off the 20 ps
-* grid, because a run that stopped on it once ended with a time step of 2.5e-23 s at a code edge.
-let code_step_measured = 0
-let code_step_mean = vector(2) * 0
+* Two steps of the running ring: from the 1.0 GHz band at fine 960 to the next band at fine 448, and
+* across the carry from band 15 to band 16 with the same fine codes, where five band bits change at
+* once. These are the codes of the logic's band handover. The mean frequency from 97.5 to 102.5 ns
+* after the step at 3 ns is compared with the settled one, which a second run at the new codes reads
+* from 15 to 20 ns after a start from its own operating point. Every DAC gate sits on the filtered
+* reference at its operating point in both runs, so a kick of a DAC gate by the step stays in the
+* first run's reading. Both means are taken over whole periods from crossings interpolated here,
+* because meas with from= can return a crossing up to 19 ps early. The codes are PWL sources from
+* here on, since a PWL overrides a later dc alter, and the stop times are off the 20 ps grid, because
+* a run that stopped on it once ended with a time step of 2.5e-23 s at a code edge.
+let code_step_errors = vector(2) * 0 - 1
 if mismatch_on = 0
   alter @ven[pwl] = [ 0 $&vddc 1 $&vddc ]
   alter @ikick[pwl] = [ 0 0 10p 20u 30p 20u 40p 0 ]
   alter @vdv[pwl] = [ 0 0 1 0 ]
-  let step_band = b1g + 1
-  let run = 0
-  while run < 2
-    let from_band = step_band
-    let from_fine = 448
-    let window_from = 15e-9
-    let window_to = 20e-9
-    let run_stop = 20.57e-9
-    if run = 0
-      let from_band = b1g
-      let from_fine = 960
-      let window_from = 100.5e-9
-      let window_to = 105.5e-9
-      let run_stop = 106.37e-9
+  let pair = 0
+  while pair < 2
+    let from_band = b1g
+    if pair = 1
+      let from_band = 15
     end
-    let k = 0
-    while k < 6
-      let before = floor(from_band / 2^k) - 2 * floor(from_band / 2^(k + 1))
-      let after = floor(step_band / 2^k) - 2 * floor(step_band / 2^(k + 1))
-      let level_before = before * vddc
-      let level_after = after * vddc
-      alter @vband{$&k}[pwl] = [ 0 $&level_before 3n $&level_before 3.05n $&level_after ]
-      let level_before = (1 - before) * vddc
-      let level_after = (1 - after) * vddc
-      alter @vbandn{$&k}[pwl] = [ 0 $&level_before 3n $&level_before 3.05n $&level_after ]
-      let before = floor(from_fine / 2^k) - 2 * floor(from_fine / 2^(k + 1))
-      let after = floor(448 / 2^k) - 2 * floor(448 / 2^(k + 1))
-      let level_before = before * vddc
-      let level_after = after * vddc
-      alter @vfine{$&k}[pwl] = [ 0 $&level_before 3n $&level_before 3.05n $&level_after ]
-      let level_before = (1 - before) * vddc
-      let level_after = (1 - after) * vddc
-      alter @vfinen{$&k}[pwl] = [ 0 $&level_before 3n $&level_before 3.05n $&level_after ]
-      let k = k + 1
-    end
-    let unit_before = floor(from_fine / 64)
-    let unit_after = floor(448 / 64)
-    let k = 0
-    while k < 16
-      let level_before = (k eq unit_before) * vddc
-      let level_after = (k eq unit_after) * vddc
-      alter @vfsel{$&k}[pwl] = [ 0 $&level_before 3n $&level_before 3.05n $&level_after ]
-      if k < 15
-        let level_before = (k lt unit_before) * vddc
-        let level_after = (k lt unit_after) * vddc
-        alter @vfon{$&k}[pwl] = [ 0 $&level_before 3n $&level_before 3.05n $&level_after ]
+    let step_band = from_band + 1
+    let code_step_mean = vector(2) * 0
+    let code_step_measured = 0
+    let run = 0
+    while (run < 2) & (step_band <= 63)
+      let run_band = step_band
+      let run_fine = 448
+      let window_from = 15e-9
+      let window_to = 20e-9
+      let run_stop = 20.57e-9
+      if run = 0
+        let run_band = from_band
+        let run_fine = 960
+        let window_from = 100.5e-9
+        let window_to = 105.5e-9
+        let run_stop = 106.37e-9
       end
-      if k > 0
-        let level_before = (k gt unit_before) * vddc
-        let level_after = (k gt unit_after) * vddc
-        alter @vfoff{$&k}[pwl] = [ 0 $&level_before 3n $&level_before 3.05n $&level_after ]
+      let k = 0
+      while k < 6
+        let before = floor(run_band / 2^k) - 2 * floor(run_band / 2^(k + 1))
+        let after = floor(step_band / 2^k) - 2 * floor(step_band / 2^(k + 1))
+        let level_before = before * vddc
+        let level_after = after * vddc
+        alter @vband{$&k}[pwl] = [ 0 $&level_before 3n $&level_before 3.05n $&level_after ]
+        let level_before = (1 - before) * vddc
+        let level_after = (1 - after) * vddc
+        alter @vbandn{$&k}[pwl] = [ 0 $&level_before 3n $&level_before 3.05n $&level_after ]
+        let before = floor(run_fine / 2^k) - 2 * floor(run_fine / 2^(k + 1))
+        let after = floor(448 / 2^k) - 2 * floor(448 / 2^(k + 1))
+        let level_before = before * vddc
+        let level_after = after * vddc
+        alter @vfine{$&k}[pwl] = [ 0 $&level_before 3n $&level_before 3.05n $&level_after ]
+        let level_before = (1 - before) * vddc
+        let level_after = (1 - after) * vddc
+        alter @vfinen{$&k}[pwl] = [ 0 $&level_before 3n $&level_before 3.05n $&level_after ]
+        let k = k + 1
       end
-      let k = k + 1
-    end
-    tran 20p $&run_stop 0 20p
-    let d = v(outp) - v(outn)
-    let t = time
-    let npoint = length(d)
-    let first_cross = 0
-    let last_cross = 0
-    let periods = -1
-    let i = 1
-    while i < npoint
-      if (t[i] >= window_from) & (t[i - 1] < window_to) & (d[i - 1] < 0) & (d[i] >= 0)
-        let cross = t[i - 1] - d[i - 1] * (t[i] - t[i - 1]) / (d[i] - d[i - 1])
-        if (cross >= window_from) & (cross <= window_to)
-          if periods < 0
-            let first_cross = cross
-          end
-          let last_cross = cross
-          let periods = periods + 1
+      let unit_before = floor(run_fine / 64)
+      let unit_after = floor(448 / 64)
+      let k = 0
+      while k < 16
+        let level_before = (k eq unit_before) * vddc
+        let level_after = (k eq unit_after) * vddc
+        alter @vfsel{$&k}[pwl] = [ 0 $&level_before 3n $&level_before 3.05n $&level_after ]
+        if k < 15
+          let level_before = (k lt unit_before) * vddc
+          let level_after = (k lt unit_after) * vddc
+          alter @vfon{$&k}[pwl] = [ 0 $&level_before 3n $&level_before 3.05n $&level_after ]
         end
+        if k > 0
+          let level_before = (k gt unit_before) * vddc
+          let level_after = (k gt unit_after) * vddc
+          alter @vfoff{$&k}[pwl] = [ 0 $&level_before 3n $&level_before 3.05n $&level_after ]
+        end
+        let k = k + 1
       end
-      let i = i + 1
+      tran 20p $&run_stop 0 20p
+      let d = v(outp) - v(outn)
+      let t = time
+      let npoint = length(d)
+      let first_cross = 0
+      let last_cross = 0
+      let periods = -1
+      let i = 1
+      while i < npoint
+        if (t[i] >= window_from) & (t[i - 1] < window_to) & (d[i - 1] < 0) & (d[i] >= 0)
+          let cross = t[i - 1] - d[i - 1] * (t[i] - t[i - 1]) / (d[i] - d[i - 1])
+          if (cross >= window_from) & (cross <= window_to)
+            if periods < 0
+              let first_cross = cross
+            end
+            let last_cross = cross
+            let periods = periods + 1
+          end
+        end
+        let i = i + 1
+      end
+      if periods > 0
+        let code_step_mean[run] = periods / (last_cross - first_cross)
+        let code_step_measured = code_step_measured + 1
+      end
+      destroy all
+      let run = run + 1
     end
-    if periods > 0
-      let code_step_mean[run] = periods / (last_cross - first_cross)
-      let code_step_measured = code_step_measured + 1
+    if code_step_measured = 2
+      let code_step_errors[pair] = abs(code_step_mean[0] / code_step_mean[1] - 1) * 100
     end
-    destroy all
-    let run = run + 1
+    let pair = pair + 1
   end
 end
-if code_step_measured = 2
-  let code_step_error_pct = abs(code_step_mean[0] / code_step_mean[1] - 1) * 100
+
+* ERRORS
+* The row reads the larger error, so it is printed only when both steps were read.
+let code_step_1ghz_error_pct = code_step_errors[0]
+let code_step_carry_error_pct = code_step_errors[1]
+let code_step_error_pct = code_step_1ghz_error_pct
+if code_step_carry_error_pct > code_step_error_pct
+  let code_step_error_pct = code_step_carry_error_pct
+end
+if code_step_1ghz_error_pct >= 0
+  echo "code_step_1ghz_error_pct = $&code_step_1ghz_error_pct"
+end
+if code_step_carry_error_pct >= 0
+  echo "code_step_carry_error_pct = $&code_step_carry_error_pct"
+end
+if (code_step_1ghz_error_pct >= 0) & (code_step_carry_error_pct >= 0)
   echo "code_step_error_pct = $&code_step_error_pct"
 end
 * END MEASURE
@@ -806,12 +749,9 @@ end
 * FIGURES
 let f_low_mhz = f0[0]
 let f_high_mhz = f1[63]
-let f_1ghz_mhz = jf[first_held]
-let f_hold_high_mhz = jf[first_held + 1]
-let f_600_mhz = jf[first_held + 4]
-let f_hold_low_mhz = jf[first_held + 5]
-let power_mw = jp[first_held]
-let power_600_mw = jp[first_held + 4]
+let f_600_mhz = jf[first_held]
+let f_hold_low_mhz = jf[first_held + 1]
+let power_600_mw = jp[first_held]
 if f_low_mhz > 0
   echo "f_low_mhz = $&f_low_mhz"
 end
@@ -823,12 +763,6 @@ if (sweep_measured = 1) & (pairs > 0)
 end
 if sweep_measured = 1
   echo "band_1ghz = $&b1g"
-end
-if f_1ghz_mhz > 0
-  echo "f_1ghz_mhz = $&f_1ghz_mhz"
-end
-if f_hold_high_mhz > 0
-  echo "f_hold_high_mhz = $&f_hold_high_mhz"
 end
 if sweep_measured = 1
   echo "band_600mhz = $&b600"
@@ -848,15 +782,8 @@ if (f0[b1g] > 0) & (f1[b1g] > 0)
   echo "fine_lsb_khz = $&fine_lsb_khz"
 end
 if (jf[first_held + 2] > 0) & (jf[first_held + 3] > 0)
-  let g_per_volt = ln(jf[first_held + 2] / jf[first_held + 3]) / 0.1
-  echo "g_per_volt = $&g_per_volt"
-end
-if (jf[first_held + 6] > 0) & (jf[first_held + 7] > 0)
-  let g_per_volt_600 = ln(jf[first_held + 6] / jf[first_held + 7]) / 0.1
+  let g_per_volt_600 = ln(jf[first_held + 2] / jf[first_held + 3]) / 0.1
   echo "g_per_volt_600 = $&g_per_volt_600"
-end
-if (f_1ghz_mhz > 0) & (power_mw > 0)
-  echo "power_mw = $&power_mw"
 end
 if (f_600_mhz > 0) & (power_600_mw > 0)
   echo "power_600_mw = $&power_600_mw"
@@ -865,7 +792,8 @@ end
 
 * PLOT TABLE
 * Bands between band 0 and the first swept band, and between the last simulated band and band 63, are
-* linear interpolations, for the plot only.
+* linear interpolations, for the plot only. A mismatch sample has no band 63 and leaves the bands
+* above its sweep at zero.
 let k = 1
 while k < sweep_start
   let f0[k] = f0[0] + (f0[sweep_start] - f0[0]) * k / sweep_start
@@ -873,12 +801,12 @@ while k < sweep_start
   let k = k + 1
 end
 let k = last_fine0_band + 1
-while k < 63
+while (k < 63) & (mismatch_on = 0)
   let f0[k] = f0[last_fine0_band] + (f0[63] - f0[last_fine0_band]) * (k - last_fine0_band) / (63 - last_fine0_band)
   let k = k + 1
 end
 let k = sweep_end + 1
-while k < 63
+while (k < 63) & (mismatch_on = 0)
   let f1[k] = f1[sweep_end] + (f1[63] - f1[sweep_end]) * (k - sweep_end) / (63 - sweep_end)
   let k = k + 1
 end

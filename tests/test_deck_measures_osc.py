@@ -10,7 +10,7 @@ from test_deck_measures import VDD, last, measure_block, printed_figures, run_de
 BANDS = 64
 FINE_FULL = 1023
 VCM = 0.9
-HELD_OFFSETS = [0.0, 0.34, 0.05, -0.05, 0.0, -0.34, 0.05, -0.05]
+HELD_OFFSETS = [0.0, -0.34, 0.05, -0.05]
 
 
 # SYNTHETIC RING
@@ -176,18 +176,14 @@ def test_sweep_known_answer(nominal):
 
 
 def test_held_points_known_answer(nominal):
-    band_1ghz = nearest_band(NOMINAL, 1000)
-    band_600 = nearest_band(NOMINAL, 600)
-    f_1ghz = frequency(NOMINAL, band_1ghz, 512)
-    f_600 = frequency(NOMINAL, band_600, 512)
-    assert nominal["f_1ghz_mhz"] == [pytest.approx(f_1ghz, rel=1e-4)]
-    assert nominal["f_hold_high_mhz"] == [pytest.approx(f_1ghz * math.exp(0.6 * 0.34), rel=1e-4)]
+    f_600 = frequency(NOMINAL, nearest_band(NOMINAL, 600), 512)
     assert nominal["f_600_mhz"] == [pytest.approx(f_600, rel=1e-4)]
     assert nominal["f_hold_low_mhz"] == [pytest.approx(f_600 * math.exp(-0.6 * 0.34), rel=1e-4)]
-    assert nominal["g_per_volt"] == [pytest.approx(0.6, rel=2e-3)]
     assert nominal["g_per_volt_600"] == [pytest.approx(0.6, rel=2e-3)]
-    assert nominal["power_mw"] == [pytest.approx(power_mw(f_1ghz), rel=1e-4)]
     assert nominal["power_600_mw"] == [pytest.approx(power_mw(f_600), rel=1e-4)]
+    # the 1.0 GHz band's held points are the oscgain bench's
+    for name in ["f_1ghz_mhz", "f_hold_high_mhz", "g_per_volt", "power_mw"]:
+        assert name not in nominal, name
 
 
 def test_sweep_job_list(nominal):
@@ -196,19 +192,32 @@ def test_sweep_job_list(nominal):
     band_1ghz = nearest_band(NOMINAL, 1000)
     band_600 = nearest_band(NOMINAL, 600)
     assert done[:2] == [(0, 0, 0.0), (0, FINE_FULL, 0.0)]
-    swept = done[:-8]
+    swept = done[:-4]
     assert all(offset == 0 for band, fine, offset in swept)
     assert len({(band, fine) for band, fine, offset in swept}) == len(swept), "a code measured twice"
     assert {band for band, fine, offset in swept if fine == 0} == \
         {0, 63, *range(first, max(last_band, band_1ghz + 4) + 1)}
     assert {band for band, fine, offset in swept if fine == FINE_FULL} == {0, 63, *range(first, last_band + 1)}
-    held = [(band_1ghz, 512, offset) for offset in HELD_OFFSETS[:4]]
-    held += [(band_600, 512, offset) for offset in HELD_OFFSETS[4:]]
-    assert [(band, fine, pytest.approx(offset, abs=1e-9)) for band, fine, offset in done[-8:]] == held
+    held = [(band_600, 512, offset) for offset in HELD_OFFSETS]
+    assert [(band, fine, pytest.approx(offset, abs=1e-9)) for band, fine, offset in done[-4:]] == held
     # only the gain jobs (vprop at vcm + and - 0.05 V) run to 13 ns from the start
     stops = nominal["job_stop_ns"]
-    assert stops[-8:] == [5.5, 5.5, 13, 13, 5.5, 5.5, 13, 13]
-    assert set(stops[:-8]) == {5.5}
+    assert stops[-4:] == [5.5, 5.5, 13, 13]
+    assert set(stops[:-4]) == {5.5}
+
+
+# A mismatch sample runs band 0 and the sweep alone, the only jobs that its rows read.
+def test_sample_runs_the_sweep_alone(tmp_path, nominal):
+    sample = run_sweep(tmp_path, NOMINAL, mismatch=1)
+    first, last_band = sweep_bounds(NOMINAL)
+    done = jobs(sample)
+    assert all(offset == 0 and band in {0, *range(first, last_band + 1)} for band, fine, offset in done)
+    assert len(done) == len(set(done)), "a code measured twice"
+    assert len(done) < len(jobs(nominal))
+    assert sample["overlap_min"] == nominal["overlap_min"]
+    assert sample["f_low_mhz"] == nominal["f_low_mhz"]
+    for name in ["f_high_mhz", *HELD_FIGURES]:
+        assert name not in sample, name
 
 
 def with_spans(changes, first_mhz=440.0):
@@ -221,8 +230,7 @@ def with_spans(changes, first_mhz=440.0):
 
 SWEEP_FIGURES = ["f_low_mhz", "f_high_mhz", "overlap_min", "band_1ghz", "band_600mhz", "band_step_mhz",
                  "fine_lsb_khz"]
-HELD_FIGURES = ["f_1ghz_mhz", "f_hold_high_mhz", "f_600_mhz", "f_hold_low_mhz", "g_per_volt", "g_per_volt_600",
-                "power_mw", "power_600_mw"]
+HELD_FIGURES = ["f_600_mhz", "f_hold_low_mhz", "g_per_volt_600", "power_600_mw"]
 
 
 # with 25 MHz steps, pair 5 (band 5 reaches 605 MHz or more) is the first judged and pair 21 (band 22
@@ -258,7 +266,8 @@ def test_sweep_band_choice_either_side(tmp_path, first_mhz, band_1ghz, band_600)
     figures = run_sweep(tmp_path, table)
     assert figures["band_1ghz"] == [band_1ghz]
     assert figures["band_600mhz"] == [band_600]
-    assert figures["f_1ghz_mhz"] == [pytest.approx(frequency(table, band_1ghz, 512), rel=1e-4)]
+    assert figures["fine_lsb_khz"] == [pytest.approx(
+        (table[1][band_1ghz] - table[0][band_1ghz]) / 1.023, rel=1e-3)]
     assert figures["f_600_mhz"] == [pytest.approx(frequency(table, band_600, 512), rel=1e-4)]
 
 
@@ -293,7 +302,7 @@ def test_sweep_ring_dead_in_one_band(tmp_path, band, missing):
     assert {name for name in SWEEP_FIGURES + HELD_FIGURES if name not in figures} == missing
     if band != 0:
         assert figures["f_low_mhz"] == [pytest.approx(NOMINAL[0][0], rel=1e-4)]
-    assert figures["f_1ghz_mhz"] == [pytest.approx(frequency(NOMINAL, nearest_band(NOMINAL, 1000), 512), rel=1e-4)]
+    assert figures["f_600_mhz"] == [pytest.approx(frequency(NOMINAL, nearest_band(NOMINAL, 600), 512), rel=1e-4)]
 
 
 @pytest.mark.parametrize("output", ["stopped", "missing"])
@@ -352,20 +361,16 @@ def test_sweep_failed_run_in_one_band(tmp_path):
 @pytest.mark.parametrize("gain", [0.6, -0.3, 0.0])
 def test_held_points_gain_and_sign(tmp_path, gain):
     figures = run_sweep(tmp_path, NOMINAL, gain=gain)
-    f_1ghz = frequency(NOMINAL, nearest_band(NOMINAL, 1000), 512)
     f_600 = frequency(NOMINAL, nearest_band(NOMINAL, 600), 512)
-    assert figures["g_per_volt"] == [pytest.approx(gain, abs=2e-3)]
     assert figures["g_per_volt_600"] == [pytest.approx(gain, abs=2e-3)]
-    assert figures["f_hold_high_mhz"] == [pytest.approx(f_1ghz * math.exp(0.34 * gain), rel=1e-4)]
     assert figures["f_hold_low_mhz"] == [pytest.approx(f_600 * math.exp(-0.34 * gain), rel=1e-4)]
 
 
-def test_held_point_ring_stops_high(tmp_path):
-    figures = run_sweep(tmp_path, NOMINAL, stop="v(tune) > 0.3")
-    assert "f_hold_high_mhz" not in figures
-    assert figures["f_hold_low_mhz"] == [pytest.approx(
-        frequency(NOMINAL, nearest_band(NOMINAL, 600), 512, -0.34), rel=1e-4)]
-    assert figures["g_per_volt"] == [pytest.approx(0.6, rel=2e-3)]
+def test_held_point_ring_stops_low(tmp_path):
+    figures = run_sweep(tmp_path, NOMINAL, stop="v(tune) < -0.3")
+    assert "f_hold_low_mhz" not in figures
+    assert figures["f_600_mhz"] == [pytest.approx(frequency(NOMINAL, nearest_band(NOMINAL, 600), 512), rel=1e-4)]
+    assert figures["g_per_volt_600"] == [pytest.approx(0.6, rel=2e-3)]
 
 
 @pytest.mark.parametrize("supply", [False, "reversed"], ids=["missing", "reversed"])
@@ -375,9 +380,8 @@ def test_power_from_a_missing_or_reversed_supply(tmp_path, supply):
         circuit = [line.replace("bload vdd 0", "bload 0 vdd") for line in circuit]
     control = [measure_block("osc.sp", "BAND SWEEP"), measure_block("osc.sp", "BAND FIGURES")]
     figures = run_deck(tmp_path, circuit, control)
-    assert "power_mw" not in figures
     assert "power_600_mw" not in figures
-    assert figures["f_1ghz_mhz"] == [pytest.approx(frequency(NOMINAL, nearest_band(NOMINAL, 1000), 512), rel=1e-4)]
+    assert figures["f_600_mhz"] == [pytest.approx(frequency(NOMINAL, nearest_band(NOMINAL, 600), 512), rel=1e-4)]
 
 
 # VPROP CAPACITANCE
@@ -448,92 +452,60 @@ def test_step_pole_just_above_the_limit(tmp_path):
     assert last(run_step(tmp_path, tau=8.5e-9), "prop_tau_ns") > 8
 
 
-# FINE STEPS
-
-def dac_stub(steps=None, double_segment=None, vb=True):
-    """An osc stand-in whose node vb falls 10 uV for each code of an ideal DAC, plus (step - 1) codes at
-    each boundary 64k (steps: {k: step}), and with the codes of one segment counting twice."""
-    ideal = [f"{2 ** bit}*v(fine{bit})" for bit in range(6)] + [f"64*v(fon{unit})" for unit in range(15)]
-    extra = [f"{step - 1}*v(fon{k - 1})" for k, step in (steps or {}).items()]
-    if double_segment is not None:
-        low = " + ".join(f"{2 ** bit}*v(fine{bit})" for bit in range(6))
-        extra += [f"v(fsel{double_segment}) / {VDD} * ({low})", f"63*v(fon{double_segment})"]
-    ports = ([f"fine{bit}" for bit in range(6)] + [f"fon{unit}" for unit in range(15)]
-             + [f"fsel{unit}" for unit in range(16)])
-    circuit = [".param vdd=1.8", ".csparam vddc = {vdd}", ".csparam mismatch_on = 0", *lb.osc_sources(0, 0, VDD),
-               "ven en 0 pwl(0 0 1 0)", f".subckt dacstub {' '.join(ports)}"]
-    node = "vb" if vb else "other"
-    circuit += [f"b{node} {node} 0 v = 0.5 - 1e-5 * ({' + '.join(ideal + extra)}) / {VDD}", ".ends",
-                f"xosc {' '.join(ports)} dacstub"]
-    return circuit
-
-
-def fine_steps(tmp_path, exit_code=0, **options):
-    control = ["let b1g = 22", "let b600 = 8", measure_block("osc.sp", "FINE STEPS")]
-    return run_deck(tmp_path, dac_stub(**options), control, exit_code=exit_code)
-
-
-def test_fine_steps_of_an_ideal_dac_are_one_lsb(tmp_path):
-    figures = fine_steps(tmp_path)
-    assert last(figures, "fine_step_min_lsb") == pytest.approx(1.0, abs=1e-3)
-    assert last(figures, "fine_step_max_lsb") == pytest.approx(1.0, abs=1e-3)
-
-
-@pytest.mark.parametrize("steps", [{4: 3.0, 11: 0.0}, {4: 0.0, 11: 3.0}], ids=["large_first", "large_last"])
-def test_fine_steps_pick_the_largest_and_smallest_boundary(tmp_path, steps):
-    figures = fine_steps(tmp_path, steps=steps)
-    assert last(figures, "fine_step_min_lsb") == pytest.approx(0.0, abs=1e-3)
-    assert last(figures, "fine_step_max_lsb") == pytest.approx(3.0, abs=1e-3)
-
-
-def test_a_step_against_the_codes_is_negative(tmp_path):
-    figures = fine_steps(tmp_path, steps={2: -0.5, 9: 1.5})
-    assert last(figures, "fine_step_min_lsb") == pytest.approx(-0.5, abs=1e-3)
-    assert last(figures, "fine_step_max_lsb") == pytest.approx(1.5, abs=1e-3)
-
-
-def test_fine_steps_are_in_the_lsb_of_the_segment_below(tmp_path):
-    # segment 5 runs at twice the slope and boundary 6 steps by two base codes: one LSB of its segment
-    figures = fine_steps(tmp_path, double_segment=5, steps={6: 2.0})
-    assert last(figures, "fine_step_min_lsb") == pytest.approx(1.0, abs=1e-3)
-    assert last(figures, "fine_step_max_lsb") == pytest.approx(1.0, abs=1e-3)
-
-
-def test_fine_steps_without_the_vb_node_print_nothing(tmp_path):
-    deck = tmp_path / "synthetic.sp"
-    control = ["let b1g = 22", "let b600 = 8", measure_block("osc.sp", "FINE STEPS")]
-    deck.write_text("\n".join(["Synthetic waveforms", *dac_stub(vb=False), ".control", "set num_threads=1",
-                               *control, ".endc", ".end", ""]))
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True, timeout=120)
-    figures = printed_figures(result.stdout)
-    assert "fine_step_min_lsb" not in figures and "fine_step_max_lsb" not in figures
-    assert "xosc.vb" in (result.stdout + result.stderr).lower()
-
-
 # CODE STEP
 
-def code_step(tmp_path, before=(), **options):
-    control = [*before, f"let b1g = {STEP_BAND}", measure_block("osc.sp", "CODE STEP")]
+CODE_STEP_FIGURES = ["code_step_1ghz_error_pct", "code_step_carry_error_pct", "code_step_error_pct"]
+
+
+def code_step(tmp_path, before=(), step_band=STEP_BAND, **options):
+    control = [*before, f"let b1g = {step_band}", measure_block("osc.sp", "CODE STEP")]
     return run_deck(tmp_path, osc_circuit(NOMINAL, **options), control)
 
 
 def test_code_step_of_an_instant_ring_is_zero(tmp_path):
-    assert last(code_step(tmp_path), "code_step_error_pct") < 0.003
+    figures = code_step(tmp_path)
+    for name in CODE_STEP_FIGURES:
+        assert last(figures, name) < 0.003, name
 
 
 @pytest.mark.parametrize("share", [0.01, 0.02])
 def test_code_step_reads_the_residual_100_ns_after_the_step(tmp_path, share):
-    # the ring is short by share x exp(-t / 100 ns) after fsel7 rises at 3 ns; the window is 97.5 to 102.5 ns
-    # after it, where the mean residual is share x exp(-1) within 0.1%
+    # the ring is short by share x exp(-t / 100 ns) after fsel7 rises at 3 ns in both steps; the window is
+    # 97.5 to 102.5 ns after it, where the mean residual is share x exp(-1) within 0.1%
     figures = code_step(tmp_path, slow=("fsel7", share, 100e-9))
-    assert last(figures, "code_step_error_pct") == pytest.approx(100 * share * math.exp(-1.0), rel=0.03)
+    for name in CODE_STEP_FIGURES:
+        assert last(figures, name) == pytest.approx(100 * share * math.exp(-1.0), rel=0.03), name
+
+
+# A line that rises in one step alone: band5 from band 31 to 32 but not across the carry from 15 to 16,
+# and band4 across the carry but not from band 21 to 22. The row reads the larger error either way.
+@pytest.mark.parametrize("step_band, line, slow_step", [(31, "band5", "code_step_1ghz_error_pct"),
+                                                         (21, "band4", "code_step_carry_error_pct")],
+                         ids=["slow_1ghz_step", "slow_carry"])
+def test_code_step_takes_the_larger_error(tmp_path, step_band, line, slow_step):
+    figures = code_step(tmp_path, step_band=step_band, slow=(line, 0.02, 100e-9))
+    quick_step = [name for name in CODE_STEP_FIGURES[:2] if name != slow_step][0]
+    assert last(figures, slow_step) == pytest.approx(2 * math.exp(-1.0), rel=0.03)
+    assert last(figures, quick_step) < 0.003
+    assert last(figures, "code_step_error_pct") == pytest.approx(2 * math.exp(-1.0), rel=0.03)
+
+
+# band 63 has no next band, so the step from the 1.0 GHz band cannot run and the row gets no figure
+def test_code_step_without_a_next_band(tmp_path):
+    figures = code_step(tmp_path, step_band=63)
+    assert "code_step_1ghz_error_pct" not in figures
+    assert "code_step_error_pct" not in figures
+    assert last(figures, "code_step_carry_error_pct") < 0.003
 
 
 def test_code_step_is_left_out_of_mismatch_samples(tmp_path):
     # an operating point first, since batch ngspice fails a deck that simulates nothing
-    assert "code_step_error_pct" not in code_step(tmp_path, before=["op", "destroy all"], mismatch=1)
+    figures = code_step(tmp_path, before=["op", "destroy all"], mismatch=1)
+    for name in CODE_STEP_FIGURES:
+        assert name not in figures, name
 
 
 def test_code_step_of_a_ring_that_stops_prints_nothing(tmp_path):
     figures = code_step(tmp_path, stop="time > 50e-9")
-    assert "code_step_error_pct" not in figures
+    for name in CODE_STEP_FIGURES:
+        assert name not in figures, name
