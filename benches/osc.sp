@@ -128,6 +128,9 @@ set num_threads=1
 * and above are not judged. The first band to reach 600 MHz is guessed from band 0, whose fine range
 * spans two band steps, and the guess moves down one band at a time at fine 1023 until it falls below
 * 600 MHz. The band-step, band-63 and held-pump jobs are added when the sweep stops.
+* A mismatch sample has no band 0 jobs, since no sample row reads band 0. It starts at band 32, fine
+* 1023, and its first step down takes 40 MHz a band, more than any band step, so that it lands at or
+* above the first band to reach 600 MHz.
 let job_slots = 160
 let jband = vector(job_slots) * 0
 let jfine = vector(job_slots) * 0
@@ -137,6 +140,13 @@ let jp = vector(job_slots) * 0
 let jstop = vector(job_slots) * 0 + 5.5e-9
 let jfine[1] = 1023
 let njob = 2
+if mismatch_on = 1
+  let jband[0] = 32
+  let jfine[0] = 1023
+  let jfine[1] = 0
+  let njob = 1
+end
+let next_down = 0
 let f0 = vector(64) * 0
 let f1 = vector(64) * 0
 let sweep_start = 0
@@ -273,8 +283,15 @@ while j < njob
         let njob = njob + 1
       end
     else
+      let next_down = b - 1
+      if (j = 0) & (f1[b] >= 640)
+        let next_down = b - floor((f1[b] - 600) / 40)
+      end
+      if next_down < 1
+        let next_down = 1
+      end
       if (f1[b] >= 600) & (b > 1)
-        let jband[njob] = b - 1
+        let jband[njob] = next_down
         let jfine[njob] = 1023
         let njob = njob + 1
       else
@@ -792,10 +809,10 @@ end
 
 * PLOT TABLE
 * Bands between band 0 and the first swept band, and between the last simulated band and band 63, are
-* linear interpolations, for the plot only. A mismatch sample has no band 63 and leaves the bands
-* above its sweep at zero.
+* linear interpolations, for the plot only. A mismatch sample has no band 0 or band 63 and leaves the
+* bands outside its sweep at zero.
 let k = 1
-while k < sweep_start
+while (k < sweep_start) & (mismatch_on = 0)
   let f0[k] = f0[0] + (f0[sweep_start] - f0[0]) * k / sweep_start
   let f1[k] = f1[0] + (f1[sweep_start] - f1[0]) * k / sweep_start
   let k = k + 1

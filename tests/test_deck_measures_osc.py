@@ -206,20 +206,6 @@ def test_sweep_job_list(nominal):
     assert set(stops[:-4]) == {5.5}
 
 
-# A mismatch sample runs band 0 and the sweep alone, the only jobs that its rows read.
-def test_sample_runs_the_sweep_alone(tmp_path, nominal):
-    sample = run_sweep(tmp_path, NOMINAL, mismatch=1)
-    first, last_band = sweep_bounds(NOMINAL)
-    done = jobs(sample)
-    assert all(offset == 0 and band in {0, *range(first, last_band + 1)} for band, fine, offset in done)
-    assert len(done) == len(set(done)), "a code measured twice"
-    assert len(done) < len(jobs(nominal))
-    assert sample["overlap_min"] == nominal["overlap_min"]
-    assert sample["f_low_mhz"] == nominal["f_low_mhz"]
-    for name in ["f_high_mhz", *HELD_FIGURES]:
-        assert name not in sample, name
-
-
 def with_spans(changes, first_mhz=440.0):
     """25 MHz steps and 50 MHz fine spans (overlap 0.5) with the given spans changed."""
     spans = [50.0] * BANDS
@@ -231,6 +217,40 @@ def with_spans(changes, first_mhz=440.0):
 SWEEP_FIGURES = ["f_low_mhz", "f_high_mhz", "overlap_min", "band_1ghz", "band_600mhz", "band_step_mhz",
                  "fine_lsb_khz"]
 HELD_FIGURES = ["f_600_mhz", "f_hold_low_mhz", "g_per_volt_600", "power_600_mw"]
+
+
+# A mismatch sample runs the sweep alone, the only jobs that its rows read, and starts at band 32.
+def test_sample_runs_the_sweep_alone(tmp_path, nominal):
+    sample = run_sweep(tmp_path, NOMINAL, mismatch=1)
+    first, last_band = sweep_bounds(NOMINAL)
+    done = jobs(sample)
+    assert done[0] == (32, FINE_FULL, 0.0)
+    assert all(offset == 0 and band in {32, *range(first, last_band + 1)} for band, fine, offset in done)
+    assert len(done) == len(set(done)), "a code measured twice"
+    assert len(done) < len(jobs(nominal)) - 2
+    assert sample["overlap_min"] == nominal["overlap_min"]
+    assert sample["band_1ghz"] == nominal["band_1ghz"]
+    for name in ["f_low_mhz", "f_high_mhz", *HELD_FIGURES]:
+        assert name not in sample, name
+
+
+# From band 32 the first step down takes 40 MHz a band. With 25 MHz steps it lands above the first band
+# to reach 600 MHz and walks down from there; with 50 MHz steps it lands below it and sweeps up from
+# there, which costs jobs but judges the same pairs. With every band below 600 MHz the sweep starts at
+# band 32 itself.
+@pytest.mark.parametrize("table", [
+    with_spans({}),
+    band_table(first_mhz=300.0, steps_mhz=50.0, spans_mhz=100.0),
+    band_table(first_mhz=100.0, steps_mhz=5.0, spans_mhz=10.0),
+], ids=["lands_above", "lands_below", "every_band_below"])
+def test_sample_first_step_down(tmp_path, table):
+    nominal = run_sweep(tmp_path, table)
+    sample = run_sweep(tmp_path, table, mismatch=1)
+    done = jobs(sample)
+    assert len(done) == len(set(done)), "a code measured twice"
+    assert sample.get("overlap_min") == nominal.get("overlap_min")
+    first, _ = sweep_bounds(table)
+    assert min(band for band, fine, offset in done) <= max(first, 1)
 
 
 # with 25 MHz steps, pair 5 (band 5 reaches 605 MHz or more) is the first judged and pair 21 (band 22
