@@ -292,6 +292,66 @@ prop_tau_ns, g_step_per_volt, vprop_cap_ff and startup_ns stay within 0.02% of t
 
 The step of vprop had a listed miss: its settled level was the mean of the last 5 ns, 25 to 30 ns after the step, where an 8.5 ns pole is still 3 to 5% short of its end, so that pole read 7.995 ns. The periods after the step are now fitted with one exponential on a 2% grid of time constants, and the part of the fitted decay still left in the last 5 ns comes off that mean. The synthetic ring of the deck tests now reads the 8.5 ns pole as 8.62 ns, a 4 ns pole as 4.09 ns (4.08 before) and a 2 ns pole as 2.12 ns as before, and on the transistor ring the correction moved prop_tau_ns by under 0.02%.
 
+### Bench: light decks for the crossings, the samples, the fine steps and the gain
+The CI run at 4eba717 spent 1676 CPU s on 13 runs of the osc bench and 473 s more on the fault osc_vcr_mirror, which reran the whole bench at three corners to read g_per_volt. The crossing rows read only band 0 and band 63, the mismatch samples ran every job of the bench although their rows read only the least overlap and the fine steps, and the fine steps took 64 operating points on top of a full sweep. We split the bench into four decks, each run only where its rows need it:
+
+| Bench | Jobs | Rows | Runs in CI |
+|---|---|---|---|
+| osc | band 0, the sweep, band-step and band-63 jobs, four held-pump jobs on the 600 MHz band, vprop capacitance, step of vprop, two code steps; a mismatch sample runs the sweep alone | range_low, range_high, band_overlap, band_overlap_mismatch, osc_prop_tau, osc_code_step | tt, ss, ff and 8 samples at tt |
+| oscrange | band 0 at fine 0, band 63 at fine 1023 | osc_band0_hot, osc_band63_hot, osc_band0_cold, osc_band63_cold | the two crossings |
+| oscgain | search for the 1.0 GHz band at fine 512, then vprop at vcm + 0.34 V and vcm + and - 0.05 V | osc_gain | tt, ss, ff and the fault |
+| finestep | search for the 1.0 GHz and 600 MHz bands at fine 512, then 64 operating points with en low | osc_fine_step_min, osc_fine_step_max, osc_fine_step_min_hot | 8 samples at tt and 8 at ff, 1.71 V, 125 C |
+
+Every job runs as in the sweep: an operating point with en high, the start kick, whole periods from the first rising crossing after 1.5 ns, and 13 ns for a job with too few crossings in 5.5 ns. The search takes the band whose fine 512 runs nearest the target, which is the band that the sweep names from the mean of fine 0 and fine 1023, within one band. It starts at band 32 and moves along straight lines through the bands already run, and it stops on two adjacent bands that bracket the target or on a band within 0.3 of a band step of it. It ran 2 or 3 ring jobs for the 1.0 GHz band (5 on the faulted cell) and 4 to 7 transients for both bands. A mismatch sample of the osc bench skips band 0 as well, since no sample row reads it, and starts its walk down to the first band that reaches 600 MHz at band 32 with a first step of 40 MHz a band, which lands at or above that band. The code step now also crosses the carry from band 15 at fine 960 to band 16 at fine 448, the codes of the logic's band handover, and code_step_error_pct is the larger of the two errors.
+
+Every figure that the osc bench printed before is still printed by one of the four, with the same value where the same job gives it. At tt (the old deck in build/osc_base_tt, the new decks in build/osc_final_tt, build/oscgain_tt and build/side/fine_nom, all on the schematic):
+
+| Figure | old osc deck | new deck |
+|---|---|---|
+| f_low_mhz, f_high_mhz, overlap_min | 308.85, 1763.7, 0.4700 | same (osc) |
+| band_1ghz, band_600mhz, band_step_mhz, fine_lsb_khz | 22, 8, 27.541, 50.841 | same (osc) |
+| f_600_mhz, f_hold_low_mhz, g_per_volt_600, power_600_mw | 595.95, 429.53, 0.82166, 2.6959 | same (osc) |
+| prop_tau_ns, g_step_per_volt, startup_ns, vprop_cap_ff | 3.8955, 0.93056, 0.84156, 129.19 | same (osc) |
+| code_step_error_pct | 0.0059431 | 0.0059431 (1.0 GHz band) and 0.023094 (carry) (osc) |
+| band_1ghz, f_1ghz_mhz, f_hold_high_mhz, g_per_volt, power_mw | 22, 998.84, 1190.1, 0.81957, 3.764 | same (oscgain) |
+| band_1ghz, band_600mhz, fine_step_min_lsb, fine_step_max_lsb | 22, 8, 0.77844, 1.1436 | same (finestep) |
+
+oscgain reads g_per_volt 0.60525 at ss and 0.90045 at ff on bands 22 and 21 (build/oscgain_ss, build/oscgain_ff), where the CI run's osc bench read 0.605 and 0.900. oscrange reads 346.81 and 1881.5 MHz at ff, 1.71 V, 125 C and 229.73 and 1353.9 MHz at ss, 1.71 V, -40 C (build/oscrange_ffhot, build/oscrange_sscold), the CI run's osc bench figures to the digits it printed (346.8, 1881.5, 229.7 and 1353.9), because the two jobs are the sweep's own. The bench's own scatter, which moved band 0 by 1.8 MHz and band 63 by 5.1 MHz when the sweep jobs changed (above), does not enter.
+
+Mismatch samples 1 and 2 at tt, the old deck against the new decks (build/side, direct runs of the signoff decks with the seeds of samples 1 and 2): the least overlap is 0.456059 and 0.449968 in both, the sweep and finestep's search name the same bands (21 and 8, 28 and 11), and the fine steps are 1.44904 to 1.81478 and 0.252832 to 0.667699 LSB in both.
+
+Code steps on the schematic, the step from the 1.0 GHz band and the carry from band 15 (build/osc_final_tt at tt, scratch decks of the osc bench's code step alone at ss and ff on bands 22 and 21 in build/scratch/dev):
+
+| Step | tt | ss | ff |
+|---|---|---|---|
+| 1.0 GHz band, fine 960 to the next band at fine 448 (%) | 0.0059 | 0.0108 | 0.0013 |
+| band 15 at fine 960 to band 16 at fine 448 (%) | 0.0231 | 0.0371 | 0.0173 |
+
+The carry moves the most units and is the larger error at every corner, at 74% of the 0.05% row at ss.
+
+The fine steps at ff, 1.71 V, 125 C with mismatch read -0.225 LSB (sample 2, bands 18 and 6) and 0.707 LSB (sample 1, bands 16 and 5) as their smallest step (finestep, 2 samples, build/finestep_ffhot_s2), so the DAC is not monotonic there and row osc_fine_step_min_hot misses until the lower segment's output level is fixed. At tt, 1.71 V, 125 C the same seeds read 0.950 and -0.028 LSB (build/finestep_tt_s2).
+
+The fault osc_vcr_mirror on a patched copy of the tree read g_per_volt = 0.0065 per volt on band 3 at tt (oscgain, build/scratch/fault_tree/build/oscgain_fault_tt, 8 ring jobs, 43.3 CPU s), so row osc_gain catches it.
+
+CPU on this machine, which four to twelve other simulations shared through every run, so the Newton iterations, which do not depend on the load, compare better than the seconds:
+
+| Run | old osc deck | new decks |
+|---|---|---|
+| tt | 193.4 s (build/osc_base_tt), 131491 iterations | osc 200.7 s (build/osc_final_tt), 134022 iterations |
+| tt, sample 1 | 151.0 s, 88016 iterations | osc 82.5 s, 58566 iterations |
+| tt, sample 2 | 126.9 s, 95134 iterations | osc 95.7 s, 68881 iterations |
+| crossings | 137 and 228 s (CI run) | oscrange 11.3 and 15.7 s |
+| 1.0 GHz gain | in the corner runs | oscgain 28.4, 16.4 and 22.2 s at tt, ss and ff |
+| fault | 473 s for three corners (CI run) | oscgain 43.3 s at tt |
+| fine steps, one sample | in the sample runs | finestep 23.0 to 44.0 s (tt and ff, 1.71 V, 125 C), 19982 iterations at tt without mismatch |
+
+A nominal corner costs 2% more iterations than before, because the carry step adds 127 ns of ring where the four gain jobs of the 1.0 GHz band and the 64 operating points went. A sample costs 28 to 34% fewer iterations. With the CI run's figures scaled by these ratios and the seconds above, the family comes to about 1770 CPU s against 2149 s: about 520 s for the three corners, 560 s for the 8 samples at tt, 30 s for the crossings, 70 s for oscgain, 130 s for the fault and 450 s for the 16 finestep runs, of which the 8 at the hot crossing and the carry step are new work. We aimed at under 1000 s and did not get there. What is left is ring time and operating points that the rows read: the two code-step pairs, 41% of a corner's 30736 time points, the sweep's 39 and 45 jobs in the two samples, and the 64 operating points of finestep, which take 230 iterations each on average (14691 of its 19982), because every operating point starts cold with gmin stepping.
+
+- KLU looked 40% cheaper in a first comparison that ran a sparse and a KLU deck of four ring jobs at the same time. Run one after the other, the same decks took 10.9 s and 11.2 s, because device evaluation takes 80% of the time. We kept the default solver.
+- A DC sweep of the fine code, each point starting from the one before, took as many iterations as cold operating points (8270 for the 32 codes of band 22 each way), and 235 iterations a point with the code lines ramped in quarter steps, so finestep keeps the operating points (scratch decks at tt). With two gmin steps in place of ngspice's default stepping, one operating point on band 22 came out 147 uV off, eight LSB of vb, so the deck keeps the default, with which every fine step above matches the old deck.
+- A first version of the sample start ran band 32 at fine 1023 twice when the sweep started at band 32, because the second job slot kept the fine 1023 of the nominal list; the deck tests caught it, and the slot is now cleared.
+- In ngspice a vector of one element is a scalar that cannot be indexed, so the search takes its targets as a vector of two with a count.
+
 ## Open
 
 - G at ss, 1.71 V, -40 C is 0.790 and 0.821 per volt against 0.630 to 0.661 at the corners, 1.30 times the smallest. G follows the inverse of the VCR tail current times R3, and the tails carry 0.70 of their tt current there with R3 at its high corner. The old schematic with the bias cell gave 0.651 to 0.843 (1.295), so the cut of the band 0 current did not change this spread, but the spread sits at the 30% limit. A reference that follows temperature less would narrow it.
