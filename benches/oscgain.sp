@@ -3,7 +3,7 @@
 
 * SUPPLIES
 vsup vdd 0 {vdd}
-vdv vprop vcm dc 0 ac 1
+vdv vprop vcm 0
 
 * BIAS, on its own supply so that power_mw is the oscillator alone
 vbias vddbias 0 {vdd}
@@ -133,8 +133,8 @@ let search_count = 1
 * 5.5 ns. The first job runs band 32, and each later one lies on a straight line through the bands run
 * nearest the target on either side, or through the two nearest on the one side known, with 25 MHz a
 * band while only one band is known. A target beyond band 0 or band 63 takes that band. A failed job
-* ends the search, and a target without a band keeps -1.
-* The first search_count of the two search_targets are searched.
+* ends the search, and a target without a band keeps -1. The deck gives two target frequencies in
+* search_targets and searches the first search_count of them.
 let band_f = vector(64) * 0
 let band_p = vector(64) * 0
 let band_run = vector(64) * 0
