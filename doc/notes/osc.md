@@ -331,7 +331,7 @@ The carry moves the most units and is the larger error at every corner, at 74% o
 
 The fine steps at ff, 1.71 V, 125 C with mismatch read -0.225 LSB (sample 2, bands 18 and 6) and 0.707 LSB (sample 1, bands 16 and 5) as their smallest step (finestep, 2 samples, build/finestep_ffhot_s2), so the DAC is not monotonic there and row osc_fine_step_min_hot misses until the lower segment's output level is fixed. At tt, 1.71 V, 125 C the same seeds read 0.950 and -0.028 LSB (build/finestep_tt_s2).
 
-The fault osc_vcr_mirror on a patched copy of the tree read g_per_volt = 0.0065 per volt on band 3 at tt (oscgain, build/scratch/fault_tree/build/oscgain_fault_tt, 8 ring jobs, 43.3 CPU s), so row osc_gain catches it.
+The fault osc_vcr_mirror on a patched copy of the tree read g_per_volt = 0.0065 per volt on band 3 at tt (oscgain, build/scratch/fault_tree/build/oscgain_fault_tt2, 8 transients, 22.6 CPU s, and 43.3 s in an earlier run under a heavier load), so row osc_gain catches it.
 
 CPU on this machine, which four to twelve other simulations shared through every run, so the Newton iterations, which do not depend on the load, compare better than the seconds:
 
@@ -342,10 +342,10 @@ CPU on this machine, which four to twelve other simulations shared through every
 | tt, sample 2 | 126.9 s, 95134 iterations | osc 95.7 s, 68881 iterations |
 | crossings | 137 and 228 s (CI run) | oscrange 11.3 and 15.7 s |
 | 1.0 GHz gain | in the corner runs | oscgain 28.4, 16.4 and 22.2 s at tt, ss and ff |
-| fault | 473 s for three corners (CI run) | oscgain 43.3 s at tt |
+| fault | 473 s for three corners (CI run) | oscgain 22.6 and 43.3 s at tt |
 | fine steps, one sample | in the sample runs | finestep 23.0 to 44.0 s (tt and ff, 1.71 V, 125 C), 19982 iterations at tt without mismatch |
 
-A nominal corner costs 2% more iterations than before, because the carry step adds 127 ns of ring where the four gain jobs of the 1.0 GHz band and the 64 operating points went. A sample costs 28 to 34% fewer iterations. With the CI run's figures scaled by these ratios and the seconds above, the family comes to about 1770 CPU s against 2149 s: about 520 s for the three corners, 560 s for the 8 samples at tt, 30 s for the crossings, 70 s for oscgain, 130 s for the fault and 450 s for the 16 finestep runs, of which the 8 at the hot crossing and the carry step are new work. We aimed at under 1000 s and did not get there. What is left is ring time and operating points that the rows read: the two code-step pairs, 41% of a corner's 30736 time points, the sweep's 39 and 45 jobs in the two samples, and the 64 operating points of finestep, which take 230 iterations each on average (14691 of its 19982), because every operating point starts cold with gmin stepping.
+A nominal corner costs 2% more iterations than before, because the carry step adds 127 ns of ring where the four gain jobs of the 1.0 GHz band and the 64 operating points went. A sample costs 28 to 34% fewer iterations. With the CI run's figures scaled by these ratios and the seconds above, the family comes to about 1730 CPU s against 2149 s: about 520 s for the three corners, 560 s for the 8 samples at tt, 30 s for the crossings, 70 s for oscgain, 100 s for the fault and 450 s for the 16 finestep runs, of which the 8 at the hot crossing and the carry step are new work. We aimed at under 1000 s and did not get there. What is left is ring time and operating points that the rows read: the two code-step pairs, 41% of a corner's 30736 time points, the sweep's 39 and 45 jobs in the two samples, and the 64 operating points of finestep, which take 230 iterations each on average (14691 of its 19982), because every operating point starts cold with gmin stepping.
 
 - KLU looked 40% cheaper in a first comparison that ran a sparse and a KLU deck of four ring jobs at the same time. Run one after the other, the same decks took 10.9 s and 11.2 s, because device evaluation takes 80% of the time. We kept the default solver.
 - A DC sweep of the fine code, each point starting from the one before, took as many iterations as cold operating points (8270 for the 32 codes of band 22 each way), and 235 iterations a point with the code lines ramped in quarter steps, so finestep keeps the operating points (scratch decks at tt). With two gmin steps in place of ngspice's default stepping, one operating point on band 22 came out 147 uV off, eight LSB of vb, so the deck keeps the default, with which every fine step above matches the old deck.
