@@ -26,6 +26,19 @@ SWEEP_OFFSETS = tuple(sorted(INNER_OFFSETS + OUTER_OFFSETS))
 # the 4 ns of the vprop load have decayed to 3% by the next, and the deck costs 35% less than at 20 ns.
 DETECTOR_PERIOD = 13e-9
 CHARGE_WINDOW = (-3e-9, 10e-9)     # around each ref edge
+
+# GAIN SWEEP: the small-signal charge alone, from four offsets across the inner span at a 10 ps largest step,
+# where the points scatter by about 0.4 ps x Ip against 2 ps at 20 ps. Each cycle carries about 4% of the
+# previous pulse's charge, so a leading cycle one spacing below the first offset keeps that carry the same for
+# every point and out of the slope. At tt the slope read 0.976 without it and 0.998 with it, against 1.016 from
+# the inner points of the detector sweep at a 5 ps step. The BBPD is left out, since it moved the slope by 0.2%,
+# and the cycles keep the sweep's 13 ns, since 8 ns cycles read 2.5% low.
+GAIN_OFFSETS = tuple(np.round(np.arange(-25e-12, 35.1e-12, 20e-12), 15))
+GAIN_LEADING = GAIN_OFFSETS[0] - (GAIN_OFFSETS[1] - GAIN_OFFSETS[0])
+GAIN_STEP = 10e-12
+GAIN_FIRST_EDGE = 2e-9
+GAIN_PERIOD = DETECTOR_PERIOD
+GAIN_WINDOW = CHARGE_WINDOW
 LATE_SAMPLE = 8e-9                 # after each ref edge
 FDIV_HIGH = 4e-9
 
@@ -114,19 +127,10 @@ def oscillator(corner, target_hz):
         neighbours = [neighbour]
     band_step = (points[(neighbours[0], FINE_TABLE)] - points[(band, FINE_TABLE)]) / (neighbours[0] - band)
 
-    def frequency(offset, name):
-        nonlocal cpu
-        edges, seconds = lb.ring_edges(corner, band, fine, name, f"{offset:.4g}")
-        cpu += seconds
-        return lb.edge_frequency(edges, lb.RUN[1])
-
     fine = int(np.clip(round(FINE_TABLE + (target_hz - points[(band, FINE_TABLE)]) / fine_step), 0, 1023))
-    f_centre = frequency(0.0, "model_centre")
-    curve = [frequency(offset, f"model_curve_{index}") for index, offset in enumerate(CURVE_OFFSETS)]
-    g1, g2, g3 = settling.curve_coefficients(CURVE_OFFSETS, curve, f_centre)
-
-    tau, seconds = step_tau(corner, band, fine)
+    (f_centre, *curve), tau, seconds = centre_curve_step(corner, band, fine)
     cpu += seconds
+    g1, g2, g3 = settling.curve_coefficients(CURVE_OFFSETS, curve, f_centre)
 
     admittance, seconds = settling.vprop_admittance(corner, band, fine)
     cpu += seconds
@@ -139,19 +143,42 @@ def oscillator(corner, target_hz):
     return codes, model, tuple(sorted(table.items())), cpu
 
 
-def step_tau(corner, band, fine):
+def step_pwl():
+    return [(0.0, 0.0), (settling.STEP_AT, 0.0), (settling.STEP_AT + 20e-12, settling.STEP_OFFSET)]
+
+
+def centre_curve_step(corner, band, fine):
+    """Ring frequencies at vprop = vcm and at CURVE_OFFSETS, and the time constant after the vprop step, from
+    one ngspice run of quick starts; with the CPU seconds."""
+    runs = [(offset, lb.RUN[0]) for offset in (0.0,) + tuple(CURVE_OFFSETS)]
+    runs.append((step_pwl(), settling.STEP_AT + settling.STEP_RUN))
+    edges, cpu = lb.ring_runs(corner, band, fine, "model_ring", runs)
+    frequencies = [lb.edge_frequency(run, lb.RUN[1], lb.READ_EDGES) for run in edges[:-1]]
+    tau = settled_tau(edges[-1], settling.STEP_RUN)
+    if tau is None:
+        tau, seconds = step_tau(corner, band, fine, (LONG_STEP_RUN,))
+        cpu += seconds
+    return frequencies, tau, cpu
+
+
+def settled_tau(edges, run):
+    """Time constant after the vprop step from one run's edges, or None when it exceeds a quarter of the run."""
+    tau = settling.step_time_constant(edges[edges > lb.RUN[1]], settling.STEP_AT)
+    return tau if tau < run / SETTLED_SPANS else None
+
+
+def step_tau(corner, band, fine, runs=(settling.STEP_RUN, LONG_STEP_RUN)):
     """Time constant of the ring frequency after a vprop step, and the CPU seconds.
 
     A path that has not settled within the short run is run again for LONG_STEP_RUN, so that a slow pole
     is measured rather than lost."""
-    step = f"pwl(0 0 {settling.STEP_AT:.4g} 0 {settling.STEP_AT + 20e-12:.4g} {settling.STEP_OFFSET})"
     cpu = 0.0
-    for name, run in (("model_step", settling.STEP_RUN), ("model_step_long", LONG_STEP_RUN)):
-        edges, seconds = lb.ring_edges(corner, band, fine, name, step, settling.STEP_AT + run)
+    for run in runs:
+        edges, seconds = lb.ring_edges(corner, band, fine, f"model_step_{run * 1e9:.0f}", step_pwl(),
+                                       settling.STEP_AT + run)
         cpu += seconds
-        edges = edges[edges > lb.RUN[1] - 10e-9]
-        tau = settling.step_time_constant(edges, settling.STEP_AT)
-        if tau < run / SETTLED_SPANS:
+        tau = settled_tau(edges, run)
+        if tau is not None:
             return tau, cpu
     raise lb.BenchError(f"the ring frequency had not settled {LONG_STEP_RUN * 1e9:.0f} ns after the vprop step")
 
@@ -210,14 +237,19 @@ def currents_from_ops(values):
 
 # DETECTORS: PFD AND PUMP BALANCE AGAINST THE BBPD DECISION
 
-def detector_deck(corner, gain, load, path, wave):
+def detector_deck(corner, gain, load, path, wave, sweep=None):
+    """The detector sweep, or with sweep = (leading offset, offsets) the gain sweep: PFD, LSI and pump alone from
+    GAIN_FIRST_EDGE at GAIN_STEP, a leading cycle at its offset before the offsets."""
     vdd = corner.vdd
-    period = DETECTOR_PERIOD
-    count = len(SWEEP_OFFSETS) + 1
-    t_stop = FIRST_EDGE + count * period
-    ref_edges = FIRST_EDGE + period * np.arange(count)
-    offsets = np.concatenate(([0.0], SWEEP_OFFSETS))
-    lines = lb.deck_head(corner, "* Guelo PFD, pump and BBPD across the ref edge")
+    period = DETECTOR_PERIOD if sweep is None else GAIN_PERIOD
+    leading, swept = (0.0, SWEEP_OFFSETS) if sweep is None else sweep
+    first = FIRST_EDGE if sweep is None else GAIN_FIRST_EDGE
+    count = len(swept) + 1
+    t_stop = first + count * period
+    ref_edges = first + period * np.arange(count)
+    offsets = np.concatenate(([leading], swept))
+    title = "* Guelo PFD, pump and BBPD across the ref edge" if sweep is None else "* Guelo PFD and pump near balance"
+    lines = lb.deck_head(corner, title)
     lines += supplies(corner, ["ibias_osc"])
     lines += source("ref", "ref", pulses(ref_edges, [period / 2] * count, t_stop), vdd)
     lines += source("fdiv", "fdiv", pulses(ref_edges + offsets, [FDIV_HIGH] * count, t_stop), vdd)
@@ -226,8 +258,10 @@ def detector_deck(corner, gain, load, path, wave):
         f"vone one 0 {vdd}",
         f"vgear gear_in 0 {vdd}",
         "xpfd ref fdiv zero up upb dn dnb vdda 0 pfd",
-        "xbbpd ref fdiv late vdda 0 bbpd",
-        f"xin_late late {KIT} late_k sky130_fd_sc_hd__buf_2",
+    ]
+    if sweep is None:
+        lines += ["xbbpd ref fdiv late vdda 0 bbpd", f"xin_late late {KIT} late_k sky130_fd_sc_hd__buf_2"]
+    lines += [
         "xlsi up dn ref zero ibias_lsi gear vdda 0 lsi",
         f"xin_gear gear {KIT} gear_k sky130_fd_sc_hd__buf_2",
         "xpump up upb dn dnb gear_in gain0 gain1 gain2 zero zero one ibias_pump iprop vdda 0 pump",
@@ -236,9 +270,10 @@ def detector_deck(corner, gain, load, path, wave):
         f"rload vprop vcm {load[0]:.6g}",
         f"cload vprop 0 {load[1]:.6g}",
     ] + code_sources("gain", gain, 3, vdd)
+    vectors = "v(ref) v(fdiv) v(up) v(dn) v(late) i(vsense)" if sweep is None else "v(ref) v(fdiv) i(vsense)"
+    step = "20p" if sweep is None else f"{GAIN_STEP:.3g}"
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=15",
-              "save v(ref) v(fdiv) v(up) v(dn) v(late) i(vsense)",
-              f"tran 10p {t_stop:.6e} 0 20p", f"wrdata {wave} v(ref) v(fdiv) v(up) v(dn) v(late) i(vsense)",
+              f"save {vectors}", f"tran 10p {t_stop:.6e} 0 {step}", f"wrdata {wave} {vectors}",
               ".endc", ".end"]
     Path(path).write_text("\n".join(lines) + "\n")
 
@@ -251,6 +286,27 @@ def detectors(corner, gain, load):
     cpu = lb.run_ngspice(deck, corner.workdir)
     data = measure.read_wrdata(wave)
     return detector_figures(data, corner.vdd), cpu
+
+
+def detector_gain(corner, gain, load):
+    """Small-signal pulse current near balance from the gain sweep (A), and the CPU seconds."""
+    deck, wave = corner.workdir / "gain_detectors.sp", corner.workdir / "gain_detectors.dat"
+    detector_deck(corner, gain, load, deck, wave, (GAIN_LEADING, GAIN_OFFSETS))
+    cpu = lb.run_ngspice(deck, corner.workdir)
+    return gain_figures(measure.read_wrdata(wave), corner.vdd), cpu
+
+
+def gain_figures(data, vdd):
+    """Balance point and slope of the net charge from the gain sweep, its leading cycle left out."""
+    t = data["time"]
+    ref = measure.crossings(t, data["v(ref)"], vdd / 2, "rise")
+    fdiv = measure.crossings(t, data["v(fdiv)"], vdd / 2, "rise")
+    if ref.size != len(GAIN_OFFSETS) + 1 or fdiv.size != ref.size:
+        raise lb.BenchError(f"{ref.size} ref and {fdiv.size} fdiv edges, expected {len(GAIN_OFFSETS) + 1}")
+    charges = [window_charge(t, data["i(vsense)"], edge + GAIN_WINDOW[0], edge + GAIN_WINDOW[1])
+               for edge in ref[1:]]
+    balance, current = balance_point(fdiv[1:] - ref[1:], charges)
+    return {"balance": balance, "pulse_current": current}
 
 
 def detector_figures(data, vdd):
@@ -500,6 +556,34 @@ def calibrate(corner, target_hz=1.0e9, with_lsi=True):
         })
     codes.gain = gain
     return Calibration(params=params, figures=figures, cpu=cpu, codes=codes, oscillator=osc)
+
+
+def loop_gains(corner, target_hz=1.0e9):
+    """The block figures that the loop's bandwidth and margin depend on: the oscillator fit, the trim's code, the
+    pump currents and the small-signal pulse current of the gain sweep. Every other parameter keeps the default
+    of LoopParams, which the linearised loop does not read."""
+    codes, osc, table, osc_cpu = oscillator(corner, target_hz)
+    gain, raw, trim_cpu = lb.trim_gain(corner, codes, osc)
+    (track, acquire), pump_cpu = pump_currents(corner, gain)
+    detector, sweep_cpu = detector_gain(corner, gain, (osc.r, osc.c))
+
+    params = LoopParams(
+        corner=corner.name, band_table=table, fine_step=osc.fine_step, g1=osc.g1, g2=osc.g2, g3=osc.g3,
+        prop_tau=osc.tau, r=osc.r, c=osc.c, pump_unit=track / (gain + GAIN_OFFSET), acq_ratio=acquire / track,
+        pfd_gain=detector["pulse_current"] / track, trim_gain=gain,
+    )
+    figures = {
+        "band": codes.band, "fine": codes.fine, "gain": gain, "trim_raw_gain": raw,
+        "g_per_volt": osc.g1, "prop_tau_ns": osc.tau * 1e9, "fine_khz": osc.fine_step / 1e3,
+        "band_mhz": osc.band_step / 1e6, "r_kohm": osc.r / 1e3, "c_ff": osc.c * 1e15,
+        "ip_track_ua": track * 1e6, "ip_acq_ua": acquire * 1e6, "ip_pulse_ua": detector["pulse_current"] * 1e6,
+        "pfd_gain": detector["pulse_current"] / track,
+        "g_trim": params.prop_gain(gain), "g_small_signal": params.loop_gain(gain),
+        "cpu_osc_s": osc_cpu, "cpu_trim_pump_s": trim_cpu + pump_cpu, "cpu_gain_sweep_s": sweep_cpu,
+    }
+    codes.gain = gain
+    return Calibration(params=params, figures=figures, cpu=osc_cpu + trim_cpu + pump_cpu + sweep_cpu, codes=codes,
+                       oscillator=osc)
 
 
 # RING IMPULSE SENSITIVITY

@@ -169,7 +169,16 @@ def deck_head(corner, title):
 # OSCILLATOR CODE SEARCH
 
 RING_LOAD = 3e-15          # divider clock input of the top, on clk_out beside the 50 fF
-RUN = (40e-9, 15e-9)       # stop, start of the edges read
+
+# QUICK START
+# A fit run starts from the operating point with en high, where the DAC gates and vb already sit at their
+# running values, and a 0.6 fC kick between the ring outputs sets it going, as the osc bench's jobs do. The
+# frequency is read from the ring's own outputs, because the outbuf's coupling nodes start up to 0.2 V from
+# their running level and move clk_out's edges by about 1 ps a period while they settle. From RUN[1] to
+# RUN[0] the reading lies within about 0.02% of the frequency that the ring settles to after 60 ns.
+RUN = (12e-9, 4e-9)        # stop, start of the edges read
+READ_EDGES = 3             # a slower ring runs again, long enough for this many edges after RUN[1]
+KICK = "ikick outn outp pwl(0 0 10p 20u 30p 20u 40p 0)"
 
 
 # Gmin stepping can land on a false operating point of the VCR (s2 at tens of volts, pd below ground) in
@@ -178,13 +187,15 @@ def osc_nodeset(path="xosc."):
     return f".nodeset v({path}s1)=0.4 v({path}s2)=0.4 v({path}pd)=0.8"
 
 
-def ring_deck(corner, band, fine, vprop="0"):
-    """Bias, osc and outbuf with vprop held by a source; vprop is an offset from vcm or a PWL of offsets."""
+def ring_deck(corner, band, fine, vprop="0", running=False):
+    """Bias, osc and outbuf with vprop held by a source; vprop is an offset from vcm or a PWL of offsets. The
+    ring wakes from standby 1 ns into the run, or with running set starts from its operating point with en
+    high and a kick."""
     vdd = corner.vdd
     lines = deck_head(corner, "* Guelo oscillator at fixed codes")
     lines += [
         f"vdda vdda 0 {vdd}",
-        f"ven osc_en 0 pwl(0 0 1n 0 1.05n {vdd})",
+        f"ven osc_en 0 {vdd}" if running else f"ven osc_en 0 pwl(0 0 1n 0 1.05n {vdd})",
         "xbias vdda 0 ibias_osc ibias_pump ibias_lsi vcm bias",
         "rpump vdda ibias_pump 100k",
         "rlsi vdda ibias_lsi 100k",
@@ -196,33 +207,84 @@ def ring_deck(corner, band, fine, vprop="0"):
         "cclk clk_out 0 50f",
         osc_nodeset(),
     ]
+    if running:
+        lines.append(KICK)
     return lines + osc_sources(band, fine, vdd)
 
 
-def ring_edges(corner, band, fine, name, vprop="0", t_stop=RUN[0]):
-    """Rising edges of clk_out from a run of ring_deck, and the CPU seconds."""
+def ring_edges(corner, band, fine, name, vprop=0.0, t_stop=None):
+    """Rising crossings of outp - outn from a quick-start run of ring_deck, and the CPU seconds."""
+    edges, cpu = ring_runs(corner, band, fine, name, [(vprop, t_stop or RUN[0])])
+    return edges[0], cpu
+
+
+def ring_runs(corner, band, fine, name, runs):
+    """Rising crossings of outp - outn from quick-start runs of one ring_deck in one ngspice run, one array for
+    each (vprop, t_stop) of runs, and the CPU seconds. vprop is an offset (V) or a list of (time, offset)
+    points; a list must come last, because a PWL on vset overrides every later dc alter."""
     workdir = corner.workdir
-    deck, wave = workdir / f"{name}.sp", workdir / f"{name}.dat"
-    lines = ring_deck(corner, band, fine, vprop)
-    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=15",
-              f"tran 10p {t_stop:.3e} 0 {MAX_STEP}", f"wrdata {wave} v(clk_out)", ".endc", ".end"]
-    deck.write_text("\n".join(lines) + "\n")
+    deck = workdir / f"{name}.sp"
+    waves = [workdir / f"{name}_{index}.dat" for index in range(len(runs))]
+    first = runs[0][0]
+    lines = ring_deck(corner, band, fine, 0 if isinstance(first, (list, tuple)) else first, running=True)
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=15"]
+    for index, ((vprop, t_stop), wave) in enumerate(zip(runs, waves)):
+        if isinstance(vprop, (list, tuple)):
+            if index < len(runs) - 1:
+                raise ValueError("a PWL of vprop must be the last run")
+            lines.append(f"alter @vset[pwl] = [ {' '.join(f'{t:.6g} {v:.6g}' for t, v in vprop)} ]")
+        elif index:
+            lines.append(f"alter vset dc = {vprop}")
+        lines += [f"tran 10p {t_stop:.4e} 0 {MAX_STEP}", f"wrdata {wave} v(outp) v(outn)", "destroy all"]
+    deck.write_text("\n".join(lines + [".endc", ".end"]) + "\n")
     cpu = run_ngspice(deck, workdir)
-    data = measure.read_wrdata(wave)
-    return measure.crossings(data["time"], data["v(clk_out)"], corner.vdd / 2, "rise"), cpu
+    edges = []
+    for wave in waves:
+        data = measure.read_wrdata(wave)
+        edges.append(measure.crossings(data["time"], data["v(outp)"] - data["v(outn)"], 0.0, "rise"))
+    return edges, cpu
 
 
-def edge_frequency(edges, t_from):
+def edge_frequency(edges, t_from, least=8):
     edges = edges[edges > t_from]
-    if len(edges) < 8:
-        raise BenchError(f"clk_out gave {len(edges)} rising edges after {t_from * 1e9:.0f} ns")
+    if len(edges) < least:
+        raise BenchError(f"the ring gave {len(edges)} rising edges after {t_from * 1e9:.0f} ns")
     return 1 / np.polyfit(np.arange(len(edges)), edges, 1)[0]
 
 
+def ring_frequency(corner, band, fine, name, vprop=0.0):
+    """Ring frequency from RUN[1] to the end of a quick-start run, and the CPU seconds. A ring too slow to give
+    READ_EDGES edges there runs again, long enough for them at the period of its last two edges."""
+    edges, cpu = ring_edges(corner, band, fine, name, vprop)
+    if np.count_nonzero(edges > RUN[1]) < READ_EDGES:
+        if edges.size < 2:
+            raise BenchError(f"the ring at band {band}, fine {fine} gave {edges.size} rising edges in "
+                             f"{RUN[0] * 1e9:.0f} ns")
+        period = edges[-1] - edges[-2]
+        edges, seconds = ring_edges(corner, band, fine, name, vprop, RUN[1] + (READ_EDGES + 0.5) * period)
+        cpu += seconds
+    return edge_frequency(edges, RUN[1], READ_EDGES), cpu
+
+
 def open_loop_frequency(corner, band, fine, tag="f"):
-    """Ring frequency at fixed codes with vprop at vcm, read from 15 ns after en, and the CPU seconds."""
-    edges, cpu = ring_edges(corner, band, fine, f"{tag}_ring_b{band}_f{fine}")
-    return edge_frequency(edges, RUN[1]), cpu
+    """Ring frequency at fixed codes with vprop at vcm, and the CPU seconds."""
+    return ring_frequency(corner, band, fine, f"{tag}_ring_b{band}_f{fine}")
+
+
+def bracket_guess(bands, target_hz):
+    """Band interpolated between the highest band below the target and the lowest at or above it, from
+    {band: Hz}; the end band when the target lies beyond it."""
+    below = [band for band, hz in bands.items() if hz < target_hz]
+    above = [band for band, hz in bands.items() if hz >= target_hz]
+    if not above:
+        return max(below)
+    if not below:
+        return min(above)
+    low, high = max(below), min(above)
+    if high < low:
+        raise BenchError(f"band {high} runs at or above the target and band {low} below it")
+    share = (target_hz - bands[low]) / (bands[high] - bands[low])
+    return int(round(low + (high - low) * share))
 
 
 def secant(points, target_hz):
@@ -234,10 +296,9 @@ def secant(points, target_hz):
 
 
 def find_codes(corner, target_hz, gain=0):
-    """Band at fine 512 from the two ends and a walk, and fine by one secant step, on bias, osc and outbuf;
-    returns the codes
-    (measured_hz interpolated at the fine code) and the CPU seconds. The fit around these codes refines the
-    fine code."""
+    """Band at fine 512 by interpolation inside the closest bracket of the target and a walk, and fine by one
+    secant step, on bias, osc and outbuf; returns the codes (measured_hz interpolated at the fine code) and the
+    CPU seconds. The fit around these codes refines the fine code."""
     cpu_total = 0.0
     cache = {}
 
@@ -249,15 +310,16 @@ def find_codes(corner, target_hz, gain=0):
             cache[(band, fine)] = value
         return cache[(band, fine)]
 
-    # the band DAC is close to linear, so the ends and one secant step give a guess and a walk brackets it
     bottom, top = freq(0, 512), freq(63, 512)
     if top <= bottom:
         raise BenchError(f"band 63 ({top / 1e6:.1f} MHz) does not run above band 0 ({bottom / 1e6:.1f} MHz)")
-    band = int(np.clip(round(63 * (target_hz - bottom) / (top - bottom)), 0, 63))
-    end, f_end = (0, bottom) if freq(band, 512) > target_hz else (63, top)
-    if freq(band, 512) != f_end:
-        band = int(np.clip(round(band + (end - band) * (target_hz - freq(band, 512)) / (f_end - freq(band, 512))),
-                           0, 63))
+
+    # The band curve bends, so each guess interpolates between the closest bands below and above the target
+    # measured so far; a secant through the last two guesses overshot on the bent curve.
+    band = bracket_guess({0: bottom, 63: top}, target_hz)
+    while (band, 512) not in cache:
+        freq(band, 512)
+        band = bracket_guess({b: hz for (b, fine), hz in cache.items() if fine == 512}, target_hz)
     step = 1 if freq(band, 512) < target_hz else -1
     while 0 <= band + step <= 63 and (freq(band + step, 512) < target_hz) == (step > 0):
         band += step

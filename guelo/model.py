@@ -54,6 +54,26 @@ def trims(params):
     return cases
 
 
+def gear_rows(params, n, label, sigma, source):
+    """Bandwidth and margin in both gears at one N, trim and sigma, with their note."""
+    track = zdomain.loop_figures(zdomain.open_loop(params, n, params.trim_gain, 1, sigma))
+    acquire = zdomain.loop_figures(zdomain.open_loop(params, n, params.trim_gain, 0, sigma))
+    return [
+        f"note: N = {n}, {label}, sigma = {sigma * 1e12:.2f} ps ({source}): crossover "
+        f"{track.crossover / 1e6:.3f} MHz tracking, {acquire.crossover / 1e6:.3f} MHz acquisition",
+        f"bw_track_mhz = {track.bandwidth / 1e6:.4f}",
+        f"pm_track_deg = {track.margin:.2f}",
+        f"bw_acq_mhz = {acquire.bandwidth / 1e6:.4f}",
+        f"pm_acq_deg = {acquire.margin:.2f}",
+    ]
+
+
+def fixed_sigma_rows(params):
+    """Bandwidth and margin in both gears for every N and trim at the fixed sigma."""
+    return [line for n in RATIOS for label, trimmed in trims(params)
+            for line in gear_rows(trimmed, n, label, SIGMA_FIXED, "fixed")]
+
+
 def loop_rows(params, timing):
     """Bandwidth and margin in both gears for every N, trim and sigma, each with its note."""
     lines = []
@@ -70,16 +90,7 @@ def loop_rows(params, timing):
                     origin += f", {outside} of {runs.TRACK_RECORD} cycles out of tracking"
                 cases.insert(0, (own, origin))
             for sigma, source in cases:
-                track = zdomain.loop_figures(zdomain.open_loop(trimmed, n, trimmed.trim_gain, 1, sigma))
-                acquire = zdomain.loop_figures(zdomain.open_loop(trimmed, n, trimmed.trim_gain, 0, sigma))
-                lines += [
-                    f"note: N = {n}, {label}, sigma = {sigma * 1e12:.2f} ps ({source}): crossover "
-                    f"{track.crossover / 1e6:.3f} MHz tracking, {acquire.crossover / 1e6:.3f} MHz acquisition",
-                    f"bw_track_mhz = {track.bandwidth / 1e6:.4f}",
-                    f"pm_track_deg = {track.margin:.2f}",
-                    f"bw_acq_mhz = {acquire.bandwidth / 1e6:.4f}",
-                    f"pm_acq_deg = {acquire.margin:.2f}",
-                ]
+                lines += gear_rows(trimmed, n, label, sigma, source)
     return lines
 
 

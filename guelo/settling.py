@@ -11,7 +11,7 @@ from guelo import measure
 # held vprop offsets for the curve of ln f against vprop, inside the range the loop drives
 CURVE_OFFSETS = (-0.3, -0.1, 0.1, 0.3)
 STEP_OFFSET = 0.05
-STEP_AT = 25e-9
+STEP_AT = 12e-9           # into a quick-start ring run
 STEP_RUN = 40e-9
 AC_FREQUENCY = 10e6
 
