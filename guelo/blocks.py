@@ -110,26 +110,28 @@ def oscillator(corner, target_hz):
     settling.Model, the band table (Hz at fine 512) and the CPU seconds.
 
     The fine and band steps come from the search's own points, so the fit adds only the centre, the
-    held vprop points, the vprop step and the admittance of vprop."""
-    codes, cpu = lb.find_codes(corner, target_hz)
-    points = dict(codes.history)
-    band = codes.band
-    others = [fine for (b, fine) in points if b == band and fine != FINE_TABLE]
-    if (band, FINE_TABLE) not in points or not others:
-        raise lb.BenchError(f"the search left no fine pair on band {band}")
-    other = others[0]
-    fine_step = (points[(band, other)] - points[(band, FINE_TABLE)]) / (other - FINE_TABLE)
-    neighbours = [b for (b, fine) in points if fine == FINE_TABLE and abs(b - band) == 1]
-    if not neighbours:
-        neighbour = band + 1 if band < 63 else band - 1
-        points[(neighbour, FINE_TABLE)], seconds = lb.open_loop_frequency(corner, neighbour, FINE_TABLE, "model")
-        cpu += seconds
-        neighbours = [neighbour]
-    band_step = (points[(neighbours[0], FINE_TABLE)] - points[(band, FINE_TABLE)]) / (neighbours[0] - band)
+    held vprop points, the vprop step and the admittance of vprop. Every ring run is a quick start in
+    one RingSession."""
+    with lb.RingSession(corner, "fit_ring") as session:
+        codes, cpu = lb.find_codes(corner, target_hz, session=session)
+        points = dict(codes.history)
+        band = codes.band
+        others = [fine for (b, fine) in points if b == band and fine != FINE_TABLE]
+        if (band, FINE_TABLE) not in points or not others:
+            raise lb.BenchError(f"the search left no fine pair on band {band}")
+        other = others[0]
+        fine_step = (points[(band, other)] - points[(band, FINE_TABLE)]) / (other - FINE_TABLE)
+        neighbours = [b for (b, fine) in points if fine == FINE_TABLE and abs(b - band) == 1]
+        if not neighbours:
+            neighbour = band + 1 if band < 63 else band - 1
+            points[(neighbour, FINE_TABLE)], seconds = session.frequency(neighbour, FINE_TABLE)
+            cpu += seconds
+            neighbours = [neighbour]
+        band_step = (points[(neighbours[0], FINE_TABLE)] - points[(band, FINE_TABLE)]) / (neighbours[0] - band)
 
-    fine = int(np.clip(round(FINE_TABLE + (target_hz - points[(band, FINE_TABLE)]) / fine_step), 0, 1023))
-    (f_centre, *curve), tau, seconds = centre_curve_step(corner, band, fine)
-    cpu += seconds
+        fine = int(np.clip(round(FINE_TABLE + (target_hz - points[(band, FINE_TABLE)]) / fine_step), 0, 1023))
+        (f_centre, *curve), tau, seconds = centre_curve_step(session, band, fine)
+        cpu += seconds
     g1, g2, g3 = settling.curve_coefficients(CURVE_OFFSETS, curve, f_centre)
 
     admittance, seconds = settling.vprop_admittance(corner, band, fine)
@@ -147,17 +149,22 @@ def step_pwl():
     return [(0.0, 0.0), (settling.STEP_AT, 0.0), (settling.STEP_AT + 20e-12, settling.STEP_OFFSET)]
 
 
-def centre_curve_step(corner, band, fine):
+def centre_curve_step(session, band, fine):
     """Ring frequencies at vprop = vcm and at CURVE_OFFSETS, and the time constant after the vprop step, from
-    one ngspice run of quick starts; with the CPU seconds."""
-    runs = [(offset, lb.RUN[0]) for offset in (0.0,) + tuple(CURVE_OFFSETS)]
-    runs.append((step_pwl(), settling.STEP_AT + settling.STEP_RUN))
-    edges, cpu = lb.ring_runs(corner, band, fine, "model_ring", runs)
+    quick starts in a RingSession; with the CPU seconds. A step that has not settled within STEP_RUN runs again
+    for LONG_STEP_RUN, so that a slow pole is measured rather than lost."""
+    plan = [(offset, lb.RUN[0]) for offset in (0.0,) + tuple(CURVE_OFFSETS)]
+    plan.append((step_pwl(), settling.STEP_AT + settling.STEP_RUN))
+    edges, cpu = session.runs(band, fine, plan)
     frequencies = [lb.edge_frequency(run, lb.RUN[1], lb.READ_EDGES) for run in edges[:-1]]
     tau = settled_tau(edges[-1], settling.STEP_RUN)
     if tau is None:
-        tau, seconds = step_tau(corner, band, fine, (LONG_STEP_RUN,))
+        (long_edges,), seconds = session.runs(band, fine, [(step_pwl(), settling.STEP_AT + LONG_STEP_RUN)])
         cpu += seconds
+        tau = settled_tau(long_edges, LONG_STEP_RUN)
+        if tau is None:
+            raise lb.BenchError(f"the ring frequency had not settled {LONG_STEP_RUN * 1e9:.0f} ns after the vprop "
+                                f"step")
     return frequencies, tau, cpu
 
 
@@ -165,22 +172,6 @@ def settled_tau(edges, run):
     """Time constant after the vprop step from one run's edges, or None when it exceeds a quarter of the run."""
     tau = settling.step_time_constant(edges[edges > lb.RUN[1]], settling.STEP_AT)
     return tau if tau < run / SETTLED_SPANS else None
-
-
-def step_tau(corner, band, fine, runs=(settling.STEP_RUN, LONG_STEP_RUN)):
-    """Time constant of the ring frequency after a vprop step, and the CPU seconds.
-
-    A path that has not settled within the short run is run again for LONG_STEP_RUN, so that a slow pole
-    is measured rather than lost."""
-    cpu = 0.0
-    for run in runs:
-        edges, seconds = lb.ring_edges(corner, band, fine, f"model_step_{run * 1e9:.0f}", step_pwl(),
-                                       settling.STEP_AT + run)
-        cpu += seconds
-        tau = settled_tau(edges, run)
-        if tau is not None:
-            return tau, cpu
-    raise lb.BenchError(f"the ring frequency had not settled {LONG_STEP_RUN * 1e9:.0f} ns after the vprop step")
 
 
 # PUMP CURRENTS

@@ -3,6 +3,7 @@
 import os
 import re
 import resource
+import select
 import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -179,6 +180,7 @@ RING_LOAD = 3e-15          # divider clock input of the top, on clk_out beside t
 RUN = (12e-9, 4e-9)        # stop, start of the edges read
 READ_EDGES = 3             # a slower ring runs again, long enough for this many edges after RUN[1]
 KICK = "ikick outn outp pwl(0 0 10p 20u 30p 20u 40p 0)"
+SESSION_TIMEOUT = 600      # s of silence before a session is given up
 
 
 # Gmin stepping can land on a false operating point of the VCR (s2 at tens of volts, pd below ground) in
@@ -214,35 +216,15 @@ def ring_deck(corner, band, fine, vprop="0", running=False):
 
 def ring_edges(corner, band, fine, name, vprop=0.0, t_stop=None):
     """Rising crossings of outp - outn from a quick-start run of ring_deck, and the CPU seconds."""
-    edges, cpu = ring_runs(corner, band, fine, name, [(vprop, t_stop or RUN[0])])
-    return edges[0], cpu
-
-
-def ring_runs(corner, band, fine, name, runs):
-    """Rising crossings of outp - outn from quick-start runs of one ring_deck in one ngspice run, one array for
-    each (vprop, t_stop) of runs, and the CPU seconds. vprop is an offset (V) or a list of (time, offset)
-    points; a list must come last, because a PWL on vset overrides every later dc alter."""
     workdir = corner.workdir
-    deck = workdir / f"{name}.sp"
-    waves = [workdir / f"{name}_{index}.dat" for index in range(len(runs))]
-    first = runs[0][0]
-    lines = ring_deck(corner, band, fine, 0 if isinstance(first, (list, tuple)) else first, running=True)
-    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=15"]
-    for index, ((vprop, t_stop), wave) in enumerate(zip(runs, waves)):
-        if isinstance(vprop, (list, tuple)):
-            if index < len(runs) - 1:
-                raise ValueError("a PWL of vprop must be the last run")
-            lines.append(f"alter @vset[pwl] = [ {' '.join(f'{t:.6g} {v:.6g}' for t, v in vprop)} ]")
-        elif index:
-            lines.append(f"alter vset dc = {vprop}")
-        lines += [f"tran 10p {t_stop:.4e} 0 {MAX_STEP}", f"wrdata {wave} v(outp) v(outn)", "destroy all"]
-    deck.write_text("\n".join(lines + [".endc", ".end"]) + "\n")
+    deck, wave = workdir / f"{name}.sp", workdir / f"{name}.dat"
+    lines = ring_deck(corner, band, fine, vprop, running=True)
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=15",
+              f"tran 10p {t_stop or RUN[0]:.4e} 0 {MAX_STEP}", f"wrdata {wave} v(outp) v(outn)", ".endc", ".end"]
+    deck.write_text("\n".join(lines) + "\n")
     cpu = run_ngspice(deck, workdir)
-    edges = []
-    for wave in waves:
-        data = measure.read_wrdata(wave)
-        edges.append(measure.crossings(data["time"], data["v(outp)"] - data["v(outn)"], 0.0, "rise"))
-    return edges, cpu
+    data = measure.read_wrdata(wave)
+    return measure.crossings(data["time"], data["v(outp)"] - data["v(outn)"], 0.0, "rise"), cpu
 
 
 def edge_frequency(edges, t_from, least=8):
@@ -253,17 +235,126 @@ def edge_frequency(edges, t_from, least=8):
 
 
 def ring_frequency(corner, band, fine, name, vprop=0.0):
-    """Ring frequency from RUN[1] to the end of a quick-start run, and the CPU seconds. A ring too slow to give
-    READ_EDGES edges there runs again, long enough for them at the period of its last two edges."""
-    edges, cpu = ring_edges(corner, band, fine, name, vprop)
+    """Ring frequency from RUN[1] to the end of a quick-start run, and the CPU seconds."""
+    return read_frequency(lambda t_stop: ring_edges(corner, band, fine, name, vprop, t_stop), band, fine)
+
+
+def read_frequency(run, band, fine):
+    """Frequency from RUN[1] on of run(t_stop) -> (edges, CPU seconds), and the CPU seconds. A ring too slow
+    to give READ_EDGES edges by RUN[0] runs again, long enough for them at the period of its last two edges."""
+    edges, cpu = run(RUN[0])
     if np.count_nonzero(edges > RUN[1]) < READ_EDGES:
         if edges.size < 2:
             raise BenchError(f"the ring at band {band}, fine {fine} gave {edges.size} rising edges in "
                              f"{RUN[0] * 1e9:.0f} ns")
         period = edges[-1] - edges[-2]
-        edges, seconds = ring_edges(corner, band, fine, name, vprop, RUN[1] + (READ_EDGES + 0.5) * period)
+        edges, seconds = run(RUN[1] + (READ_EDGES + 0.5) * period)
         cpu += seconds
     return edge_frequency(edges, RUN[1], READ_EDGES), cpu
+
+
+class RingSession:
+    """ngspice in pipe mode on one quick-start ring deck, run at one set of codes and vprop after another, which
+    saves the 2 s that loading the deck costs each batch run. A command ends when the prompt of the echo sent
+    after it appears, and every run must finish its transient to its stop time."""
+
+    def __init__(self, corner, name):
+        self.workdir = Path(corner.workdir)
+        self.vdd = corner.vdd
+        self.name = name
+        self.count = 0
+        self.codes = None
+        self.stepped = False
+        deck = self.workdir / f"{name}.sp"
+        deck.write_text("\n".join(ring_deck(corner, 0, 512, 0.0, running=True) + [".end"]) + "\n")
+        (self.workdir / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
+        self.log = (self.workdir / f"{name}.log").open("w")
+        self.charged = 0.0
+        self.process = subprocess.Popen(["ngspice", "-p"], cwd=self.workdir, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        text = self.command([f"source {deck.name}", "set wr_singlescale", "set wr_vecnames", "set numdgt=15"])
+        if re.search(r"^\s*(Error|ERROR)\b", text, re.M) or not re.search(r"^Circuit: ", text, re.M):
+            self.close()
+            raise BenchError(f"ngspice could not load {deck}")
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, value, trace):
+        self.close()
+
+    def process_cpu(self):
+        fields = Path(f"/proc/{self.process.pid}/stat").read_text().rsplit(")", 1)[1].split()
+        return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+
+    def command(self, lines, timeout=SESSION_TIMEOUT):
+        token = f"done{self.count}"
+        self.count += 1
+        self.process.stdin.write(("\n".join(lines + [f"echo {token}"]) + "\n").encode())
+        self.process.stdin.flush()
+        output, prompt = b"", f"-> echo {token}".encode()
+        while prompt not in output:
+            ready, _, _ = select.select([self.process.stdout], [], [], timeout)
+            chunk = os.read(self.process.stdout.fileno(), 65536) if ready else b""
+            if not chunk:
+                self.log.write(output.decode(errors="replace"))
+                self.process.kill()
+                raise BenchError(f"ngspice session {self.name} " + ("ended" if ready else f"gave nothing for {timeout} s")
+                                 + f" during {lines[-1] if lines else 'start-up'}")
+            output += chunk
+        text = output.decode(errors="replace")
+        self.log.write(text)
+        return text
+
+    def runs(self, band, fine, plan):
+        """Rising crossings of outp - outn for each (vprop, t_stop) of plan at the codes, and the CPU seconds.
+        vprop is an offset (V) or a list of (time, offset) points; no level may follow a list, because a PWL on
+        vset overrides every later dc alter."""
+        edges = []
+        for vprop, t_stop in plan:
+            wave = self.workdir / f"{self.name}_{self.count}.dat"
+            wave.unlink(missing_ok=True)
+            lines = [f"alter v{port} dc = {level}" for port, level in self.code_levels(band, fine)]
+            if isinstance(vprop, (list, tuple)):
+                lines.append(f"alter @vset[pwl] = [ {' '.join(f'{t:.6g} {v:.6g}' for t, v in vprop)} ]")
+                self.stepped = True
+            elif self.stepped:
+                raise ValueError("a level of vprop after a PWL, which overrides every later dc alter")
+            else:
+                lines.append(f"alter vset dc = {vprop}")
+            stop = f"{t_stop:.4e}"
+            lines += [f"tran 10p {stop} 0 {MAX_STEP}", f"wrdata {wave.name} v(outp) v(outn)", "destroy all"]
+            fatal = log_failures(self.command(lines))
+            data = measure.read_wrdata(wave) if wave.exists() and not fatal else None
+            if data is None or data["time"][-1] < float(stop) * (1 - 1e-9):
+                raise BenchError(f"ngspice session {self.name} failed at band {band}, fine {fine}: {fatal[:3]}")
+            edges.append(measure.crossings(data["time"], data["v(outp)"] - data["v(outn)"], 0.0, "rise"))
+        spent = self.process_cpu() - self.charged
+        self.charged += spent
+        return edges, spent
+
+    def code_levels(self, band, fine):
+        """(port, level) of every code line that differs from the last run's."""
+        lines = [(port, self.vdd if level else 0) for port, level in osc_lines(band, fine)]
+        changed = [line for line in lines if self.codes is None or line not in self.codes]
+        self.codes = lines
+        return changed
+
+    def frequency(self, band, fine, vprop=0.0):
+        """Ring frequency at the codes as ring_frequency reads it, and the CPU seconds."""
+        def run(t_stop):
+            (edges,), cpu = self.runs(band, fine, [(vprop, t_stop)])
+            return edges, cpu
+        return read_frequency(run, band, fine)
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.communicate(b"quit\n", timeout=60)
+            except subprocess.TimeoutExpired:
+                self.process.kill()
+                self.process.wait()
+        self.log.close()
 
 
 def open_loop_frequency(corner, band, fine, tag="f"):
@@ -295,17 +386,20 @@ def secant(points, target_hz):
     return int(max(0, min(1023, round(x0 + (target_hz - f0) * (x1 - x0) / (f1 - f0)))))
 
 
-def find_codes(corner, target_hz, gain=0):
+def find_codes(corner, target_hz, gain=0, session=None):
     """Band at fine 512 by interpolation inside the closest bracket of the target and a walk, and fine by one
-    secant step, on bias, osc and outbuf; returns the codes (measured_hz interpolated at the fine code) and the
-    CPU seconds. The fit around these codes refines the fine code."""
+    secant step, on bias, osc and outbuf, in a RingSession when one is given; returns the codes (measured_hz
+    interpolated at the fine code) and the CPU seconds. The fit around these codes refines the fine code."""
     cpu_total = 0.0
     cache = {}
 
     def freq(band, fine):
         nonlocal cpu_total
         if (band, fine) not in cache:
-            value, cpu = open_loop_frequency(corner, band, fine, "search")
+            if session is None:
+                value, cpu = open_loop_frequency(corner, band, fine, "search")
+            else:
+                value, cpu = session.frequency(band, fine)
             cpu_total += cpu
             cache[(band, fine)] = value
         return cache[(band, fine)]

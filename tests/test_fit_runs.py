@@ -27,23 +27,57 @@ def test_ring_deck_starts_running_with_a_kick_or_wakes_from_standby(tmp_path):
     assert any(line.startswith("ven osc_en 0 pwl(0 0 1n 0") for line in standby)
 
 
-def test_ring_runs_alter_vprop_between_runs_and_end_on_the_step(monkeypatch, tmp_path):
-    monkeypatch.setattr(lb, "run_ngspice", lambda deck, workdir: 1.5)
-    monkeypatch.setattr(lb.measure, "read_wrdata", lambda path: {"time": np.linspace(0, 1e-9, 11),
-                                                                  "v(outp)": np.ones(11), "v(outn)": np.zeros(11)})
-    step = [(0.0, 0.0), (12e-9, 0.0), (12.02e-9, 0.05)]
-    edges, cpu = lb.ring_runs(corner_at(tmp_path), 22, 507, "fit", [(0.0, 12e-9), (-0.3, 12e-9), (step, 52e-9)])
-    text = (tmp_path / "fit.sp").read_text()
-    assert len(edges) == 3 and cpu == 1.5
-    assert text.index("alter vset dc = -0.3") < text.index("alter @vset[pwl] = [ 0 0 1.2e-08 0 1.202e-08 0.05 ]")
-    assert re.findall(r"^tran 10p (\S+) 0", text, re.M) == ["1.2000e-08", "1.2000e-08", "5.2000e-08"]
-    assert len(re.findall(r"^wrdata fit_\d\.dat|^wrdata \S+fit_\d\.dat", text, re.M)) == 3
+def fake_ring(hz):
+    """A deck with the ring deck's sources and a sine pair in place of the ring, for the session's mechanics."""
+    def deck(corner, band, fine, vprop="0", running=False):
+        codes = [source for line in lb.osc_sources(band, fine, corner.vdd)
+                 for source in (line, f"r{line.split()[0]} {line.split()[1]} 0 1k")]
+        return ["* fake ring", f"vdda vdda 0 {corner.vdd}", f"vset vset 0 {vprop}", "rset vset 0 1k",
+                f"voutp outp 0 sin(0.9 0.4 {hz:g})", f"voutn outn 0 sin(0.9 -0.4 {hz:g})",
+                "rp outp 0 1k", "rn outn 0 1k"] + codes
+    return deck
 
 
-def test_ring_runs_with_the_step_before_a_level_fail(tmp_path):
-    step = [(0.0, 0.0), (12e-9, 0.05)]
-    with pytest.raises(ValueError):
-        lb.ring_runs(corner_at(tmp_path), 22, 507, "fit", [(step, 52e-9), (0.1, 12e-9)])
+def test_session_reads_a_known_frequency_at_each_run(monkeypatch, tmp_path):
+    monkeypatch.setattr(lb, "ring_deck", fake_ring(0.8e9))
+    with lb.RingSession(corner_at(tmp_path), "session") as session:
+        found, cpu = session.frequency(22, 507)
+        again, _ = session.frequency(23, 100, 0.1)
+        edges, _ = session.runs(22, 507, [(0.0, 6e-9), ([(0.0, 0.0), (3e-9, 0.05)], 8e-9)])
+    assert found == pytest.approx(0.8e9, rel=1e-4) and again == pytest.approx(0.8e9, rel=1e-4)
+    assert [run.size for run in edges] == [4, 6] and cpu >= 0
+    log = (tmp_path / "session.log").read_text()
+    assert "alter vband0 dc = 0" in log and "alter vset dc = 0.1" in log
+    assert "alter @vset[pwl] = [ 0 0 3e-09 0.05 ]" in log
+
+
+def test_session_refuses_a_level_after_the_step(monkeypatch, tmp_path):
+    monkeypatch.setattr(lb, "ring_deck", fake_ring(0.8e9))
+    with lb.RingSession(corner_at(tmp_path), "session") as session:
+        session.runs(22, 507, [([(0.0, 0.0), (3e-9, 0.05)], 6e-9)])
+        with pytest.raises(ValueError):
+            session.frequency(22, 507)
+
+
+def test_session_run_that_cannot_finish_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(lb, "ring_deck", fake_ring(0.8e9))
+    monkeypatch.setattr(lb, "MAX_STEP", -1)
+    with lb.RingSession(corner_at(tmp_path), "session") as session:
+        with pytest.raises(lb.BenchError):
+            session.frequency(22, 507)
+
+
+def test_session_on_a_deck_that_does_not_load_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(lb, "ring_deck", lambda *args, **kwargs: ["* broken", "x1 a b nosuchcell"])
+    with pytest.raises(lb.BenchError):
+        lb.RingSession(corner_at(tmp_path), "session")
+
+
+def test_session_whose_ngspice_ends_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(lb, "ring_deck", fake_ring(0.8e9))
+    with lb.RingSession(corner_at(tmp_path), "session") as session:
+        with pytest.raises(lb.BenchError):
+            session.command(["quit"])
 
 
 # RING FREQUENCY
@@ -61,7 +95,7 @@ def test_ring_frequency_known_answer_from_the_read_window(monkeypatch, hz):
     monkeypatch.setattr(lb, "ring_edges", edges)
     found, cpu = lb.ring_frequency(None, 22, 507, "probe")
     assert found == pytest.approx(hz, rel=1e-9)
-    assert calls == [None] and cpu == 2.0
+    assert calls == [lb.RUN[0]] and cpu == 2.0
 
 
 def test_a_slow_ring_runs_again_for_enough_edges(monkeypatch):
@@ -130,35 +164,32 @@ def stepped_train(hz, tau, t_step, t_stop, gain):
     return np.array(edges)
 
 
-def test_centre_curve_and_step_known_answer(monkeypatch, tmp_path):
+def test_centre_curve_and_step_known_answer():
     g1, hz, tau = 0.7, 1e9, 4.5e-9
     offsets = (0.0,) + tuple(blocks.CURVE_OFFSETS)
 
-    def runs(corner, band, fine, name, plan):
-        assert [vprop for vprop, _ in plan[:-1]] == list(offsets)
-        levels = [train(hz * np.exp(g1 * offset), t_stop) for offset, t_stop in plan[:-1]]
-        step = stepped_train(hz, tau, settling.STEP_AT, plan[-1][1], g1 * settling.STEP_OFFSET)
-        return levels + [step], 9.0
-    monkeypatch.setattr(lb, "ring_runs", runs)
-    (centre, *curve), found, cpu = blocks.centre_curve_step(corner_at(tmp_path), 22, 507)
+    class Session:
+        def runs(self, band, fine, plan):
+            assert [vprop for vprop, _ in plan[:-1]] == list(offsets)
+            levels = [train(hz * np.exp(g1 * offset), t_stop) for offset, t_stop in plan[:-1]]
+            step = stepped_train(hz, tau, settling.STEP_AT, plan[-1][1], g1 * settling.STEP_OFFSET)
+            return levels + [step], 9.0
+    (centre, *curve), found, cpu = blocks.centre_curve_step(Session(), 22, 507)
     assert centre == pytest.approx(hz, rel=1e-6)
     assert settling.curve_coefficients(blocks.CURVE_OFFSETS, curve, centre)[0] == pytest.approx(g1, rel=1e-3)
     assert found == pytest.approx(tau, rel=0.05)
     assert cpu == 9.0
 
 
-def test_a_slow_step_runs_again_long(monkeypatch, tmp_path):
+def test_a_slow_step_runs_again_long():
     slow, calls = 30e-9, []
 
-    def runs(corner, band, fine, name, plan):
-        return [train(1e9, t_stop) for _, t_stop in plan[:-1]] + [
-            stepped_train(1e9, slow, settling.STEP_AT, plan[-1][1], 0.035)], 9.0
-
-    def edges(corner, band, fine, name, vprop=0.0, t_stop=None):
-        calls.append(t_stop)
-        return stepped_train(1e9, slow, settling.STEP_AT, t_stop, 0.035), 40.0
-    monkeypatch.setattr(lb, "ring_runs", runs)
-    monkeypatch.setattr(lb, "ring_edges", edges)
-    _, found, cpu = blocks.centre_curve_step(corner_at(tmp_path), 22, 507)
+    class Session:
+        def runs(self, band, fine, plan):
+            calls.append(plan[-1][1])
+            return [train(1e9, t_stop) for _, t_stop in plan[:-1]] + [
+                stepped_train(1e9, slow, settling.STEP_AT, plan[-1][1], 0.035)], 9.0
+    _, found, cpu = blocks.centre_curve_step(Session(), 22, 507)
     assert found == pytest.approx(slow, rel=0.05)
-    assert calls == [settling.STEP_AT + blocks.LONG_STEP_RUN] and cpu == 49.0
+    assert calls == [settling.STEP_AT + settling.STEP_RUN, settling.STEP_AT + blocks.LONG_STEP_RUN] and cpu == 18.0
+
