@@ -32,15 +32,16 @@ The rows read L = P + I. The bandwidth is the first -3 dB point of L/(1 + L) and
 
 | Parameter | Deck | Reading |
 |---|---|---|
-| band table, fine step, band step | bias, osc, outbuf at fixed codes (the loop bench's code search) | frequency from 15 to 40 ns after en |
+| band table, fine step, band step | bias, osc, outbuf at fixed codes (the code search), each run a quick start (Oscillator fit below) | frequency of outp - outn from 4 to 12 ns |
 | fine DAC boundary steps | bias and osc on the calibration's band with en low, so the ring is held and vb is a plain diode | operating points at fine 0, 1023 and both sides of each boundary, current of the vb diode (M50), in units of the mean LSB (I(1023) - I(0)) / 1023 |
 | g1, g2, g3 | same as the band table, vprop held at vcm -0.3, -0.1, +0.1, +0.3 V | cubic fit of ln f |
-| prop_tau | same, 50 mV step of vprop | 63% point, run again for 600 ns when the time constant exceeds a quarter of the 40 ns run |
+| prop_tau | same, 50 mV step of vprop 12 ns into the run | 63% point, run again for 600 ns when the time constant exceeds a quarter of the 40 ns after the step |
 | R, C on vprop | AC admittance into vprop at 10 MHz | real and imaginary parts |
 | gain code | operating points of bias, pump and osc with the pump held up and down at code 0 | G Ip R nearest 0.175 |
 | Ip in both gears | operating points of bias and pump at the gain code, up and dn held, vprop held at vcm | mean of up and dn |
 | BBPD offset, Ip_ss, reset delay, excess charge | bias, PFD, BBPD, LSI and pump, ref and fdiv through kit buffers, vprop loaded by the fitted R and C, fdiv at -25 to +35 ps in 5 ps steps and at +-60 and +-150 ps | charge per cycle into vprop, late 8 ns after each ref edge, pulse widths |
 | LSI tau, trips, preset level | bias and LSI, preset released, 1% duty for 700 ns, then 12% | exponential fits of va sampled before each ref edge, va at the trigger's crossings |
+| Ip_ss near balance (loopgain bench only) | the gain sweep: bias, PFD, LSI and pump as in the detector sweep without the BBPD, a leading cycle at -45 ps, then fdiv at -25, -5, +15 and +35 ps, 10 ps largest step | slope of the charge per cycle |
 
 The trip levels and the preset level are given as duties through va = v0 + K duty, with v0 and K from the two fitted final values.
 
@@ -49,6 +50,77 @@ The fine step is the search's mean slope from fine 512 to one end of the range, 
 The deck reads the current of the device M50, which an extracted cell renames; the osc bench reads the same steps from v(xosc.vb), which a labelled net keeps, and the model's deck will need the same once the oscillator is drawn.
 
 The boundary steps alone (`guelo.finesteps` through a scratch command bench on bias and osc, tt, band 22, build/fs_tt) read 0.909 at fine 64, rising evenly to 0.915 at fine 960, in 8.7 to 9.1 CPU s for the 32 operating points (three runs).
+
+## Oscillator fit
+
+Every ring run of the fit (code search, centre, curve and step) starts from the operating point with en high and a 0.6 fC kick between the ring outputs, as the osc bench's jobs do. The frequency is read from the rising crossings of outp - outn from 4 to 12 ns, and a ring too slow to give three edges there (band 0 at tt and ss) runs again for long enough. The step of vprop comes 12 ns into its run and the run lasts 40 ns beyond it. All runs of one fit go through one ngspice process in pipe mode (`loopbench.RingSession`), which alters the code lines and vprop between transients, so the deck is loaded once instead of once a run (about 2 s each). The band search interpolates inside the closest pair of bands measured below and above the target, which took 7 runs at ss where the secant from the end band took 9.
+
+The fit used to read clk_out from 15 to 40 ns after a wake from standby. That reading sat low, because the ring was still settling from the wake and the outbuf's coupling nodes, which start up to 0.2 V from their running level, moved clk_out's edges by about 1 ps a period while they recovered. The quick start reads the ring itself, where the outbuf's recovery shows only through its load.
+
+Old and new fit at tt and ss, each from its own bench run (old: bench model at tt, build/base_model_tt, and a scratch command bench of the fit alone at ss, build/base_probe_ss; new: bench loopgain, build/final_lg_tt and build/final_lg_ss), schematic cells:
+
+| Figure | tt old | tt new | ss old | ss new |
+|---|---|---|---|---|
+| band, fine code at 1.0 GHz | 22, 518 | 22, 507 | 22, 458 | 22, 447 |
+| f0 at the new code (MHz) | 999.449 | 999.938 (+0.049%) | 999.472 | 999.998 (+0.053%) |
+| fine_step (kHz) | 50.824 | 51.128 (+0.60%) | 51.562 | 51.441 (-0.23%) |
+| band_step (MHz) | 27.274 | 27.523 (+0.91%) | 25.734 | 25.675 (-0.23%) |
+| g1 (per volt) | 0.8207 | 0.8208 (+0.02%) | 0.6077 | 0.6094 (+0.28%) |
+| tau (ns) | 4.472 | 4.454 (-0.40%) | 5.960 | 5.796 (-2.75%) |
+| R (kohm), C (fF) | 25.024, 129.87 | 25.024, 129.87 | 28.599, 144.28 | 28.599, 144.28 |
+
+The old f0 is its own f0 less its fine step times the 11 codes between the two fits' codes. The new f0 lies 0.05% above the old, which is 11 codes, beyond the 0.02% we aimed at. We took the settled ring as the judge: at the new codes a quick start read from 100 to 150 ns gave 999.759 MHz (tt) and 1000.147 MHz (ss), and a wake from standby read over the same window 999.698 and 1000.292 MHz (scratch runs, build/exp_ref_tt and build/exp_ref_ss). The two starts still differ by 0.006% and 0.015% there, because the DAC gates behind the 1 kHz filter keep the level of their own operating point. Against those, the new fit reads +0.018 to +0.024% (tt) and -0.015 to -0.029% (ss), and the old one -0.025 to -0.031% (tt) and -0.067 to -0.082% (ss). A step of vprop 60 ns into a quick start gave tau = 4.475 ns (tt) and 5.840 ns (ss) (build/exp_tau_tt and build/exp_tau_ss), so the new tau lies within 1% of the settled ring and the old within 2%.
+
+At tt the fit alone took 182.9 CPU s the old way and 93.7 s with the quick starts (two scratch runs at the same time, build/scratch_base/build/ab_old_tt and build/ab_new_tt). The session took it from 78.6 to 66.4 s in another such pair (build/scratch_batch/build/ab_batch_tt and build/ab_session_tt), with the same figures to the last digit. At tt the ring runs of one fit are now 14 transients in one process, 13 of 657 or 775 time points and the step's 2769, against 12 processes of 2121 points and the step's 3444.
+
+The model, loop and wake benches take the fit from `blocks.oscillator`, so their fitted codes move with it. Bench model at tt before (build/base_model_tt) and after (build/final_model_tt), schematic cells:
+
+| Figure | before | after |
+|---|---|---|
+| band, fine, gain code | 22, 518, 3 | 22, 507, 3 |
+| bw_track_mhz | 1.6216 to 2.3941 | 1.6167 to 2.3966 |
+| pm_track_deg (lowest) | 59.18 | 59.06 |
+| bw_acq_mhz (highest) | 4.9505 | 4.9522 |
+| pm_acq_deg (lowest) | 65.48 | 65.41 |
+| jitter_ps (estimate) | 9.823 | 10.061 |
+| ring_pn_1mhz_dbc, ring_pn_100khz_dbc (estimates) | -88.82, -64.10 | -88.58, -63.85 |
+| isf_linearity | 0.955 | 0.844 |
+| cold_lock_us, relock_us | 37.4, 1.18 | 37.4, 1.16 |
+| cpu_noise_s | 105.4 | 104.7 |
+| cpu_ngspice_s, cpu_s | 338.1, 565.6 | 226.1, 433.5 |
+
+The noise decks ran at fine 507 instead of 518 and scheduled their kicks on the new f0, which moved the ISF's linearity from 0.955 to 0.844 and the jitter estimate by 2.4%. Every other block figure is the same. The loop and wake benches were not run with the new fit.
+
+## Short bench (loopgain)
+
+The linearised loop's bandwidth and margin at the two ends of the trim's landing range depend on the PFD and pump's small-signal gain, the acquisition ratio, R, C, prop_tau, the fine step and the reference. G, the pump unit and R cancel there, because each edge sets G Ip R to its value, and they enter only the row at the trim's own code, with the code itself. The band table, the fine DAC's boundary steps, the BBPD offset, the reset delay, the excess charge and the LSI do not enter at all. Bench loopgain (`python3 -m guelo.loopgain`, cells bias, pfd, pump, lsi, osc and outbuf) therefore runs the oscillator fit, the trim's held-pump points, the pump's held currents and a gain sweep, and prints the model bench's rows at sigma = 3 ps for N = 12, 16 and 20, both trim edges and the trim's code. Its rows loopgain_bw_track, loopgain_pm_track, loopgain_bw_acq and loopgain_pm_acq carry the specification's limits.
+
+The gain sweep is the detector sweep cut to the small-signal charge: four offsets across the inner span (-25 to +35 ps, 20 ps apart) at a 10 ps largest step, without the BBPD, after a leading cycle at -45 ps. Each cycle carries about 4% of the previous pulse's charge into the next window, so with every cycle 20 ps after the one before, the carry only moves the balance and stays out of the slope. Without the leading cycle the slope read 2% lower at tt. Small-signal gain over the held current, from the detector sweep's 13 inner points at three steps and from the gain sweep (scratch runs build/exp_det*, build/exp_gain* and the loopgain runs below):
+
+| Deck | tt | ss | ff |
+|---|---|---|---|
+| detector sweep, 20 ps (the model bench's) | 1.084 | 1.001 | 0.916 |
+| detector sweep, 10 ps | 1.011 | 1.037 | 0.938 |
+| detector sweep, 5 ps | 1.016 | 1.038 | 0.979 |
+| gain sweep, 10 ps (loopgain) | 0.998 | 1.002 | 0.994 |
+| gain sweep, 5 ps | | | 0.974 |
+
+The gain sweep lies within 1.8% (tt), 3.5% (ss) and 1.6% (ff) of the detector sweep at a 5 ps step. Against the model bench's 20 ps deck it lies 8% low at tt and 8.5% high at ff, which is the scatter of that deck's points (Detector deck's 20 ps step below), so the short bench's bw_acq at tt reads 4.52 MHz where the model bench reads 4.95 MHz. The scatter of the gain sweep's points is 0.3 to 0.5 ps x Ip.
+
+Bench loopgain with `signoff sim signoff/guelo.toml loopgain --corner C --out build/final_lg_C`, model fed with the schematic cells:
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| band, fine, gain code | 22, 507, 3 | 22, 447, 4 | 21, 604, 3 | |
+| pfd_gain, acquisition ratio | 0.998, 2.001 | 1.002, 2.001 | 0.994, 2.001 | |
+| bw_track_mhz | 1.780 to 2.266 | 1.808 to 2.307 | 1.740 to 2.210 | 1.5 to 2.5 |
+| pm_track_deg (lowest) | 56.06 | 55.65 | 57.75 | 50 |
+| bw_acq_mhz (highest) | 4.525 | 4.668 | 4.419 | 5 |
+| pm_acq_deg (lowest) | 63.80 | 62.76 | 65.33 | 45 |
+| cpu_osc_s, cpu_gain_sweep_s, cpu_trim_pump_s | 79.1, 37.0, 3.9 | 81.2, 35.1, 4.5 | 76.6, 35.6, 5.5 | |
+| cpu_s | 123.3 | 124.9 | 121.0 | |
+
+The three ran while the model bench ran beside them at tt and three to four other simulations shared the machine. Earlier runs of the same code with the fit in separate processes printed 108.2 (ss) to 131.2 s (ff), and the fit alone took 66.4 s at tt in a quieter hour, so the bench costs 100 to 125 CPU s a corner against the 90 we aimed at. The fit is two thirds of it.
 
 ## Results
 
@@ -205,6 +277,11 @@ Every temperature ramp took exactly one band step its own way and kept lock, wit
 - What was seen: on the rebuilt PFD at tt (gain code 5, vprop on 25.1 kohm and 139 fF) the detector deck read the BBPD offset as -1.7 ps and the slope near balance as 1.02 times the held current with its 20 ps largest step. A 5 ps step gave +7.1 ps and 0.98, and a 10 ps step with 12 ns cycles for the inner points (20 ns after an outer point) gave +6.3 ps and 0.99 at about the same CPU as the 20 ps deck. The net charge of the inner points scatters by about 3 ps x Ip at 20 ps and by under 0.4 ps x Ip at 10 ps.
 - Why it stays: the settling runs of the loop and wake benches take 100 ps steps, and their fine code settled 3 codes from the code that the 20 ps deck predicts (330 to 333 at tt, 691 to 688 at ss) and 5 codes from the 10 ps deck's (329 to 334 at tt). The more exact deck would start them further from their own lock point and past their run length, so it waits until the settling run's start no longer hangs on the prediction (pending, `detector_deck_step`).
 
+### Gain sweep with vprop held or short cycles
+- What failed: a gain sweep with vprop held at vcm by a source read the small-signal gain 9% above the same sweep into the fitted R and C at tt (1.069 against 0.981), and one with 8 ns and 6 ns cycles into R and C read 2.5% and 6% below the 13 ns cycles.
+- Cause: part of each pulse's charge sits on the pump's side of vprop and leaves over the next 10 ns as vprop decays through R, and the pump's switch nodes carry the state of the previous pulse for longer than 6 ns.
+- Fix: the gain sweep keeps the detector sweep's load and 13 ns cycles, and saves its CPU on the number of points and the BBPD.
+
 ### Gear change back to acquisition
 - What failed: a 5 ns reference step left the LSI in tracking, so gear_slips saw only one change.
 - Cause: the pulses sum to about 5 ns / g over some 25 cycles, which is under the trip once the filter's decay over those cycles is counted.
@@ -215,9 +292,18 @@ Every temperature ramp took exactly one band step its own way and kept lock, wit
 - Cause: the ring then drifts by 0.116 fine code a cycle at N = 20 and 0.070 at N = 12, while the tracking integral slews at most 1/32 code a cycle. The BBPD keeps one sign, and its run of 255 decisions ends lock with the gear still in tracking (at tt, N = 20, 254 and 260 cycles into the ramp). The drift search follows while the ring still drifts, the phase error peaks at 249 to 494 ps over the ramp and the hold, and lock returns 18.7 to 28.6 us after it was lost. Because 1/40 code a cycle held lock at tt and 0.029 did not, the loop keeps lock only through supply drifts slower than about 0.5% in 90 us at N = 20 and 0.5% in 56 us at N = 12.
 - Fix: not made. The logic would have to follow a drift faster than its tracking slew before it ends lock, for example with the fast window's quarter code a cycle while a run of one sign lasts, or the supply drift that the loop must hold lock through has to be set slower.
 
-## Circuit fault
+## Circuit faults
 
-tests/faults/osc_vcr_mirror.patch moves the VCR drain onto the DAC reference diode and the fixed 10 uA onto the VCR load diode. CI aims it at the osc bench, because rerunning the model bench at three corners cost about 26 CPU minutes.
+Both circuit faults sit in the pump, which stays a schematic cell, so each is caught by a short bench that simulates it.
+
+| Fault | Slip | Bench and row | Caught |
+|---|---|---|---|
+| pump_switched_ratio | the switched pump's units drawn at twice the base pump's unit width (W=8 and W=2), as if each had to carry the doubled acquisition current itself | loopgain, loopgain_bw_acq | bw_acq_mhz 5.41 to 7.35 MHz at tt, every one of the 9 cases over 5 |
+| pump_gain2_units | the base pump's gain2 segment (MUb2, MDb2) placed with the 2 units of its gain1 neighbour instead of 4 | pump, pump_gain_code | ip_error_pct 25.2% (tt), 23.5% (ss), 22.6% (ff) against 10 |
+
+With pump_switched_ratio the acquisition gear carries 25.67 uA at tt against 8.76 uA in tracking (2.93 times, against 2.001 on the cell), because the wider units run at a lower overdrive. The short bench ran on a patched copy at tt (build/scratch_fa/build/fa_lg_tt, cpu_s 115.8), and the model bench on the same copy at tt read bw_acq_mhz 5.92 to 8.40 MHz, all 18 cases over 5, so the locked row bw_acq fails as well (build/scratch_fa/build/fa_model_tt, cpu_s 405.2). Every other model row at tt read as on the cell. pump_gain2_units ran through the pump bench on its patched copy at tt, ss and ff (build/scratch_fb/build/fb_pump_C). Each patch applies to the committed cells/pump.sch, which cells/gen/pump.py writes, and CI rebuilds the netlists with `make cells`.
+
+tests/faults/osc_vcr_mirror.patch moves the VCR drain onto the DAC reference diode and the fixed 10 uA onto the VCR load diode. CI aims it at the osc bench, because rerunning the model bench at three corners cost about 26 CPU minutes. Once the oscillator is drawn, its benches simulate the extracted layout, which this patch to the schematic no longer reaches.
 
 With the first reference chain vprop then reached the ring through the band DAC mirror gate, and the osc bench read prop_tau_ns = 30 ns at tt against 8 (row osc_prop_tau). A model bench at tt on that patched copy, run outside CI, read prop_tau_ns = 126.9, G = 0.820 per volt and gain code 3, pm_track_deg 13.3 to 23.0 deg and pm_acq_deg 5.9 to 14.1 deg.
 
