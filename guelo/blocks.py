@@ -27,18 +27,14 @@ SWEEP_OFFSETS = tuple(sorted(INNER_OFFSETS + OUTER_OFFSETS))
 DETECTOR_PERIOD = 13e-9
 CHARGE_WINDOW = (-3e-9, 10e-9)     # around each ref edge
 
-# GAIN SWEEP: the small-signal charge alone, from four offsets across the inner span at a 10 ps largest step,
-# where the points scatter by about 0.4 ps x Ip against 2 ps at 20 ps. Each cycle carries about 4% of the
-# previous pulse's charge, so a leading cycle one spacing below the first offset keeps that carry the same for
-# every point and out of the slope. At tt the slope read 0.976 without it and 0.998 with it, against 1.016 from
-# the inner points of the detector sweep at a 5 ps step. The BBPD is left out, since it moved the slope by 0.2%,
-# and the cycles keep the sweep's 13 ns, since 8 ns cycles read 2.5% low.
+# GAIN SWEEP: the small-signal charge alone, four offsets across the inner span at a 10 ps largest step, where
+# the points scatter by 0.4 ps x Ip against 2 ps at 20 ps. Each cycle carries about 4% of the previous pulse's
+# charge, so a leading cycle one spacing below the first offset keeps that carry equal for every point and out
+# of the slope. The BBPD is left out (0.2% on the slope), and the cycles keep 13 ns, since 8 ns read 2.5% low.
 GAIN_OFFSETS = tuple(np.round(np.arange(-25e-12, 35.1e-12, 20e-12), 15))
 GAIN_LEADING = GAIN_OFFSETS[0] - (GAIN_OFFSETS[1] - GAIN_OFFSETS[0])
 GAIN_STEP = 10e-12
 GAIN_FIRST_EDGE = 2e-9
-GAIN_PERIOD = DETECTOR_PERIOD
-GAIN_WINDOW = CHARGE_WINDOW
 LATE_SAMPLE = 8e-9                 # after each ref edge
 FDIV_HIGH = 4e-9
 
@@ -232,7 +228,7 @@ def detector_deck(corner, gain, load, path, wave, sweep=None):
     """The detector sweep, or with sweep = (leading offset, offsets) the gain sweep: PFD, LSI and pump alone from
     GAIN_FIRST_EDGE at GAIN_STEP, a leading cycle at its offset before the offsets."""
     vdd = corner.vdd
-    period = DETECTOR_PERIOD if sweep is None else GAIN_PERIOD
+    period = DETECTOR_PERIOD
     leading, swept = (0.0, SWEEP_OFFSETS) if sweep is None else sweep
     first = FIRST_EDGE if sweep is None else GAIN_FIRST_EDGE
     count = len(swept) + 1
@@ -294,7 +290,7 @@ def gain_figures(data, vdd):
     fdiv = measure.crossings(t, data["v(fdiv)"], vdd / 2, "rise")
     if ref.size != len(GAIN_OFFSETS) + 1 or fdiv.size != ref.size:
         raise lb.BenchError(f"{ref.size} ref and {fdiv.size} fdiv edges, expected {len(GAIN_OFFSETS) + 1}")
-    charges = [window_charge(t, data["i(vsense)"], edge + GAIN_WINDOW[0], edge + GAIN_WINDOW[1])
+    charges = [window_charge(t, data["i(vsense)"], edge + CHARGE_WINDOW[0], edge + CHARGE_WINDOW[1])
                for edge in ref[1:]]
     balance, current = balance_point(fdiv[1:] - ref[1:], charges)
     return {"balance": balance, "pulse_current": current}

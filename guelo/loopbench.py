@@ -176,7 +176,7 @@ RING_LOAD = 3e-15          # divider clock input of the top, on clk_out beside t
 # running values, and a 0.6 fC kick between the ring outputs sets it going, as the osc bench's jobs do. The
 # frequency is read from the ring's own outputs, because the outbuf's coupling nodes start up to 0.2 V from
 # their running level and move clk_out's edges by about 1 ps a period while they settle. From RUN[1] to
-# RUN[0] the reading lies within about 0.02% of the frequency that the ring settles to after 60 ns.
+# RUN[0] the reading lay within 0.03% of the ring's frequency 100 ns on, at tt and ss.
 RUN = (12e-9, 4e-9)        # stop, start of the edges read
 READ_EDGES = 3             # a slower ring runs again, long enough for this many edges after RUN[1]
 KICK = "ikick outn outp pwl(0 0 10p 20u 30p 20u 40p 0)"

@@ -24,15 +24,15 @@ def gain_sweep(current, balance, carry=0.04, leading_charge=None, drop=None):
     previous cycle's, delivered 1 ns after its ref edge."""
     vdd = 1.8
     offsets = np.concatenate(([blocks.GAIN_LEADING], blocks.GAIN_OFFSETS))
-    ref_edges = blocks.GAIN_FIRST_EDGE + blocks.GAIN_PERIOD * np.arange(offsets.size)
+    ref_edges = blocks.GAIN_FIRST_EDGE + blocks.DETECTOR_PERIOD * np.arange(offsets.size)
     fdiv_edges = ref_edges + offsets
-    t = np.arange(0, ref_edges[-1] + blocks.GAIN_PERIOD, 1e-12)
+    t = np.arange(0, ref_edges[-1] + blocks.DETECTOR_PERIOD, 1e-12)
     ref = np.zeros_like(t)
     fdiv = np.zeros_like(t)
     charge = np.zeros_like(t)
     previous = 0.0
     for index, (rise, edge, offset) in enumerate(zip(ref_edges, fdiv_edges, offsets)):
-        ref[(t >= rise) & (t < rise + blocks.GAIN_PERIOD / 2)] = vdd
+        ref[(t >= rise) & (t < rise + blocks.DETECTOR_PERIOD / 2)] = vdd
         if index != drop:
             fdiv[(t >= edge) & (t < edge + 4e-9)] = vdd
         own = current * (offset - balance)
