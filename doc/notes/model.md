@@ -71,7 +71,7 @@ Old and new fit at tt and ss, each from its own bench run (old: bench model at t
 
 The old f0 is its own f0 less its fine step times the 11 codes between the two fits' codes. The new f0 lies 0.05% above the old, which is 11 codes, beyond the 0.02% we aimed at. We took the settled ring as the judge: at the new codes a quick start read from 100 to 150 ns gave 999.759 MHz (tt) and 1000.147 MHz (ss), and a wake from standby read over the same window 999.698 and 1000.292 MHz (scratch runs, build/exp_ref_tt and build/exp_ref_ss). The two starts still differ by 0.006% and 0.015% there, because the DAC gates behind the 1 kHz filter keep the level of their own operating point. Against those, the new fit reads +0.018 to +0.024% (tt) and -0.015 to -0.029% (ss), and the old one -0.025 to -0.031% (tt) and -0.067 to -0.082% (ss). A step of vprop 60 ns into a quick start gave tau = 4.475 ns (tt) and 5.840 ns (ss) (build/exp_tau_tt and build/exp_tau_ss), so the new tau lies within 1% of the settled ring and the old within 2%.
 
-At tt the fit alone took 182.9 CPU s the old way and 93.7 s with the quick starts (two scratch runs at the same time, build/scratch_base/build/ab_old_tt and build/ab_new_tt). The session took it from 78.6 to 66.4 s in another such pair (build/scratch_batch/build/ab_batch_tt and build/ab_session_tt), with the same figures to the last digit. At tt the ring runs of one fit are now 14 transients in one process, 13 of 657 or 775 time points and the step's 2769, against 12 processes of 2121 points and the step's 3444.
+At tt the fit alone took 182.9 CPU s the old way and 93.7 s with the quick starts (two scratch runs at the same time, build/ab_old_tt and build/ab_new_tt). The session took it from 78.6 to 66.4 s in another such pair (build/ab_batch_tt and build/ab_session_tt), with the same figures to the last digit. At tt the ring runs of one fit are now 14 transients in one process, 13 of 657 or 775 time points and the step's 2769, against 12 processes of 2121 points and the step's 3444.
 
 The model, loop and wake benches take the fit from `blocks.oscillator`, so their fitted codes move with it. Bench model at tt before (build/base_model_tt) and after (build/final_model_tt), schematic cells:
 
@@ -301,7 +301,7 @@ Both circuit faults sit in the pump, which stays a schematic cell, so each is ca
 | pump_switched_ratio | the switched pump's units drawn at twice the base pump's unit width (W=8 and W=2), as if each had to carry the doubled acquisition current itself | loopgain, loopgain_bw_acq | bw_acq_mhz 5.41 to 7.35 MHz at tt, every one of the 9 cases over 5 |
 | pump_gain2_units | the base pump's gain2 segment (MUb2, MDb2) placed with the 2 units of its gain1 neighbour instead of 4 | pump, pump_gain_code | ip_error_pct 25.2% (tt), 23.5% (ss), 22.6% (ff) against 10 |
 
-With pump_switched_ratio the acquisition gear carries 25.67 uA at tt against 8.76 uA in tracking (2.93 times, against 2.001 on the cell), because the wider units run at a lower overdrive. The short bench ran on a patched copy at tt (build/scratch_fa/build/fa_lg_tt, cpu_s 115.8), and the model bench on the same copy at tt read bw_acq_mhz 5.92 to 8.40 MHz, all 18 cases over 5, so the locked row bw_acq fails as well (build/scratch_fa/build/fa_model_tt, cpu_s 405.2). Every other model row at tt read as on the cell. pump_gain2_units ran through the pump bench on its patched copy at tt, ss and ff (build/scratch_fb/build/fb_pump_C). Each patch applies to the committed cells/pump.sch, which cells/gen/pump.py writes, and CI rebuilds the netlists with `make cells`.
+With pump_switched_ratio the acquisition gear carries 25.67 uA at tt against 8.76 uA in tracking (2.93 times, against 2.001 on the cell), because the wider units run at a lower overdrive. The short bench ran on a patched copy at tt (build/fa_lg_tt, cpu_s 115.8), and the model bench on the same copy at tt read bw_acq_mhz 5.92 to 8.40 MHz, all 18 cases over 5, so the locked row bw_acq fails as well (build/fa_model_tt, cpu_s 405.2). Every other locked row of the model bench still passed at tt, relock_us falling from 1.16 to 0.80 us and the lowest pm_acq_deg rising from 65.41 to 67.09 deg. pump_gain2_units ran through the pump bench on its patched copy at tt, ss and ff (build/fb_pump_C). Each patch applies to the committed cells/pump.sch, which cells/gen/pump.py writes, and CI rebuilds the netlists with `make cells`.
 
 tests/faults/osc_vcr_mirror.patch moves the VCR drain onto the DAC reference diode and the fixed 10 uA onto the VCR load diode. CI aims it at the osc bench, because rerunning the model bench at three corners cost about 26 CPU minutes. Once the oscillator is drawn, its benches simulate the extracted layout, which this patch to the schematic no longer reaches.
 
