@@ -3,6 +3,7 @@
 import os
 import re
 import resource
+import select
 import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -169,7 +170,17 @@ def deck_head(corner, title):
 # OSCILLATOR CODE SEARCH
 
 RING_LOAD = 3e-15          # divider clock input of the top, on clk_out beside the 50 fF
-RUN = (40e-9, 15e-9)       # stop, start of the edges read
+
+# QUICK START
+# A fit run starts from the operating point with en high, where the DAC gates and vb already sit at their
+# running values, and a 0.6 fC kick between the ring outputs sets it going, as the osc bench's jobs do. The
+# frequency is read from the ring's own outputs, because the outbuf's coupling nodes start up to 0.2 V from
+# their running level and move clk_out's edges by about 1 ps a period while they settle. From RUN[1] to
+# RUN[0] the reading lay within 0.03% of the ring's frequency 100 ns on, at tt and ss.
+RUN = (12e-9, 4e-9)        # stop, start of the edges read
+READ_EDGES = 3             # a slower ring runs again, long enough for this many edges after RUN[1]
+KICK = "ikick outn outp pwl(0 0 10p 20u 30p 20u 40p 0)"
+SESSION_TIMEOUT = 600      # s of silence before a session is given up
 
 
 # Gmin stepping can land on a false operating point of the VCR (s2 at tens of volts, pd below ground) in
@@ -178,13 +189,15 @@ def osc_nodeset(path="xosc."):
     return f".nodeset v({path}s1)=0.4 v({path}s2)=0.4 v({path}pd)=0.8"
 
 
-def ring_deck(corner, band, fine, vprop="0"):
-    """Bias, osc and outbuf with vprop held by a source; vprop is an offset from vcm or a PWL of offsets."""
+def ring_deck(corner, band, fine, vprop="0", running=False):
+    """Bias, osc and outbuf with vprop held by a source; vprop is an offset from vcm or a PWL of offsets. The
+    ring wakes from standby 1 ns into the run, or with running set starts from its operating point with en
+    high and a kick."""
     vdd = corner.vdd
     lines = deck_head(corner, "* Guelo oscillator at fixed codes")
     lines += [
         f"vdda vdda 0 {vdd}",
-        f"ven osc_en 0 pwl(0 0 1n 0 1.05n {vdd})",
+        f"ven osc_en 0 {vdd}" if running else f"ven osc_en 0 pwl(0 0 1n 0 1.05n {vdd})",
         "xbias vdda 0 ibias_osc ibias_pump ibias_lsi vcm bias",
         "rpump vdda ibias_pump 100k",
         "rlsi vdda ibias_lsi 100k",
@@ -196,33 +209,173 @@ def ring_deck(corner, band, fine, vprop="0"):
         "cclk clk_out 0 50f",
         osc_nodeset(),
     ]
+    if running:
+        lines.append(KICK)
     return lines + osc_sources(band, fine, vdd)
 
 
-def ring_edges(corner, band, fine, name, vprop="0", t_stop=RUN[0]):
-    """Rising edges of clk_out from a run of ring_deck, and the CPU seconds."""
+def ring_edges(corner, band, fine, name, vprop=0.0, t_stop=None):
+    """Rising crossings of outp - outn from a quick-start run of ring_deck, and the CPU seconds."""
     workdir = corner.workdir
     deck, wave = workdir / f"{name}.sp", workdir / f"{name}.dat"
-    lines = ring_deck(corner, band, fine, vprop)
+    lines = ring_deck(corner, band, fine, vprop, running=True)
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=15",
-              f"tran 10p {t_stop:.3e} 0 {MAX_STEP}", f"wrdata {wave} v(clk_out)", ".endc", ".end"]
+              f"tran 10p {t_stop or RUN[0]:.4e} 0 {MAX_STEP}", f"wrdata {wave} v(outp) v(outn)", ".endc", ".end"]
     deck.write_text("\n".join(lines) + "\n")
     cpu = run_ngspice(deck, workdir)
     data = measure.read_wrdata(wave)
-    return measure.crossings(data["time"], data["v(clk_out)"], corner.vdd / 2, "rise"), cpu
+    return measure.crossings(data["time"], data["v(outp)"] - data["v(outn)"], 0.0, "rise"), cpu
 
 
-def edge_frequency(edges, t_from):
+def edge_frequency(edges, t_from, least=8):
     edges = edges[edges > t_from]
-    if len(edges) < 8:
-        raise BenchError(f"clk_out gave {len(edges)} rising edges after {t_from * 1e9:.0f} ns")
+    if len(edges) < least:
+        raise BenchError(f"the ring gave {len(edges)} rising edges after {t_from * 1e9:.0f} ns")
     return 1 / np.polyfit(np.arange(len(edges)), edges, 1)[0]
 
 
+def ring_frequency(corner, band, fine, name, vprop=0.0):
+    """Ring frequency from RUN[1] to the end of a quick-start run, and the CPU seconds."""
+    return read_frequency(lambda t_stop: ring_edges(corner, band, fine, name, vprop, t_stop), band, fine)
+
+
+def read_frequency(run, band, fine):
+    """Frequency from RUN[1] on of run(t_stop) -> (edges, CPU seconds), and the CPU seconds. A ring too slow
+    to give READ_EDGES edges by RUN[0] runs again, long enough for them at the period of its last two edges."""
+    edges, cpu = run(RUN[0])
+    if np.count_nonzero(edges > RUN[1]) < READ_EDGES:
+        if edges.size < 2:
+            raise BenchError(f"the ring at band {band}, fine {fine} gave {edges.size} rising edges in "
+                             f"{RUN[0] * 1e9:.0f} ns")
+        period = edges[-1] - edges[-2]
+        edges, seconds = run(RUN[1] + (READ_EDGES + 0.5) * period)
+        cpu += seconds
+    return edge_frequency(edges, RUN[1], READ_EDGES), cpu
+
+
+class RingSession:
+    """ngspice in pipe mode on one quick-start ring deck, run at one set of codes and vprop after another, which
+    saves the 2 s that loading the deck costs each batch run. A command ends when the prompt of the echo sent
+    after it appears, and every run must finish its transient to its stop time."""
+
+    def __init__(self, corner, name):
+        self.workdir = Path(corner.workdir)
+        self.vdd = corner.vdd
+        self.name = name
+        self.count = 0
+        self.codes = None
+        self.stepped = False
+        deck = self.workdir / f"{name}.sp"
+        deck.write_text("\n".join(ring_deck(corner, 0, 512, 0.0, running=True) + [".end"]) + "\n")
+        (self.workdir / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
+        self.log = (self.workdir / f"{name}.log").open("w")
+        self.charged = 0.0
+        self.process = subprocess.Popen(["ngspice", "-p"], cwd=self.workdir, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        text = self.command([f"source {deck.name}", "set wr_singlescale", "set wr_vecnames", "set numdgt=15"])
+        if re.search(r"^\s*(Error|ERROR)\b", text, re.M) or not re.search(r"^Circuit: ", text, re.M):
+            self.close()
+            raise BenchError(f"ngspice could not load {deck}")
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, value, trace):
+        self.close()
+
+    def process_cpu(self):
+        fields = Path(f"/proc/{self.process.pid}/stat").read_text().rsplit(")", 1)[1].split()
+        return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+
+    def command(self, lines, timeout=SESSION_TIMEOUT):
+        token = f"done{self.count}"
+        self.count += 1
+        self.process.stdin.write(("\n".join(lines + [f"echo {token}"]) + "\n").encode())
+        self.process.stdin.flush()
+        output, prompt = b"", f"-> echo {token}".encode()
+        while prompt not in output:
+            ready, _, _ = select.select([self.process.stdout], [], [], timeout)
+            chunk = os.read(self.process.stdout.fileno(), 65536) if ready else b""
+            if not chunk:
+                self.log.write(output.decode(errors="replace"))
+                self.process.kill()
+                raise BenchError(f"ngspice session {self.name} " + ("ended" if ready else f"gave nothing for {timeout} s")
+                                 + f" during {lines[-1] if lines else 'start-up'}")
+            output += chunk
+        text = output.decode(errors="replace")
+        self.log.write(text)
+        return text
+
+    def runs(self, band, fine, plan):
+        """Rising crossings of outp - outn for each (vprop, t_stop) of plan at the codes, and the CPU seconds.
+        vprop is an offset (V) or a list of (time, offset) points; no level may follow a list, because a PWL on
+        vset overrides every later dc alter."""
+        edges = []
+        for vprop, t_stop in plan:
+            wave = self.workdir / f"{self.name}_{self.count}.dat"
+            wave.unlink(missing_ok=True)
+            lines = [f"alter v{port} dc = {level}" for port, level in self.code_levels(band, fine)]
+            if isinstance(vprop, (list, tuple)):
+                lines.append(f"alter @vset[pwl] = [ {' '.join(f'{t:.6g} {v:.6g}' for t, v in vprop)} ]")
+                self.stepped = True
+            elif self.stepped:
+                raise ValueError("a level of vprop after a PWL, which overrides every later dc alter")
+            else:
+                lines.append(f"alter vset dc = {vprop}")
+            stop = f"{t_stop:.4e}"
+            lines += [f"tran 10p {stop} 0 {MAX_STEP}", f"wrdata {wave.name} v(outp) v(outn)", "destroy all"]
+            fatal = log_failures(self.command(lines))
+            data = measure.read_wrdata(wave) if wave.exists() and not fatal else None
+            if data is None or data["time"][-1] < float(stop) * (1 - 1e-9):
+                raise BenchError(f"ngspice session {self.name} failed at band {band}, fine {fine}: {fatal[:3]}")
+            edges.append(measure.crossings(data["time"], data["v(outp)"] - data["v(outn)"], 0.0, "rise"))
+        spent = self.process_cpu() - self.charged
+        self.charged += spent
+        return edges, spent
+
+    def code_levels(self, band, fine):
+        """(port, level) of every code line that differs from the last run's."""
+        lines = [(port, self.vdd if level else 0) for port, level in osc_lines(band, fine)]
+        changed = [line for line in lines if self.codes is None or line not in self.codes]
+        self.codes = lines
+        return changed
+
+    def frequency(self, band, fine, vprop=0.0):
+        """Ring frequency at the codes as ring_frequency reads it, and the CPU seconds."""
+        def run(t_stop):
+            (edges,), cpu = self.runs(band, fine, [(vprop, t_stop)])
+            return edges, cpu
+        return read_frequency(run, band, fine)
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.communicate(b"quit\n", timeout=60)
+            except subprocess.TimeoutExpired:
+                self.process.kill()
+                self.process.wait()
+        self.log.close()
+
+
 def open_loop_frequency(corner, band, fine, tag="f"):
-    """Ring frequency at fixed codes with vprop at vcm, read from 15 ns after en, and the CPU seconds."""
-    edges, cpu = ring_edges(corner, band, fine, f"{tag}_ring_b{band}_f{fine}")
-    return edge_frequency(edges, RUN[1]), cpu
+    """Ring frequency at fixed codes with vprop at vcm, and the CPU seconds."""
+    return ring_frequency(corner, band, fine, f"{tag}_ring_b{band}_f{fine}")
+
+
+def bracket_guess(bands, target_hz):
+    """Band interpolated between the highest band below the target and the lowest at or above it, from
+    {band: Hz}; the end band when the target lies beyond it."""
+    below = [band for band, hz in bands.items() if hz < target_hz]
+    above = [band for band, hz in bands.items() if hz >= target_hz]
+    if not above:
+        return max(below)
+    if not below:
+        return min(above)
+    low, high = max(below), min(above)
+    if high < low:
+        raise BenchError(f"band {high} runs at or above the target and band {low} below it")
+    share = (target_hz - bands[low]) / (bands[high] - bands[low])
+    return int(round(low + (high - low) * share))
 
 
 def secant(points, target_hz):
@@ -233,31 +386,34 @@ def secant(points, target_hz):
     return int(max(0, min(1023, round(x0 + (target_hz - f0) * (x1 - x0) / (f1 - f0)))))
 
 
-def find_codes(corner, target_hz, gain=0):
-    """Band at fine 512 from the two ends and a walk, and fine by one secant step, on bias, osc and outbuf;
-    returns the codes
-    (measured_hz interpolated at the fine code) and the CPU seconds. The fit around these codes refines the
-    fine code."""
+def find_codes(corner, target_hz, gain=0, session=None):
+    """Band at fine 512 by interpolation inside the closest bracket of the target and a walk, and fine by one
+    secant step, on bias, osc and outbuf, in a RingSession when one is given; returns the codes (measured_hz
+    interpolated at the fine code) and the CPU seconds. The fit around these codes refines the fine code."""
     cpu_total = 0.0
     cache = {}
 
     def freq(band, fine):
         nonlocal cpu_total
         if (band, fine) not in cache:
-            value, cpu = open_loop_frequency(corner, band, fine, "search")
+            if session is None:
+                value, cpu = open_loop_frequency(corner, band, fine, "search")
+            else:
+                value, cpu = session.frequency(band, fine)
             cpu_total += cpu
             cache[(band, fine)] = value
         return cache[(band, fine)]
 
-    # the band DAC is close to linear, so the ends and one secant step give a guess and a walk brackets it
     bottom, top = freq(0, 512), freq(63, 512)
     if top <= bottom:
         raise BenchError(f"band 63 ({top / 1e6:.1f} MHz) does not run above band 0 ({bottom / 1e6:.1f} MHz)")
-    band = int(np.clip(round(63 * (target_hz - bottom) / (top - bottom)), 0, 63))
-    end, f_end = (0, bottom) if freq(band, 512) > target_hz else (63, top)
-    if freq(band, 512) != f_end:
-        band = int(np.clip(round(band + (end - band) * (target_hz - freq(band, 512)) / (f_end - freq(band, 512))),
-                           0, 63))
+
+    # The band curve bends, so each guess interpolates between the closest bands below and above the target
+    # measured so far; a secant through the last two guesses overshot on the bent curve.
+    band = bracket_guess({0: bottom, 63: top}, target_hz)
+    while (band, 512) not in cache:
+        freq(band, 512)
+        band = bracket_guess({b: hz for (b, fine), hz in cache.items() if fine == 512}, target_hz)
     step = 1 if freq(band, 512) < target_hz else -1
     while 0 <= band + step <= 63 and (freq(band + step, 512) < target_hz) == (step > 0):
         band += step
