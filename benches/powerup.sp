@@ -108,6 +108,7 @@ cclk clk 0 50f
 .nodeset v(xosc.t86)=0.15 v(xosc.t87)=0.15 v(xosc.t88)=0.1 v(xosc.t90)=0.1 v(xosc.t92)=0.1
 .nodeset v(xosc.t94)=0.1 v(xosc.t96)=0.1 v(xosc.t98)=0.1
 
+* With the default trtol of 7 the ring's 10 ns windows scattered by up to 0.06% at ff, in both runs.
 .option method=trap noopiter trtol=1
 .control
 set num_threads=1
@@ -118,9 +119,8 @@ set num_threads=1
 * frequency at 150 ns. The power-up run ramps both supplies with the code lines, which hold the reset
 * codes (band 32, fine 512) until the search starts on the reference edge at 2.00 us and moves fine to
 * 256, and it ends with the first count's opening periods. Both transients leave the largest step to
-* the truncation error (tstep 1 ns), so the 2 us before the ring starts take a few hundred points. The
-* ring's frequency then reads about 1% under a 5 ps run in both, so the two readings are compared with
-* each other only.
+* the truncation error (tstep 1 ns), so the 2 us before the ring starts take a few hundred points, and
+* the ring then takes about 60 points a period in both runs.
 save all @m.xosc.xm17.msky130_fd_pr__nfet_01v8[id] @m.xosc.xm17.msky130_fd_pr__nfet_01v8[gm]
 let wake_at = 2.02e-6
 let count_from = 2.16e-6

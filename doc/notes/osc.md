@@ -10,22 +10,26 @@ Every current in the cell, the VCR tails included, is a copy of ibias_osc from t
 
 ### Structure
 
-The fine DAC is segmented. Its upper four bits pick among 16 units of one array on `nd` (Mfu0 to Mfu15, 1.5/16, 64 LSB each): the units below the code sink from `vb`, the unit at the code feeds the lower segment, and the units above it go to the dump. Each unit has three minimum switches on one-hot lines from the logic (fon, fsel, foff). The lower six bits come from the selected unit through a cascode (Mcg) into a PMOS mirror (Mp1, Mp2, 512 um2 each) and an NMOS diode of 64 parts (Mn1) with binary outputs of 1 to 32 parts (Mn20 to Mn25), each steered between `vb` and the dump by a bit and its complement. The step from code 64k - 1 to 64k is then u_k (1 - 63 G / 64) for a lower-segment gain G, whatever the mismatch of the units, and the sizing is about G alone: a boundary step stays between 0 and 2 LSB while G is within 1.6% of one.
+The fine DAC is segmented. Its upper four bits pick among 16 units of one array on `nd` (Mfu0 to Mfu15, 1.5/16, 64 LSB each): the units below the code sink from `vb`, the unit at the code feeds the lower segment, and the units above it go to the dump. Each unit has three minimum switches on one-hot lines from the logic (fon, fsel, foff). The lower six bits come from the selected unit through a cascode (Mcg) into a PMOS mirror (Mp1, Mp2, 512 um2 each) and an NMOS diode of 64 parts (Mn1) with binary outputs of 1 to 32 parts (Mn20 to Mn25), each steered by a bit and its complement between `vlo` and the dump. `vlo` reaches `vb` through one shared cascode (Mcs), and Mn1's own cascode (Mcg2) is its copy on the same gate, so Mn1 and the outputs sit at one level near 0.15 V whatever `vb` does. The step from code 64k - 1 to 64k is then u_k (1 - 63 G / 64) for a lower-segment gain G, whatever the mismatch of the units, and the sizing is about G alone: a boundary step stays between 0 and 2 LSB while G is within 1.6% of one.
 
 | Part | Devices | Size | Reason |
 |---|---|---|---|
 | Units | Mfu0 to Mfu15 | 1.5/16 | on the filtered gate with the band units, 64 LSB |
 | Unit switches | Mfa, Mfb, Mfc | 0.42/0.15 | one of on, off and sel for each unit |
-| Cascodes | Mcg, Mcg2 | 1/1 | gate from the replica Mrep, whose source sits on `vb`, so the selected unit's drain and Mn1's drain sit near `vb` |
+| Unit cascode | Mcg | 1/1 | gate from the replica Mrep, whose source sits on `vb`, so the selected unit's drain sits near `vb` as the other units' do |
 | Replica | Mrep, Mrs | 1/1, 2 units of the `pr` mirror | about a unit's current (0.6 uA) into `vb`, a fixed part of the ring current |
+| Shared cascode and its copy | Mcs, Mcg2 | 2/1 | on `ncs`; at code 64k - 1 Mcs carries 64 parts, as Mcg2 does, so `vlo` and Mn1's drain sit within a few mV |
+| Cascode bias | Mbc, Mrb | 0.42/4 diode, 2 units of the `pr` mirror | `ncs` puts the level at 0.12 V at -40 C, 0.15 V at 27 C and 0.18 V at 125 C, under the lowest `vb` of the loop bands (0.22 V on the 1.0 GHz band at ss, 1.71 V, -40 C) |
 | PMOS mirror | Mp1, Mp2 | 4/16, 8 parts | 512 um2 each for G; at L = 16 their Vsd differ by 0.15 V only |
-| NMOS diode and outputs | Mn1, Mn20 to Mn25 | 1.685/20 and 1.68/20 | 34 um2 a part; Mn1 0.3% wider, below |
-| Bit switches | Mfs, Mfd | 0.42/0.15 | bit to `vb` or to the dump |
+| NMOS diode and outputs | Mn1, Mn20 to Mn26 | 1.68/20 | 34 um2 a part; Mn26 is one part always on `vlo`, so `vlo` never floats at code 64k |
+| Bit switches | Mfs, Mfd | 0.42/0.15 | bit to `vlo` or to the dump |
 | Dump | Md, Mdb, Mdc, Mdd | 56/0.3, four in series | the load diode stack at 1.75 times its W, for the current dumped at 1.0 GHz |
 | Bleed | Mbl | 2/2 on `nbt` | keeps the dump below 0.9 V when little is dumped |
 | Band and proportional dump switches | Mbd0 to Mbd5 | as M19 to M29 | each band bit and its proportional units share one drain and one switch pair |
 
-Each band group and the proportional units of the same bit share a drain node (xb0 to xb5) and one pair of switches, to `vb` on the bit and to the dump on its complement, so steering the proportional DAC adds no device. The cell has 186 devices against 118 before.
+Each band group and the proportional units of the same bit share a drain node (xb0 to xb5) and one pair of switches, to `vb` on the bit and to the dump on its complement, so steering the proportional DAC adds no device. The cell has 198 devices with the start-up copy and the shared cascode (below), against 186 before them.
+
+Mn1 with Mn20 to Mn26, and Mp1 with Mp2, must be drawn common-centroid: the boundary step moves by 63 times their mismatch in LSB.
 
 The dump is a copy of the load diode stack, so it sits at `vb`'s level where the dumped current is 1.75 times the current on `vb`, which is near the 1.0 GHz band: at tt on band 22 it reads 0.434 to 0.445 V against `vb` at 0.430 to 0.412 V over the fine range. On band 0 it sits 0.36 V under `vb` and on band 63 0.6 V over it. A unit that changes side then moves its drain by that much while it stays in saturation, and its gate-drain overlap kicks `nd` far less than the old switches, which took off units into triode.
 
@@ -45,7 +49,37 @@ The mean LSB over the fine range sets how many codes a band step takes. With 1.5
 - Lower-segment diode at its own gate level. Mn1's drain sat at its Vgs, 0.553 V, while the outputs sat on `vb` at 0.42 V; the outputs carried 0.8% less per part (10.95 against 11.04 nA) and every boundary step read 1.57 LSB at tt. Fix: Mcg2, a second cascode on the replica's gate, holds Mn1's drain near `vb`: 0.97 LSB.
 - Mirror lifted off the cascode's headroom. On band 0 `vb` sits at 0.70 V and the cascode Mcg had 30 mV across it. An lvt or shorter PMOS pair lifted `psub` to 1.23 V, but then Mp2 had 0.6 V more across it than Mp1, G rose and the steps fell to -0.06 LSB on band 22 and -1.3 on band 0. Fix: the PMOS pair stays at L = 16, whose threshold near 1.04 V puts `psub` within 0.15 V of Mp2's drain.
 - Wider units carried more than two narrow ones. At 1.66/16 the fine range carried 11.09 uA against 9.96 uA with units of 0.83/16 in twos, the narrow-width effect, and a band step took 482 codes. Fix: 1.5/16.
-- Steps fell with the band. The outputs sit on `vb`, which rises to 0.6 V on the 600 MHz band, while Mn1's drain cannot rise above its cascode's headroom, about 0.5 V; the steps read 0.91 LSB on band 22 and 0.55 on band 8 at tt, and one of 8 mismatch samples read -0.035 LSB on band 8 (bench osc, tt, 8 samples, build/osc_s8). Fix: Mn1 0.3% wider than the outputs, which lowers G by 0.3% and lifts every step by about 0.2 LSB (0.12 to 1.82 over the same seeds in scratch operating points). The band dependence itself stays; holding the outputs and Mn1 at one fixed level with a shared cascode would remove it.
+- Steps fell with the band. The outputs sat on `vb`, which rises to 0.6 V on the 600 MHz band (0.77 V at ff, 1.71 V, 125 C), while Mn1's drain could not rise above its cascode's headroom, about 0.5 V (0.41 V at ff, 1.71 V, 125 C); the steps read 0.91 LSB on band 22 and 0.55 on band 8 at tt, and one of 8 mismatch samples read -0.035 LSB on band 8 (bench osc, tt, 8 samples, build/osc_s8). A first fix made Mn1 0.3% wider than the outputs, which lifted every step by about 0.2 LSB but left the band dependence: 0.23 to 0.79 LSB at ff, 1.71 V, 125 C without mismatch, where the spread of the 8 seeds at tt would reach about -0.36 LSB. Fix: the shared cascode below, with Mn1 back at the outputs' width.
+
+### One level for the lower segment
+
+Mn1's drain is held by Mcg2 and the outputs' by Mcs, both on `ncs`, so the two levels differ only by the two cascodes' Vgs at 64 parts each. That level has to stay under every `vb` of the loop bands, since Mcs needs about 0.08 V across it, and above about four thermal voltages, so that the parts stay saturated and a few mV between the two cascodes moves G by under 0.1%. `ncs` comes from a 0.42/4 diode at 0.6 uA, and the level it sets rises with temperature as the thermal voltage does: 0.12 V at ss, 1.71 V, -40 C (where `vb` is 0.22 V at the top of band 34), 0.15 V at tt and 0.18 V at ff, 1.71 V, 125 C. A 4/1 cascode put the level at 0.14 V there and left Mcs with 88 mV at band 33, where one boundary read 0.95 LSB against 1.23 at the others, so the cascodes are 2/1.
+
+Inside a segment the outputs' current changes Mcs's Vgs, so `vlo` rises by up to about 0.15 V as fewer parts are on. The steps inside segment 8 read 0.99 to 1.02 LSB with an INL of 0.16 LSB at tt (0.22 at ss, 1.71 V, -40 C), against 0.003 LSB before. Mn26, one part always on `vlo`, keeps Mcs conducting at code 64k, where all six bits are off; without it `vlo` would float up to `vb` and the first part turned on would take about 200 ns to pull it back.
+
+Boundary steps without mismatch, from the `vb` diode current at operating points with en low (guelo.finesteps on scratch decks of bias and osc, tight tolerances as below), on the bands that the osc bench finds at 1.0 GHz and 600 MHz at each condition:
+
+| Condition, bands | Before (Mn1 0.3% wider) | Shared cascode |
+|---|---|---|
+| tt, 22 and 8 | 1.135 to 1.141, 0.783 to 0.859 | 1.012, 0.994 |
+| ss, 22 and 8 | 1.090 to 1.106, 0.618 to 0.698 | 1.019 to 1.023, 0.968 to 0.969 |
+| ff, 21 and 7 | 1.112 to 1.119, 0.695 to 0.782 | 1.008 to 1.009, 0.993 to 0.994 |
+| ss, 1.71 V, -40 C, 35 and 15 | 1.304 to 1.322, 1.220 to 1.221 | 1.238 to 1.250, 1.120 to 1.122 |
+| ff, 1.71 V, 125 C, 17 and 6 | 0.736 to 0.788, 0.232 to 0.321 | 0.940 to 0.941, 0.933 to 0.935 |
+
+The osc bench reads the steps from `v(vb)` at the same bands: 0.93 to 1.26 LSB over the five conditions (table under Wire of the drawn DAC). At ss, 1.71 V, -40 C they stay near 1.2 LSB, because the PMOS pair's Vsd differ most there (`nsd2` at 0.57 V against 0.51 V at tt).
+
+With 8 mismatch seeds, from a scratch command bench around guelo.finesteps (operating points only, on the nominal loop bands of the condition), every boundary step stays positive:
+
+| Condition, bands | Smallest step of each seed (LSB) | Range over the 8 seeds |
+|---|---|---|
+| tt, 22 and 8 | 0.96, 1.04, 0.58, 0.99, 1.45, 1.06, 0.75, 0.55 | 0.548 to 1.506 |
+| ff, 1.71 V, 125 C, 17 and 6 | 0.90, 0.98, 0.60, 0.92, 1.29, 0.98, 0.73, 0.57 | 0.571 to 1.330 |
+| ff, 1.71 V, 125 C, 16 and 1 | 0.90, 0.99, 0.60, 0.92, 1.31, 0.99, 0.73, 0.58 | 0.583 to 1.339 |
+
+Runs: `signoff sim build/scratch/fsb/fsb.toml fsb --corner tt --samples 8` and `--corner ff --at temp=125 --at vdd=1.71` (build/fsb2_tt, build/fsb3_ffhot on the bench's bands 17 and 6, build/fsb2_ffhot on bands 16 and 1). The 8 seeds of the CI run read 0.187 to 1.815 LSB at tt on the cell before (bench osc at 4eba717). The spread is the lower segment's gain G against its own parts, about 0.5% (one sigma) in G, and the mirror pairs' area sets it.
+
+The first ffhot run read -0.73 to 1.99 LSB in one seed, with the steps of one band jumping between three values 1.35 LSB apart (build/fsb_ffhot). The operating points had stopped at ngspice's default tolerances, which leave the diode current about 12 nA (1.35 LSB) off; with reltol 1e-6, abstol 1e-15 and vntol 1e-9 the same seed read 0.603 to 0.620 LSB on that band. The tables above are from the tighter points.
 
 ## Results with the real bias
 
@@ -89,7 +123,7 @@ At the passives crossings (ss, 1.71 V, 125 C with low R and C, and ff, 1.89 V, -
 
 The ring frequency follows its load current nearly in proportion, so every relative noise of the DAC and proportional currents is a relative frequency noise. With the first reference chain the ring read -68.1 dBc/Hz at 1 MHz and -42.4 dBc/Hz at 100 kHz at tt, and the bias cell's beta multiplier (MN1, MP1, MP2) carried 72% of it (make ring-noise, tt, band 24).
 
-The band DAC gate is now filtered. The diode M11 sits on nd_raw and reaches the unit gates on nd through Rf1, 3.4 Mohm of xhigh poly, into about 60 pF of unit gates, a pole near 1 kHz. Mbyp shorts Rf1 while filter_on is low; the analog top drives filter_on from pump_en, so the filter is bypassed through reset and standby, when the bias starts and the ring is off, and the cold start keeps its budget. Every DC current of the ring hangs on that one gate: the band units, the fine units and both VCR tails. The band units moved from W=1 L=4 in weak inversion to W=0.42 L=16 at about 0.25 V of overdrive, which lowers their own noise and gives the filter its capacitance. The tails take about 80 uA each from nd (W=49 L=4), because their white noise is relative to their current and reached the ring through the proportional DAC, which carries about half of the ring current. M9 (18 of 32 units) sets every current on nd.
+The band DAC gate is now filtered. The diode M11 sits on nd_raw and reaches the unit gates on nd through Rf1, 3.4 Mohm of xhigh poly, into about 60 pF of unit gates, a pole near 1 kHz. Mbyp shorts Rf1 while filter_on is low. The logic holds filter_on low from reset through the power-on wait, the band search and the gain trim, and high from the first fine preset on, through standby and wake, so a wake finds the filtered gate where it was (the analog top takes filter_on from pump_en until the logic's own line reaches it). While the filter is bypassed a start-up copy charges the gate (Start-up of the band gate, below). Every DC current of the ring hangs on that one gate: the band units, the fine units and both VCR tails. The band units moved from W=1 L=4 in weak inversion to W=0.42 L=16 at about 0.25 V of overdrive, which lowers their own noise and gives the filter its capacitance. The tails take about 80 uA each from nd (W=49 L=4), because their white noise is relative to their current and reached the ring through the proportional DAC, which carries about half of the ring current. M9 (72 of 128 units of the `pr` mirror) sets every current on nd.
 
 The devices behind the filter and on the proportional path carry degeneration or area. M84 and M85 are lvt 1.8/0.45 units on 2 kohm and 1.3 kohm of high poly, the proportional mirror and DAC units are 1/1 on 63 kohm a unit (one high-poly resistor for each group of units, which share their source), and the load diode M50 is a stack of four 32/0.3 devices, 16 times the area of one load at the same W/L. The VCR pair is lvt 64/0.5 and R3 is 1.3 kohm of high poly. In the bias cell the vcm amplifier's pair and loads are long (8/4 and 2/4 units), because vcm reached the VCR as a common-mode input.
 
@@ -118,6 +152,105 @@ The total stopped near -89 dBc/Hz because no one device carries much of it any m
 - Cause: the short loads carry more current than a long diode of the same W/L at the same gate voltage.
 - Fix: M50 is a stack of four 32/0.3 devices, each at the loads' channel length. The stack still runs the loads a little harder, so the band and proportional bases went from 17 and 16 units to 8 and 8.
 
+## Start-up of the band gate
+
+The band gate `nd` carries about 60 pF of unit gates, and M9 charges it into the diode M11 with 22 uA (5.5 uA before the copy moved to `pr`, below). Alone it took 5 to 10 us after the bias, so the band search would count on a gate still charging. While filter_on is low a start-up copy of the pair, 8 times M9 into 8 times M11 at their current density, joins `nd_raw`, and a 20/0.15 Mbyp ties `nd` to it:
+
+| Part | Devices | Size | Reason |
+|---|---|---|---|
+| Reference | M83, M8 | 4 units of 2/2, 128 units of 1/2 | 40 uA into `pr`, four times the old reference, so `pr` settles while it also drives the copy's gates |
+| Main pair | M9, M11 | 72 units of 1/2, 128 units of 0.42/16 | 22 uA; four times the old pair at the same density, so the copy's mismatch against it is small |
+| Copy | Ms9, Ms11 | 576 and 1024 units | 8 times the main pair at its density, so `nd`'s level does not move when the copy turns off |
+| Gate switches | Msp, Msg | 20/0.15 | no DC current through them; Mspu and Msgd hold the copy's gates off once the filter is in |
+| Drain switch and its dummy | Mss2, Md11 | 32 and 4 units of 0.42/0.15 | Md11 is always on in M11's drain, so both diodes see the same drop |
+| Bypass | Mbyp | 20/0.15 | 1 um left 6 kohm between the copy and 60 pF |
+
+Once the filter is in, every copy device is off with its gate at a rail, so it adds no current and no noise. The ring's phase noise estimate at tt read -88.94 dBc/Hz at 1 MHz and -64.16 at 100 kHz on this cell, against -88.82 and -64.10 before this work (make ring-noise, tt, build/rn_new3 and build/rn_base), and no copy device appears among the largest shares.
+
+`nd` settles within 0.1% of its current (0.2 mV) by 1.73 us at tt and 2.10 us at ss, 1.71 V, -40 C, where the bias is up at about 1.3 us and 1.5 us, in 8 us transients of bias and osc with a 1 us supply ramp, en low and filter_on low (scratch decks). The power-up bench below reads the ring itself.
+
+When the filter goes in, the switches' charge moves `nd` by -0.23 mV (0.1% of the current), mostly Mbyp's channel charge, and `nd` then relaxes toward `nd_raw` with the filter's time constant; `nd_raw` recovers from its own 52 mV kick within 0.2 us (scratch transient at tt). Without mismatch `nd`'s level with the copy on is within 0.001% of the main pair's at tt, ff and ss, 1.71 V, -40 C (operating points with filter_on low and high). At 125 C (ss, and ff at 1.71 V) the level with the filter in is 0.24 to 0.29% lower, because the gate leakage of the units, about 0.2 nA, drops 0.6 to 0.8 mV across Rf1; that drop is the filter's own and does not depend on the copy.
+
+The copy and the main pair mismatch, and the search and the trim run on the copy's level while tracking runs on the main pair's. With 16 mismatch seeds at tt the DAC current with the copy on differed from its value with the filter in by -1.45% to +0.45% (mean -0.43%, operating points, scratch decks). When the filter goes in at the fine preset, the ring then drifts by that much with the filter's 200 us time constant, which the integral path follows (up to about 280 fine codes in the worst seed). With a copy chain of its own (a copy of M83 and M8 on its own diode, as first drawn) 8 seeds read -2.4% to +1.9%, M83's single 2/2 device dominating, so the copy now shares M83 and M8, and the main pair is four times larger.
+
+### Failures met
+- Bypass in the way. With Mbyp at 1/0.15 (about 6 kohm with its body effect) `nd` trailed `nd_raw` by 7.6 mV at 2.16 us at tt with a 16-times copy. Fix: Mbyp 20/0.15.
+- Copy gate left on `nd_raw`. The first copy kept its diode's gate on `nd_raw` and opened only its drain, so at switch-off 1024 units fell into triode and drew their channel charge from `nd_raw`, which dropped 66 mV and took 2 us to recover through M11 alone. Fix: the copy's gate is switched (Msg) and pulled to ground, and its drain has its own switch.
+- Drain switch drop moved the level. With 4/0.15 drain switches the copy's diodes sat lower than M11, and `nd` stood 0.56 mV (0.37% of the current) under its main-pair level at tt, 0.22 mV with 10/0.15. Fix: Md11, units of the same switch always on in M11's drain, at the copy's current per unit: 0.01 mV.
+- Copy's gates slowed `pr`. With the copy's PMOS half on `pr` and the old 10 uA reference, `pr` took until 1.6 us to settle at ss, 1.71 V, -40 C, and `nd` was 27 mV short at 2.16 us. A copy of M83 and M8 on its own diode was fast but mismatched (above). Fix: M83 and M8 four times larger, 40 uA into `pr`.
+- 32 times the old pair was needed for speed while the copy had its own reference, and it took about 9300 um2. The copy of the four times larger main pair is 576 and 1024 units, the same devices.
+
+## Power-up bench
+
+benches/powerup.sp runs bias, osc and outbuf as the osc bench does. Both supplies ramp from 0 to vdd over 1 us and every code line follows the supply at its reset level (band 32, fine 512) until the search starts on the reference edge at 2.00 us and sets fine 256. en rises one reference edge later (2.02 us, 1 kohm, 100 ps), filter_on stays low, and the first band count opens at 2.16 us. The ring is read over the whole periods between 2.16 and 2.17 us and compared with a second run at the same codes from its own operating point with the ring kicked, read from 40 to 50 ns. The bench prints the signed error (row osc_powerup, 0.1%), `nd`'s error at 2.16 us and the time the band base unit's current comes within 0.1% of its settled value before the wake, from `nd`'s offset and the unit's own gm/id.
+
+| Figure | tt | ss | ff | ss, 1.71 V, -40 C |
+|---|---|---|---|---|
+| powerup_error_pct | -0.0012 | -0.0055 | -0.0040 | -0.0656 |
+| first_count_mhz | 1240.0 | 1205.0 | 1269.0 | 941.5 |
+| nd_error_mv | -0.004 | -0.004 | 0.003 | -0.075 |
+| nd_settle_us | 1.75 | 1.98 | 1.61 | after the wake |
+| cpu_s | 124.8 | 92.4 | 155.8 | 105.2 |
+
+Runs: `signoff sim signoff/guelo.toml powerup --corner C --out build/pu3_C`, and `--corner ss --at temp=-40 --at vdd=1.71` (build/pu3_sscold). The cpu_s figures were taken with four to eight other simulations on the machine's 8 cores, so they run over the 60 s aimed at; about two thirds of each is the 150 ns of the running ring. At ss, 1.71 V, -40 C the bias is up only at about 1.5 us, `nd` is still 0.075 mV (about 0.03% of its current) short at the count and came within 0.1% only after the wake, and the ring reads 0.066% slow, inside the row's 0.1% but with the least margin.
+
+Both runs leave the largest step to the truncation error (tstep 1 ns), with trtol 1, so the 2 us before the ring starts take a few hundred points and the ring about 60 points a period. The same deck with a 20 ps largest step throughout read -0.0042% at tt against -0.0012%, with the first count at 1239.5 against 1240.0 MHz, and took 449.6 CPU s against 124.8 (build/pu20_tt, a scratch copy of the deck), so the figure is not an artefact of the steps.
+
+### Failures met
+- Step scatter at ss and ff. With the default trtol of 7 the ring read 0.8 to 1% under a 20 ps run, and single 10 ns windows scattered by up to 0.06% at ff in both runs, so the bench read +0.145% at ff and -0.135% at ss (build/pu_ff, build/pu_ss) with `nd` settled within 0.01 mV. Fix: trtol 1, which reads within 0.2% of a 20 ps run and scatters by under 0.007% at ff. A PWL with a breakpoint every 20 ps from the ring's start held the steps near 5 ps and cost 196 s for the power-up run at tt, against 39 s without it.
+- The unit's drain current carried the wake. Read from M17's drain current up to the count, the settling time came out at 2.026 us at tt, the wake's 1.2 mV kick on `nd` through the units' overlap; `nd` itself sheds it within 10 ns. Fix: the settling is read from `nd`'s offset and the unit's gm/id, up to the wake.
+
+## Wire of the drawn DAC
+
+Every band bit joins its drain net (xb0 to xb5) to `vb` through its switch, so once drawn every on bit's net is `vb` wire. The schematic carries these estimates:
+
+| Net | Estimate | Basis |
+|---|---|---|
+| xb0 to xb5 (Cw_xb0 to Cw_xb5) | 0.1 pF each | the band array sketched below |
+| `ndump` (Cw_dump) | 50 fF | a trunk of about 400 um to the 27 steering switches, 0.08 fF/um to the substrate and 0.05 fF/um to a neighbour |
+| `vb` (Cw_vb) | 50 fF, 10 fF before | its trunk runs beside the dump's to the same switches |
+| `vprop`'s route to the pump (Cw_vprop) | 13 fF | below |
+
+The band array holds 953 units of 0.42/16 (M17 to M28). At a pitch of about 1.3 by 17.5 um, 16 rows of 60 units make it about 80 by 280 um. In a common-centroid placement every bit from bit 1 up has units in every row, so its drain net runs a met2 track along each row and a trunk along the array, about 1.5 mm. At the kit's met2 figures (17.5 aF/um2 of area and 37.76 aF/um of edge to the substrate) a 0.3 um track carries 0.08 fF/um, 0.12 pF for 1.5 mm, so 0.1 pF a bit is the right order. Bit 0 (15 units) could be routed shorter and keeps the same estimate.
+
+`vprop`'s route is about 100 um of met2 at 0.3 um: 30 um2 of area gives 0.5 fF and 200 um of edge 7.6 fF to the substrate, and a neighbour on one side at 0.3 um adds 5 fF (50 aF/um of sidewall), 13 fF in all. C1 went from 7 x 7 to 6.5 x 6.5 um (103 to 89 fF), so the shunt total on `vprop` stays where it was: vprop_cap_ff reads 126.9, 140.4 and 115.8 fF at tt, ss and ff with the route (bench osc, build/osc_fin_tt, _ss, _ff), against 129.2 fF at tt before it (build/osc_base_tt) and 145.1 fF at ss in the last development runs.
+
+With the estimates `vb` carries 1.54 pF on band 22 at tt against 1.21 pF before, and 8.78 pF on band 63 against 8.13 pF (small-signal admittance at 20 MHz of bias, osc and outbuf at fine 512, ring balanced at its operating point). On band 63 `vb` sits near 0.2 V and the band units' drains are near triode, which is where most of its capacitance comes from. The diode stack's conductance is 0.64 mS on band 22 and 1.94 mS on band 63, so `vb`'s own time constant is about 2.4 and 4.5 ns, the largest part of prop_tau.
+
+R84 and R85 were halved (1 kohm and 0.67 kohm, the same drop ratio) to win back the time. pd's share of the delay at 20 MHz fell from 1.11 to 0.95 ns, the ring's phase noise did not rise (above), and ring_max_rate gained about 2 MHz at ss. G fell from 0.821 to 0.789 per volt at tt.
+
+| prop_tau (ns), tt | band 22 | band 63 |
+|---|---|---|
+| cell before this work | 3.90 | 6.11 |
+| with the wire estimates, the copy and the shared cascode | 4.06 | 6.23 |
+| with R84 and R85 halved (this cell) | 3.90 | 6.07 |
+
+These are the osc bench's step job (50 mV at 10 ns after a wake from standby, 40 ns run) in scratch decks with the 1.0 GHz band forced to band 22 and band 63. The step job reads its frequency before the step 6 to 10 ns after the wake, when the ring still runs 1 to 2% under its settled frequency on band 22, so these figures and g_step_per_volt carry part of the wake's own settling.
+
+The model bench at tt reads bw_acq 4.963 MHz (worst of N = 12, 16 and 20 at both trim edges, sigma 3 ps) on this cell with its own prop_tau of 4.86 ns and 127.4 fF on `vprop` (build/model_fin_tt), against 4.95 and 4.996 MHz in the last two CI runs. On its fitted parameters bw_acq rises 0.062 MHz for each ns of prop_tau and 1.2 kHz for each fF on `vprop`, so it reaches 5 MHz at about 0.6 ns more prop_tau or 30 fF more on `vprop`. On band 22 the wire estimates added 0.33 pF to `vb` and 0.16 ns to prop_tau, so the layout may add about 1.2 pF more to `vb` on the 1.0 GHz band (bit nets, trunk and dump together) before bw_acq fails, and about 7 pF before prop_tau reaches its 8 ns row at ss (4.46 ns).
+
+Bench osc on this cell, `signoff sim signoff/guelo.toml osc --corner C --samples 0` with the condition's own supply and temperature (build/osc_fin_tt, _ss, _ff, _sscold, _ffhot):
+
+| Figure | tt | ss | ff | ss, 1.71 V, -40 C | ff, 1.71 V, 125 C |
+|---|---|---|---|---|---|
+| f_low_mhz | 306.2 | 290.0 | 342.1 | 226.0 | 346.4 |
+| f_high_mhz | 1761.0 | 1585.5 | 1964.2 | 1350.5 | 1880.5 |
+| overlap_min | 0.473 | 0.514 | 0.391 | 0.494 | 0.395 |
+| band_1ghz, band_600mhz | 22, 8 | 22, 8 | 21, 7 | 35, 15 | 17, 6 |
+| fine_lsb_khz | 51.07 | 51.82 | 47.46 | 34.19 | 59.53 |
+| g_per_volt, g_per_volt_600 | 0.788, 0.786 | 0.612, 0.765 | 0.861, 0.828 | 0.744, 1.034 | 0.654, 0.689 |
+| prop_tau_ns | 3.90 | 4.46 | 3.47 | 5.51 | 3.58 |
+| vprop_cap_ff | 126.9 | 140.4 | 115.8 | 140.4 | 115.9 |
+| fine_step_min_lsb, max | 0.990, 1.012 | 0.965, 1.031 | 0.990, 1.008 | 1.119, 1.258 | 0.930, 0.940 |
+| code_step_error_pct | 0.0107 | 0.0094 | 0.0046 | 0.0177 | 0.0119 |
+| power_mw | 3.82 | 3.61 | 4.01 | 3.20 | 3.80 |
+| cpu_s | 207.9 | 170.2 | 264.8 | 297.1 | 181.0 |
+
+The maxrate bench reads 1819.9 MHz at tt, 1618.8 MHz at ss and 2108.8 MHz at ff with no miscounted period (build/mr_fin_tt, _ss, _ff), against 1821, 1617 and 2113 MHz in the last CI run. The wire estimates sit on nets whose DC does not reach the ring's top rate, but a ring node still has only about 0.5 fF to spare at ss. The cell draws 3.82 mW at 1.0 GHz at tt against 3.76 mW before, the larger reference and main pair taking about 47 uA more.
+
+### Failures met
+- Smaller band switches cost the maximum rate. Band switches at a quarter of their width (one unit for about 16 band units) took 0.3 pF off `vb` on band 22 and prop_tau to 3.94 ns, but at band 63 with `vprop` at the pump's limit the bits' drains sat lower, the near-triode units lost current and ring_max_rate fell from 1614.9 to 1606.6 MHz at ss against 1600 (scratch maxrate decks). The switches stay as they were.
+
 ## Failures met and fixes
 ### False operating points with short xhigh resistors
 - What failed: with R3 as 1.38/0.9 and R84, R85 as 1/1 and 1.5/1 of xhigh poly, the model bench stopped at ff ("no band lies under 600 MHz") and at tt ("held pump gave f_up 599.3 MHz below f_down 1663 MHz"), and its vprop curve at tt read 1207.6 MHz at +0.1 V against 1153.7 MHz at +0.3 V. The search deck at ff had converged with s2 at 42.4 V, s1 at -0.95 V and pd at -0.92 V.
@@ -128,7 +261,7 @@ The total stopped near -89 dBc/Hz because no one device carries much of it any m
 ### Ring maximum rate at ss
 - What failed: the first CI run on the filtered oscillator read ring_max_rate = 1107.5 MHz and 5 miscounted divider periods at ss. Its operating point had vprop at -52.8 V, vtap at -24.7 V and vcm at 3.38 V, the same kind of false solution as above, which the maxrate deck, without a nodeset, had not met before.
 - Fix: the maxrate deck carries a nodeset on vprop, vcm, vtap, s1, s2 and pd. It then reads 1606.8 MHz at ss with no miscount, 1811.7 MHz at tt (development runs).
-- Open: 1606.8 MHz is 0.4% over the row's 1.6 GHz, against 1805 MHz on the cell before the filter work. With vprop at the pump's limit the VCR's load diode (lvt, on R84) leaves pd little above s1, so the proportional current stops rising; a less degenerated M84 would buy margin there at some flicker.
+- Open: 1606.8 MHz is 0.4% over the row's 1.6 GHz, against 1805 MHz on the cell before the filter work. With vprop at the pump's limit the VCR's load diode (lvt, on R84) leaves pd little above s1, so the proportional current stops rising. R84 and R85 are now halved (Wire of the drawn DAC), which gained about 2 MHz there without raising the ring's phase noise; the maxrate bench reads 1618.8 MHz at ss.
 
 ### Loop rows moved by the re-sized oscillator
 - Acquisition bandwidth: with M84 and M85 at 2.4/0.6 and the proportional units at 2/1 the model's prop_tau_ns read 6.0 ns at tt and bw_acq 5.03 MHz against 5 (N = 12, trim edge 1.1, sigma 3 ps). M84 and M85 went to 1.8/0.45 and the units to 1/1 on a resistor 1.4 times larger, which keeps their flicker and shortens np; the CI run reads prop_tau_ns 4.34 ns on the osc bench and bw_acq 4.996 MHz at tt.
@@ -295,4 +428,7 @@ The step of vprop had a listed miss: its settled level was the mean of the last 
 ## Open
 
 - G at ss, 1.71 V, -40 C is 0.790 and 0.821 per volt against 0.630 to 0.661 at the corners, 1.30 times the smallest. G follows the inverse of the VCR tail current times R3, and the tails carry 0.70 of their tt current there with R3 at its high corner. The old schematic with the bias cell gave 0.651 to 0.843 (1.295), so the cut of the band 0 current did not change this spread, but the spread sits at the 30% limit. A reference that follows temperature less would narrow it.
-- The extracted ring will run slower than the schematic, and band 63 at ss, 1.71 V, -40 C is only 17% above 1.1 GHz, so the DAC scale must be checked again on the extracted netlist.
+- The extracted ring will run slower than the schematic, and band 63 at ss, 1.71 V, -40 C is only 23% above 1.1 GHz (1350.5 MHz), so the DAC scale must be checked again on the extracted netlist.
+- relock_model at tt reads 3.82 us on this cell against 2 us (model bench, build/model_fin_tt), where the last CI run read 1.18 us. The cell's changes moved the band table by about 1% at fixed codes, the cold start at N = 16 now holds band 16 at fine 261, and a +1% drift then carries the fine code within 128 codes of its end, so the drift search moves the band and takes 3.8 us. Scaling the fitted band table by 0.985, 0.99, 0.995, 0.998, 1.0, 1.002, 1.005, 1.008, 1.012, 1.016 and 1.02 gave worst relocks of 1.16, 1.16, 1.16, 1.28, 3.82, 1.44, 3.36, 1.20, 1.16, 2.96 and 1.16 us (offline relocks of the RTL on the fitted parameters), so the row passes or fails on where the cold start lands, a fraction of a percent apart, at any N and corner. Every case over 2 us is a wake whose drift needs a band move.
+- When the filter goes in at the fine preset, `nd` moves from the copy's level to the main pair's: -1.45% to +0.45% of the current over 16 mismatch seeds at tt, a drift of up to about 280 fine codes over the filter's 200 us that the integral path has to follow. At 125 C the filter's leakage drop adds 0.24 to 0.29%.
+- The code step reads 0.0107% at tt against 0.0054% before the copy moved to `pr` and the reference grew (bench osc, build/osc_fin_tt and build/osc_new3_tt), inside its 0.05% row; the cause was not looked for.
