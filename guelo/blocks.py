@@ -141,6 +141,27 @@ def oscillator(corner, target_hz):
     return codes, model, tuple(sorted(table.items())), cpu
 
 
+def band_table_near(corner, table, targets):
+    """The band table (band, Hz at fine 512) with the bands around each target measured: the band that the
+    table puts nearest the target and both its neighbours, from quick starts in one RingSession; with the CPU
+    seconds. Between measured bands the plant interpolates in a straight line, which on the bent band curve
+    put the step from band 21 to 22 at 592 fine codes where the ring has 530, so the drift search of a relock
+    near a band edge met a gap that the ring does not have."""
+    points = dict(table)
+    cpu = 0.0
+    with lb.RingSession(corner, "table_ring") as session:
+        for target in targets:
+            while True:
+                centre = lb.bracket_guess(points, target)
+                wanted = [band for band in (centre - 1, centre, centre + 1) if 0 <= band <= 63 and band not in points]
+                if not wanted:
+                    break
+                for band in wanted:
+                    points[band], seconds = session.frequency(band, FINE_TABLE)
+                    cpu += seconds
+    return tuple(sorted(points.items())), cpu
+
+
 def step_pwl():
     return [(0.0, 0.0), (settling.STEP_AT, 0.0), (settling.STEP_AT + 20e-12, settling.STEP_OFFSET)]
 

@@ -405,6 +405,11 @@ def loop_behaviour(rows, *args):
 def main():
     corner = lb.Corner.from_env()
     calibration = blocks.calibrate(corner, TARGET)
+    # the RTL runs of the model start at every ratio, so the plant's band table is measured around each target
+    table, seconds = blocks.band_table_near(corner, calibration.params.band_table,
+                                            [n * calibration.params.f_ref for n in RATIOS])
+    calibration.params = dataclasses.replace(calibration.params, band_table=table)
+    calibration.cpu += seconds
     params = calibration.params
     fitted = {field.name: getattr(params, field.name) for field in dataclasses.fields(params) if field.name != "figures"}
     (corner.workdir / "model_params.json").write_text(json.dumps(fitted, indent=1) + "\n")
