@@ -161,6 +161,54 @@ def figure_lines(figures):
             for name, value in figures.items()]
 
 
+def named_lanes(params, names):
+    """The lanes of case_lanes whose case is one of names, in the bench's order; a name that is no case fails."""
+    lanes = [(case, spec) for case, spec in case_lanes(params) if case in names]
+    unknown = sorted(set(names) - {case for case, _ in lanes})
+    if unknown:
+        raise ValueError(f"no case named {', '.join(unknown)}")
+    return lanes
+
+
+def case_figures(cases, listed, figures, notes, errors):
+    """Verdicts of {case: [(lane, result)]} into figures (failures, listed_misses, case_*, cold lock times),
+    with a note for each case and miss and an error for each lane that could not run."""
+    verdicts = {}
+    for case, members in cases.items():
+        if case != "trim_sweep":
+            notes.append(case_summary(case, members))
+        missed = [(name, result) for name, result in members if result.get("failed")]
+        verdicts[case] = int(bool(missed))
+        for name, result in missed:
+            notes.append(f"miss {name}: {result.get('reason')}")
+            if result.get("error"):
+                errors.append(f"{name}: {result.get('reason')}")
+    for name in ("cold_n12", "cold_n16", "cold_n20"):
+        result = cases[name][0][1] if name in cases else {}
+        if result.get("lock_us") is not None:
+            figures[f"{name}_lock_us"] = result["lock_us"]
+
+    failures, misses, passed = count_failures(verdicts, listed)
+    for case in misses:
+        notes.append(f"listed miss {case}: {listed[case]}")
+    for case in passed:
+        notes.append(f"listed miss {case} passed: take it off the list")
+    figures["failures"] = failures
+    figures["listed_misses"] = len(misses)
+    figures.update({f"case_{case}": verdict for case, verdict in verdicts.items()})
+
+
+def report(bench, figures, notes, errors):
+    """Print the notes and figures; 1 when a case could not run."""
+    for line in notes:
+        print(f"note: {line}")
+    for line in figure_lines(figures):
+        print(line)
+    for line in errors:
+        print(f"{bench}: case could not run: {line}", file=sys.stderr)
+    return 1 if errors else 0
+
+
 def main():
     from model.params import typical
 
@@ -201,39 +249,9 @@ def main():
     cases["trim_sweep"] = [("trim_sweep", {"failed": sweep_failed or bool(line_misses),
                                            "reason": reason + (", line errors" if line_misses else "")})]
 
-    verdicts = {}
-    for case, members in cases.items():
-        if case != "trim_sweep":
-            notes.append(case_summary(case, members))
-        missed = [(name, result) for name, result in members if result.get("failed")]
-        verdicts[case] = int(bool(missed))
-        for name, result in missed:
-            notes.append(f"miss {name}: {result.get('reason')}")
-            if result.get("error"):
-                errors.append(f"{name}: {result.get('reason')}")
-    for name in ("cold_n12", "cold_n16", "cold_n20"):
-        result = cases[name][0][1]
-        if result.get("lock_us") is not None:
-            figures[f"{name}_lock_us"] = result["lock_us"]
-
-    failures, listed, passed = count_failures(verdicts, LISTED_MISSES)
-    for case in listed:
-        notes.append(f"listed miss {case}: {LISTED_MISSES[case]}")
-    for case in passed:
-        notes.append(f"listed miss {case} passed: take it off the list")
-    figures["failures"] = failures
-    figures["listed_misses"] = len(listed)
-    figures.update({f"case_{case}": verdict for case, verdict in verdicts.items()})
+    case_figures(cases, LISTED_MISSES, figures, notes, errors)
     figures["cpu_s"] = lb.cpu_seconds()
-    for line in notes:
-        print(f"note: {line}")
-    for line in figure_lines(figures):
-        print(line)
-    if errors:
-        for line in errors:
-            print(f"logic bench: case could not run: {line}", file=sys.stderr)
-        return 1
-    return 0
+    return report("logic bench", figures, notes, errors)
 
 
 if __name__ == "__main__":
