@@ -86,12 +86,15 @@ vfsel13 fsel13 0 0
 vfsel14 fsel14 0 0
 vfsel15 fsel15 0 {vdd}
 
-* ENABLE AND RESTART, 100 ps edges through 1 kohm
-* restart is held for 20 ns because at ss the outbuf coupling needs about 13 ns
-* after en before the divider sees a full-swing clock
-ven ensrc 0 pwl(0 0 0.2n 0 0.3n {vdd})
+* ENABLE, START KICK AND RESTART, 100 ps edge through 1 kohm
+* Each run starts from an operating point with en high, where vb and vprop sit at their running values
+* and the outbuf coupling nodes at vtrip, and a 0.6 fC kick between the ring outputs sets the ring going.
+* The divider sees a full-swing clock 1.1 ns later at ss, so restart falls at 3 ns. A start from standby
+* needed about 13 ns before the clock reached the divider at ss and drifted by 3% over 30 ns.
+ven ensrc 0 {vdd}
 ren ensrc en 1k
-vrestart restartsrc 0 pwl(0 {vdd} 20n {vdd} 20.1n 0)
+ikick outn outp pwl(0 0 10p 20u 30p 20u 40p 0)
+vrestart restartsrc 0 pwl(0 {vdd} 3n {vdd} 3.1n 0)
 rrestart restartsrc restart 1k
 
 * DIVIDE RATIO, set in the control block
@@ -121,8 +124,12 @@ cclk clk 0 50f
 * Gmin stepping at ss once settled on a false operating point with vprop at -53 V and vcm at 3.4 V,
 * where the kit's xhigh bodies turn negative; the nodeset keeps Newton near the real one.
 .nodeset v(vprop)=1.5 v(vcm)=0.9 v(xosc.vtap)=1.2 v(xosc.s1)=0.6 v(xosc.s2)=0.4 v(xosc.pd)=0.8
+* With en high at the operating point, gmin stepping at ss at N = 12 drove the outbuf's coupling node gb
+* until the kit's xhigh body model overflowed, which voids the run, so the coupling nodes start at vtrip.
+* Every operating point goes straight to gmin stepping, as in the osc bench.
+.nodeset v(xbuf.ga)=0.9 v(xbuf.gb)=0.9
 
-.option method=trap
+.option method=trap noopiter
 .control
 set num_threads=1
 
@@ -135,7 +142,7 @@ let vpropavg = vector(2)
 let bad = vector(2)
 let periods = vector(2)
 let vhalf = vddc / 2
-let trelease = 20.1e-9
+let trelease = 3.1e-9
 
 * at least 6 whole fdiv periods, that is 7 edges, even for a ring at 1.6 GHz
 let needed = 7

@@ -25,6 +25,16 @@ def measure_block(bench, name):
     raise ValueError(f"{bench}: block {name} has no end")
 
 
+def netlist_section(bench, name, end):
+    """Netlist lines of a bench deck from the comment '* NAME' up to the comment '* END'."""
+    lines = (BENCHES / bench).read_text().splitlines()
+    starts = [index for index, line in enumerate(lines) if line.strip() == f"* {name}"]
+    ends = [index for index, line in enumerate(lines) if line.strip() == f"* {end}"]
+    if len(starts) != 1 or len(ends) != 1 or ends[0] < starts[0]:
+        raise ValueError(f"{bench}: no single section from {name} to {end}")
+    return lines[starts[0]:ends[0]]
+
+
 def run_deck(tmp_path, circuit, control, exit_code=0):
     deck = tmp_path / "synthetic.sp"
     deck.write_text("\n".join(["Synthetic waveforms", *circuit, ".control", "set num_threads=1", *control,
@@ -252,13 +262,22 @@ def test_lsi_missing_va(tmp_path):
 
 # MAXRATE
 
-RELEASE = 20.1e-9
+def release_time():
+    """Restart release that the maxrate deck's measure counts from, in seconds."""
+    match = re.search(r"^let trelease = (\S+)$", measure_block("maxrate.sp", "RING AND DIVIDER"), re.M)
+    if not match:
+        raise ValueError("maxrate.sp: no trelease in the measure")
+    return float(match.group(1))
 
 
-def fdiv_pwl(ring_hz, first, spans):
+RELEASE = release_time()
+
+
+def fdiv_pwl(ring_hz, first, spans, early=()):
     """Divider output rising first ring periods after the restart release and then after each span, high for
-    4 and 5 ring periods in turn, so that its falling edges are not evenly spaced."""
-    edges = [RELEASE + first / ring_hz]
+    4 and 5 ring periods in turn, so that its falling edges are not evenly spaced. early: more rising edges,
+    in ring periods after time 0, before the release."""
+    edges = [index / ring_hz for index in early] + [RELEASE + first / ring_hz]
     for span in spans:
         edges.append(edges[-1] + span / ring_hz)
     points = [(0.0, 0.0)]
@@ -268,7 +287,7 @@ def fdiv_pwl(ring_hz, first, spans):
     return pwl(points)
 
 
-def maxrate_circuit(ring_hz, spans=None, fdiv=True, ring=True, fail_at_20=False):
+def maxrate_circuit(ring_hz, spans=None, fdiv=True, ring=True, fail_at_20=False, early=()):
     """Ring at ring_hz[N] and a divider output whose first edge comes N + 1.3 ring periods after the release,
     then the given spans in ring periods. N is decoded from the n sources that the bench alters."""
     spans = spans or {12: [12] * 11, 20: [20] * 11}
@@ -281,7 +300,7 @@ def maxrate_circuit(ring_hz, spans=None, fdiv=True, ring=True, fail_at_20=False)
     circuit.append(f"boutn outn 0 v = 0.9 - {swing}*sin(6.283185307179586*v(freq)*time)")
     for ratio in (12, 20):
         if spans[ratio]:
-            circuit.append(f"vfdiv{ratio} fdiv{ratio} 0 {fdiv_pwl(ring_hz[ratio], ratio + 1.3, spans[ratio])}")
+            circuit.append(f"vfdiv{ratio} fdiv{ratio} 0 {fdiv_pwl(ring_hz[ratio], ratio + 1.3, spans[ratio], early)}")
         else:
             circuit.append(f"vfdiv{ratio} fdiv{ratio} 0 0")
     if fdiv:
@@ -343,6 +362,22 @@ def test_maxrate_divider_one_edge_short(tmp_path):
     figures = run_maxrate(tmp_path, {12: 1.70e9, 20: 1.65e9}, spans={12: [12] * 11, 20: [20] * 5})
     assert figures["div_miscount"] == [1.0]
     assert figures["div_periods"] == [11.0]
+
+
+def test_maxrate_edges_before_the_release_are_not_counted(tmp_path):
+    # a divider output that rises half a ring period after time 0 and falls before the release
+    figures = run_maxrate(tmp_path, {12: 1.70e9, 20: 1.65e9}, early=(0.5,))
+    assert figures["div_miscount"] == [0.0]
+    assert figures["div_periods"] == [12.0]
+
+
+def test_maxrate_restart_falls_where_the_measure_counts_from():
+    restart = [line for line in (BENCHES / "maxrate.sp").read_text().splitlines() if line.startswith("vrestart ")]
+    assert len(restart) == 1
+    corners = re.search(r"pwl\((.*)\)", restart[0]).group(1).split()
+    times = [float(corners[index].rstrip("n")) * 1e-9 for index in range(2, len(corners), 2)]
+    assert corners[-1] == "0" and times[-1] == pytest.approx(RELEASE, abs=1e-15)
+    assert RELEASE < 10e-9
 
 
 def test_maxrate_missing_fdiv(tmp_path):
