@@ -20,77 +20,93 @@ ikick outn outp pwl(0 0 1 0)
 
 * CODES
 * Every code line of the DAC as the logic drives it: band and lower fine bits with their complements,
-* and for each unit of the upper fine segment one of on, sel and off.
-vband0 band0 0 0
-vband1 band1 0 0
-vband2 band2 0 0
-vband3 band3 0 0
-vband4 band4 0 0
-vband5 band5 0 0
-vbandn0 bandn0 0 {vdd}
-vbandn1 bandn1 0 {vdd}
-vbandn2 bandn2 0 {vdd}
-vbandn3 bandn3 0 {vdd}
-vbandn4 bandn4 0 {vdd}
-vbandn5 bandn5 0 {vdd}
-vfine0 fine0 0 0
-vfine1 fine1 0 0
-vfine2 fine2 0 0
-vfine3 fine3 0 0
-vfine4 fine4 0 0
-vfine5 fine5 0 0
-vfinen0 finen0 0 {vdd}
-vfinen1 finen1 0 {vdd}
-vfinen2 finen2 0 {vdd}
-vfinen3 finen3 0 {vdd}
-vfinen4 finen4 0 {vdd}
-vfinen5 finen5 0 {vdd}
-vfon0 fon0 0 0
-vfon1 fon1 0 0
-vfon2 fon2 0 0
-vfon3 fon3 0 0
-vfon4 fon4 0 0
-vfon5 fon5 0 0
-vfon6 fon6 0 0
-vfon7 fon7 0 0
-vfon8 fon8 0 0
-vfon9 fon9 0 0
-vfon10 fon10 0 0
-vfon11 fon11 0 0
-vfon12 fon12 0 0
-vfon13 fon13 0 0
-vfon14 fon14 0 0
-vfoff1 foff1 0 {vdd}
-vfoff2 foff2 0 {vdd}
-vfoff3 foff3 0 {vdd}
-vfoff4 foff4 0 {vdd}
-vfoff5 foff5 0 {vdd}
-vfoff6 foff6 0 {vdd}
-vfoff7 foff7 0 {vdd}
-vfoff8 foff8 0 {vdd}
-vfoff9 foff9 0 {vdd}
-vfoff10 foff10 0 {vdd}
-vfoff11 foff11 0 {vdd}
-vfoff12 foff12 0 {vdd}
-vfoff13 foff13 0 {vdd}
-vfoff14 foff14 0 {vdd}
-vfoff15 foff15 0 {vdd}
-vfsel0 fsel0 0 {vdd}
-vfsel1 fsel1 0 0
-vfsel2 fsel2 0 0
-vfsel3 fsel3 0 0
-vfsel4 fsel4 0 0
-vfsel5 fsel5 0 0
-vfsel6 fsel6 0 0
-vfsel7 fsel7 0 0
-vfsel8 fsel8 0 0
-vfsel9 fsel9 0 0
-vfsel10 fsel10 0 0
-vfsel11 fsel11 0 0
-vfsel12 fsel12 0 0
-vfsel13 fsel13 0 0
-vfsel14 fsel14 0 0
-vfsel15 fsel15 0 0
+* and for each unit of the upper fine segment one of on, sel and off. The lines decode the band code
+* of vband_code and a fine code that is vfine_code plus the segment end that vsegment picks (one volt
+* a code). vsegment stays at 0 through the ring jobs, and from 1 s it rises one volt a second with a
+* corner at every second, so that one transient runs both ends of every segment of the fine DAC. The
+* lines take the segment end above vsegment, so each end holds from the corner where it is taken to
+* the next. Lines that changed anywhere but just after a corner stopped the transient on a timestep
+* too small, and lines that moved with vsegment took 10 times the iterations.
+.func code_bit(code, weight) {floor(code / weight) - 2 * floor(code / (2 * weight))}
+.func upper_unit(code) {floor(code / 64)}
+.func segment_end(index) {64 * floor(index / 2) + 63 * (index - 2 * floor(index / 2))}
+vband_code band_code 0 0
+vfine_code fine_code 0 0
+vsegment segment 0 pwl(
++ 0 0 1 0 2 1 3 2 4 3 5 4 6 5 7 6 8 7 9 8 10 9
++ 11 10 12 11 13 12 14 13 15 14 16 15 17 16 18 17 19 18 20 19 21 20
++ 22 21 23 22 24 23 25 24 26 25 27 26 28 27 29 28 30 29 31 30 32 31 )
+bfine_sum fine_sum 0 v = v(fine_code) + segment_end(ceil(v(segment) - 1e-6))
+bband0 band0 0 v = {vdd} * code_bit(v(band_code), 1)
+bband1 band1 0 v = {vdd} * code_bit(v(band_code), 2)
+bband2 band2 0 v = {vdd} * code_bit(v(band_code), 4)
+bband3 band3 0 v = {vdd} * code_bit(v(band_code), 8)
+bband4 band4 0 v = {vdd} * code_bit(v(band_code), 16)
+bband5 band5 0 v = {vdd} * code_bit(v(band_code), 32)
+bbandn0 bandn0 0 v = {vdd} * (1 - code_bit(v(band_code), 1))
+bbandn1 bandn1 0 v = {vdd} * (1 - code_bit(v(band_code), 2))
+bbandn2 bandn2 0 v = {vdd} * (1 - code_bit(v(band_code), 4))
+bbandn3 bandn3 0 v = {vdd} * (1 - code_bit(v(band_code), 8))
+bbandn4 bandn4 0 v = {vdd} * (1 - code_bit(v(band_code), 16))
+bbandn5 bandn5 0 v = {vdd} * (1 - code_bit(v(band_code), 32))
+bfine0 fine0 0 v = {vdd} * code_bit(v(fine_sum), 1)
+bfine1 fine1 0 v = {vdd} * code_bit(v(fine_sum), 2)
+bfine2 fine2 0 v = {vdd} * code_bit(v(fine_sum), 4)
+bfine3 fine3 0 v = {vdd} * code_bit(v(fine_sum), 8)
+bfine4 fine4 0 v = {vdd} * code_bit(v(fine_sum), 16)
+bfine5 fine5 0 v = {vdd} * code_bit(v(fine_sum), 32)
+bfinen0 finen0 0 v = {vdd} * (1 - code_bit(v(fine_sum), 1))
+bfinen1 finen1 0 v = {vdd} * (1 - code_bit(v(fine_sum), 2))
+bfinen2 finen2 0 v = {vdd} * (1 - code_bit(v(fine_sum), 4))
+bfinen3 finen3 0 v = {vdd} * (1 - code_bit(v(fine_sum), 8))
+bfinen4 finen4 0 v = {vdd} * (1 - code_bit(v(fine_sum), 16))
+bfinen5 finen5 0 v = {vdd} * (1 - code_bit(v(fine_sum), 32))
+bfon0 fon0 0 v = {vdd} * (upper_unit(v(fine_sum)) > 0 + 0.5)
+bfon1 fon1 0 v = {vdd} * (upper_unit(v(fine_sum)) > 1 + 0.5)
+bfon2 fon2 0 v = {vdd} * (upper_unit(v(fine_sum)) > 2 + 0.5)
+bfon3 fon3 0 v = {vdd} * (upper_unit(v(fine_sum)) > 3 + 0.5)
+bfon4 fon4 0 v = {vdd} * (upper_unit(v(fine_sum)) > 4 + 0.5)
+bfon5 fon5 0 v = {vdd} * (upper_unit(v(fine_sum)) > 5 + 0.5)
+bfon6 fon6 0 v = {vdd} * (upper_unit(v(fine_sum)) > 6 + 0.5)
+bfon7 fon7 0 v = {vdd} * (upper_unit(v(fine_sum)) > 7 + 0.5)
+bfon8 fon8 0 v = {vdd} * (upper_unit(v(fine_sum)) > 8 + 0.5)
+bfon9 fon9 0 v = {vdd} * (upper_unit(v(fine_sum)) > 9 + 0.5)
+bfon10 fon10 0 v = {vdd} * (upper_unit(v(fine_sum)) > 10 + 0.5)
+bfon11 fon11 0 v = {vdd} * (upper_unit(v(fine_sum)) > 11 + 0.5)
+bfon12 fon12 0 v = {vdd} * (upper_unit(v(fine_sum)) > 12 + 0.5)
+bfon13 fon13 0 v = {vdd} * (upper_unit(v(fine_sum)) > 13 + 0.5)
+bfon14 fon14 0 v = {vdd} * (upper_unit(v(fine_sum)) > 14 + 0.5)
+bfoff1 foff1 0 v = {vdd} * (upper_unit(v(fine_sum)) < 1 - 0.5)
+bfoff2 foff2 0 v = {vdd} * (upper_unit(v(fine_sum)) < 2 - 0.5)
+bfoff3 foff3 0 v = {vdd} * (upper_unit(v(fine_sum)) < 3 - 0.5)
+bfoff4 foff4 0 v = {vdd} * (upper_unit(v(fine_sum)) < 4 - 0.5)
+bfoff5 foff5 0 v = {vdd} * (upper_unit(v(fine_sum)) < 5 - 0.5)
+bfoff6 foff6 0 v = {vdd} * (upper_unit(v(fine_sum)) < 6 - 0.5)
+bfoff7 foff7 0 v = {vdd} * (upper_unit(v(fine_sum)) < 7 - 0.5)
+bfoff8 foff8 0 v = {vdd} * (upper_unit(v(fine_sum)) < 8 - 0.5)
+bfoff9 foff9 0 v = {vdd} * (upper_unit(v(fine_sum)) < 9 - 0.5)
+bfoff10 foff10 0 v = {vdd} * (upper_unit(v(fine_sum)) < 10 - 0.5)
+bfoff11 foff11 0 v = {vdd} * (upper_unit(v(fine_sum)) < 11 - 0.5)
+bfoff12 foff12 0 v = {vdd} * (upper_unit(v(fine_sum)) < 12 - 0.5)
+bfoff13 foff13 0 v = {vdd} * (upper_unit(v(fine_sum)) < 13 - 0.5)
+bfoff14 foff14 0 v = {vdd} * (upper_unit(v(fine_sum)) < 14 - 0.5)
+bfoff15 foff15 0 v = {vdd} * (upper_unit(v(fine_sum)) < 15 - 0.5)
+bfsel0 fsel0 0 v = {vdd} * (abs(upper_unit(v(fine_sum)) - 0) < 0.5)
+bfsel1 fsel1 0 v = {vdd} * (abs(upper_unit(v(fine_sum)) - 1) < 0.5)
+bfsel2 fsel2 0 v = {vdd} * (abs(upper_unit(v(fine_sum)) - 2) < 0.5)
+bfsel3 fsel3 0 v = {vdd} * (abs(upper_unit(v(fine_sum)) - 3) < 0.5)
+bfsel4 fsel4 0 v = {vdd} * (abs(upper_unit(v(fine_sum)) - 4) < 0.5)
+bfsel5 fsel5 0 v = {vdd} * (abs(upper_unit(v(fine_sum)) - 5) < 0.5)
+bfsel6 fsel6 0 v = {vdd} * (abs(upper_unit(v(fine_sum)) - 6) < 0.5)
+bfsel7 fsel7 0 v = {vdd} * (abs(upper_unit(v(fine_sum)) - 7) < 0.5)
+bfsel8 fsel8 0 v = {vdd} * (abs(upper_unit(v(fine_sum)) - 8) < 0.5)
+bfsel9 fsel9 0 v = {vdd} * (abs(upper_unit(v(fine_sum)) - 9) < 0.5)
+bfsel10 fsel10 0 v = {vdd} * (abs(upper_unit(v(fine_sum)) - 10) < 0.5)
+bfsel11 fsel11 0 v = {vdd} * (abs(upper_unit(v(fine_sum)) - 11) < 0.5)
+bfsel12 fsel12 0 v = {vdd} * (abs(upper_unit(v(fine_sum)) - 12) < 0.5)
+bfsel13 fsel13 0 v = {vdd} * (abs(upper_unit(v(fine_sum)) - 13) < 0.5)
+bfsel14 fsel14 0 v = {vdd} * (abs(upper_unit(v(fine_sum)) - 14) < 0.5)
+bfsel15 fsel15 0 v = {vdd} * (abs(upper_unit(v(fine_sum)) - 15) < 0.5)
 
 * DUT AND LOAD
 xosc vprop vcm ibias_osc band0 band1 band2 band3 band4 band5 bandn0 bandn1 bandn2 bandn3 bandn4 bandn5
@@ -279,37 +295,8 @@ while (target_index < search_count) & (search_jobs < 64)
     let job_band = next_band
     let job_stop = 5.5e-9
 * SET CODES
-    let code_band = job_band
-    let code_fine = job_fine
-    let k = 0
-    while k < 6
-      let bit = floor(code_band / 2^k) - 2 * floor(code_band / 2^(k + 1))
-      let level = bit * vddc
-      let other = (1 - bit) * vddc
-      alter vband{$&k} dc = $&level
-      alter vbandn{$&k} dc = $&other
-      let bit = floor(code_fine / 2^k) - 2 * floor(code_fine / 2^(k + 1))
-      let level = bit * vddc
-      let other = (1 - bit) * vddc
-      alter vfine{$&k} dc = $&level
-      alter vfinen{$&k} dc = $&other
-      let k = k + 1
-    end
-    let unit = floor(code_fine / 64)
-    let k = 0
-    while k < 16
-      let level = (k eq unit) * vddc
-      alter vfsel{$&k} dc = $&level
-      if k < 15
-        let level = (k lt unit) * vddc
-        alter vfon{$&k} dc = $&level
-      end
-      if k > 0
-        let level = (k gt unit) * vddc
-        alter vfoff{$&k} dc = $&level
-      end
-      let k = k + 1
-    end
+    alter vband_code dc = $&job_band
+    alter vfine_code dc = $&job_fine
     alter vdv dc = $&job_offset
 
 * RUN AND MEASURE
@@ -378,64 +365,54 @@ end
 * segment of the fine DAC on the 1.0 GHz and the 600 MHz bands. The step at a segment boundary is the
 * change of v(xosc.vb) from code 64k - 1 to 64k over the mean change per code inside the segment below
 * it, so the diode's curvature over the fine range does not enter. A step against the direction of
-* the segment's own codes is negative. A band that the search did not find leaves both figures out.
+* the segment's own codes is negative. A band that the search did not find, or a run with fewer than
+* 32 points, leaves both figures out.
+* The 32 points of a band come from one transient of 32 s in which vsegment moves to the next segment
+* end every second. Backward Euler over steps of up to a second leaves no capacitor current at the end
+* of a hold, so the time point there is the operating point of that code, and Newton starts it from
+* the code before instead of gmin stepping from zero, about 12 iterations against 300. A dc sweep
+* would do the same, but in ngspice's HSPICE-compatible mode, in which signoff runs its decks, every
+* point of a dc sweep solves a cold operating point.
 alter @ven[pwl] = [ 0 0 1 0 ]
+option method=gear maxord=1
 let fine_step_min_lsb = 1e3
 let fine_step_max_lsb = -1e3
 let fine_steps = 0
 let step_bands = vector(2)
 let step_bands[0] = b1g
 let step_bands[1] = b600
-let segment_end = vector(32) * 0
+let segment_vb = vector(32) * 0
+let segment_points = 0
 let step_band_index = 0
 if (b1g < 0) | (b600 < 0)
   let step_band_index = 2
 end
 while step_band_index < 2
-  let end_index = 0
-  while end_index < 32
-    let segment_code = 64 * floor(end_index / 2) + 63 * (end_index - 2 * floor(end_index / 2))
-    let code_band = step_bands[step_band_index]
-    let code_fine = segment_code
-    let k = 0
-    while k < 6
-      let bit = floor(code_band / 2^k) - 2 * floor(code_band / 2^(k + 1))
-      let level = bit * vddc
-      let other = (1 - bit) * vddc
-      alter vband{$&k} dc = $&level
-      alter vbandn{$&k} dc = $&other
-      let bit = floor(code_fine / 2^k) - 2 * floor(code_fine / 2^(k + 1))
-      let level = bit * vddc
-      let other = (1 - bit) * vddc
-      alter vfine{$&k} dc = $&level
-      alter vfinen{$&k} dc = $&other
-      let k = k + 1
+  let code_band = step_bands[step_band_index]
+  alter vband_code dc = $&code_band
+  alter vfine_code dc = 0
+  tran 1 32 0 1
+
+* HOLD ENDS
+* The hold of segment end k ends on the breakpoint at k + 1 s, the first time point past k + 1 - 1 us.
+  let segment_points = 0
+  let hold_time = time
+  let hold_vb = v(xosc.vb)
+  let point = 0
+  while point < length(hold_time)
+    if (segment_points < 32) & (hold_time[point] > segment_points + 1 - 1e-6)
+      let segment_vb[segment_points] = hold_vb[point]
+      let segment_points = segment_points + 1
     end
-    let unit = floor(code_fine / 64)
-    let k = 0
-    while k < 16
-      let level = (k eq unit) * vddc
-      alter vfsel{$&k} dc = $&level
-      if k < 15
-        let level = (k lt unit) * vddc
-        alter vfon{$&k} dc = $&level
-      end
-      if k > 0
-        let level = (k gt unit) * vddc
-        alter vfoff{$&k} dc = $&level
-      end
-      let k = k + 1
-    end
-    op
-    let segment_end[end_index] = v(xosc.vb)
-    destroy all
-    let end_index = end_index + 1
+    let point = point + 1
   end
+  destroy all
+
   let k = 1
-  while k < 16
-    let segment_lsb = (segment_end[2 * k - 1] - segment_end[2 * k - 2]) / 63
+  while (k < 16) & (segment_points = 32)
+    let segment_lsb = (segment_vb[2 * k - 1] - segment_vb[2 * k - 2]) / 63
     if segment_lsb ne 0
-      let boundary_step = (segment_end[2 * k] - segment_end[2 * k - 1]) / segment_lsb
+      let boundary_step = (segment_vb[2 * k] - segment_vb[2 * k - 1]) / segment_lsb
       if boundary_step < fine_step_min_lsb
         let fine_step_min_lsb = boundary_step
       end

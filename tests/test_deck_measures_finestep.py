@@ -1,3 +1,4 @@
+import re
 import subprocess
 
 import pytest
@@ -5,10 +6,44 @@ import pytest
 from guelo import loopbench as lb
 
 from test_deck_measures import VDD, last, measure_block, printed_figures, run_deck
-from test_deck_measures_oscgain import targets
+from test_deck_measures_oscgain import code_circuit, code_section, targets
 from test_deck_measures_osc import NOMINAL, band_condition, nearest_band, osc_circuit
 
 FIGURES = ["fine_step_min_lsb", "fine_step_max_lsb"]
+
+
+def segment_end(index):
+    return 64 * (index // 2) + 63 * (index % 2)
+
+
+# CODE LINES
+
+LINE_PRINT = [f"print v({port})" for port, _ in lb.osc_lines(0, 0)]
+
+
+def line_levels(text):
+    """{port: level} from the print of every code line at one operating point."""
+    return {match.group(1): float(match.group(2)) for match in re.finditer(r"^v\((\w+)\) = (\S+)$", text, re.M)}
+
+
+@pytest.mark.parametrize("band, fine", [(0, 0), (63, 1023), (22, 960), (41, 453), (8, 512), (15, 64)])
+def test_code_lines_decode_band_and_fine(tmp_path, band, fine):
+    control = [f"alter vband_code dc = {band}", f"alter vfine_code dc = {fine}", "op", *LINE_PRINT]
+    deck = tmp_path / "lines.sp"
+    deck.write_text("\n".join(["Code lines", ".param vdd=1.8", *code_section(), ".control",
+                               "set num_threads=1", *control, ".endc", ".end", ""]))
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    levels = line_levels(result.stdout)
+    for port, level in lb.osc_lines(band, fine):
+        assert levels[port] == pytest.approx(VDD * level, abs=1e-9), port
+
+
+def test_segment_ends_hold_one_a_second(tmp_path):
+    # the stand-in's vb gives the fine code that each hold end read
+    figures = fine_steps(tmp_path, after=["let k = 0", "while k < 32", "let held = segment_vb[k]",
+                                          'echo "held = $&held"', "let k = k + 1", "end"])
+    held = [round((0.5 - value) / 1e-5) for value in figures["held"]]
+    assert held == [segment_end(index) for index in range(32)]
 
 
 # FINE STEPS
@@ -34,14 +69,15 @@ def dac_stub(steps=None, double_segment=None, vb=True, band_steps=None):
             f"xosc {' '.join(ports)} dacstub"]
 
 
-def stub_circuit(**options):
-    return [".param vdd=1.8", ".csparam vddc = {vdd}", ".csparam mismatch_on = 0", *lb.osc_sources(0, 0, VDD),
-            "ven en 0 pwl(0 0 1 0)", *dac_stub(**options)]
+def stub_circuit(extra=(), **options):
+    return [".param vdd=1.8", ".csparam vddc = {vdd}", ".csparam mismatch_on = 0", *code_section(),
+            "ven en 0 pwl(0 0 1 0)", *dac_stub(**options), *extra]
 
 
-def fine_steps(tmp_path, bands=(22, 8), before=(), exit_code=0, **options):
-    control = [*before, f"let b1g = {bands[0]}", f"let b600 = {bands[1]}", measure_block("finestep.sp", "FINE STEPS")]
-    return run_deck(tmp_path, stub_circuit(**options), control, exit_code=exit_code)
+def fine_steps(tmp_path, bands=(22, 8), before=(), after=(), exit_code=0, extra=(), **options):
+    control = [*before, f"let b1g = {bands[0]}", f"let b600 = {bands[1]}", measure_block("finestep.sp", "FINE STEPS"),
+               *after]
+    return run_deck(tmp_path, stub_circuit(extra, **options), control, exit_code=exit_code)
 
 
 def test_fine_steps_of_an_ideal_dac_are_one_lsb(tmp_path):
@@ -87,6 +123,14 @@ def test_fine_steps_without_a_band_print_nothing(tmp_path, bands):
         assert name not in figures, name
 
 
+def test_fine_steps_of_a_run_that_stops_short_print_nothing(tmp_path):
+    # a node with no solution from 5.5 s ends the transient after the hold of segment end 4
+    broken = ["rfail fail 0 1k", "bfail 0 fail i = (time > 5.5) * (1 + v(fail)*v(fail))"]
+    figures = fine_steps(tmp_path, extra=broken, exit_code=1)
+    for name in FIGURES:
+        assert name not in figures, name
+
+
 def test_fine_steps_without_the_vb_node_print_nothing(tmp_path):
     deck = tmp_path / "synthetic.sp"
     control = ["let b1g = 22", "let b600 = 8", measure_block("finestep.sp", "FINE STEPS")]
@@ -102,12 +146,19 @@ def test_fine_steps_without_the_vb_node_print_nothing(tmp_path):
 # BANDS FROM THE SEARCH
 
 def searched_steps(tmp_path, **options):
-    """The deck's search on the synthetic ring, then its fine steps on a DAC stand-in whose steps depend on
-    the band. The stand-in sits beside the ring as its own instance, so vb is xosc.vb."""
-    circuit = osc_circuit(NOMINAL, **options) + dac_stub(**STEPS_BY_BAND)
+    """The deck's search on the synthetic ring, then its fine steps on the bands found, on a DAC stand-in whose
+    steps depend on the band. The fine steps run in a deck of their own, because the synthetic ring's
+    start-up node has no solution over steps of a second."""
     control = [*targets(1000, 600), measure_block("finestep.sp", "BAND SEARCH"),
-               "let b1g = search_band[0]", "let b600 = search_band[1]", measure_block("finestep.sp", "FINE STEPS")]
-    return run_deck(tmp_path, circuit, control)
+               "let b1g = search_band[0]", "let b600 = search_band[1]",
+               'echo "searched = $&b1g"', 'echo "searched = $&b600"']
+    for folder in ("search", "steps"):
+        (tmp_path / folder).mkdir()
+    bands = [int(band) for band in run_deck(tmp_path / "search", code_circuit(osc_circuit(NOMINAL, **options)),
+                                            control)["searched"]]
+    # an operating point first where no band was found, since batch ngspice fails a deck that simulates nothing
+    before = ["op", "destroy all"] if min(bands) < 0 else []
+    return fine_steps(tmp_path / "steps", bands=bands, before=before, **STEPS_BY_BAND)
 
 
 # bands 23 and 7 are the 1.0 GHz and 600 MHz bands of NOMINAL, and the bands next to them carry

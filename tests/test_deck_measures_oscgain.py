@@ -2,11 +2,26 @@ import math
 
 import pytest
 
-from test_deck_measures import measure_block, run_deck
+from guelo import loopbench as lb
+
+from test_deck_measures import VDD, measure_block, netlist_section, run_deck
 from test_deck_measures_osc import (NOMINAL, band_condition, band_table, frequency, nearest_band, osc_circuit,
                                     power_mw, with_spans)
 
 SEARCH_DECKS = ["oscgain.sp", "finestep.sp"]
+
+
+def code_section():
+    """The finestep deck's code lines, which decode its band and fine code sources."""
+    return netlist_section("finestep.sp", "CODES", "DUT AND LOAD")
+
+
+def code_circuit(circuit):
+    """A synthetic circuit with its DC source on every code line replaced by the finestep deck's decoding."""
+    sources = set(lb.osc_sources(0, 0, VDD))
+    if not sources <= set(circuit):
+        raise ValueError("the circuit has no source on every code line")
+    return [line for line in circuit if line not in sources] + code_section()
 
 
 # BAND SEARCH
@@ -35,7 +50,10 @@ echo "search_jobs = $&search_jobs\""""
 
 def run_search(tmp_path, table, frequencies_mhz=(1000, 600), deck="finestep.sp", exit_code=0, **options):
     control = [*targets(*frequencies_mhz), measure_block(deck, "BAND SEARCH"), RESULT_ECHO]
-    figures = run_deck(tmp_path, osc_circuit(table, **options), control, exit_code)
+    circuit = osc_circuit(table, **options)
+    if deck == "finestep.sp":
+        circuit = code_circuit(circuit)
+    figures = run_deck(tmp_path, circuit, control, exit_code)
     return [int(band) for band in figures["found_band"]], [int(band) for band in figures.get("band_run", [])]
 
 
