@@ -367,7 +367,7 @@ end
 * it, so the diode's curvature over the fine range does not enter. A step against the direction of
 * the segment's own codes is negative. A band that the search did not find, or a run with fewer than
 * 32 points, leaves both figures out.
-* The 32 points of a band come from one transient of 32 s in which vsegment moves to the next segment
+* The 32 points of a band come from one transient of 32 s in which the fine code moves to the next segment
 * end every second. Backward Euler over steps of up to a second leaves no capacitor current at the end
 * of a hold, so the time point there is the operating point of that code, and Newton starts it from
 * the code before instead of gmin stepping from zero, about 12 iterations against 300. A dc sweep

@@ -90,7 +90,8 @@ vfsel15 fsel15 0 {vdd}
 * Each run starts from an operating point with en high, where vb and vprop sit at their running values
 * and the outbuf coupling nodes at vtrip, and a 0.6 fC kick between the ring outputs sets the ring going.
 * The divider sees a full-swing clock 1.1 ns later at ss, so restart falls at 3 ns. A start from standby
-* needed about 13 ns before the clock reached the divider at ss and drifted by 3% over 30 ns.
+* needed about 10 ns before the clock reached the divider at ss, and its ring period fell by 3% over
+* the first 30 ns.
 ven ensrc 0 {vdd}
 ren ensrc en 1k
 ikick outn outp pwl(0 0 10p 20u 30p 20u 40p 0)

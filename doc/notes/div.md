@@ -25,4 +25,24 @@ The maxrate bench runs ring, outbuf and divider at band 63, fine 1023 and vprop 
 
 A ring that does not run reads 0 MHz, and every divider period then counts as miscounted. A missing fdiv or an aborted run counts all 7 edges as missing. With the earlier deck text, synthetic runs printed `div_miscount` = 0 for a run at N = 20 that failed at its operating point, for a deck without fdiv, and for fdiv edges without a running ring.
 
-With the en hold, the counter clock gate and the fast output edge in place, bench maxrate read 0 miscounted periods at tt, ss and ff, with `f_max_mhz` 2035.4 (tt, 76 CPU s), 1805.2 (ss, 85 s) and 2369.8 (ff, 122 s), the same ring frequencies as before (runs in build/maxrate_tt, _ss and _ff). The en release counts right only when the outbuf passes every edge from the ring's first. The short wakes show that on the 600 MHz, 800 MHz and 1.0 GHz bands at tt, ss and ff; no wake on a faster band was run, and the maxrate bench itself holds restart for 20 ns because the outbuf's coupling needs about 13 ns at ss before the divider sees a full-swing clock.
+With the en hold, the counter clock gate and the fast output edge in place, bench maxrate read 0 miscounted periods at tt, ss and ff, with `f_max_mhz` 2035.4 (tt, 76 CPU s), 1805.2 (ss, 85 s) and 2369.8 (ff, 122 s), the same ring frequencies as before (runs in build/maxrate_tt, _ss and _ff). The en release counts right only when the outbuf passes every edge from the ring's first. The short wakes show that on the 600 MHz, 800 MHz and 1.0 GHz bands at tt, ss and ff, and no wake on a faster band was run. The maxrate bench releases restart with en high, so it does not exercise the en release.
+
+### Quick start of the maxrate runs
+
+Each run used to start the ring from standby and hold restart for 20 ns, because at ss the outbuf's coupling nodes took about 10 ns to let a clock through and the ring period fell by 3% over the first 30 ns (637 to 618.6 ps at ss, in development copies of the deck that wrote the ring and the clock out, build/dev_old_ss and build/dev_quick_ss). Each run now starts, as the osc bench's jobs do, from an operating point with en high, where vprop, vb and the coupling nodes already sit at their running values, and a 0.6 fC kick between the ring outputs. The clock at the divider reached full swing 1.1 ns after the kick at ss and the ring period was settled from 2 ns, so restart now falls at 3 ns. The run lengths after the release, the measure and its 7 edges at 1.6 GHz are unchanged. The deck tests read the release time from the measure, check that the restart source falls there, and check that a divider edge before the release is not counted.
+
+The first run of the new deck at ss failed. Gmin stepping at its operating point (en high, N = 12) drove the outbuf's coupling node gb until the kit's xhigh body model overflowed, which voids a signoff run. We start the coupling nodes at vtrip with a nodeset and send every operating point straight to gmin stepping, as the osc bench does, and the three corners and ss at 1.71 V and -40 C then ran without an error.
+
+Bench maxrate, old deck (build/maxrate_base_*) against new deck (build/maxrate_new_*), `signoff sim` on the schematic, with Newton iterations and time points from `rusage` in a copy of each deck. The corner runs ran one at a time and the crossing pair beside a finestep run, on a machine shared with other simulations, so the iterations compare better than the seconds.
+
+| Corner | f_max_mhz | div_miscount, div_periods | vprop_v | Newton iterations | Time points | cpu_s |
+|---|---|---|---|---|---|---|
+| tt | 1821.04 / 1821.06 | 0, 14 / same | 1.52521 / same | 44156 / 37218 | 9312 / 7634 | 134.3 / 117.1 |
+| ss | 1616.52 / 1616.56 | 0, 12 / same | 1.43978 / same | 40551 / 33096 | 9312 / 7634 | 165.2 / 110.3 |
+| ff | 2112.92 / 2112.93 | 0, 16 / same | 1.60903 / same | 71122 / 63424 | 9803 / 8120 | 237.2 / 162.7 |
+| ss, 1.71 V, -40 C | 1397.54 / 1397.63 | 2, 10 / same | 1.43982 / same | 42430 / 35092 | 9312 / 7634 | 137.7 / 125.0 |
+
+Both ratios read the same ring within 0.12 MHz in every run. The new readings are 0.01 to 0.09 MHz higher, because the old deck read its ring from 20.6 ns, where at ss the period was still 0.05% above its settled value. Iterations fell by 11 to 18% and time points by 17 to 18%. The new deck without the nodeset read the same figures at tt and ff in 101.3 and 219.1 s.
+
+At ss, 1.71 V, -40 C the ring runs at 1397.6 MHz on the present cell, under the row's 1.6 GHz, and its run sized for 1.6 GHz holds only 6 divider edges a ratio, so each ratio counts one missing period. `make crossings` recorded 1547 MHz there on the cell before the filtered reference chain and was not run again since.
+

@@ -181,6 +181,17 @@ The first error of a wake is set in the plant, not left to its start-up. In the 
 
 The reset test runs the bare core in Icarus. It reads every output bit, and `reg_rdata` at all eight addresses, with reset asserted and no clock, after three clocks in reset and four clocks after the release (666 bits), and counts each X or Z bit in reset_unknowns.
 
+### Short logic bench
+
+`python3 -m guelo.logicshort` (bench logicshort, no corners) runs four cases of the logic bench, cold_n12, cold_n16, cold_n20 and power_on, as four lanes of one simulation with the same lane specs, harness, plant and verdicts, and prints failures, the case verdicts and the cold lock times. The project row logic_short_bench holds failures at 0. The fault logic_bbpd_sign stops every cold start, so it is aimed at this row. Rerunning the whole logic bench for it cost 230 to 255 CPU s in every CI run, while the short bench costs about 6 s, and the logic bench itself still runs every case and keeps its locked rows.
+
+| Run | failures | Cold starts (N = 12, 16, 20) | cpu_s |
+|---|---|---|---|
+| `signoff sim signoff/guelo.toml logicshort --out build/logicshort_sim` | 0 | 38.34, 38.32, 38.36 us | 6.4 |
+| the same on a copy of the tree with the patch applied (build/scratch/bbpd_tree, `--out build/logicshort_fault`) | 4 | no lock within 60 us, each in the loop state | 9.1 |
+
+On the patched copy power_on failed with "no lock after the power-on wait". The clean run's power_on read the search 49 cycles after its write, the filter in at 32.12 us, lock at 38.36 us and lock 3.10 us after the wake, as in the logic bench. `tests/test_logic_short.py` checks that the short bench's lanes are the logic bench's own, runs the four cases on the RTL and on a patched copy, and checks the verdicts of a failed case and of a lane without a result.
+
 ## Results
 
 From `signoff sim signoff/guelo.toml logic --out build/logic2` (typical figures, noiseless plant), after the lock rule on the integral's mean:

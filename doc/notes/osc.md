@@ -300,7 +300,7 @@ The CI run at 4eba717 spent 1676 CPU s on 13 runs of the osc bench and 473 s mor
 | osc | band 0, the sweep, band-step and band-63 jobs, four held-pump jobs on the 600 MHz band, vprop capacitance, step of vprop, two code steps; a mismatch sample runs the sweep alone | range_low, range_high, band_overlap, band_overlap_mismatch, osc_prop_tau, osc_code_step | tt, ss, ff and 8 samples at tt |
 | oscrange | band 0 at fine 0, band 63 at fine 1023 | osc_band0_hot, osc_band63_hot, osc_band0_cold, osc_band63_cold | the two crossings |
 | oscgain | search for the 1.0 GHz band at fine 512, then vprop at vcm + 0.34 V and vcm + and - 0.05 V | osc_gain | tt, ss, ff and the fault |
-| finestep | search for the 1.0 GHz and 600 MHz bands at fine 512, then 64 operating points with en low | osc_fine_step_min, osc_fine_step_max, osc_fine_step_min_hot | 8 samples at tt and 8 at ff, 1.71 V, 125 C |
+| finestep | search for the 1.0 GHz and 600 MHz bands at fine 512, then 64 operating points with en low (since the section below, one transient of 32 points for each band) | osc_fine_step_min, osc_fine_step_max, osc_fine_step_min_hot | 8 samples at tt and 8 at ff, 1.71 V, 125 C |
 
 Every job runs as in the sweep: an operating point with en high, the start kick, whole periods from the first rising crossing after 1.5 ns, and 13 ns for a job with too few crossings in 5.5 ns. The search takes the band whose fine 512 runs nearest the target, which is the band that the sweep names from the mean of fine 0 and fine 1023, within one band. It starts at band 32 and moves along straight lines through the bands already run, and it stops on two adjacent bands that bracket the target or on a band within 0.3 of a band step of it. It ran 2 or 3 ring jobs for the 1.0 GHz band (5 on the faulted cell) and 4 to 7 transients for both bands. A mismatch sample of the osc bench skips band 0 as well, since no sample row reads it, and starts its walk down to the first band that reaches 600 MHz at band 32 with a first step of 40 MHz a band, which lands at or above that band. The code step now also crosses the carry from band 15 at fine 960 to band 16 at fine 448, the codes of the logic's band handover, and code_step_error_pct is the larger of the two errors.
 
@@ -351,6 +351,31 @@ A nominal corner costs 2% more iterations than before, because the carry step ad
 - A DC sweep of the fine code, each point starting from the one before, took as many iterations as cold operating points (8270 for the 32 codes of band 22 each way), and 235 iterations a point with the code lines ramped in quarter steps, so finestep keeps the operating points (scratch decks at tt). With two gmin steps in place of ngspice's default stepping, one operating point on band 22 came out 147 uV off, eight LSB of vb, so the deck keeps the default, with which every fine step above matches the old deck.
 - A first version of the sample start ran band 32 at fine 1023 twice when the sweep started at band 32, because the second job slot kept the fine 1023 of the nominal list; the deck tests caught it, and the slot is now cleared.
 - In ngspice a vector of one element is a scalar that cannot be indexed, so the search takes its targets as a vector of two with a count.
+
+### Bench: warm operating points of the fine steps
+The finestep bench solved each of its 64 operating points cold, by gmin stepping from zero (noopiter), at 110 to 280 Newton iterations each and about 750 at ff, 1.89 V, -40 C. Those were 59 to 91% of a run's iterations. Every point now starts Newton from the code before, and the bench takes 42 to 82% fewer iterations.
+
+- **dc sweep.** With the code lines driven from one swept index, a dc sweep took 419 iterations for the 32 points of band 21 against 8346 cold, in a scratch deck at tt outside the signoff setup. At the default reltol of 1e-3 two of its points were 4 uV off the cold ones, because a continuation point stops once its last Newton step is under 0.5 mV, and the lower segment's output drains (yf0 to yf4) were still 0.28 mV off. At reltol 1e-5 every point matched within 0.1 nV. In ngspice's HSPICE-compatible mode (ngbehavior=hsa), in which signoff runs its decks, a dc sweep solves a cold operating point at every point, so the same sweep took 10024 iterations there. This is also why the earlier dc sweep of the fine code cost as much as cold points (above).
+- **gmin stepping options.** In the same scratch deck with hsa, cold points with gminfactor from 30 to 1000, itl2 of 20 to 200 or both took 2501 to 14322 iterations for 32 points against 10052, with no trend that held from one setting to the next. Source stepping alone, and two gmin steps, put every point 0.7 to 1.9 mV off, on another solution. We used none of them.
+- **Transient.** The 32 points of a band come from one transient of 32 s with en low and backward Euler, in which the fine code moves to the next segment end every second and the time point at the end of each hold is that code's operating point. The code lines are B sources that decode a band code, a fine code and a segment index (the deck's CODES section). Lines that jumped in the middle of a 1 us ramp of the index stopped the run on a timestep too small, and lines that moved with ramps of 1 us to 0.5 s took 1136 to 2370 time points and 5881 to 16878 iterations for the two bands. Lines that take the next code just after each corner of a continuous ramp took 296 time points and 1412 iterations for all 64 points (scratch decks at tt, sample 1, the two cold first points included), and that form is the bench's.
+
+Bench finestep, old deck (build/finestep_base_*) against new deck (build/finestep_new_*), `signoff sim` on the schematic with `--samples 2` at tt (which also runs tt at 1.71 V and 125 C), `--corner ff --at temp=125 --at vdd=1.71 --samples 2` and `--samples 0` at each corner. Copies of both decks printed every operating point and the `rusage` counts, and we compared all 64 points of each run. The runs went one at a time, except the three corners at 0 samples, which ran beside a maxrate run, on a machine shared with other simulations.
+
+| Run | Bands | fine_step_min_lsb | fine_step_max_lsb | Largest point difference | Newton iterations | cpu_s |
+|---|---|---|---|---|---|---|
+| tt | 22, 8 | 0.778443 / same | 1.14364 / same | 12 pV | 19982 / 7617 | 27.3 / 11.3 |
+| ss | 22, 8 | 0.612368 / 0.612364 | 1.11755 / 1.11756 | 0.44 nV | 18220 / 7495 | 27.2 / 19.8 |
+| ff | 21, 7 | 0.689621 / same | 1.12068 / same | 5 pV | 56039 / 9942 | 78.0 / 17.0 |
+| tt, sample 1 | 21, 8 | 1.44904 / same | 1.81478 / same | 8 pV | 23338 / 7556 | 31.5 / 14.4 |
+| tt, sample 2 | 28, 11 | 0.252832 / 0.252831 | 0.667699 / 0.6677 | 20 pV | 20167 / 7836 | 26.5 / 11.6 |
+| tt, 1.71 V, 125 C, sample 1 | 19, 7 | 0.949936 / 0.949919 | 1.48605 / same | 0.50 nV | 18519 / 9294 | 26.9 / 17.3 |
+| tt, 1.71 V, 125 C, sample 2 | 22, 8 | -0.0277646 / -0.0277934 | 0.524646 / same | 0.94 nV | 13096 / 7572 | 21.5 / 15.1 |
+| ff, 1.71 V, 125 C, sample 1 | 16, 5 | 0.706565 / 0.706509 | 1.29732 / same | 1.9 nV | 17660 / 6578 | 19.4 / 10.5 |
+| ff, 1.71 V, 125 C, sample 2 | 18, 6 | -0.225006 / -0.225091 | 0.348891 / same | 2.6 nV | 22992 / 11124 | 25.6 / 14.5 |
+
+Every point is within 2.6 nV of its cold operating point, against 18 uV a code, and the steps moved by at most 9e-5 LSB. The search named the same bands in every run. The deck tests now build their stand-ins on the deck's own code lines, check those lines against the logic's line table at six codes, check that each hold end reads its segment end, and check that a run that stops short prints no fine step.
+
+The band search is now most of a run. It took 4 to 7 ring jobs in these runs, about 1500 iterations each with its operating point, so 75 to 85% of the iterations. Its interpolation approaches a curved band table from one side: at ff, 1.71 V, 125 C sample 2 it ran bands 32, 17, 18 and 19 for 1.0 GHz and 5, 6 and 7 for 600 MHz. A first job nearer the 1.0 GHz band, or a step that moves the fixed end of the bracket, would save about one job in such runs. The block is the same search as the oscgain bench's, and its tests cover both decks, so we left it as it is.
 
 ## Open
 
