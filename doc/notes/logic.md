@@ -192,6 +192,8 @@ The reset test runs the bare core in Icarus. It reads every output bit, and `reg
 
 On the patched copy power_on failed with "no lock after the power-on wait". The clean run's power_on read the search 49 cycles after its write, the filter in at 32.12 us, lock at 38.36 us and lock 3.10 us after the wake, as in the logic bench. `tests/test_logic_short.py` checks that the short bench's lanes are the logic bench's own, runs the four cases on the RTL and on a patched copy, and checks the verdicts of a failed case and of a lane without a result.
 
+The logic bench and the short bench share their verdict code. After that split, `signoff sim signoff/guelo.toml logic --out build/logic_after` gave the same figures as before (failures = 0 of 31 cases with loss_of_lock listed, reset_unknowns = 0, trim_error_pct = 9.434, cold starts 38.34, 38.32 and 38.36 us) in 170.7 CPU s.
+
 ## Results
 
 From `signoff sim signoff/guelo.toml logic --out build/logic2` (typical figures, noiseless plant), after the lock rule on the integral's mean:
