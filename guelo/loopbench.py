@@ -343,6 +343,9 @@ MODEL_CONTROLS = {"osc_en", "div_en", "div_restart"} | set(OSC_CODE_PORTS) | set
 
 # LSI state at 1% pulse duty, the tracking end, for runs that start in lock
 LSI_TRACKING = {"va": 0.2, "m": 1.0, "s": 0.0}
+# LSI filter after a long preset to acquisition, as a share of the supply, for runs that start a few ns
+# before the wake
+LSI_PRESET_VA = 0.551
 
 LOOP_VECTORS = ["v(ref)", "v(fdiv)", "v(clk_out)", "v(gear)", "v(locked)", "v(gear_sync)", "v(fine_limit)",
                 "v(finecode)", "v(xtop.vprop)", "v(up)", "v(dn)", "i(vdda)"]
@@ -362,9 +365,94 @@ def fine_probe(vdd, binary):
     return [f"bfinecode finecode 0 v = {terms[0]}"] + continued(["+ " + term for term in terms[1:]], 4)
 
 
+# CODE LINES HELD DC
+# In the transistor decks only the osc code lines that the fine code moves when it crosses one segment boundary
+# either way from the held code leave the logic through kit buffers. The others are held DC at their held
+# levels, and the logic's outputs for them are printed as an event table that the bench checks.
+
+def changing_lines(fine):
+    """Osc code lines that can change in a run from the held fine code, in port order: the lower six bits and
+    their complements, and the unit lines that a crossing of either boundary of the held code's segment moves."""
+    if not 0 <= fine < 1024:
+        raise ValueError(f"fine code out of range: {fine}")
+    start = fine >> FINE_LOW_BITS << FINE_LOW_BITS
+    moving = {f"{name}{bit}" for name in ("fine", "finen") for bit in range(FINE_LOW_BITS)}
+    for inside, outside in ((start, start - 1), (start + 63, start + 64)):
+        if 0 <= outside < 1024:
+            moving |= {name for (name, before), (_, after) in zip(osc_lines(0, inside), osc_lines(0, outside))
+                       if before != after}
+    return [name for name in OSC_CODE_PORTS if name in moving]
+
+
+def still_levels(codes):
+    """The osc code lines held DC in a transistor deck, with their held levels (0 or 1)."""
+    moving = set(changing_lines(codes.fine))
+    return {name: level for name, level in osc_lines(codes.band, codes.fine) if name not in moving}
+
+
+def codes_loaded_at(t_stop, first_edge, burst, burst_period):
+    """Time by which the logic has loaded the held codes: 3 ns after the reference edge that writes FINE."""
+    return reference_edges(t_stop, first_edge, burst, burst_period)[CODES_EDGE - 1] + 3e-9
+
+
+def still_table(wave):
+    return Path(wave).with_name(Path(wave).stem + "_still.txt")
+
+
+def read_event_table(path):
+    """Node names and rows (time, values) of an ngspice eprint table; each value is 0, 1 or U."""
+    try:
+        text = Path(path).read_text()
+    except OSError as failure:
+        raise BenchError(f"no event table: {failure}") from None
+    lines = [line.strip() for line in text.splitlines()]
+    if "Time or Step" not in lines:
+        raise BenchError(f"{path}: no eprint header")
+    index = lines.index("Time or Step") + 1
+    names = []
+    while index < len(lines) and lines[index]:
+        names.append(lines[index])
+        index += 1
+    rows = []
+    for line in lines[index:]:
+        if line.startswith("****"):
+            break
+        if not line:
+            continue
+        words = line.split()
+        if len(words) != len(names) + 1 or not all(re.fullmatch(r"[01U][srzu]", word) for word in words[1:]):
+            raise BenchError(f"{path}: garbled row {line[:80]!r}")
+        try:
+            time = float(words[0])
+        except ValueError:
+            raise BenchError(f"{path}: garbled time in {line[:80]!r}") from None
+        rows.append((time, [word[0] for word in words[1:]]))
+    if not names or not rows:
+        raise BenchError(f"{path}: no nodes or no rows")
+    return names, rows
+
+
+def moved_still_lines(table, levels, t_loaded):
+    """Lines of levels (name: held level) whose logic output, node NAME_l in the event table, differed from the
+    held level at t_loaded or at any event after it."""
+    names, rows = read_event_table(table)
+    missing = [name for name in levels if f"{name}_l" not in names]
+    if missing:
+        raise BenchError(f"{table}: no event data for {', '.join(missing)}")
+    if rows[0][0] > t_loaded:
+        raise BenchError(f"{table}: no value before {t_loaded * 1e9:.1f} ns")
+    start = max(index for index, (time, _) in enumerate(rows) if time <= t_loaded)
+    moved = []
+    for name, level in levels.items():
+        column = names.index(f"{name}_l")
+        if any(values[column] != str(level) for _, values in rows[start:]):
+            moved.append(name)
+    return moved
+
+
 def closed_loop_deck(corner, codes, path, wave, t_stop, t_wake, shifts=(), model=None, lsi_tracking=False,
                      open_loop=False, first_edge=10e-9, running=False, lock_hold=None, burst=0,
-                     burst_period=BURST_PERIOD, hold_on="locked"):
+                     burst_period=BURST_PERIOD, hold_on="locked", lsi_preset=False):
     """Whole loop with guelo_ctrl co-simulated: the analog top on transistors, or with a fitted model
     (settling.Model) the settling top, whose oscillator, outbuf and divider are behavioural.
 
@@ -375,16 +463,19 @@ def closed_loop_deck(corner, codes, path, wave, t_stop, t_wake, shifts=(), model
     the analog blocks on the same reference edge. With running the bench enables the ring, divider and pump
     1 ns into the run, as in a loop that has been running, and the logic restarts the divider and releases
     the PFD as usual. With lock_hold the run stops once the status line hold_on (locked, or gear_sync) has
-    stayed high for that long."""
+    stayed high for that long. With lsi_preset the LSI filter starts at the level a long preset leaves, for runs
+    that start a few ns before the wake."""
     vdd = corner.vdd
     kit = "vssd vssd vddd vddd"
     if model is None:
         lines = deck_head(corner, "* Guelo closed loop on transistors with co-simulated logic")
-        top, max_step, direct, upper = "guelo_analog", MAX_STEP, set(OSC_CODE_PORTS), []
+        top, max_step, direct, upper = "guelo_analog", MAX_STEP, set(), []
+        still = still_levels(codes)
     else:
         lines = deck_head(corner, "* Guelo settling run: behavioural oscillator and divider, co-simulated logic")
         lines += model.param_lines(vdd, corner.name) + [f".include {SETTLING_TOP}"]
         top, max_step, direct, upper = "guelo_settling", SETTLING_STEP, MODEL_CONTROLS, FINE_UPPER
+        still = {}
     controls = ANALOG_CONTROLS + upper
     preset = "lsi_preset_bench" if lsi_tracking else "lsi_preset_acq"
     reset = "pfd_rst_bench" if open_loop else "pfd_rst"
@@ -418,6 +509,12 @@ def closed_loop_deck(corner, codes, path, wave, t_stop, t_wake, shifts=(), model
             "vzero zero_a 0 0",
             ".ic " + " ".join(f"v(xtop.xlsi.{node})={level * vdd if node != 'va' else level:.4g}"
                               for node, level in LSI_TRACKING.items()),
+        ]
+    if lsi_preset:
+        lines += [
+            "",
+            "* LSI FILTER STARTED AS AFTER A LONG PRESET",
+            f".ic v(xtop.xlsi.va)={LSI_PRESET_VA * vdd:.4g}",
         ]
     if running:
         lines += [
@@ -462,10 +559,10 @@ def closed_loop_deck(corner, codes, path, wave, t_stop, t_wake, shifts=(), model
     unused = ({"lsi_preset_acq"} if lsi_tracking else set()) | ({"pfd_rst"} if open_loop else set()) \
         | ({"osc_en", "div_en", "pump_en"} if running else set())
     outputs = [name[:-2] + "_unused" if name[:-2] in unused else name for name in COSIM_OUTPUTS]
-    buffered = [name for name in controls if name not in direct and name not in unused]
-    held = [name for name in controls if name in CODE_LINES and name not in unused] if model is None else []
-    if held:
-        outputs = [name[:-2] + "_l" if name[:-2] in held else name for name in outputs]
+    buffered = [name for name in controls if name not in direct and name not in unused and name not in still]
+    held = [name for name in controls if name in CODE_LINES and name not in unused and name not in still] \
+        if model is None else []
+    outputs = [name[:-2] + "_l" if name[:-2] in held or name[:-2] in still else name for name in outputs]
     lines += [
         "",
         "* LOGIC",
@@ -476,7 +573,7 @@ def closed_loop_deck(corner, codes, path, wave, t_stop, t_wake, shifts=(), model
         "",
     ]
     if held:
-        held_end = reference_edges(t_stop, first_edge, burst, burst_period)[CODES_EDGE - 1] + 3e-9
+        held_end = codes_loaded_at(t_stop, first_edge, burst, burst_period)
         values = dict(osc_lines(codes.band, codes.fine) + bits("gain", codes.gain, 3) + bits("n", codes.n, 5))
         lines += [
             "",
@@ -494,10 +591,13 @@ def closed_loop_deck(corner, codes, path, wave, t_stop, t_wake, shifts=(), model
                 lines.append(f"ahold_{name} [{name}_l held] {name}_d digital_or")
             else:
                 lines.append(f"ahold_{name} [{name}_l heldn] {name}_d digital_and")
+    if still:
+        lines += ["", "* OSC CODE LINES HELD DC: no boundary crossing next to the held fine code moves them"]
+        lines += [f"vstill_{name} {name} 0 {vdd if level else 0}" for name, level in still.items()]
     lines += [
         "",
-        "* DIGITAL TO ANALOG: each line into a transistor block leaves through a kit buffer, except the",
-        "* oscillator's code lines, which drive only DAC switch gates and leave the bridge with 50 ps edges",
+        "* DIGITAL TO ANALOG: each line into a transistor block leaves through a kit buffer, and each line",
+        "* into the behavioural block leaves the bridge directly",
         "aout",
         *continued(vector([name + "_d" for name in buffered])),
         *continued(vector([name + "_b" for name in buffered]) + ["to_analog"]),
@@ -538,6 +638,7 @@ def closed_loop_deck(corner, codes, path, wave, t_stop, t_wake, shifts=(), model
     ] + ([f"stop when v(lockhold) > {0.9 * vdd:.4g}"] if lock_hold else []) + [
         f"tran 10p {t_stop:.6e} 0 {max_step}",
         f"wrdata {wave} {' '.join(LOOP_VECTORS)}",
+    ] + ([f"eprint {' '.join(name + '_l' for name in still)} > {still_table(wave)}"] if still else []) + [
         ".endc",
         ".end",
     ]
@@ -662,13 +763,19 @@ def trim_gain(corner, codes, model):
 
 def loop_run(corner, codes, name, t_stop, t_wake, shifts=(), model=None, lsi_tracking=False, open_loop=False,
              first_edge=10e-9, running=False, lock_hold=None, burst=0, burst_period=BURST_PERIOD,
-             hold_on="locked"):
-    """One closed-loop run; returns its CPU seconds and waveforms."""
+             hold_on="locked", lsi_preset=False):
+    """One closed-loop run; returns its CPU seconds and waveforms. A transistor run fails when the logic moved
+    an osc code line that the deck holds DC."""
     deck = corner.workdir / f"{name}.sp"
     wave = corner.workdir / f"{name}.dat"
     closed_loop_deck(corner, codes, deck, wave, t_stop, t_wake, shifts, model, lsi_tracking, open_loop, first_edge,
-                     running, lock_hold, burst, burst_period, hold_on)
+                     running, lock_hold, burst, burst_period, hold_on, lsi_preset)
     cpu = run_ngspice(deck, corner.workdir)
+    if model is None:
+        moved = moved_still_lines(still_table(wave), still_levels(codes),
+                                  codes_loaded_at(t_stop, first_edge, burst, burst_period))
+        if moved:
+            raise BenchError(f"run {name}: the logic moved osc code lines that the deck holds DC: {', '.join(moved)}")
     return cpu, read_loop(wave, corner.vdd)
 
 

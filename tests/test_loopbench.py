@@ -339,34 +339,193 @@ def test_logic_lists_dout_then_dline_most_significant_first(tmp_path):
     assert dline[42:] == [f"fsel{unit}_d" for unit in reversed(range(16))]
 
 
-def test_transistor_top_takes_every_osc_line_from_the_logic_without_a_kit_buffer(tmp_path):
+LOW_LINES = {f"fine{bit}" for bit in range(6)} | {f"finen{bit}" for bit in range(6)}
+
+
+@pytest.mark.parametrize("fine, units", [
+    (600, {"fon8", "fon9", "fsel8", "fsel9", "fsel10", "foff9", "foff10"}),     # inside unit 9
+    (576, {"fon8", "fon9", "fsel8", "fsel9", "fsel10", "foff9", "foff10"}),     # bottom of unit 9
+    (639, {"fon8", "fon9", "fsel8", "fsel9", "fsel10", "foff9", "foff10"}),     # top of unit 9
+    (64, {"fon0", "fon1", "fsel0", "fsel1", "fsel2", "foff1", "foff2"}),
+    (0, {"fon0", "fsel0", "fsel1", "foff1"}),
+    (63, {"fon0", "fsel0", "fsel1", "foff1"}),
+    (960, {"fon14", "fsel14", "fsel15", "foff15"}),
+    (1023, {"fon14", "fsel14", "fsel15", "foff15"}),
+])
+def test_changing_lines_are_the_low_bits_and_the_units_of_both_boundaries(fine, units):
+    lines = lb.changing_lines(fine)
+    assert set(lines) == LOW_LINES | units
+    assert lines == [name for name in lb.OSC_CODE_PORTS if name in lines]
+
+
+@pytest.mark.parametrize("fine", [-1, 1024])
+def test_changing_lines_out_of_range_fail(fine):
+    with pytest.raises(ValueError):
+        lb.changing_lines(fine)
+
+
+def test_held_lines_stay_still_when_the_code_crosses_one_boundary():
+    for fine in (576, 600, 639, 0, 1023):
+        still = lb.still_levels(lb.Codes(band=22, fine=fine))
+        for other in (fine, fine - 1, fine + 1, fine - 64, fine + 64):
+            if 0 <= other < 1024 and abs((other >> 6) - (fine >> 6)) <= 1:
+                assert {name: level for name, level in lb.osc_lines(22, other) if name in still} == still
+    still = lb.still_levels(lb.Codes(band=22, fine=600))
+    assert {name: level for name, level in lb.osc_lines(22, 600 + 128) if name in still} != still
+
+
+def bridge_lines(text, name):
+    """Inputs and outputs of a bridge instance."""
+    found = re.findall(r"\[([^\]]*)\]", " ".join(element(text, name)))
+    assert len(found) == 2
+    return found[0].split(), found[1].split()
+
+
+def test_transistor_top_buffers_the_changing_osc_lines_and_holds_the_rest_dc(tmp_path):
+    # band 22 and fine 600 = 9 x 64 + 24
     text = loop_deck(tmp_path)
     outputs = logic_outputs(text)
-    for line in lb.OSC_CODE_PORTS:
+    changing = lb.changing_lines(600)
+    levels = dict(lb.osc_lines(22, 600))
+    assert "\namodel " not in joined(text)
+    inputs, driven = bridge_lines(text, "aout")
+    for line in changing:
         assert f"{line}_l" in outputs
-        assert f"xbuf_{line} " not in text
-    bridged = joined(text).split("\namodel ", 1)[1].splitlines()[0]
-    inputs, driven = re.findall(r"\[([^\]]*)\]", bridged)
-    assert set(driven.split()) == set(lb.OSC_CODE_PORTS)
-    assert dict(zip(driven.split(), inputs.split()))["fsel9"] == "fsel9_d"
+        assert element(text, f"xbuf_{line}") == [f"{line}_b", "vssd", "vssd", "vddd", "vddd", line,
+                                                  "sky130_fd_sc_hd__buf_2"]
+        assert dict(zip(driven, inputs))[f"{line}_b"] == f"{line}_d"
+    still = [line for line in lb.OSC_CODE_PORTS if line not in changing]
+    assert len(still) == len(lb.OSC_CODE_PORTS) - 19 == 51
+    for line in still:
+        assert f"{line}_l" in outputs and f"xbuf_{line} " not in text and f"{line}_b" not in driven
+        assert element(text, f"vstill_{line}") == [line, "0", str(1.8 if levels[line] else 0)]
+    printed = [line for line in text.splitlines() if line.startswith("eprint ")]
+    assert printed == [f"eprint {' '.join(line + '_l' for line in still)} > {tmp_path / 'loop_still.txt'}"]
     # the other lines into transistor blocks keep their kit buffers
     for line in ("gain0", "n4", "osc_en", "pfd_rst"):
         assert element(text, f"xbuf_{line}") == [f"{line}_b", "vssd", "vssd", "vddd", "vddd", line,
                                                   "sky130_fd_sc_hd__buf_2"]
     # the binary upper fine bits reach no transistor block
     for bit in range(6, 10):
-        assert f"fine{bit}_d" in outputs and f"xbuf_fine{bit} " not in text and f" fine{bit} " not in bridged
+        assert f"fine{bit}_d" in outputs and f"xbuf_fine{bit} " not in text and f"fine{bit}_d" not in inputs
 
 
 @pytest.mark.parametrize("line, gate", [("fsel9", "held"), ("fsel10", "heldn"), ("fon8", "held"),
                                         ("fon9", "heldn"), ("foff10", "held"), ("foff9", "heldn"),
-                                        ("fine3", "held"), ("finen3", "heldn"), ("band1", "held"),
-                                        ("bandn1", "heldn")])
-def test_held_codes_cover_the_osc_lines(tmp_path, line, gate):
-    # band 22 and fine 600 = 9 x 64 + 24: unit 9 selected, lower segment 011000
+                                        ("fine3", "held"), ("finen3", "heldn"), ("gain2", "held"),
+                                        ("n0", "heldn")])
+def test_held_codes_cover_the_buffered_lines(tmp_path, line, gate):
+    # band 22, fine 600 (unit 9 selected, lower segment 011000), gain 4, n 20
     text = loop_deck(tmp_path)
     kind = "digital_or" if gate == "held" else "digital_and"
     assert element(text, f"ahold_{line}") == [f"[{line}_l", f"{gate}]", f"{line}_d", kind]
+
+
+@pytest.mark.parametrize("line, level", [("band1", 1.8), ("bandn1", 0), ("fon7", 1.8), ("fsel3", 0),
+                                         ("foff12", 1.8), ("foff3", 0)])
+def test_lines_held_dc_carry_the_held_levels_and_no_hold_gate(tmp_path, line, level):
+    text = loop_deck(tmp_path)
+    assert element(text, f"vstill_{line}") == [line, "0", str(level)]
+    assert f"ahold_{line} " not in text
+
+
+def test_lsi_preset_start_sets_the_filter(tmp_path):
+    assert ".ic v(xtop.xlsi.va)=0.9918" in loop_deck(tmp_path, lsi_preset=True)
+    assert "xlsi.va" not in loop_deck(tmp_path)
+
+
+# CHECK OF THE LINES HELD DC
+
+def event_table(tmp_path, moves, t_stop=80e-9):
+    """An eprint table from an ngspice stand-in run: band5_l, fon3_l and fsel9_l start at the reset levels 0, 1
+    and 0, take the held levels 1, 0 and 1 at 15 ns, and each (node, time) of moves flips a node at that time."""
+    held = {"band5_l": 1, "fon3_l": 0, "fsel9_l": 1}
+    lines = ["* stand-in logic outputs"]
+    for node, level in held.items():
+        points = [(0, 1 - level), (15e-9, 1 - level), (15.05e-9, level)]
+        for moved, time in moves:
+            if moved == node:
+                points += [(time, level), (time + 50e-12, 1 - level)]
+        body = " ".join(f"{time:.5e} {1.8 * value}" for time, value in points)
+        lines += [f"v{node} {node}_a 0 pwl({body})", f"r{node} {node}_a 0 1k", f"a{node} [{node}_a] [{node}] bridge"]
+    table = tmp_path / "stand_in_still.txt"
+    lines += [".model bridge adc_bridge (in_low = 0.63 in_high = 1.17 rise_delay = 1p fall_delay = 1p)",
+              ".control", f"tran 100p {t_stop:.3e}", f"eprint {' '.join(held)} > {table}", ".endc", ".end", ""]
+    deck = tmp_path / "stand_in.sp"
+    deck.write_text("\n".join(lines))
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0 and table.exists(), result.stdout[-2000:]
+    return table
+
+
+STAND_IN_LEVELS = {"band5": 1, "fon3": 0, "fsel9": 1}
+
+
+def test_still_check_passes_when_no_held_line_moved(tmp_path):
+    assert lb.moved_still_lines(event_table(tmp_path, []), STAND_IN_LEVELS, 20e-9) == []
+
+
+@pytest.mark.parametrize("moves, named", [([("fon3_l", 50e-9)], ["fon3"]), ([("band5_l", 30e-9)], ["band5"]),
+                                          ([("fsel9_l", 60e-9), ("band5_l", 25e-9)], ["band5", "fsel9"])])
+def test_still_check_names_each_held_line_that_moved(tmp_path, moves, named):
+    assert sorted(lb.moved_still_lines(event_table(tmp_path, moves), STAND_IN_LEVELS, 20e-9)) == named
+
+
+def test_still_check_reads_the_level_from_the_load_on(tmp_path):
+    table = event_table(tmp_path, [])
+    assert lb.moved_still_lines(table, STAND_IN_LEVELS, 20e-9) == []
+    assert sorted(lb.moved_still_lines(table, STAND_IN_LEVELS, 10e-9)) == ["band5", "fon3", "fsel9"]
+    assert lb.moved_still_lines(table, {"band5": 0}, 20e-9) == ["band5"]
+
+
+def test_still_check_on_a_missing_line_or_table_fails(tmp_path):
+    table = event_table(tmp_path, [])
+    with pytest.raises(lb.BenchError):
+        lb.moved_still_lines(table, {**STAND_IN_LEVELS, "fon4": 0}, 20e-9)
+    with pytest.raises(lb.BenchError):
+        lb.moved_still_lines(tmp_path / "none.txt", STAND_IN_LEVELS, 20e-9)
+
+
+@pytest.mark.parametrize("damage", [lambda text: text.replace("Time or Step", "Time"),
+                                    lambda text: re.sub(r"(?m)^(\S+\s+)[01U]s", r"\1x", text, count=1),
+                                    lambda text: re.sub(r"(?m)^(\d\S+\s+\S+)\s+\S+", r"\1", text, count=1),
+                                    lambda text: text.split("Time or Step")[0]])
+def test_still_check_on_a_garbled_table_fails(tmp_path, damage):
+    table = event_table(tmp_path, [])
+    table.write_text(damage(table.read_text()))
+    with pytest.raises(lb.BenchError):
+        lb.moved_still_lines(table, STAND_IN_LEVELS, 20e-9)
+
+
+def stand_in_loop_run(tmp_path, monkeypatch, moved):
+    """loop_run on a stand-in ngspice that writes a short wave and an event table of the lines held DC, with
+    the lines of moved flipped 200 ns into the run."""
+    corner = lb.Corner(name="tt", vdd=1.8, temp=27, header=tmp_path / "h", netlist=tmp_path / "n", workdir=tmp_path)
+    codes = lb.Codes(band=22, fine=600, gain=4)
+    levels = lb.still_levels(codes)
+
+    def ngspice(deck, workdir):
+        names = list(levels)
+        rows = [(0.0, ["U"] * len(names)), (70.1e-9, [str(levels[name]) for name in names]),
+                (200e-9, [str(1 - levels[name]) if name in moved else str(levels[name]) for name in names])]
+        body = "\n".join(f"{time:.9e}    " + "    ".join(value + "s" for value in values) for time, values in rows)
+        table = "\n**** Results Data ****\n\nTime or Step\n" + "\n".join(f"{name}_l" for name in names)
+        lb.still_table(tmp_path / "run.dat").write_text(table + "\n\n\n" + body + "\n\n**** Messages ****\n")
+        (tmp_path / "run.dat").write_text(" time v(ref) v(fdiv)\n 0 0 0\n 1e-9 0 0\n 2e-9 1.8 1.8\n")
+        return 1.0
+
+    monkeypatch.setattr(lb, "run_ngspice", ngspice)
+    return lb.loop_run(corner, codes, "run", 300e-9, 83e-9)
+
+
+def test_loop_run_passes_when_the_held_lines_stay(tmp_path, monkeypatch):
+    cpu, run = stand_in_loop_run(tmp_path, monkeypatch, [])
+    assert cpu == 1.0
+
+
+def test_loop_run_fails_naming_a_held_line_that_moved(tmp_path, monkeypatch):
+    with pytest.raises(lb.BenchError, match="fon3"):
+        stand_in_loop_run(tmp_path, monkeypatch, ["fon3"])
 
 
 def test_settling_run_drives_the_osc_lines_without_kit_buffers(tmp_path):
