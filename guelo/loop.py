@@ -29,12 +29,14 @@ SETTLE_STOP = 4.4e-6
 LOCK_HOLD = 200e-9        # the settling run ends once lock has held this long
 
 # ALL-TRANSISTOR RUN: the ring runs from 1 ns, the logic starts awake with the reference aligned to the
-# first divider edge (near 58 ns), 2 cycles to settle, a 5-cycle spur window, then the step and ten cycles
+# first divider edge (near 58 ns), 2 cycles to settle, a 5-cycle spur window, then the step and ten cycles.
+# The divider count takes the eleven divider edges from the last one before the step, and the run ends once
+# the tenth cycle after the step has closed with up to 3 ns of alignment shift.
 FIRST_EDGE = lb.FIRST_COMPARE
 WINDOW_START = FIRST_EDGE + 2 * lb.T_REF
 WINDOW_END = WINDOW_START + 5 * lb.T_REF
 STEP_AT = WINDOW_END + 10e-9
-STOP = STEP_AT + 10 * lb.T_REF + 15e-9
+STOP = STEP_AT + 10 * lb.T_REF + 5e-9
 STEP_CYCLES = 10
 
 
@@ -133,7 +135,7 @@ def transistor_figures(run, vdd):
     tracking = lb.high_at(run["data"], "v(gear)", WINDOW_START, vdd) and \
         lb.high_at(run["data"], "v(gear)", WINDOW_END, vdd)
 
-    counts = measure.edges_per_period(out, run["fdiv"][run["fdiv"] > STEP_AT - 5e-9][:11])
+    counts = measure.edges_per_period(out, run["fdiv"][run["fdiv"] > WINDOW_END - 5e-9][:STEP_CYCLES + 1])
     figures = {
         "slips": slips,
         "first_error_ps": errors[0] * 1e12,

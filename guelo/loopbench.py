@@ -23,7 +23,7 @@ T_REF = 1 / F_REF
 # band 20 read exactly 1000.000 MHz at fine 751 and at fine 764 alike, so the loop could not move it. 19 ps
 # puts no whole number of steps near the 1.0 GHz target.
 MAX_STEP = 19e-12
-SETTLING_STEP = 100e-12
+SETTLING_STEP = 150e-12
 RUNNING_AT = 1e-9          # the bench enables a running loop's ring, divider and pump
 SEARCH_TOLERANCE = 2e-3
 
@@ -462,9 +462,9 @@ def closed_loop_deck(corner, codes, path, wave, t_stop, t_wake, shifts=(), model
     working as in the closed loop. A t_wake of 0 starts the logic awake, so it loads the codes and wakes
     the analog blocks on the same reference edge. With running the bench enables the ring, divider and pump
     1 ns into the run, as in a loop that has been running, and the logic restarts the divider and releases
-    the PFD as usual. With lock_hold the run stops once the status line hold_on (locked, or gear_sync) has
-    stayed high for that long. With lsi_preset the LSI filter starts at the level a long preset leaves, for runs
-    that start a few ns before the wake."""
+    the PFD as usual. With lock_hold the run stops once the status line hold_on (locked, or gear_sync), or the
+    LSI's gear as the bench samples it (gear), has stayed high for that long. With lsi_preset the LSI filter
+    starts at the level a long preset leaves, for runs that start a few ns before the wake."""
     vdd = corner.vdd
     kit = "vssd vssd vddd vddd"
     if model is None:
@@ -615,12 +615,14 @@ def closed_loop_deck(corner, codes, path, wave, t_stop, t_wake, shifts=(), model
         lines.append(f"xbuf_{name} {name}_b {kit} {name} sky130_fd_sc_hd__buf_2")
     if lock_hold:
         # RC delay on a status line: it reaches 90% only after the line has been high for lock_hold
-        if hold_on not in STATUS:
+        if hold_on not in STATUS + ["gear"]:
             raise BenchError(f"no status line {hold_on} to hold on")
+        held_line = "gear_seen" if hold_on == "gear" else hold_on
         lines += [
             "",
             f"* STOP ONCE {hold_on.upper()} HAS HELD (bench only)",
-            f"rlockhold {hold_on} lockhold 1k",
+        ] + (["agear_seen [gear_d] [gear_seen] to_analog"] if hold_on == "gear" else []) + [
+            f"rlockhold {held_line} lockhold 1k",
             f"clockhold lockhold 0 {lock_hold / (1e3 * np.log(10)):.4g}",
         ]
     lines += [
@@ -784,12 +786,13 @@ def loop_run(corner, codes, name, t_stop, t_wake, shifts=(), model=None, lsi_tra
 # the logic starts awake: a burst of reference edges carries it to the wake edge at 18 ns, where it releases
 # the divider restart, and the PFD is released at 48 ns. The bench has the ring running from 1 ns, so a
 # divider edge comes near 39 ns, before the PFD release, and the one near 58 ns is the first compared; the
-# lag is read from the first divider edge after the edge at 38 ns, one divider period before that compare.
+# lag is read from the first divider edge after the edge at 38 ns, one divider period before that compare,
+# and the open-loop run ends 8 ns after that edge.
 EARLY_EDGE = 2e-9
 START_BURST = WAKE_EDGE
 RESTART_EDGE = reference_edges(1e-6, EARLY_EDGE, START_BURST)[WAKE_EDGE]
 FIRST_COMPARE = RESTART_EDGE + T_REF
-OPEN_STOP = FIRST_COMPARE + 8e-9
+OPEN_STOP = RESTART_EDGE + 8e-9
 OPEN_EDGES_FROM = 20e-9    # the ring, enabled at RUNNING_AT, is within 0.01% of its frequency by then
 
 

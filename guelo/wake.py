@@ -22,25 +22,36 @@ T_WAKE = 83e-9           # standby falls 7 ns before the wake edge at 90 ns, onc
 # lock needs the 128-cycle window in tracking from the gear change near 0.5 us, so it comes near 3.1 us
 SETTLE_STOP = 4.4e-6
 LOCK_HOLD = 200e-9        # the settling run ends once lock has held this long
-POWER_WINDOW = 60e-9
-# The transistor run stops once the logic's synchronised gear has shown tracking for the power window and a
-# little more, and at the latest this long after the settling run's gear change, within the longest run.
+POWER_WINDOW = 40e-9
+# The transistor run stops once the LSI's gear, as the bench samples it, has shown tracking for the power
+# window and a little more, and at the latest this long after the settling run's gear change, within the
+# longest run.
 GEAR_HOLD = POWER_WINDOW + 10e-9
 GEAR_MARGIN = 200e-9
-LONGEST_RUN = 1.3e-6
+
+# BURST START
+# A burst of reference edges 2 ns apart carries the logic through its register writes to the wake edge at
+# 10 ns, with the analog blocks in standby on the held codes until then. The transistor runs keep their
+# 19 ps largest step in standby too, so a longer standby only adds steps.
+BURST_FIRST_EDGE = 2e-9
+BURST_PERIOD = 2e-9
+BURST_WAKE = lb.reference_edges(1e-6, BURST_FIRST_EDGE, lb.WAKE_EDGE, BURST_PERIOD)[lb.WAKE_EDGE - 1]
+
+# ALL-TRANSISTOR RUN
+# The burst ends at the wake edge, so the ring starts one reference period later as after a standby, and
+# the run is the settling run's wake moved 80 ns earlier, with the LSI filter started at its preset level.
+# Its figures are read from 7 ns before the wake edge, as the settling run's are from the standby fall.
+RUN_WAKE = BURST_WAKE - (lb.reference_edges(1e-6)[lb.WAKE_EDGE - 1] - T_WAKE)
+RUN_SHIFT = T_WAKE - RUN_WAKE
+LONGEST_RUN = 1.3e-6 - RUN_SHIFT
 
 # SHORT WAKES
-# A burst of reference edges 2 ns apart carries the logic through its register writes to the wake edge at
-# 10 ns and on to the edge that starts the ring at 12 ns, with the analog blocks in standby on the held
-# codes until then. Every step before the ring starts costs about as much as one after it, because the run
-# keeps its 19 ps largest step. The first divider edge is compared one reference period later, at 32 ns, and
-# the run ends an eighth of a period after that, so a divider edge more than 2.5 ns late fails the bench.
+# The burst also carries the edge that starts the ring, at 12 ns. The first divider edge is compared one
+# reference period later, at 32 ns, and the run ends an eighth of a period after that, so a divider edge
+# more than 2.5 ns late fails the bench.
 SHORT_TARGETS = {12: 0.6e9, 16: 0.8e9}
-SHORT_FIRST_EDGE = 2e-9
 SHORT_BURST = lb.WAKE_EDGE + 1
-SHORT_BURST_PERIOD = 2e-9
-SHORT_EDGES = lb.reference_edges(1e-6, SHORT_FIRST_EDGE, SHORT_BURST, SHORT_BURST_PERIOD)
-SHORT_WAKE = SHORT_EDGES[lb.WAKE_EDGE - 1]
+SHORT_EDGES = lb.reference_edges(1e-6, BURST_FIRST_EDGE, SHORT_BURST, BURST_PERIOD)
 SHORT_STOP = SHORT_EDGES[SHORT_BURST] + lb.T_REF / 8
 FINE_RANGE = (128, 895)   # the cold start's landing range
 RATIOS = (12, 16, 20)
@@ -70,9 +81,10 @@ def main(short=False):
     codes.fine = settling.final_fine(settle)
     figures["fine"] = codes.fine
 
-    run_cpu, run = lb.loop_run(corner, codes, "transistor", run_stop(settle, corner.vdd), T_WAKE,
-                               lock_hold=GEAR_HOLD, hold_on="gear_sync")
-    figures.update(transistor_figures(run, corner.vdd))
+    run_cpu, run = lb.loop_run(corner, codes, "transistor", run_stop(settle, corner.vdd), 0.0,
+                               first_edge=BURST_FIRST_EDGE, burst=lb.WAKE_EDGE, burst_period=BURST_PERIOD,
+                               lsi_preset=True, lock_hold=GEAR_HOLD, hold_on="gear")
+    figures.update(transistor_figures(run, corner.vdd, RUN_WAKE))
     errors[codes.n] = figures["first_error_n20_ps"] / 1e12
     figures.update(first_error_figures(errors))
     figures["cpu_fit_s"] = cpu
@@ -140,10 +152,10 @@ def short_wakes(corner, table, fine_step, band_step, gain, targets=None):
     for n, target_hz in (targets or SHORT_TARGETS).items():
         codes, seconds = short_codes(corner, table, fine_step, band_step, target_hz, n, gain)
         cpu += seconds
-        seconds, run = lb.loop_run(corner, codes, f"short_wake_n{n}", SHORT_STOP, 0.0, first_edge=SHORT_FIRST_EDGE,
-                                   burst=SHORT_BURST, burst_period=SHORT_BURST_PERIOD)
+        seconds, run = lb.loop_run(corner, codes, f"short_wake_n{n}", SHORT_STOP, 0.0, first_edge=BURST_FIRST_EDGE,
+                                   burst=SHORT_BURST, burst_period=BURST_PERIOD)
         cpu += seconds
-        errors[n] = measure.first_error(run["ref"], run["fdiv"], SHORT_WAKE, lb.T_REF)
+        errors[n] = measure.first_error(run["ref"], run["fdiv"], BURST_WAKE, lb.T_REF)
         print(f"note: short wake at N = {n} on band {codes.band} fine {codes.fine} ({codes.measured_hz / 1e6:.2f} MHz"
               f" open loop), first error {errors[n] * 1e12:+.1f} ps")
     return cpu, errors
@@ -165,7 +177,7 @@ def run_stop(settle, vdd):
     t_tracking = lb.first_high(settle["data"], "v(gear)", T_WAKE + 10e-9, vdd)
     if t_tracking is None:
         return LONGEST_RUN
-    return min(LONGEST_RUN, t_tracking + GEAR_MARGIN + POWER_WINDOW)
+    return min(LONGEST_RUN, t_tracking - RUN_SHIFT + GEAR_MARGIN + POWER_WINDOW)
 
 
 def settling_figures(run, vdd):
@@ -186,30 +198,31 @@ def settling_figures(run, vdd):
     return figures
 
 
-def transistor_figures(run, vdd):
+def transistor_figures(run, vdd, t_wake):
+    """Figures of the all-transistor run, timed from t_wake, 7 ns before its wake edge."""
     data = run["data"]
     t_end = run["t"][-1]
-    ref, errors, slips = lb.loop_errors(run, T_WAKE)
+    ref, errors, slips = lb.loop_errors(run, t_wake)
 
-    gear_aT_WAKE = lb.high_at(data, "v(gear)", T_WAKE + 10e-9, vdd)
+    gear_at_wake = lb.high_at(data, "v(gear)", t_wake + 10e-9, vdd)
     gear_at_end = lb.high_at(data, "v(gear)", t_end - POWER_WINDOW, vdd) and \
         lb.high_at(data, "v(gear)", t_end - 1e-9, vdd)
-    changes = measure.level_changes(data["time"], data["v(gear)"], vdd / 2, T_WAKE + 10e-9)
+    changes = measure.level_changes(data["time"], data["v(gear)"], vdd / 2, t_wake + 10e-9)
     complete = np.flatnonzero(np.isfinite(errors))[-1] + 1
     relock = measure.relock_time(ref[:complete], errors[:complete], 200e-12, t0=ref[0])
 
     figures = {
-        "first_error_n20_ps": measure.first_error(run["ref"], run["fdiv"], T_WAKE, lb.T_REF) * 1e12,
+        "first_error_n20_ps": measure.first_error(run["ref"], run["fdiv"], t_wake, lb.T_REF) * 1e12,
         "peak_error_ps": float(np.nanmax(np.abs(errors[1:]))) * 1e12,
         "slips": slips,
-        "gear_tracking": int((not gear_aT_WAKE) and gear_at_end),
+        "gear_tracking": int((not gear_at_wake) and gear_at_end),
         "gear_changes": changes,
     }
-    t_tracking = lb.first_high(data, "v(gear)", T_WAKE + 10e-9, vdd)
+    t_tracking = lb.first_high(data, "v(gear)", t_wake + 10e-9, vdd)
     if t_tracking is not None:
-        figures["tracking_at_us"] = (t_tracking - T_WAKE) * 1e6
+        figures["tracking_at_us"] = (t_tracking - t_wake) * 1e6
     if relock is not None:
-        figures["relock_us"] = (relock - T_WAKE) * 1e6
+        figures["relock_us"] = (relock - t_wake) * 1e6
     else:
         print("note: the phase error never stayed under 200 ps, so relock_us is not printed")
     if gear_at_end:

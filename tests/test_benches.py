@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from guelo import loop, wake
+from guelo import loopbench as lb
 
 VDD = 1.8
 
@@ -23,26 +24,41 @@ def decaying(start, tau=0.3e-6, t0=0.0):
 
 
 def test_wake_figures_known_answer():
-    run = synthetic_run(wake.T_WAKE, 1.2e-6, decaying(1e-9, tau=0.15e-6, t0=wake.T_WAKE), t_gear=0.8e-6)
-    figures = wake.transistor_figures(run, VDD)
+    run = synthetic_run(wake.RUN_WAKE, 1.2e-6, decaying(1e-9, tau=0.15e-6, t0=wake.RUN_WAKE), t_gear=0.8e-6)
+    figures = wake.transistor_figures(run, VDD, wake.RUN_WAKE)
     # 1 ns decaying with 0.15 us reaches 200 ps after 0.15 us x ln 5 = 0.241 us
     assert figures["relock_us"] == pytest.approx(0.241, abs=0.025)
-    first_edge = run["ref"][run["ref"] > wake.T_WAKE][0]
-    assert figures["first_error_n20_ps"] == pytest.approx(1000 * np.exp(-(first_edge - wake.T_WAKE) / 0.15e-6),
+    first_edge = run["ref"][run["ref"] > wake.RUN_WAKE][0]
+    assert figures["first_error_n20_ps"] == pytest.approx(1000 * np.exp(-(first_edge - wake.RUN_WAKE) / 0.15e-6),
                                                           rel=0.02)
-    assert figures["peak_error_ps"] == pytest.approx(1000 * np.exp(-(first_edge + 20e-9 - wake.T_WAKE) / 0.15e-6),
+    assert figures["peak_error_ps"] == pytest.approx(1000 * np.exp(-(first_edge + 20e-9 - wake.RUN_WAKE) / 0.15e-6),
                                                      rel=0.02)
     assert figures["slips"] == 0
     assert figures["gear_tracking"] == 1
     assert figures["gear_changes"] == 1
     assert figures["power_mw"] == pytest.approx(3.6, rel=1e-3)
-    assert figures["tracking_at_us"] == pytest.approx(0.8 - wake.T_WAKE * 1e6, abs=0.01)
+    assert figures["tracking_at_us"] == pytest.approx(0.8 - wake.RUN_WAKE * 1e6, abs=0.01)
 
 
 def test_wake_lag_and_lead_give_opposite_first_errors():
-    lag = wake.transistor_figures(synthetic_run(wake.T_WAKE, 1.2e-6, decaying(1e-9, t0=wake.T_WAKE)), VDD)
-    lead = wake.transistor_figures(synthetic_run(wake.T_WAKE, 1.2e-6, decaying(-1e-9, t0=wake.T_WAKE)), VDD)
+    lag = wake.transistor_figures(synthetic_run(wake.RUN_WAKE, 1.2e-6, decaying(1e-9, t0=wake.RUN_WAKE)), VDD, wake.RUN_WAKE)
+    lead = wake.transistor_figures(synthetic_run(wake.RUN_WAKE, 1.2e-6, decaying(-1e-9, t0=wake.RUN_WAKE)), VDD, wake.RUN_WAKE)
     assert lag["first_error_n20_ps"] > 0 > lead["first_error_n20_ps"]
+
+
+def test_wake_figures_are_timed_from_the_run_wake():
+    run = synthetic_run(wake.T_WAKE, 1.2e-6, decaying(1e-9, tau=0.15e-6, t0=wake.T_WAKE), t_gear=0.8e-6)
+    early = wake.transistor_figures(run, VDD, wake.RUN_WAKE)
+    late = wake.transistor_figures(run, VDD, wake.T_WAKE)
+    assert early["tracking_at_us"] - late["tracking_at_us"] == pytest.approx(0.08, abs=1e-6)
+    assert early["relock_us"] - late["relock_us"] == pytest.approx(0.08, abs=1e-6)
+
+
+def test_wake_run_timing_matches_the_settling_run():
+    assert wake.BURST_WAKE == pytest.approx(10e-9)
+    assert wake.RUN_WAKE == pytest.approx(3e-9)
+    assert wake.RUN_SHIFT == pytest.approx(80e-9)
+    assert wake.SHORT_EDGES[wake.SHORT_BURST] == pytest.approx(32e-9)
 
 
 # FIRST ERROR AT EACH RATIO
@@ -123,30 +139,31 @@ def test_short_codes_fail_when_no_band_holds_the_target(monkeypatch):
 
 
 def test_wake_relock_ignores_the_unfinished_last_cycle():
-    run = synthetic_run(wake.T_WAKE, 0.52e-6, decaying(1e-9, tau=0.05e-6, t0=wake.T_WAKE), t_gear=0.3e-6)
+    run = synthetic_run(wake.RUN_WAKE, 0.52e-6, decaying(1e-9, tau=0.05e-6, t0=wake.RUN_WAKE), t_gear=0.3e-6)
     keep = run["t"] <= run["ref"][-1] + 5e-9
     run["t"] = run["t"][keep]
     run["data"] = {name: values[keep] for name, values in run["data"].items()}
-    figures = wake.transistor_figures(run, VDD)
+    figures = wake.transistor_figures(run, VDD, wake.RUN_WAKE)
     assert figures["relock_us"] == pytest.approx(0.05 * np.log(5), abs=0.025)
 
 
 def test_wake_gear_already_tracking_is_no_gear_change():
-    run = synthetic_run(wake.T_WAKE, 1.2e-6, decaying(1e-9, t0=wake.T_WAKE), gear_at_start=VDD)
-    figures = wake.transistor_figures(run, VDD)
+    run = synthetic_run(wake.RUN_WAKE, 1.2e-6, decaying(1e-9, t0=wake.RUN_WAKE), gear_at_start=VDD)
+    figures = wake.transistor_figures(run, VDD, wake.RUN_WAKE)
     assert figures["gear_tracking"] == 0
 
 
 def test_wake_gear_late_has_no_power():
-    run = synthetic_run(wake.T_WAKE, 1.2e-6, decaying(1e-9, t0=wake.T_WAKE), t_gear=1.15e-6)
-    figures = wake.transistor_figures(run, VDD)
+    run = synthetic_run(wake.RUN_WAKE, 1.2e-6, decaying(1e-9, t0=wake.RUN_WAKE),
+                        t_gear=1.2e-6 - wake.POWER_WINDOW + 10e-9)
+    figures = wake.transistor_figures(run, VDD, wake.RUN_WAKE)
     assert figures["gear_tracking"] == 0
     assert "power_mw" not in figures
 
 
 def test_wake_run_stops_after_the_settling_gear_change():
     settle = synthetic_run(wake.T_WAKE, wake.SETTLE_STOP, lambda time: 0.0, t_gear=0.7e-6)
-    assert wake.run_stop(settle, VDD) == pytest.approx(0.7e-6 + wake.GEAR_MARGIN + wake.POWER_WINDOW, abs=1e-9)
+    assert wake.run_stop(settle, VDD) == pytest.approx(0.7e-6 - 80e-9 + wake.GEAR_MARGIN + wake.POWER_WINDOW, abs=1e-9)
     never = synthetic_run(wake.T_WAKE, wake.SETTLE_STOP, lambda time: 0.0, t_gear=9e-6)
     assert wake.run_stop(never, VDD) == wake.LONGEST_RUN
 
@@ -167,14 +184,14 @@ def test_wake_without_lock_flag_is_not_locked():
 def test_wake_standing_error_is_not_locked_and_has_no_relock():
     run = synthetic_run(wake.T_WAKE, 3.6e-6, lambda time: 600e-12)
     assert wake.settling_figures(run, VDD)["locked"] == 0
-    assert "relock_us" not in wake.transistor_figures(run, VDD)
+    assert "relock_us" not in wake.transistor_figures(run, VDD, wake.T_WAKE)
 
 
 def test_wake_missing_divider_edges_fail():
-    run = synthetic_run(wake.T_WAKE, 3.6e-6, decaying(1e-9, t0=wake.T_WAKE))
+    run = synthetic_run(wake.RUN_WAKE, 3.6e-6, decaying(1e-9, t0=wake.RUN_WAKE))
     run["fdiv"] = run["fdiv"][:1]
     with pytest.raises(Exception):
-        wake.transistor_figures(run, VDD)
+        wake.transistor_figures(run, VDD, wake.RUN_WAKE)
 
 
 def with_clock(run, vdd=VDD, ratio=20):
@@ -238,3 +255,14 @@ def test_loop_settling_lock_after_the_wake():
 def test_loop_divider_count_is_read_from_the_clock():
     figures = loop.transistor_figures(transistor_run(ratio=21), VDD)
     assert figures["div_count_min"] == figures["div_count_max"] == 21
+
+
+@pytest.mark.parametrize("lag", [0.2e-9, 3e-9])
+def test_loop_run_closes_the_tenth_cycle_after_the_step(lag):
+    shifts = [(loop.FIRST_EDGE - 5e-9, lag), (loop.STEP_AT, loop.STEP)]
+    ref = lb.reference_edges(loop.STOP + 40e-9, lb.EARLY_EDGE, lb.START_BURST)
+    ref = ref + np.array([sum(delay for t_from, delay in shifts if edge >= t_from) for edge in ref])
+    after = ref[ref >= loop.STEP_AT][:loop.STEP_CYCLES]
+    assert after[-1] + 10e-9 <= loop.STOP
+    assert ref[(ref > loop.WINDOW_END - 5e-9) & (ref < loop.STOP - 1e-9)].size >= loop.STEP_CYCLES + 1
+

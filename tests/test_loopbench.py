@@ -179,17 +179,24 @@ def test_failed_run_logs_fail(log):
 CORNER = SimpleNamespace(vdd=1.8)
 
 
-def open_run(lag, stop=67e-9, ring_hz=999.5e6):
-    """The bench's reference edges (burst, then every 20 ns), divider edges from the first compare edge
-    at 58 ns with a lag, and a ring running from RUNNING_AT."""
+def open_run(lag, stop=lb.OPEN_STOP, ring_hz=999.5e6):
+    """The bench's reference edges (burst, then every 20 ns), divider edges from the edge at 38 ns with a lag,
+    and a ring running from RUNNING_AT, up to stop."""
     t = np.arange(0, stop, 10e-12)
     ref = lb.reference_edges(stop, lb.EARLY_EDGE, lb.START_BURST)
     ring = np.where(t > lb.RUNNING_AT, 0.9 + 0.9 * np.sin(2 * np.pi * ring_hz * (t - lb.RUNNING_AT)), 0.0)
+    fdiv = lb.reference_edges(stop + 30e-9, lb.EARLY_EDGE, lb.START_BURST) + lag
     return 1.0, {"t": t, "data": {"time": t, "v(clk_out)": ring}, "ref": ref,
-                 "fdiv": ref[ref > lb.RESTART_EDGE + 1e-9] + lag}
+                 "fdiv": fdiv[(fdiv > lb.RESTART_EDGE - 1e-9) & (fdiv < stop)]}
 
 
-@pytest.mark.parametrize("lag", [300e-12, -700e-12, 1.6e-9])
+def test_open_loop_run_ends_after_the_divider_edge_it_reads():
+    assert lb.RESTART_EDGE == pytest.approx(38e-9)
+    assert lb.FIRST_COMPARE == pytest.approx(58e-9)
+    assert lb.OPEN_STOP == pytest.approx(46e-9)
+
+
+@pytest.mark.parametrize("lag", [300e-12, 1.6e-9, 5e-9])
 def test_first_divider_error_reads_the_first_edge_after_the_restart(monkeypatch, lag):
     monkeypatch.setattr(lb, "loop_run", lambda *args, **kwargs: open_run(lag))
     opened, cpu = lb.first_divider_error(CORNER, lb.Codes(band=20, fine=500))
@@ -198,7 +205,7 @@ def test_first_divider_error_reads_the_first_edge_after_the_restart(monkeypatch,
 
 @pytest.mark.parametrize("ring_hz", [999.5e6, 1000.6e6])
 def test_first_divider_error_reads_the_ring_frequency(monkeypatch, ring_hz):
-    monkeypatch.setattr(lb, "loop_run", lambda *args, **kwargs: open_run(0.0, ring_hz=ring_hz))
+    monkeypatch.setattr(lb, "loop_run", lambda *args, **kwargs: open_run(1e-9, ring_hz=ring_hz))
     opened, cpu = lb.first_divider_error(CORNER, lb.Codes(band=20, fine=500))
     assert opened.frequency == pytest.approx(ring_hz, abs=10e3)
 
@@ -212,14 +219,15 @@ def test_first_divider_error_ignores_edges_before_the_restart(monkeypatch):
     assert lb.first_divider_error(CORNER, lb.Codes(band=20, fine=500))[0].error == pytest.approx(250e-12)
 
 
-def test_first_divider_error_without_an_edge_fails(monkeypatch):
-    monkeypatch.setattr(lb, "loop_run", lambda *args, **kwargs: open_run(0.0, stop=lb.FIRST_COMPARE - 5e-9))
+@pytest.mark.parametrize("lag", [-700e-12, 9e-9])
+def test_first_divider_error_without_an_edge_in_the_run_fails(monkeypatch, lag):
+    monkeypatch.setattr(lb, "loop_run", lambda *args, **kwargs: open_run(lag))
     with pytest.raises(lb.BenchError):
         lb.first_divider_error(CORNER, lb.Codes(band=20, fine=500))
 
 
 def test_first_divider_error_without_a_running_ring_fails(monkeypatch):
-    monkeypatch.setattr(lb, "loop_run", lambda *args, **kwargs: open_run(0.0, ring_hz=0.0))
+    monkeypatch.setattr(lb, "loop_run", lambda *args, **kwargs: open_run(1e-9, ring_hz=0.0))
     with pytest.raises(lb.BenchError):
         lb.first_divider_error(CORNER, lb.Codes(band=20, fine=500))
 
@@ -257,11 +265,22 @@ def test_run_stops_on_the_named_status_line(tmp_path, line):
     text = held_deck(tmp_path, line)
     assert f"rlockhold {line} lockhold 1k" in text
     assert "stop when v(lockhold) > 1.62" in text
+    assert "gear_seen" not in text
 
 
-def test_hold_on_a_line_that_is_no_status_fails(tmp_path):
+def test_run_stops_on_the_sampled_lsi_gear_without_loading_it(tmp_path):
+    text = held_deck(tmp_path, "gear")
+    assert "agear_seen [gear_d] [gear_seen] to_analog" in text
+    assert "rlockhold gear_seen lockhold 1k" in text
+    assert "stop when v(lockhold) > 1.62" in text
+    assert not [line for line in text.splitlines() if line.split()[:1] and line.split()[0].startswith(("r", "c"))
+                and "gear" in line.split()[1:3]]
+
+
+@pytest.mark.parametrize("line", ["up", "lockhold"])
+def test_hold_on_a_line_that_is_no_status_fails(tmp_path, line):
     with pytest.raises(lb.BenchError):
-        held_deck(tmp_path, "gear")
+        held_deck(tmp_path, line)
 
 
 # CODE LINES IN THE DECKS
