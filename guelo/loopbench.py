@@ -23,7 +23,7 @@ T_REF = 1 / F_REF
 # band 20 read exactly 1000.000 MHz at fine 751 and at fine 764 alike, so the loop could not move it. 19 ps
 # puts no whole number of steps near the 1.0 GHz target.
 MAX_STEP = 19e-12
-SETTLING_STEP = 150e-12
+SETTLING_STEP = 100e-12
 RUNNING_AT = 1e-9          # the bench enables a running loop's ring, divider and pump
 SEARCH_TOLERANCE = 2e-3
 
@@ -365,10 +365,11 @@ def fine_probe(vdd, binary):
     return [f"bfinecode finecode 0 v = {terms[0]}"] + continued(["+ " + term for term in terms[1:]], 4)
 
 
-# CODE LINES HELD DC
+# LINES HELD DC
 # In the transistor decks only the osc code lines that the fine code moves when it crosses one segment boundary
-# either way from the held code leave the logic through kit buffers. The others are held DC at their held
-# levels, and the logic's outputs for them are printed as an event table that the bench checks.
+# either way from the held code leave the logic through kit buffers. The other osc code lines, the gain and
+# ratio codes and the trim's forcing lines hold still in every run and are held DC at their held levels, and
+# the logic's outputs for them are printed as an event table that the bench checks.
 
 def changing_lines(fine):
     """Osc code lines that can change in a run from the held fine code, in port order: the lower six bits and
@@ -385,9 +386,11 @@ def changing_lines(fine):
 
 
 def still_levels(codes):
-    """The osc code lines held DC in a transistor deck, with their held levels (0 or 1)."""
+    """The lines held DC in a transistor deck, with their held levels (0 or 1)."""
     moving = set(changing_lines(codes.fine))
-    return {name: level for name, level in osc_lines(codes.band, codes.fine) if name not in moving}
+    levels = {name: level for name, level in osc_lines(codes.band, codes.fine) if name not in moving}
+    levels.update(bits("gain", codes.gain, 3) + bits("n", codes.n, 5) + [("force_up", 0), ("force_dn", 0)])
+    return levels
 
 
 def codes_loaded_at(t_stop, first_edge, burst, burst_period):
@@ -452,7 +455,7 @@ def moved_still_lines(table, levels, t_loaded):
 
 def closed_loop_deck(corner, codes, path, wave, t_stop, t_wake, shifts=(), model=None, lsi_tracking=False,
                      open_loop=False, first_edge=10e-9, running=False, lock_hold=None, burst=0,
-                     burst_period=BURST_PERIOD, hold_on="locked", lsi_preset=False):
+                     burst_period=BURST_PERIOD, hold_on="locked", lsi_preset=False, settling_step=SETTLING_STEP):
     """Whole loop with guelo_ctrl co-simulated: the analog top on transistors, or with a fitted model
     (settling.Model) the settling top, whose oscillator, outbuf and divider are behavioural.
 
@@ -464,7 +467,8 @@ def closed_loop_deck(corner, codes, path, wave, t_stop, t_wake, shifts=(), model
     1 ns into the run, as in a loop that has been running, and the logic restarts the divider and releases
     the PFD as usual. With lock_hold the run stops once the status line hold_on (locked, or gear_sync), or the
     LSI's gear as the bench samples it (gear), has stayed high for that long. With lsi_preset the LSI filter
-    starts at the level a long preset leaves, for runs that start a few ns before the wake."""
+    starts at the level a long preset leaves, for runs that start a few ns before the wake. settling_step is
+    the settling run's largest step."""
     vdd = corner.vdd
     kit = "vssd vssd vddd vddd"
     if model is None:
@@ -474,7 +478,7 @@ def closed_loop_deck(corner, codes, path, wave, t_stop, t_wake, shifts=(), model
     else:
         lines = deck_head(corner, "* Guelo settling run: behavioural oscillator and divider, co-simulated logic")
         lines += model.param_lines(vdd, corner.name) + [f".include {SETTLING_TOP}"]
-        top, max_step, direct, upper = "guelo_settling", SETTLING_STEP, MODEL_CONTROLS, FINE_UPPER
+        top, max_step, direct, upper = "guelo_settling", settling_step, MODEL_CONTROLS, FINE_UPPER
         still = {}
     controls = ANALOG_CONTROLS + upper
     preset = "lsi_preset_bench" if lsi_tracking else "lsi_preset_acq"
@@ -592,7 +596,8 @@ def closed_loop_deck(corner, codes, path, wave, t_stop, t_wake, shifts=(), model
             else:
                 lines.append(f"ahold_{name} [{name}_l heldn] {name}_d digital_and")
     if still:
-        lines += ["", "* OSC CODE LINES HELD DC: no boundary crossing next to the held fine code moves them"]
+        lines += ["", "* LINES HELD DC: no boundary crossing next to the held fine code moves them, and the other",
+                  "* codes and the forcing lines hold still in every run"]
         lines += [f"vstill_{name} {name} 0 {vdd if level else 0}" for name, level in still.items()]
     lines += [
         "",
@@ -765,19 +770,19 @@ def trim_gain(corner, codes, model):
 
 def loop_run(corner, codes, name, t_stop, t_wake, shifts=(), model=None, lsi_tracking=False, open_loop=False,
              first_edge=10e-9, running=False, lock_hold=None, burst=0, burst_period=BURST_PERIOD,
-             hold_on="locked", lsi_preset=False):
+             hold_on="locked", lsi_preset=False, settling_step=SETTLING_STEP):
     """One closed-loop run; returns its CPU seconds and waveforms. A transistor run fails when the logic moved
-    an osc code line that the deck holds DC."""
+    a line that the deck holds DC."""
     deck = corner.workdir / f"{name}.sp"
     wave = corner.workdir / f"{name}.dat"
     closed_loop_deck(corner, codes, deck, wave, t_stop, t_wake, shifts, model, lsi_tracking, open_loop, first_edge,
-                     running, lock_hold, burst, burst_period, hold_on, lsi_preset)
+                     running, lock_hold, burst, burst_period, hold_on, lsi_preset, settling_step)
     cpu = run_ngspice(deck, corner.workdir)
     if model is None:
         moved = moved_still_lines(still_table(wave), still_levels(codes),
                                   codes_loaded_at(t_stop, first_edge, burst, burst_period))
         if moved:
-            raise BenchError(f"run {name}: the logic moved osc code lines that the deck holds DC: {', '.join(moved)}")
+            raise BenchError(f"run {name}: the logic moved lines that the deck holds DC: {', '.join(moved)}")
     return cpu, read_loop(wave, corner.vdd)
 
 

@@ -22,6 +22,10 @@ T_WAKE = 83e-9           # standby falls 7 ns before the wake edge at 90 ns, onc
 # lock needs the 128-cycle window in tracking from the gear change near 0.5 us, so it comes near 3.1 us
 SETTLE_STOP = 4.4e-6
 LOCK_HOLD = 200e-9        # the settling run ends once lock has held this long
+# The wake runs at tt alone, where a 150 ps largest step in the settling run held the lock time, the final
+# fine code and the slips of the 100 ps step. At ss the same step kept the loop bench's settling run from
+# locking within 4.4 us, so the loop bench keeps 100 ps.
+SETTLING_STEP = 150e-12
 POWER_WINDOW = 40e-9
 # The transistor run stops once the LSI's gear, as the bench samples it, has shown tracking for the power
 # window and a little more, and at the latest this long after the settling run's gear change, within the
@@ -75,7 +79,8 @@ def main(short=False):
 
     short_cpu, errors = short_wakes(corner, table, model.fine_step, model.band_step, codes.gain)
 
-    settle_cpu, settle = lb.loop_run(corner, codes, "settling", SETTLE_STOP, T_WAKE, model=model, lock_hold=LOCK_HOLD)
+    settle_cpu, settle = lb.loop_run(corner, codes, "settling", SETTLE_STOP, T_WAKE, model=model, lock_hold=LOCK_HOLD,
+                                     settling_step=SETTLING_STEP)
     figures.update(settling_figures(settle, corner.vdd))
 
     codes.fine = settling.final_fine(settle)

@@ -383,14 +383,25 @@ def test_changing_lines_out_of_range_fail(fine):
         lb.changing_lines(fine)
 
 
+def osc_still(codes):
+    return {name: level for name, level in lb.still_levels(codes).items() if name in lb.OSC_CODE_PORTS}
+
+
 def test_held_lines_stay_still_when_the_code_crosses_one_boundary():
     for fine in (576, 600, 639, 0, 1023):
-        still = lb.still_levels(lb.Codes(band=22, fine=fine))
+        still = osc_still(lb.Codes(band=22, fine=fine))
         for other in (fine, fine - 1, fine + 1, fine - 64, fine + 64):
             if 0 <= other < 1024 and abs((other >> 6) - (fine >> 6)) <= 1:
                 assert {name: level for name, level in lb.osc_lines(22, other) if name in still} == still
-    still = lb.still_levels(lb.Codes(band=22, fine=600))
+    still = osc_still(lb.Codes(band=22, fine=600))
     assert {name: level for name, level in lb.osc_lines(22, 600 + 128) if name in still} != still
+
+
+def test_gain_ratio_and_forcing_lines_are_held_at_their_codes():
+    levels = lb.still_levels(lb.Codes(band=22, fine=600, gain=6, n=12))
+    assert [levels[f"gain{bit}"] for bit in range(3)] == [0, 1, 1]
+    assert [levels[f"n{bit}"] for bit in range(5)] == [0, 0, 1, 1, 0]
+    assert levels["force_up"] == levels["force_dn"] == 0
 
 
 def bridge_lines(text, name):
@@ -418,10 +429,16 @@ def test_transistor_top_buffers_the_changing_osc_lines_and_holds_the_rest_dc(tmp
     for line in still:
         assert f"{line}_l" in outputs and f"xbuf_{line} " not in text and f"{line}_b" not in driven
         assert element(text, f"vstill_{line}") == [line, "0", str(1.8 if levels[line] else 0)]
+    # gain 4 and n 20, and the trim's forcing lines, hold still too
+    codes = {"gain0": 0, "gain1": 0, "gain2": 1, "n0": 0, "n1": 0, "n2": 1, "n3": 0, "n4": 1, "force_up": 0,
+             "force_dn": 0}
+    for line, level in codes.items():
+        assert f"{line}_l" in outputs and f"xbuf_{line} " not in text and f"{line}_b" not in driven
+        assert element(text, f"vstill_{line}") == [line, "0", str(1.8 if level else 0)]
     printed = [line for line in text.splitlines() if line.startswith("eprint ")]
-    assert printed == [f"eprint {' '.join(line + '_l' for line in still)} > {tmp_path / 'loop_still.txt'}"]
-    # the other lines into transistor blocks keep their kit buffers
-    for line in ("gain0", "n4", "osc_en", "pfd_rst"):
+    assert printed == [f"eprint {' '.join(line + '_l' for line in still + list(codes))} > {tmp_path / 'loop_still.txt'}"]
+    # the lines that change at the wake keep their kit buffers
+    for line in ("osc_en", "div_en", "pump_en", "div_restart", "pfd_rst", "lsi_preset_acq"):
         assert element(text, f"xbuf_{line}") == [f"{line}_b", "vssd", "vssd", "vddd", "vddd", line,
                                                   "sky130_fd_sc_hd__buf_2"]
     # the binary upper fine bits reach no transistor block
@@ -431,17 +448,17 @@ def test_transistor_top_buffers_the_changing_osc_lines_and_holds_the_rest_dc(tmp
 
 @pytest.mark.parametrize("line, gate", [("fsel9", "held"), ("fsel10", "heldn"), ("fon8", "held"),
                                         ("fon9", "heldn"), ("foff10", "held"), ("foff9", "heldn"),
-                                        ("fine3", "held"), ("finen3", "heldn"), ("gain2", "held"),
-                                        ("n0", "heldn")])
+                                        ("fine3", "held"), ("finen3", "heldn")])
 def test_held_codes_cover_the_buffered_lines(tmp_path, line, gate):
-    # band 22, fine 600 (unit 9 selected, lower segment 011000), gain 4, n 20
+    # band 22, fine 600 (unit 9 selected, lower segment 011000)
     text = loop_deck(tmp_path)
     kind = "digital_or" if gate == "held" else "digital_and"
     assert element(text, f"ahold_{line}") == [f"[{line}_l", f"{gate}]", f"{line}_d", kind]
 
 
 @pytest.mark.parametrize("line, level", [("band1", 1.8), ("bandn1", 0), ("fon7", 1.8), ("fsel3", 0),
-                                         ("foff12", 1.8), ("foff3", 0)])
+                                         ("foff12", 1.8), ("foff3", 0), ("gain2", 1.8), ("gain1", 0),
+                                         ("n4", 1.8), ("n0", 0), ("force_up", 0)])
 def test_lines_held_dc_carry_the_held_levels_and_no_hold_gate(tmp_path, line, level):
     text = loop_deck(tmp_path)
     assert element(text, f"vstill_{line}") == [line, "0", str(level)]
@@ -545,6 +562,15 @@ def test_loop_run_passes_when_the_held_lines_stay(tmp_path, monkeypatch):
 def test_loop_run_fails_naming_a_held_line_that_moved(tmp_path, monkeypatch):
     with pytest.raises(lb.BenchError, match="fon3"):
         stand_in_loop_run(tmp_path, monkeypatch, ["fon3"])
+
+
+def test_settling_run_keeps_its_kit_buffers_and_step(tmp_path):
+    text = loop_deck(tmp_path, FittedModel())
+    assert "vstill_" not in text and "eprint" not in text
+    for line in ("gain0", "force_up", "pump_en", "pfd_rst", "lsi_preset_acq"):
+        assert element(text, f"xbuf_{line}")[-1] == "sky130_fd_sc_hd__buf_2"
+    assert "tran 10p 1.000000e-06 0 1e-10" in text
+    assert "tran 10p 1.000000e-06 0 1.5e-10" in loop_deck(tmp_path, FittedModel(), settling_step=150e-12)
 
 
 def test_settling_run_drives_the_osc_lines_without_kit_buffers(tmp_path):
