@@ -26,7 +26,7 @@ LOCK_HOLD = 200e-9        # the settling run ends once lock has held this long
 # fine code and the slips of the 100 ps step. At ss the same step kept the loop bench's settling run from
 # locking within 4.4 us, so the loop bench keeps 100 ps.
 SETTLING_STEP = 150e-12
-POWER_WINDOW = 40e-9
+POWER_WINDOW = 20e-9       # one reference cycle in the tracking gear
 # The transistor run stops once the LSI's gear, as the bench samples it, has shown tracking for the power
 # window and a little more, and at the latest this long after the settling run's gear change, within the
 # longest run.
