@@ -578,7 +578,7 @@ def closed_loop_deck(corner, codes, path, wave, t_stop, t_wake, shifts=(), model
     ]
     if held:
         held_end = codes_loaded_at(t_stop, first_edge, burst, burst_period)
-        values = dict(osc_lines(codes.band, codes.fine) + bits("gain", codes.gain, 3) + bits("n", codes.n, 5))
+        values = dict(osc_lines(codes.band, codes.fine))
         lines += [
             "",
             "* HELD CODES: the code lines carry the held codes from the operating point on, as after a long",

@@ -2,20 +2,38 @@
 
 The wake and loop benches (guelo/wake.py, guelo/loop.py) each run the loop twice, because a whole-top transistor run costs about 17 CPU minutes per simulated microsecond with KLU and the lock detector alone needs 2.56 us of tracking.
 
-- The settling run (benches/settling_top.spice) has bias, PFD, BBPD, LSI and pump on transistors and the oscillator, outbuf and divider behavioural, with the largest step at 100 ps. The behavioural block is a phase integrator at f / N driven by a frequency curve that guelo/settling.py fits at the corner of the run: the band and fine steps, ln f against vprop as a cubic, the time constant of a 50 mV vprop step, and R and C on vprop from an AC point. The lock, the lock detector and the gear change on the transistor detectors and pumps come from this run.
-- The all-transistor run has the analog top (netlist/guelo_analog.spice) on transistors and guelo_ctrl co-simulated through d_cosim. Every digital-to-analog line leaves the logic through a kit `sky130_fd_sc_hd__buf_2`, and every analog-to-digital line ends on one. The reference comes from a PWL source through 200 ohm and two kit inverters.
+- The settling run (benches/settling_top.spice) has bias, PFD, BBPD, LSI and pump on transistors and the oscillator, outbuf and divider behavioural, with the largest step at 100 ps (150 ps in the wake bench, CPU section below). The behavioural block is a phase integrator at f / N driven by a frequency curve that guelo/settling.py fits at the corner of the run: the band and fine steps, ln f against vprop as a cubic, the time constant of a 50 mV vprop step, and R and C on vprop from an AC point. The lock, the lock detector and the gear change on the transistor detectors and pumps come from this run.
+- The all-transistor run has the analog top (netlist/guelo_analog.spice) on transistors and guelo_ctrl co-simulated through d_cosim. Every digital-to-analog line that can change during the run leaves the logic through a kit `sky130_fd_sc_hd__buf_2` on the logic-side supply, and every analog-to-digital line ends on one. The lines that hold still in a run (most of the oscillator's code lines, the gain and ratio codes and the trim's forcing lines) are held DC (below). The reference comes from a PWL source through 200 ohm and two kit inverters.
 
 Each bench first finds the codes that a calibrated loop would hold. A band guess from bands 0 and 63 and one secant step, a walk to the band nearest the target at fine 512, and a secant step on the fine code run on bias, osc and outbuf alone. The gain code comes from the held-pump vprop offsets (an operating point of bias, pump and osc at code 0) on the fitted curve, as the trim will choose it (G Ip R closest to 0.175). The settling run starts from these codes, and its final fine code is the fine code of the all-transistor run.
 
 | Run | Bench wake | Bench loop |
 |---|---|---|
-| settling | wake from standby in acquisition, until lock has held for 200 ns (at most 4.0 us) | wake in acquisition, 1 ns step at 1.0 us, until lock has held for 200 ns (at most 4.4 us) |
-| open loop | none | the loop deck with the ring running from 1 ns and the PFD held in reset, to the first divider edge, which gives the reference alignment |
-| all-transistor | wake from standby in acquisition until 140 ns after the settling run's gear change (a 60 ns power window) | ring running from 1 ns, logic awake from the start, LSI started in tracking, reference aligned to the first divider edge, 2 cycles to settle, 5-cycle spur window, 1 ns step and 10 cycles |
+| settling | wake from standby in acquisition, until lock has held for 200 ns (at most 4.4 us) | wake from standby in acquisition at the fine code where the fitted model settles, until lock has held for 200 ns (at most 4.4 us) |
+| open loop | none | the loop deck with the ring running from 1 ns and the PFD held in reset, to 8 ns after the divider edge that gives the reference alignment |
+| all-transistor | logic awake from the start, its register writes carried by a burst of reference edges 2 ns apart to the wake edge at 10 ns, LSI filter started at its preset level, wake in acquisition until the sampled LSI gear has shown tracking for 30 ns (a 20 ns power window, one reference cycle) | ring running from 1 ns, logic awake from the start, LSI started in tracking, reference aligned to the first divider edge, 2 cycles to settle, 5-cycle spur window, 1 ns step and 10 cycles, 413 ns in all |
 
-The oscillator takes 74 code lines: band[5:0] and their complements, the lower fine bits fine[5:0] and their complements, and the on, off and sel lines of the 16 fine units. The logic drives band and fine[5:0] on its output vector dout and the other 58 on its second output vector dline (logic notes), and the analog top carries all 74 to the oscillator. In the transistor decks they leave the logic's bridge directly with 50 ps edges (below), and the bench probe `finecode` reads fine[5:0] plus 64 for every unit that is on, which is the code the ring sees. The settling top has the analog top's ports and then fine[9:6], because its behavioural oscillator reads the binary fine code of dout, and there the 58 unit and complement lines reach no block.
+The oscillator takes 70 code lines: band[5:0] and their complements, the lower fine bits fine[5:0] and their complements, and the on, off and sel lines of the 16 fine units (fon0 to fon14, foff1 to foff15, fsel0 to fsel15). The logic drives band and fine[5:0] on its output vector dout and the other 58 on its second output vector dline (logic notes), and the analog top carries all 70 to the oscillator. The bench probe `finecode` reads fine[5:0] plus 64 for every unit that is on, which is the code the ring sees. The settling top has the analog top's ports and then fine[9:6], because its behavioural oscillator reads the binary fine code of dout, and there the 58 unit and complement lines reach no block.
 
-The lines that reach the behavioural block leave the logic without a kit buffer, because no transistor block sits on them. In the transistor decks the code lines carry the held codes from the operating point on, as after a long standby, and pass to the logic's outputs once the logic has loaded the same codes (see the failure below). The plan asks for 20 cycles to settle and a 20-cycle spur window. We use 2 and 5, because 20 of each would take the loop bench over its 25 CPU minutes at ff (the whole-top run costs about 25 CPU minutes per simulated microsecond there), because with the reference aligned to the first divider edge there is no start-up error to settle, and because the spur is periodic in the reference. The plan also asks for the fine code to be corrected by one open-loop step on the whole top; that correction is not made (see the failure below).
+The lines that reach the behavioural block leave the logic without a kit buffer, because no transistor block sits on them. The plan asks for 20 cycles to settle and a 20-cycle spur window. We use 2 and 5, because 20 of each would take the loop bench over its 25 CPU minutes at ff (the whole-top run costs about 25 CPU minutes per simulated microsecond there), because with the reference aligned to the first divider edge there is no start-up error to settle, and because the spur is periodic in the reference. The plan also asks for the fine code to be corrected by one open-loop step on the whole top; that correction is not made (see the failure below).
+
+## Code lines in the transistor decks
+
+In the whole-top decks a line from the logic that can change during the run leaves through a kit buffer, and a line that holds still is held DC at its held level. An oscillator code line can change when the fine code moves inside its segment or crosses one segment boundary either way from the held code. With u = fine >> 6 the unit of the held code:
+
+| Lines | In the deck |
+|---|---|
+| fine[5:0], finen[5:0] | kit buffer |
+| fon[u-1], fon[u], fsel[u-1], fsel[u], fsel[u+1], foff[u], foff[u+1], where they exist | kit buffer |
+| band[5:0], bandn[5:0] and every other unit line | DC source at the held level |
+| gain[2:0], n[4:0], force_up, force_dn | DC source at the held level (forcing lines low) |
+| osc_en, div_en, pump_en, div_restart, pfd_rst, lsi_preset_acq | kit buffer |
+
+At unit 0 the unit lines are fon0, fsel0, fsel1 and foff1, and at unit 15 fon14, fsel14, fsel15 and foff15, so a deck carries 16 to 19 code-line buffers beside the 6 of the lines that change at the wake. The gain and ratio codes and the trim's forcing lines hold still in every run, because the runs wake on held codes with both overrides set. The buffered lines carry the held codes from the operating point on, as after a long standby, and pass to the logic's outputs once the logic has loaded the same codes (failure below, Ring 5% fast after the wake).
+
+The settling run keeps its kit buffers on every line into a transistor block. The logic's outputs for the DC lines of a whole-top deck reach no block, so the deck prints them with ngspice's `eprint` into NAME_still.txt beside the run's wave. The bench fails the run with the names of the lines when any of them differs from its held level at the time the codes are loaded (3 ns after the reference edge that writes FINE) or at any later event. A missing table, a missing line or a garbled row fails the run as well. A loop whose fine code walks more than one segment from the held code therefore stops the bench instead of running on a ring that does not see its code. No run so far has moved a DC line.
+
+The 19 code-line buffers cost 12% on every step of a whole-top run: the loop bench's open-loop run at tt took 126.4 CPU s with them and 112.8 s with every code line DC, at the same divider lag to 0.1 fs (build/scratch/loopopenbuf_tt and loopopendc_tt). Holding the gain, ratio and forcing lines DC took 8% off again: 63.0 s against 68.5 s with their 10 kit buffers, for the open-loop run to 46 ns, at the same lag to 0.2 fs (build/scratch/loopopenshort2_tt and loopopenprev2_tt). Each pair ran at the same time, as development runs outside CI.
 
 ## First phase error after a wake
 
@@ -23,7 +41,7 @@ The logic releases the divider restart on the wake edge and raises the ring's an
 
 The wake bench measures it at N = 20 in the all-transistor run and at N = 12 and 16 in two short all-transistor wakes from held standby codes for 600 and 800 MHz, and prints `first_error_ps`, the largest magnitude of the three with its sign, beside each one. The short wakes find their codes as the bench finds the 1.0 GHz codes, on bias, osc and outbuf with vprop at vcm, but cheaply: the band comes from the calibration's table (bands 0 and 63 and the bands near 1.0 GHz at fine 512), and the fine code from one ring point at fine 512 on that band, with the fine step of the 1.0 GHz band scaled by the local band step. A second point on the next band is taken only when the fine code falls outside 128 to 895. A short wake is the whole-top deck of the all-transistor run with a burst of reference edges 2 ns apart that carries the logic through its register writes to the wake edge (10 ns) and the ring's start (12 ns). It compares the first divider edge at 32 ns and ends 2.5 ns later, so a divider edge more than 2.5 ns late, or none, fails the bench. `python3 -m guelo.wake --short` runs short wakes alone at N = 12, 16 and 20 from the bench's own 1.0 GHz search, with the gain code at its reset value, and served for the other corners through a configuration under build/ that adds it as a bench.
 
-Short wakes alone (`--short`, one signoff sim at each corner):
+On the cell before the filtered reference chain, short wakes alone (`--short`, one signoff sim at each corner) read:
 
 | N | tt | ss | ff |
 |---|---|---|---|
@@ -36,13 +54,88 @@ A straight line e = c + (a - 1.5) T through each column, with T the ring period,
 
 The whole wake bench at tt (`signoff sim signoff/guelo.toml wake --corner tt --out build/wake_tt`) read +349.5 ps at N = 20 in its all-transistor run and the same -223.9 and +120.2 ps in its short wakes, so `first_error_ps` = +349.5 ps. Its other figures: locked 1 (settling run, lock 4.43 us after the wake), slips 0, gear_tracking 1, gear_changes 1, tracking_at_us 0.437, relock_us 0.127, peak_error_ps 457.5 and power_mw 3.45, in 1414.4 CPU s (fit 134.1, short wakes 87.6, settling 283.7, all-transistor 909.1). The settling run's behavioural divider gave +353 ps at the same wake.
 
-On the oscillator with the filtered reference chain and 12 fF of ring wire, the CI run read +890.5 ps at N = 20 and +613.0 and +775.9 ps in the short wakes at N = 12 and 16, so the row keeps 11% of its 1000 ps (bench wake at tt, in CI). The error grew by about 540 ps at N = 20 with the new oscillator, and its cause was not isolated; the short wakes at ss and ff have not been run on this cell.
+On the oscillator with the filtered reference chain and 12 fF of ring wire, the CI run read +890.5 ps at N = 20 and +613.0 and +775.9 ps in the short wakes at N = 12 and 16 (bench wake at tt, in CI). Short wakes alone on this cell, with the changing code lines on kit buffers (`--short` through a configuration under build/ that adds it as a bench, `signoff sim build/scratch/scratch.toml wakeshort --corner CORNER`):
+
+| N | tt | ss | ff |
+|---|---|---|---|
+| 12 (600 MHz) | +611.2 ps | +1016.6 ps | +399.3 ps |
+| 16 (800 MHz) | +786.3 ps | +1121.8 ps | +534.4 ps |
+| 20 (1.0 GHz) | +872.7 ps | +1135.5 ps | +618.3 ps |
+| run folder | build/short_tt | build/short_ss | build/short_ff |
+| cpu_s | 378.6 | 361.8 | 361.4 |
+
+At ss every N is over the 1 ns that the plan wants, by up to 136 ps. The short wake enables the pump 2 ns before the ring where a wake enables it 20 ns before, and at tt, N = 20 the wake run from a long standby read +894.3 ps against +872.7 ps, so a real wake reads about 20 ps more again. The cells before the first compare explain the growth. Split at the clk_out edges of the short wakes, the error is the time from the reference edge that starts the ring to the first clk_out edge, plus the excess of the following clk_out periods over the settled period, plus the time from the last counted clk_out edge to fdiv, less the reference period:
+
+| Corner, N | First clk_out edge | Excess of the first periods | First period | clk_out to fdiv | Error |
+|---|---|---|---|---|---|
+| tt, 12 | 2154 ps | 757 ps | 1.312 T | 1034 ps | +611 ps |
+| tt, 20 | 1486 ps | 635 ps | 1.303 T | 753 ps | +873 ps |
+| ss, 12 | 2337 ps | 856 ps | 1.310 T | 1158 ps | +1017 ps |
+| ss, 20 | 1603 ps | 671 ps | 1.243 T | 863 ps | +1135 ps |
+| ff, 12 | 2017 ps | 761 ps | 1.329 T | 956 ps | +399 ps |
+| ff, 20 | 1382 ps | 556 ps | 1.316 T | 682 ps | +618 ps |
+
+The ring starts slow. On bias, osc and outbuf alone at tt (band 22, fine 518, en at 1 ns, no loop) the ring's own differential output first crossed 0.81 ns after en, and its first periods were 1.315, 1.144, 1.075, 1.041, 1.023 and 1.013 T, which adds about 0.62 ns over the first ten periods (build/scratch/ringstart, 9.7 CPU s). The cell before the filtered reference chain added about 0.28 ns in all (divider notes). The outbuf's delay grew from 243 to 256 ps over the same edges. The mend lies in the cells, not in the decks or the bench's timing: either the osc brings its ring to speed within its first period or two, or the divider's en release takes up 2 ring periods instead of 1.5. The second would move every error by half a ring period, to -222, +161 and +373 ps at tt, +184, +497 and +636 ps at ss and -434, -91 and +118 ps at ff. The logic's filter line, which will switch the filter in at the wake, may change the ring's start, so the short wakes should be run again with it.
+
+The settling script's table of the divider's first edge still holds the fit to the cell before the filtered reference chain, so the settling run's behavioural divider gives +354 ps at tt, N = 20, where the transistor wake gives +894 ps. A line through the columns above gives c = 1.27, 1.31 and 0.95 ns and a - 1.5 = -0.39, -0.18 and -0.33 at tt, ss and ff, within 31 ps of every short wake. We have not refitted the table yet, because it moves the settling runs' first cycles and so their lock, which at ss is marginal (failures below).
 
 The settling run at ff on the filtered oscillator once stopped with "Error: -0.493398, -inf out of range for *" in the behavioural oscillator: the fit gave a negative cubic term (g3 = -0.49 per volt cubed), and gmin stepping drove the vprop offset far enough to overflow the exponential. The behavioural oscillator now clamps the offset to the 0.9 V that vprop can move about vcm; the loop bench at ff then locked (lock_corners 1).
 
 In the loop bench the bench runs the ring from 1 ns, so the logic, waking from sleep on the edge at 18 ns, now releases the restart there, and the divider gives an edge near 39 ns that the PFD, still in reset, does not compare. The open-loop run reads the lag from that edge: at tt on band 24, fine 333 it read +1023.3 ps, and the compared edge at 59 ns lay +1029 ps from its reference edge, so the alignment still holds (86.7 CPU s). The loop bench itself was not run after these changes.
 
 In the burst the pump is enabled 2 ns before the ring starts, where a wake enables it one reference period before. A short wake at tt, N = 16 with that period in place (burst of five edges 4 ns apart, ring start at 38 ns) read +140.5 ps against +120.2 ps. At tt the two wakes at N = 12 and 16 took 48 and 52 CPU s and their ring points 6 and 7 s, 113 s in all.
+
+## CPU of the wake and loop benches
+
+Each bench has 25 CPU minutes (1500 s) a corner, and needs margin because the same runs took half as long again on another machine of this kind. The last CI run read 1468 s for the wake at tt (fit 135, short wakes 88, settling run 284, all-transistor run 909) and 1256 to 1399 s for the loop. The code-line buffers add 12% to every whole-top step (above), so we cut the pieces below. Each cut was measured at tt on the piece it touches, as development runs outside CI under build/scratch/, and the two runs of a pair ran at the same time so that the machine's load fell on both. The load moved CPU seconds by up to 1.5 times between hours, so only paired runs are compared.
+
+| Cut | Piece | Before | After | Figures before and after |
+|---|---|---|---|---|
+| Gain, ratio and forcing lines held DC | loop open-loop run to 46 ns | 68.5 s | 63.0 s | divider lag equal to 0.2 fs |
+| Wake run from a burst start, LSI filter at its preset level | wake all-transistor run | 946.9 s (to 640 ns) | 917.0 s (to 580 ns) | first error +894.3 and +894.2 ps, peak error 344.0 and 344.1 ps, relock 0.127 us, 0 slips, one gear change and 4.793 mW in both, tracking_at_us 0.457 and 0.477 (failure below) |
+| Wake run stopped once the sampled LSI gear has held 30 ns, power over one reference cycle | wake all-transistor run | 580 ns, 30958 points | 530 ns, 28319 points with a 40 ns window, 510 ns with 20 ns | power 4.793, 4.789 (40 ns) and 4.788 mW (20 ns) |
+| Settling run's largest step 150 ps | wake and loop settling runs (the same run at tt) | 469.4 s (100 ps) | 339.0 s | lock 3.727 us after the wake, 0 slips, final fine code 520, final error -5.73 and -5.66 ps |
+| Open-loop run ends 8 ns after the edge it reads | loop open-loop run | 66 ns | 46 ns | lag equal to 0.1 fs, 999.725 and 999.574 MHz (from 20 ns to the end) |
+| Loop run ends once the tenth cycle after the step has closed | loop all-transistor run | 423 ns | 413 ns | divider count from the last divider edge before the step |
+
+The runs are build/scratch/loopopenprev2_tt and loopopenshort2_tt, wakelong_tt and wakeburst_tt, loopsettle100_tt and loopsettle150_tt, and loopopenbuf_tt and loopopenshort_tt (the last pair not at the same time, 126.4 and 82.5 s). The wake's gear hold was not run apart. Its figures come from the wake bench's runs below, and the power over one reference cycle from the wave of the run with the 40 ns window (build/wake2_tt). At ss the 150 ps step kept the loop bench's settling run from locking (failure below), so the loop bench keeps 100 ps, and the wake, which runs at tt alone, takes 150 ps.
+
+The whole wake bench ran twice at the same time at tt, once as it stands with a 40 ns power window (build/wake2_tt) and once at the commit before these changes from a copy under build/scratch/old (build/scratch/old/build/wake_old_tt):
+
+| Part | Before | After |
+|---|---|---|
+| fit | 198.8 s | 216.1 s |
+| short wakes | 150.8 s | 143.7 s |
+| settling run | 475.9 s (100 ps) | 357.4 s (150 ps) |
+| all-transistor run | 735.9 s (to 640 ns, no code-line buffers) | 678.4 s (to 530 ns, 19 code-line buffers) |
+| cpu_s | 1561.4 s | 1395.7 s |
+
+Every figure held to 0.3 ps and 0.004 mW except tracking_at_us (0.457 and 0.477, failure below). Without the fit, which another change is making cheaper, the bench fell by 13%, from 1362.6 to 1179.5 s. On the last CI run's 1333 s outside the fit that gives about 1154 s, or about 1290 s with its 135 s fit. The power window of one reference cycle then ended the all-transistor run at 510 ns instead of 530 ns, about 4% of that run.
+
+With every change in place, under a heavier load than the pair above (the fit took 1.6 times its CI time, the loop's 1.8 times):
+
+| Bench, corner | Run folder | fit | settling | short wakes or open loop | all-transistor | cpu_s |
+|---|---|---|---|---|---|---|
+| wake, tt | build/wake_tt | 219.5 s | 302.9 s | 158.4 s | 669.5 s (510 ns) | 1350.4 s |
+| loop, tt | build/loop_tt | 325.5 s | 414.1 s | 76.4 s | 563.0 s (413 ns) | 1379.0 s |
+| loop, ss | build/loop_ss | 246.2 s | 460.9 s | 96.1 s | 570.1 s | 1373.3 s |
+| loop, ff | build/loop_ff | 236.5 s | 532.0 s | 92.5 s | 636.6 s | 1497.5 s |
+
+The wake read locked 1 (lock 3.727 us after the wake), fine 520, first errors +613.6, +783.0 and +894.2 ps at N = 12, 16 and 20, peak error 344.2 ps, 0 slips, one gear change to tracking 0.477 us after the wake, relock_us 0.127 and power_mw 4.788. The loop read:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| locked (lock after the wake) | 1 (3.727 us) | 1 (3.767 us) | 1 (3.567 us) |
+| slips | 0 | 0 | 0 |
+| first_error_ps | -0.01 | -6.97 | +82.05 |
+| window_error_ps | 109.6 | 106.6 | 87.5 |
+| spur_dbc | -43.75 | -45.23 | -47.14 |
+| agreement_pct | 9.96 | 11.90 | 4.15 |
+| step_correction, div_count | 1, 20 | 1, 20 | 1, 20 |
+
+Spur and agreement are within 0.1 dB and 0.5 points of the last CI run at every corner, and the window error within 11 ps. At ff the first compare reads +82 ps: the open-loop and the closed runs part by 10.6 ps at the divider edge near 39 ns, before the PFD release, and the closed run's ring then runs 0.3% slow until the first compare. The same +81 ps came with the gain lines on kit buffers and the 150 ps settling step (build/scratch/loop_ff_150ps). We did not run the loop bench at ff before these changes, so we do not know whether it is new.
+
+From the paired pieces the loop bench gains little overall: the code-line buffers add about 12% to its whole-top runs, and the cuts above take a little more off again (about 4% at tt), so it stays near its last CI figures of 1256 to 1399 s a corner, over the 1150 s we aimed at, and ff stays the dearest corner. The settling run at 150 ps would have taken about 100 s more off each corner, but lost the lock at ss. The wake bench comes to about 1260 s on the last CI run's machine, about 10 s over 1250 s before the fit's own saving.
 
 ## Failures met
 
@@ -137,6 +230,17 @@ In the burst the pump is enabled 2 ns before the ring starts, where a wake enabl
 - What failed: to save the standby steps, the wake bench's all-transistor run was started with the logic awake and a burst of reference edges 2 ns apart up to the wake edge at 10 ns, as in the short wakes. At tt the run took 784 CPU s against 909 s, and its phase errors matched the run from a long standby to 1 ps, but the gear moved to tracking 277 ns after the wake against 437 ns.
 - Cause: the LSI is preset only from the logic's reset release, so its filter had about 10 ns of preset before the wake, where a chip after a standby has it fully preset.
 - Fix: the wake run keeps its 90 ns of standby before the wake. The short wakes keep the burst, because the PFD and the LSI act only after their first compare.
+- Later: the wake run starts from the burst again, with the LSI filter node va set by `.ic` to 0.551 of the supply, the level that the preset divider holds (0.992 V at tt, bench lsi). The gear then moved 477 ns after the wake, against 457 ns from the long standby (next failure).
+
+### The long standby left the LSI filter short of its preset
+- What failed: with the filter started at its preset level, the wake run's gear moved to tracking one reference cycle later than in the run from a long standby (tracking_at_us 0.477 against 0.457, wake bench pieces at tt, build/scratch/wakeburst_tt and wakelong_tt), with every phase error the same to 0.1 ps.
+- Cause: the long-standby run starts from an operating point with the preset off, so va starts at 0 V and the preset divider brings it only to 0.879 V by the wake edge at 90 ns, where a chip after a long standby holds 0.99 V. Starting 0.11 V lower, va crossed the falling trip one cycle sooner.
+- Fix: the burst start with va set to its preset level, which is the chip's state after any standby longer than about 0.2 us. The gear change at tt is 0.477 us after the wake from now on.
+
+### Settling run at 150 ps lost the lock at ss
+- What failed: with a 150 ps largest step, the loop bench's settling run at ss ended unlocked at 4.4 us (bench loop at ss, settling_final_error_ps 8.8, in build/loop_ss until the final run of the CPU section replaced it), where the same run at 100 ps locked 3.767 us after the wake (build/scratch/loopsettle100_ss). The integral rang between fine codes 453 and 458 over 3 us, where at 100 ps it walked from 456 to 454 by 1.87 us and stayed there. At tt the 150 ps step gave the same lock time as 100 ps, 3.727 us, and at 200 ps lock came 0.64 us earlier (3.087 us), while the first cycles after the wake differed by up to 110 ps from the 100 ps run (build/scratch/wakesettle200_tt).
+- Cause: not isolated. The lock at ss is marginal, because the PFD and the BBPD balance a few ps apart there (No lock at ss in the settling run, above), so a change of the solver's steps that moves the detectors' small pulses by a few ps can move the integral's limit cycle out of the lock rule.
+- Fix: the loop bench keeps 100 ps at every corner. The wake bench runs at tt alone, where 150 ps held the lock time, fine code and slips, and takes 150 ps.
 
 ### CI over its CPU budget after the split
 - What failed: the CI run of the split benches printed 174 to 202 core-minutes against 150, with the wake (1697 to 1867 s) and the loop at tt and ff over their 25 minutes.
@@ -148,3 +252,9 @@ In the burst the pump is enabled 2 ns before the ring starts, where a wake enabl
 - What failed: with the segmented fine DAC and its 74 code lines, the loop bench at tt (`signoff sim signoff/guelo.toml loop --corner tt`, with other simulations sharing the machine) took 1700.9 CPU s, over its 25 CPU minutes. The all-transistor run took 963.2 s for 423 ns, the open-loop run 157.7 s and the fit 243.7 s, against 558 to 666 s, 86 to 110 s and 180 to 187 s in the last CI run. Its figures held: locked 1, first_error_ps -0.85, window_error_ps 111.2, spur_dbc -43.52, agreement_pct 10.36.
 - Cause: two parts. The fit's ring decks, which have no kit buffer, took about 1.3 times as long, so the larger oscillator cell costs about that much. The 58 dline lines add 58 kit buffers to the 28 of the whole-top decks. The first 60 ns of the same all-transistor deck took 144.7 s with them and 108.7 s with the 58 buffers replaced by 1 ohm from the bridges, at the same 3269 time points (development runs outside CI), so they cost about a third more on every step.
 - Fix: the oscillator's code lines leave the bridge directly with 50 ps edges, without kit buffers. They drive only the gates of DAC switches, which hold still between code changes, so a kit buffer's output stage adds cost and nothing a switch would see. The band and fine lines had kit buffers before too, so the whole-top decks now carry 12 kit buffers where they carried 28 (gain, n, enables, restart and the PFD and LSI controls keep theirs).
+- Later: every digital-to-analog line that can change in a run goes through a kit buffer again. The fine code's lower bits with their complements and the unit lines of the two boundaries around the held code take 16 to 19 buffers, the lines that hold still are held DC under the check above, and the wake and loop runs were shortened to pay for the buffers (CPU section above).
+
+### First error over 1 ns at ss on the filtered oscillator (open)
+- What failed: the short all-transistor wakes on the oscillator with the filtered reference chain read +1016.6, +1121.8 and +1135.5 ps at ss for N = 12, 16 and 20, against 1 ns (First phase error after a wake, above). tt and ff stay inside, at up to +872.7 and +618.3 ps.
+- Cause: the ring starts slow. Its first periods are 1.24 to 1.33 times the settled period and take about ten periods to settle, which adds 0.56 to 0.86 ns before the first divider edge, against about 0.28 ns on the cell before.
+- Fix: not in the benches. The osc cell could bring its ring to speed within its first period or two, or the divider's en release could take up 2 ring periods instead of 1.5, which puts every short wake between -434 and +636 ps. The wake row is judged at tt only, where it holds with 106 ps of margin.
