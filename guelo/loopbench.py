@@ -514,6 +514,9 @@ RUNNING_LINES = ("osc_en", "div_en", "pump_en", "filter_on")
 
 # LSI state at 1% pulse duty, the tracking end, for runs that start in lock
 LSI_TRACKING = {"va": 0.2, "m": 1.0, "s": 0.0}
+# LSI filter after a long preset to acquisition, as a share of the supply, for runs that start a few ns
+# before the wake
+LSI_PRESET_VA = 0.551
 
 LOOP_VECTORS = ["v(ref)", "v(fdiv)", "v(clk_out)", "v(gear)", "v(locked)", "v(gear_sync)", "v(fine_limit)",
                 "v(finecode)", "v(xtop.vprop)", "v(up)", "v(dn)", "i(vdda)"]
@@ -533,9 +536,98 @@ def fine_probe(vdd, binary):
     return [f"bfinecode finecode 0 v = {terms[0]}"] + continued(["+ " + term for term in terms[1:]], 4)
 
 
+# LINES HELD DC
+# In the transistor decks only the osc code lines that the fine code moves when it crosses one segment boundary
+# either way from the held code leave the logic through kit buffers. The other osc code lines, the gain and
+# ratio codes and the trim's forcing lines hold still in every run and are held DC at their held levels, and
+# the logic's outputs for them are printed as an event table that the bench checks.
+
+def changing_lines(fine):
+    """Osc code lines that can change in a run from the held fine code, in port order: the lower six bits and
+    their complements, and the unit lines that a crossing of either boundary of the held code's segment moves."""
+    if not 0 <= fine < 1024:
+        raise ValueError(f"fine code out of range: {fine}")
+    start = fine >> FINE_LOW_BITS << FINE_LOW_BITS
+    moving = {f"{name}{bit}" for name in ("fine", "finen") for bit in range(FINE_LOW_BITS)}
+    for inside, outside in ((start, start - 1), (start + 63, start + 64)):
+        if 0 <= outside < 1024:
+            moving |= {name for (name, before), (_, after) in zip(osc_lines(0, inside), osc_lines(0, outside))
+                       if before != after}
+    return [name for name in OSC_CODE_PORTS if name in moving]
+
+
+def still_levels(codes):
+    """The lines held DC in a transistor deck, with their held levels (0 or 1)."""
+    moving = set(changing_lines(codes.fine))
+    levels = {name: level for name, level in osc_lines(codes.band, codes.fine) if name not in moving}
+    levels.update(bits("gain", codes.gain, 3) + bits("n", codes.n, 5) + [("force_up", 0), ("force_dn", 0)])
+    return levels
+
+
+def codes_loaded_at(t_stop, first_edge, burst, burst_period):
+    """Time by which the logic has loaded the held codes: 3 ns after the reference edge that writes FINE."""
+    return reference_edges(t_stop, first_edge, burst, burst_period)[CODES_EDGE - 1] + 3e-9
+
+
+def still_table(wave):
+    return Path(wave).with_name(Path(wave).stem + "_still.txt")
+
+
+def read_event_table(path):
+    """Node names and rows (time, values) of an ngspice eprint table; each value is 0, 1 or U."""
+    try:
+        text = Path(path).read_text()
+    except OSError as failure:
+        raise BenchError(f"no event table: {failure}") from None
+    lines = [line.strip() for line in text.splitlines()]
+    if "Time or Step" not in lines:
+        raise BenchError(f"{path}: no eprint header")
+    index = lines.index("Time or Step") + 1
+    names = []
+    while index < len(lines) and lines[index]:
+        names.append(lines[index])
+        index += 1
+    rows = []
+    for line in lines[index:]:
+        if line.startswith("****"):
+            break
+        if not line:
+            continue
+        words = line.split()
+        if len(words) != len(names) + 1 or not all(re.fullmatch(r"[01U][srzu]", word) for word in words[1:]):
+            raise BenchError(f"{path}: garbled row {line[:80]!r}")
+        try:
+            time = float(words[0])
+        except ValueError:
+            raise BenchError(f"{path}: garbled time in {line[:80]!r}") from None
+        rows.append((time, [word[0] for word in words[1:]]))
+    if not names or not rows:
+        raise BenchError(f"{path}: no nodes or no rows")
+    return names, rows
+
+
+def moved_still_lines(table, levels, t_loaded):
+    """Lines of levels (name: held level) whose logic output, node NAME_l in the event table, differed from the
+    held level at t_loaded or at any event after it."""
+    names, rows = read_event_table(table)
+    missing = [name for name in levels if f"{name}_l" not in names]
+    if missing:
+        raise BenchError(f"{table}: no event data for {', '.join(missing)}")
+    if rows[0][0] > t_loaded:
+        raise BenchError(f"{table}: no value before {t_loaded * 1e9:.1f} ns")
+    start = max(index for index, (time, _) in enumerate(rows) if time <= t_loaded)
+    moved = []
+    for name, level in levels.items():
+        column = names.index(f"{name}_l")
+        if any(values[column] != str(level) for _, values in rows[start:]):
+            moved.append(name)
+    return moved
+
+
 def closed_loop_deck(corner, codes, path, wave, t_stop, t_wake, shifts=(), model=None, lsi_tracking=False,
                      open_loop=False, first_edge=STANDBY_FIRST_EDGE, running=False, lock_hold=None,
-                     burst=STANDBY_BURST, burst_period=BURST_PERIOD, hold_on="locked"):
+                     burst=STANDBY_BURST, burst_period=BURST_PERIOD, hold_on="locked", lsi_preset=False,
+                     settling_step=SETTLING_STEP):
     """Whole loop with guelo_ctrl co-simulated: the analog top on transistors, or with a fitted model
     (settling.Model) the settling top, whose oscillator, outbuf and divider are behavioural.
 
@@ -546,17 +638,21 @@ def closed_loop_deck(corner, codes, path, wave, t_stop, t_wake, shifts=(), model
     the analog blocks on the same reference edge. With running the bench enables the ring, divider and pump
     1 ns into the run, as in a loop that has been running, and the logic restarts the divider and releases
     the PFD as usual, and the bench switches the oscillator's reference filter in with them. With lock_hold the
-    run stops once the status line hold_on (locked, or gear_sync) has stayed high for that long. The reference
-    starts with a burst of `burst` edges from first_edge (see WAKE_EDGE)."""
+    run stops once the status line hold_on (locked, or gear_sync), or the LSI's gear as the bench samples it
+    (gear), has stayed high for that long. With lsi_preset the LSI filter starts at the level a long preset
+    leaves, for runs that start a few ns before the wake. settling_step is the settling run's largest step.
+    The reference starts with a burst of `burst` edges from first_edge (see WAKE_EDGE)."""
     vdd = corner.vdd
     kit = "vssd vssd vddd vddd"
     if model is None:
         lines = deck_head(corner, "* Guelo closed loop on transistors with co-simulated logic")
-        top, max_step, direct, upper = "guelo_analog", MAX_STEP, set(OSC_CODE_PORTS), []
+        top, max_step, direct, upper = "guelo_analog", MAX_STEP, set(), []
+        still = still_levels(codes)
     else:
         lines = deck_head(corner, "* Guelo settling run: behavioural oscillator and divider, co-simulated logic")
         lines += model.param_lines(vdd, corner.name) + [f".include {SETTLING_TOP}"]
-        top, max_step, direct, upper = "guelo_settling", SETTLING_STEP, MODEL_CONTROLS, FINE_UPPER
+        top, max_step, direct, upper = "guelo_settling", settling_step, MODEL_CONTROLS, FINE_UPPER
+        still = {}
     controls = ANALOG_CONTROLS + upper
     preset = "lsi_preset_bench" if lsi_tracking else "lsi_preset_acq"
     reset = "pfd_rst_bench" if open_loop else "pfd_rst"
@@ -591,6 +687,12 @@ def closed_loop_deck(corner, codes, path, wave, t_stop, t_wake, shifts=(), model
             "vzero zero_a 0 0",
             ".ic " + " ".join(f"v(xtop.xlsi.{node})={level * vdd if node != 'va' else level:.4g}"
                               for node, level in LSI_TRACKING.items()),
+        ]
+    if lsi_preset:
+        lines += [
+            "",
+            "* LSI FILTER STARTED AS AFTER A LONG PRESET",
+            f".ic v(xtop.xlsi.va)={LSI_PRESET_VA * vdd:.4g}",
         ]
     if running:
         lines += [
@@ -635,10 +737,10 @@ def closed_loop_deck(corner, codes, path, wave, t_stop, t_wake, shifts=(), model
     unused = ({"lsi_preset_acq"} if lsi_tracking else set()) | ({"pfd_rst"} if open_loop else set()) \
         | (set(RUNNING_LINES) if running else set())
     outputs = [name[:-2] + "_unused" if name[:-2] in unused else name for name in COSIM_OUTPUTS]
-    buffered = [name for name in controls if name not in direct and name not in unused]
-    held = [name for name in controls if name in CODE_LINES and name not in unused] if model is None else []
-    if held:
-        outputs = [name[:-2] + "_l" if name[:-2] in held else name for name in outputs]
+    buffered = [name for name in controls if name not in direct and name not in unused and name not in still]
+    held = [name for name in controls if name in CODE_LINES and name not in unused and name not in still] \
+        if model is None else []
+    outputs = [name[:-2] + "_l" if name[:-2] in held or name[:-2] in still else name for name in outputs]
     lines += [
         "",
         "* LOGIC",
@@ -649,8 +751,8 @@ def closed_loop_deck(corner, codes, path, wave, t_stop, t_wake, shifts=(), model
         "",
     ]
     if held:
-        held_end = reference_edges(t_stop, first_edge, burst, burst_period)[CODES_EDGE - 1] + 3e-9
-        values = dict(osc_lines(codes.band, codes.fine) + bits("gain", codes.gain, 3) + bits("n", codes.n, 5))
+        held_end = codes_loaded_at(t_stop, first_edge, burst, burst_period)
+        values = dict(osc_lines(codes.band, codes.fine))
         lines += [
             "",
             "* HELD CODES: the code lines carry the held codes from the operating point on, as after a long",
@@ -667,10 +769,14 @@ def closed_loop_deck(corner, codes, path, wave, t_stop, t_wake, shifts=(), model
                 lines.append(f"ahold_{name} [{name}_l held] {name}_d digital_or")
             else:
                 lines.append(f"ahold_{name} [{name}_l heldn] {name}_d digital_and")
+    if still:
+        lines += ["", "* LINES HELD DC: no boundary crossing next to the held fine code moves them, and the other",
+                  "* codes and the forcing lines hold still in every run"]
+        lines += [f"vstill_{name} {name} 0 {vdd if level else 0}" for name, level in still.items()]
     lines += [
         "",
-        "* DIGITAL TO ANALOG: each line into a transistor block leaves through a kit buffer, except the",
-        "* oscillator's code lines, which drive only DAC switch gates and leave the bridge with 50 ps edges",
+        "* DIGITAL TO ANALOG: each line into a transistor block leaves through a kit buffer, and each line",
+        "* into the behavioural block leaves the bridge directly",
         "aout",
         *continued(vector([name + "_d" for name in buffered])),
         *continued(vector([name + "_b" for name in buffered]) + ["to_analog"]),
@@ -688,12 +794,14 @@ def closed_loop_deck(corner, codes, path, wave, t_stop, t_wake, shifts=(), model
         lines.append(f"xbuf_{name} {name}_b {kit} {name} sky130_fd_sc_hd__buf_2")
     if lock_hold:
         # RC delay on a status line: it reaches 90% only after the line has been high for lock_hold
-        if hold_on not in STATUS:
+        if hold_on not in STATUS + ["gear"]:
             raise BenchError(f"no status line {hold_on} to hold on")
+        held_line = "gear_seen" if hold_on == "gear" else hold_on
         lines += [
             "",
             f"* STOP ONCE {hold_on.upper()} HAS HELD (bench only)",
-            f"rlockhold {hold_on} lockhold 1k",
+        ] + (["agear_seen [gear_d] [gear_seen] to_analog"] if hold_on == "gear" else []) + [
+            f"rlockhold {held_line} lockhold 1k",
             f"clockhold lockhold 0 {lock_hold / (1e3 * np.log(10)):.4g}",
         ]
     lines += [
@@ -711,6 +819,7 @@ def closed_loop_deck(corner, codes, path, wave, t_stop, t_wake, shifts=(), model
     ] + ([f"stop when v(lockhold) > {0.9 * vdd:.4g}"] if lock_hold else []) + [
         f"tran 10p {t_stop:.6e} 0 {max_step}",
         f"wrdata {wave} {' '.join(LOOP_VECTORS)}",
+    ] + ([f"eprint {' '.join(name + '_l' for name in still)} > {still_table(wave)}"] if still else []) + [
         ".endc",
         ".end",
     ]
@@ -835,13 +944,19 @@ def trim_gain(corner, codes, model):
 
 def loop_run(corner, codes, name, t_stop, t_wake, shifts=(), model=None, lsi_tracking=False, open_loop=False,
              first_edge=STANDBY_FIRST_EDGE, running=False, lock_hold=None, burst=STANDBY_BURST,
-             burst_period=BURST_PERIOD, hold_on="locked"):
-    """One closed-loop run; returns its CPU seconds and waveforms."""
+             burst_period=BURST_PERIOD, hold_on="locked", lsi_preset=False, settling_step=SETTLING_STEP):
+    """One closed-loop run; returns its CPU seconds and waveforms. A transistor run fails when the logic moved
+    a line that the deck holds DC."""
     deck = corner.workdir / f"{name}.sp"
     wave = corner.workdir / f"{name}.dat"
     closed_loop_deck(corner, codes, deck, wave, t_stop, t_wake, shifts, model, lsi_tracking, open_loop, first_edge,
-                     running, lock_hold, burst, burst_period, hold_on)
+                     running, lock_hold, burst, burst_period, hold_on, lsi_preset, settling_step)
     cpu = run_ngspice(deck, corner.workdir)
+    if model is None:
+        moved = moved_still_lines(still_table(wave), still_levels(codes),
+                                  codes_loaded_at(t_stop, first_edge, burst, burst_period))
+        if moved:
+            raise BenchError(f"run {name}: the logic moved lines that the deck holds DC: {', '.join(moved)}")
     return cpu, read_loop(wave, corner.vdd)
 
 
@@ -850,12 +965,13 @@ def loop_run(corner, codes, name, t_stop, t_wake, shifts=(), model=None, lsi_tra
 # the logic starts awake: a burst of reference edges carries it to the wake edge at 27.5 ns, where it releases
 # the divider restart, and the PFD is released at 57.5 ns. The bench has the ring running from 1 ns, so a
 # divider edge comes near 48.5 ns, before the PFD release, and the one near 67.5 ns is the first compared; the
-# lag is read from the first divider edge after the edge at 47.5 ns, one divider period before that compare.
+# lag is read from the first divider edge after the edge at 47.5 ns, one divider period before that compare,
+# and the open-loop run ends 8 ns after that edge.
 EARLY_EDGE = 2e-9
 START_BURST = WAKE_EDGE
 RESTART_EDGE = reference_edges(1e-6, EARLY_EDGE, START_BURST)[WAKE_EDGE]
 FIRST_COMPARE = RESTART_EDGE + T_REF
-OPEN_STOP = FIRST_COMPARE + 8e-9
+OPEN_STOP = RESTART_EDGE + 8e-9
 OPEN_EDGES_FROM = 20e-9    # the ring, enabled at RUNNING_AT, is within 0.01% of its frequency by then
 
 

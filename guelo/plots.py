@@ -50,16 +50,18 @@ def tuning_curves(sweep, out):
     plt.close(figure)
 
 
-def lock_transient(transistor, settling, out, vdd=1.8, t_wake=0.0):
-    """Phase error, fine code and gear of the wake: the all-transistor run and the settling run."""
+def lock_transient(transistor, settling, out, vdd=1.8, t_wake=0.0, t_run_wake=None):
+    """Phase error, fine code and gear of the wake: the all-transistor run, whose wake comes at t_run_wake
+    (t_wake when not given), and the settling run."""
     figure, axes = plt.subplots(3, 1, figsize=(6, 6), dpi=100, sharex=True)
-    for wave, label, style in ((settling, "settling run (behavioural osc, outbuf, div)", "-"),
-                               (transistor, "all-transistor run", "-")):
+    for wave, label, style, wake_at in ((settling, "settling run (behavioural osc, outbuf, div)", "-", t_wake),
+                                        (transistor, "all-transistor run", "-",
+                                         t_wake if t_run_wake is None else t_run_wake)):
         run = lb.read_loop(wave, vdd)
         data = run["data"]
-        ref, errors, _ = lb.loop_errors(run, t_wake)
-        t = (data["time"] - t_wake) * 1e6
-        axes[0].plot((ref - t_wake) * 1e6, errors * 1e12, ".", markersize=3, label=label)
+        ref, errors, _ = lb.loop_errors(run, wake_at)
+        t = (data["time"] - wake_at) * 1e6
+        axes[0].plot((ref - wake_at) * 1e6, errors * 1e12, ".", markersize=3, label=label)
         axes[1].plot(t, data["v(finecode)"], style, label=label)
         axes[2].plot(t, data["v(gear)"] / vdd, style, label=f"gear, {label}")
         if wave == settling:
@@ -104,9 +106,10 @@ def phase_noise(spectra, out):
 def main(build):
     build = Path(build)
     tuning_curves(build / "guelo.sim.osc/spec/osc/tt/osc_sweep.txt", DOC / "tuning_curves.png")
-    from guelo.wake import T_WAKE
+    from guelo.wake import RUN_WAKE, T_WAKE
     folder = build / "guelo.sim.wake/spec/wake/tt"
-    lock_transient(folder / "transistor.dat", folder / "settling.dat", DOC / "lock_transient.png", t_wake=T_WAKE)
+    lock_transient(folder / "transistor.dat", folder / "settling.dat", DOC / "lock_transient.png", t_wake=T_WAKE,
+                   t_run_wake=RUN_WAKE)
     phase_noise(build / "guelo.sim.model/spec/model/tt/model_noise.json", DOC / "phase_noise.png")
 
 

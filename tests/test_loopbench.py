@@ -180,16 +180,23 @@ CORNER = SimpleNamespace(vdd=1.8)
 
 
 def open_run(lag, stop=lb.OPEN_STOP, ring_hz=999.5e6):
-    """The bench's reference edges (burst, then every 20 ns), divider edges from the first compare edge
-    with a lag, and a ring running from RUNNING_AT."""
+    """The bench's reference edges (burst, then every 20 ns), divider edges from the edge at 47.5 ns with a
+    lag, and a ring running from RUNNING_AT, up to stop."""
     t = np.arange(0, stop, 10e-12)
     ref = lb.reference_edges(stop, lb.EARLY_EDGE, lb.START_BURST)
     ring = np.where(t > lb.RUNNING_AT, 0.9 + 0.9 * np.sin(2 * np.pi * ring_hz * (t - lb.RUNNING_AT)), 0.0)
+    fdiv = lb.reference_edges(stop + 30e-9, lb.EARLY_EDGE, lb.START_BURST) + lag
     return 1.0, {"t": t, "data": {"time": t, "v(clk_out)": ring}, "ref": ref,
-                 "fdiv": ref[ref > lb.RESTART_EDGE + 1e-9] + lag}
+                 "fdiv": fdiv[(fdiv > lb.RESTART_EDGE - 1e-9) & (fdiv < stop)]}
 
 
-@pytest.mark.parametrize("lag", [300e-12, -700e-12, 1.6e-9])
+def test_open_loop_run_ends_after_the_divider_edge_it_reads():
+    assert lb.RESTART_EDGE == pytest.approx(47.5e-9)
+    assert lb.FIRST_COMPARE == pytest.approx(67.5e-9)
+    assert lb.OPEN_STOP == pytest.approx(55.5e-9)
+
+
+@pytest.mark.parametrize("lag", [300e-12, 1.6e-9, 5e-9])
 def test_first_divider_error_reads_the_first_edge_after_the_restart(monkeypatch, lag):
     monkeypatch.setattr(lb, "loop_run", lambda *args, **kwargs: open_run(lag))
     opened, cpu = lb.first_divider_error(CORNER, lb.Codes(band=20, fine=500))
@@ -198,7 +205,7 @@ def test_first_divider_error_reads_the_first_edge_after_the_restart(monkeypatch,
 
 @pytest.mark.parametrize("ring_hz", [999.5e6, 1000.6e6])
 def test_first_divider_error_reads_the_ring_frequency(monkeypatch, ring_hz):
-    monkeypatch.setattr(lb, "loop_run", lambda *args, **kwargs: open_run(0.0, ring_hz=ring_hz))
+    monkeypatch.setattr(lb, "loop_run", lambda *args, **kwargs: open_run(1e-9, ring_hz=ring_hz))
     opened, cpu = lb.first_divider_error(CORNER, lb.Codes(band=20, fine=500))
     assert opened.frequency == pytest.approx(ring_hz, abs=10e3)
 
@@ -212,14 +219,15 @@ def test_first_divider_error_ignores_edges_before_the_restart(monkeypatch):
     assert lb.first_divider_error(CORNER, lb.Codes(band=20, fine=500))[0].error == pytest.approx(250e-12)
 
 
-def test_first_divider_error_without_an_edge_fails(monkeypatch):
-    monkeypatch.setattr(lb, "loop_run", lambda *args, **kwargs: open_run(0.0, stop=lb.FIRST_COMPARE - 5e-9))
+@pytest.mark.parametrize("lag", [-700e-12, 9e-9])
+def test_first_divider_error_without_an_edge_in_the_run_fails(monkeypatch, lag):
+    monkeypatch.setattr(lb, "loop_run", lambda *args, **kwargs: open_run(lag))
     with pytest.raises(lb.BenchError):
         lb.first_divider_error(CORNER, lb.Codes(band=20, fine=500))
 
 
 def test_first_divider_error_without_a_running_ring_fails(monkeypatch):
-    monkeypatch.setattr(lb, "loop_run", lambda *args, **kwargs: open_run(0.0, ring_hz=0.0))
+    monkeypatch.setattr(lb, "loop_run", lambda *args, **kwargs: open_run(1e-9, ring_hz=0.0))
     with pytest.raises(lb.BenchError):
         lb.first_divider_error(CORNER, lb.Codes(band=20, fine=500))
 
@@ -257,11 +265,22 @@ def test_run_stops_on_the_named_status_line(tmp_path, line):
     text = held_deck(tmp_path, line)
     assert f"rlockhold {line} lockhold 1k" in text
     assert "stop when v(lockhold) > 1.62" in text
+    assert "gear_seen" not in text
 
 
-def test_hold_on_a_line_that_is_no_status_fails(tmp_path):
+def test_run_stops_on_the_sampled_lsi_gear_without_loading_it(tmp_path):
+    text = held_deck(tmp_path, "gear")
+    assert "agear_seen [gear_d] [gear_seen] to_analog" in text
+    assert "rlockhold gear_seen lockhold 1k" in text
+    assert "stop when v(lockhold) > 1.62" in text
+    assert not [line for line in text.splitlines() if line.split()[:1] and line.split()[0].startswith(("r", "c"))
+                and "gear" in line.split()[1:3]]
+
+
+@pytest.mark.parametrize("line", ["up", "lockhold"])
+def test_hold_on_a_line_that_is_no_status_fails(tmp_path, line):
     with pytest.raises(lb.BenchError):
-        held_deck(tmp_path, "gear")
+        held_deck(tmp_path, line)
 
 
 # CODE LINES IN THE DECKS
@@ -341,34 +360,220 @@ def test_logic_lists_dout_then_dline_most_significant_first(tmp_path):
     assert dline[42:] == [f"fsel{unit}_d" for unit in reversed(range(16))]
 
 
-def test_transistor_top_takes_every_osc_line_from_the_logic_without_a_kit_buffer(tmp_path):
+LOW_LINES = {f"fine{bit}" for bit in range(6)} | {f"finen{bit}" for bit in range(6)}
+
+
+@pytest.mark.parametrize("fine, units", [
+    (600, {"fon8", "fon9", "fsel8", "fsel9", "fsel10", "foff9", "foff10"}),     # inside unit 9
+    (576, {"fon8", "fon9", "fsel8", "fsel9", "fsel10", "foff9", "foff10"}),     # bottom of unit 9
+    (639, {"fon8", "fon9", "fsel8", "fsel9", "fsel10", "foff9", "foff10"}),     # top of unit 9
+    (64, {"fon0", "fon1", "fsel0", "fsel1", "fsel2", "foff1", "foff2"}),
+    (0, {"fon0", "fsel0", "fsel1", "foff1"}),
+    (63, {"fon0", "fsel0", "fsel1", "foff1"}),
+    (960, {"fon14", "fsel14", "fsel15", "foff15"}),
+    (1023, {"fon14", "fsel14", "fsel15", "foff15"}),
+])
+def test_changing_lines_are_the_low_bits_and_the_units_of_both_boundaries(fine, units):
+    lines = lb.changing_lines(fine)
+    assert set(lines) == LOW_LINES | units
+    assert lines == [name for name in lb.OSC_CODE_PORTS if name in lines]
+
+
+@pytest.mark.parametrize("fine", [-1, 1024])
+def test_changing_lines_out_of_range_fail(fine):
+    with pytest.raises(ValueError):
+        lb.changing_lines(fine)
+
+
+def osc_still(codes):
+    return {name: level for name, level in lb.still_levels(codes).items() if name in lb.OSC_CODE_PORTS}
+
+
+def test_held_lines_stay_still_when_the_code_crosses_one_boundary():
+    for fine in (576, 600, 639, 0, 1023):
+        still = osc_still(lb.Codes(band=22, fine=fine))
+        for other in (fine, fine - 1, fine + 1, fine - 64, fine + 64):
+            if 0 <= other < 1024 and abs((other >> 6) - (fine >> 6)) <= 1:
+                assert {name: level for name, level in lb.osc_lines(22, other) if name in still} == still
+    still = osc_still(lb.Codes(band=22, fine=600))
+    assert {name: level for name, level in lb.osc_lines(22, 600 + 128) if name in still} != still
+
+
+def test_gain_ratio_and_forcing_lines_are_held_at_their_codes():
+    levels = lb.still_levels(lb.Codes(band=22, fine=600, gain=6, n=12))
+    assert [levels[f"gain{bit}"] for bit in range(3)] == [0, 1, 1]
+    assert [levels[f"n{bit}"] for bit in range(5)] == [0, 0, 1, 1, 0]
+    assert levels["force_up"] == levels["force_dn"] == 0
+
+
+def bridge_lines(text, name):
+    """Inputs and outputs of a bridge instance."""
+    found = re.findall(r"\[([^\]]*)\]", " ".join(element(text, name)))
+    assert len(found) == 2
+    return found[0].split(), found[1].split()
+
+
+def test_transistor_top_buffers_the_changing_osc_lines_and_holds_the_rest_dc(tmp_path):
+    # band 22 and fine 600 = 9 x 64 + 24
     text = loop_deck(tmp_path)
     outputs = logic_outputs(text)
-    for line in lb.OSC_CODE_PORTS:
+    changing = lb.changing_lines(600)
+    levels = dict(lb.osc_lines(22, 600))
+    assert "\namodel " not in joined(text)
+    inputs, driven = bridge_lines(text, "aout")
+    for line in changing:
         assert f"{line}_l" in outputs
-        assert f"xbuf_{line} " not in text
-    bridged = joined(text).split("\namodel ", 1)[1].splitlines()[0]
-    inputs, driven = re.findall(r"\[([^\]]*)\]", bridged)
-    assert set(driven.split()) == set(lb.OSC_CODE_PORTS)
-    assert dict(zip(driven.split(), inputs.split()))["fsel9"] == "fsel9_d"
-    # the other lines into transistor blocks keep their kit buffers
-    for line in ("gain0", "n4", "osc_en", "pfd_rst", "filter_on"):
+        assert element(text, f"xbuf_{line}") == [f"{line}_b", "vssd", "vssd", "vddd", "vddd", line,
+                                                  "sky130_fd_sc_hd__buf_2"]
+        assert dict(zip(driven, inputs))[f"{line}_b"] == f"{line}_d"
+    still = [line for line in lb.OSC_CODE_PORTS if line not in changing]
+    assert len(still) == len(lb.OSC_CODE_PORTS) - 19 == 51
+    for line in still:
+        assert f"{line}_l" in outputs and f"xbuf_{line} " not in text and f"{line}_b" not in driven
+        assert element(text, f"vstill_{line}") == [line, "0", str(1.8 if levels[line] else 0)]
+    # gain 4 and n 20, and the trim's forcing lines, hold still too
+    codes = {"gain0": 0, "gain1": 0, "gain2": 1, "n0": 0, "n1": 0, "n2": 1, "n3": 0, "n4": 1, "force_up": 0,
+             "force_dn": 0}
+    for line, level in codes.items():
+        assert f"{line}_l" in outputs and f"xbuf_{line} " not in text and f"{line}_b" not in driven
+        assert element(text, f"vstill_{line}") == [line, "0", str(1.8 if level else 0)]
+    printed = [line for line in text.splitlines() if line.startswith("eprint ")]
+    assert printed == [f"eprint {' '.join(line + '_l' for line in still + list(codes))} > {tmp_path / 'loop_still.txt'}"]
+    # the lines that change at the wake keep their kit buffers
+    for line in ("osc_en", "div_en", "pump_en", "div_restart", "pfd_rst", "lsi_preset_acq", "filter_on"):
         assert element(text, f"xbuf_{line}") == [f"{line}_b", "vssd", "vssd", "vddd", "vddd", line,
                                                   "sky130_fd_sc_hd__buf_2"]
     # the binary upper fine bits reach no transistor block
     for bit in range(6, 10):
-        assert f"fine{bit}_d" in outputs and f"xbuf_fine{bit} " not in text and f" fine{bit} " not in bridged
+        assert f"fine{bit}_d" in outputs and f"xbuf_fine{bit} " not in text and f"fine{bit}_d" not in inputs
 
 
 @pytest.mark.parametrize("line, gate", [("fsel9", "held"), ("fsel10", "heldn"), ("fon8", "held"),
                                         ("fon9", "heldn"), ("foff10", "held"), ("foff9", "heldn"),
-                                        ("fine3", "held"), ("finen3", "heldn"), ("band1", "held"),
-                                        ("bandn1", "heldn")])
-def test_held_codes_cover_the_osc_lines(tmp_path, line, gate):
-    # band 22 and fine 600 = 9 x 64 + 24: unit 9 selected, lower segment 011000
+                                        ("fine3", "held"), ("finen3", "heldn")])
+def test_held_codes_cover_the_buffered_lines(tmp_path, line, gate):
+    # band 22, fine 600 (unit 9 selected, lower segment 011000)
     text = loop_deck(tmp_path)
     kind = "digital_or" if gate == "held" else "digital_and"
     assert element(text, f"ahold_{line}") == [f"[{line}_l", f"{gate}]", f"{line}_d", kind]
+
+
+@pytest.mark.parametrize("line, level", [("band1", 1.8), ("bandn1", 0), ("fon7", 1.8), ("fsel3", 0),
+                                         ("foff12", 1.8), ("foff3", 0), ("gain2", 1.8), ("gain1", 0),
+                                         ("n4", 1.8), ("n0", 0), ("force_up", 0)])
+def test_lines_held_dc_carry_the_held_levels_and_no_hold_gate(tmp_path, line, level):
+    text = loop_deck(tmp_path)
+    assert element(text, f"vstill_{line}") == [line, "0", str(level)]
+    assert f"ahold_{line} " not in text
+
+
+def test_lsi_preset_start_sets_the_filter(tmp_path):
+    assert ".ic v(xtop.xlsi.va)=0.9918" in loop_deck(tmp_path, lsi_preset=True)
+    assert "xlsi.va" not in loop_deck(tmp_path)
+
+
+# CHECK OF THE LINES HELD DC
+
+def event_table(tmp_path, moves, t_stop=80e-9):
+    """An eprint table from an ngspice stand-in run: band5_l, fon3_l and fsel9_l start at the reset levels 0, 1
+    and 0, take the held levels 1, 0 and 1 at 15 ns, and each (node, time) of moves flips a node at that time."""
+    held = {"band5_l": 1, "fon3_l": 0, "fsel9_l": 1}
+    lines = ["* stand-in logic outputs"]
+    for node, level in held.items():
+        points = [(0, 1 - level), (15e-9, 1 - level), (15.05e-9, level)]
+        for moved, time in moves:
+            if moved == node:
+                points += [(time, level), (time + 50e-12, 1 - level)]
+        body = " ".join(f"{time:.5e} {1.8 * value}" for time, value in points)
+        lines += [f"v{node} {node}_a 0 pwl({body})", f"r{node} {node}_a 0 1k", f"a{node} [{node}_a] [{node}] bridge"]
+    table = tmp_path / "stand_in_still.txt"
+    lines += [".model bridge adc_bridge (in_low = 0.63 in_high = 1.17 rise_delay = 1p fall_delay = 1p)",
+              ".control", f"tran 100p {t_stop:.3e}", f"eprint {' '.join(held)} > {table}", ".endc", ".end", ""]
+    deck = tmp_path / "stand_in.sp"
+    deck.write_text("\n".join(lines))
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0 and table.exists(), result.stdout[-2000:]
+    return table
+
+
+STAND_IN_LEVELS = {"band5": 1, "fon3": 0, "fsel9": 1}
+
+
+def test_still_check_passes_when_no_held_line_moved(tmp_path):
+    assert lb.moved_still_lines(event_table(tmp_path, []), STAND_IN_LEVELS, 20e-9) == []
+
+
+@pytest.mark.parametrize("moves, named", [([("fon3_l", 50e-9)], ["fon3"]), ([("band5_l", 30e-9)], ["band5"]),
+                                          ([("fsel9_l", 60e-9), ("band5_l", 25e-9)], ["band5", "fsel9"])])
+def test_still_check_names_each_held_line_that_moved(tmp_path, moves, named):
+    assert sorted(lb.moved_still_lines(event_table(tmp_path, moves), STAND_IN_LEVELS, 20e-9)) == named
+
+
+def test_still_check_reads_the_level_from_the_load_on(tmp_path):
+    table = event_table(tmp_path, [])
+    assert lb.moved_still_lines(table, STAND_IN_LEVELS, 20e-9) == []
+    assert sorted(lb.moved_still_lines(table, STAND_IN_LEVELS, 10e-9)) == ["band5", "fon3", "fsel9"]
+    assert lb.moved_still_lines(table, {"band5": 0}, 20e-9) == ["band5"]
+
+
+def test_still_check_on_a_missing_line_or_table_fails(tmp_path):
+    table = event_table(tmp_path, [])
+    with pytest.raises(lb.BenchError):
+        lb.moved_still_lines(table, {**STAND_IN_LEVELS, "fon4": 0}, 20e-9)
+    with pytest.raises(lb.BenchError):
+        lb.moved_still_lines(tmp_path / "none.txt", STAND_IN_LEVELS, 20e-9)
+
+
+@pytest.mark.parametrize("damage", [lambda text: text.replace("Time or Step", "Time"),
+                                    lambda text: re.sub(r"(?m)^(\S+\s+)[01U]s", r"\1x", text, count=1),
+                                    lambda text: re.sub(r"(?m)^(\d\S+\s+\S+)\s+\S+", r"\1", text, count=1),
+                                    lambda text: text.split("Time or Step")[0]])
+def test_still_check_on_a_garbled_table_fails(tmp_path, damage):
+    table = event_table(tmp_path, [])
+    table.write_text(damage(table.read_text()))
+    with pytest.raises(lb.BenchError):
+        lb.moved_still_lines(table, STAND_IN_LEVELS, 20e-9)
+
+
+def stand_in_loop_run(tmp_path, monkeypatch, moved):
+    """loop_run on a stand-in ngspice that writes a short wave and an event table of the lines held DC, with
+    the lines of moved flipped 200 ns into the run."""
+    corner = lb.Corner(name="tt", vdd=1.8, temp=27, header=tmp_path / "h", netlist=tmp_path / "n", workdir=tmp_path)
+    codes = lb.Codes(band=22, fine=600, gain=4)
+    levels = lb.still_levels(codes)
+
+    def ngspice(deck, workdir):
+        names = list(levels)
+        loaded = lb.codes_loaded_at(300e-9, lb.STANDBY_FIRST_EDGE, lb.STANDBY_BURST, lb.BURST_PERIOD) - 1e-9
+        rows = [(0.0, ["U"] * len(names)), (loaded, [str(levels[name]) for name in names]),
+                (200e-9, [str(1 - levels[name]) if name in moved else str(levels[name]) for name in names])]
+        body = "\n".join(f"{time:.9e}    " + "    ".join(value + "s" for value in values) for time, values in rows)
+        table = "\n**** Results Data ****\n\nTime or Step\n" + "\n".join(f"{name}_l" for name in names)
+        lb.still_table(tmp_path / "run.dat").write_text(table + "\n\n\n" + body + "\n\n**** Messages ****\n")
+        (tmp_path / "run.dat").write_text(" time v(ref) v(fdiv)\n 0 0 0\n 1e-9 0 0\n 2e-9 1.8 1.8\n")
+        return 1.0
+
+    monkeypatch.setattr(lb, "run_ngspice", ngspice)
+    return lb.loop_run(corner, codes, "run", 300e-9, 83e-9)
+
+
+def test_loop_run_passes_when_the_held_lines_stay(tmp_path, monkeypatch):
+    cpu, run = stand_in_loop_run(tmp_path, monkeypatch, [])
+    assert cpu == 1.0
+
+
+def test_loop_run_fails_naming_a_held_line_that_moved(tmp_path, monkeypatch):
+    with pytest.raises(lb.BenchError, match="fon3"):
+        stand_in_loop_run(tmp_path, monkeypatch, ["fon3"])
+
+
+def test_settling_run_keeps_its_kit_buffers_and_step(tmp_path):
+    text = loop_deck(tmp_path, FittedModel())
+    assert "vstill_" not in text and "eprint" not in text
+    for line in ("gain0", "force_up", "pump_en", "pfd_rst", "lsi_preset_acq"):
+        assert element(text, f"xbuf_{line}")[-1] == "sky130_fd_sc_hd__buf_2"
+    assert "tran 10p 1.000000e-06 0 1e-10" in text
+    assert "tran 10p 1.000000e-06 0 1.5e-10" in loop_deck(tmp_path, FittedModel(), settling_step=150e-12)
 
 
 def test_settling_run_drives_the_osc_lines_without_kit_buffers(tmp_path):
