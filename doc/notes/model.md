@@ -91,6 +91,12 @@ The model, loop and wake benches take the fit from `blocks.oscillator`, so their
 
 The noise decks ran at fine 507 instead of 518 and scheduled their kicks on the new f0, which moved the ISF's linearity from 0.955 to 0.844 and the jitter estimate by 2.4%. Every other block figure is the same. The loop and wake benches were not run with the new fit.
 
+### Band table around every ratio's target
+
+The plant interpolates its band curve in a straight line between the bands the fit measured, and the quick fit's search measures only band 0, band 63 and a few bands near 1.0 GHz. A relock scan of the RTL against the tt plant of the oscillator with the start-up copy (build/m1_model_tt, the twelve 1% relocks of the model bench with the band table scaled from 0.985 to 1.02, a scratch script under build/relockscan) read up to 3.38 us against the specification's 2 us at N = 20 with the table scaled by 1.02. The held code there was band 22, fine 273, and a 1% drift took the drift search's trials below fine 128, which it takes on band 21 with 512 codes added. The straight line from band 0 put band 21 592 codes below band 22, where the ring has 534, so no trial on band 21 reached the target, the search ended on band 22 at fine 130, and the integral walked the last 50 codes at a quarter code a cycle. The model bench now measures, after the fit, the band that the table puts nearest each ratio's target (600, 800 and 1000 MHz) and both its neighbours at fine 512 (`blocks.band_table_near`, up to nine quick starts in one session). With that table (build/m2_model_tt) the same scan read 1.14 to 1.38 us for scales from 0.98 to 1.02, and 2.46 us at 1.025 (N = 16, -1%), and the model bench read relock_us 1.16 us at tt and ss and 1.14 us at ff (build/m2_model_tt, _ss, _ff).
+
+The 2.46 us case is the plant's constant fine step in Hz. The fit measures the fine step on the 1.0 GHz band, and the plant uses it on every band, while the ring's own fine step follows the local band step, since the band and fine units hang on one gate: on the measured table band 8 lies 584 codes below band 9 where the ring has about 530, so a held code near a band edge at N = 12 or 16 can still meet a gap of about 50 codes in the drift search. A plant whose fine step follows the local band step would remove it, and the logic's drift search would then meet only the ring's own 5 to 27 codes beyond 512. That change to the plant is not made.
+
 ## Short bench (loopgain)
 
 The linearised loop's bandwidth and margin at the two ends of the trim's landing range depend on the PFD and pump's small-signal gain, the acquisition ratio, R, C, prop_tau, the fine step and the reference. G, the pump unit and R cancel there, because each edge sets G Ip R to its value, and they enter only the row at the trim's own code, with the code itself. The band table, the fine DAC's boundary steps, the BBPD offset, the reset delay, the excess charge and the LSI do not enter at all. Bench loopgain (`python3 -m guelo.loopgain`, cells bias, pfd, pump, lsi, osc and outbuf) therefore runs the oscillator fit, the trim's held-pump points, the pump's held currents and a gain sweep, and prints the model bench's rows at sigma = 3 ps for N = 12, 16 and 20, both trim edges and the trim's code. Its rows loopgain_bw_track, loopgain_pm_track, loopgain_bw_acq and loopgain_pm_acq carry the specification's limits.
