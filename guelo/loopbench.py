@@ -569,6 +569,25 @@ def codes_loaded_at(t_stop, first_edge, burst, burst_period):
     return reference_edges(t_stop, first_edge, burst, burst_period)[CODES_EDGE - 1] + 3e-9
 
 
+def wake_edge_at(t_stop, t_wake, first_edge, burst, burst_period):
+    """The reference edge on which the logic wakes: the first after the standby fall (t_wake) from the edge
+    that ends the power-on wait on."""
+    edges = reference_edges(t_stop, first_edge, burst, burst_period)[WAKE_EDGE - 1:]
+    later = edges[edges > t_wake]
+    if later.size == 0:
+        raise BenchError(f"no wake edge before {t_stop * 1e9:.1f} ns")
+    return float(later[0])
+
+
+def still_checked_from(t_stop, t_wake, first_edge, burst, burst_period):
+    """Time from which the logic's outputs for the lines held DC must equal their held levels: 3 ns after the
+    later of the FINE write and the wake edge, because a CTRL write in standby stores n and the logic drives it
+    to the divider only at the wake, while the deck holds n at its level from the operating point on, as after
+    a long standby."""
+    return max(codes_loaded_at(t_stop, first_edge, burst, burst_period),
+               wake_edge_at(t_stop, t_wake, first_edge, burst, burst_period) + 3e-9)
+
+
 def still_table(wave):
     return Path(wave).with_name(Path(wave).stem + "_still.txt")
 
@@ -954,7 +973,7 @@ def loop_run(corner, codes, name, t_stop, t_wake, shifts=(), model=None, lsi_tra
     cpu = run_ngspice(deck, corner.workdir)
     if model is None:
         moved = moved_still_lines(still_table(wave), still_levels(codes),
-                                  codes_loaded_at(t_stop, first_edge, burst, burst_period))
+                                  still_checked_from(t_stop, t_wake, first_edge, burst, burst_period))
         if moved:
             raise BenchError(f"run {name}: the logic moved lines that the deck holds DC: {', '.join(moved)}")
     return cpu, read_loop(wave, corner.vdd)

@@ -665,3 +665,40 @@ def test_running_loop_wakes_on_the_last_burst_edge():
     edges = lb.reference_edges(1e-6, lb.EARLY_EDGE, lb.START_BURST)
     assert edges[lb.WAKE_EDGE - 1] == pytest.approx(lb.EARLY_EDGE + (lb.WAKE_EDGE - 1) * lb.BURST_PERIOD)
     assert lb.RESTART_EDGE == pytest.approx(edges[lb.WAKE_EDGE - 1] + lb.T_REF)
+
+def test_still_lines_are_checked_from_the_later_of_the_codes_and_the_wake():
+    # standby runs wake on the edge at 90 ns, after the codes load near 9.5 ns
+    assert lb.wake_edge_at(300e-9, 83e-9, lb.STANDBY_FIRST_EDGE, lb.STANDBY_BURST, lb.BURST_PERIOD) == \
+        pytest.approx(90e-9)
+    assert lb.still_checked_from(300e-9, 83e-9, lb.STANDBY_FIRST_EDGE, lb.STANDBY_BURST, lb.BURST_PERIOD) == \
+        pytest.approx(93e-9)
+    # awake runs wake on the edge that ends the power-on wait, 27.5 ns from a burst at 2 ns
+    assert lb.wake_edge_at(300e-9, 0.0, 2e-9, lb.WAKE_EDGE, lb.BURST_PERIOD) == pytest.approx(27.5e-9)
+    assert lb.still_checked_from(300e-9, 0.0, 2e-9, lb.WAKE_EDGE, lb.BURST_PERIOD) == pytest.approx(30.5e-9)
+
+
+def test_a_run_that_ends_before_the_wake_fails():
+    with pytest.raises(lb.BenchError):
+        lb.wake_edge_at(80e-9, 83e-9, lb.STANDBY_FIRST_EDGE, lb.STANDBY_BURST, lb.BURST_PERIOD)
+
+
+def test_n_written_in_standby_may_reach_its_level_at_the_wake(tmp_path, monkeypatch):
+    # the logic drives n 20 from reset until the wake, the deck holds n 12
+    corner = lb.Corner(name="tt", vdd=1.8, temp=27, header=tmp_path / "h", netlist=tmp_path / "n", workdir=tmp_path)
+    codes = lb.Codes(band=9, fine=400, gain=4, n=12)
+    levels = lb.still_levels(codes)
+    reset_n = dict(lb.bits("n", 20, 5))
+
+    def ngspice(deck, workdir):
+        names = list(levels)
+        before = [str(reset_n.get(name, levels[name])) for name in names]
+        rows = [(0.0, ["U"] * len(names)), (5e-9, before), (90.1e-9, [str(levels[name]) for name in names])]
+        body = "\n".join(f"{time:.9e}    " + "    ".join(value + "s" for value in values) for time, values in rows)
+        table = "\n**** Results Data ****\n\nTime or Step\n" + "\n".join(f"{name}_l" for name in names)
+        lb.still_table(tmp_path / "wake.dat").write_text(table + "\n\n\n" + body + "\n\n**** Messages ****\n")
+        (tmp_path / "wake.dat").write_text(" time v(ref) v(fdiv)\n 0 0 0\n 1e-9 0 0\n 2e-9 1.8 1.8\n")
+        return 1.0
+
+    monkeypatch.setattr(lb, "run_ngspice", ngspice)
+    cpu, _ = lb.loop_run(corner, codes, "wake", 300e-9, 83e-9)
+    assert cpu == 1.0
