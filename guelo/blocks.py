@@ -512,12 +512,15 @@ class Calibration:
     oscillator: object = None     # settling.Model fitted around them
 
 
-def calibrate(corner, target_hz=1.0e9, with_lsi=True):
+def calibrate(corner, target_hz=1.0e9, with_lsi=True, with_fine_steps=True):
     """Every block figure of the loop model at the corner, and the fitted parameters. Without the LSI
-    bench the LSI figures keep the defaults of LoopParams, for runs that never leave one gear."""
+    bench the LSI figures keep the defaults of LoopParams, for runs that never leave one gear, and without
+    the fine steps the plant's fine DAC is ideal, for runs that never cross a segment boundary."""
     codes, osc, table, cpu = oscillator(corner, target_hz)
-    steps, seconds = finesteps.boundary_steps(corner, codes.band)
-    cpu += seconds
+    steps = ()
+    if with_fine_steps:
+        steps, seconds = finesteps.boundary_steps(corner, codes.band)
+        cpu += seconds
     gain, raw, seconds = lb.trim_gain(corner, codes, osc)
     cpu += seconds
     (track, acquire), seconds = pump_currents(corner, gain)
@@ -547,7 +550,6 @@ def calibrate(corner, target_hz=1.0e9, with_lsi=True):
         "band": codes.band, "fine": codes.fine, "gain": gain, "trim_raw_gain": raw,
         "g_per_volt": osc.g1, "prop_tau_ns": osc.tau * 1e9, "fine_khz": osc.fine_step / 1e3,
         "band_mhz": osc.band_step / 1e6, "r_kohm": osc.r / 1e3, "c_ff": osc.c * 1e15,
-        "fine_step_min_lsb": min(steps), "fine_step_max_lsb": max(steps),
         "ip_track_ua": track * 1e6, "ip_acq_ua": acquire * 1e6, "ip_pulse_ua": detector["pulse_current"] * 1e6,
         "pfd_reset_ps": detector["pfd_reset"] * 1e12, "bbpd_offset_ps": detector["bbpd_offset"] * 1e12,
         "pfd_gain": detector["pulse_current"] / track,
@@ -555,6 +557,8 @@ def calibrate(corner, target_hz=1.0e9, with_lsi=True):
         "g_trim": params.prop_gain(gain),
         "g_small_signal": params.loop_gain(gain),
     }
+    if steps:
+        figures.update({"fine_step_min_lsb": min(steps), "fine_step_max_lsb": max(steps)})
     if with_lsi:
         figures.update({
             "lsi_tau_us": filter_figures["lsi_tau"] * 1e6,

@@ -1,6 +1,8 @@
 """Bench loop: the loop at N = 20 from codes preset for the corner, with a 1 ns reference phase step, in two runs.
 
-The block benches and the fit are the model bench's. The settling run (oscillator, outbuf and divider
+The block benches and the fit are the model bench's, without the LSI bench and the fine DAC's boundary steps,
+because the step response stays in one gear and the settled code is sought within a few codes of the fit's. The
+settling run (oscillator, outbuf and divider
 behavioural, fitted at the corner) wakes in acquisition from the fine code at which the fitted model settles,
 with the wake's first error, and shows the lock. The all-transistor run starts from the settling run's fine
 code with the LSI in tracking and the reference aligned to the first divider edge of an open-loop run of the
@@ -42,7 +44,7 @@ STEP_CYCLES = 10
 
 def main():
     corner = lb.Corner.from_env()
-    calibration = blocks.calibrate(corner, TARGET, with_lsi=False)
+    calibration = blocks.calibrate(corner, TARGET, with_lsi=False, with_fine_steps=False)
     params, codes, model = calibration.params, calibration.codes, calibration.oscillator
     codes.n = N
     figures = dict(calibration.figures)
