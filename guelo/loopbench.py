@@ -556,12 +556,17 @@ def changing_lines(fine):
     return [name for name in OSC_CODE_PORTS if name in moving]
 
 
-def still_levels(codes):
-    """The lines held DC in a transistor deck, with their held levels (0 or 1)."""
+def still_levels(codes, behavioural=False):
+    """The lines held DC in a transistor deck, with their held levels (0 or 1). In the settling deck
+    (behavioural) only the gain code and the forcing lines into the transistor pump are held, because the
+    other code lines reach the behavioural oscillator and divider straight from the bridge."""
+    forcing = [("force_up", 0), ("force_dn", 0)]
+    if behavioural:
+        return dict(bits("gain", codes.gain, 3) + forcing)
     moving = set(changing_lines(codes.fine))
-    levels = {name: level for name, level in osc_lines(codes.band, codes.fine) if name not in moving}
-    levels.update(bits("gain", codes.gain, 3) + bits("n", codes.n, 5) + [("force_up", 0), ("force_dn", 0)])
-    return levels
+    still = {name: level for name, level in osc_lines(codes.band, codes.fine) if name not in moving}
+    still.update(bits("gain", codes.gain, 3) + bits("n", codes.n, 5) + forcing)
+    return still
 
 
 def codes_loaded_at(t_stop, first_edge, burst, burst_period):
@@ -671,7 +676,7 @@ def closed_loop_deck(corner, codes, path, wave, t_stop, t_wake, shifts=(), model
         lines = deck_head(corner, "* Guelo settling run: behavioural oscillator and divider, co-simulated logic")
         lines += model.param_lines(vdd, corner.name) + [f".include {SETTLING_TOP}"]
         top, max_step, direct, upper = "guelo_settling", settling_step, MODEL_CONTROLS, FINE_UPPER
-        still = {}
+        still = still_levels(codes, behavioural=True)
     controls = ANALOG_CONTROLS + upper
     preset = "lsi_preset_bench" if lsi_tracking else "lsi_preset_acq"
     reset = "pfd_rst_bench" if open_loop else "pfd_rst"
@@ -964,18 +969,17 @@ def trim_gain(corner, codes, model):
 def loop_run(corner, codes, name, t_stop, t_wake, shifts=(), model=None, lsi_tracking=False, open_loop=False,
              first_edge=STANDBY_FIRST_EDGE, running=False, lock_hold=None, burst=STANDBY_BURST,
              burst_period=BURST_PERIOD, hold_on="locked", lsi_preset=False, settling_step=SETTLING_STEP):
-    """One closed-loop run; returns its CPU seconds and waveforms. A transistor run fails when the logic moved
-    a line that the deck holds DC."""
+    """One closed-loop run; returns its CPU seconds and waveforms. A run fails when the logic moved a line that
+    the deck holds DC."""
     deck = corner.workdir / f"{name}.sp"
     wave = corner.workdir / f"{name}.dat"
     closed_loop_deck(corner, codes, deck, wave, t_stop, t_wake, shifts, model, lsi_tracking, open_loop, first_edge,
                      running, lock_hold, burst, burst_period, hold_on, lsi_preset, settling_step)
     cpu = run_ngspice(deck, corner.workdir)
-    if model is None:
-        moved = moved_still_lines(still_table(wave), still_levels(codes),
-                                  still_checked_from(t_stop, t_wake, first_edge, burst, burst_period))
-        if moved:
-            raise BenchError(f"run {name}: the logic moved lines that the deck holds DC: {', '.join(moved)}")
+    moved = moved_still_lines(still_table(wave), still_levels(codes, behavioural=model is not None),
+                              still_checked_from(t_stop, t_wake, first_edge, burst, burst_period))
+    if moved:
+        raise BenchError(f"run {name}: the logic moved lines that the deck holds DC: {', '.join(moved)}")
     return cpu, read_loop(wave, corner.vdd)
 
 

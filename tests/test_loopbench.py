@@ -567,11 +567,17 @@ def test_loop_run_fails_naming_a_held_line_that_moved(tmp_path, monkeypatch):
         stand_in_loop_run(tmp_path, monkeypatch, ["fon3"])
 
 
-def test_settling_run_keeps_its_kit_buffers_and_step(tmp_path):
+def test_settling_run_holds_the_gain_and_forcing_lines_and_buffers_the_rest(tmp_path):
     text = loop_deck(tmp_path, FittedModel())
-    assert "vstill_" not in text and "eprint" not in text
-    for line in ("gain0", "force_up", "pump_en", "pfd_rst", "lsi_preset_acq"):
+    codes = {"gain0": 0, "gain1": 0, "gain2": 1, "force_up": 0, "force_dn": 0}
+    for line, level in codes.items():
+        assert f"xbuf_{line} " not in text
+        assert element(text, f"vstill_{line}") == [line, "0", str(1.8 if level else 0)]
+    printed = [line for line in text.splitlines() if line.startswith("eprint ")]
+    assert printed == [f"eprint {' '.join(line + '_l' for line in codes)} > {tmp_path / 'loop_still.txt'}"]
+    for line in ("pump_en", "pfd_rst", "lsi_preset_acq"):
         assert element(text, f"xbuf_{line}")[-1] == "sky130_fd_sc_hd__buf_2"
+    assert "vstill_n0 " not in text and "vstill_fsel0 " not in text
     assert "tran 10p 1.000000e-06 0 1e-10" in text
     assert "tran 10p 1.000000e-06 0 1.5e-10" in loop_deck(tmp_path, FittedModel(), settling_step=150e-12)
 
