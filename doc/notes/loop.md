@@ -31,7 +31,7 @@ In the whole-top decks a line from the logic that can change during the run leav
 
 At unit 0 the unit lines are fon0, fsel0, fsel1 and foff1, and at unit 15 fon14, fsel14, fsel15 and foff15, so a deck carries 16 to 19 code-line buffers beside the 6 of the lines that change at the wake. The gain and ratio codes and the trim's forcing lines hold still in every run, because the runs wake on held codes with both overrides set. The buffered lines carry the held codes from the operating point on, as after a long standby, and pass to the logic's outputs once the logic has loaded the same codes (failure below, Ring 5% fast after the wake).
 
-The settling run holds the gain code and the forcing lines into its transistor pump DC in the same way and keeps its kit buffers on the other lines into transistor blocks, while the oscillator and divider lines reach its behavioural blocks straight from the bridge. The logic's outputs for the DC lines reach no block, so the deck prints them with ngspice's `eprint` into NAME_still.txt beside the run's wave. The bench fails the run with the names of the lines when any of them differs from its held level at the later of the time the codes are loaded (3 ns after the reference edge that writes FINE) and 3 ns after the wake edge, or at any later event. The wake edge counts because a CTRL write in standby stores n and the logic drives it to the divider only at the wake, while the deck holds n at its level from the operating point on, as after a long standby; the first short wakes at N = 12 failed on n3 and n4 until the check waited for the wake. A missing table, a missing line or a garbled row fails the run as well. A loop whose fine code walks more than one segment from the held code therefore stops the bench instead of running on a ring that does not see its code. No run so far has moved a DC line.
+The settling run holds the gain code and the forcing lines into its transistor pump DC in the same way and keeps its kit buffers on the other lines into transistor blocks, while the oscillator and divider lines reach its behavioural blocks straight from the bridge. The logic's outputs for the DC lines reach no block, so the deck prints them with ngspice's `eprint` into NAME_still.txt beside the run's wave. The bench fails the run with the names of the lines when any of them differs from its held level at the later of the time the codes are loaded (3 ns after the reference edge that writes FINE) and 3 ns after the wake edge, or at any later event. The wake edge counts because a CTRL write in standby stores n and the logic drives it to the divider only at the wake, while the deck holds n at its level from the operating point on, as after a long standby. The first short wakes at N = 12 failed on n3 and n4 until the check waited for the wake. A missing table, a missing line or a garbled row fails the run as well. A loop whose fine code walks more than one segment from the held code therefore stops the bench instead of running on a ring that does not see its code. No run so far has moved a DC line.
 
 The 19 code-line buffers cost 12% on every step of a whole-top run: the loop bench's open-loop run at tt took 126.4 CPU s with them and 112.8 s with every code line DC, at the same divider lag to 0.1 fs (build/scratch/loopopenbuf_tt and loopopendc_tt). Holding the gain, ratio and forcing lines DC took 8% off again: 63.0 s against 68.5 s with their 10 kit buffers, for the open-loop run to 46 ns, at the same lag to 0.2 fs (build/scratch/loopopenshort2_tt and loopopenprev2_tt). Each pair ran at the same time, as development runs outside CI.
 
