@@ -510,7 +510,7 @@ MODEL_CONTROLS = {"osc_en", "div_en", "div_restart", "filter_on"} | set(OSC_CODE
     | {f"n{i}" for i in range(5)}
 
 # Lines that the bench drives in place of the logic for a loop that has been running
-RUNNING_LINES = ("osc_en", "div_en", "pump_en", "filter_on")
+RUNNING_LINES = ("osc_en", "div_en", "pump_en")
 
 # LSI state at 1% pulse duty, the tracking end, for runs that start in lock
 LSI_TRACKING = {"va": 0.2, "m": 1.0, "s": 0.0}
@@ -566,6 +566,10 @@ def still_levels(codes, behavioural=False):
     moving = set(changing_lines(codes.fine))
     still = {name: level for name, level in osc_lines(codes.band, codes.fine) if name not in moving}
     still.update(bits("gain", codes.gain, 3) + bits("n", codes.n, 5) + forcing)
+    # The filter stays in from the first time the loop closes, so a deck of a calibrated loop holds it in from
+    # the operating point. A logic that starts from reset raises it only at the wake, and an operating point
+    # with the bypass on would start nd at the start-up copy's level, up to 0.2% off the main pair's.
+    still["filter_on"] = 1
     return still
 
 
@@ -661,7 +665,7 @@ def closed_loop_deck(corner, codes, path, wave, t_stop, t_wake, shifts=(), model
     working as in the closed loop. A t_wake of 0 starts the logic awake, so it loads the codes and wakes
     the analog blocks on the same reference edge. With running the bench enables the ring, divider and pump
     1 ns into the run, as in a loop that has been running, and the logic restarts the divider and releases
-    the PFD as usual, and the bench switches the oscillator's reference filter in with them. With lock_hold the
+    the PFD as usual. Every transistor deck holds the oscillator's reference filter in. With lock_hold the
     run stops once the status line hold_on (locked, or gear_sync), or the LSI's gear as the bench samples it
     (gear), has stayed high for that long. With lsi_preset the LSI filter starts at the level a long preset
     leaves, for runs that start a few ns before the wake. settling_step is the settling run's largest step.
@@ -681,7 +685,6 @@ def closed_loop_deck(corner, codes, path, wave, t_stop, t_wake, shifts=(), model
     preset = "lsi_preset_bench" if lsi_tracking else "lsi_preset_acq"
     reset = "pfd_rst_bench" if open_loop else "pfd_rst"
     enables = "osc_en_bench div_en_bench pump_en_bench" if running else "osc_en div_en pump_en"
-    filter_line = "filter_on_bench" if running else "filter_on"
     lines += [
         "* SUPPLIES: analog blocks and divider on vdda, logic-side kit cells on vddd",
         f"vdda vdda 0 {vdd}",
@@ -695,7 +698,7 @@ def closed_loop_deck(corner, codes, path, wave, t_stop, t_wake, shifts=(), model
         f"xrefinv2 refb {kit} ref sky130_fd_sc_hd__inv_4",
         "",
         "* ANALOG TOP",
-        f"xtop vdda 0 ref {enables} div_restart {reset} {preset} force_up force_dn {filter_line}",
+        f"xtop vdda 0 ref {enables} div_restart {reset} {preset} force_up force_dn filter_on",
         *continued(OSC_CODE_PORTS),
         "+ gain0 gain1 gain2 n0 n1 n2 n3 n4",
         *continued(["clk_out", "fdiv", "late", "gear", "up", "dn"] + upper + [top]),
@@ -721,7 +724,7 @@ def closed_loop_deck(corner, codes, path, wave, t_stop, t_wake, shifts=(), model
     if running:
         lines += [
             "",
-            "* RING, DIVIDER, PUMP AND REFERENCE FILTER ENABLED by the bench 1 ns into the run",
+            "* RING, DIVIDER AND PUMP ENABLED by the bench 1 ns into the run",
             f"venable enable_a 0 pwl(0 0 {RUNNING_AT:.3g} 0 {RUNNING_AT + 50e-12:.4g} {vdd})",
         ] + [f"xbuf_{name}_bench enable_a {kit} {name}_bench sky130_fd_sc_hd__buf_2"
              for name in RUNNING_LINES]

@@ -433,14 +433,14 @@ def test_transistor_top_buffers_the_changing_osc_lines_and_holds_the_rest_dc(tmp
         assert element(text, f"vstill_{line}") == [line, "0", str(1.8 if levels[line] else 0)]
     # gain 4 and n 20, and the trim's forcing lines, hold still too
     codes = {"gain0": 0, "gain1": 0, "gain2": 1, "n0": 0, "n1": 0, "n2": 1, "n3": 0, "n4": 1, "force_up": 0,
-             "force_dn": 0}
+             "force_dn": 0, "filter_on": 1}
     for line, level in codes.items():
         assert f"{line}_l" in outputs and f"xbuf_{line} " not in text and f"{line}_b" not in driven
         assert element(text, f"vstill_{line}") == [line, "0", str(1.8 if level else 0)]
     printed = [line for line in text.splitlines() if line.startswith("eprint ")]
     assert printed == [f"eprint {' '.join(line + '_l' for line in still + list(codes))} > {tmp_path / 'loop_still.txt'}"]
     # the lines that change at the wake keep their kit buffers
-    for line in ("osc_en", "div_en", "pump_en", "div_restart", "pfd_rst", "lsi_preset_acq", "filter_on"):
+    for line in ("osc_en", "div_en", "pump_en", "div_restart", "pfd_rst", "lsi_preset_acq"):
         assert element(text, f"xbuf_{line}") == [f"{line}_b", "vssd", "vssd", "vddd", "vddd", line,
                                                   "sky130_fd_sc_hd__buf_2"]
     # the binary upper fine bits reach no transistor block
@@ -631,12 +631,14 @@ def test_maxrate_sets_every_osc_line_at_band_63_fine_1023():
 
 # REFERENCE FILTER LINE AND START BURST
 
-def test_running_loop_has_the_filter_in_from_the_bench(tmp_path):
-    text = loop_deck(tmp_path, running=True, first_edge=lb.EARLY_EDGE, burst=lb.START_BURST)
-    assert element(text, "xtop")[11] == "filter_on_bench"
-    assert element(text, "xbuf_filter_on_bench") == ["enable_a", "vssd", "vssd", "vddd", "vddd", "filter_on_bench",
-                                                     "sky130_fd_sc_hd__buf_2"]
-    assert "filter_on_unused" in logic_outputs(text) and "xbuf_filter_on " not in text
+@pytest.mark.parametrize("running", [False, True])
+def test_transistor_decks_hold_the_filter_in_from_the_operating_point(tmp_path, running):
+    kwargs = {"running": True, "first_edge": lb.EARLY_EDGE, "burst": lb.START_BURST} if running else {}
+    text = loop_deck(tmp_path, **kwargs)
+    assert element(text, "xtop")[11] == "filter_on"
+    assert element(text, "vstill_filter_on") == ["filter_on", "0", "1.8"]
+    assert "filter_on_l" in logic_outputs(text)
+    assert "xbuf_filter_on" not in text and "filter_on_bench" not in text
 
 
 def test_settling_run_ends_the_filter_line_at_the_top(tmp_path):

@@ -258,3 +258,22 @@ From the paired pieces the loop bench gains little overall: the code-line buffer
 - What failed: the short all-transistor wakes on the oscillator with the filtered reference chain read +1016.6, +1121.8 and +1135.5 ps at ss for N = 12, 16 and 20, against 1 ns (First phase error after a wake, above). tt and ff stay inside, at up to +872.7 and +618.3 ps.
 - Cause: the ring starts slow. Its first periods are 1.24 to 1.33 times the settled period and take about ten periods to settle, which adds 0.56 to 0.86 ns before the first divider edge, against about 0.28 ns on the cell before.
 - Fix: not in the benches. The osc cell could bring its ring to speed within its first period or two, or the divider's en release could take up 2 ring periods instead of 1.5, which puts every short wake between -434 and +636 ps. The wake row is judged at tt only, where it holds with 106 ps of margin.
+
+### Model against transistors missed at ss and ff after the start-up copy
+- What failed: a CI run of the loop bench read agreement_pct 32.6% at ss (and over 20% at ff) against 20, with 11.3% at tt. In the all-transistor run at ss (`signoff sim signoff/guelo.toml loop --corner ss --out build/d1_loop_ss`, 967 CPU s) the phase error drifted from -26 to -233 ps over the seven cycles before the step and went on drifting after it, so the step error was -1247 ps where the model gives -1000, and the tenth cycle read -508 ps against -182. The open-loop run read 1001.74 MHz at the settling run's fine code 644, and the loop at tt 998.20 MHz.
+- Cause: the transistor decks took the oscillator's filter line from the logic, or from a bench line that rose 1 ns into the run. Both are low at the operating point, so nd started at the start-up copy's level with the bypass on, and the filter then held that level for the rest of the run. The copy and the main pair differ by about +0.17% of the ring frequency at ss and -0.18% at tt without mismatch, while the fit's ring decks run with the filter in from the operating point, so the loop ran 34 fine codes off the code that the fit put at 1.0 GHz and its proportional path carried the difference.
+- Fix: every transistor deck holds `filter_on` high from the operating point, as in a loop that has been calibrated, and checks the logic's own line against it from the wake on, as it does for the codes held DC (`still_levels`, tests/test_loopbench.py). Runs after the fix (three benches at once, so CPU is about 1.4 times the idle figure):
+
+| Figure | loop, ss | loop, ff | wake, tt |
+|---|---|---|---|
+| run folder | build/d2_loop_ss | build/d2_loop_ff | build/d2_wake_tt |
+| open_loop_mhz | 999.90 | 999.32 | |
+| first_error_ps | +15.0 | +110.3 | +897.7 (N = 20), +620.8 (12), +790.0 (16) |
+| window_error_ps | 9.3 | 92.1 | |
+| spur_dbc | -58.43 | -45.44 | |
+| agreement_pct | 7.31 | 4.45 | |
+| locked (lock after the wake) | 1 (3.13 us) | 1 (3.57 us) | 1 (3.09 us) |
+| other | | | tracking_at_us 0.457, relock_us 0.107, power_mw 4.860, peak_error_ps 296.4 |
+| cpu_s | 1365.7 | 1580.3 | 1428.4 |
+
+The loop at ff took 1580 CPU s under that load, over its 25 minutes a corner (signoff/pending, cpu_budget). The short wakes at ss and ff (First phase error after a wake) ran before this fix, on the copy's level.
