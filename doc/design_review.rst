@@ -55,9 +55,9 @@ First review
        the acquisition bandwidth over 5 MHz.
      - Trim counts at code 0 and corrects from a second pair; the ring stays
        linear from 0.65 to 1.35 times the target on the target's band.
-     - Bench ``osc`` prints ``f_hold_high_mhz`` and ``f_hold_low_mhz`` at every
-       corner. The model bench trims at each corner and judges both trim
-       edges (``bw_acq``).
+     - Bench ``osc`` prints ``f_hold_low_mhz`` and bench ``oscgain``
+       ``f_hold_high_mhz`` at every corner. The model bench trims at each
+       corner and judges both trim edges (``bw_acq``).
    * - R5
      - medium
      - Standby during the search holds a wrong band; a write of N in standby
@@ -178,9 +178,10 @@ and the plan was revised where a finding held. Findings of the revised plan
        607 MHz against at most 600.
      - The osc bench runs from the bias cell, and band 0 and band 63 reach
        570 MHz and 1.1 GHz at the corners and the two crossings.
-     - Bench ``osc`` runs bias, osc and outbuf together; project rows
-       ``osc_band0_hot``, ``osc_band63_hot``, ``osc_band0_cold`` and
-       ``osc_band63_cold`` at the two crossings.
+     - Benches ``osc`` and ``oscrange`` run bias, osc and outbuf together.
+       Bench ``oscrange`` gives the project rows ``osc_band0_hot``,
+       ``osc_band63_hot``, ``osc_band0_cold`` and ``osc_band63_cold`` at the
+       two crossings.
    * - T3
      - medium
      - The trim target set the open-loop crossover at 2 MHz, a closed-loop
@@ -394,16 +395,19 @@ and the figures of the landed CI run.
        or off for each unit, from the logic), and the lower six bits come
        from the selected unit through a cascode held at vb's level, a PMOS
        mirror and a 64-part NMOS diode, so a boundary step depends on that
-       segment's gain alone (osc notes, Fine DAC and code changes). The loop
-       model's fine DAC takes the steps measured at its corner on the 1.0 GHz
-       band, and every closed-loop run of the model (handover and search
-       included) runs on them.
-     - osc bench rows ``osc_fine_step_min`` and ``osc_fine_step_max`` (every
-       boundary on the 1.0 GHz and 600 MHz bands, 8 mismatch seeds at tt);
-       the model bench's ``fine_step_min_lsb`` and ``fine_step_max_lsb``;
-       tests/test_deck_measures_osc.py (fine steps on a stand-in DAC),
-       tests/test_model_fine_steps.py, tests/test_finesteps.py, and the logic
-       bench's line check with its planted bug (tests/test_logic_lines.py).
+       segment's gain alone (osc notes, Fine DAC and code changes). One
+       shared cascode now holds the diode and its outputs at one level (W5).
+       The loop model's fine DAC takes the steps measured at its corner on
+       the 1.0 GHz band, and every closed-loop run of the model (handover and
+       search included) runs on them.
+     - finestep bench rows ``osc_fine_step_min`` and ``osc_fine_step_max``
+       (every boundary on the 1.0 GHz and 600 MHz bands, 8 mismatch seeds at
+       tt) and ``osc_fine_step_min_hot`` (the same seeds at ff, 1.71 V,
+       125 C); the model bench's ``fine_step_min_lsb`` and
+       ``fine_step_max_lsb``; tests/test_deck_measures_finestep.py (code lines
+       and fine steps on a stand-in DAC), tests/test_model_fine_steps.py,
+       tests/test_finesteps.py, and the logic bench's line check with its
+       planted bug (tests/test_logic_lines.py).
    * - V4
      - medium
      - A code change on a running ring kicks the DAC mirror gates, and the
@@ -412,9 +416,11 @@ and the figures of the landed CI run.
        current between vb and a dump node that a copy of the load diode
        holds at vb's level near the 1.0 GHz band, so no unit leaves
        saturation and the filtered band gate is not kicked.
-     - osc bench row ``osc_code_step`` at every corner (1.0 GHz band at fine
-       960 to the next band at fine 448, error 100 ns after the step);
-       tests/test_deck_measures_osc.py (code step on a stand-in ring).
+     - osc bench row ``osc_code_step`` at every corner, the larger error
+       100 ns after two steps: the 1.0 GHz band at fine 960 to the next band
+       at fine 448, and the carry from band 15 at fine 960 to band 16 at
+       fine 448. tests/test_deck_measures_osc.py steps a stand-in ring
+       (``test_code_step_takes_the_larger_error`` with either step slow).
    * - V5
      - medium
      - The ring nodes carry 3 fF of estimated wire, while an extracted ring
@@ -424,8 +430,9 @@ and the figures of the landed CI run.
        and the bands were re-centred with the filter work. Band 63 keeps 23%
        over 1.1 GHz at ss, 1.71 V, -40 C, so the range holds down to 0.82 of
        the schematic's speed (osc notes).
-     - osc bench at the corners and the crossings, and with 8 mismatch
-       samples at tt (``band_overlap_mismatch``).
+     - osc bench at the corners and with 8 mismatch samples at tt
+       (``band_overlap_mismatch``), and oscrange bench at the crossings
+       (``osc_band63_cold``).
    * - V6
      - high
      - The CI run printed 174 to 202 core-minutes against 150.
@@ -454,3 +461,185 @@ and the figures of the landed CI run.
      - Bench ``wake`` prints ``first_error_ps`` from short all-transistor
        wakes at N = 12 and 16 and the wake run at N = 20, with the project
        row ``wake_first_error`` at tt.
+
+Review of the quiet oscillator
+------------------------------
+
+The oscillator now has a filtered reference chain, a segmented and steered
+fine DAC and the ring's wire loads, and the jitter estimate is under 12 ps
+at every corner. Before the cell is drawn, the osc, bias and pump netlists,
+the sequencer's enables, the fault entries, the CPU of the last CI run and
+the osc notes were read again, and one reading looked for the faults that
+the layout phase will meet. An independent estimate of the reference chain's
+noise at vb agreed with the model's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 26 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - W1
+     - high
+     - The band DAC gate nd (about 60 pF of unit gates) charged from M9 alone
+       and took 5 to 10 us after the bias, while pump_en switched the filter
+       in at the enable write that starts the band search. An early enable
+       left the search counting on a gate still charging through 3.4 Mohm
+       (search_fail), a later one left the ring drifting about 200 codes
+       after the trim, and the bypass in standby froze a sample of the
+       unfiltered chain noise at every wake.
+     - Made. The logic drives the filter with its own line, filter_on, low
+       from reset through a power-on wait of 50 reference cycles (state 7,
+       wait), the band search and the gain trim, and high from the edge
+       where the loop first closes until the next reset, standby included.
+       While filter_on is low a start-up copy of the M9 and M11 pair, 8 times
+       their size on ``pr``, charges nd, and nd settles within 0.1% by
+       1.73 us at tt and 2.10 us at ss, 1.71 V, -40 C (scratch transients,
+       osc notes). Open: the copy and the main pair mismatch by -1.45% to
+       +0.45% of the current over 16 seeds at tt, so the ring can drift by
+       up to about 280 fine codes over the filter's 200 us after the fine
+       preset, which the integral path must follow. No row covers it yet.
+     - Bench ``powerup`` (supply ramp over 1 us, enable 1 us after it, the
+       ring at the first band count against its settled frequency) and the
+       project row ``osc_powerup`` (at most 0.1%) at tt, ss and ff. It read
+       -0.0012, -0.0055 and -0.0040%, and -0.0656% at ss, 1.71 V, -40 C
+       (build/pu3_tt, _ss, _ff and build/pu3_sscold, the crossing outside
+       CI), with tests/test_deck_measures_powerup.py. The logic bench's case
+       ``power_on`` writes enable on the first edge after the reset release,
+       and every case checks filter_on on each edge.
+       tests/test_logic_filter.py runs power_on and one trim lane on the RTL
+       and on a copy with the planted bug
+       tests/faults/logic_filter_search.patch. Cold starts stay within 50 us
+       of the enable write: the model bench's row ``cold_start`` read
+       38.38 us at tt (build/model_tt), and the short logic bench's
+       ``cold_n12`` to ``cold_n20`` (row ``logic_short_bench``) 38.34, 38.32
+       and 38.36 us (build/logicshort_sim).
+   * - W2
+     - medium
+     - Every band bit that is on joins its drain net (xb0 to xb5) to vb
+       through its switch, so once drawn the bit nets are vb wire. A
+       common-centroid band array needs about 0.1 pF a bit, which adds 0.3 to
+       0.6 pF to vb and slows prop_tau, while bw_acq already read 4.95 MHz
+       at tt against its 5 MHz.
+     - Made for the schematic. cells/osc.sch carries 0.1 pF on each of xb0
+       to xb5 (Cw_xb0 to Cw_xb5), 50 fF on the dump (Cw_dump), 50 fF on vb's
+       trunk (Cw_vb) and 13 fF on vprop's route (Cw_vprop), with C1 cut to
+       6.5 x 6.5 um to keep vprop's total. R84 and R85 were halved, which
+       brought prop_tau on band 22 back to 3.90 ns at tt. The bands and the
+       proportional DAC were not set again. The drawing rules for the bit
+       groups and the xb routes wait for the layout (pending ``layout``).
+     - osc bench row ``osc_prop_tau`` (1.0 GHz band): 3.90, 4.46 and 3.47 ns
+       at tt, ss and ff (build/osc_fin_tt, _ss, _ff). The osc bench's step
+       job with the band forced read 3.90 ns on band 22 and 6.07 ns on band
+       63 at tt (scratch decks, no row). The model bench's ``bw_acq`` read
+       4.963 MHz at tt (build/model_fin_tt), and from its fitted
+       sensitivities the layout may add about 1.2 pF to vb on the 1.0 GHz
+       band before bw_acq reaches 5 MHz, and about 7 pF before prop_tau
+       reaches 8 ns at ss (osc notes). The extracted cell is not built yet.
+   * - W3
+     - high
+     - The fault osc_vcr_mirror patches cells/osc.sch, which a drawn
+       oscillator's benches no longer read, so the entry will not be caught
+       once the cell has its layout key. The circuit fault that moves a
+       model row was not judged in CI, because the model bench costs about
+       26 CPU minutes at three corners.
+     - Made in part. Two circuit faults sit in the pump, which stays
+       schematic. pump_switched_ratio draws the switched pump's units at
+       twice the base unit width and is judged on the model row
+       ``loopgain_bw_acq`` of the short loopgain bench, which fits the block
+       gains and prints the bandwidths and margins. pump_gain2_units is
+       judged on the pump bench. osc_vcr_mirror stays until the oscillator
+       is drawn, and the layout fault that will replace it, a patch to the
+       layout script, is not built yet (pending ``layout`` and ``faults``).
+     - The four [[fault]] entries of signoff/guelo.toml, each on its
+       shortest bench: ``osc_vcr_mirror`` (oscgain, ``osc_gain``),
+       ``logic_bbpd_sign`` (logicshort, ``logic_short_bench``),
+       ``pump_switched_ratio`` (loopgain, ``loopgain_bw_acq``) and
+       ``pump_gain2_units`` (pump, ``pump_gain_code``). On patched copies at
+       tt the loopgain bench read bw_acq_mhz 5.41 to 7.35 MHz
+       (build/fa_lg_tt) and the model bench 5.92 to 8.40 MHz
+       (build/fa_model_tt), against 5. The pump bench read ip_error_pct
+       25.2, 23.5 and 22.6% at tt, ss and ff (build/fb_pump_tt, _ss, _ff),
+       against 10. tests/test_loopgain.py and tests/test_logic_short.py test
+       the two short benches. No CI run has been made with these four
+       entries yet.
+   * - W4
+     - high
+     - The last CI run printed 166.5 core-minutes against 150, and the
+       layout phase adds the extracted osc at three corners, the extracted
+       cell's cost in the other benches, DRC, LVS, extraction, the flow and
+       two faults.
+     - Made in part. The osc bench is split into osc, oscrange, oscgain and
+       finestep. The four crossing rows run on the light oscrange deck (band
+       0 and band 63 alone), a mismatch sample of the osc bench runs the
+       sweep alone, and finestep reads its 64 points from warm starts. The
+       loopgain bench repeats the model bench's bandwidth and margin rows
+       from a short fit, and every fault runs on its shortest bench. No
+       extracted osc job has been timed, because no cell is drawn. The
+       budget is not met yet (pending ``cpu_budget``), and no CI run has
+       been made since the split.
+     - The sum of ``cpu_s`` that .ci/run prints (guelo/cputotal.py,
+       tests/test_cputotal.py). Development runs, each beside other
+       simulations: oscrange 11.3 and 15.7 s at the two crossings, against
+       137 and 228 s of the osc bench in CI; the VCR fault on oscgain 22.6 s
+       at tt (build/scratch/fault_tree/build/oscgain_fault_tt2), against
+       473 s for three osc corners in CI; the short logic bench 6.4 s
+       (build/logicshort_sim), against 230 to 255 s for the logic bench;
+       loopgain 121 to 125 s a corner (build/final_lg_tt, _ss, _ff).
+   * - W5
+     - medium
+     - Without mismatch the fine DAC's boundary steps fell to 0.23 to 0.79
+       LSB at ff, 1.71 V, 125 C, because the outputs Mn20 to Mn25 sat on vb
+       while Mn1 was held near 0.5 V. The spread of the 8 seeds at tt would
+       give about -0.36 LSB there, a non-monotonic DAC that rows judged at tt
+       alone do not see.
+     - Made. One shared cascode (Mcs) holds the outputs, and its copy (Mcg2)
+       on the same gate holds Mn1, at one level near 0.15 V at tt (0.12 V at
+       ss, 1.71 V, -40 C and 0.18 V at ff, 1.71 V, 125 C), with Mn1 back at
+       the outputs' width. Without mismatch the steps read 0.93 to 1.25 LSB
+       over the corners and the two crossings, and 0.93 to 0.94 LSB at ff,
+       1.71 V, 125 C (operating points, osc notes). The common-centroid drawing of Mn1 with its outputs and
+       of Mp1 with Mp2 waits for the layout.
+     - finestep bench rows ``osc_fine_step_min`` and ``osc_fine_step_max``
+       (8 seeds at tt) and ``osc_fine_step_min_hot`` (8 seeds at ff, 1.71 V,
+       125 C). Operating points of the same 8 seeds read 0.571 to 1.330 LSB
+       at the hot crossing (build/fsb3_ffhot) and 0.548 to 1.506 LSB at tt
+       (build/fsb2_tt), every step positive.
+       tests/test_deck_measures_finestep.py and tests/test_finesteps.py test
+       the measures. The rows have not run in CI on this cell.
+
+Lesser findings of the same review:
+
+- The first phase error after a wake had been run at tt alone on this cell.
+  Short all-transistor wakes at ss and ff are now recorded in the loop notes
+  (build/short_ss, build/short_ff). At ss they read +1016.6, +1121.8 and
+  +1135.5 ps at N = 12, 16 and 20, over the 1 ns that the plan wants, and at
+  ff up to +618.3 ps. The fix is not made. The ring's first periods are 1.24
+  to 1.33 times the settled period, so either the osc must reach speed within
+  a period or two, or the divider's en release must take up 2 ring periods.
+  Row ``wake_first_error`` is judged at tt only, where the wake bench read
+  +894 ps.
+- The oscillator's code lines left the logic's bridge without kit buffers in
+  the whole-top decks. Made. Every line that can change in a run (the fine
+  code's low bits with their complements and the unit lines of the two
+  boundaries around the held code) passes through a kit buffer, and the lines
+  that hold still are DC sources. The bench fails a run in which any of
+  them moves after the later of the code load and the wake. Lines into the
+  settling run's behavioural blocks still leave the bridge directly, because
+  no transistor block sits on them. tests/test_loopbench.py covers it
+  (``test_transistor_top_buffers_the_changing_osc_lines_and_holds_the_rest_dc``,
+  the ``test_still_check_*`` tests and
+  ``test_loop_run_fails_naming_a_held_line_that_moved``).
+- The code-step row stepped only the low fine bits on band 22. Made in part.
+  Row ``osc_code_step`` also steps across the carry from band 15 to band 16.
+  On the cell before the start-up copy the carry read 0.0231% at tt
+  (build/osc_final_tt) and 0.0371% at ss (scratch decks), against 0.05%.
+  The carries from band 7 to 8 and from 31 to 32 are not stepped.
+- ring_max_rate had 1% of margin at ss. The halved R84 and R85 gained about
+  2 MHz, and the maxrate bench read 1618.8 MHz at ss (build/mr_fin_ss), so a
+  ring node still has only about 0.5 fF to spare there. At ss, 1.71 V, -40 C
+  the row read 1547 MHz on an earlier cell, and ``make crossings`` has not run
+  on this oscillator (pending ``crossings``).
