@@ -601,8 +601,9 @@ noise at vb agreed with the model's.
        ss, 1.71 V, -40 C and 0.18 V at ff, 1.71 V, 125 C), with Mn1 back at
        the outputs' width. Without mismatch the steps read 0.93 to 1.25 LSB
        over the corners and the two crossings, and 0.93 to 0.94 LSB at ff,
-       1.71 V, 125 C (operating points, osc notes). The common-centroid drawing of Mn1 with its outputs and
-       of Mp1 with Mp2 waits for the layout.
+       1.71 V, 125 C (operating points, osc notes). The common-centroid
+       drawing of Mn1 with its outputs and of Mp1 with Mp2 waits for the
+       layout.
      - finestep bench rows ``osc_fine_step_min`` and ``osc_fine_step_max``
        (8 seeds at tt) and ``osc_fine_step_min_hot`` (8 seeds at ff, 1.71 V,
        125 C). Operating points of the same 8 seeds read 0.571 to 1.330 LSB
