@@ -163,8 +163,8 @@ Two longer checks stay outside CI and record their results in the notes: `make c
 | netlist/ | guelo_analog, the SPICE level that wires the eight cells |
 | rtl/, tb/ | guelo_ctrl in SystemVerilog and its d_cosim wrapper |
 | mk/ | the Verilator build for d_cosim, the crossings and the noise check |
-| benches/ | ngspice decks of the osc, pump, maxrate and lsi benches, the settling-run top with the behavioural oscillator and divider, development decks in benches/dev/ |
-| guelo/ | wake, loop, model and logic benches, the block benches and noise decks that fit the loop model at the corner, the plant runs measured as on the transistor benches, the fit of the settling run's oscillator, measurement code, plots, the main job's check for rows without a figure |
+| benches/ | ngspice decks of the osc, oscrange (band 0 and band 63 at the crossings), oscgain (held-vprop gain), finestep (fine DAC boundary steps), powerup (supply ramp of bias and osc), pump, maxrate and lsi benches, the settling-run top with the behavioural oscillator and divider, development decks in benches/dev/ |
+| guelo/ | wake, loop, model, loopgain (the model's bandwidths and margins from the block fits alone), logic and short logic benches, the block benches and noise decks that fit the loop model at the corner, the plant runs measured as on the transistor benches, the fit of the settling run's oscillator, measurement code, plots, the main job's check for rows without a figure |
 | model/ | the sampled loop model: parameters, plant, integral path, z-domain figures, noise shaping and the tracking runs of the plant, importing nothing from guelo/ |
 | signoff/ | locked limits, configuration, pending list |
 | doc/ | design review, design notes, plots |
