@@ -564,8 +564,8 @@ noise at vb agreed with the model's.
        (build/fa_model_tt), against 5. The pump bench read ip_error_pct
        25.2, 23.5 and 22.6% at tt, ss and ff (build/fb_pump_tt, _ss, _ff),
        against 10. tests/test_loopgain.py and tests/test_logic_short.py test
-       the two short benches. No CI run has been made with these four
-       entries yet.
+       the two short benches. The CI run at 1ccf54d caught all four (298 s
+       of fault runs).
    * - W4
      - high
      - The last CI run printed 166.5 core-minutes against 150, and the
@@ -579,8 +579,8 @@ noise at vb agreed with the model's.
        loopgain bench repeats the model bench's bandwidth and margin rows
        from a short fit, and every fault runs on its shortest bench. No
        extracted osc job has been timed, because no cell is drawn. The
-       budget is not met yet (pending ``cpu_budget``), and no CI run has
-       been made since the split.
+       budget is not met yet: the CI run at 1ccf54d printed 170.2
+       core-minutes with the faults (pending ``cpu_budget``).
      - The sum of ``cpu_s`` that .ci/run prints (guelo/cputotal.py,
        tests/test_cputotal.py). Development runs, each beside other
        simulations: oscrange 11.3 and 15.7 s at the two crossings, against
@@ -610,7 +610,8 @@ noise at vb agreed with the model's.
        at the hot crossing (build/fsb3_ffhot) and 0.548 to 1.506 LSB at tt
        (build/fsb2_tt), every step positive.
        tests/test_deck_measures_finestep.py and tests/test_finesteps.py test
-       the measures. The rows have not run in CI on this cell.
+       the measures. In the CI run at 1ccf54d the rows read 0.537 to 1.511
+       LSB at tt and 0.562 LSB at the lowest at the hot crossing.
 
 Lesser findings of the same review:
 

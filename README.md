@@ -58,77 +58,77 @@ After reset no wake comes before 50 reference cycles (1.0 us) have passed since 
 
 ## Results
 
-Every figure below comes from a clean-clone CI run of this repository on 2026-12-21 (`signoff run signoff/guelo.toml`, called by `make test`) at commit 4eba717, which ended in SIGNOFF OPEN with both faults caught (exit 0, 710 pytest cases passed and 1 listed miss, 53 minutes on 8 cores with four simulations at once). The run before it at 1d5d2b0, which lacked only the CPU total that CI now prints, read every row the same. Later commits change this README and the reasons in signoff/pending, no code. Transistor figures are from the schematics with junction areas and estimated wire loads (the ring carries 12 fF of wire a node, as a drawn ring would). No block is drawn yet, so no figure comes from an extracted layout. The model rows come from the sampled loop model fed with block benches on the schematic cells at the same corner (doc/notes/model.md). The jitter and the ring's phase noise are estimates from simulated sensitivities and device noise, not a simulation of random jitter. The flow is not built yet, so its rows have no figure. Unmet and unbuilt rows stand in signoff/pending with their reasons.
+Every figure below comes from a clean-clone CI run of this repository on 2026-12-22 (`bash .ci/run` with an empty HOME, which calls `make test` and so `signoff run signoff/guelo.toml`) at commit 1ccf54d. It ended in SIGNOFF OPEN with exit 0: 878 pytest cases passed with 1 listed miss, 51 of 56 rows were met, the five misses stand in signoff/pending, and all four faults were caught. Later commits change this README only. Transistor figures are from the schematics with junction areas and estimated wire loads (the ring carries 12 fF of wire a node, and the band bits, the dump and vprop's route carry the wire a drawn DAC would add). No block is drawn yet, so no figure comes from an extracted layout. The model rows come from the sampled loop model fed with block benches on the schematic cells at the same corner (doc/notes/model.md). The jitter and the ring's phase noise are estimates from simulated sensitivities and device noise, not a simulation of random jitter. The flow is not built yet, so its rows have no figure.
 
-The wake and loop benches run the loop twice (design notes in doc/notes/loop.md). The settling run has bias, PFD, BBPD, LSI and pump on transistors, with the oscillator, output buffer and divider behavioural and fitted to the transistor cells at the corner of the run. The all-transistor run has every analog block on transistors and the logic co-simulated. Each figure names its run.
+The wake and loop benches run the loop twice (design notes in doc/notes/loop.md). The settling run has bias, PFD, BBPD, LSI and pump on transistors, with the oscillator, output buffer and divider behavioural and fitted to the transistor cells at the corner of the run. The all-transistor run has every analog block on transistors and the logic co-simulated, with the oscillator's reference filter held in as in a calibrated loop. Each figure names its run.
 
 | Row | Limit | Figure | Source | Run |
 |---|---|---|---|---|
-| range_low | at most 600 MHz | 343.5 MHz (ff), 308.9 (tt), 293.7 (ss) | schematic | bench osc, each corner |
-| range_high | at least 1000 MHz | 1588.4 MHz (ss), 1763.7 (tt), 1967.7 (ff) | schematic | bench osc, each corner |
-| band_overlap | at least 0.25 of the fine range | 0.470 (tt), 0.509 (ss), 0.383 (ff) | schematic | bench osc, each corner |
-| band_overlap_mismatch | at least 0.25, 8 seeds at tt | 0.409 worst of 8 | schematic | bench osc, tt mismatch |
-| bw_track | 1.5 to 2.5 MHz | 1.62 to 2.39 MHz (tt), 1.53 to 2.31 (ss), 1.36 to 2.10 (ff), not met at ff at the low trim edge at the sigma with noise | model | bench model, each corner |
+| range_low | at most 600 MHz | 342.1 MHz (ff), 306.2 (tt), 290.0 (ss) | schematic | bench osc, each corner |
+| range_high | at least 1000 MHz | 1585.5 MHz (ss), 1761.0 (tt), 1964.2 (ff) | schematic | bench osc, each corner |
+| band_overlap | at least 0.25 of the fine range | 0.473 (tt), 0.514 (ss), 0.391 (ff) | schematic | bench osc, each corner |
+| band_overlap_mismatch | at least 0.25, 8 seeds at tt | 0.416 worst of 8 | schematic | bench osc, tt mismatch |
+| bw_track | 1.5 to 2.5 MHz | 1.62 to 2.40 MHz (tt), 1.53 to 2.30 (ss), 1.37 to 2.10 (ff), not met at ff at the low trim edge at the sigma with noise | model | bench model, each corner |
 | bw_track_15pct (stretch) | 1.7 to 2.3 MHz | as bw_track, not met | model | bench model, each corner |
-| pm_track | at least 50 deg | 59.2 deg (tt), 55.5 (ss), 54.6 (ff) at the lowest | model | bench model, each corner |
-| bw_acq | at most 5 MHz | 4.95 MHz (tt), 4.68 (ss), 4.07 (ff) at the highest | model | bench model, each corner |
-| pm_acq | at least 45 deg | 65.5 deg (tt), 62.6 (ss), 63.4 (ff) at the lowest | model | bench model, each corner |
+| pm_track | at least 50 deg | 59.0 deg (tt), 55.8 (ss), 54.6 (ff) at the lowest | model | bench model, each corner |
+| bw_acq | at most 5 MHz | 4.95 MHz (tt), 4.64 (ss), 4.07 (ff) at the highest | model | bench model, each corner |
+| pm_acq | at least 45 deg | 65.3 deg (tt), 62.9 (ss), 63.4 (ff) at the lowest | model | bench model, each corner |
 | gear_slips_model | 0 | 0 at every corner | model | bench model, each corner |
-| cold_start | at most 50 us | 37.4 us (tt), 37.4 (ss), 37.3 (ff) | model driving the RTL | bench model, each corner |
-| relock_model | at most 2 us | 1.18 us (tt), 1.16 (ss), 1.36 (ff) | model driving the RTL | bench model, each corner |
-| jitter | at most 12 ps at ss | 10.27 ps (9.82 at tt, 9.99 at ff) | model estimate | bench model, each corner |
-| jitter_10ps (stretch) | at most 10 ps at ss | 10.27 ps, not met | model estimate | bench model, ss |
+| cold_start | at most 50 us | 38.3 us (tt), 40.7 (ss), 38.2 (ff), the power-on wait included | model driving the RTL | bench model, each corner |
+| relock_model | at most 2 us | 1.16 us (tt), 1.16 (ss), 1.14 (ff) | model driving the RTL | bench model, each corner |
+| jitter | at most 12 ps at ss | 10.20 ps | model estimate | bench model, ss |
+| jitter_10ps (stretch) | at most 10 ps at ss | 10.20 ps, not met | model estimate | bench model, ss |
 | lock_corners | locked at every corner | 1 at tt, ss and ff | schematic, settling run | bench loop, each corner |
-| ref_spur | at most -35 dBc | -43.7 dBc (tt), -45.2 (ss), -47.2 (ff) | schematic | bench loop, all-transistor run, each corner |
-| model_agreement | at most 20% | 9.9% (tt), 11.9 (ss), 4.1 (ff) | model and schematic | bench loop, all-transistor run, each corner |
+| ref_spur | at most -35 dBc | -64.5 dBc (tt), -58.4 (ss), -45.4 (ff) | schematic | bench loop, all-transistor run, each corner |
+| model_agreement | at most 20% | 5.6% (tt), 7.3 (ss), 4.4 (ff) | model and schematic | bench loop, all-transistor run, each corner |
 | lock_typical | locked at tt | 1 | schematic, settling run | bench wake, tt |
 | gear_change_transistor | LSI moves to tracking at tt | 1 | schematic | bench wake, all-transistor run, tt |
 | gear_slips_transistor | 0 slips at tt | 0 | schematic | bench wake, all-transistor run, tt |
-| relock_transistor | at most 2 us at tt | 0.127 us | schematic | bench wake, all-transistor run, tt |
-| power | at most 12 mW at tt | 4.79 mW | schematic | bench wake, all-transistor run, tt |
-| logic_bench | 0 failures | 0 of 30 cases, and the listed miss loss_of_lock apart (signoff/pending) | RTL against the model | bench logic |
+| relock_transistor | at most 2 us at tt | 0.107 us | schematic | bench wake, all-transistor run, tt |
+| power | at most 12 mW at tt | 4.86 mW | schematic | bench wake, all-transistor run, tt |
+| logic_bench | 0 failures | 0, and the listed miss loss_of_lock apart (signoff/pending) | RTL against the model | bench logic |
 | logic_reset | 0 unknown outputs | 0 | RTL | bench logic |
 | logic_setup_slack | at least 0 ns | not built | routed logic | |
 | logic_hold_slack | at least 0 ns | not built | routed logic | |
 | logic_route_violations | 0 | not built | routed logic | |
 | pump_gain_code (project) | within 10% of 1.25 uA x (code + 4) | 3.25% worst (ff) | schematic | bench pump, each corner |
 | ring_divider_max_rate (project) | 0 miscounted periods | 0 at every corner | schematic | bench maxrate, each corner |
-| ring_max_rate (project) | at least 1600 MHz | 1617 MHz (ss), 1821 (tt), 2113 (ff) | schematic | bench maxrate, each corner |
-| osc_prop_tau (project) | at most 8 ns | 4.41 ns (ss), 3.90 (tt), 3.31 (ff) | schematic | bench osc, each corner |
-| osc_gain (project) | 0.4 to 1.2 per volt | 0.605 (ss), 0.820 (tt), 0.900 (ff) | schematic | bench osc, each corner |
-| osc_fine_step_min, osc_fine_step_max (project) | every step at a boundary of the fine DAC's upper segment at least 0 and at most 2 LSB, 1.0 GHz and 600 MHz bands, 8 seeds at tt | 0.187 to 1.815 LSB over the 8 seeds (0.78 to 1.14 at tt without mismatch) | schematic | bench osc, tt mismatch |
-| osc_code_step (project) | at most 0.05% | 0.0059% (tt), 0.0108 (ss), 0.0013 (ff) | schematic | bench osc, each corner |
-| osc_band0_hot, osc_band63_hot (project) | band 0 at most 570 MHz, band 63 at least 1100 MHz | 346.8 and 1881.5 MHz | schematic | bench osc, ff at 1.71 V and 125 C |
-| osc_band0_cold, osc_band63_cold (project) | band 0 at most 570 MHz, band 63 at least 1100 MHz | 229.7 and 1353.9 MHz | schematic | bench osc, ss at 1.71 V and -40 C |
+| ring_max_rate (project) | at least 1600 MHz | 1618 MHz (ss), 1820 (tt), 2110 (ff) | schematic | bench maxrate, each corner |
+| osc_prop_tau (project) | at most 8 ns | 4.46 ns (ss), 3.90 (tt), 3.47 (ff) | schematic | bench osc, each corner |
+| osc_gain (project) | 0.4 to 1.2 per volt | 0.612 (ss), 0.788 (tt), 0.861 (ff) | schematic | bench oscgain, each corner |
+| osc_fine_step_min, osc_fine_step_max (project) | every step at a boundary of the fine DAC's upper segment at least 0 and at most 2 LSB, 1.0 GHz and 600 MHz bands, 8 seeds at tt | 0.537 to 1.511 LSB over the 8 seeds | schematic | bench finestep, tt mismatch |
+| osc_fine_step_min_hot (project) | at least 0 LSB, 8 seeds at ff, 1.71 V, 125 C | 0.562 LSB worst of 8 | schematic | bench finestep, ff mismatch at 1.71 V and 125 C |
+| osc_code_step (project) | at most 0.05% | 0.021% (tt), 0.043 (ss), 0.014 (ff), the larger of the band step and the carry from band 15 to 16 | schematic | bench osc, each corner |
+| osc_powerup (project) | within 0.1% | -0.0012% (tt), -0.0055 (ss), -0.0040 (ff) | schematic | bench powerup, each corner |
+| osc_band0_hot, osc_band63_hot (project) | band 0 at most 570 MHz, band 63 at least 1100 MHz | 346.4 and 1880.5 MHz | schematic | bench oscrange, ff at 1.71 V and 125 C |
+| osc_band0_cold, osc_band63_cold (project) | band 0 at most 570 MHz, band 63 at least 1100 MHz | 226.0 and 1350.5 MHz | schematic | bench oscrange, ss at 1.71 V and -40 C |
 | lsi_preset_glitches (project) | 0 | 0 at every corner | schematic | bench lsi, each corner |
 | lsi_step_trips (project) | 0 | 0 at every corner | schematic | bench lsi, each corner |
 | lsi_wake_tracking (project) | at most 500 ns | 460 ns (ss), 420 (tt), 320 (ff) | schematic | bench lsi, each corner |
-| wake_first_error (project) | within 1000 ps at tt | +894 ps (N = 20), +614 (N = 12), +783 (N = 16) | schematic | bench wake, all-transistor runs, tt |
+| loopgain_bw_track, loopgain_pm_track (project) | 1.5 to 2.5 MHz, at least 50 deg, at sigma = 3 ps | 1.74 to 2.30 MHz, 55.9 deg at the lowest | model | bench loopgain, each corner |
+| loopgain_bw_acq, loopgain_pm_acq (project) | at most 5 MHz, at least 45 deg, at sigma = 3 ps | 4.65 MHz at the highest, 62.9 deg at the lowest | model | bench loopgain, each corner |
+| wake_first_error (project) | within 1000 ps at tt | +898 ps (N = 20), +621 (N = 12), +790 (N = 16) | schematic | bench wake, all-transistor runs, tt |
 | logic_trim_error (project) | at most 10% | 9.43% | RTL against the model | bench logic |
+| logic_short_bench (project) | 0 failures | 0 | RTL against the model | bench logicshort |
 | handover_fine_limit (project) | 0 | 0 at every corner | model driving the RTL | bench model, each corner |
 | handover_bands (project) | at least 1 | 1 at every corner | model driving the RTL | bench model, each corner |
 | handover_lock_losses (project) | 0 | 0 at every corner | model driving the RTL | bench model, each corner |
 | noisy_lock_asserted (project) | 1 | 1 at every corner | model driving the RTL, with seeded phase noise | bench model, each corner |
 | noisy_lock_losses (project) | 0 | 0 at every corner | model driving the RTL, with seeded phase noise | bench model, each corner |
-| ring_pn_1mhz (project) | at most -92 dBc/Hz | -88.8 (tt), -88.5 (ss), -89.7 (ff), not met | model estimate | bench model, each corner |
-| ring_pn_100khz (project) | at most -62 dBc/Hz | -64.1 (tt), -64.6 (ss), -64.6 (ff) | model estimate | bench model, each corner |
+| ring_pn_1mhz (project) | at most -92 dBc/Hz | -88.4 (tt), -88.6 (ss), -89.7 (ff), not met | model estimate | bench model, each corner |
+| ring_pn_100khz (project) | at most -62 dBc/Hz | -63.7 (tt), -64.4 (ss), -64.7 (ff) | model estimate | bench model, each corner |
 
-The model judges each bandwidth and margin at N = 12, 16 and 20, at both ends of the trim's landing range and at the trim's code, once at sigma = 3 ps and once at the phase-error rms of its own tracking run with the estimated noise (near 10 ps). At 3 ps every bandwidth and margin meets its limit at every corner. At the sigma with noise the tracking bandwidth falls to 1.36 MHz at ff at the low trim edge. The oscillator's reference chain reaches the ring through a low-pass near 1 kHz on its one band DAC gate (design review V1, doc/notes/osc.md), so the ring's phase noise at 1 MHz is near -89 dBc/Hz (it was -68 dBc/Hz, set by the bias cell's beta multiplier), and the jitter estimate is about 10 ps at every corner. The model bench also runs the RTL against each corner's fitted plant carrying a seeded phase-noise series at that corner's estimate, 20,000 cycles after lock at N = 12 and 20, for the noisy-lock rows. Both faults of this stage are planted in CI: `logic_bbpd_sign` must fail the logic bench, and `osc_vcr_mirror` must fail the osc bench's osc_gain (doc/notes/model.md).
+The model judges each bandwidth and margin at N = 12, 16 and 20, at both ends of the trim's landing range and at the trim's code, once at sigma = 3 ps and once at the phase-error rms of its own tracking run with the estimated noise (near 10 ps). At 3 ps every bandwidth and margin meets its limit at every corner (bench loopgain). At the sigma with noise the tracking bandwidth falls to 1.37 MHz at ff at the low trim edge. The oscillator's reference chain reaches the ring through a low-pass near 1 kHz on its one band DAC gate (design review V1, doc/notes/osc.md), so the ring's phase noise at 1 MHz is near -89 dBc/Hz and the jitter estimate is about 10 ps. Four faults are planted in CI, each a patch to a copy: `logic_bbpd_sign` must fail the short logic bench, `osc_vcr_mirror` the oscgain bench's osc_gain, `pump_switched_ratio` the loopgain bench's acquisition bandwidth, and `pump_gain2_units` the pump bench's gain code.
 
 Other figures of the same run, which no row judges yet:
 
 | Figure | tt | ss | ff | Run |
 |---|---|---|---|---|
-| largest device share of the ring's frequency noise at 1 MHz | 13.2% | 10.0% | 14.2% | bench model, noise decks (estimate) |
-| small-signal gain of PFD and pump over the held current | 1.08 | 1.00 | 0.92 | bench model, detector deck (20 ps step, 13 ns cycles) |
-| BBPD decision minus PFD and pump balance (ps) | -0.6 | +7.8 | -1.9 | bench model, detector deck (20 ps step, 13 ns cycles) |
-| lock after the wake in the settling run | 3.73 us | | | bench wake, settling run |
-| first phase error after a wake, largest of N = 12, 16 and 20 | row wake_first_error | not run on this cell | not run on this cell | short wakes alone, development runs outside CI; the cell before the filtered reference read +635 and -454 ps (loop notes) |
-| phase error after the wake, largest after the first cycle | 344 ps | not run | not run | bench wake, all-transistor run |
-| phase error at the start of the spur window (plan: under 20 ps) | 109.4 ps | 106.3 ps | 87.5 ps | bench loop, all-transistor run |
-| whole-top ring frequency, open loop at the settling run's fine code | 999.73 MHz | 1000.09 MHz | 998.99 MHz | bench loop, open-loop run |
-| fine DAC boundary steps on the 1.0 GHz band, without mismatch (LSB) | 1.135 to 1.141 | 1.090 to 1.106 | 1.112 to 1.119 | bench model, operating points of bias and osc |
-| fine DAC boundary steps on both loop bands at the crossings (LSB) | | 1.22 to 1.32 at 1.71 V, -40 C | 0.23 to 0.79 at 1.71 V, 125 C | bench osc, crossing runs |
+| phase error after the wake, largest after the first cycle | 296 ps | not run | not run | bench wake, all-transistor run |
+| gear change to tracking after the wake | 0.457 us | not run | not run | bench wake, all-transistor run |
+| phase error at the start of the spur window (plan: under 20 ps) | 4.3 ps | 9.3 ps | 92.1 ps | bench loop, all-transistor run |
+| whole-top ring frequency, open loop at the settling run's fine code | 999.45 MHz | 999.90 MHz | 999.32 MHz | bench loop, open-loop run |
+| first phase error after a wake, short wakes at N = 12, 16 and 20 | row wake_first_error | +1017 to +1136 ps | +399 to +618 ps | development runs outside CI, before the decks held the filter in (loop notes) |
 
 ![Lock transient of the wake run](doc/lock_transient.png)
 
@@ -136,9 +136,9 @@ Other figures of the same run, which no row judges yet:
 
 ![Phase noise estimate by source](doc/phase_noise.png)
 
-The three plots are drawn by guelo/plots.py from the wake and osc runs and the model bench's noise figures at tt of the CI run above; the main job (`make`) draws them again. Bands outside the osc bench's sweep are interpolated. The phase noise is an estimate from simulated sensitivities and device noise.
+The three plots are drawn by guelo/plots.py from the wake and osc runs and the model bench's noise figures at tt of the CI run at 4eba717, on the oscillator before the start-up copy; they have not been drawn again from the run above. The main job (`make`) draws them again. Bands outside the osc bench's sweep are interpolated. The phase noise is an estimate from simulated sensitivities and device noise.
 
-The benches printed these CPU seconds (cpu_s) in that run, with four simulations at once on an 8-core machine (`make test` calls `signoff run -j 4`, and .ci/run prints every run's cpu_s and their total): wake 1468 s at tt, loop 1272 s (tt), 1256 s (ss) and 1399 s (ff), model 416 to 490 s a corner, logic 228 s, osc 1676 s over 13 runs (90 to 110 s for a mismatch sample, 157 to 238 s for a corner, 137 and 228 s at the two crossings), maxrate 93 to 198 s, lsi 55 to 64 s and pump under 1 s a corner. The faults rerun the osc bench at three corners (473 s) and the logic bench once (255 s). The sum is 166.5 core-minutes with the faults (167.5 in the run at 1d5d2b0), over the budget of 150 (signoff/pending, cpu_budget), and every loop and wake bench is under its 25 minutes a corner, the wake by 32 s. The last run before the segmented fine DAC, at 8617910 with eight simulations at once, printed 142.1; the osc bench grew from 1057 s and its fault runs from 125 s, because the cell has 186 devices against 118 and each nominal run now also steps the running ring for 126 ns. Eight at once costs more CPU for the same work on this machine: a 40 ns ring run took 10.8 s alone, 12.5 s four at once and 14.2 s eight at once (scratch runs). A deck bench's cpu_s is the analysis time that ngspice reports, without the 12 s load of the kit.
+The benches printed these CPU seconds (cpu_s) in that run, with four simulations at once on an 8-core machine (`make test` calls `signoff run -j 4`, and .ci/run prints every run's cpu_s and their total): wake 1334 s at tt, loop 1325 s (tt), 1207 s (ss) and 1471 s (ff), model 445 to 557 s a corner, osc 1372 s over 11 runs (76 to 107 s for a mismatch sample, 205 to 282 s for a corner), finestep 245 s over 16 samples, maxrate 104 to 200 s, powerup 348 s over three corners, loopgain 83 to 91 s, lsi 58 to 67 s, logic 195 s, oscgain 59 s and oscrange 15 s over three and two runs, logicshort 4 s and pump under 1 s a corner. The faults took 298 s. The sum is 170.2 core-minutes with the faults, over the budget of 150 (signoff/pending, cpu_budget), and every loop and wake bench is under its 25 minutes a corner, the loop at ff by 29 s. A deck bench's cpu_s is the analysis time that ngspice reports, without the 12 s load of the kit.
 
 ## Set-up and use
 
