@@ -395,8 +395,9 @@ and the figures of the landed CI run.
        or off for each unit, from the logic), and the lower six bits come
        from the selected unit through a cascode held at vb's level, a PMOS
        mirror and a 64-part NMOS diode, so a boundary step depends on that
-       segment's gain alone (osc notes, Fine DAC and code changes). One
-       shared cascode now holds the diode and its outputs at one level (W5).
+       segment's gain alone (osc notes, Fine DAC and code changes). The
+       diode and its outputs sit at one level, each output under a cascode
+       of its own (W5, F1).
        The loop model's fine DAC takes the steps measured at its corner on
        the 1.0 GHz band, and every closed-loop run of the model (handover and
        search included) runs on them.
@@ -603,7 +604,8 @@ noise at vb agreed with the model's.
        over the corners and the two crossings, and 0.93 to 0.94 LSB at ff,
        1.71 V, 125 C (operating points, osc notes). The common-centroid
        drawing of Mn1 with its outputs and of Mp1 with Mp2 waits for the
-       layout.
+       layout. Since F1 a cascode for each output, at Mcs's density, holds
+       that level in place of Mcs.
      - finestep bench rows ``osc_fine_step_min`` and ``osc_fine_step_max``
        (8 seeds at tt) and ``osc_fine_step_min_hot`` (8 seeds at ff, 1.71 V,
        125 C). Operating points of the same 8 seeds read 0.571 to 1.330 LSB
@@ -645,3 +647,22 @@ Lesser findings of the same review:
   ring node still has only about 0.5 fF to spare there. At ss, 1.71 V, -40 C
   the row read 1547 MHz on an earlier cell, and ``make crossings`` has not run
   on this oscillator (pending ``crossings``).
+
+Review of the fine DAC's settling
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 26 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - F1
+     - high
+     - Lower fine bits reached the ring 100 to 200 ns late, so a loop locked
+       on a unit boundary limit-cycled.
+     - Made. A cascode for each bit under its switches; switch dummies.
+     - osc bench row ``osc_boundary_settle``.

@@ -37,6 +37,8 @@ def netlist_section(bench, name, end):
 
 def run_deck(tmp_path, circuit, control, exit_code=0):
     deck = tmp_path / "synthetic.sp"
+    # the compatibility mode in which signoff runs its decks
+    (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\n")
     deck.write_text("\n".join(["Synthetic waveforms", *circuit, ".control", "set num_threads=1", *control,
                                ".endc", ".end", ""]))
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True,

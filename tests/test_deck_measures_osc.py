@@ -39,7 +39,9 @@ def osc_circuit(table, gain=0.6, tau=3e-9, cap_ff=120.0, stop=None, supply=True,
     B expression stop is true. As in the real ring, en high at the operating point leaves it balanced,
     and it starts only after en was low or a kick current passed between outp and outn. The supply
     draws 0.2 mA plus 1 uA per MHz. The fine code is the lower six bits plus 64 for each upper unit on.
-    slow = (line, share, tau): the frequency is short by share until that line, filtered with tau, is high."""
+    slow = (line, share, tau): the frequency is short by share until that line, filtered with tau, is high.
+    slow = (line, share, tau, edge) with edge "rise" or "fall" filters only that edge, and follows the other
+    within tau / 1000."""
     low, high = table
     band = " + ".join(f"{2 ** bit}*v(band{bit})" for bit in range(6))
     fine = " + ".join([f"{2 ** bit}*v(fine{bit})" for bit in range(6)] + [f"64*v(fon{unit})" for unit in range(15)])
@@ -78,8 +80,15 @@ def osc_circuit(table, gain=0.6, tau=3e-9, cap_ff=120.0, stop=None, supply=True,
         "bload vdd 0 i = 1e-6 * (200 + v(freq))",
     ]
     if slow is not None:
-        line, _, slow_tau = slow
-        circuit += [f"bslowin slowin 0 v = v({line}) / {VDD}", "rslow slowin slowline 1k", f"cslow slowline 0 {slow_tau / 1e3:.6e}"]
+        line, slow_tau = slow[0], slow[2]
+        edge = slow[3] if len(slow) > 3 else None
+        circuit += [f"bslowin slowin 0 v = v({line}) / {VDD}", f"cslow slowline 0 {slow_tau / 1e3:.6e}"]
+        if edge is None:
+            circuit.append("rslow slowin slowline 1k")
+        else:
+            # 1 kohm on the slow edge and 1 ohm on the other
+            slow_when = "v(slowin) > v(slowline)" if edge == "rise" else "v(slowin) < v(slowline)"
+            circuit.append(f"bslow slowin slowline i = (v(slowin) - v(slowline)) * (({slow_when}) ? 1e-3 : 1)")
     if fail is not None:
         # a node with no real operating point wherever fail is true
         circuit += ["rfail fail 0 1k", f"bfail 0 fail i = ({fail}) * (1 + v(fail)*v(fail))"]
@@ -518,14 +527,107 @@ def test_code_step_without_a_next_band(tmp_path):
     assert last(figures, "code_step_carry_error_pct") < 0.003
 
 
-def test_code_step_is_left_out_of_mismatch_samples(tmp_path):
+
+
+# BOUNDARY STEP
+
+BOUNDARY_FIGURES = ["boundary_down_lsb", "boundary_up_lsb", "boundary_settle_lsb"]
+# the step and the window of the block: lines change from 3 to 3.05 ns, and the mean runs from 13 to 33 ns
+BOUNDARY_EDGE = 3.025e-9
+
+
+def boundary_step(tmp_path, before=(), band=STEP_BAND, ends=None, **options):
+    """The block on the stand-in ring, with the sweep's fine 0 and fine 1023 ends of the band (the table's
+    unless ends gives them)."""
+    low, high = NOMINAL
+    f_start, f_end = (low[band], high[band]) if ends is None else ends
+    control = [*before, f"let b1g = {band}", "let f0 = vector(64) * 0", "let f1 = vector(64) * 0",
+               f"let f0[{band}] = {f_start}", f"let f1[{band}] = {f_end}", measure_block("osc.sp", "BOUNDARY STEP")]
+    return run_deck(tmp_path, osc_circuit(NOMINAL, **options), control)
+
+
+def lsb_mhz(band=STEP_BAND):
+    low, high = NOMINAL
+    return (high[band] - low[band]) / FINE_FULL
+
+
+def boundary_error_lsb(share, tau, fine):
+    """Mean shortfall share x exp(-(t - edge) / tau) over the window, at the frequency of the code, in LSB."""
+    window = 20e-9
+    start, end = 13e-9 - BOUNDARY_EDGE, 33e-9 - BOUNDARY_EDGE
+    mean = tau / window * (math.exp(-start / tau) - math.exp(-end / tau))
+    return abs(share) * frequency(NOMINAL, STEP_BAND, fine) * mean / lsb_mhz()
+
+
+def share_for(error_lsb, tau):
+    return error_lsb / boundary_error_lsb(1.0, tau, 511)
+
+
+def test_boundary_step_of_an_instant_ring_is_zero(tmp_path):
+    figures = boundary_step(tmp_path)
+    for name in BOUNDARY_FIGURES:
+        assert last(figures, name) < 0.05, name
+
+
+# fine5 rises in the step down (512 to 511) and falls in the step up, so a slow fine5 leaves the same
+# residual in both; 2 LSB and 0.5 LSB, with a short and a long tail, and a ring that runs fast instead
+@pytest.mark.parametrize("error_lsb, tau_ns, sign", [(2.0, 10, 1), (0.5, 100, 1), (2.0, 10, -1)],
+                         ids=["2lsb_10ns", "half_lsb_100ns", "fast_2lsb_10ns"])
+def test_boundary_step_known_answer(tmp_path, error_lsb, tau_ns, sign):
+    tau = tau_ns * 1e-9
+    share = sign * share_for(error_lsb, tau)
+    figures = boundary_step(tmp_path, slow=("fine5", share, tau))
+    assert last(figures, "boundary_down_lsb") == pytest.approx(boundary_error_lsb(share, tau, 511), rel=0.05)
+    assert last(figures, "boundary_up_lsb") == pytest.approx(boundary_error_lsb(share, tau, 512), rel=0.05)
+    assert last(figures, "boundary_settle_lsb") == pytest.approx(error_lsb, rel=0.05)
+
+
+# a line that acts late on one edge only: the row reads the larger error whichever step it is
+@pytest.mark.parametrize("edge, slow_step, quick_step", [("rise", "boundary_down_lsb", "boundary_up_lsb"),
+                                                         ("fall", "boundary_up_lsb", "boundary_down_lsb")])
+def test_boundary_step_takes_the_larger_error(tmp_path, edge, slow_step, quick_step):
+    tau = 10e-9
+    figures = boundary_step(tmp_path, slow=("fine5", share_for(3.0, tau), tau, edge))
+    assert last(figures, slow_step) == pytest.approx(3.0, rel=0.05)
+    assert last(figures, quick_step) < 0.05
+    assert last(figures, "boundary_settle_lsb") == pytest.approx(3.0, rel=0.05)
+
+
+# the other units' lines do not change in either step, so a slow unit 9 reads nothing; unit 7's sel line
+# rises in the step down only when it is the one that acts
+def test_boundary_step_reads_the_unit_lines(tmp_path):
+    tau = 10e-9
+    figures = boundary_step(tmp_path, slow=("fsel9", share_for(3.0, tau), tau))
+    assert last(figures, "boundary_settle_lsb") < 0.05
+    figures = boundary_step(tmp_path, slow=("fsel7", share_for(3.0, tau), tau, "rise"))
+    assert last(figures, "boundary_down_lsb") == pytest.approx(3.0, rel=0.05)
+
+
+
+
+# CODE STEP AND BOUNDARY STEP: no figure from a mismatch sample or from a ring that stops inside the window
+# (97.5 to 102.5 ns after the code step, 13 to 33 ns in the boundary step)
+STEP_BLOCKS = [(code_step, CODE_STEP_FIGURES, "time > 50e-9"), (boundary_step, BOUNDARY_FIGURES, "time > 20e-9")]
+
+
+@pytest.mark.parametrize("block, names, stop", STEP_BLOCKS, ids=["code_step", "boundary_step"])
+def test_step_block_is_left_out_of_mismatch_samples(tmp_path, block, names, stop):
     # an operating point first, since batch ngspice fails a deck that simulates nothing
-    figures = code_step(tmp_path, before=["op", "destroy all"], mismatch=1)
-    for name in CODE_STEP_FIGURES:
+    figures = block(tmp_path, before=["op", "destroy all"], mismatch=1)
+    for name in names:
         assert name not in figures, name
 
 
-def test_code_step_of_a_ring_that_stops_prints_nothing(tmp_path):
-    figures = code_step(tmp_path, stop="time > 50e-9")
-    for name in CODE_STEP_FIGURES:
+@pytest.mark.parametrize("block, names, stop", STEP_BLOCKS, ids=["code_step", "boundary_step"])
+def test_step_block_of_a_ring_that_stops_prints_nothing(tmp_path, block, names, stop):
+    figures = block(tmp_path, stop=stop)
+    for name in names:
+        assert name not in figures, name
+
+
+# a band whose fine range the sweep did not read, or read empty or inverted, has no LSB
+@pytest.mark.parametrize("ends", [(0.0, 0.0), (950.0, 950.0), (1000.0, 950.0)], ids=["missing", "empty", "inverted"])
+def test_boundary_step_without_an_lsb_prints_nothing(tmp_path, ends):
+    figures = boundary_step(tmp_path, before=["op", "destroy all"], ends=ends)
+    for name in BOUNDARY_FIGURES:
         assert name not in figures, name

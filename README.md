@@ -33,7 +33,7 @@ Its bandwidth adapts to the loop's state. A lock status indicator (LSI) passes t
 | pump | Current-steered base pump and switched pump, 3-bit gain code, forced up and down from the base pump alone |
 | lsi | NOR of up and dn into a current-steered capacitor, Schmitt trigger and latch, every stage preset to acquisition |
 | bbpd | Sense-amplifier flip-flop sampling fdiv on the ref edge |
-| osc | Loop resistor and shunt capacitor, VCR driving a proportional DAC into the ring's load bias, band DAC and a segmented fine DAC (16 units of one array and a 6-bit lower segment fed by the selected unit), every DAC switch steered between the load diode and a dump, and 3-stage differential latch ring |
+| osc | Loop resistor and shunt capacitor, VCR driving a proportional DAC into the ring's load bias, band DAC and a segmented fine DAC (16 units of one array and a 6-bit lower segment fed by the selected unit, each lower bit with its own cascode under its switches), every DAC switch steered between the load diode and a dump, and 3-stage differential latch ring |
 | outbuf | Differential to CMOS buffer, drives the divider and clk_out |
 | div | TSPC 4/5 prescaler with program and swallow counters, N = 12 to 20, synchronous restart |
 | guelo_ctrl | SystemVerilog core: start-up sequencer with a power-on wait, band search by frequency count, gain trim, fine preset and drift search from the BBPD sign, integral accumulator (Ki 1/32 and 1/16 of a fine code), lock and loss-of-lock detection, the DAC's code lines (band and lower fine bits with their complements, on, sel and off lines of the 16 fine units), the oscillator's reference filter line, register block |
@@ -68,7 +68,7 @@ The wake and loop benches run the loop twice (design notes in doc/notes/loop.md)
 | range_high | at least 1000 MHz | 1585.5 MHz (ss), 1761.0 (tt), 1964.2 (ff) | schematic | bench osc, each corner |
 | band_overlap | at least 0.25 of the fine range | 0.473 (tt), 0.514 (ss), 0.391 (ff) | schematic | bench osc, each corner |
 | band_overlap_mismatch | at least 0.25, 8 seeds at tt | 0.416 worst of 8 | schematic | bench osc, tt mismatch |
-| bw_track | 1.5 to 2.5 MHz | 1.62 to 2.40 MHz (tt), 1.53 to 2.30 (ss), 1.37 to 2.10 (ff), not met at ff at the low trim edge at the sigma with noise | model | bench model, each corner |
+| bw_track | 1.5 to 2.5 MHz | 1.62 to 2.40 MHz (tt), 1.53 to 2.30 (ss), 1.37 to 2.10 (ff), not met at ff at the low trim edge at the sigma with noise; fails at ss, 1.71 V, -40 C (gain trim at its top code) | model | bench model, each corner |
 | bw_track_15pct (stretch) | 1.7 to 2.3 MHz | as bw_track, not met | model | bench model, each corner |
 | pm_track | at least 50 deg | 59.0 deg (tt), 55.8 (ss), 54.6 (ff) at the lowest | model | bench model, each corner |
 | bw_acq | at most 5 MHz | 4.95 MHz (tt), 4.64 (ss), 4.07 (ff) at the highest | model | bench model, each corner |
@@ -118,7 +118,7 @@ The wake and loop benches run the loop twice (design notes in doc/notes/loop.md)
 | ring_pn_1mhz (project) | at most -92 dBc/Hz | -88.4 (tt), -88.6 (ss), -89.7 (ff), not met | model estimate | bench model, each corner |
 | ring_pn_100khz (project) | at most -62 dBc/Hz | -63.7 (tt), -64.4 (ss), -64.7 (ff) | model estimate | bench model, each corner |
 
-The model judges each bandwidth and margin at N = 12, 16 and 20, at both ends of the trim's landing range and at the trim's code, once at sigma = 3 ps and once at the phase-error rms of its own tracking run with the estimated noise (near 10 ps). At 3 ps every bandwidth and margin meets its limit at every corner (bench loopgain). At the sigma with noise the tracking bandwidth falls to 1.37 MHz at ff at the low trim edge. The oscillator's reference chain reaches the ring through a low-pass near 1 kHz on its one band DAC gate (design review V1, doc/notes/osc.md), so the ring's phase noise at 1 MHz is near -89 dBc/Hz and the jitter estimate is about 10 ps. Four faults are planted in CI, each a patch to a copy: `logic_bbpd_sign` must fail the short logic bench, `osc_vcr_mirror` the oscgain bench's osc_gain, `pump_switched_ratio` the loopgain bench's acquisition bandwidth, and `pump_gain2_units` the pump bench's gain code.
+The model judges each bandwidth and margin at N = 12, 16 and 20, at both ends of the trim's landing range and at the trim's code, once at sigma = 3 ps and once at the phase-error rms of its own tracking run with the estimated noise (near 10 ps). At 3 ps every bandwidth and margin meets its limit at tt, ss and ff (bench loopgain). At the sigma with noise the tracking bandwidth falls to 1.37 MHz at ff at the low trim edge. The oscillator's reference chain reaches the ring through a low-pass near 1 kHz on its one band DAC gate (design review V1, doc/notes/osc.md), so the ring's phase noise at 1 MHz is near -89 dBc/Hz and the jitter estimate is about 10 ps. Four faults are planted in CI, each a patch to a copy: `logic_bbpd_sign` must fail the short logic bench, `osc_vcr_mirror` the oscgain bench's osc_gain, `pump_switched_ratio` the loopgain bench's acquisition bandwidth, and `pump_gain2_units` the pump bench's gain code.
 
 Other figures of the same run, which no row judges yet:
 

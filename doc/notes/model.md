@@ -47,6 +47,8 @@ The trip levels and the preset level are given as duties through va = v0 + K dut
 
 The fine step is the search's mean slope from fine 512 to one end of the range, and the boundary steps are read against the mean LSB of the whole range. With the steps in the plant, the end that the search measured sits off its measured frequency by the steps' excess between it and fine 512, 0.72 LSB at fine 0 and 0.60 LSB at fine 1023 at tt, and the slope within a segment is taken as the fine step although it runs from 1.003 of the mean LSB in the lowest segment to 0.999 in the highest (tt, band 22).
 
+The plant moves the ring to a new code's frequency at once. The osc bench's row osc_boundary_settle reads the transistor ring within 0.28 LSB of its settled frequency 10 to 30 ns after a step across a unit boundary at tt, ss and ff (development runs, osc notes, Settling of a code change), so the plant carries no settling of the fine DAC.
+
 The deck reads the current of the device M50, which an extracted cell renames; the osc bench reads the same steps from v(xosc.vb), which a labelled net keeps, and the model's deck will need the same once the oscillator is drawn.
 
 The boundary steps alone (`guelo.finesteps` through a scratch command bench on bias and osc, tt, band 22, build/fs_tt) read 0.909 at fine 64, rising evenly to 0.915 at fine 960, in 8.7 to 9.1 CPU s for the 32 operating points (three runs).

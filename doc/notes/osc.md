@@ -2,7 +2,7 @@
 
 The oscillator is a three-stage differential latch ring in the style of the reference thesis (section 3.3, VCR and latch oscillator). Each half-stage has an NMOS input, a PMOS current-source load biased from `vb`, and NMOS and PMOS cross-coupled pairs. The loads set the rising edge, so the frequency follows the load current that the DACs sink from the `vb` diode.
 
-Three DACs sum into `vb`. The band and fine DACs are long-L units on one gate, `nd`, which takes a fixed reference through a low-pass near 1 kHz, so their large gates do not move in operation and the reference chain's flicker stays out of the ring. The proportional DAC repeats the band code with degenerated units on `np` and carries about half of each band step. Its reference is the VCR output, so a change of vprop moves the same share of the ring current on every band, and the path from vprop to `vb` has only small nodes. Every DAC switch steers its unit's current between `vb` and a dump node, so a code change moves no unit off its operating point (Fine DAC and code changes below).
+Three DACs sum into `vb`. The band and fine DACs are long-L units on one gate, `nd`, which takes a fixed reference through a low-pass near 1 kHz, so their large gates do not move in operation and the reference chain's flicker stays out of the ring. The proportional DAC repeats the band code with degenerated units on `np` and carries about half of each band step. Its reference is the VCR output, so a change of vprop moves the same share of the ring current on every band, and the path from vprop to `vb` has only small nodes. Every DAC switch steers its unit's current between `vb` and a dump node, and every fine bit has its own cascode under its switches, so a code change moves no unit off its operating point (Fine DAC and code changes below).
 
 Every current in the cell, the VCR tails included, is a copy of ibias_osc from the bias cell. The beta multiplier follows temperature, and with the osc as its load it delivers 19.5 uA at tt, 13.7 uA at ss, 1.71 V, -40 C and 24.9 uA at ff, 1.71 V, 125 C (scratch runs of the osc bench circuit with an ammeter in ibias_osc). The ring frequency follows it nearly in proportion, so the band range is set with the bias cell in the bench. Band 0 must stay at or below 570 MHz in the fastest case (ff, 1.71 V, 125 C) and band 63 must reach 1.1 GHz in the slowest (ss, 1.71 V, -40 C). The fixed parts of the band 0 current, 17 units of the band DAC (M17) and 16 units of the proportional DAC (M87), put band 0 at 527 MHz in the first, and the DAC scale leaves band 63 at 1284 MHz in the second.
 
@@ -10,7 +10,7 @@ Every current in the cell, the VCR tails included, is a copy of ibias_osc from t
 
 ### Structure
 
-The fine DAC is segmented. Its upper four bits pick among 16 units of one array on `nd` (Mfu0 to Mfu15, 1.5/16, 64 LSB each): the units below the code sink from `vb`, the unit at the code feeds the lower segment, and the units above it go to the dump. Each unit has three minimum switches on one-hot lines from the logic (fon, fsel, foff). The lower six bits come from the selected unit through a cascode (Mcg) into a PMOS mirror (Mp1, Mp2, 512 um2 each) and an NMOS diode of 64 parts (Mn1) with binary outputs of 1 to 32 parts (Mn20 to Mn25), each steered by a bit and its complement between `vlo` and the dump. `vlo` reaches `vb` through one shared cascode (Mcs), and Mn1's own cascode (Mcg2) is its copy on the same gate, so Mn1 and the outputs sit at one level near 0.15 V whatever `vb` does. The step from code 64k - 1 to 64k is then u_k (1 - 63 G / 64) for a lower-segment gain G, whatever the mismatch of the units, and the sizing is about G alone: a boundary step stays between 0 and 2 LSB while G is within 1.6% of one.
+The fine DAC is segmented. Its upper four bits pick among 16 units of one array on `nd` (Mfu0 to Mfu15, 1.5/16, 64 LSB each): the units below the code sink from `vb`, the unit at the code feeds the lower segment, and the units above it go to the dump. Each unit has three minimum switches on one-hot lines from the logic (fon, fsel, foff). The lower six bits come from the selected unit through a cascode (Mcg) into a PMOS mirror (Mp1, Mp2, 512 um2 each) and an NMOS diode of 64 parts (Mn1) with binary outputs of 1 to 32 parts (Mn20 to Mn25). Each output has its own cascode on `ncs` (Mcb0 to Mcb5), sized with its bit so that all carry one current density, and its switches above it steer the bit between `vb` and the dump. Mn1's cascode (Mcg2) is at the same density on the same gate, so Mn1 and the outputs sit at one level near 0.18 V whatever `vb` does, and a bit's drain under its cascode stays at that level when the bit changes side. The step from code 64k - 1 to 64k is then u_k (1 - 63 G / 64) for a lower-segment gain G, whatever the mismatch of the units, and the sizing is about G alone: a boundary step stays between 0 and 2 LSB while G is within 1.6% of one.
 
 | Part | Devices | Size | Reason |
 |---|---|---|---|
@@ -18,18 +18,20 @@ The fine DAC is segmented. Its upper four bits pick among 16 units of one array 
 | Unit switches | Mfa, Mfb, Mfc | 0.42/0.15 | one of on, off and sel for each unit |
 | Unit cascode | Mcg | 1/1 | gate from the replica Mrep, whose source sits on `vb`, so the selected unit's drain sits near `vb` as the other units' do |
 | Replica | Mrep, Mrs | 1/1, 2 units of the `pr` mirror | about a unit's current (0.6 uA) into `vb`, a fixed part of the ring current |
-| Shared cascode and its copy | Mcs, Mcg2 | 2/1 | on `ncs`; at code 64k - 1 Mcs carries 64 parts, as Mcg2 does, so `vlo` and Mn1's drain sit within a few mV |
-| Cascode bias | Mbc, Mrb | 0.42/4 diode, 2 units of the `pr` mirror | `ncs` puts the level at 0.12 V at -40 C, 0.15 V at 27 C and 0.18 V at 125 C, under the lowest `vb` of the loop bands (0.22 V on the 1.0 GHz band at ss, 1.71 V, -40 C) |
+| Bit cascodes | Mcb5, Mcb4, Mcb3, Mcb2, Mcb1, Mcb0 | 1/1, 1/2, 1/4, 1/8, 0.42/6.72, 0.42/13.44 | one density for every bit (W/L of 1/32 a part), so each bit's drain sits at Mn1's; short and small, because a cascode's gate capacitance to its source is charge that its nanoamp part must move whenever the drain moves |
+| Diode's cascode | Mcg2 | 1/1, two in parallel | Mcb5's geometry at Mn1's 64 parts |
+| Cascode bias | Mbc, Mrb | 0.42/4 diode, ten in parallel, 20 units of the `pr` mirror | 6 uA, so that `ncs` recovers within about 3 ns from the kick that the bit drains give the cascodes' gates when they change side |
 | PMOS mirror | Mp1, Mp2 | 4/16, 8 parts | 512 um2 each for G; at L = 16 their Vsd differ by 0.15 V only |
-| NMOS diode and outputs | Mn1, Mn20 to Mn26 | 1.68/20 | 34 um2 a part; Mn26 is one part always on `vlo`, so `vlo` never floats at code 64k |
-| Bit switches | Mfs, Mfd | 0.42/0.15 | bit to `vlo` or to the dump |
+| NMOS diode and outputs | Mn1, Mn20 to Mn25 | 1.68/20 | 34 um2 a part |
+| Bit switches | Mfs, Mfd | 0.84/0.15 | bit to `vb` or to the dump; twice the dummies' width |
+| Switch dummies | Mxs, Mxd | 0.42/0.15, source and drain on one node | Mxs on `vb` with the bit's complement on its gate, Mxd on the dump with the bit; a switch that turns on draws half its gate charge from its outer node, which the dummy of half its width gives back as it turns off |
 | Dump | Md, Mdb, Mdc, Mdd | 56/0.3, four in series | the load diode stack at 1.75 times its W, for the current dumped at 1.0 GHz |
 | Bleed | Mbl | 2/2 on `nbt` | keeps the dump below 0.9 V when little is dumped |
 | Band and proportional dump switches | Mbd0 to Mbd5 | as M19 to M29 | each band bit and its proportional units share one drain and one switch pair |
 
-Each band group and the proportional units of the same bit share a drain node (xb0 to xb5) and one pair of switches, to `vb` on the bit and to the dump on its complement, so steering the proportional DAC adds no device. The cell has 198 devices with the start-up copy and the shared cascode (below), against 186 before them.
+Each band group and the proportional units of the same bit share a drain node (xb0 to xb5) and one pair of switches, to `vb` on the bit and to the dump on its complement, so steering the proportional DAC adds no device. The cell has 214 devices with the start-up copy, the bit cascodes and the switch dummies.
 
-Mn1 with Mn20 to Mn26, and Mp1 with Mp2, must be drawn common-centroid: the boundary step moves by 63 times their mismatch in LSB.
+Mn1 with Mn20 to Mn25, and Mp1 with Mp2, must be drawn common-centroid: the boundary step moves by 63 times their mismatch in LSB.
 
 The dump is a copy of the load diode stack, so it sits at `vb`'s level where the dumped current is 1.75 times the current on `vb`, which is near the 1.0 GHz band: at tt on band 22 it reads 0.434 to 0.445 V against `vb` at 0.430 to 0.412 V over the fine range. On band 0 it sits 0.36 V under `vb` and on band 63 0.6 V over it. A unit that changes side then moves its drain by that much while it stays in saturation, and its gate-drain overlap kicks `nd` far less than the old switches, which took off units into triode.
 
@@ -51,11 +53,13 @@ The mean LSB over the fine range sets how many codes a band step takes. With 1.5
 - Wider units carried more than two narrow ones. At 1.66/16 the fine range carried 11.09 uA against 9.96 uA with units of 0.83/16 in twos, the narrow-width effect, and a band step took 482 codes. Fix: 1.5/16.
 - Steps fell with the band. The outputs sat on `vb`, which rises to 0.6 V on the 600 MHz band (0.77 V at ff, 1.71 V, 125 C), while Mn1's drain could not rise above its cascode's headroom, about 0.5 V (0.41 V at ff, 1.71 V, 125 C); the steps read 0.91 LSB on band 22 and 0.55 on band 8 at tt, and one of 8 mismatch samples read -0.035 LSB on band 8 (bench osc, tt, 8 samples, build/osc_s8). A first fix made Mn1 0.3% wider than the outputs, which lifted every step by about 0.2 LSB but left the band dependence: 0.23 to 0.79 LSB at ff, 1.71 V, 125 C without mismatch, where the spread of the 8 seeds at tt would reach about -0.36 LSB. Fix: the shared cascode below, with Mn1 back at the outputs' width.
 
+- Lower segment late after a code change. With one shared cascode, a lower bit that was off held its output drain at the dump's level (0.44 V), and when it turned on that drain joined `vlo` (0.15 to 0.29 V) and lifted it to about 0.42 V, so Mcs cut off and the parts' nanoamps took 100 to 200 ns to pull `vlo` back (node voltages at tt with the ring off, from a review's run; the runs here read the ring). A step from 512 to 511 left the ring 62 to 64 LSB slow 10 to 30 ns later (table under Settling of a code change), and a loop locked on a unit boundary limit-cycled across it. Fix, in scratch runs of the bench's block (the first three at ss with 19 ps steps and operating points searched from another code): a cascode for each bit with its switches above it, so that no drain under a cascode moves, read 2.3 LSB with long cascodes of one 0.42/13.44 unit a part, whose gate capacitance tied each drain to `ncs`; 0.89 LSB with short cascodes sized with their bits; 0.38 LSB with `ncs` at 6 uA instead of 0.6 uA. At 10 ps steps the switches' gate charge then left 0.35, 0.64 and 0.18 LSB at tt, ss and ff. Dummies of the switches' width read 0.48, 0.66 and 0.16, since they gave back more than a switch draws from `vb` on the step up, and switches of twice the dummies' width 0.23, 0.28 and 0.33 (bench osc: 0.22, 0.27 and 0.20).
+
 ### One level for the lower segment
 
-Mn1's drain is held by Mcg2 and the outputs' by Mcs, both on `ncs`, so the two levels differ only by the two cascodes' Vgs at 64 parts each. That level has to stay under every `vb` of the loop bands, since Mcs needs about 0.08 V across it, and above about four thermal voltages, so that the parts stay saturated and a few mV between the two cascodes moves G by under 0.1%. `ncs` comes from a 0.42/4 diode at 0.6 uA, and the level it sets rises with temperature as the thermal voltage does: 0.12 V at ss, 1.71 V, -40 C (where `vb` is 0.22 V at the top of band 34), 0.15 V at tt and 0.18 V at ff, 1.71 V, 125 C. A 4/1 cascode put the level at 0.14 V there and left Mcs with 88 mV at band 33, where one boundary read 0.95 LSB against 1.23 at the others, so the cascodes are 2/1.
+Mn1's drain is held by Mcg2 and each output's by its own cascode, all on `ncs` at one current density, so the levels differ only by the cascodes' Vgs at that density and by their lengths. That level has to stay under every `vb` of the loop bands, since a cascode needs about 0.08 V across it, and above about four thermal voltages, so that the parts stay saturated and a few mV between two cascodes moves G by under 0.1%. `ncs` comes from a diode of ten 0.42/4 parts at 6 uA. The bit cascodes keep the density of the shared cascode (Mcs, 2/1 for 64 parts) that set this level first: 1/32 of a square a part. The level reads 0.177 V at ss on band 22 (scratch operating point).
 
-Inside a segment the outputs' current changes Mcs's Vgs, so `vlo` rises by up to about 0.15 V as fewer parts are on. The steps inside segment 8 read 0.99 to 1.02 LSB with an INL of 0.16 LSB at tt (0.22 at ss, 1.71 V, -40 C), against 0.003 LSB before. Mn26, one part always on `vlo`, keeps Mcs conducting at code 64k, where all six bits are off; without it `vlo` would float up to `vb` and the first part turned on would take about 200 ns to pull it back.
+With one shared cascode the outputs' current changed Mcs's Vgs inside a segment, so the steps inside segment 8 read 0.99 to 1.02 LSB with an INL of 0.16 LSB at tt; each bit's cascode now carries a fixed current. The tables below are of the cell with the shared cascode; the bit cascodes' figures are under Settling of a code change.
 
 Boundary steps without mismatch, from the `vb` diode current at operating points with en low (guelo.finesteps on scratch decks of bias and osc, tight tolerances as below), on the bands that the osc bench finds at 1.0 GHz and 600 MHz at each condition:
 
@@ -80,6 +84,19 @@ With 8 mismatch seeds, from a scratch command bench around guelo.finesteps (oper
 Runs: `signoff sim build/scratch/fsb/fsb.toml fsb --corner tt --samples 8` and `--corner ff --at temp=125 --at vdd=1.71` (build/fsb2_tt, build/fsb3_ffhot on the bench's bands 17 and 6, build/fsb2_ffhot on bands 16 and 1). The 8 seeds of the CI run read 0.187 to 1.815 LSB at tt on the cell before (bench osc at 4eba717). The spread is the lower segment's gain G against its own parts, about 0.5% (one sigma) in G, and the mirror pairs' area sets it.
 
 The first ffhot run read -0.73 to 1.99 LSB in one seed, with the steps of one band jumping between three values 1.35 LSB apart (build/fsb_ffhot). The operating points had stopped at ngspice's default tolerances, which leave the diode current about 12 nA (1.35 LSB) off; with reltol 1e-6, abstol 1e-15 and vntol 1e-9 the same seed read 0.603 to 0.620 LSB on that band. The tables above are from the tighter points.
+
+### Settling of a code change
+
+A change of the lower bits must reach the ring within a reference cycle, or the loop, whose integral steps one code at a time, rings around a unit boundary. Row osc_boundary_settle (bench osc) steps the running ring from fine 512 to 511 and from 511 to 512 on the 1.0 GHz band and reads its mean frequency 10 to 30 ns after the step against a run that starts at the new code; at a boundary all six lower bits and three unit lines change at once.
+
+| Cell | tt | ss | ff |
+|---|---|---|---|
+| shared cascode (scratch deck of the bench's block, bands 22, 22, 21) | 63.9 LSB down, 2.9 up | 61.7 down, 2.5 up | 64.4 down, 2.8 up |
+| bit cascodes and switch dummies (bench osc, build/osc24_tt, _ss, _ff) | 0.177 down, 0.216 up | 0.273 down, 0.161 up | 0.196 down, 0.036 up |
+
+A step of bits 0 and 1 alone (514 to 513 and back, scratch) reads 0.07 to 0.27 LSB, which is about the bench's own scatter at 10 ps steps. What is left at a boundary is the switches' gate charge on `vb`, which the ring shows through `vb`'s pole (prop_tau, 4.5 ns at ss), not a current that arrives late.
+
+Boundary steps with the bit cascodes (bench finestep, 8 mismatch seeds, build/fs24_tt and build/fs24_ffhot): 0.362 to 1.307 LSB at tt and 0.435 to 1.173 LSB at ff, 1.71 V, 125 C, against 0.187 to 1.815 at tt with the shared cascode in the CI run at 4eba717.
 
 ## Results with the real bias
 
@@ -223,7 +240,7 @@ R84 and R85 were halved (1 kohm and 0.67 kohm, the same drop ratio) to win back 
 |---|---|---|
 | cell before this work | 3.90 | 6.11 |
 | with the wire estimates, the copy and the shared cascode | 4.06 | 6.23 |
-| with R84 and R85 halved (this cell) | 3.90 | 6.07 |
+| with R84 and R85 halved (the cell before the bit cascodes) | 3.90 | 6.07 |
 
 These are the osc bench's step job (50 mV at 10 ns after a wake from standby, 40 ns run) in scratch decks with the 1.0 GHz band forced to band 22 and band 63. The step job reads its frequency before the step 6 to 10 ns after the wake, when the ring still runs 1 to 2% under its settled frequency on band 22, so these figures and g_step_per_volt carry part of the wake's own settling.
 

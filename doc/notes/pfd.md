@@ -76,7 +76,7 @@ In the standby case `ref` runs for over 40 ns with `fdiv` stopped. `up` and `dn`
 
 ### In the loop
 
-The CI run of commit 83de391 (schematic cells, detector deck at 20 ps) read the small-signal gain as 1.02, 0.95 and 0.86 times the held current and the BBPD offset as -1.7, +7.8 and -4.0 ps at tt, ss and ff. At 3 ps every bandwidth and margin of the model meets its limit at every corner (tracking 1.57 to 2.21 MHz, acquisition at most 4.51 MHz, margins at least 53.5 and 62.9 degrees). The settling runs locked at tt and ss and not at ff, where the noiseless loop's integral now rings slowly (loop notes), and the spur read -46.3, -47.3 and -52.7 dBc.
+The CI run of commit 83de391 (schematic cells, detector deck at 20 ps) read the small-signal gain as 1.02, 0.95 and 0.86 times the held current and the BBPD offset as -1.7, +7.8 and -4.0 ps at tt, ss and ff. At 3 ps every bandwidth and margin of the model meets its limit at tt, ss and ff (tracking 1.57 to 2.21 MHz, acquisition at most 4.51 MHz, margins at least 53.5 and 62.9 degrees). The settling runs locked at tt and ss and not at ff, where the noiseless loop's integral now rings slowly (loop notes), and the spur read -46.3, -47.3 and -52.7 dBc.
 
 ## Failures met
 
