@@ -25,9 +25,11 @@ STEP = 1e-9
 T_WAKE = lb.T_WAKE       # standby falls 7 ns before the wake edge at 90 ns, once the logic holds its codes
 
 # SETTLING RUN: from the wake in acquisition
-# The lock window is 128 cycles (2.56 us) from the gear change near 0.5 us, so lock comes near 3.1 us. The
-# stop leaves room for one more window while the integral walks in from a start a few codes off.
-SETTLE_STOP = 4.4e-6
+# The lock window is 128 cycles (2.56 us) from the gear change near 0.5 to 0.8 us, so lock comes near 3.1 to
+# 3.4 us. The stop leaves room for two more windows while the integral walks in from a start a few codes off:
+# at ss the integral walked from 643 to 641 and back to 642 over the first window (loop notes), and the run
+# ends once lock has held LOCK_HOLD.
+SETTLE_STOP = 6.2e-6
 LOCK_HOLD = 200e-9        # the settling run ends once lock has held this long
 
 # ALL-TRANSISTOR RUN: the ring runs from 1 ns, the logic starts awake with the reference aligned to the

@@ -211,6 +211,7 @@ From the paired pieces the loop bench gains little overall: the code-line buffer
 - Fourth attempt (last CI run): the settling run woke at the fine code where the fitted model settles with the measured BBPD offset (684 at ss), but the transistor detectors settled near 687.5, so the integral walked one code every 32 cycles and the lock window kept restarting until the run ended at 4.4 us. The model's detector deck read the BBPD offset at ss as 28 ps with a small-signal pump gain of 1.45, which overstates the shift.
 - Fix still open: the sequencer's fine preset from the BBPD sign would start the loop at its own fine code, and the settling run could then stay short. A settling run long enough for ss alone would take the loop bench past its CPU budget.
 - Fifth attempt, on the rebuilt PFD (development runs of bench loop outside CI, then the CI run): the settling runs of the loop and wake benches now run up to 5.6 us. At ss the fine code walked from the predicted 691 to 688 and lock came 4.47 us after the wake, and at tt from 330 to 333 with lock at 4.45 us. At ff the integral rang slowly instead (fine 400 to 404, back to 401, then 402 to 403 over 4 us), so the run ended unlocked. With the proportional gain now at the trim's target, the noiseless loop's integral is less damped than with the old PFD's 1.23 times excess, as the model's margins at the noiseless sigma showed. The 128-cycle window would close near 5.9 us, and a settling run that long takes the loop bench at ff past its 25-minute budget.
+- Sixth case, on the oscillator with a cascode for each lower fine bit (development runs of bench loop at ss, build/loop24_ss and build/loop24b_ss): with the settling run stopping at 4.4 us, the fine code went from the predicted 643 to 641 and back to 642 and the run ended unlocked (lock_corners 0). The loop bench's settling run now stops at 6.2 us, or once lock has held 200 ns: lock came 4.41 us after the wake at ss, and the run took 159 CPU s against 150 s. tt and ff locked at 3.07 and 3.57 us (build/loop24_tt, _ff) and end there as before.
 
 ### Short wakes over their CPU share
 - What failed: the first short wakes (a burst of five reference edges 4 ns apart, wake edge at 18 ns, ring start at 38 ns, end at 63 ns) took 67, 84 and 88 CPU s at tt at N = 12, 16 and 20, against about 150 s for the two at N = 12 and 16 with their code search.

@@ -96,6 +96,8 @@ A change of the lower bits must reach the ring within a reference cycle, or the 
 
 A step of bits 0 and 1 alone (514 to 513 and back, scratch) reads 0.07 to 0.27 LSB, which is about the bench's own scatter at 10 ps steps. What is left at a boundary is the switches' gate charge on `vb`, which the ring shows through `vb`'s pole (prop_tau, 4.5 ns at ss), not a current that arrives late.
 
+No all-transistor loop run has held lock on a unit boundary of this cell. A scratch run at ss (band 22, gain 4, build/bloop_ss) started at fine 639 with the reference set 0.04% low, so that N times it fell midway between the whole-top ring's open-loop frequencies at 639 and 640 (999.597 and 999.648 MHz, a step of 0.97 LSB); the closed loop held -55 ps of static error and walked to 637 within 52 cycles, so it did not sit on the boundary.
+
 Boundary steps with the bit cascodes (bench finestep, 8 mismatch seeds, build/fs24_tt and build/fs24_ffhot): 0.362 to 1.307 LSB at tt and 0.435 to 1.173 LSB at ff, 1.71 V, 125 C, against 0.187 to 1.815 at tt with the shared cascode in the CI run at 4eba717.
 
 ## Results with the real bias
