@@ -58,7 +58,7 @@ After reset no wake comes before 50 reference cycles (1.0 us) have passed since 
 
 ## Results
 
-Every figure below comes from a clean-clone CI run of this repository on 2026-12-22 (`bash .ci/run` with an empty HOME, which calls `make test` and so `signoff run signoff/guelo.toml`) at commit 1ccf54d. It ended in SIGNOFF OPEN with exit 0: 878 pytest cases passed with 1 listed miss, 51 of 56 rows were met, the five misses stand in signoff/pending, and all four faults were caught. Later commits change this README only. Transistor figures are from the schematics with junction areas and estimated wire loads (the ring carries 12 fF of wire a node, and the band bits, the dump and vprop's route carry the wire a drawn DAC would add). No block is drawn yet, so no figure comes from an extracted layout. The model rows come from the sampled loop model fed with block benches on the schematic cells at the same corner (doc/notes/model.md). The jitter and the ring's phase noise are estimates from simulated sensitivities and device noise, not a simulation of random jitter. The flow is not built yet, so its rows have no figure.
+Every figure below comes from a clean-clone CI run of this repository on 2026-12-23 (`bash .ci/run` with an empty HOME, which calls `make test` and so `signoff run signoff/guelo.toml`) at commit 0431544. It ended in SIGNOFF OPEN with exit 0: 890 pytest cases passed with 1 listed miss, 52 of 57 rows were met, the five misses stand in signoff/pending, and all four faults were caught. Later commits change this README and signoff/pending only. Transistor figures are from the schematics with junction areas and estimated wire loads (the ring carries 12 fF of wire a node, and the band bits, the dump and vprop's route carry the wire a drawn DAC would add). No block is drawn yet, so no figure comes from an extracted layout. The model rows come from the sampled loop model fed with block benches on the schematic cells at the same corner (doc/notes/model.md). The jitter and the ring's phase noise are estimates from simulated sensitivities and device noise, not a simulation of random jitter. The flow is not built yet, so its rows have no figure.
 
 The wake and loop benches run the loop twice (design notes in doc/notes/loop.md). The settling run has bias, PFD, BBPD, LSI and pump on transistors, with the oscillator, output buffer and divider behavioural and fitted to the transistor cells at the corner of the run. The all-transistor run has every analog block on transistors and the logic co-simulated, with the oscillator's reference filter held in as in a calibrated loop. Each figure names its run.
 
@@ -68,24 +68,24 @@ The wake and loop benches run the loop twice (design notes in doc/notes/loop.md)
 | range_high | at least 1000 MHz | 1585.5 MHz (ss), 1761.0 (tt), 1964.2 (ff) | schematic | bench osc, each corner |
 | band_overlap | at least 0.25 of the fine range | 0.473 (tt), 0.514 (ss), 0.391 (ff) | schematic | bench osc, each corner |
 | band_overlap_mismatch | at least 0.25, 8 seeds at tt | 0.416 worst of 8 | schematic | bench osc, tt mismatch |
-| bw_track | 1.5 to 2.5 MHz | 1.62 to 2.40 MHz (tt), 1.53 to 2.30 (ss), 1.37 to 2.10 (ff), not met at ff at the low trim edge at the sigma with noise; fails at ss, 1.71 V, -40 C (gain trim at its top code) | model | bench model, each corner |
+| bw_track | 1.5 to 2.5 MHz | 1.62 to 2.40 MHz (tt), 1.52 to 2.30 (ss), 1.36 to 2.10 (ff), not met at ff at the low trim edge at the sigma with noise; fails at ss, 1.71 V, -40 C (gain trim at its top code) | model | bench model, each corner |
 | bw_track_15pct (stretch) | 1.7 to 2.3 MHz | as bw_track, not met | model | bench model, each corner |
 | pm_track | at least 50 deg | 59.0 deg (tt), 55.8 (ss), 54.6 (ff) at the lowest | model | bench model, each corner |
-| bw_acq | at most 5 MHz | 4.95 MHz (tt), 4.64 (ss), 4.07 (ff) at the highest | model | bench model, each corner |
+| bw_acq | at most 5 MHz | 4.95 MHz (tt), 4.65 (ss), 4.07 (ff) at the highest | model | bench model, each corner |
 | pm_acq | at least 45 deg | 65.3 deg (tt), 62.9 (ss), 63.4 (ff) at the lowest | model | bench model, each corner |
 | gear_slips_model | 0 | 0 at every corner | model | bench model, each corner |
-| cold_start | at most 50 us | 38.3 us (tt), 40.7 (ss), 38.2 (ff), the power-on wait included | model driving the RTL | bench model, each corner |
+| cold_start | at most 50 us | 38.3 us (tt), 38.5 (ss), 38.2 (ff), the power-on wait included | model driving the RTL | bench model, each corner |
 | relock_model | at most 2 us | 1.16 us (tt), 1.16 (ss), 1.14 (ff) | model driving the RTL | bench model, each corner |
-| jitter | at most 12 ps at ss | 10.20 ps | model estimate | bench model, ss |
-| jitter_10ps (stretch) | at most 10 ps at ss | 10.20 ps, not met | model estimate | bench model, ss |
+| jitter | at most 12 ps at ss | 10.22 ps | model estimate | bench model, ss |
+| jitter_10ps (stretch) | at most 10 ps at ss | 10.22 ps, not met | model estimate | bench model, ss |
 | lock_corners | locked at every corner | 1 at tt, ss and ff | schematic, settling run | bench loop, each corner |
-| ref_spur | at most -35 dBc | -64.5 dBc (tt), -58.4 (ss), -45.4 (ff) | schematic | bench loop, all-transistor run, each corner |
-| model_agreement | at most 20% | 5.6% (tt), 7.3 (ss), 4.4 (ff) | model and schematic | bench loop, all-transistor run, each corner |
+| ref_spur | at most -35 dBc | -64.8 dBc (tt), -66.5 (ss), -45.5 (ff) | schematic | bench loop, all-transistor run, each corner |
+| model_agreement | at most 20% | 5.6% (tt), 5.5 (ss), 4.5 (ff) | model and schematic | bench loop, all-transistor run, each corner |
 | lock_typical | locked at tt | 1 | schematic, settling run | bench wake, tt |
 | gear_change_transistor | LSI moves to tracking at tt | 1 | schematic | bench wake, all-transistor run, tt |
 | gear_slips_transistor | 0 slips at tt | 0 | schematic | bench wake, all-transistor run, tt |
 | relock_transistor | at most 2 us at tt | 0.107 us | schematic | bench wake, all-transistor run, tt |
-| power | at most 12 mW at tt | 4.86 mW | schematic | bench wake, all-transistor run, tt |
+| power | at most 12 mW at tt | 4.87 mW | schematic | bench wake, all-transistor run, tt |
 | logic_bench | 0 failures | 0, and the listed miss loss_of_lock apart (signoff/pending) | RTL against the model | bench logic |
 | logic_reset | 0 unknown outputs | 0 | RTL | bench logic |
 | logic_setup_slack | at least 0 ns | not built | routed logic | |
@@ -94,18 +94,19 @@ The wake and loop benches run the loop twice (design notes in doc/notes/loop.md)
 | pump_gain_code (project) | within 10% of 1.25 uA x (code + 4) | 3.25% worst (ff) | schematic | bench pump, each corner |
 | ring_divider_max_rate (project) | 0 miscounted periods | 0 at every corner | schematic | bench maxrate, each corner |
 | ring_max_rate (project) | at least 1600 MHz | 1618 MHz (ss), 1820 (tt), 2110 (ff) | schematic | bench maxrate, each corner |
-| osc_prop_tau (project) | at most 8 ns | 4.46 ns (ss), 3.90 (tt), 3.47 (ff) | schematic | bench osc, each corner |
-| osc_gain (project) | 0.4 to 1.2 per volt | 0.612 (ss), 0.788 (tt), 0.861 (ff) | schematic | bench oscgain, each corner |
-| osc_fine_step_min, osc_fine_step_max (project) | every step at a boundary of the fine DAC's upper segment at least 0 and at most 2 LSB, 1.0 GHz and 600 MHz bands, 8 seeds at tt | 0.537 to 1.511 LSB over the 8 seeds | schematic | bench finestep, tt mismatch |
-| osc_fine_step_min_hot (project) | at least 0 LSB, 8 seeds at ff, 1.71 V, 125 C | 0.562 LSB worst of 8 | schematic | bench finestep, ff mismatch at 1.71 V and 125 C |
-| osc_code_step (project) | at most 0.05% | 0.021% (tt), 0.043 (ss), 0.014 (ff), the larger of the band step and the carry from band 15 to 16 | schematic | bench osc, each corner |
-| osc_powerup (project) | within 0.1% | -0.0012% (tt), -0.0055 (ss), -0.0040 (ff) | schematic | bench powerup, each corner |
-| osc_band0_hot, osc_band63_hot (project) | band 0 at most 570 MHz, band 63 at least 1100 MHz | 346.4 and 1880.5 MHz | schematic | bench oscrange, ff at 1.71 V and 125 C |
-| osc_band0_cold, osc_band63_cold (project) | band 0 at most 570 MHz, band 63 at least 1100 MHz | 226.0 and 1350.5 MHz | schematic | bench oscrange, ss at 1.71 V and -40 C |
+| osc_prop_tau (project) | at most 8 ns | 4.47 ns (ss), 3.90 (tt), 3.48 (ff) | schematic | bench osc, each corner |
+| osc_gain (project) | 0.4 to 1.2 per volt | 0.613 (ss), 0.788 (tt), 0.862 (ff) | schematic | bench oscgain, each corner |
+| osc_fine_step_min, osc_fine_step_max (project) | every step at a boundary of the fine DAC's upper segment at least 0 and at most 2 LSB, 1.0 GHz and 600 MHz bands, 8 seeds at tt | 0.362 to 1.307 LSB over the 8 seeds | schematic | bench finestep, tt mismatch |
+| osc_fine_step_min_hot (project) | at least 0 LSB, 8 seeds at ff, 1.71 V, 125 C | 0.435 LSB worst of 8 | schematic | bench finestep, ff mismatch at 1.71 V and 125 C |
+| osc_code_step (project) | at most 0.05% | 0.031% (tt), 0.042 (ss), 0.020 (ff), the larger of the band step and the carry from band 15 to 16 | schematic | bench osc, each corner |
+| osc_boundary_settle (project) | at most 1 LSB | 0.22 LSB (tt), 0.27 (ss), 0.20 (ff), the larger of the steps from fine 512 to 511 and back, 10 to 30 ns after the step | schematic | bench osc, each corner |
+| osc_powerup (project) | within 0.1% | +0.0002% (tt), -0.0079 (ss), -0.0030 (ff) | schematic | bench powerup, each corner |
+| osc_band0_hot, osc_band63_hot (project) | band 0 at most 570 MHz, band 63 at least 1100 MHz | 346.3 and 1880.5 MHz | schematic | bench oscrange, ff at 1.71 V and 125 C |
+| osc_band0_cold, osc_band63_cold (project) | band 0 at most 570 MHz, band 63 at least 1100 MHz | 225.9 and 1350.5 MHz | schematic | bench oscrange, ss at 1.71 V and -40 C |
 | lsi_preset_glitches (project) | 0 | 0 at every corner | schematic | bench lsi, each corner |
 | lsi_step_trips (project) | 0 | 0 at every corner | schematic | bench lsi, each corner |
 | lsi_wake_tracking (project) | at most 500 ns | 460 ns (ss), 420 (tt), 320 (ff) | schematic | bench lsi, each corner |
-| loopgain_bw_track, loopgain_pm_track (project) | 1.5 to 2.5 MHz, at least 50 deg, at sigma = 3 ps | 1.74 to 2.30 MHz, 55.9 deg at the lowest | model | bench loopgain, each corner |
+| loopgain_bw_track, loopgain_pm_track (project) | 1.5 to 2.5 MHz, at least 50 deg, at sigma = 3 ps | 1.74 to 2.30 MHz, 55.8 deg at the lowest | model | bench loopgain, each corner |
 | loopgain_bw_acq, loopgain_pm_acq (project) | at most 5 MHz, at least 45 deg, at sigma = 3 ps | 4.65 MHz at the highest, 62.9 deg at the lowest | model | bench loopgain, each corner |
 | wake_first_error (project) | within 1000 ps at tt | +898 ps (N = 20), +621 (N = 12), +790 (N = 16) | schematic | bench wake, all-transistor runs, tt |
 | logic_trim_error (project) | at most 10% | 9.43% | RTL against the model | bench logic |
@@ -115,8 +116,8 @@ The wake and loop benches run the loop twice (design notes in doc/notes/loop.md)
 | handover_lock_losses (project) | 0 | 0 at every corner | model driving the RTL | bench model, each corner |
 | noisy_lock_asserted (project) | 1 | 1 at every corner | model driving the RTL, with seeded phase noise | bench model, each corner |
 | noisy_lock_losses (project) | 0 | 0 at every corner | model driving the RTL, with seeded phase noise | bench model, each corner |
-| ring_pn_1mhz (project) | at most -92 dBc/Hz | -88.4 (tt), -88.6 (ss), -89.7 (ff), not met | model estimate | bench model, each corner |
-| ring_pn_100khz (project) | at most -62 dBc/Hz | -63.7 (tt), -64.4 (ss), -64.7 (ff) | model estimate | bench model, each corner |
+| ring_pn_1mhz (project) | at most -92 dBc/Hz | -88.4 (tt), -88.6 (ss), -89.6 (ff), not met | model estimate | bench model, each corner |
+| ring_pn_100khz (project) | at most -62 dBc/Hz | -63.7 (tt), -64.4 (ss), -64.5 (ff) | model estimate | bench model, each corner |
 
 The model judges each bandwidth and margin at N = 12, 16 and 20, at both ends of the trim's landing range and at the trim's code, once at sigma = 3 ps and once at the phase-error rms of its own tracking run with the estimated noise (near 10 ps). At 3 ps every bandwidth and margin meets its limit at tt, ss and ff (bench loopgain). At the sigma with noise the tracking bandwidth falls to 1.37 MHz at ff at the low trim edge. The oscillator's reference chain reaches the ring through a low-pass near 1 kHz on its one band DAC gate (design review V1, doc/notes/osc.md), so the ring's phase noise at 1 MHz is near -89 dBc/Hz and the jitter estimate is about 10 ps. Four faults are planted in CI, each a patch to a copy: `logic_bbpd_sign` must fail the short logic bench, `osc_vcr_mirror` the oscgain bench's osc_gain, `pump_switched_ratio` the loopgain bench's acquisition bandwidth, and `pump_gain2_units` the pump bench's gain code.
 
@@ -126,8 +127,8 @@ Other figures of the same run, which no row judges yet:
 |---|---|---|---|---|
 | phase error after the wake, largest after the first cycle | 296 ps | not run | not run | bench wake, all-transistor run |
 | gear change to tracking after the wake | 0.457 us | not run | not run | bench wake, all-transistor run |
-| phase error at the start of the spur window (plan: under 20 ps) | 4.3 ps | 9.3 ps | 92.1 ps | bench loop, all-transistor run |
-| whole-top ring frequency, open loop at the settling run's fine code | 999.45 MHz | 999.90 MHz | 999.32 MHz | bench loop, open-loop run |
+| phase error at the start of the spur window (plan: under 20 ps) | 4.1 ps | 2.1 ps | 92.1 ps | bench loop, all-transistor run |
+| whole-top ring frequency, open loop at the settling run's fine code | 999.45 MHz | 999.75 MHz | 999.32 MHz | bench loop, open-loop run |
 | first phase error after a wake, short wakes at N = 12, 16 and 20 | row wake_first_error | +1017 to +1136 ps | +399 to +618 ps | development runs outside CI, before the decks held the filter in (loop notes) |
 
 ![Lock transient of the wake run](doc/lock_transient.png)
@@ -138,7 +139,7 @@ Other figures of the same run, which no row judges yet:
 
 The three plots are drawn by guelo/plots.py from the wake and osc runs and the model bench's noise figures at tt of the CI run at 4eba717, on the oscillator before the start-up copy; they have not been drawn again from the run above. The main job (`make`) draws them again. Bands outside the osc bench's sweep are interpolated. The phase noise is an estimate from simulated sensitivities and device noise.
 
-The benches printed these CPU seconds (cpu_s) in that run, with four simulations at once on an 8-core machine (`make test` calls `signoff run -j 4`, and .ci/run prints every run's cpu_s and their total): wake 1334 s at tt, loop 1325 s (tt), 1207 s (ss) and 1471 s (ff), model 445 to 557 s a corner, osc 1372 s over 11 runs (76 to 107 s for a mismatch sample, 205 to 282 s for a corner), finestep 245 s over 16 samples, maxrate 104 to 200 s, powerup 348 s over three corners, loopgain 83 to 91 s, lsi 58 to 67 s, logic 195 s, oscgain 59 s and oscrange 15 s over three and two runs, logicshort 4 s and pump under 1 s a corner. The faults took 298 s. The sum is 170.2 core-minutes with the faults, over the budget of 150 (signoff/pending, cpu_budget), and every loop and wake bench is under its 25 minutes a corner, the loop at ff by 29 s. A deck bench's cpu_s is the analysis time that ngspice reports, without the 12 s load of the kit.
+The benches printed these CPU seconds (cpu_s) in that run, with four simulations at once on an 8-core machine (`make test` calls `signoff run -j 4`, and .ci/run prints every run's cpu_s and their total): wake 642 s at tt, loop 555 s (tt), 558 s (ss) and 592 s (ff), model 206 to 228 s a corner, osc 727 s over 11 runs (38 to 48 s for a mismatch sample, 120 to 149 s for a corner), finestep 93 s over 16 samples, maxrate 46 to 79 s, powerup 163 s over three corners, loopgain 48 to 52 s, lsi 40 to 41 s, logic 111 s, oscgain 30 s and oscrange 8 s over three and two runs, logicshort 2 s and pump under 1 s a corner. The faults took 190 s. The sum is 79.5 core-minutes with the faults, against the budget of 150, and every loop and wake bench is under its 25 minutes a corner. The CI run before it, at 1ccf54d, printed 170.2 core-minutes for nearly the same benches (loop 1207 s at ss against 558 s here); this run's machine was about twice as fast, so the budget holds at this speed and not at that run's (signoff/pending, cpu_budget). A deck bench's cpu_s is the analysis time that ngspice reports, without the 12 s load of the kit.
 
 ## Set-up and use
 
