@@ -600,52 +600,94 @@ if mismatch_on = 0
 * END MEASURE
 end
 
-* MEASURE CODE STEP
-* Two steps of the running ring: from the 1.0 GHz band at fine 960 to the next band at fine 448, and
-* across the carry from band 15 to band 16 with the same fine codes, where five band bits change at
-* once. These are the codes of the logic's band handover. The mean frequency from 97.5 to 102.5 ns
-* after the step at 3 ns is compared with the settled one, which a second run at the new codes reads
-* from 15 to 20 ns after a start from its own operating point. Every DAC gate sits on the filtered
-* reference at its operating point in both runs, so a kick of a DAC gate by the step stays in the
-* first run's reading. Both means are taken over whole periods from crossings interpolated here,
-* because meas with from= can return a crossing up to 19 ps early. The codes are PWL sources from
-* here on, since a PWL overrides a later dc alter, and the stop times are off the 20 ps grid, because
-* a run that stopped on it once ended with a time step of 2.5e-23 s at a code edge. Each line also gets
-* its starting level as its dc value: the transient's operating point solves at the PWL value but starts
-* from the dc one, and two runs at one code that started from different dc codes left the slow gates of
-* the lower segment's cascode gate 0.7 mV apart in a scratch run at ss.
-let code_step_errors = vector(2) * 0 - 1
+* MEASURE CODE STEPS
+* Steps of the running ring's codes, each at 3 ns in a run that starts from the operating point at the
+* codes before it, read against a run that starts from the operating point at the codes after it.
+* Steps 0 and 1 are the codes of the logic's band handover: from the 1.0 GHz band at fine 960 to the next
+* band at fine 448, and across the carry from band 15 to band 16 with the same fine codes, where five band
+* bits change at once. The step's run reads its mean frequency from 97.5 to 102.5 ns after the step and the
+* settled run from 15 to 20 ns after its start, and the error is in percent. Every DAC gate sits on the
+* filtered reference at its operating point in both runs, so a kick of a DAC gate by the step stays in the
+* first run's reading.
+* Steps 2 and 3 cross the fine DAC's middle unit boundary on the 1.0 GHz band, down from fine 512 to 511
+* and up from 511 to 512, where every lower bit and three unit lines change at once. Both runs read from
+* 13 to 33 ns, 10 to 30 ns after the step, centred on one reference cycle, so the start's own settling is
+* the same in both runs and cancels; for a settling that decays, the mean over the window is at least the
+* error at its centre. The error is in the mean LSB of the band, (f1 - f0) / 1023 from the band sweep. A
+* ring period that is a whole number of largest time steps locks to the step grid (loop notes), so their
+* largest step is the period that the sweep puts at fine 511.5 divided by 100.5, about 10 ps; the handover
+* steps keep 20 ps.
+* Each row reads the larger error of its pair. Means are taken over whole periods from crossings
+* interpolated here, because meas with from= can return a crossing up to 19 ps early, and a run whose
+* crossings leave more than 2 ns of either end of its window uncovered gives no figure. The codes are PWL
+* sources from here on, since a PWL overrides a later dc alter, and the stop times are off the 20 ps grid,
+* because a run that stopped on it once ended with a time step of 2.5e-23 s at a code edge. Each line also
+* gets its starting level as its dc value: the transient's operating point solves at the PWL value but
+* starts from the dc one, and two runs at one code that started from different dc codes left the lower
+* segment's cascode gate 0.7 mV apart in a scratch run at ss.
+let step_from_band = vector(4) * 0 + b1g
+let step_from_fine = vector(4) * 0 + 960
+let step_to_band = vector(4) * 0 + b1g
+let step_to_fine = vector(4) * 0 + 448
+let step_to_band[0] = b1g + 1
+let step_from_band[1] = 15
+let step_to_band[1] = 16
+let step_from_fine[2] = 512
+let step_to_fine[2] = 511
+let step_from_fine[3] = 511
+let step_to_fine[3] = 512
+* window and stop of the step's run (even index) and of the settled run (odd index)
+let step_window_from = vector(8) * 0 + 13e-9
+let step_window_to = vector(8) * 0 + 33e-9
+let step_stop = vector(8) * 0 + 33.57e-9
+let step_largest = vector(4) * 0 + 20e-12
+let boundary_lsb_mhz = 0
+if (f0[b1g] > 0) & (f1[b1g] > f0[b1g])
+  let boundary_lsb_mhz = (f1[b1g] - f0[b1g]) / 1023
+  let step_largest[2] = 1e-6 / (f0[b1g] + boundary_lsb_mhz * 511.5) / 100.5
+  let step_largest[3] = step_largest[2]
+end
+let s = 0
+while s < 2
+  let step_window_from[2 * s] = 100.5e-9
+  let step_window_to[2 * s] = 105.5e-9
+  let step_stop[2 * s] = 106.37e-9
+  let step_window_from[2 * s + 1] = 15e-9
+  let step_window_to[2 * s + 1] = 20e-9
+  let step_stop[2 * s + 1] = 20.57e-9
+  let s = s + 1
+end
+let step_errors = vector(4) * 0 - 1
 if mismatch_on = 0
   alter @ven[pwl] = [ 0 $&vddc 1 $&vddc ]
   alter @ikick[pwl] = [ 0 0 10p 20u 30p 20u 40p 0 ]
   alter @vdv[pwl] = [ 0 0 1 0 ]
-  let pair = 0
-  while pair < 2
-    let from_band = b1g
-    if pair = 1
-      let from_band = 15
+  let s = 0
+  while s < 4
+    let step_runs = 0
+    if ((s < 2) & (step_to_band[s] <= 63)) | ((s >= 2) & (boundary_lsb_mhz > 0))
+      let step_runs = 2
     end
-    let step_band = from_band + 1
-    let code_step_mean = vector(2) * 0
-    let code_step_measured = 0
+    let step_mean = vector(2) * 0
+    let step_measured = 0
     let run = 0
-    while (run < 2) & (step_band <= 63)
-      let run_band = step_band
-      let run_fine = 448
-      let window_from = 15e-9
-      let window_to = 20e-9
-      let run_stop = 20.57e-9
+    while run < step_runs
+      let run_band = step_to_band[s]
+      let run_fine = step_to_fine[s]
       if run = 0
-        let run_band = from_band
-        let run_fine = 960
-        let window_from = 100.5e-9
-        let window_to = 105.5e-9
-        let run_stop = 106.37e-9
+        let run_band = step_from_band[s]
+        let run_fine = step_from_fine[s]
       end
+      let after_band = step_to_band[s]
+      let after_fine = step_to_fine[s]
+      let window_from = step_window_from[2 * s + run]
+      let window_to = step_window_to[2 * s + run]
+      let run_stop = step_stop[2 * s + run]
+      let run_largest = step_largest[s]
       let k = 0
       while k < 6
         let before = floor(run_band / 2^k) - 2 * floor(run_band / 2^(k + 1))
-        let after = floor(step_band / 2^k) - 2 * floor(step_band / 2^(k + 1))
+        let after = floor(after_band / 2^k) - 2 * floor(after_band / 2^(k + 1))
         let level_before = before * vddc
         let level_after = after * vddc
         alter @vband{$&k}[pwl] = [ 0 $&level_before 3n $&level_before 3.05n $&level_after ]
@@ -655,7 +697,7 @@ if mismatch_on = 0
         alter @vbandn{$&k}[pwl] = [ 0 $&level_before 3n $&level_before 3.05n $&level_after ]
         alter vbandn{$&k} dc = $&level_before
         let before = floor(run_fine / 2^k) - 2 * floor(run_fine / 2^(k + 1))
-        let after = floor(448 / 2^k) - 2 * floor(448 / 2^(k + 1))
+        let after = floor(after_fine / 2^k) - 2 * floor(after_fine / 2^(k + 1))
         let level_before = before * vddc
         let level_after = after * vddc
         alter @vfine{$&k}[pwl] = [ 0 $&level_before 3n $&level_before 3.05n $&level_after ]
@@ -667,7 +709,7 @@ if mismatch_on = 0
         let k = k + 1
       end
       let unit_before = floor(run_fine / 64)
-      let unit_after = floor(448 / 64)
+      let unit_after = floor(after_fine / 64)
       let k = 0
       while k < 16
         let level_before = (k eq unit_before) * vddc
@@ -688,7 +730,7 @@ if mismatch_on = 0
         end
         let k = k + 1
       end
-      tran 20p $&run_stop 0 20p
+      tran $&run_largest $&run_stop 0 $&run_largest
       let d = v(outp) - v(outn)
       let t = time
       let npoint = length(d)
@@ -709,24 +751,27 @@ if mismatch_on = 0
         end
         let i = i + 1
       end
-      if periods > 0
-        let code_step_mean[run] = periods / (last_cross - first_cross)
-        let code_step_measured = code_step_measured + 1
+      if (periods > 0) & (first_cross <= window_from + 2e-9) & (last_cross >= window_to - 2e-9)
+        let step_mean[run] = periods / (last_cross - first_cross)
+        let step_measured = step_measured + 1
       end
       destroy all
       let run = run + 1
     end
-    if code_step_measured = 2
-      let code_step_errors[pair] = abs(code_step_mean[0] / code_step_mean[1] - 1) * 100
+    if (step_measured = 2) & (s < 2)
+      let step_errors[s] = abs(step_mean[0] / step_mean[1] - 1) * 100
     end
-    let pair = pair + 1
+    if (step_measured = 2) & (s >= 2)
+      let step_errors[s] = abs(step_mean[0] - step_mean[1]) / 1e6 / boundary_lsb_mhz
+    end
+    let s = s + 1
   end
 end
 
 * ERRORS
-* The row reads the larger error, so it is printed only when both steps were read.
-let code_step_1ghz_error_pct = code_step_errors[0]
-let code_step_carry_error_pct = code_step_errors[1]
+* A row reads the larger error of its pair, so it is printed only when both steps were read.
+let code_step_1ghz_error_pct = step_errors[0]
+let code_step_carry_error_pct = step_errors[1]
 let code_step_error_pct = code_step_1ghz_error_pct
 if code_step_carry_error_pct > code_step_error_pct
   let code_step_error_pct = code_step_carry_error_pct
@@ -740,124 +785,8 @@ end
 if (code_step_1ghz_error_pct >= 0) & (code_step_carry_error_pct >= 0)
   echo "code_step_error_pct = $&code_step_error_pct"
 end
-* END MEASURE
-
-* MEASURE BOUNDARY STEP
-* One-code steps of the running ring across the fine DAC's middle unit boundary on the 1.0 GHz band,
-* down from fine 512 to 511 and up from 511 to 512, where every lower bit and three unit lines change
-* at once. Each step comes at 3 ns in a run that starts from the operating point at the code before it,
-* and a second run starts from the operating point at the code after it. Both read the mean frequency
-* over whole periods from 13 to 33 ns, 10 to 30 ns after the step, centred on one reference cycle, so
-* the start's own settling is the same in both runs and cancels. For a settling that decays, the mean
-* over the window is at least the error at its centre. A run whose crossings leave more than 2 ns of
-* either end of the window uncovered gives no figure. The error is in the mean LSB of the band,
-* (f1 - f0) / 1023 from the band sweep, and the row reads the larger of the two steps. A ring period
-* that is a whole number of largest time steps locks to the step grid (loop notes), so the largest step
-* is the period that the sweep puts at fine 511.5 divided by 100.5, about 10 ps.
-let boundary_errors = vector(2) * 0 - 1
-let boundary_lsb_mhz = 0
-if (f0[b1g] > 0) & (f1[b1g] > f0[b1g])
-  let boundary_lsb_mhz = (f1[b1g] - f0[b1g]) / 1023
-end
-if (mismatch_on = 0) & (boundary_lsb_mhz > 0)
-  let boundary_tstep = 1e-6 / (f0[b1g] + boundary_lsb_mhz * 511.5) / 100.5
-  alter @ven[pwl] = [ 0 $&vddc 1 $&vddc ]
-  alter @ikick[pwl] = [ 0 0 10p 20u 30p 20u 40p 0 ]
-  alter @vdv[pwl] = [ 0 0 1 0 ]
-  let direction = 0
-  while direction < 2
-    let step_from = 512 - direction
-    let step_to = 511 + direction
-    let boundary_mean = vector(2) * 0
-    let boundary_measured = 0
-    let run = 0
-    while run < 2
-      let run_fine = step_to
-      if run = 0
-        let run_fine = step_from
-      end
-      let k = 0
-      while k < 6
-        let bit = floor(b1g / 2^k) - 2 * floor(b1g / 2^(k + 1))
-        let level = bit * vddc
-        alter @vband{$&k}[pwl] = [ 0 $&level 1 $&level ]
-        alter vband{$&k} dc = $&level
-        let level = (1 - bit) * vddc
-        alter @vbandn{$&k}[pwl] = [ 0 $&level 1 $&level ]
-        alter vbandn{$&k} dc = $&level
-        let before = floor(run_fine / 2^k) - 2 * floor(run_fine / 2^(k + 1))
-        let after = floor(step_to / 2^k) - 2 * floor(step_to / 2^(k + 1))
-        let level_before = before * vddc
-        let level_after = after * vddc
-        alter @vfine{$&k}[pwl] = [ 0 $&level_before 3n $&level_before 3.05n $&level_after ]
-        alter vfine{$&k} dc = $&level_before
-        let level_before = (1 - before) * vddc
-        let level_after = (1 - after) * vddc
-        alter @vfinen{$&k}[pwl] = [ 0 $&level_before 3n $&level_before 3.05n $&level_after ]
-        alter vfinen{$&k} dc = $&level_before
-        let k = k + 1
-      end
-      let unit_before = floor(run_fine / 64)
-      let unit_after = floor(step_to / 64)
-      let k = 0
-      while k < 16
-        let level_before = (k eq unit_before) * vddc
-        let level_after = (k eq unit_after) * vddc
-        alter @vfsel{$&k}[pwl] = [ 0 $&level_before 3n $&level_before 3.05n $&level_after ]
-        alter vfsel{$&k} dc = $&level_before
-        if k < 15
-          let level_before = (k lt unit_before) * vddc
-          let level_after = (k lt unit_after) * vddc
-          alter @vfon{$&k}[pwl] = [ 0 $&level_before 3n $&level_before 3.05n $&level_after ]
-          alter vfon{$&k} dc = $&level_before
-        end
-        if k > 0
-          let level_before = (k gt unit_before) * vddc
-          let level_after = (k gt unit_after) * vddc
-          alter @vfoff{$&k}[pwl] = [ 0 $&level_before 3n $&level_before 3.05n $&level_after ]
-          alter vfoff{$&k} dc = $&level_before
-        end
-        let k = k + 1
-      end
-      tran $&boundary_tstep 33.57n 0 $&boundary_tstep
-      let d = v(outp) - v(outn)
-      let t = time
-      let npoint = length(d)
-      let first_cross = 0
-      let last_cross = 0
-      let periods = -1
-      let i = 1
-      while i < npoint
-        if (t[i] >= 13e-9) & (t[i - 1] < 33e-9) & (d[i - 1] < 0) & (d[i] >= 0)
-          let cross = t[i - 1] - d[i - 1] * (t[i] - t[i - 1]) / (d[i] - d[i - 1])
-          if (cross >= 13e-9) & (cross <= 33e-9)
-            if periods < 0
-              let first_cross = cross
-            end
-            let last_cross = cross
-            let periods = periods + 1
-          end
-        end
-        let i = i + 1
-      end
-      if (periods > 0) & (first_cross <= 15e-9) & (last_cross >= 31e-9)
-        let boundary_mean[run] = periods / (last_cross - first_cross)
-        let boundary_measured = boundary_measured + 1
-      end
-      destroy all
-      let run = run + 1
-    end
-    if boundary_measured = 2
-      let boundary_errors[direction] = abs(boundary_mean[0] - boundary_mean[1]) / 1e6 / boundary_lsb_mhz
-    end
-    let direction = direction + 1
-  end
-end
-
-* ERRORS
-* The row reads the larger error, so it is printed only when both steps were read.
-let boundary_down_lsb = boundary_errors[0]
-let boundary_up_lsb = boundary_errors[1]
+let boundary_down_lsb = step_errors[2]
+let boundary_up_lsb = step_errors[3]
 let boundary_settle_lsb = boundary_down_lsb
 if boundary_up_lsb > boundary_settle_lsb
   let boundary_settle_lsb = boundary_up_lsb

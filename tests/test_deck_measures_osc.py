@@ -487,7 +487,9 @@ CODE_STEP_FIGURES = ["code_step_1ghz_error_pct", "code_step_carry_error_pct", "c
 
 
 def code_step(tmp_path, before=(), step_band=STEP_BAND, **options):
-    control = [*before, f"let b1g = {step_band}", measure_block("osc.sp", "CODE STEP")]
+    """The code-step block with no fine range read on the band, so that its boundary steps do not run."""
+    control = [*before, f"let b1g = {step_band}", "let f0 = vector(64) * 0", "let f1 = vector(64) * 0",
+               measure_block("osc.sp", "CODE STEPS")]
     return run_deck(tmp_path, osc_circuit(NOMINAL, **options), control)
 
 
@@ -537,12 +539,12 @@ BOUNDARY_EDGE = 3.025e-9
 
 
 def boundary_step(tmp_path, before=(), band=STEP_BAND, ends=None, **options):
-    """The block on the stand-in ring, with the sweep's fine 0 and fine 1023 ends of the band (the table's
-    unless ends gives them)."""
+    """The code-step block on the stand-in ring, with the sweep's fine 0 and fine 1023 ends of the band (the
+    table's unless ends gives them), so that its boundary steps run beside the handover steps."""
     low, high = NOMINAL
     f_start, f_end = (low[band], high[band]) if ends is None else ends
     control = [*before, f"let b1g = {band}", "let f0 = vector(64) * 0", "let f1 = vector(64) * 0",
-               f"let f0[{band}] = {f_start}", f"let f1[{band}] = {f_end}", measure_block("osc.sp", "BOUNDARY STEP")]
+               f"let f0[{band}] = {f_start}", f"let f1[{band}] = {f_end}", measure_block("osc.sp", "CODE STEPS")]
     return run_deck(tmp_path, osc_circuit(NOMINAL, **options), control)
 
 
@@ -618,7 +620,9 @@ def test_step_block_is_left_out_of_mismatch_samples(tmp_path, block, names, stop
         assert name not in figures, name
 
 
-@pytest.mark.parametrize("block, names, stop", STEP_BLOCKS, ids=["code_step", "boundary_step"])
+# and the handover step's ring stopping 1.5 ns into its 5 ns window, where a mean would still be read
+@pytest.mark.parametrize("block, names, stop", STEP_BLOCKS + [(code_step, CODE_STEP_FIGURES, "time > 102e-9")],
+                         ids=["code_step", "boundary_step", "code_step_inside_window"])
 def test_step_block_of_a_ring_that_stops_prints_nothing(tmp_path, block, names, stop):
     figures = block(tmp_path, stop=stop)
     for name in names:
