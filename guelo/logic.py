@@ -90,6 +90,15 @@ def case_lanes(params):
         for offset in (3, -3):
             add("wake_good", f"wake_good_{error * 1e9:+.0f}ns_{offset:+d}", "wake_relock", 20,
                 args={"first_error": error, "fine_offset": offset, "search": False, "relock_limit_us": RELOCK_LIMIT_US})
+    # once lock asserts after a wake on held codes, the integral is back at the tracking Ki (1/32 code a decision)
+    # and a run of RUN_DRIFT decisions of one sign starts no drift search
+    for n in (12, 20):
+        for codes in (3, -3):
+            add("wake_locked_ki", f"wake_locked_ki_n{n}_{codes:+d}", "wake_locked_step", n,
+                args={"codes": codes, "most_moved": 1})
+        for codes in (12, -12):
+            add("wake_locked_run", f"wake_locked_run_n{n}_{codes:+d}", "wake_locked_step", n,
+                args={"codes": codes, "least_run": 32})
     add("same_n", "same_n", "same_n", 16)
     add("loss_of_lock", "loss_of_lock", "loss_of_lock", 12, args={"drift": 0.01})
     for n, drift in ((12, 0.02), (20, -0.02)):
@@ -137,7 +146,7 @@ def case_summary(case, members):
                                        for key, value in shown.items())
     parts = [f"{len(results)} lanes"]
     for key, unit in (("relock_us", " us"), ("lock_us", " us"), ("settle_us", " us"), ("ring_codes", ""),
-                      ("error_peak_ps", " ps"), ("fine", ""), ("band", "")):
+                      ("error_peak_ps", " ps"), ("fine", ""), ("band", ""), ("moved", ""), ("longest_run", "")):
         values = [result[key] for result in results if result.get(key) is not None]
         if values:
             parts.append(f"{key} {min(values):.4g} to {max(values):.4g}{unit}")

@@ -798,6 +798,65 @@ def wake_relocks(lane, n, cases, hold=50, limit_us=20.0):
     return passed(cases=results)
 
 
+def locked_step_figures(lane, codes, watch, hold):
+    """Step the ring by `codes` fine codes at the present codes (positive: the fine code must rise to follow it) and
+    watch `hold` cycles: the fine code's move over the first `watch` decisions, its move over all of them, the longest
+    run of one BBPD sign, the cycles without lock and the drift search."""
+    params = lane.source.params
+    lane.drift -= codes * params.fine_step / params.base_frequency(lane.out["band"], lane.out["fine"])
+    step, first = lane.cycle, lane.out["fine"]
+    moved = None
+    run = longest = unlocked = 0
+    last = None
+    for cycle in range(1, hold + 1):
+        yield
+        run = run + 1 if lane.late == last else 1
+        last = lane.late
+        longest = max(longest, run)
+        unlocked += not locked(lane)
+        if cycle == watch:
+            moved = lane.out["fine"] - first
+    return {"moved": moved, "followed": lane.out["fine"] - first, "longest_run": longest,
+            "unlocked_cycles": unlocked, "searched": int(lane.visited(CALIBRATION | {"relock"}, step))}
+
+
+def wake_locked_step(lane, n, codes, watch=32, most_moved=None, least_run=None, hold=600, limit_us=20.0):
+    """A wake on the codes held after a cold start with nothing moved in standby, then at the cycle that lock first
+    asserts a ring step of `codes` fine codes; judged by locked_step_verdict."""
+    yield from held_codes(lane, n)
+    lane.write(CTRL, ctrl_word(1, 0, n))
+    yield
+    wake = lane.cycle
+    waited = yield from wait_for(lane, locked, round(limit_us / us(1)))
+    if waited is None:
+        raise CaseMiss(f"no lock within {limit_us:g} us of the wake")
+    if lane.visited(CALIBRATION | {"relock"}, wake):
+        raise CaseMiss("the wake searched before lock")
+    figures = yield from locked_step_figures(lane, codes, watch, hold)
+    return locked_step_verdict(dict(figures, lock_us=us(waited)), codes, watch, most_moved, least_run)
+
+
+def locked_step_verdict(figures, codes, watch, most_moved=None, least_run=None, follow_codes=2):
+    """A step on a locked loop passes with no search, lock held, the fine code within follow_codes of the step at the
+    end, at most most_moved codes the step's way (and none the other way) in the first `watch` decisions, and, where
+    least_run is given, a run of at least that many decisions of one sign, without which the case shows nothing."""
+    if figures["searched"]:
+        return failed(f"a {codes:+d}-code step on the locked loop started a search", **figures)
+    if figures["unlocked_cycles"]:
+        return failed(f"lock dropped for {figures['unlocked_cycles']} cycles after a {codes:+d}-code step", **figures)
+    if abs(figures["followed"] - codes) > follow_codes:
+        return failed(f"the fine code moved {figures['followed']:+d} codes after a {codes:+d}-code step", **figures)
+    if most_moved is not None:
+        moved = figures["moved"] if codes > 0 else -figures["moved"]
+        if not 0 <= moved <= most_moved:
+            return failed(f"the fine code moved {figures['moved']:+d} codes in the first {watch} decisions after a "
+                          f"{codes:+d}-code step, where the tracking Ki moves it at most {most_moved}", **figures)
+    if least_run is not None and figures["longest_run"] < least_run:
+        return failed(f"the longest run of one sign was {figures['longest_run']}, under {least_run}, so the case "
+                      "tested nothing", **figures)
+    return passed(**figures)
+
+
 def same_n(lane, n, pause=50, limit_us=10.0):
     yield from lock_then(lane, n)
     lane.write(CTRL, ctrl_word(1, 0, n))
@@ -984,7 +1043,7 @@ def n_write_awake(lane, n, n_second):
 SCRIPTS = {function.__name__: function for function in (
     cold_start, power_on, trim_acquisition, preset_lock, ringing_lock, standby_in_step, n_write_in_standby,
     stopped_divider, no_band, drift_ramp, ramp, ramp_runs, ramp_held, wake_relock, wake_relocks, same_n,
-    loss_of_lock, step_in_tracking, noisy_lock, bad_writes, n_write_awake, code_lines)}
+    loss_of_lock, step_in_tracking, noisy_lock, bad_writes, n_write_awake, code_lines, wake_locked_step)}
 
 
 def run_script(lane):

@@ -135,3 +135,120 @@ def test_wake_relocks_at_every_corner(corner, tmp_path):
         assert result["searched"] == int(case["drift"] != 0), label
         assert result["lock_us"] is not None, label
         assert math.isclose(result["first_error_ps"], case["first_error"] * 1e12, abs_tol=10), label
+
+
+# A STEP ON THE LOOP THAT LOCKED AFTER A WAKE
+
+def step_figures(**changes):
+    base = {"moved": 1, "followed": 3, "longest_run": 70, "unlocked_cycles": 0, "searched": 0, "lock_us": 3.1}
+    return dict(base, **changes)
+
+
+def test_locked_step_passes_at_the_tracking_ki_both_ways():
+    assert not lb.locked_step_verdict(step_figures(), 3, 32, most_moved=1)["failed"]
+    assert not lb.locked_step_verdict(step_figures(moved=-1, followed=-3), -3, 32, most_moved=1)["failed"]
+    assert not lb.locked_step_verdict(step_figures(moved=0), 3, 32, most_moved=1)["failed"]
+
+
+@pytest.mark.parametrize("changes, codes", [
+    ({"moved": 2}, 3),                            # twice the tracking Ki
+    ({"moved": -2, "followed": -3}, -3),
+    ({"moved": -1}, 3),                           # against the step
+    ({"moved": 1, "followed": -3}, -3),
+    ({"followed": -3}, 3),                        # the loop followed the other way
+    ({"followed": 6}, 3),
+    ({"searched": 1}, 3),
+    ({"unlocked_cycles": 1}, 3),
+])
+def test_locked_step_fails_a_fast_integral_a_wrong_sign_a_search_or_a_lost_lock(changes, codes):
+    assert lb.locked_step_verdict(step_figures(**changes), codes, 32, most_moved=1)["failed"]
+
+
+def test_locked_step_run_case_needs_its_run():
+    assert not lb.locked_step_verdict(step_figures(followed=12, longest_run=32), 12, 32, least_run=32)["failed"]
+    assert lb.locked_step_verdict(step_figures(followed=12, longest_run=31), 12, 32, least_run=32)["failed"]
+    assert lb.locked_step_verdict(step_figures(followed=12, searched=1), 12, 32, least_run=32)["failed"]
+
+
+def test_locked_step_refuses_a_record_without_its_figures():
+    figures = step_figures()
+    del figures["followed"]
+    with pytest.raises(KeyError):
+        lb.locked_step_verdict(figures, 3, 32)
+    with pytest.raises(TypeError):
+        lb.locked_step_verdict(step_figures(moved=None), 3, 32, most_moved=1)
+
+
+class SteppedLane:
+    """The parts of a lane that locked_step_figures reads, fed one cycle at a time."""
+
+    def __init__(self):
+        self.source = type("Source", (), {"params": typical()})()
+        self.out = {"band": 20, "fine": 500, "locked": 1}
+        self.late, self.cycle, self.drift, self.states = False, 100, 0.0, []
+
+    def visited(self, names, since=0):
+        return any(state in names for cycle, state in self.states if cycle >= since)
+
+
+def drive(lane, codes, watch, decisions, fines, unlocked=()):
+    script = lb.locked_step_figures(lane, codes, watch, len(decisions))
+    next(script)
+    for index, (late, fine) in enumerate(zip(decisions, fines)):
+        lane.cycle += 1
+        lane.late, lane.out = late, dict(lane.out, fine=fine, locked=int(index not in unlocked))
+        try:
+            next(script)
+        except StopIteration as stop:
+            return stop.value
+    raise AssertionError("the script did not end")
+
+
+@pytest.mark.parametrize("decisions, longest", [
+    ([1, 1, 1, 0, 0, 0, 0, 0, 1], 5),
+    ([0, 0, 0, 0, 0, 1, 1, 1, 0], 5),
+    ([1, 1, 1, 1, 1, 1, 0, 0, 1], 6),
+    ([0, 1, 1, 0, 0, 1, 1, 1, 1], 4),
+])
+def test_locked_step_figures_read_the_longest_run_and_the_moves(decisions, longest):
+    lane = SteppedLane()
+    fines = [500, 500, 501, 501, 502, 502, 503, 503, 503]
+    figures = drive(lane, 3, 4, [bool(d) for d in decisions], fines, unlocked=(6, 7))
+    assert figures["longest_run"] == longest
+    assert figures["moved"] == 1 and figures["followed"] == 3
+    assert figures["unlocked_cycles"] == 2 and figures["searched"] == 0
+
+
+def test_locked_step_moves_the_ring_by_the_codes_asked():
+    for codes in (3, -12):
+        lane = SteppedLane()
+        figures = drive(lane, codes, 1, [True], [500])
+        frequency = lane.source.params.base_frequency(20, 500)
+        assert lane.drift == pytest.approx(-codes * lane.source.params.fine_step / frequency)
+        assert figures["moved"] == 0
+
+
+def test_locked_step_counts_a_search_after_the_step():
+    lane = SteppedLane()
+    script = lb.locked_step_figures(lane, 3, 2, 2)
+    next(script)
+    lane.cycle += 1
+    lane.states.append((lane.cycle, "relock"))
+    next(script)
+    lane.cycle += 1
+    with pytest.raises(StopIteration) as stop:
+        next(script)
+    assert stop.value.value["searched"] == 1
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_locked_wakes_at_every_corner(corner, tmp_path):
+    """After a wake on held codes with nothing moved, a loop that has locked steps at the tracking Ki and a run of
+    over 32 decisions of one sign starts no drift search."""
+    from guelo import logic
+
+    lanes = logic.named_lanes(corner_params(corner), ("wake_locked_ki", "wake_locked_run"))
+    results = lb.run_plan(tmp_path, [spec for _, spec in lanes], 6000)
+    assert len(results) == 8
+    for _, spec in lanes:
+        assert not results[spec["name"]]["failed"], f"{corner} {spec['name']}: {results[spec['name']]['reason']}"
