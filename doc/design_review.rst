@@ -666,3 +666,23 @@ Review of the fine DAC's settling
        on a unit boundary limit-cycled.
      - Made. A cascode for each bit under its switches; switch dummies.
      - osc bench row ``osc_boundary_settle``.
+
+Review of the wake on held codes
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 26 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - L1
+     - high
+     - After a wake, lock reopened the fast window: a locked loop stepped at
+       eight times Ki, and a run of 32 started a drift search.
+     - Made: lock or 48 cycles end it.
+     - Logic cases ``wake_locked_*``; rows ``relock_model_cold``,
+       ``relock_model_hot``.

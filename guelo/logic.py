@@ -99,6 +99,10 @@ def case_lanes(params):
         for codes in (12, -12):
             add("wake_locked_run", f"wake_locked_run_n{n}_{codes:+d}", "wake_locked_step", n,
                 args={"codes": codes, "least_run": 32})
+    # the same with the shortest lock window (16 cycles), where lock comes near the end of the fast window
+    for n, codes in ((12, 3), (20, -3)):
+        add("wake_locked_short", f"wake_locked_short_n{n}_{codes:+d}", "wake_locked_step", n,
+            args={"codes": codes, "most_moved": 1, "lock_window": 0})
     add("same_n", "same_n", "same_n", 16)
     add("loss_of_lock", "loss_of_lock", "loss_of_lock", 12, args={"drift": 0.01})
     for n, drift in ((12, 0.02), (20, -0.02)):

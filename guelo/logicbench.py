@@ -820,10 +820,15 @@ def locked_step_figures(lane, codes, watch, hold):
             "unlocked_cycles": unlocked, "searched": int(lane.visited(CALIBRATION | {"relock"}, step))}
 
 
-def wake_locked_step(lane, n, codes, watch=32, most_moved=None, least_run=None, hold=600, limit_us=20.0):
+def wake_locked_step(lane, n, codes, watch=32, most_moved=None, least_run=None, lock_window=None, hold=600,
+                     limit_us=20.0):
     """A wake on the codes held after a cold start with nothing moved in standby, then at the cycle that lock first
-    asserts a ring step of `codes` fine codes; judged by locked_step_verdict."""
+    asserts a ring step of `codes` fine codes; judged by locked_step_verdict. lock_window, when given, is written to
+    LOOP in standby."""
     yield from held_codes(lane, n)
+    if lock_window is not None:
+        lane.write(LOOP, lock_window << 4)
+        yield
     lane.write(CTRL, ctrl_word(1, 0, n))
     yield
     wake = lane.cycle

@@ -374,7 +374,7 @@ module guelo_ctrl (
   logic       in_loop;
   logic       acq_timeout;
   logic       limit_hit;
-  logic [5:0] unlocked_cycles;                  // loop cycles without lock, up to FAST_WINDOW
+  logic [5:0] window_cycles;                    // loop cycles since a wake or a drift search, up to FAST_WINDOW
   logic       relock_allowed;
   logic       lost;
   logic       drift_watch;                      // loop closed on held codes, no drift search yet
@@ -393,12 +393,14 @@ module guelo_ctrl (
   // for lock in tracking, is an integral still walking, which the slew assist or the walk ends.
   assign lost = acq_timeout || limit_hit;
 
-  // For FAST_WINDOW cycles after a wake on held codes the integral steps eight times the
+  // For FAST_WINDOW loop cycles after a wake on held codes the integral steps eight times the
   // tracking Ki (a quarter code at reset), so a held code 3 codes off is taken out in about 16
   // cycles. A run of RUN_DRIFT decisions of one sign in that window then means a drifted ring,
   // and the drift search starts at once. The same window follows a drift search, whose result
-  // can lie a few codes from where the loop settles in tracking.
-  assign fast_step = fast_armed && unlocked_cycles < FAST_WINDOW;
+  // can lie a few codes from where the loop settles in tracking. The window counts loop cycles
+  // from its start and ends early at lock, which also ends the drift watch: a locked loop steps
+  // at the tracking Ki, and its runs of one sign, up to 40 in a steady lock, start no search.
+  assign fast_step = fast_armed && !locked && window_cycles < FAST_WINDOW;
   assign drift_seen = drift_watch && fast_step && in_loop && run_cycles >= RUN_DRIFT;
 
   // SLEW ASSIST
@@ -456,7 +458,7 @@ module guelo_ctrl (
       sar_timer       <= '0;
       sar_repeat      <= 1'b0;
       sar_band        <= '0;
-      unlocked_cycles <= '0;
+      window_cycles   <= '0;
       drift_watch     <= 1'b0;
       fast_armed      <= 1'b0;
     end else begin
@@ -506,7 +508,7 @@ module guelo_ctrl (
         search_fail     <= 1'b0;
         force_up        <= 1'b0;
         force_dn        <= 1'b0;
-        unlocked_cycles <= '0;
+        window_cycles   <= '0;
         drift_watch     <= 1'b0;
         fast_armed      <= 1'b0;
         if (n_change) calibrated <= 1'b0;
@@ -680,7 +682,7 @@ module guelo_ctrl (
               acc             <= {sar_final, HALF};
               state           <= LOOP;
               lsi_hold        <= 1'b0;
-              unlocked_cycles <= '0;
+              window_cycles   <= '0;
               calibrated      <= 1'b1;
             end
           end
@@ -700,7 +702,7 @@ module guelo_ctrl (
               acc             <= {drift_final[9:0], HALF};
               state           <= LOOP;
               lsi_hold        <= 1'b0;
-              unlocked_cycles <= '0;
+              window_cycles   <= '0;
               fast_armed      <= 1'b1;
               if (drift_final[9:0] == 10'd0 || drift_final[9:0] == 10'd1023) search_fail <= 1'b1;
             end
@@ -715,8 +717,10 @@ module guelo_ctrl (
               if (hand_up) band <= band + 1'b1;
               if (at_end) fine_limit <= 1'b1;
             end
-            if (locked) unlocked_cycles <= '0;
-            else if (in_loop && unlocked_cycles != FAST_WINDOW) unlocked_cycles <= unlocked_cycles + 1'b1;
+            if (locked) begin
+              drift_watch <= 1'b0;
+              fast_armed  <= 1'b0;
+            end else if (in_loop && window_cycles != FAST_WINDOW) window_cycles <= window_cycles + 1'b1;
             if (in_loop && (lost || drift_seen) && relock_allowed) begin
               // drift search around the held codes
               state       <= RELOCK;

@@ -247,8 +247,28 @@ def test_locked_wakes_at_every_corner(corner, tmp_path):
     over 32 decisions of one sign starts no drift search."""
     from guelo import logic
 
-    lanes = logic.named_lanes(corner_params(corner), ("wake_locked_ki", "wake_locked_run"))
+    lanes = logic.named_lanes(corner_params(corner), ("wake_locked_ki", "wake_locked_run", "wake_locked_short"))
     results = lb.run_plan(tmp_path, [spec for _, spec in lanes], 6000)
-    assert len(results) == 8
+    assert len(results) == 10
     for _, spec in lanes:
         assert not results[spec["name"]]["failed"], f"{corner} {spec['name']}: {results[spec['name']]['reason']}"
+
+
+def test_locked_wake_cases_catch_a_window_that_lock_restarts(tmp_path):
+    """The deliberate test bug of the fast window: every wake_locked case must fail on it at tt."""
+    import shutil
+    import subprocess
+    from guelo import logic
+
+    (tmp_path / "copy/rtl").mkdir(parents=True)
+    shutil.copy(lb.RTL, tmp_path / "copy/rtl/guelo_ctrl.sv")
+    patch = Path(__file__).parent / "faults/logic_fast_window_lock.patch"
+    subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=tmp_path / "copy", check=True, capture_output=True)
+    names = ("wake_locked_ki", "wake_locked_run", "wake_locked_short")
+    lanes = logic.named_lanes(typical(), names)
+    results = lb.run_plan(tmp_path / "run", [spec for _, spec in lanes], 6000, rtl=tmp_path / "copy/rtl/guelo_ctrl.sv")
+    verdicts = logic.case_verdicts(lanes, results)
+    for name in names:
+        assert any(result["failed"] and not result.get("error") for _, result in verdicts[name]), name
+    searched = [result for _, result in verdicts["wake_locked_run"] if result.get("searched")]
+    assert len(searched) == 4

@@ -50,7 +50,7 @@ The register port of `guelo_ctrl` is synchronous to ref (`reg_write`, `reg_addr[
 | 3 | FINE | [9:0] fine, [15] override | fine 512, override 0 |
 | 4 | LOOP | [2:0] ki_track_shift, [7:4] lock_window | 0, 7 |
 
-STATUS.locked is set when the integral's mean, fraction included, has moved by at most one fine code between the two halves of a lock window spent in tracking, with the fine code away from both ends. It holds until more than 64 cycles in acquisition, a fine limit, a failed search, standby or a new n. Only such a loss of lock, or a run of one BBPD sign just after a wake on held codes, starts a drift search.
+STATUS.locked is set when the integral's mean, fraction included, has moved by at most one fine code between the two halves of a lock window spent in tracking, with the fine code away from both ends. It holds until more than 64 cycles in acquisition, a fine limit, a failed search, standby or a new n. Only such a loss of lock, or a run of 32 BBPD decisions of one sign in the fast window after a wake on held codes, starts a drift search. The fast window is the first 48 loop cycles after a wake or a drift search, in which the integral steps at eight times the tracking Ki; lock ends it early, so a locked loop steps at the tracking Ki. In the logic bench's wake cases, run at the tt, ss and ff fitted figures (RTL against the model), a wake with nothing moved locked 3.0 to 3.24 us after it, and a ring step of 3 or 12 fine codes at that edge started no search.
 
 A CTRL write with n outside 12 to 20, a CODES, FINE or LOOP write during calibration, and a write to STATUS or an unused address are refused: they change nothing and set STATUS.bad_write. Only a CTRL write that changes n restarts the search and clears the calibrated flag, and a write of n in standby takes effect at the wake. With both overrides set, a wake closes the loop at once on the written codes.
 

@@ -107,13 +107,13 @@ With enable written on the first edge after the reset release, s is the 50th edg
 ## Closed loop
 
 - **Integral.** On every rising edge in the loop state the accumulator (ten integer and five fractional bits) adds Ki when `late` = 1 and subtracts it when `late` = 0, saturating at both ends. Codes are loaded with the fraction at one half. The gear enters through a two-flop synchroniser.
-- **Fast window.** For the first 48 loop cycles after a wake on held codes, and again after a drift search, the step is eight times the tracking Ki (a quarter code at reset) in either gear. A held code 3 codes off is then taken out in about 16 cycles, where without it the BBPD kept one sign for 76 to 172 cycles, and most of the codes that a drift search leaves are taken out before the lock window starts.
+- **Fast window.** For the first 48 loop cycles after a wake on held codes, and again after a drift search, the step is eight times the tracking Ki (a quarter code at reset) in either gear. A held code 3 codes off is then taken out in about 16 cycles, where without it the BBPD kept one sign for 76 to 172 cycles, and most of the codes that a drift search leaves are taken out before the lock window starts. The window counts loop cycles from the wake or the search, and lock ends it early, with the drift watch, so a locked loop always steps at the tracking Ki and no run of one sign in lock starts a drift search. With the lock window at reset, lock comes 3.0 to 3.24 us after a wake in the logic cases at the tt, ss and ff figures, long after the count has ended the window (0.96 us). With lock_window 0 it came 0.86 to 1.24 us after the wake, and at tt (0.90 and 0.94 us) inside the window, which lock then ended.
 - **Lock.** While the synchronised gear is tracking, the lock detector sums the accumulator, fraction included, over quarters of the lock window (32 cycles at reset). At the end of every quarter it compares the sum of the last two quarters with the sum of the two before them. Both halves have the same length, so their means differ by at most one fine code when the sums differ by at most the half window times 32, and no divider is needed. `locked` rises on the first comparison that passes with the fine code between 1 and 1022 through the whole window. A return to acquisition, a LOOP write or the end of the loop state restarts the window, so lock needs at least the whole window in tracking. An integral still slewing at 1/32 code a cycle moves 2 codes between the half means and is rejected, while the codes that the loop's own noise adds average out in the means. A noiseless integral that rings in a limit cycle passes only near its turning points, which is why the window slides by a quarter and not by a half (see the failures below).
 - **Loss of lock.** The flag then holds until more than 64 consecutive cycles in acquisition, or a fine code of 0 or 1023 (which also sets fine_limit). search_fail and the end of the loop state clear it too. A loss of lock starts the drift search when the calibrated flag is set, FINE.override is clear and no search failed. Nothing else starts a drift search on a running loop, because its first trial moves a running clock by 128 codes (about 0.5%).
 - **Run rule and timeout dropped.** Lock used to end after 255 BBPD decisions of one sign, and a drift search used to start after 512 loop cycles without lock. A run of 255 in tracking is a ring step or a drift too small to send the LSI back to acquisition. The slew assist follows it with lock held, and a 1% step at N = 12 is back under 200 ps after 10.2 us with no search, where the run rule moved the clock by 0.5% with a drift search. A drift faster than the assist builds phase error until the LSI returns to acquisition, which is a loss of lock. The timeout fired on loops in tracking whose integral was still walking toward its code, which the mean rule rightly keeps unlocked, and its search moved the clock again and restarted the walk (the failure at ss below). Such a walk now gets the slew assist, and a loop that has really lost the reference returns to acquisition.
 - **Slew assist.** In lock, or in tracking before lock, a run of 64 BBPD decisions of one sign switches the integral step to eight times the tracking Ki (a quarter code at reset), the same step as the fast window, until the sign first changes. The decision that changes the sign already gets the normal step. A run that follows a run of 64 or more of the other sign gets no assist, because that is a ringing integral, and the assist would speed up every swing and pump the ringing up. A supply ramp of 0.5% in 20 us moves the ring by 0.07 fine code a cycle at N = 12 and 0.12 at N = 20, two to four times the tracking Ki, so without help the integral falls behind while the proportional path holds the phase on one side, and the supply ramps reached 249 to 494 ps of phase error before the assist. The run length that starts the assist is set by the steady loop. Because the DAC sees only the integer code, the integral at 1/32 takes up to 32 cycles to walk the fraction of one code before the ring moves, and a noiseless steady lock at ff gave runs of up to 40 (18 at ss, 26 at tt, 16 target positions at N = 12, 16 and 20). A run of 64 therefore never starts the assist without drift. The assist follows a drift of up to a quarter code a cycle. In plant runs at N = 20 a drift of 0.15 code a cycle kept lock at tt, ss and ff, 0.3 code a cycle kept lock for 30 us with the phase error growing to 435 to 615 ps, and 0.5 code a cycle lost lock through a return to acquisition after 719 to 1036 cycles, with 0.94 to 1.33 ns of phase error.
 - **Band handover.** Unless CODES.override is set, a fine code that would fall under 64 or rise over 959 steps the band that way and moves the fine code back by 512 codes on the same edge. 512 is the nominal band step. The typical ring steps by 502 codes near band 20, so the handover leaves a 10-code error for the integral to take up.
-- **Drift search.** With the calibrated flag set, FINE.override clear and no search_fail, the drift search starts when the BBPD gives 32 decisions of one sign inside the fast window after a wake. 32 fast steps move the fine code 8 codes, so such a run means a held code more than about 8 codes off. Wakes with the held code exact or 3 codes off never gave one in our runs at the three corners. The search also starts on a loss of lock. The search that the fast window starts stays, although the loop is already closed, because lock has not asserted, the clock has only just been woken, and the specification's relock within 2 us after a 1% drift needs it: even at a quarter code a cycle the integral would need 560 cycles (11 us) for the 139 codes of 1% at N = 12. It holds the LSI in acquisition and runs a binary search from the BBPD sign over the held fine code -256 to +255. A run decides the top bit from its own sign, so the first trial is the held code 128 codes that way, and 8 bits remain. Otherwise the held code itself is the first trial of 9 bits.
+- **Drift search.** With the calibrated flag set, FINE.override clear and no search_fail, the drift search starts when the BBPD gives 32 decisions of one sign inside the fast window after a wake, before lock. 32 fast steps move the fine code 8 codes, so such a run means a held code more than about 8 codes off. In the model bench's wakes (N = 12, 16 and 20, first error +-1 ns, runs of this RTL) a held code exact never started one at tt, ss, ff or the five crossings run (ss and tt at 1.71 V, -40 C, ff at 1.71 V, -40 C, and tt and ff at 125 C), and a held code 3 codes off started one in 2 of 12 wakes at ff and 1 of 12 at ff, 1.71 V, -40 C, each under 200 ps within 1.32 us. The search also starts on a loss of lock. The search that the fast window starts stays, although the loop is already closed, because lock has not asserted, the clock has only just been woken, and the specification's relock within 2 us after a 1% drift needs it: even at a quarter code a cycle the integral would need 560 cycles (11 us) for the 139 codes of 1% at N = 12. It holds the LSI in acquisition and runs a binary search from the BBPD sign over the held fine code -256 to +255. A run decides the top bit from its own sign, so the first trial is the held code 128 codes that way, and 8 bits remain. Otherwise the held code itself is the first trial of 9 bits.
 - **Bit time.** A trial is held before its decision for a time set by the size of the step that led to it: 12 cycles after a 256-code step, then 10, 8, 6 and 4 for steps of 128, 64, 32 and 16 codes, and 2 for 8 codes or less. The phase error left from a step decays by about 0.7 a cycle in acquisition, so a decision is in doubt only within about 6 codes of the answer at every step. A search started by a run takes 36 cycles and any other 48.
 - **Band in the search.** A trial under 128 is taken on the band below with the fine code raised by 512, and a trial over 895 on the band above with the fine code lowered by 512, so one pass covers the held code -256 to +255 and ends inside 128 to 895. Because the real band step is not 512 codes (491 to 537 codes in the fitted tables), frequency against trial code folds or jumps by up to about 25 codes at these points, which the fast window takes out. With CODES.override set the band stays and trials are clipped. A result pinned at 0 or 1023 (only on band 0 or 63) sets search_fail, so the loop stays closed without lock until the next wake.
 
@@ -166,6 +166,9 @@ Verilator lists `dout` first and `dline` second in the model's outputs.h, so a d
 | supply_ramp | 2 | from lock, the ring moving 0.5% in 20 us and then held for 20 us (N = 20 slowing, N = 12 speeding up): no drop of lock, no fine_limit, no state but the loop, phase error under 200 ps throughout |
 | wake_drift | 3 | at N = 20, after a cold start and standby, a wake with the ring 0.8% fast (first error left to the plant) and wakes with +1% and a first error of +1 ns and -1% and -1 ns: no cold search, a drift search, lock within 20 us (40 us at 0.8%), and at 1% a phase error under 200 ps for good within 2 us of the wake |
 | wake_good | 4 | the same wakes without drift, first error +-1 ns and the held fine code written 3 codes high or low in standby: no drift search, under 200 ps within 2 us, lock within 20 us |
+| wake_locked_ki | 4 | at N = 12 and 20, after a cold start and standby, a wake on the held codes with nothing moved, and at the cycle that lock first asserts a ring step of 3 fine codes either way: in the first 32 decisions after it the fine code moves at most one code, and none the other way (the tracking Ki, 1/32 code a decision), then lock held for 600 cycles with no search and the fine code within 2 codes of the step |
+| wake_locked_run | 4 | the same with a step of 12 codes either way: a run of at least 32 decisions of one sign, no drift search, lock held and the fine code within 2 codes of the step |
+| wake_locked_short | 2 | as wake_locked_ki with LOOP.lock_window 0 (a 16-cycle lock window) written in standby, +3 codes at N = 12 and -3 at N = 20 |
 | same_n | 1 | a CTRL write with the same n leaves lock alone; standby and wake keep the flag and lock within 10 us with no search |
 | loss_of_lock | 1 | a 1% step of the ring at N = 12 loses lock within 400 cycles, and the drift search relocks within 40 us with no cold search (listed miss, see the failures below) |
 | loss_of_lock_acquisition | 2 | a 2% step at N = 12 and a -2% step at N = 20, which send the LSI back to acquisition: lock lost within 400 cycles with the gear in acquisition, and a drift search and lock again within 40 us with no cold search |
@@ -177,7 +180,7 @@ On every edge of every case the harness also compares the oscillator code lines 
 
 The trim sweep runs in its own simulation with numpy in place of the plant. Each lane runs a cold start at N = 16 up to the fine preset against the plant's static curve at the forced pump level. The pump unit is scaled so that G Ip R = 0.175 falls at an ideal code swept in sixteenths from 2.5 to 7.4375, and the first divider edge after each release comes N + 1 + k N / 8 ring cycles later (k = 0 to 7), which moves every count window across the divider period in eighths. The landing error is (code + 4) / (ideal + 4) - 1.
 
-The first error of a wake is set in the plant, not left to its start-up. In the first divider period after the release, while the PFD is still held, the harness moves the divider so that the first PFD pair is the given error apart, as `Plant.lock` does, and takes the BBPD decision of that edge again. The relock time runs from the wake edge to the reference edge that opens the first period of the last run of PFD pairs under 200 ps, a period without a pair counting as outside. `guelo.logicbench.run_relocks` runs such wakes for the model bench, one lane for each N, each lane a cold start and then every wake in turn from standby on the codes that it held, written back through CODES and FINE before each. A short test runs 12 such wakes at N = 12 and 20 at each corner's figures: 1% drift must relock within 2 us through the drift search, and a held code 3 codes off must relock without it. Another runs, at each corner's figures, a steady lock of 4000 cycles at N = 12 and 20 on three targets each, whose longest run of one BBPD sign in lock must stay under the 64 that starts the slew assist, the four supply ramps and two ramps of 0.15 code a cycle, which must keep lock, and a ramp of 0.5 code a cycle, which must lose it through a return to acquisition. `guelo.logicbench.run_noisy_locks` runs the noisy cold starts of the model bench (below), each lane with its own seeded series.
+The first error of a wake is set in the plant, not left to its start-up. In the first divider period after the release, while the PFD is still held, the harness moves the divider so that the first PFD pair is the given error apart, as `Plant.lock` does, and takes the BBPD decision of that edge again. The relock time runs from the wake edge to the reference edge that opens the first period of the last run of PFD pairs under 200 ps, a period without a pair counting as outside. `guelo.logicbench.run_relocks` runs such wakes for the model bench, one lane for each N, each lane a cold start and then every wake in turn from standby on the codes that it held, written back through CODES and FINE before each. A short test runs 12 such wakes at N = 12 and 20 at each corner's figures: 1% drift must relock within 2 us through the drift search, and a held code 3 codes off must relock without it. Another runs the wake_locked_ki, wake_locked_run and wake_locked_short lanes at each corner's figures, and every lane must pass. Another runs, at each corner's figures, a steady lock of 4000 cycles at N = 12 and 20 on three targets each, whose longest run of one BBPD sign in lock must stay under the 64 that starts the slew assist, the four supply ramps and two ramps of 0.15 code a cycle, which must keep lock, and a ramp of 0.5 code a cycle, which must lose it through a return to acquisition. `guelo.logicbench.run_noisy_locks` runs the noisy cold starts of the model bench (below), each lane with its own seeded series.
 
 The reset test runs the bare core in Icarus. It reads every output bit, and `reg_rdata` at all eight addresses, with reset asserted and no clock, after three clocks in reset and four clocks after the release (666 bits), and counts each X or Z bit in reset_unknowns.
 
@@ -234,6 +237,8 @@ The band sweeps (38.26 to 41.58 us) and the drift ramp's handover (221.9 us into
 
 The model bench at tt with the same RTL (`signoff sim signoff/guelo.toml model --corner tt --out build/model_tt`, cpu_s = 586.8) printed cold_lock_us = 38.38 (37.38 before), with lock 38.34 to 38.38 us after the CTRL write at N = 12, 16 and 20, and every other row as in the last CI run: relock_us = 1.18, bw_track 1.62 to 2.39 MHz, pm_track 59.2 deg, bw_acq 4.95 MHz, pm_acq 65.5 deg, jitter 9.82 ps, the ramps without a lock loss or a fine limit and with one handover, and noisy_lock_asserted = 1 with no loss, locking 38.36 to 38.40 us after the CTRL write. The temperature ramp with the fine code falling at N = 20 peaked at 444 ps of phase error. The RTL from before the wait gave the same ramp figures on the same lanes, so the peak does not come from this change, and no row judges it.
 
+`signoff sim signoff/guelo.toml logic --out build/logic_after`, with the wake_locked cases and lock ending the fast window, gave failures = 0 of 34 cases (loss_of_lock listed), reset_unknowns = 0, trim_error_pct = 9.434 and cpu_s = 111.8. The same bench on the RTL before that change (build/logic_before, without wake_locked_short) gave failures = 2, wake_locked_ki and wake_locked_run. The deliberate test bug `tests/faults/logic_fast_window_lock.patch` brings back the count that lock cleared, and on a patched copy every wake_locked case fails at tt (tests/test_logic_relock.py).
+
 ### Relock from standby
 
 `run_relocks` on the plant at the typical figures and at the ss and ff figures of the model bench (kept in tests/cases), first error +1 ns and -1 ns, from the codes held after each lane's own cold start. Times run from the wake edge until the phase error stays under 200 ps.
@@ -247,6 +252,8 @@ The model bench at tt with the same RTL (`signoff sim signoff/guelo.toml model -
 | no drift, fine exact or 3 codes off | 0.12 to 0.14 us | 0.12 to 0.14 us | 0.12 to 0.16 us |
 
 Every drifted wake ran the drift search and none of the 54 wakes without drift did. At every corner the search starts 34 to 39 cycles after the wake (the later when the first error and the drift pull opposite ways) and ends 36 cycles later. Lock follows 4.3 to 7.3 us after the wake. The longest are at ss at N = 20, where the BBPD offset of 31 ps puts the code that the search finds in acquisition about 8 codes from where the loop settles in tracking. The model bench at tt (`build/h_logic2_model_tt`) printed relock_us = 1.14 and took 322 CPU s in all. Its 30 relock wakes took 12 CPU s when run alone. After the lock rule on the mean, the same wakes at every corner passed the short test again, and the model bench at tt (`signoff sim signoff/guelo.toml model --corner tt --out build/model_tt`) printed relock_us = 1.18 (N = 12, +1 ns, +1%), cold_lock_us = 37.38, no lock loss and no fine_limit in the six drift ramps (phase error up to 76 ps), and cpu_s = 338.6.
+
+The model bench's relock rows run at tt, ss, ff and at two crossings, ss at 1.71 V and -40 C (relock_model_cold) and ff at 1.89 V and 125 C (relock_model_hot), each against the plant fitted there. With lock ending the fast window, `signoff sim signoff/guelo.toml model` read relock_us = 1.16 us at tt, 1.16 at ss, 1.14 at ff, 1.28 at the cold crossing and 1.16 at the hot one (build/model_tt_after, model_ss_after, model_ff_after, model_sscold_after, model_ffhot_after), the worst in each being a 1% wake through the drift search. The same runs also gave 1.14 us at tt, 1.71 V, -40 C, 1.18 at ff, 1.71 V, -40 C and 1.16 at tt, 1.8 V, 125 C.
 
 ### Lock in the loop's own noise
 
@@ -304,3 +311,4 @@ Without the assist every supply ramp dropped lock 4.8 to 5.4 us into the ramp, s
 - **Filter switched in with the search.** The osc's reference filter followed `pump_en`, which rises at the wake that starts the band search, so the search counted on a band DAC gate still charging through 3.4 Mohm and, in standby, the bypass came back on, so every wake froze a sample of the unfiltered chain noise on the gate. The logic now drives the filter with its own line, low until the loop first closes and high from then on to reset, and holds every wake after reset for the power-on wait.
 - **Cases that gave the search 10 cycles to start.** stopped_divider and bad_writes waited 10 cycles after the CTRL write for the search, and the trim sweep took any state but search and trim as the end of the trim. With the power-on wait the first two would have stopped the divider, and written their refused CODES, in the wait state, and the sweep would have ended every lane at its second cycle with no code. We found them reading the bench before the first run. Both cases now wait up to 60 cycles for the search and fail when it never comes, and the sweep runs on through the wait state.
 - **Loop decks that woke on the fifth edge.** The loop, wake and short-wake decks woke the logic on the fifth reference edge, which the wait moves to the 52nd. At 20 ns a cycle that is 1 us more of whole-top transistor time a run, 12 to 16 CPU minutes. The decks now run the burst of 0.5 ns edges described under co-simulation. A development run of the transistor deck at tt, then with the wake edge at 50 ns, went through the burst on transistor PFD, BBPD and LSI and showed `filter_on` rising 0.27 ns after the wake edge on the ref node (99 CPU s for 60 ns), and the running deck woke on the burst's last edge at 27.63 ns with its first divider edge at 49.5 ns (113 CPU s for 50 ns). The wake from standby was then moved back to 90 ns, because the wake run needs its 90 ns of standby (loop notes). A settling deck at tt with that timing, the behavioural oscillator on a made-up fit, raised `filter_on` at 90.35 ns against the wake edge at 90.13 ns on the ref node, started the ring at 110.35 ns, released the PFD at 120.46 ns and gave its first divider edge at 130.48 ns (27.5 CPU s for 140 ns). No loop, wake or short-wake bench was run on the new decks.
+- **Lock reopened the fast window after a wake.** The window counted loop cycles without lock, and lock cleared the count, so once lock asserted after a wake on held codes the integral stepped at eight times the tracking Ki for as long as lock held, and any run of 32 decisions of one sign started a drift search on the locked loop, whose first trial moves the clock by 128 codes. The cases wake_locked_ki and wake_locked_run failed on that RTL: a 3-code step at lock moved the fine code 2 to 3 codes in 32 decisions, and every 12-code step started a search (logic bench at tt; 23 of 24 lanes failed at the tt, ss and ff figures). The model bench at ff, 1.89 V, 125 C read relock_us = 3.44 us, from a wake with no drift at N = 16 that locked at 2.96 us and then searched (the same wake rerun on that RTL with the plant fitted there). The window now counts every loop cycle from the wake or the search, and lock ends it and the drift watch. The same cases pass in all 30 lanes at the three corners' figures, and the model bench reads 1.16 us there.
