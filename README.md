@@ -58,7 +58,7 @@ After reset no wake comes before 50 reference cycles (1.0 us) have passed since 
 
 ## Results
 
-Every figure below comes from a clean-clone CI run of this repository on 2026-12-23 (`bash .ci/run` with an empty HOME, which calls `make test` and so `signoff run signoff/guelo.toml`) at commit 1f153c7. It ended in SIGNOFF OPEN with exit 0: 891 pytest cases passed with 1 listed miss, 52 of 57 rows were met, the five misses stand in signoff/pending, and all four faults were caught. Later commits change this README and signoff/pending only. Transistor figures are from the schematics with junction areas and estimated wire loads (the ring carries 12 fF of wire a node, and the band bits, the dump and vprop's route carry the wire a drawn DAC would add). No block is drawn yet, so no figure comes from an extracted layout. The model rows come from the sampled loop model fed with block benches on the schematic cells at the same corner (doc/notes/model.md). The jitter and the ring's phase noise are estimates from simulated sensitivities and device noise, not a simulation of random jitter. The flow is not built yet, so its rows have no figure.
+Every figure below comes from a clean-clone CI run of this repository on 2026-12-23 (`bash .ci/run` with an empty HOME, which calls `make test` and so `signoff run signoff/guelo.toml`) at commit 62b76e0. It ended in SIGNOFF OPEN with exit 0: 912 pytest cases passed with 1 listed miss, 54 of 59 rows were met, the five misses stand in signoff/pending, and all four faults were caught. Later commits change this README and signoff/pending only. Transistor figures are from the schematics with junction areas and estimated wire loads (the ring carries 12 fF of wire a node, and the band bits, the dump and vprop's route carry the wire a drawn DAC would add). No block is drawn yet, so no figure comes from an extracted layout. The model rows come from the sampled loop model fed with block benches on the schematic cells at the same corner (doc/notes/model.md). The jitter and the ring's phase noise are estimates from simulated sensitivities and device noise, not a simulation of random jitter. The flow is not built yet, so its rows have no figure.
 
 The wake and loop benches run the loop twice (design notes in doc/notes/loop.md). The settling run has bias, PFD, BBPD, LSI and pump on transistors, with the oscillator, output buffer and divider behavioural and fitted to the transistor cells at the corner of the run. The all-transistor run has every analog block on transistors and the logic co-simulated, with the oscillator's reference filter held in as in a calibrated loop. Each figure names its run.
 
@@ -76,6 +76,8 @@ The wake and loop benches run the loop twice (design notes in doc/notes/loop.md)
 | gear_slips_model | 0 | 0 at every corner | model | bench model, each corner |
 | cold_start | at most 50 us | 38.3 us (tt), 38.5 (ss), 38.2 (ff), the power-on wait included | model driving the RTL | bench model, each corner |
 | relock_model | at most 2 us | 1.16 us (tt), 1.16 (ss), 1.14 (ff) | model driving the RTL | bench model, each corner |
+| relock_model_cold (project) | at most 2 us at ss, 1.71 V, -40 C | 1.28 us | model driving the RTL | bench model, ss at 1.71 V and -40 C |
+| relock_model_hot (project) | at most 2 us at ff, 1.89 V, 125 C | 1.16 us | model driving the RTL | bench model, ff at 1.89 V and 125 C |
 | jitter | at most 12 ps at ss | 10.22 ps | model estimate | bench model, ss |
 | jitter_10ps (stretch) | at most 10 ps at ss | 10.22 ps, not met | model estimate | bench model, ss |
 | lock_corners | locked at every corner | 1 at tt, ss and ff | schematic, settling run | bench loop, each corner |
@@ -139,7 +141,7 @@ Other figures of the same run, which no row judges yet:
 
 The three plots are drawn by guelo/plots.py from the wake and osc runs and the model bench's noise figures at tt of the CI run at 4eba717, on the oscillator before the start-up copy; they have not been drawn again from the run above. The main job (`make`) draws them again. Bands outside the osc bench's sweep are interpolated. The phase noise is an estimate from simulated sensitivities and device noise.
 
-The benches printed these CPU seconds (cpu_s) in that run, with four simulations at once on an 8-core machine (`make test` calls `signoff run -j 4`, and .ci/run prints every run's cpu_s and their total): wake 584 s at tt, loop 489 s (tt), 540 s (ss) and 597 s (ff), model 188 to 201 s a corner, osc 606 s over 11 runs (31 to 40 s for a mismatch sample, 98 to 128 s for a corner), finestep 107 s over 16 samples, maxrate 46 to 76 s, powerup 176 s over three corners, loopgain 53 to 58 s, lsi 44 to 48 s, logic 109 s, oscgain 26 s and oscrange 8 s over three and two runs, logicshort 4 s and pump under 1 s a corner. The faults took 191 s. The sum is 75.1 core-minutes with the faults, against the budget of 150, and every loop and wake bench is under its 25 minutes a corner. The CI run at 1ccf54d, two landings before, printed 170.2 core-minutes for nearly the same benches (loop 1207 s at ss against 540 s here); this run's machine was about twice as fast, so the budget holds at this speed and not at that run's (signoff/pending, cpu_budget). A deck bench's cpu_s is the analysis time that ngspice reports, without the 12 s load of the kit.
+The benches printed these CPU seconds (cpu_s) in that run, with four simulations at once on an 8-core machine (`make test` calls `signoff run -j 4`, and .ci/run prints every run's cpu_s and their total): wake 635 s at tt, loop 586 s (tt), 580 s (ss) and 622 s (ff), model 231 to 251 s a run over five runs (tt, ss, ff and the two crossings of the relock rows), osc 720 s over 11 runs (37 to 45 s for a mismatch sample, 113 to 153 s for a corner), finestep 93 s over 16 samples, maxrate 50 to 91 s, powerup 162 s over three corners, loopgain 54 to 55 s, lsi 39 to 44 s, logic 117 s, oscgain 31 s and oscrange 7 s over three and two runs, logicshort 4 s and pump under 1 s a corner. The faults took 218 s. The sum is 90.9 core-minutes with the faults, against the budget of 150, and every loop and wake bench is under its 25 minutes a corner. The CI run at 1ccf54d, an earlier landing, printed 170.2 core-minutes for nearly the same benches (loop 1207 s at ss against 580 s here); this run's machine was about twice as fast, so the budget holds at this speed and not at that run's (signoff/pending, cpu_budget). A deck bench's cpu_s is the analysis time that ngspice reports, without the 12 s load of the kit.
 
 ## Set-up and use
 
