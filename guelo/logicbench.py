@@ -652,6 +652,14 @@ def ramp(lane, n, rate, cycles, hold):
     return passed(**figures, locked_end=int(was_locked))
 
 
+def next_run(lane, run, sign, sampled):
+    """(run, sign) after one more BBPD decision: the run of one sign grows or starts again at 1; a decision that is no
+    sign fails the lane."""
+    if not isinstance(sampled, bool):
+        raise BenchError(f"{lane.name}: BBPD decision {sampled!r} is not a sign")
+    return (run + 1 if sampled == sign else 1), sampled
+
+
 def ramp_runs(lane, n, rate, cycles, hold):
     """The figures of ramp with run_longest, the longest run of one BBPD sign that the logic sampled while
     locked. A run that began before lock counts from its start, as the logic counts it."""
@@ -661,11 +669,8 @@ def ramp_runs(lane, n, rate, cycles, hold):
         while True:
             next(script)
             sampled = lane.late
-            if sampled not in (True, False):
-                raise BenchError(f"{lane.name}: BBPD decision {sampled!r} is not a sign")
             yield
-            run = run + 1 if sampled == sign else 1
-            sign = sampled
+            run, sign = next_run(lane, run, sign, sampled)
             if lane.out["locked"]:
                 longest = max(longest, run)
     except StopIteration as stop:
@@ -807,11 +812,10 @@ def locked_step_figures(lane, codes, watch, hold):
     step, first = lane.cycle, lane.out["fine"]
     moved = None
     run = longest = unlocked = 0
-    last = None
+    sign = None
     for cycle in range(1, hold + 1):
         yield
-        run = run + 1 if lane.late == last else 1
-        last = lane.late
+        run, sign = next_run(lane, run, sign, lane.late)
         longest = max(longest, run)
         unlocked += not locked(lane)
         if cycle == watch:

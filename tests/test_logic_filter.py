@@ -1,5 +1,3 @@
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -38,35 +36,28 @@ def test_states_name_the_wait():
 
 # RTL WITH AND WITHOUT THE PLANTED FILTER LINE
 
-def faulty_rtl(folder):
-    (folder / "rtl").mkdir(parents=True)
-    shutil.copy(lb.RTL, folder / "rtl/guelo_ctrl.sv")
-    subprocess.run(["patch", "-p1", "-i", str(FAULT)], cwd=folder, check=True, capture_output=True)
-    return folder / "rtl/guelo_ctrl.sv"
-
-
 def power_on_run(workdir, rtl):
     spec = lb.lane_spec("power_on", "power_on", typical(), 20)
     return lb.run_plan(workdir, [spec], 4000, rtl=rtl)["power_on"]
 
 
-def test_power_on_passes_and_a_filter_in_at_the_search_fails(tmp_path):
+def test_power_on_passes_and_a_filter_in_at_the_search_fails(tmp_path, patched_rtl):
     result = power_on_run(tmp_path / "clean", lb.RTL)
     assert not result.get("failed"), result
     # enable on the second lane cycle, the search on the 50th edge after the release on the first
     assert result["search_cycles"] == lb.RELEASE_CYCLE + lb.POWER_ON_WAIT - 2
     assert 30.0 < result["filter_us"] < result["lock_us"] < lb.COLD_LIMIT_US
 
-    result = power_on_run(tmp_path / "faulty", faulty_rtl(tmp_path / "copy"))
+    result = power_on_run(tmp_path / "faulty", patched_rtl(FAULT))
     assert result.get("failed") and not result.get("error")
     assert result["reason"] == "cycle 51: filter_on high in search before the loop first closed"
 
 
-def test_trim_sweep_stops_a_lane_on_the_filter(tmp_path):
+def test_trim_sweep_stops_a_lane_on_the_filter(tmp_path, patched_rtl):
     codes, misses = lb.run_trim(tmp_path / "clean", typical(), 16, [1.0], [0.0], 60)
     assert codes == [-1] and misses == []
 
     codes, misses = lb.run_trim(tmp_path / "faulty", typical(), 16, [1.0], [0.0], 60,
-                                rtl=faulty_rtl(tmp_path / "copy"))
+                                rtl=patched_rtl(FAULT))
     assert codes == [-1]
     assert misses == ["lane 0, cycle 51: filter_on high in search"]

@@ -1,5 +1,3 @@
-import shutil
-import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -76,36 +74,29 @@ def test_a_missing_line_fails():
 
 # RTL WITH AND WITHOUT THE PLANTED LINE
 
-def faulty_rtl(folder):
-    (folder / "rtl").mkdir(parents=True)
-    shutil.copy(lb.RTL, folder / "rtl/guelo_ctrl.sv")
-    subprocess.run(["patch", "-p1", "-i", str(FAULT)], cwd=folder, check=True, capture_output=True)
-    return folder / "rtl/guelo_ctrl.sv"
-
-
 def code_lines_run(workdir, rtl):
     spec = lb.lane_spec("code_lines", "code_lines", typical(), 20)
     return lb.run_plan(workdir, [spec], 200, rtl=rtl)["code_lines"]
 
 
-def test_rtl_lines_pass_and_a_planted_wrong_line_fails(tmp_path):
+def test_rtl_lines_pass_and_a_planted_wrong_line_fails(tmp_path, patched_rtl):
     result = code_lines_run(tmp_path / "clean", lb.RTL)
     assert not result.get("failed"), result
     assert result["codes"] == 32
 
-    result = code_lines_run(tmp_path / "faulty", faulty_rtl(tmp_path / "copy"))
+    result = code_lines_run(tmp_path / "faulty", patched_rtl(FAULT))
     assert result.get("failed")
     # reset leaves fine at 512, so unit 8 is the selected one and units 0 to 7 are wrongly selected
     assert result["reason"] == "cycle 1: " + ", ".join(f"fine_sel[{unit}] high" for unit in range(8)) \
         + " for band 32, fine 512"
 
 
-def test_trim_sweep_stops_a_lane_on_a_wrong_line(tmp_path):
+def test_trim_sweep_stops_a_lane_on_a_wrong_line(tmp_path, patched_rtl):
     codes, misses = lb.run_trim(tmp_path / "clean", typical(), 16, [1.0, 1.2], [0.0, 0.5], 20)
     assert codes == [-1, -1] and misses == []
 
     codes, misses = lb.run_trim(tmp_path / "faulty", typical(), 16, [1.0, 1.2], [0.0, 0.5], 20,
-                                rtl=faulty_rtl(tmp_path / "copy"))
+                                rtl=patched_rtl(FAULT))
     assert codes == [-1, -1]
     assert [miss.split(":")[0] for miss in misses] == ["lane 0, cycle 1", "lane 1, cycle 1"]
     assert "fine_sel[7] high" in misses[0] and misses[0].endswith("for band 32, fine 512")

@@ -185,7 +185,7 @@ class SteppedLane:
     def __init__(self):
         self.source = type("Source", (), {"params": typical()})()
         self.out = {"band": 20, "fine": 500, "locked": 1}
-        self.late, self.cycle, self.drift, self.states = False, 100, 0.0, []
+        self.name, self.late, self.cycle, self.drift, self.states = "stepped", False, 100, 0.0, []
 
     def visited(self, names, since=0):
         return any(state in names for cycle, state in self.states if cycle >= since)
@@ -217,6 +217,21 @@ def test_locked_step_figures_read_the_longest_run_and_the_moves(decisions, longe
     assert figures["longest_run"] == longest
     assert figures["moved"] == 1 and figures["followed"] == 3
     assert figures["unlocked_cycles"] == 2 and figures["searched"] == 0
+
+
+@pytest.mark.parametrize("decision", [None, 1, "late"])
+def test_locked_step_figures_refuse_a_decision_that_is_no_sign(decision):
+    lane = SteppedLane()
+    with pytest.raises(lb.BenchError):
+        drive(lane, 3, 1, [True, decision, False], [500, 500, 500])
+
+
+def test_run_count_grows_on_one_sign_and_restarts_on_the_other():
+    lane = SteppedLane()
+    assert lb.next_run(lane, 0, None, True) == (1, True)
+    assert lb.next_run(lane, 4, True, True) == (5, True)
+    assert lb.next_run(lane, 4, True, False) == (1, False)
+    assert lb.next_run(lane, 4, False, True) == (1, True)
 
 
 def test_locked_step_moves_the_ring_by_the_codes_asked():
@@ -254,19 +269,14 @@ def test_locked_wakes_at_every_corner(corner, tmp_path):
         assert not results[spec["name"]]["failed"], f"{corner} {spec['name']}: {results[spec['name']]['reason']}"
 
 
-def test_locked_wake_cases_catch_a_window_that_lock_restarts(tmp_path):
+def test_locked_wake_cases_catch_a_window_that_lock_restarts(tmp_path, patched_rtl):
     """The deliberate test bug of the fast window: every wake_locked case must fail on it at tt."""
-    import shutil
-    import subprocess
     from guelo import logic
 
-    (tmp_path / "copy/rtl").mkdir(parents=True)
-    shutil.copy(lb.RTL, tmp_path / "copy/rtl/guelo_ctrl.sv")
-    patch = Path(__file__).parent / "faults/logic_fast_window_lock.patch"
-    subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=tmp_path / "copy", check=True, capture_output=True)
+    rtl = patched_rtl(Path(__file__).parent / "faults/logic_fast_window_lock.patch")
     names = ("wake_locked_ki", "wake_locked_run", "wake_locked_short")
     lanes = logic.named_lanes(typical(), names)
-    results = lb.run_plan(tmp_path / "run", [spec for _, spec in lanes], 6000, rtl=tmp_path / "copy/rtl/guelo_ctrl.sv")
+    results = lb.run_plan(tmp_path / "run", [spec for _, spec in lanes], 6000, rtl=rtl)
     verdicts = logic.case_verdicts(lanes, results)
     for name in names:
         assert any(result["failed"] and not result.get("error") for _, result in verdicts[name]), name

@@ -1,5 +1,3 @@
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -73,17 +71,13 @@ def test_report_fails_on_an_error(capsys):
 
 # RTL WITH AND WITHOUT THE PLANTED BBPD SIGN
 
-def test_short_bench_passes_and_a_reversed_bbpd_sign_fails_every_case(tmp_path):
+def test_short_bench_passes_and_a_reversed_bbpd_sign_fails_every_case(tmp_path, patched_rtl):
     figures, _, errors = logicshort.run(tmp_path / "clean")
     assert errors == [] and figures["failures"] == 0
     for n in (12, 16, 20):
         assert 30.0 < figures[f"cold_n{n}_lock_us"] < lb.COLD_LIMIT_US
 
-    copy = tmp_path / "copy"
-    (copy / "rtl").mkdir(parents=True)
-    shutil.copy(lb.RTL, copy / "rtl/guelo_ctrl.sv")
-    subprocess.run(["patch", "-p1", "-i", str(FAULT)], cwd=copy, check=True, capture_output=True)
-    figures, notes, errors = logicshort.run(tmp_path / "faulty", rtl=copy / "rtl/guelo_ctrl.sv")
+    figures, notes, errors = logicshort.run(tmp_path / "faulty", rtl=patched_rtl(FAULT))
     assert errors == []
     assert figures["failures"] == len(logicshort.CASES)
     assert "miss cold_n20: no lock within 60 us (state loop)" in notes

@@ -58,7 +58,7 @@ After reset no wake comes before 50 reference cycles (1.0 us) have passed since 
 
 ## Results
 
-Every figure below comes from a clean-clone CI run of this repository on 2026-12-23 (`bash .ci/run` with an empty HOME, which calls `make test` and so `signoff run signoff/guelo.toml`) at commit 62b76e0. It ended in SIGNOFF OPEN with exit 0: 912 pytest cases passed with 1 listed miss, 54 of 59 rows were met, the five misses stand in signoff/pending, and all four faults were caught. Later commits change this README and signoff/pending only. Transistor figures are from the schematics with junction areas and estimated wire loads (the ring carries 12 fF of wire a node, and the band bits, the dump and vprop's route carry the wire a drawn DAC would add). No block is drawn yet, so no figure comes from an extracted layout. The model rows come from the sampled loop model fed with block benches on the schematic cells at the same corner (doc/notes/model.md). The jitter and the ring's phase noise are estimates from simulated sensitivities and device noise, not a simulation of random jitter. The flow is not built yet, so its rows have no figure.
+Every figure below comes from a clean-clone CI run of this repository on 2026-12-23 (`bash .ci/run` with an empty HOME, which calls `make test` and so `signoff run signoff/guelo.toml`) at commit 62b76e0. It ended in SIGNOFF OPEN with exit 0: 912 pytest cases passed with 1 listed miss, 54 of 59 rows were met, the five misses stand in signoff/pending, and all four faults were caught. Later commits change this README, signoff/pending, the logic notes, the tests and the BBPD run counter that guelo/logicbench.py's cases share, and no bench figure. Transistor figures are from the schematics with junction areas and estimated wire loads (the ring carries 12 fF of wire a node, and the band bits, the dump and vprop's route carry the wire a drawn DAC would add). No block is drawn yet, so no figure comes from an extracted layout. The model rows come from the sampled loop model fed with block benches on the schematic cells at the same corner (doc/notes/model.md). The jitter and the ring's phase noise are estimates from simulated sensitivities and device noise, not a simulation of random jitter. The flow is not built yet, so its rows have no figure.
 
 The wake and loop benches run the loop twice (design notes in doc/notes/loop.md). The settling run has bias, PFD, BBPD, LSI and pump on transistors, with the oscillator, output buffer and divider behavioural and fitted to the transistor cells at the corner of the run. The all-transistor run has every analog block on transistors and the logic co-simulated, with the oscillator's reference filter held in as in a calibrated loop. Each figure names its run.
 

@@ -311,4 +311,4 @@ Without the assist every supply ramp dropped lock 4.8 to 5.4 us into the ramp, s
 - **Filter switched in with the search.** The osc's reference filter followed `pump_en`, which rises at the wake that starts the band search, so the search counted on a band DAC gate still charging through 3.4 Mohm and, in standby, the bypass came back on, so every wake froze a sample of the unfiltered chain noise on the gate. The logic now drives the filter with its own line, low until the loop first closes and high from then on to reset, and holds every wake after reset for the power-on wait.
 - **Cases that gave the search 10 cycles to start.** stopped_divider and bad_writes waited 10 cycles after the CTRL write for the search, and the trim sweep took any state but search and trim as the end of the trim. With the power-on wait the first two would have stopped the divider, and written their refused CODES, in the wait state, and the sweep would have ended every lane at its second cycle with no code. We found them reading the bench before the first run. Both cases now wait up to 60 cycles for the search and fail when it never comes, and the sweep runs on through the wait state.
 - **Loop decks that woke on the fifth edge.** The loop, wake and short-wake decks woke the logic on the fifth reference edge, which the wait moves to the 52nd. At 20 ns a cycle that is 1 us more of whole-top transistor time a run, 12 to 16 CPU minutes. The decks now run the burst of 0.5 ns edges described under co-simulation. A development run of the transistor deck at tt, then with the wake edge at 50 ns, went through the burst on transistor PFD, BBPD and LSI and showed `filter_on` rising 0.27 ns after the wake edge on the ref node (99 CPU s for 60 ns), and the running deck woke on the burst's last edge at 27.63 ns with its first divider edge at 49.5 ns (113 CPU s for 50 ns). The wake from standby was then moved back to 90 ns, because the wake run needs its 90 ns of standby (loop notes). A settling deck at tt with that timing, the behavioural oscillator on a made-up fit, raised `filter_on` at 90.35 ns against the wake edge at 90.13 ns on the ref node, started the ring at 110.35 ns, released the PFD at 120.46 ns and gave its first divider edge at 130.48 ns (27.5 CPU s for 140 ns). No loop, wake or short-wake bench was run on the new decks.
-- **Lock reopened the fast window after a wake.** The window counted loop cycles without lock, and lock cleared the count, so once lock asserted after a wake on held codes the integral stepped at eight times the tracking Ki for as long as lock held, and any run of 32 decisions of one sign started a drift search on the locked loop, whose first trial moves the clock by 128 codes. The cases wake_locked_ki and wake_locked_run failed on that RTL: a 3-code step at lock moved the fine code 2 to 3 codes in 32 decisions, and every 12-code step started a search (logic bench at tt; 23 of 24 lanes failed at the tt, ss and ff figures). The model bench at ff, 1.89 V, 125 C read relock_us = 3.44 us, from a wake with no drift at N = 16 that locked at 2.96 us and then searched (the same wake rerun on that RTL with the plant fitted there). The window now counts every loop cycle from the wake or the search, and lock ends it and the drift watch. The same cases pass in all 30 lanes at the three corners' figures, and the model bench reads 1.16 us there.
+- **Lock reopened the fast window after a wake.** The window counted loop cycles without lock, and lock cleared the count, so once lock asserted after a wake on held codes the integral stepped at eight times the tracking Ki for as long as lock held, and any run of 32 decisions of one sign started a drift search on the locked loop, whose first trial moves the clock by 128 codes. The cases wake_locked_ki and wake_locked_run failed on that RTL: a 3-code step at lock moved the fine code 2 to 3 codes in 32 decisions, and every 12-code step started a search (logic bench at tt; 23 of 24 lanes failed at the tt, ss and ff figures). The model bench at ff, 1.89 V, 125 C read relock_us = 3.44 us, from a wake with no drift at N = 16 that locked at 2.96 us and then searched (the same wake rerun on that RTL with the plant fitted there). The window now counts every loop cycle from the wake or the search, and lock ends it and the drift watch. A first form only stopped lock clearing the count and cleared the window's flags on the edge after lock, so one more step at eight times Ki came after lock; with lock_window 0 (lock 45 to 47 cycles after the wake at tt) wake_locked_short then moved the fine code 2 codes in 32 decisions at N = 20, and lock now gates the fast step directly. The same cases pass in all 30 lanes at the three corners' figures, and the model bench reads 1.16 us there.
